@@ -1,0 +1,59 @@
+# bromdll build and test
+
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := $(filter-out $(wildcard cells/*_*.sch),$(wildcard cells/*.sch))
+NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
+export PYTHONPATH := $(CURDIR)/python
+export TMPDIR ?= /tmp
+
+.PHONY: all netlists sim run test plots clean
+
+all: netlists cosim
+
+include rtl/rtl.mk
+
+netlists: $(NETLISTS)
+
+# netlist one block; xschem wants its own folder in HOME
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+		-o $(CURDIR)/build/cells -N $*.spice $< > build/cells/$*.xschem.log 2>&1
+	@test -s $@ || { cat build/cells/$*.xschem.log; exit 1; }
+
+# redraw the generated schematics and symbols in cells/
+.PHONY: schematics
+schematics:
+	for script in $(filter-out %_sheet.py,$(wildcard scripts/schematics/*.py)); do \
+		$(PYTHON) $$script || exit 1; \
+	done
+
+# one bench deck at one corner: make sim DECK=benches/decks/ring_tune.sp CORNER=typical
+sim: netlists
+	$(PYTHON) -m mdll.sim $(DECK) --corner $(or $(CORNER),typical)
+
+# locked loop at typical and its lock transient
+run: netlists cosim rtl-netlist
+	MDLL_CORNER=typical $(PYTHON) benches/mdll_bench.py loop
+	$(PYTHON) scripts/plots.py lock build/runs/bench-typical/loop doc/figures/lock_transient.png
+
+# tuning curves at every corner
+plots: netlists
+	for corner in typical slow fast; do MDLL_CORNER=$$corner $(PYTHON) benches/mdll_bench.py blocks || exit 1; done
+	$(PYTHON) scripts/plots.py tuning build/runs doc/figures/tuning_curves.png
+
+# unit tests, then sign-off of every configuration
+test: netlists cosim rtl-netlist
+	$(PYTHON) -m unittest discover -s tests -v
+	$(MAKE) rtl-test
+	status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "pending items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+* bromdll closed loop on transistors
+.include header.spice
+.include cells.spice
+.include stdcells.spice
+.include top.spice
+
+.param fref=85e6 delay=2n tstop=1u tstep=20p vpre=0.8
+.param b2=1 b1=0 b0=0 fast=0
+.param cosim_lib="../../cosim/mdll_logic.so"
+.include params.spice
+
+.option method=trap
+* XSPICE tightens trtol to 1 by default, which multiplies the steps; the step limit bounds the error
+.option xtrtol=7
+
+* supplies: the macro, and the logic's cells
+vdda vdda 0 {vdd}
+vddl vddl 0 {vdd}
+
+* reference with real edges behind 50 ohm
+vref ref_source 0 pulse(0 {vdd} {delay} 100p 100p {0.5/fref-100p} {1/fref})
+rref ref_source ref_in 50
+
+* the macro
+xdut vdda 0 ref_in bias_en band2 band1 band0 trim4 trim3 trim2 trim1 trim0
++ inj_en pump_on clamp clk_out div8 div32 bb early late_first mdll
+cload clk_out 0 10f
+
+* reset and quasi-static inputs of the logic
+vrst rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
+vband2 band_preset2 0 {b2*vdd}
+vband1 band_preset1 0 {b1*vdd}
+vband0 band_preset0 0 {b0*vdd}
+vfast trim_fast_level 0 {fast*vdd}
+
+* logic, co-simulated
+abridge_in [rst_source ref_in div32 bb early late_first band_preset2 band_preset1 band_preset0 trim_fast_level]
++ [rst_n_d ref_d div32_d bb_d early_d late_first_d band_preset2_d band_preset1_d band_preset0_d trim_fast_d]
++ logic_in
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+
+alogic [rst_n_d ref_d div32_d bb_d early_d late_first_d band_preset2_d band_preset1_d band_preset0_d trim_fast_d]
++ [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d
++ clamp_d bias_en_d lock_d lol_d search_done_d count12_d count11_d count10_d count9_d count8_d
++ count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d count_valid_d] logic_model
+.model logic_model d_cosim simulation=cosim_lib delay=100p
+
+abridge_out [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d]
++ [band2_a band1_a band0_a trim4_a trim3_a trim2_a trim1_a trim0_a inj_en_a pump_on_a clamp_a bias_en_a] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p
+
+* output cells of the logic
+xo_band2 band2_a 0 0 vddl vddl band2 sky130_fd_sc_hd__buf_2
+xo_band1 band1_a 0 0 vddl vddl band1 sky130_fd_sc_hd__buf_2
+xo_band0 band0_a 0 0 vddl vddl band0 sky130_fd_sc_hd__buf_2
+xo_trim4 trim4_a 0 0 vddl vddl trim4 sky130_fd_sc_hd__buf_2
+xo_trim3 trim3_a 0 0 vddl vddl trim3 sky130_fd_sc_hd__buf_2
+xo_trim2 trim2_a 0 0 vddl vddl trim2 sky130_fd_sc_hd__buf_2
+xo_trim1 trim1_a 0 0 vddl vddl trim1 sky130_fd_sc_hd__buf_2
+xo_trim0 trim0_a 0 0 vddl vddl trim0 sky130_fd_sc_hd__buf_2
+xo_inj_en inj_en_a 0 0 vddl vddl inj_en sky130_fd_sc_hd__buf_2
+xo_pump_on pump_on_a 0 0 vddl vddl pump_on sky130_fd_sc_hd__buf_2
+xo_clamp clamp_a 0 0 vddl vddl clamp sky130_fd_sc_hd__buf_2
+xo_bias_en bias_en_a 0 0 vddl vddl bias_en sky130_fd_sc_hd__buf_2
+
+* keep only what the bench reads
+.save v(clk_out) v(ref_in) v(xdut.vctrl) i(vdda) i(vddl)
+
+* preset control voltage, held by the bench until injection starts
+* The start-up of the pump and its switch drivers from zero kicks vctrl by about 17 mV,
+* so the preset is held through a bench switch rather than set only as an initial value.
+.ic v(xdut.vctrl)={vpre}
+vpreset preset 0 {vpre}
+bpreset hold 0 v={vdd}-v(inj_en)
+spreset xdut.vctrl preset hold 0 preset_switch
+.model preset_switch sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
+
+.tran {tstep} {tstop} 0 {tstep} uic
+
+.control
+set num_threads=1
+run
+
+* analog record and the logic's status
+set wr_singlescale
+set wr_vecnames
+wrdata loop.data v(clk_out) v(ref_in) v(xdut.vctrl) i(vdda) i(vddl)
+eprvcd lock_d lol_d search_done_d bb_d early_d late_first_d trim4_d trim3_d trim2_d trim1_d trim0_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d count_valid_d inj_en_d > loop.vcd
+.endc
+
+.end

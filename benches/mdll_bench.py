@@ -1,0 +1,382 @@
+#!/usr/bin/env python3
+"""bromdll block and loop benches"""
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from mdll import measure, spice  # noqa: E402
+
+DECKS = spice.ROOT / "benches" / "decks"
+VCTRL_LEVELS = [0.5 + 0.1 * k for k in range(8)]
+PLATEAU = 30e-9
+BANDS = range(8)
+TARGET_RATIO = 8
+SEARCH_KEEP = 30 / 32
+REFERENCE = {"typical": 85e6, "slow": 95e6, "fast": 75e6}
+WORKERS = int(os.environ.get("MDLL_WORKERS", "2"))
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def run_folder(name):
+    base = os.environ.get("SIGNOFF_DIR")
+    if base:
+        return Path(base) / name
+    corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("MDLL_CORNER", "typical")
+    return spice.ROOT / "build" / "runs" / f"bench-{corner}" / name
+
+
+# ring tuning over one band's control window
+def ring_band(corner, band):
+    folder = spice.prepare(run_folder(f"ring_tune_b{band}"), corner)
+    spice.run(DECKS / "ring_tune.sp", folder, {"band": band, "plateau": PLATEAU})
+    return plateau_rates(measure.read_wrdata(folder / "ring_tune.data"), corner["vdd"])
+
+
+def plateau_rates(data, vdd):
+    """Ring frequency on each vctrl plateau, over its second half."""
+    rates = []
+    for index in range(len(VCTRL_LEVELS)):
+        start = index * PLATEAU + PLATEAU / 2
+        stop = (index + 1) * PLATEAU
+        rates.append(measure.frequency(data["time"], data["v(fb)"], vdd / 2, start, stop))
+    return np.array(rates)
+
+
+def ring_table(corner, bands=BANDS):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        rows = list(pool.map(lambda band: ring_band(corner, band), bands))
+    table = dict(zip(bands, rows))
+    for band in bands:
+        cells = " ".join(f"{rate / 1e6:7.1f}" for rate in table[band])
+        say(f"ring band {band}: {cells} MHz at vctrl 0.5 to 1.2 V")
+    return table
+
+
+def band_overlaps(table):
+    """Overlap of each adjacent pair as a share of frequency, percent."""
+    return [100 * (table[band][-1] / table[band + 1][0] - 1) for band in range(7)]
+
+
+def search_band_runs(corner, target):
+    """The band search on ring runs: the bands that the binary search would try, in its order."""
+    band = 0
+    measured = {}
+    for bit in (4, 2, 1):
+        trial = band | bit
+        measured[trial] = ring_band(corner, trial)
+        kept = measured[trial][0] <= SEARCH_KEEP * target
+        say(f"search trial band {trial}: {measured[trial][0] / 1e6:.1f} MHz at v_low, {'kept' if kept else 'dropped'}")
+        if kept:
+            band = trial
+    if band not in measured:
+        measured[band] = ring_band(corner, band)
+    return band, measured[band]
+
+
+def lock_point(rates, target):
+    """Control voltage and 8-period gain where one band runs at the target."""
+    if not (rates[0] < target < rates[-1]):
+        raise BenchError(f"target {target / 1e6:.1f} MHz is outside the band's {rates[0] / 1e6:.1f}"
+                         f" to {rates[-1] / 1e6:.1f} MHz")
+    if np.any(np.diff(rates) <= 0):
+        raise BenchError("ring frequency does not rise with vctrl")
+    vctrl = float(np.interp(target, rates, VCTRL_LEVELS))
+    periods = TARGET_RATIO / rates
+    gain = float(-np.interp(vctrl, VCTRL_LEVELS[:-1], np.diff(periods) / np.diff(VCTRL_LEVELS)))
+    return vctrl, gain
+
+
+# window and flag edges at one band, from an injected run and a run without reference
+def ring_edges(corner, band, rates, fref):
+    target = TARGET_RATIO * fref
+    vctrl = float(np.clip(np.interp(target, rates, VCTRL_LEVELS), VCTRL_LEVELS[0], VCTRL_LEVELS[-1]))
+    records = {}
+    for deck, periods in (("ring_edges.sp", 6), ("ring_noref.sp", 5)):
+        folder = spice.prepare(run_folder(f"{deck[:-3]}_b{band}"), corner)
+        spice.run(DECKS / deck, folder, {"band": band, "vctrl": f"{vctrl:.4f}", "fref": fref, "periods": periods})
+        records[deck] = measure.read_wrdata(folder / "ring_edges.data")
+    return vctrl, window_edges(records["ring_edges.sp"], corner["vdd"]), window_edges(records["ring_noref.sp"], corner["vdd"])
+
+
+def window_edges(data, vdd):
+    """Edges of each whole window relative to the fb rise inside it, and runts on stage 1."""
+    t = data["time"]
+    half = vdd / 2
+    edges = {
+        "open": measure.crossings(t, data["v(xring.win)"], half, True),
+        "close": measure.crossings(t, data["v(xring.win)"], half, False),
+        "fb": measure.crossings(t, data["v(fb)"], half, True),
+        "n1": measure.crossings(t, data["v(xring.n1)"], half, False),
+        "ref": measure.crossings(t, data["v(ref_in)"], half, True),
+        "late": measure.crossings(t, data["v(late)"], half, True),
+        "ref_g": measure.crossings(t, data["v(ref_g)"], half, True),
+        "fb_g": measure.crossings(t, data["v(fb_g)"], half, True),
+    }
+    fb = edges["fb"]
+    if fb.size < 12:
+        raise BenchError("the ring ran fewer than 12 cycles in the edge run")
+    stage = np.median(np.diff(fb)) / 10
+
+    # own delay from fb to n1 outside the windows
+    own = [edges["n1"][edges["n1"] > rise][0] - rise for rise in fb[2:-1]
+           if not np.any(np.abs(edges["open"] - rise) < 4 * stage)]
+    own = float(np.median(own))
+
+    rows = []
+    for opening in edges["open"][2:]:
+        closing = edges["close"][edges["close"] > opening]
+        rise = fb[fb > opening]
+        if not closing.size or not rise.size or closing[0] > t[-1] - stage:
+            continue
+        rise = rise[0]
+        row = {"open": opening - rise, "close": closing[0] - rise}
+        for name in ("n1", "ref", "late", "ref_g", "fb_g"):
+            near = edges[name][(edges[name] > opening - 4 * stage) & (edges[name] < closing[0])]
+            row[name] = near[0] - rise if near.size else np.nan
+        row["shift"] = row["n1"] - own
+        rows.append(row)
+    if not rows:
+        raise BenchError("no whole window in the edge run")
+    # count runts from the third window on, after the select counter has left its start-up states
+    if edges["open"].size < 4:
+        raise BenchError("fewer than four windows in the edge run")
+    after = t >= edges["open"][2]
+    runts = measure.runts(t[after], data["v(xring.n1)"][after], vdd)
+    return {"stage": stage, "own": own, "rows": rows, "runts": runts}
+
+
+def report_edges(band, vctrl, injected, free):
+    say(f"ring edges at band {band}, vctrl {vctrl:.3f} V: stage delay {injected['stage'] * 1e12:.1f} ps,"
+        f" fb to n1 {injected['own'] * 1e12:.1f} ps; times in ps from the fb rise in each window")
+    for title, record in (("reference running", injected), ("reference held low", free)):
+        say(f"  {title}:")
+        for row in record["rows"]:
+            say("    " + " ".join(f"{name} {row[name] * 1e12:7.1f}" for name in
+                                  ("open", "close", "ref", "n1", "late", "ref_g", "fb_g", "shift")))
+        say(f"    runts on stage 1: {record['runts']}")
+    lead = -np.median([row["open"] for row in injected["rows"]]) / injected["stage"]
+    timeout = np.median([row["shift"] for row in free["rows"]])
+    order = all(row["late"] > row["fb_g"] for row in free["rows"])
+    say(f"  window lead {lead:.2f} stage delays; timeout {timeout * 1e12:.1f} ps"
+        f" ({timeout / free['stage']:.2f} stage delays); late after fb_g in every window: {order}")
+
+
+def blocks():
+    corner = spice.corner_from_environment()
+    fref = REFERENCE[corner["name"]]
+    say(f"blocks bench at {corner['name']}")
+    table = ring_table(corner)
+    overlaps = band_overlaps(table)
+    for band, overlap in enumerate(overlaps):
+        say(f"overlap of bands {band} and {band + 1}: {overlap:.1f} %")
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda band: ring_edges(corner, band, table[band], fref), (0, 7)))
+    runts = 0
+    for band, (vctrl, injected, free) in zip((0, 7), results):
+        report_edges(band, vctrl, injected, free)
+        runts += injected["runts"] + free["runts"]
+    say(f"stage 1 runts at bands 0 and 7: {runts}")
+    say(f"band_low_mhz = {table[0][0] / 1e6:.2f}")
+    say(f"band_high_mhz = {table[7][-1] / 1e6:.2f}")
+    say(f"band_overlap_pct = {min(overlaps):.2f}")
+
+
+# loop run lengths in reference frames
+RESET_RELEASE = 20e-9
+SEQUENCE = {
+    "full": {"start": 96, "settle": 35, "decide": 32, "track": 64},
+    "fast": {"start": 24, "settle": 12, "decide": 16, "track": 16},
+}
+RELEASE_FRAMES = 16
+UNTRIMMED_FRAMES = 24
+PHASE_ERROR = 200e-12
+SETTLED_PS = 15
+BITS = {
+    "trim": [f"trim{bit}_d" for bit in range(4, -1, -1)],
+    "count": [f"count{bit}_d" for bit in range(12, -1, -1)],
+}
+
+
+def loop_frames(sequence):
+    """Reset to search, three tracker steps to lock, one whole tracker cycle, and a margin."""
+    search = 5 * (sequence["settle"] + sequence["decide"])
+    return RELEASE_FRAMES + sequence["start"] + search + 3 * sequence["track"] + 2 * sequence["track"] + 8
+
+
+def ring_step(fref):
+    """Largest time step: a fiftieth of a ring cycle."""
+    return 1 / (TARGET_RATIO * fref) / 50
+
+
+def code_changes(signals, names):
+    """Times at which a multi-bit code changes, with the new code."""
+    times = sorted({float(t) for name in names for t in signals[name][0]})
+    codes = [measure.word_from_vcd(signals, names, t) for t in times]
+    changes = [(t, c) for index, (t, c) in enumerate(zip(times, codes)) if index == 0 or c != codes[index - 1]]
+    return changes
+
+
+def loop():
+    corner = spice.corner_from_environment()
+    fref = REFERENCE[corner["name"]]
+    target = TARGET_RATIO * fref
+    mode = os.environ.get("MDLL_TRIM", "fast")
+    sequence = SEQUENCE[mode]
+    say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz, trim sequence {mode}")
+
+    # band and preset control voltage from the ring's own tuning
+    band, rates = search_band_runs(corner, target)
+    vlock, gain = lock_point(rates, target)
+    vpre = vlock - PHASE_ERROR / gain
+    say(f"band {band}: lock near vctrl {vlock:.3f} V, gain {gain * 1e9:.2f} ns/V over 8 periods;"
+        f" preset {vpre:.3f} V for a {PHASE_ERROR * 1e12:.0f} ps error a frame")
+
+    # closed loop on transistors with the logic co-simulated
+    frames = loop_frames(sequence)
+    period = 1 / fref
+    tstop = 2e-9 + frames * period
+    folder = spice.prepare(run_folder("loop"), corner)
+    library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
+    if not library.exists():
+        raise BenchError(f"{library} is missing; run make cosim")
+    params = {
+        "fref": fref, "tstop": tstop, "tstep": ring_step(fref), "vpre": f"{vpre:.4f}",
+        "b2": band >> 2 & 1, "b1": band >> 1 & 1, "b0": band & 1,
+        "fast": 1 if mode == "fast" else 0, "cosim_lib": f'"{library}"',
+    }
+    started = time.time()
+    spice.run(DECKS / "loop.sp", folder, params)
+    wall = time.time() - started
+    figures = loop_figures(folder, corner, fref, sequence)
+    say(f"loop run: {frames} frames, {figures.pop('steps')} time steps, {wall:.0f} s wall")
+    for name, value in figures.items():
+        say(f"{name} = {value}")
+
+
+def late_first_frames(signals, start, stop):
+    """Runs of frames in which late passed instead of the reference, from the logic's input."""
+    rises = measure.rises(signals["late_first_d"])
+    count = int(np.count_nonzero((rises > start) & (rises <= stop)))
+    return count + measure.level_at(signals["late_first_d"], start)
+
+
+def loop_figures(folder, corner, fref, sequence):
+    """Figures of one closed-loop run from its analog record and the logic's status."""
+    period = 1 / fref
+    data = measure.read_wrdata(folder / "loop.data")
+    signals = measure.read_vcd(folder / "loop.vcd")
+
+    # edges at the output and the injected ones
+    half = corner["vdd"] / 2
+    t = data["time"]
+    out_edges = measure.crossings(t, data["v(clk_out)"], half)
+    ref_edges = measure.crossings(t, data["v(ref_in)"], half)
+    ring_period = period / TARGET_RATIO
+    injecting = measure.rises(signals["inj_en_d"])
+    if injecting.size == 0:
+        raise BenchError("the logic never enabled injection")
+    first = float(injecting[0]) + 4 * period
+    ref_edges = ref_edges[(ref_edges > first) & (ref_edges + 1.5 * ring_period < out_edges[-1])]
+    inject = measure.injected_edges(out_edges, ref_edges + ring_period / 2, ring_period)
+
+    # untrimmed error, before the search first moves the code
+    trims = code_changes(signals, BITS["trim"])
+    moved = [t_change for t_change, code in trims if code != 16 and t_change > first]
+    if not moved:
+        raise BenchError("the trim search never moved the code")
+    stop = moved[0]
+    spe_untrimmed, frames_untrimmed = measure.static_phase_error(
+        out_edges, inject, stop - UNTRIMMED_FRAMES * period, stop)
+    say(f"untrimmed static phase error {spe_untrimmed * 1e12:+.2f} ps over {frames_untrimmed} frames,"
+        f" late_first runs {late_first_frames(signals, stop - UNTRIMMED_FRAMES * period, stop)}")
+
+    # lock and the trimmed error over whole tracker cycles
+    lock_rises = measure.rises(signals["lock_d"])
+    lol_rises = measure.rises(signals["lol_d"])
+    end = t[-1]
+    if lock_rises.size == 0:
+        locked = 0
+        start = end - 2 * sequence["track"] * period
+        stop = end - 2 * period
+        say("the logic never set lock")
+    else:
+        start = float(lock_rises[0])
+        cycle = 2 * sequence["track"] * period
+        whole = int((end - 2 * period - start) // cycle)
+        if whole < 1:
+            raise BenchError("the run ends less than one tracker cycle after lock")
+        stop = start + whole * cycle
+        held = measure.level_at(signals["lock_d"], end) == 1 and lock_rises.size == 1
+        settled = measure.phase_settled(out_edges, inject, start, stop, SETTLED_PS * 1e-12)
+        late_frames = late_first_frames(signals, start, stop)
+        locked = int(held and settled and lol_rises.size == 0 and late_frames == 0)
+        say(f"lock at {start * 1e6:.3f} us; held {held}, phase settled within {SETTLED_PS} ps {settled},"
+            f" loss of lock {lol_rises.size > 0}, late_first runs {late_frames};"
+            f" measured over {whole} tracker cycles")
+    spe, frames_trimmed = measure.static_phase_error(out_edges, inject, start, stop)
+    say(f"trimmed static phase error {spe * 1e12:+.2f} ps over {frames_trimmed} frames,"
+        f" final trim code {trims[-1][1]}")
+
+    # count word, spur and power
+    valid = measure.rises(signals["count_valid_d"])
+    if valid.size == 0:
+        raise BenchError("the counter never returned a word")
+    count = measure.word_from_vcd(signals, BITS["count"], float(valid[-1]) + period / 2)
+    spur = measure.reference_spur_dbc(out_edges, period, start, stop)
+    measured = (measure.average_power(t, data["i(vdda)"], corner["vdd"], start, stop)
+                + measure.average_power(t, data["i(vddl)"], corner["vdd"], start, stop))
+    say(f"last count {count} of 32")
+
+    # add the logic core's share from OpenSTA
+    from mdll import logic_power
+
+    core = logic_power.core_power(corner["name"], fref)
+    power = measured + core
+    say(f"power {power * 1e3:.3f} mW: macro and the logic's output cells {measured * 1e3:.3f} mW from the"
+        f" supply currents, logic core {core * 1e3:.3f} mW as an OpenSTA estimate on the mapped netlist"
+        f" with {logic_power.liberty(corner['name']).name} at ref_clk {fref / 1e6:.0f} MHz"
+        f" and div32 {fref / 4e6:.2f} MHz")
+
+    return {
+        "steps": t.size,
+        "locked": locked,
+        "spe_untrimmed_ps": f"{abs(spe_untrimmed) * 1e12:.3f}",
+        "spe_ps": f"{abs(spe) * 1e12:.3f}",
+        "count_error": abs(count - 32),
+        "spur_dbc": f"{spur:.2f}",
+        "power_mw": f"{power * 1e3:.3f}",
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="bromdll benches")
+    parser.add_argument("bench", choices=["blocks", "loop"])
+    args = parser.parse_args()
+    started = time.time()
+    try:
+        {"blocks": blocks, "loop": loop}[args.bench]()
+    except (spice.SimulationError, measure.MeasurementError, BenchError) as error:
+        say(f"bench {args.bench} failed: {error}")
+        return 1
+    say(f"bench {args.bench} took {time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Not x4} -320 -280 0 0 0.5 0.5 {}
+T {Drawn by scripts/schematics/ring.py. Edit the script, not this file.} -320 -240 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -180 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 -160 0 0 {name=p3 lab=a}
+C {opin.sym} -300 -140 0 0 {name=p4 lab=y}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 30 0 1 {name=l1 lab=y}
+C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l3 lab=a}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
+T {speed: Lmin} 70 -10 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=y}
+C {lab_pin.sym} 380 30 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 340 0 0 0 {name=l7 lab=a}
+C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
+T {speed: Lmin} 430 -10 0 0 0.18 0.18 {}

@@ -1,0 +1,1 @@
+"""bromdll bench library"""

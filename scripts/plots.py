@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""bromdll plots"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import mdll_bench  # noqa: E402
+from mdll import measure, spice  # noqa: E402
+
+
+def tuning(runs, output):
+    """Ring frequency against vctrl for every band at every corner, from the blocks bench runs."""
+    corners = [name for name in ("slow", "typical", "fast") if (runs / f"bench-{name}").is_dir()]
+    if not corners:
+        raise SystemExit(f"no blocks bench runs under {runs}")
+    figure, axes = plt.subplots(1, len(corners), figsize=(4 * len(corners), 3.6), sharey=True)
+    axes = np.atleast_1d(axes)
+    for axis, corner in zip(axes, corners):
+        for band in mdll_bench.BANDS:
+            path = runs / f"bench-{corner}" / f"ring_tune_b{band}" / "ring_tune.data"
+            rates = mdll_bench.plateau_rates(measure.read_wrdata(path), spice.corners()[corner]["vdd"])
+            axis.plot(mdll_bench.VCTRL_LEVELS, rates / 1e6, marker=".", label=f"band {band}")
+        axis.axhspan(600, 760, color="0.9", zorder=0)
+        axis.set_title(f"{corner} (schematic)")
+        axis.set_xlabel("vctrl (V)")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("ring frequency (MHz)")
+    axes[-1].legend(fontsize=6, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def lock(folder, output):
+    """Control voltage, output period and the logic's codes through a loop run."""
+    data = measure.read_wrdata(folder / "loop.data")
+    signals = measure.read_vcd(folder / "loop.vcd")
+    time = data["time"]
+    vdd = float(np.max(data["v(ref_in)"]))
+    edges = measure.crossings(time, data["v(clk_out)"], vdd / 2)
+    changes = mdll_bench.code_changes(signals, mdll_bench.BITS["trim"])
+    lock_rises = measure.rises(signals["lock_d"])
+
+    figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
+    step = max(1, time.size // 20000)
+    axes[0].plot(time[::step] * 1e6, data["v(xdut.vctrl)"][::step], linewidth=0.6)
+    axes[0].set_ylabel("vctrl (V)")
+    axes[1].plot(edges[1:] * 1e6, np.diff(edges) * 1e12, ".", markersize=1)
+    axes[1].set_ylabel("output period (ps)")
+    periods = np.diff(edges) * 1e12
+    axes[1].set_ylim(0.8 * np.percentile(periods, 1), 1.2 * np.percentile(periods, 99))
+    times = [change[0] * 1e6 for change in changes] + [time[-1] * 1e6]
+    codes = [change[1] for change in changes]
+    axes[2].step(times[:-1], codes, where="post")
+    axes[2].set_ylabel("trim code")
+    axes[2].set_xlabel("time (us)")
+    for axis in axes:
+        for rise in lock_rises:
+            axis.axvline(rise * 1e6, color="tab:green", linewidth=0.8)
+        axis.grid(True, linewidth=0.3)
+    status = "green: lock" if lock_rises.size else "lock never set"
+    axes[0].set_title(f"closed loop on transistors (schematic), typical; {status}")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="bromdll plots")
+    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("source", type=Path)
+    parser.add_argument("output", type=Path)
+    args = parser.parse_args()
+    print(f"plotting {args.kind} from {args.source}", flush=True)
+    {"tuning": tuning, "lock": lock}[args.kind](args.source, args.output)
+    print(f"wrote {args.output}")
+
+
+if __name__ == "__main__":
+    main()
