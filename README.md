@@ -28,17 +28,18 @@ sampler, declares lock and reports the count to the chip's tester.
 Every figure below comes from the schematic netlists with estimated wire loads, in the
 blocks and loop benches that `signoff run signoff/mdll.toml` calls. Nothing here is from a
 model or an extracted layout yet. The figures are from the CI run described under
-"Run time", and the same runs are reproduced by `make plots` and `make run`.
+"Run time". The two plots come from runs of the same benches at the same commit on this
+machine, outside CI (`make plots` and `make run` repeat them).
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 445.0 | 383.8 | 542.5 | met |
-| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1137.0 | 927.7 | 1457.0 | met |
-| band_overlap | at least 15 % | 47.6 | 27.2 | 69.8 | met |
-| static_phase_error, after trim | at most 25 ps | 23.5 | 36.2 | see CI | pending |
-| static_phase_error_untrimmed | reported | 81.7 | 93.1 | see CI | reported |
-| reference_spur | at most -30 dBc | -33.6 | -29.2 | see CI | pending |
-| transistor_count, 128-cycle count | at most 1 count off | 0 | 0 | see CI | met |
+| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 444.9 | 384.0 | 542.2 | met |
+| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1137.0 | 928.0 | 1456.7 | met |
+| band_overlap | at least 15 % | 47.6 | 27.2 | 69.9 | met |
+| static_phase_error, after trim (magnitude) | at most 25 ps | 22.6 | 44.7 | 46.3 | pending |
+| static_phase_error_untrimmed | reported | 81.4 | 93.0 | 75.8 | reported |
+| reference_spur | at most -30 dBc | -34.0 | -27.9 | -31.3 | pending |
+| transistor_count, 128-cycle count | at most 1 count off | 0 | 0 | 0 | met |
 | power, typical only | at most 10 mW | 2.43 | | | met |
 | lock_typical, lock_corners | locked = 1 | 0 | 0 | 0 | pending |
 
@@ -48,7 +49,7 @@ the mapped netlist at the run's clock rates without a clock tree or wiring.
 
 The loop does not lock yet. It pulls in from its preset, the trim search runs on the sampler
 and the counter reads 32, but the tracker never reverses, so the logic never sets lock, and
-the static phase error after the trim is still above its limit at the slow corner. The
+the static phase error after the trim is still above its limit at the slow and fast corners. The
 pending list, `signoff/pending`, gives each open row with its best figure, and the design
 notes in `doc/notes/` give the faults found so far.
 
@@ -62,13 +63,16 @@ runt in any of them at any corner, and late reaches the detector after fb_g in e
 
 ### Run time
 
-The CI run is being timed.
+The whole of `.ci/run` took 2152 s (36 minutes) on a clean clone on this 8-core machine,
+at the commit that introduced these results. The six bench runs (blocks and loop at three
+corners) run in parallel, so the fast corner's loop bench, 2118 s, sets the time. Each loop
+run simulates 268 reference frames with the fast trim sequence.
 
 | Corner | Reference | Frames | Time steps | ngspice wall time |
 |---|---|---|---|---|
-| typical | 85 MHz | 268 | 118145 | 1135 s |
-| slow | 95 MHz | 268 | 115348 | 1002 s |
-| fast | 75 MHz | 268 | see CI | see CI |
+| typical | 85 MHz | 268 | 118258 | 1569 s |
+| slow | 95 MHz | 268 | 115394 | 1439 s |
+| fast | 75 MHz | 268 | 123348 | 1767 s |
 
 
 ## Using it
