@@ -118,7 +118,7 @@ specification alone. Each names where it stands in this design.
      - A late_first frame pumps down by a bounded pulse. The ring's ref_g output also
        rises on late, so the detector compares a late frame like any other and pumps down
        for the timeout. The detector's own late input is held low.
-     - Seen in the transistor loop at typical before the fix: the ring overshot to about
+     - Seen in the transistor loop at typical (loop bench, schematic) before the fix: the ring overshot to about
        270 ps a frame fast and stayed in a false lock with late winning every frame (design
        note "Acquisition overshoot into a false lock"). With the fix the same start pulled
        back and locked. The acquisition step and the model's sweep of starting phase and

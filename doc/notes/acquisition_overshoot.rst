@@ -21,3 +21,5 @@ This is the first case of the second reading of the plan, seen in the transistor
 ring's ref_g output now rises on late as well as on the reference, and the detector's own
 late input is held low. A late frame is then compared like any other and pumps down for the
 timeout (about 75 ps a frame at typical), so a ring that overshoots is pulled back.
+
+The figures are from loop bench runs at typical on the schematic netlists, before and after the fix, outside CI.

@@ -9,3 +9,5 @@ out, and with the ring 2% fast every 128-cycle window read 33 where the true rat
 The gate now opens on a fixed grid of reference cycles (the window plus 24 cycles), whatever
 the return of the last word. The logic unit bench checks the mean over 40 windows (32.625
 against 32.64) as well as each window's range.
+
+The figures are from the logic unit bench, an RTL simulation in Verilator; no analog netlist or model is involved.

@@ -15,3 +15,5 @@ fell to +70 ps in the same run (+61 ps with 4 um devices, at a ring 4% slower).
 
 A full match needs the pull-up stack to leave n1 in the same way for both edges. That is not
 done yet, and the pending list carries the static phase error with its figures.
+
+The figures are from loop bench runs at typical on the schematic netlists, outside CI, with the multiplexer's pull-up devices at 11, 6 and 4 um.

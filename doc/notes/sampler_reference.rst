@@ -11,3 +11,5 @@ The sampler now compares ref_g with fb_g, which passes the same two gates, so it
 detector's own zero and the trim cancels the pump's offset. What is left is the path mismatch
 between the multiplexer and the detector gates (the design note "Injected edge slowed by the
 multiplexer's pull-up node").
+
+The figures are from loop bench runs at typical on the schematic netlists, outside CI.

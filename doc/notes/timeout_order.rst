@@ -23,3 +23,5 @@ driven by fb, now opens the branch as soon as fb falls, the same way the fb bran
 
 The ring edge runs of the blocks bench print the order of late and fb_g in every window and
 the timeout as the shift of n1 against its own delay from fb.
+
+The figures are from loop bench runs and ring edge runs at typical on the schematic netlists, outside CI.

@@ -19,3 +19,5 @@ in the transistor loop.
 
 Each control level is now held for 30 ns and the frequency is read over the second half.
 The runs of the blocks bench and the loop bench's band search use the same table.
+
+The figures are from ring tuning runs and a loop bench run at typical on the schematic netlists, outside CI.
