@@ -22,13 +22,6 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 		-o $(CURDIR)/build/cells -N $*.spice $< > build/cells/$*.xschem.log 2>&1
 	@test -s $@ || { cat build/cells/$*.xschem.log; exit 1; }
 
-# redraw the generated schematics and symbols in cells/
-.PHONY: schematics
-schematics:
-	for script in $(filter-out %_sheet.py,$(wildcard scripts/schematics/*.py)); do \
-		$(PYTHON) $$script || exit 1; \
-	done
-
 # one bench deck at one corner: make sim DECK=benches/decks/ring_tune.sp CORNER=typical
 sim: netlists
 	$(PYTHON) -m mdll.sim $(DECK) --corner $(or $(CORNER),typical)

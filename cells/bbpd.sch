@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {bbpd: StrongARM sampler of fb against ref, SR latch} -400 -700 0 0 0.4 0.4 {}
-T {Drawn by scripts/schematics/bbpd.py. Edit the script, not this file.} -400 -740 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -620 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -380 -600 0 0 {name=p2 lab=vss}
 C {ipin.sym} -380 -580 0 0 {name=p3 lab=ref}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {bias: beta multiplier with start-up and v_low divider} -520 -260 0 0 0.5 0.5 {}
-T {Drawn by scripts/schematics/bias.py. Edit the script, not this file.} -520 -210 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -160 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -500 -130 0 0 {name=p2 lab=vss}
 C {ipin.sym} -500 -100 0 0 {name=p3 lab=bias_en}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by scripts/schematics/dividers.py. Edit the script, not this file.} -1000 -800 0 0 0.25 0.25 {}
 C {iopin.sym} -1000 -600 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -1000 -570 0 0 {name=p_vss lab=vss}
 C {ipin.sym} -1000 -540 0 0 {name=p_in lab=in}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {pfd: tri-state detector, reset width set by a starved pfet} -400 -120 0 0 0.5 0.5 {}
-T {Drawn by scripts/schematics/pfd.py. Edit the script, not this file.} -400 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 60 0 0 {name=p3 lab=ref_g}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Five-stage starved ring with reference injection} -320 -520 0 0 0.5 0.5 {}
-T {Drawn by scripts/schematics/ring.py. Edit the script, not this file.} -320 -480 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -420 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -400 0 0 {name=p3 lab=vctrl}

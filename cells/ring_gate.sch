@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Gated nand} -320 -360 0 0 0.5 0.5 {}
-T {Drawn by scripts/schematics/ring.py. Edit the script, not this file.} -320 -320 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -280 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=a}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {Nand2 x4} -320 -300 0 0 0.5 0.5 {}
-T {Drawn by scripts/schematics/ring.py. Edit the script, not this file.} -320 -260 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -220 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -200 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -180 0 0 {name=p3 lab=a}

@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by scripts/schematics/dividers.py. Edit the script, not this file.} -400 -480 0 0 0.25 0.25 {}
 T {p latch, first half} -40 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mya W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

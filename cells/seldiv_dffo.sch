@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Drawn by scripts/schematics/dividers.py. Edit the script, not this file.} -400 -580 0 0 0.25 0.25 {}
 T {The output latch is clocked by fb, not clk, to save the clock inverter delay} -40 -520 0 0 0.25 0.25 {}
 T {in count8. Its master on clk closes before d moves, so the overlap at fb falling is safe.} -40 -490 0 0 0.25 0.25 {}
 T {p latch on clk, first half} -40 -420 0 0 0.25 0.25 {}

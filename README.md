@@ -94,26 +94,10 @@ pending list, `signoff/pending`, which `make test` prints after every run.
 
 ## Schematics
 
-Every schematic and symbol in `cells/` is drawn by a Python script in `scripts/schematics/`,
-and each schematic names its script in a line of text at the top of the sheet. To change a
-device size, a net or a placement, you edit the script and run `make schematics`, which
-redraws all cells in place, then `make netlists` as usual. Do not edit a generated schematic
-in xschem, because `tests/test_schematics.py` (part of `make test`) draws every cell again
-into a temporary folder and fails when a file in `cells/` differs from the script's output,
-when a script fails, or when a file is missing.
-
-| Script | Cells |
-|---|---|
-| `ring.py` | `ring` and its `ring_*` parts |
-| `pump.py` | `pump` |
-| `pfd.py` | `pfd` |
-| `bias.py` | `bias` |
-| `bbpd.py` | `bbpd` |
-| `dividers.py` | `seldiv`, `seldiv_dff`, `seldiv_dffc`, `seldiv_dffo`, `div4`, `div4_dff`, `outbuf` |
-
-The `*_sheet.py` modules beside them write the xschem files. A script given a folder writes
-there instead of `cells/`, so you can look at a change first
-(`python3 scripts/schematics/ring.py /tmp/ring`).
+The sheets in `cells/` are the source of every block. Edit them in xschem with the kit's
+rcfile and `cells/` on the library path, then run `make netlists`. Each device carries the
+reason for its size as text beside it, and estimated wire loads sit on named capacitors set
+from one `wire_load` parameter per block.
 
 ## Layout of the project
 
