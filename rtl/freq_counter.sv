@@ -1,7 +1,7 @@
 // Ring frequency counter
 
 module freq_counter #(
-  parameter int unsigned START_WAIT   = 32,
+  parameter int unsigned START_WAIT   = 16,
   parameter int unsigned CLOSE_CYCLES = 24,
   parameter int unsigned TIMEOUT      = 255
 ) (
@@ -58,7 +58,9 @@ module freq_counter #(
 
   // Gate and capture, ref domain
   // The first window waits START_WAIT cycles so that the div32 reset has been
-  // released before the gate opens. Windows then start on a fixed grid of
+  // released before the gate opens. That release takes two div32 edges, 8 ref
+  // cycles at rate, and 16 still covers a ring at under half its rate, slower
+  // than any band at v_low. Windows then start on a fixed grid of
   // 2^log2_window + CLOSE_CYCLES ref cycles, because reopening on the returned
   // toggle would tie the gate to the div32 phase and bias the rounding of the
   // count. A missing div32 ends the wait after TIMEOUT cycles with a count of

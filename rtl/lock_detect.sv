@@ -26,7 +26,8 @@ module lock_detect (
   assign count_bad  = count_valid && !count_good;
 
   // Once asserted, lock drops only through lol or a new search. A count
-  // outside the window while locked also sets lol.
+  // outside the window while locked also sets lol, which holds until the
+  // next search.
   assign lock_ready = search_done && reversals >= 2'd2 && !end_code && !drift && !late_first;
   assign lost       = lock && (end_code || drift || late_first || count_bad);
 
@@ -39,7 +40,9 @@ module lock_detect (
       if (count_valid)
         count_ok <= count_good;
 
-      if (lost)
+      if (!search_done)
+        lol <= 1'b0;
+      else if (lost)
         lol <= 1'b1;
 
       if (lost || lol || !search_done)

@@ -2,28 +2,38 @@
 // Co-simulation wrapper
 
 module mdll_cosim (
-  input  logic [9:0]  inputs,
-  output logic [28:0] outputs
+  input  logic [27:0] inputs,
+  output logic [31:0] outputs
 );
 
+  // The bench has no use for read data.
+  // verilator lint_off UNUSEDSIGNAL
+  logic [15:0] read_data;
+  // verilator lint_on UNUSEDSIGNAL
+
   mdll_logic core (
-    .rst_n       (inputs[9]),
-    .ref_clk     (inputs[8]),
-    .div32       (inputs[7]),
-    .bb          (inputs[6]),
-    .early       (inputs[5]),
-    .late_first  (inputs[4]),
-    .band_preset (inputs[3:1]),
-    .trim_fast   (inputs[0]),
-    .band        (outputs[28:26]),
-    .trim        (outputs[25:21]),
-    .inj_en      (outputs[20]),
-    .pump_on     (outputs[19]),
-    .clamp       (outputs[18]),
-    .bias_en     (outputs[17]),
-    .lock        (outputs[16]),
-    .lol         (outputs[15]),
-    .search_done (outputs[14]),
+    .rst_n       (inputs[27]),
+    .ref_clk     (inputs[26]),
+    .div32       (inputs[25]),
+    .bb          (inputs[24]),
+    .early       (inputs[23]),
+    .late_first  (inputs[22]),
+    .reg_clk     (inputs[21]),
+    .reg_en      (inputs[20]),
+    .reg_we      (inputs[19]),
+    .reg_addr    (inputs[18:16]),
+    .reg_wdata   (inputs[15:0]),
+    .reg_rdata   (read_data),
+    .band        (outputs[31:29]),
+    .trim        (outputs[28:24]),
+    .inj_en      (outputs[23]),
+    .pump_on     (outputs[22]),
+    .clamp       (outputs[21]),
+    .bias_en     (outputs[20]),
+    .lock        (outputs[19]),
+    .lol         (outputs[18]),
+    .search_done (outputs[17]),
+    .step        (outputs[16:14]),
     .count       (outputs[13:1]),
     .count_valid (outputs[0])
   );

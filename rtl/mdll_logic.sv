@@ -1,20 +1,20 @@
 // bromdll logic top
 
 module mdll_logic #(
-  parameter int unsigned SETTLE_START = 96,
-  parameter logic [3:0]  LOG2_WINDOW  = 4'd7
+  parameter logic [3:0] LOG2_WINDOW = 4'd7
 ) (
   input  logic        rst_n,
   input  logic        ref_clk,
   input  logic        div32,
   input  logic        bb,
-  // verilator lint_off UNUSEDSIGNAL
-  // early is read by the acquisition step of the full sequencer.
   input  logic        early,
-  // verilator lint_on UNUSEDSIGNAL
   input  logic        late_first,
-  input  logic [2:0]  band_preset,
-  input  logic        trim_fast,
+  input  logic        reg_clk,
+  input  logic        reg_en,
+  input  logic        reg_we,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
   output logic [2:0]  band,
   output logic [4:0]  trim,
   output logic        inj_en,
@@ -24,6 +24,7 @@ module mdll_logic #(
   output logic        lock,
   output logic        lol,
   output logic        search_done,
+  output logic [2:0]  step,
   output logic [12:0] count,
   output logic        count_valid
 );
@@ -32,12 +33,33 @@ module mdll_logic #(
 
   logic       ref_rst_n;
   logic       div32_rst_n;
-  logic       bb_sync;
-  logic       late_first_sync;
-  logic       trim_start;
+  logic       reg_rst_n;
+  logic       bb_frame;
+  logic       early_frame;
+  logic       late_first_frame;
+  logic       enable;
+  logic       restart;
+  logic       control_trim_manual;
+  logic       control_trim_step;
+  logic [2:0] control_band;
+  logic [4:0] control_trim;
+  logic       trim_run;
+  logic       trim_manual;
+  logic       short_mode;
+  logic [4:0] manual_trim;
   logic [1:0] reversals;
   logic       end_code;
   logic       drift;
+
+  // The monitor and the loss-of-reference detector will read these settings.
+  // verilator lint_off UNUSEDSIGNAL
+  logic        monitor_on;
+  logic        lor_on;
+  logic        band_manual;
+  logic [3:0]  window_log2;
+  logic [12:0] limit_low;
+  logic [12:0] limit_high;
+  // verilator lint_on UNUSEDSIGNAL
 
   // Release reset per domain
   reset_sync ref_reset (
@@ -52,45 +74,92 @@ module mdll_logic #(
     .rst_sync_n (div32_rst_n)
   );
 
-  // Synchronise the frame flags
-  sync_bit bb_synchroniser (
-    .clk   (ref_clk),
-    .rst_n (ref_rst_n),
-    .d     (bb),
-    .q     (bb_sync)
+  reset_sync reg_reset (
+    .clk        (reg_clk),
+    .rst_n      (rst_n),
+    .rst_sync_n (reg_rst_n)
   );
 
-  sync_bit late_first_synchroniser (
-    .clk   (ref_clk),
-    .rst_n (ref_rst_n),
-    .d     (late_first),
-    .q     (late_first_sync)
+  // Sample the frame flags together
+  frame_flags flags (
+    .clk              (ref_clk),
+    .rst_n            (ref_rst_n),
+    .bb               (bb),
+    .early            (early),
+    .late_first       (late_first),
+    .bb_frame         (bb_frame),
+    .early_frame      (early_frame),
+    .late_first_frame (late_first_frame)
+  );
+
+  // Registers
+  regs registers (
+    .reg_clk     (reg_clk),
+    .reg_rst_n   (reg_rst_n),
+    .reg_en      (reg_en),
+    .reg_we      (reg_we),
+    .reg_addr    (reg_addr),
+    .reg_wdata   (reg_wdata),
+    .reg_rdata   (reg_rdata),
+    .ref_clk     (ref_clk),
+    .ref_rst_n   (ref_rst_n),
+    .step        (step),
+    .band        (band),
+    .trim        (trim),
+    .count       (count),
+    .lock        (lock),
+    .lol         (lol),
+    .lor         (1'b0),
+    .rate_error  (1'b0),
+    .cal_fail    (1'b0),
+    .enable      (enable),
+    .restart     (restart),
+    .monitor_on  (monitor_on),
+    .lor_on      (lor_on),
+    .band_manual (band_manual),
+    .trim_manual (control_trim_manual),
+    .trim_step   (control_trim_step),
+    .manual_band (control_band),
+    .manual_trim (control_trim),
+    .window_log2 (window_log2),
+    .limit_low   (limit_low),
+    .limit_high  (limit_high)
   );
 
   // Start-up steps
-  sequencer #(
-    .SETTLE_START (SETTLE_START)
-  ) start_up (
-    .clk        (ref_clk),
-    .rst_n      (ref_rst_n),
-    .trim_fast  (trim_fast),
-    .bias_en    (bias_en),
-    .clamp      (clamp),
-    .inj_en     (inj_en),
-    .pump_on    (pump_on),
-    .trim_start (trim_start)
+  sequencer start_up (
+    .clk                 (ref_clk),
+    .rst_n               (ref_rst_n),
+    .enable              (enable),
+    .restart             (restart),
+    .control_trim_manual (control_trim_manual),
+    .control_trim_step   (control_trim_step),
+    .control_band        (control_band),
+    .control_trim        (control_trim),
+    .search_done         (search_done),
+    .step                (step),
+    .bias_en             (bias_en),
+    .clamp               (clamp),
+    .inj_en              (inj_en),
+    .pump_on             (pump_on),
+    .trim_run            (trim_run),
+    .trim_manual         (trim_manual),
+    .short_mode          (short_mode),
+    .band                (band),
+    .manual_trim         (manual_trim)
   );
-
-  assign band = band_preset;
 
   // Offset trim
   trim_search trim_loop (
     .clk         (ref_clk),
     .rst_n       (ref_rst_n),
-    .start       (trim_start),
-    .trim_fast   (trim_fast),
-    .bb          (bb_sync),
-    .late_first  (late_first_sync),
+    .start       (trim_run),
+    .short_mode  (short_mode),
+    .manual      (trim_manual),
+    .manual_code (manual_trim),
+    .bb          (bb_frame),
+    .early       (early_frame),
+    .late_first  (late_first_frame),
     .trim        (trim),
     .search_done (search_done),
     .reversals   (reversals),
@@ -120,7 +189,7 @@ module mdll_logic #(
     .reversals   (reversals),
     .end_code    (end_code),
     .drift       (drift),
-    .late_first  (late_first_sync),
+    .late_first  (late_first_frame),
     .lock        (lock),
     .lol         (lol)
   );

@@ -1,54 +1,115 @@
 // Start-up sequencer
 
 module sequencer #(
-  parameter int unsigned RELEASE_FRAMES    = 16,
-  parameter int unsigned SETTLE_START      = 96,
-  parameter int unsigned SETTLE_START_FAST = 24
+  parameter int unsigned BIAS_FRAMES       = 16,
+  parameter int unsigned HOLD_FRAMES       = 96,
+  parameter int unsigned HOLD_FRAMES_SHORT = 40
 ) (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic trim_fast,
-  output logic bias_en,
-  output logic clamp,
-  output logic inj_en,
-  output logic pump_on,
-  output logic trim_start
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       restart,
+  input  logic       control_trim_manual,
+  input  logic       control_trim_step,
+  input  logic [2:0] control_band,
+  input  logic [4:0] control_trim,
+  input  logic       search_done,
+  output logic [2:0] step,
+  output logic       bias_en,
+  output logic       clamp,
+  output logic       inj_en,
+  output logic       pump_on,
+  output logic       trim_run,
+  output logic       trim_manual,
+  output logic       short_mode,
+  output logic [2:0] band,
+  output logic [4:0] manual_trim
 );
 
-  localparam int unsigned LAST_FRAME = RELEASE_FRAMES + SETTLE_START;
-  localparam int unsigned FRAME_BITS = $clog2(LAST_FRAME + 1);
+  // Step codes, as read in STATUS
+  localparam logic [2:0] OFF     = 3'd0;
+  localparam logic [2:0] BIAS    = 3'd1;
+  localparam logic [2:0] ACQUIRE = 3'd3;
+  localparam logic [2:0] TRIM    = 3'd4;
+  localparam logic [2:0] TRACK   = 3'd5;
+
+  localparam int unsigned FRAME_BITS = $clog2(HOLD_FRAMES + 1);
 
   logic [FRAME_BITS-1:0] frames;
-  logic [FRAME_BITS-1:0] start_frame;
+  logic [FRAME_BITS-1:0] hold_last;
 
-  assign start_frame = trim_fast ? FRAME_BITS'(RELEASE_FRAMES + SETTLE_START_FAST)
-                                 : FRAME_BITS'(LAST_FRAME);
+  assign hold_last = short_mode ? FRAME_BITS'(HOLD_FRAMES_SHORT - 1)
+                                : FRAME_BITS'(HOLD_FRAMES - 1);
 
-  // The loop starts from a preset control voltage, so nothing clamps it yet
+  // Nothing clamps vctrl in this sequence, because every run starts from a
+  // preset control voltage and the band is set by hand.
   assign clamp = 1'b0;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      frames     <= '0;
-      bias_en    <= 1'b0;
-      inj_en     <= 1'b0;
-      pump_on    <= 1'b0;
-      trim_start <= 1'b0;
+      step        <= OFF;
+      frames      <= '0;
+      bias_en     <= 1'b0;
+      inj_en      <= 1'b0;
+      pump_on     <= 1'b0;
+      trim_run    <= 1'b0;
+      trim_manual <= 1'b0;
+      short_mode  <= 1'b0;
+      band        <= 3'd4;
+      manual_trim <= 5'd16;
+    end else if (!enable) begin
+      step     <= OFF;
+      frames   <= '0;
+      bias_en  <= 1'b0;
+      inj_en   <= 1'b0;
+      pump_on  <= 1'b0;
+      trim_run <= 1'b0;
+    end else if (step == OFF || restart) begin
+      // Start with the control values of this moment
+      // bias_en stays high through a restart.
+      step        <= BIAS;
+      frames      <= '0;
+      bias_en     <= 1'b1;
+      inj_en      <= 1'b0;
+      pump_on     <= 1'b0;
+      trim_run    <= 1'b0;
+      trim_manual <= control_trim_manual;
+      short_mode  <= control_trim_step;
+      band        <= control_band;
+      manual_trim <= control_trim;
     end else begin
-      bias_en <= 1'b1;
+      case (step)
+        // Close the loop
+        BIAS: begin
+          frames <= frames + 1'b1;
+          if (frames == FRAME_BITS'(BIAS_FRAMES - 1)) begin
+            step    <= ACQUIRE;
+            frames  <= '0;
+            inj_en  <= 1'b1;
+            pump_on <= 1'b1;
+          end
+        end
 
-      if (frames != FRAME_BITS'(LAST_FRAME))
-        frames <= frames + 1'b1;
+        // Hold the trim at mid-scale while the loop pulls in
+        ACQUIRE: begin
+          frames <= frames + 1'b1;
+          if (frames == hold_last) begin
+            step     <= TRIM;
+            frames   <= '0;
+            trim_run <= 1'b1;
+          end
+        end
 
-      // Close the loop
-      if (frames == FRAME_BITS'(RELEASE_FRAMES)) begin
-        inj_en  <= 1'b1;
-        pump_on <= 1'b1;
-      end
+        TRIM: begin
+          if (search_done)
+            step <= TRACK;
+        end
 
-      // Start the trim search
-      if (frames >= start_frame)
-        trim_start <= 1'b1;
+        TRACK: ;
+
+        // Leave an unused state through a fresh start
+        default: step <= OFF;
+      endcase
     end
   end
 

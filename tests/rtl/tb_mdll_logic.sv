@@ -4,7 +4,24 @@
 module tb_mdll_logic;
 
   localparam int REF_PERIOD = 11760;
-  localparam int LAG = 3;
+  localparam int REG_PERIOD = 20000;
+
+  localparam logic [2:0] CONTROL = 3'd0;
+  localparam logic [2:0] MANUAL  = 3'd1;
+  localparam logic [2:0] STATUS  = 3'd5;
+  localparam logic [2:0] CODES   = 3'd6;
+  localparam logic [2:0] COUNT   = 3'd7;
+
+  // CONTROL words: enable, monitor_on and lor_on, then the options
+  localparam logic [15:0] RUN       = 16'h000D;
+  localparam logic [15:0] RESTART   = 16'h0002;
+  localparam logic [15:0] PRESET    = 16'h0060;
+
+  localparam logic [2:0] STEP_OFF     = 3'd0;
+  localparam logic [2:0] STEP_BIAS    = 3'd1;
+  localparam logic [2:0] STEP_ACQUIRE = 3'd3;
+  localparam logic [2:0] STEP_TRIM    = 3'd4;
+  localparam logic [2:0] STEP_TRACK   = 3'd5;
 
   logic        rst_n = 1'b0;
   logic        ref_clk = 1'b0;
@@ -12,8 +29,12 @@ module tb_mdll_logic;
   logic        bb = 1'b0;
   logic        early = 1'b0;
   logic        late_first = 1'b0;
-  logic [2:0]  band_preset = 3'd5;
-  logic        trim_fast = 1'b0;
+  logic        reg_clk = 1'b0;
+  logic        reg_en = 1'b0;
+  logic        reg_we = 1'b0;
+  logic [2:0]  reg_addr = '0;
+  logic [15:0] reg_wdata = '0;
+  logic [15:0] reg_rdata;
   logic [2:0]  band;
   logic [4:0]  trim;
   logic        inj_en;
@@ -23,16 +44,27 @@ module tb_mdll_logic;
   logic        lock;
   logic        lol;
   logic        search_done;
+  logic [2:0]  step;
   logic [12:0] count;
   logic        count_valid;
 
-  real        div_period = 4.0 * REF_PERIOD;
-  int         flip_code = 16;
-  bit         force_late = 1'b0;
-  logic [4:0] applied [LAG];
-  int         failures = 0;
-  int         checks = 0;
-  longint     frame = 0;
+  // Loop model
+  // The error in LSB settles towards zero_code - trim by beta a frame, and the
+  // sampler reads bb = 1 when it is negative.
+  real    beta = 0.35;
+  real    zero_code = 16.5;
+  real    error = 0.0;
+  real    div_period = 4.0 * REF_PERIOD;
+  int     early_frames = 0;
+  int     early_cycle = 1;
+  bit     force_late = 1'b0;
+  longint frame = 0;
+  longint reset_frame = 0;
+  longint first_count_frame = -1;
+  bit     bias_dropped = 1'b0;
+
+  int failures = 0;
+  int checks = 0;
 
   mdll_logic dut (
     .rst_n       (rst_n),
@@ -41,8 +73,12 @@ module tb_mdll_logic;
     .bb          (bb),
     .early       (early),
     .late_first  (late_first),
-    .band_preset (band_preset),
-    .trim_fast   (trim_fast),
+    .reg_clk     (reg_clk),
+    .reg_en      (reg_en),
+    .reg_we      (reg_we),
+    .reg_addr    (reg_addr),
+    .reg_wdata   (reg_wdata),
+    .reg_rdata   (reg_rdata),
     .band        (band),
     .trim        (trim),
     .inj_en      (inj_en),
@@ -52,12 +88,14 @@ module tb_mdll_logic;
     .lock        (lock),
     .lol         (lol),
     .search_done (search_done),
+    .step        (step),
     .count       (count),
     .count_valid (count_valid)
   );
 
   // Clocks
   always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
+  always #(REG_PERIOD / 2) reg_clk = ~reg_clk;
 
   initial begin
     #(REF_PERIOD / 3);
@@ -67,15 +105,28 @@ module tb_mdll_logic;
     end
   end
 
-  // Loop model and frame count
-  always @(posedge ref_clk) begin
-    #(REF_PERIOD / 10);
+  // Count reference edges
+  always @(posedge ref_clk)
     frame++;
-    for (int stage = LAG - 1; stage > 0; stage--)
-      applied[stage] = applied[stage - 1];
-    applied[0] = trim;
-    bb = int'(applied[LAG - 1]) > flip_code;
+
+  // Update the loop once a frame
+  // The flags change 1 ns after the reference edge, inside the 3 ns in which
+  // the ring and the sampler settle them.
+  always @(posedge ref_clk) begin
+    bit is_early;
+    #1000;
+    error += beta * (zero_code - real'(trim) - error);
+    is_early = (frame % early_cycle) < early_frames;
+    early = is_early;
+    bb = is_early ? 1'b1 : error < 0.0;
     late_first = force_late;
+  end
+
+  // Note the first count after reset
+  always @(posedge ref_clk) begin
+    #2;
+    if (count_valid && first_count_frame < 0)
+      first_count_frame = frame - reset_frame;
   end
 
   task automatic check(string name, bit ok);
@@ -93,149 +144,316 @@ module tb_mdll_logic;
     #1;
   endtask
 
+  task automatic reg_write(logic [2:0] address, logic [15:0] data);
+    @(negedge reg_clk);
+    reg_en = 1'b1;
+    reg_we = 1'b1;
+    reg_addr = address;
+    reg_wdata = data;
+    @(negedge reg_clk);
+    reg_en = 1'b0;
+    reg_we = 1'b0;
+    reg_wdata = '0;
+  endtask
+
+  task automatic reg_read(logic [2:0] address, output logic [15:0] data);
+    @(negedge reg_clk);
+    reg_en = 1'b1;
+    reg_we = 1'b0;
+    reg_addr = address;
+    @(negedge reg_clk);
+    reg_en = 1'b0;
+    data = reg_rdata;
+  endtask
+
   function automatic bit outputs_known();
-    return (^{band, trim, inj_en, pump_on, clamp, bias_en, lock, lol, search_done, count,
-              count_valid}) !== 1'bx;
+    return (^{band, trim, inj_en, pump_on, clamp, bias_en, lock, lol, search_done, step, count,
+              count_valid, reg_rdata}) !== 1'bx;
   endfunction
 
-  function automatic logic flag(string name);
-    if (name == "bias_en")
-      return bias_en;
-    else if (name == "inj_en")
-      return inj_en;
-    else if (name == "search_done")
-      return search_done;
-    else if (name == "lock")
-      return lock;
-    else if (name == "lol")
-      return lol;
-    return 1'bx;
+  // Conditions to wait for
+  typedef enum int {
+    BIAS_ON,
+    INJECTION_ON,
+    TRIM_LOADED,
+    TRACKING,
+    LOCKED,
+    LOST
+  } condition_t;
+
+  function automatic bit seen(condition_t condition);
+    case (condition)
+      BIAS_ON:      return bias_en;
+      INJECTION_ON: return inj_en;
+      TRIM_LOADED:  return trim != 5'd16;
+      TRACKING:     return search_done;
+      LOCKED:       return lock;
+      LOST:         return lol;
+      default:      return 1'b0;
+    endcase
   endfunction
 
-  task automatic wait_for(string name, int limit, output longint taken);
-    longint begin_frame = frame;
-    while (flag(name) !== 1'b1 && frame - begin_frame < limit)
+  // Wait for a condition, at most limit frames
+  task automatic wait_frames(condition_t condition, int limit, output longint taken);
+    longint start = frame;
+    while (!seen(condition) && frame - start < limit)
       frames(1);
-    taken = frame - begin_frame;
-    if (flag(name) !== 1'b1) begin
-      $display("  FAIL %s not seen in %0d frames", name, limit);
+    taken = frame - start;
+    if (!seen(condition)) begin
+      $display("  FAIL %s not seen in %0d frames", condition.name(), limit);
       failures++;
     end
   endtask
 
-  task automatic restart(int flip, bit fast, real ratio);
-    flip_code = flip;
-    trim_fast = fast;
+  task automatic loop_at(real zero, real loop_beta, real ratio);
+    zero_code = zero;
+    beta = loop_beta;
     div_period = 4.0 * REF_PERIOD / ratio;
+    error = zero_code - 16.0;
     force_late = 1'b0;
-    for (int stage = 0; stage < LAG; stage++)
-      applied[stage] = 5'd16;
+    early_frames = 0;
+  endtask
+
+  task automatic reset_logic();
     rst_n = 1'b0;
     frames(3);
-    $display("  in reset: band %0d trim %0d inj_en %b pump_on %b clamp %b bias_en %b",
-             band, trim, inj_en, pump_on, clamp, bias_en);
-    $display("            lock %b lol %b search_done %b count %0d count_valid %b",
-             lock, lol, search_done, count, count_valid);
+    $display("  in reset: band %0d trim %0d inj_en %b pump_on %b clamp %b bias_en %b step %0d",
+             band, trim, inj_en, pump_on, clamp, bias_en, step);
+    $display("            lock %b lol %b search_done %b count %0d count_valid %b rdata %h",
+             lock, lol, search_done, count, count_valid, reg_rdata);
     check("outputs known and at reset values in reset",
           outputs_known() && trim == 5'd16 && !clamp && !inj_en && !pump_on && !bias_en &&
-          !lock && !lol && !search_done && !count_valid && band == band_preset);
+          !lock && !lol && !search_done && !count_valid && step == STEP_OFF &&
+          reg_rdata == 16'h0000);
     #(REF_PERIOD / 4);
     rst_n = 1'b1;
+    reset_frame = frame;
+    first_count_frame = -1;
   endtask
 
-  task automatic start_sequence(int flip, bit fast);
+  // Hold lock and watch for any loss
+  task automatic hold_lock(int number, output bit lost, output int low_code,
+                           output int high_code);
+    lost = 1'b0;
+    low_code = trim;
+    high_code = trim;
+    repeat (number) begin
+      frames(1);
+      lost |= lol || !lock;
+      if (trim < low_code) low_code = trim;
+      if (trim > high_code) high_code = trim;
+    end
+  endtask
+
+  // The loop run's sequence: preset band and trim, short counts, restart
+  task automatic preset_run(int preset_band, int preset_trim, real zero, real loop_beta);
+    longint write_frame;
+    longint restart_frame;
     longint taken;
-    longint bias_frame;
-    longint release_frame;
+    longint mark;
+    int     low_code;
+    int     high_code;
+    bit     lost;
+    logic [15:0] data;
 
-    wait_for("bias_en", 8, taken);
-    bias_frame = frame;
-    check($sformatf("bias_en %0d frames after reset release", taken), taken <= 3);
+    loop_at(zero, loop_beta, 1.0);
+    reset_logic();
 
-    wait_for("inj_en", 40, taken);
-    release_frame = frame;
-    check($sformatf("clamp off, injection and pump on %0d frames after bias_en", taken),
-          taken == 16 && !clamp && pump_on && trim == 5'd16);
+    // Write once reg_clk has released its own reset
+    repeat (3) @(posedge reg_clk);
+    reg_write(MANUAL, 16'(preset_band << 8 | preset_trim));
+    reg_write(CONTROL, RUN | PRESET | RESTART);
+    write_frame = frame - reset_frame;
 
-    wait_for("search_done", 1000, taken);
-    check($sformatf("search done on code %0d (want %0d) %0d frames after release", trim, flip,
-                    taken),
-          trim == 5'(flip) && taken == (fast ? 24 + 141 : 96 + 336));
-    check("outputs known after the search", outputs_known());
+    // Restart seen
+    mark = frame;
+    while (dut.start_up.frames != 0 || step != STEP_BIAS || frame == mark)
+      frames(1);
+    while (!(step == STEP_BIAS && dut.start_up.frames == 0))
+      frames(1);
+    restart_frame = frame;
+    $display("  CONTROL written in frame %0d after reset; sequencer restarted in frame %0d",
+             write_frame, restart_frame - reset_frame);
+    check($sformatf("band %0d from MANUAL, bias_en high through the restart", band),
+          band == 3'(preset_band) && bias_en && !bias_dropped && !inj_en);
+
+    wait_frames(INJECTION_ON, 40, taken);
+    check($sformatf("injection and pump on %0d frames after the restart (frame %0d)", taken,
+                    frame - reset_frame),
+          taken == 16 && pump_on && trim == 5'd16 && step == STEP_ACQUIRE);
+
+    wait_frames(TRIM_LOADED, 60, taken);
+    check($sformatf("trim loads the preset %0d %0d frames after injection (frame %0d)", trim,
+                    taken, frame - reset_frame),
+          taken == 41 && trim == 5'(preset_trim) && step == STEP_TRIM);
+
+    wait_frames(TRACKING, 20, taken);
+    check($sformatf("tracker starts %0d frames after the load (frame %0d)", taken,
+                    frame - reset_frame),
+          taken == 12 && trim == 5'(preset_trim));
+    frames(1);
+    check("step reads TRACK", step == STEP_TRACK);
+
+    for (int index = 1; index <= 3; index++) begin
+      logic [4:0] code = trim;
+      mark = frame;
+      while (trim == code && frame - mark < 40)
+        frames(1);
+      $display("  tracker step %0d to code %0d in frame %0d, %0d frames after the last, reversals %0d",
+               index, trim, frame - reset_frame, frame - mark, dut.reversals);
+    end
+
+    wait_frames(LOCKED, 200, taken);
+    check($sformatf("lock in frame %0d with count %0d; first count_valid in frame %0d",
+                    frame - reset_frame, count, first_count_frame),
+          lock && !lol && count == 13'd32 && first_count_frame > 0 && first_count_frame <= 162);
+
+    hold_lock(600, lost, low_code, high_code);
+    check($sformatf("lock held 600 frames on codes %0d..%0d, no lol", low_code, high_code),
+          !lost && low_code == int'($floor(zero)) && high_code == low_code + 1);
+    reg_read(STATUS, data);
+    check($sformatf("STATUS reads 0x%04h: step TRACK and lock", data), data == 16'h0015);
+    reg_read(CODES, data);
+    check($sformatf("CODES reads 0x%04h", data), data == {5'd0, band, 3'd0, trim} ||
+          data == {5'd0, band, 3'd0, trim ^ 5'd1} || data == {5'd0, band, 3'd0, trim + 5'd1} ||
+          data == {5'd0, band, 3'd0, trim - 5'd1});
+    reg_read(COUNT, data);
+    check($sformatf("COUNT reads %0d", data), data == 16'd32);
   endtask
+
+  always @(negedge bias_en) begin
+    if (rst_n)
+      bias_dropped = 1'b1;
+  end
 
   initial begin
     longint taken;
-    longint lock_frame;
-    bit     lol_seen;
-    bit     lock_lost;
+    longint mark;
+    bit     lost;
+    int     low_code;
+    int     high_code;
+    logic [15:0] data;
 
-    $display("tb_mdll_logic: start sequence, trim search and lock on a flip-code loop model");
+    $display("tb_mdll_logic: logic top with its registers on a first-order loop model");
 
-    $display("flip code 3");
-    restart(3, 1'b0, 1.0);
-    start_sequence(3, 1'b0);
-    lock_frame = frame;
-    wait_for("lock", 600, taken);
+    // Default controls
+    $display("reset values, trim search, beta 0.2, zero at 5.5");
+    loop_at(5.5, 0.2, 1.0);
+    reset_logic();
+    wait_frames(BIAS_ON, 8, taken);
+    check($sformatf("bias_en %0d frames after reset release", taken), taken == 3);
+    mark = frame;
+    wait_frames(INJECTION_ON, 40, taken);
+    check($sformatf("injection and pump on %0d frames after bias_en, band %0d", taken, band),
+          taken == 16 && !clamp && pump_on && trim == 5'd16 && band == 3'd4 &&
+          step == STEP_ACQUIRE);
+    wait_frames(TRACKING, 1000, taken);
+    check($sformatf("search done on code %0d %0d frames after injection", trim, taken),
+          trim == 5'd5 && taken == 96 + 1 + 335);
+    wait_frames(LOCKED, 600, taken);
     check($sformatf("lock %0d frames after the search, count %0d", taken, count),
           lock && !lol && count == 13'd32);
+    hold_lock(1500, lost, low_code, high_code);
+    check($sformatf("lock held 1500 frames on codes %0d..%0d, no lol", low_code, high_code),
+          !lost && low_code == 5 && high_code == 6);
 
-    // Hold lock
-    lol_seen = 1'b0;
-    lock_lost = 1'b0;
-    repeat (1500) begin
-      frames(1);
-      lol_seen |= lol;
-      lock_lost |= !lock;
-    end
-    check("lock held 1500 frames, no lol",
-          !lol_seen && !lock_lost && (trim == 5'd3 || trim == 5'd4));
+    // Early frames while locked
+    $display("early in 2 frames of 3 while locked, with bb set");
+    early_frames = 2;
+    early_cycle = 3;
+    hold_lock(600, lost, low_code, high_code);
+    check($sformatf("lock held on codes %0d..%0d", low_code, high_code),
+          !lost && low_code == 5 && high_code == 6);
+    early_frames = 0;
 
-    // One late_first frame
+    // Loss of lock
     $display("one late_first frame while locked");
     force_late = 1'b1;
     frames(1);
     force_late = 1'b0;
-    frames(5);
+    frames(4);
     check("lol set and lock dropped", lol && !lock);
-    frames(500);
-    check("lol sticky, lock stays low", lol && !lock);
+    frames(8);
+    reg_read(STATUS, data);
+    check($sformatf("STATUS reads 0x%04h with lol", data), data == 16'h0105);
+    reg_write(STATUS, 16'h0100);
+    reg_read(STATUS, data);
+    check($sformatf("STATUS reads 0x%04h after writing 1 to lol", data), data == 16'h0005);
+    frames(300);
+    check("lol output holds until a restart", lol && !lock);
 
-    $display("flip code 27, trim_fast");
-    restart(27, 1'b1, 1.0);
-    check("reset clears lol", !lol);
-    start_sequence(27, 1'b1);
-    wait_for("lock", 400, taken);
-    check($sformatf("lock %0d frames after the search", taken), lock && !lol);
+    // Restart with the same controls
+    $display("restart after the loss");
+    reg_write(CONTROL, RUN | RESTART);
+    frames(6);
+    check("lol cleared, step BIAS, bias_en still high",
+          !lol && !lock && step == STEP_BIAS && bias_en && !bias_dropped && trim == 5'd16);
+    wait_frames(LOCKED, 1200, taken);
+    check($sformatf("lock again %0d frames after the restart", taken), lock && !lol);
 
     // Rate error while locked
     $display("ring 10%% fast while locked");
     div_period = 4.0 * REF_PERIOD / 1.1;
-    wait_for("lol", 400, taken);
+    wait_frames(LOST, 400, taken);
     check($sformatf("lol after %0d frames on count %0d", taken, count), lol && !lock);
+
+    // Enable
+    $display("enable cleared and set");
+    reg_write(CONTROL, 16'h000C);
+    frames(4);
+    check("bias_en, injection and pump off, step OFF",
+          !bias_en && !inj_en && !pump_on && step == STEP_OFF && trim == 5'd16 && !lol);
+    bias_dropped = 1'b0;
+    frames(20);
+    check("still off", !bias_en && step == STEP_OFF);
+    div_period = 4.0 * REF_PERIOD;
+    reg_write(MANUAL, 16'h0210);
+    reg_write(CONTROL, RUN);
+    wait_frames(BIAS_ON, 8, taken);
+    mark = frame;
+    wait_frames(INJECTION_ON, 40, taken);
+    check($sformatf("bias_en back, band %0d from MANUAL, injection %0d frames later", band,
+                    taken),
+          band == 3'd2 && taken == 16);
+
+    // MANUAL is read only at a start
+    $display("MANUAL written without a restart");
+    reg_write(MANUAL, 16'h0609);
+    frames(10);
+    check($sformatf("band stays %0d", band), band == 3'd2);
 
     // Wrong rate from the start
     $display("ring 10%% fast from the start");
-    restart(12, 1'b1, 1.1);
-    start_sequence(12, 1'b1);
-    lock_lost = 1'b0;
-    repeat (800) begin
+    loop_at(12.5, 0.35, 1.1);
+    reset_logic();
+    frames(300);
+    reg_write(CONTROL, RUN | PRESET | RESTART);
+    lost = 1'b0;
+    repeat (600) begin
       frames(1);
-      lock_lost |= lock;
+      lost |= lock;
     end
-    check($sformatf("no lock on count %0d, no lol", count), !lock_lost && !lol);
+    check($sformatf("no lock on count %0d, no lol", count), !lost && !lol && search_done);
 
-    // Band preset
-    $display("band follows band_preset");
-    band_preset = 3'd2;
-    #1;
-    check($sformatf("band %0d", band), band == 3'd2);
+    // The loop run's sequence
+    $display("preset band 5, trim 9, short counts, zero at 9.5, beta 0.35");
+    preset_run(5, 9, 9.5, 0.35);
+    $display("preset band 5, trim 9, short counts, zero at 9.5, beta 0.1");
+    preset_run(5, 9, 9.5, 0.1);
+    $display("preset band 3, trim 22, short counts, zero at 21.5, beta 0.2");
+    preset_run(3, 22, 21.5, 0.2);
 
     $display("tb_mdll_logic: %0d checks, %0d failed", checks, failures);
     if (failures != 0)
       $fatal(1, "tb_mdll_logic FAILED");
     $display("tb_mdll_logic PASSED");
     $finish;
+  end
+
+  // Watchdog
+  initial begin
+    #(longint'(REF_PERIOD) * 100000);
+    $fatal(1, "tb_mdll_logic timed out");
   end
 
 endmodule

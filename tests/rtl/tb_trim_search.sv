@@ -4,45 +4,66 @@
 module tb_trim_search;
 
   localparam int REF_PERIOD = 11760;
-  localparam int LAG = 3;
 
   logic       ref_clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       ref_rst_n;
   logic       start = 1'b0;
-  logic       trim_fast = 1'b0;
+  logic       short_mode = 1'b0;
+  logic       manual = 1'b0;
+  logic [4:0] manual_code = 5'd16;
   logic       bb = 1'b0;
+  logic       early = 1'b0;
   logic       late_first = 1'b0;
-  logic       bb_sync;
-  logic       late_first_sync;
+  logic       bb_frame;
+  logic       early_frame;
+  logic       late_first_frame;
   logic [4:0] trim;
   logic       search_done;
   logic [1:0] reversals;
   logic       end_code;
   logic       drift;
 
-  // Loop model: the sampler reads early once the applied code passes the flip code
-  int         flip_code = 16;
-  bit         vote_on_late = 1'b0;
-  int         noise_percent = 0;
-  logic [4:0] applied [LAG];
+  // Loop model
+  // The error in LSB settles towards zero_code - trim by beta a frame, and the
+  // sampler reads bb = 1 when it is negative.
+  real beta = 0.35;
+  real zero_code = 16.5;
+  real error = 0.0;
+  int  early_frames = 0;
+  int  early_cycle = 1;
+  bit  early_bb = 1'b1;
+  bit  late_always = 1'b0;
+  int  noise_percent = 0;
+  int  seed = 7;
+  longint frame = 0;
 
   int failures = 0;
   int checks = 0;
-  int seed = 7;
 
   reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(ref_rst_n));
-  sync_bit bb_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(bb), .q(bb_sync));
-  sync_bit late_first_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(late_first),
-                                    .q(late_first_sync));
+
+  frame_flags flags (
+    .clk              (ref_clk),
+    .rst_n            (ref_rst_n),
+    .bb               (bb),
+    .early            (early),
+    .late_first       (late_first),
+    .bb_frame         (bb_frame),
+    .early_frame      (early_frame),
+    .late_first_frame (late_first_frame)
+  );
 
   trim_search dut (
     .clk         (ref_clk),
     .rst_n       (ref_rst_n),
     .start       (start),
-    .trim_fast   (trim_fast),
-    .bb          (bb_sync),
-    .late_first  (late_first_sync),
+    .short_mode  (short_mode),
+    .manual      (manual),
+    .manual_code (manual_code),
+    .bb          (bb_frame),
+    .early       (early_frame),
+    .late_first  (late_first_frame),
     .trim        (trim),
     .search_done (search_done),
     .reversals   (reversals),
@@ -52,25 +73,27 @@ module tb_trim_search;
 
   always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
-  // Update the loop model once a frame
+  // Update the loop once a frame
+  // The flags change 1 ns after the reference edge, inside the 3 ns in which
+  // the ring and the sampler settle them.
   always @(posedge ref_clk) begin
-    bit early;
-    int offset;
+    bit is_early;
     int draw;
-    #(REF_PERIOD / 10);
-    for (int stage = LAG - 1; stage > 0; stage--)
-      applied[stage] = applied[stage - 1];
-    applied[0] = trim;
-    offset = int'(applied[LAG - 1]) - flip_code;
-    if (noise_percent == 0)
-      early = offset > 0;
-    else begin
+    #1000;
+    frame++;
+    error += beta * (zero_code - real'(trim) - error);
+    is_early = (frame % early_cycle) < early_frames;
+    early = is_early;
+    late_first = late_always;
+    if (is_early) begin
+      bb = early_bb;
+    end else if (noise_percent > 0) begin
       draw = $random(seed);
       draw = (draw < 0 ? -draw : draw) % 100;
-      early = draw < 50 + noise_percent * offset - noise_percent / 2;
+      bb = real'(draw) < 50.0 - real'(noise_percent) * error;
+    end else begin
+      bb = error < 0.0;
     end
-    bb = vote_on_late ? 1'b0 : early;
-    late_first = vote_on_late ? early : 1'b0;
   end
 
   task automatic check(string name, bit ok);
@@ -88,105 +111,215 @@ module tb_trim_search;
     #1;
   endtask
 
-  task automatic search(int flip, bit fast, int tracker_steps, bit expect_lock_ready,
-                        int tolerance = 0);
-    int frames_to_done = 0;
-    int low_code = 31;
-    int high_code = 0;
-    int block;
-
-    flip_code = flip;
-    trim_fast = fast;
+  // Start from code 16 with the loop settled there
+  task automatic begin_run(bit use_short, bit use_manual, int code, real zero, real loop_beta);
     start = 1'b0;
-    frames(4);
-    check($sformatf("code 16 before start (got %0d)", trim), trim == 5'd16 && !search_done);
+    short_mode = use_short;
+    manual = use_manual;
+    manual_code = 5'(code);
+    zero_code = zero;
+    beta = loop_beta;
+    frames(3);
+    error = zero_code - 16.0;
+    frames(1);
+    check($sformatf("code 16 and no flags before start (got %0d)", trim),
+          trim == 5'd16 && !search_done && reversals == 2'd0);
     start = 1'b1;
-    while (!search_done && frames_to_done < 1000) begin
-      frames(1);
-      frames_to_done++;
-    end
-    check($sformatf("search ends on code %0d (want %0d +/- %0d) after %0d frames", trim, flip,
-                    tolerance, frames_to_done),
-          int'(trim) >= flip - tolerance && int'(trim) <= flip + tolerance &&
-          frames_to_done == (fast ? 141 : 336));
+  endtask
 
-    block = fast ? 32 : 64;
-    repeat (tracker_steps * block) begin
+  // Run the search and report its end
+  task automatic search(bit use_short, real zero, real loop_beta, int tolerance,
+                        output int result);
+    int taken = 0;
+    int intervals_bad = 0;
+    int last_change = 0;
+    logic [4:0] last_code;
+    int settle_decide = use_short ? 12 + 16 : 35 + 32;
+
+    begin_run(use_short, 1'b0, 16, zero, loop_beta);
+    last_code = trim;
+    while (!search_done && taken < 1000) begin
       frames(1);
+      taken++;
+      if (trim != last_code) begin
+        if (last_change != 0 && taken - last_change != settle_decide)
+          intervals_bad++;
+        last_change = taken;
+        last_code = trim;
+      end
+    end
+    result = trim;
+    check($sformatf("search at beta %0.2f ends on code %0d (zero at %0.1f, %0d allowed) after %0d frames",
+                    loop_beta, trim, zero, tolerance, taken),
+          int'(trim) >= $floor(zero) - tolerance && int'(trim) <= $floor(zero) + tolerance &&
+          taken == (use_short ? 1 + 5 * 28 : 1 + 5 * 67));
+    check($sformatf("trial codes %0d frames apart", settle_decide), intervals_bad == 0);
+  endtask
+
+  // Run the tracker for a number of blocks
+  task automatic track(int blocks, bit use_short, output int low_code, output int high_code,
+                       output int steps);
+    int block = use_short ? 16 : 64;
+    logic [4:0] last_code = trim;
+    low_code = trim;
+    high_code = trim;
+    steps = 0;
+    repeat (blocks * block) begin
+      frames(1);
+      if (trim != last_code) steps++;
+      last_code = trim;
       if (trim < low_code) low_code = trim;
       if (trim > high_code) high_code = trim;
     end
-    if (tracker_steps > 0)
-      $display("  tracker %0d..%0d, reversals %0d, end_code %b, drift %b", low_code, high_code,
-               reversals, end_code, drift);
-    if (expect_lock_ready)
-      check("tracker dithers on the flip code with reversals",
-            low_code == flip && high_code == flip + 1 && reversals >= 2'd2 && !end_code &&
-            !drift);
+    $display("  tracker %0d..%0d, %0d steps, reversals %0d, end_code %b, drift %b", low_code,
+             high_code, steps, reversals, end_code, drift);
   endtask
 
   initial begin
-    $display("tb_trim_search: flip-code loop model, %0d frames of lag", LAG);
-    for (int stage = 0; stage < LAG; stage++)
-      applied[stage] = 5'd16;
+    int result;
+    int low_code;
+    int high_code;
+    int steps;
+    int taken;
+
+    $display("tb_trim_search: first-order loop model, flags sampled by frame_flags");
     frames(3);
     rst_n = 1'b1;
     frames(3);
 
-    $display("flip code 3, from above");
-    search(3, 1'b0, 5, 1'b1);
+    // Searches and tracking
+    $display("normal counts, zero at 3.5, beta 0.35");
+    search(1'b0, 3.5, 0.35, 0, result);
+    track(4, 1'b0, low_code, high_code, steps);
+    check("tracker dithers on codes 3 and 4 with two reversals, a step every 64 frames",
+          low_code == 3 && high_code == 4 && steps == 4 && reversals >= 2'd2 && !end_code &&
+          !drift);
 
-    $display("flip code 27, from below");
-    search(27, 1'b0, 5, 1'b1);
+    $display("normal counts, zero at 27.5, beta 0.1");
+    search(1'b0, 27.5, 0.1, 0, result);
+    track(4, 1'b0, low_code, high_code, steps);
+    check("tracker dithers on codes 27 and 28 with two reversals",
+          low_code == 27 && high_code == 28 && reversals >= 2'd2 && !end_code && !drift);
 
-    $display("flip code 11, trim_fast");
-    search(11, 1'b1, 5, 1'b1);
+    $display("short counts, zero at 11.5, beta 0.35");
+    search(1'b1, 11.5, 0.35, 0, result);
+    track(6, 1'b1, low_code, high_code, steps);
+    check("tracker dithers on codes 11 and 12 with two reversals, a step every 16 frames",
+          low_code == 11 && high_code == 12 && steps == 6 && reversals >= 2'd2 && !end_code &&
+          !drift);
 
-    $display("flip code 20, voting on late_first only");
-    vote_on_late = 1'b1;
-    search(20, 1'b0, 4, 1'b1);
-    vote_on_late = 1'b0;
+    // A search step of 8 codes is not settled in 12 frames at beta 0.1.
+    $display("short counts, zero at 11.5, beta 0.1");
+    search(1'b1, 11.5, 0.1, 2, result);
+    track(8, 1'b1, low_code, high_code, steps);
+    check("tracker reaches codes 11 and 12 and stays within 4 of the result",
+          low_code <= 11 && high_code >= 12 && high_code - low_code <= 3 && !drift &&
+          !end_code);
 
-    // Reversal count
-    $display("reversals need two direction changes");
-    flip_code = 9;
-    start = 1'b0;
-    frames(2);
-    start = 1'b1;
-    while (!search_done) frames(1);
-    frames(64 + 2);
-    check($sformatf("one tracker step, reversals %0d", reversals), reversals == 2'd0);
-    frames(64);
-    check($sformatf("two tracker steps, reversals %0d", reversals), reversals == 2'd1);
-    frames(64);
-    check($sformatf("three tracker steps, reversals %0d", reversals), reversals == 2'd2);
+    // Preset start
+    $display("preset code 9, zero at 9.5, short counts, beta 0.35");
+    begin_run(1'b1, 1'b1, 9, 9.5, 0.35);
+    frames(1);
+    check($sformatf("code %0d one frame after start", trim), trim == 5'd9 && !search_done);
+    taken = 1;
+    while (!search_done && taken < 100) begin
+      frames(1);
+      taken++;
+    end
+    check($sformatf("tracker starts %0d frames after start", taken), taken == 13 && trim == 5'd9);
+    frames(15);
+    check($sformatf("code %0d through the first block", trim), trim == 5'd9);
+    frames(1);
+    check($sformatf("first step to code %0d, 28 frames after the load", trim), trim == 5'd10);
+    track(6, 1'b1, low_code, high_code, steps);
+    check("tracker alternates between 9 and 10 with two reversals, no drift",
+          low_code == 9 && high_code == 10 && steps == 6 && reversals >= 2'd2 && !drift);
+
+    // The jump from 16 to the preset is not settled in 12 frames at beta 0.1,
+    // so the first step may go the wrong way before the tracker turns.
+    $display("preset code 9, zero at 9.5, short counts, beta 0.1");
+    begin_run(1'b1, 1'b1, 9, 9.5, 0.1);
+    frames(1 + 12 + 16);
+    $display("  first step to code %0d", trim);
+    track(2, 1'b1, low_code, high_code, steps);
+    track(6, 1'b1, low_code, high_code, steps);
+    check("tracker then alternates between 9 and 10 with two reversals, no drift",
+          low_code == 9 && high_code == 10 && steps >= 4 && reversals >= 2'd2 && !drift);
+
+    $display("preset code 9, zero at 9.5, normal counts, beta 0.1");
+    begin_run(1'b0, 1'b1, 9, 9.5, 0.1);
+    frames(36);
+    check($sformatf("tracker starts 36 frames after start on code %0d", trim),
+          search_done && trim == 5'd9);
+    track(4, 1'b0, low_code, high_code, steps);
+    check("tracker alternates between 9 and 10 with two reversals",
+          low_code == 9 && high_code == 10 && reversals >= 2'd2 && !drift);
+
+    // Early frames
+    $display("preset code 9, zero at 20.5, early in 3 frames of 4 with bb set");
+    early_frames = 3;
+    early_cycle = 4;
+    early_bb = 1'b1;
+    begin_run(1'b1, 1'b1, 9, 20.5, 0.35);
+    frames(1 + 12);
+    track(3, 1'b1, low_code, high_code, steps);
+    check("early frames cast no vote, so the code steps up", trim == 5'd12 && steps == 3);
+
+    $display("every frame early with bb set");
+    early_frames = 1;
+    early_cycle = 1;
+    track(4, 1'b1, low_code, high_code, steps);
+    check("a block of early frames leaves the code", steps == 0 && trim == 5'd12);
+
+    $display("search, zero at 20.5, early in 3 frames of 4 with bb set");
+    early_frames = 3;
+    early_cycle = 4;
+    search(1'b0, 20.5, 0.35, 0, result);
+    early_frames = 0;
+
+    // late_first
+    $display("preset code 9, zero at 20.5, late_first in every frame");
+    late_always = 1'b1;
+    begin_run(1'b1, 1'b1, 9, 20.5, 0.35);
+    frames(1 + 12);
+    track(2, 1'b1, low_code, high_code, steps);
+    check("late_first votes for a lower code", trim == 5'd7 && steps == 2);
+    late_always = 1'b0;
 
     // End codes
-    $display("flip codes at the ends");
-    search(31, 1'b1, 0, 1'b0);
-    check("end_code at 31", end_code);
-    search(0, 1'b1, 0, 1'b0);
-    check("end_code at 0", end_code);
+    $display("zero beyond either end");
+    search(1'b1, 40.0, 1.0, 9, result);
+    check("end_code at 31", trim == 5'd31 && end_code);
+    search(1'b1, -5.0, 1.0, 5, result);
+    check("end_code at 0", trim == 5'd0 && end_code);
 
     // Drift
-    $display("flip code moves from 10 to 16 after the search");
-    search(10, 1'b1, 4, 1'b1);
-    flip_code = 16;
-    frames(32 * 8);
-    check($sformatf("drift set on code %0d", trim), drift && !end_code && trim > 5'd14);
+    $display("zero moves from 10.5 to 17.5 after the search");
+    search(1'b1, 10.5, 0.35, 0, result);
+    zero_code = 17.5;
+    track(6, 1'b1, low_code, high_code, steps);
+    check($sformatf("drift set on code %0d", trim), drift && !end_code && trim >= 5'd15);
 
-    // Restart
+    $display("preset code 9, zero at 20.5");
+    begin_run(1'b1, 1'b1, 9, 20.5, 0.35);
+    frames(1 + 12);
+    track(4, 1'b1, low_code, high_code, steps);
+    check("no drift 4 codes from the preset", !drift && trim == 5'd13);
+    track(1, 1'b1, low_code, high_code, steps);
+    check("drift 5 codes from the preset", drift && trim == 5'd14);
+
+    // Start released
     $display("start released");
     start = 1'b0;
     frames(2);
     check("code 16, no flags", trim == 5'd16 && !search_done && reversals == 2'd0 && !drift);
 
     // Noisy sampler
-    $display("noisy sampler around flip code 13");
+    $display("noisy sampler around zero at 13.5");
     noise_percent = 20;
     for (int run = 0; run < 4; run++) begin
       seed = 11 + run;
-      search(13, 1'b0, 0, 1'b0, 1);
+      search(1'b0, 13.5, 1.0, 1, result);
     end
     noise_percent = 0;
 
