@@ -1,7 +1,11 @@
 # Logic builds and tests
 
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
-RTL_COSIM_FLAGS := --top-module mdll_cosim --timescale 1ns/1ps --build-jobs 2
+# --x-initial-edge makes rst_n, low from time zero, reset the flops at once as
+# in an event simulator. Without it the reg_clk domain, whose clock is idle
+# until the first register write, would start from zeros instead of its reset
+# values (CONTROL.enable low).
+RTL_COSIM_FLAGS := --top-module mdll_cosim --timescale 1ns/1ps --build-jobs 2 --x-initial-edge
 RTL_SIMULATORS ?= icarus verilator
 
 .PHONY: cosim rtl-test rtl-lint rtl-synth rtl-smoke
@@ -11,7 +15,7 @@ cosim: build/cosim/mdll_logic.so
 # Build the d_cosim library
 # vlnggen names its output after the first .v source and so writes ".so"
 # for .sv sources, which is renamed here.
-build/cosim/mdll_logic.so: $(RTL_SOURCES)
+build/cosim/mdll_logic.so: $(RTL_SOURCES) rtl/rtl.mk
 	@mkdir -p build/cosim
 	@rm -f build/cosim/.so
 	cd build/cosim && ngspice vlnggen -- $(RTL_COSIM_FLAGS) $(abspath $(RTL_SOURCES)) > vlnggen.log 2>&1
@@ -31,10 +35,14 @@ rtl-synth:
 	@grep -E "cells$$|DFF" build/rtl/synth_stat.txt
 
 # Run the co-simulation smoke deck: make rtl-smoke CORNER=slow
+# Its register writes are the loop run's preset start (band 5, trim 9).
+RTL_SMOKE_FOLDER = build/runs/rtl-smoke-$(or $(CORNER),typical)
+
 rtl-smoke: build/cosim/mdll_logic.so netlists
+	@mkdir -p $(RTL_SMOKE_FOLDER)
+	$(PYTHON) -m mdll.registers $(RTL_SMOKE_FOLDER)/registers.txt --period 20e-9 --start 320e-9 --preset 5 9
 	$(PYTHON) -m mdll.sim benches/decks/cosim_smoke.sp --corner $(or $(CORNER),typical) \
-		--folder build/runs/rtl-smoke-$(or $(CORNER),typical) \
-		--param 'cosim_lib="$(CURDIR)/build/cosim/mdll_logic.so"'
+		--folder $(RTL_SMOKE_FOLDER) --param 'cosim_lib="$(CURDIR)/build/cosim/mdll_logic.so"'
 
 # Map the logic to sky130_fd_sc_hd for power estimates
 # The kit's DRC exclusion list keeps abc off the power-gating, probe and
