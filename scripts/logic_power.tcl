@@ -27,11 +27,12 @@ set_input_transition 0.1 [all_inputs]
 set_load [get_property [get_lib_pins sky130_fd_sc_hd__buf_2/A] capacitance] [all_outputs]
 
 # Set input activity per reference cycle
-# Reset and the presets hold still through a run, so they get no activity.
-# The sampler's bb dithers once locked, so it changes about every other frame.
+# Reset holds still through a run, and the register port falls quiet once the
+# preset is written, so they get no activity. The sampler's bb dithers once
+# locked, so it changes about every other frame.
 set_power_activity -input -activity 0.1
-set_power_activity -input_ports {rst_n trim_fast} -activity 0 -duty 1
-set_power_activity -input_ports {band_preset[*]} -activity 0
+set_power_activity -input_ports rst_n -activity 0 -duty 1
+set_power_activity -input_ports {reg_clk reg_en reg_we reg_addr[*] reg_wdata[*]} -activity 0 -duty 0
 set_power_activity -input_ports bb -activity 0.5
 
 # Report the total
