@@ -28,6 +28,7 @@ module tb_trim_search;
   // The error in LSB settles towards zero_code - trim by beta a frame, and the
   // sampler reads bb = 1 when it is negative.
   real beta = 0.35;
+  real betas [3] = '{0.1, 0.2, 0.35};
   real zero_code = 16.5;
   real error = 0.0;
   int  early_frames = 0;
@@ -322,6 +323,47 @@ module tb_trim_search;
       search(1'b0, 13.5, 1.0, 1, result);
     end
     noise_percent = 0;
+
+    // Sweep the zero across a code
+    // At low beta a 16-frame block still votes on the last step's settling,
+    // which widens the dither to three codes for some residuals.
+    $display("short counts: search and tracker over zeros and beta");
+    foreach (betas[index]) begin
+      int    worst;
+      int    miss;
+      real   zero;
+      string ranges;
+      worst = 0;
+      ranges = "";
+      for (int tenth = 1; tenth < 10; tenth += 2) begin
+        zero = 9.0 + tenth / 10.0;
+        begin_run(1'b1, 1'b1, 9, zero, betas[index]);
+        frames(1 + 12 + 6 * 16);
+        track(16, 1'b1, low_code, high_code, steps);
+        ranges = {ranges, $sformatf(" %0d..%0d", low_code, high_code)};
+        if (low_code < 8 || high_code > 11 || high_code - low_code > 2 || drift ||
+            reversals < 2'd2)
+          worst = 99;
+      end
+      for (int step = 0; step < 38; step++) begin
+        zero = 0.7 + 0.8 * step;
+        start = 1'b0;
+        short_mode = 1'b1;
+        manual = 1'b0;
+        zero_code = zero;
+        beta = betas[index];
+        frames(2);
+        error = zero_code - 16.0;
+        start = 1'b1;
+        while (!search_done) frames(1);
+        miss = int'(trim) - int'($floor(zero));
+        if (miss < 0) miss = -miss;
+        if (miss > worst) worst = miss;
+      end
+      check($sformatf("beta %0.2f: tracker on zeros 9.1..9.9 over codes%s, search within %0d",
+                      betas[index], ranges, worst),
+            worst <= 1);
+    end
 
     $display("tb_trim_search: %0d checks, %0d failed", checks, failures);
     if (failures != 0)
