@@ -56,7 +56,7 @@ module regs (
   localparam int unsigned WINDOW_LOG2         = 0;
   localparam int unsigned LIMIT_LOW_VALUE     = 0;
   localparam int unsigned LIMIT_HIGH_VALUE    = 0;
-  localparam int unsigned STATUS_STEP         = 0;
+  localparam int unsigned STATUS_STATE        = 0;
   localparam int unsigned STATUS_LOCK         = 4;
   localparam int unsigned STATUS_LOL          = 8;
   localparam int unsigned STATUS_LOR          = 9;
@@ -86,7 +86,7 @@ module regs (
   logic        lor_held;
   logic        rate_error_held;
   logic        cal_fail_held;
-  logic [2:0]  status_step;
+  logic [2:0]  status_state;
   logic [2:0]  codes_band;
   logic [4:0]  codes_trim;
   logic [12:0] last_count;
@@ -229,7 +229,7 @@ module regs (
     .source_word  ({step, band, trim, count}),
     .target_clk   (reg_clk),
     .target_rst_n (reg_rst_n),
-    .target_word  ({status_step, codes_band, codes_trim, last_count})
+    .target_word  ({status_state, codes_band, codes_trim, last_count})
   );
 
   // Select and register the read word
@@ -252,7 +252,7 @@ module regs (
       LIMIT_LOW:  read_word[LIMIT_LOW_VALUE +: 13]  = limit_low;
       LIMIT_HIGH: read_word[LIMIT_HIGH_VALUE +: 13] = limit_high;
       STATUS: begin
-        read_word[STATUS_STEP +: 3]  = status_step;
+        read_word[STATUS_STATE +: 3] = status_state;
         read_word[STATUS_LOCK]       = lock_sync;
         read_word[STATUS_LOL]        = lol_held;
         read_word[STATUS_LOR]        = lor_held;

@@ -55,7 +55,7 @@ REGISTERS = (
     Register("LIMIT_LOW", 3, (Field("value", 0, 13, 506),)),
     Register("LIMIT_HIGH", 4, (Field("value", 0, 13, 518),)),
     Register("STATUS", 5, (
-        Field("step", 0, 3, 0, "ro"),
+        Field("state", 0, 3, 0, "ro"),
         Field("lock", 4, 1, 0, "ro"),
         Field("lol", 8, 1, 0, "w1c"),
         Field("lor", 9, 1, 0, "w1c"),
@@ -66,7 +66,7 @@ REGISTERS = (
     Register("COUNT", 7, (Field("value", 0, 13, 0, "ro"),)),
 )
 
-# Sequencer steps as read in STATUS.step and on the step outputs
+# Sequencer steps as read in STATUS.state and on the step outputs
 STEPS = {0: "off", 1: "bias", 3: "acquisition", 4: "trim", 5: "track"}
 
 # Ports of mdll_cosim, most significant bit first, which is the order of the
