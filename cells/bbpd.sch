@@ -4,262 +4,240 @@ K {}
 V {}
 S {}
 E {}
-T {bbpd: StrongARM sampler of fb against ref, SR latch} -400 -700 0 0 0.4 0.4 {}
-C {iopin.sym} -380 -620 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -380 -600 0 0 {name=p2 lab=vss}
-C {ipin.sym} -380 -580 0 0 {name=p3 lab=ref}
-C {ipin.sym} -380 -560 0 0 {name=p4 lab=fb}
-C {opin.sym} -330 -540 0 0 {name=p5 lab=bb}
-C {param.sym} -380 -480 0 0 {name=s1 value="wire_load=1"}
-T {sampler: fb and ref enter as equal inputs, so edges of equal slope balance at zero delay} 0 -700 0 0 0.25 0.25 {}
-T {xp and xn have no reset device and recharge through MXP and MXN while ref is low} 0 -670 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MIP W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {Bang-bang sampler} -160 -720 0 0 0.6 0.6 {}
+T {inj and own rise at the compared edge (the inverted n1 and replica nodes).
+samp is high in the window cycle only, and opens with inj and own low.
+bb = 1 when inj rose first. It holds until the next window's decision.} -160 -650 0 0 0.25 0.25 {}
+C {param.sym} 2300 -700 0 0 {name=s1 value="wire_load=1"}
+T {arbiter} 40 -540 0 0 0.3 0.3 {}
+T {metastability filter} 1240 -540 0 0 0.3 0.3 {}
+T {hold latch} 1840 -540 0 0 0.3 0.3 {}
+T {output} 2520 -540 0 0 0.3 0.3 {}
+N -160 -460 2720 -460 {lab=vdd}
+N -160 40 2720 40 {lab=vss}
+C {iopin.sym} -160 -460 0 1 {name=p1 lab=vdd}
+C {iopin.sym} -160 40 0 1 {name=p2 lab=vss}
+C {ipin.sym} -160 -260 0 0 {name=p3 lab=own}
+C {ipin.sym} -160 -150 0 0 {name=p4 lab=inj}
+C {ipin.sym} -160 -40 0 0 {name=p5 lab=samp}
+C {opin.sym} 2720 -220 0 0 {name=p6 lab=bb}
+N -160 -260 -80 -260 {lab=own}
+C {lab_pin.sym} -80 -260 0 1 {name=l1 lab=own}
+N -160 -150 300 -150 {lab=inj}
+N -160 -40 300 -40 {lab=samp}
+C {sky130_fd_pr/pfet3_01v8.sym} 80 -390 0 0 {name=MRI body=vdd W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=xp}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=fb}
-C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=tail}
-C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
-T {lvt, W=2: decides early, fb load 2.5 fF} -40 -158 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MIN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 60 -390 0 0 {name=l2 lab=samp}
+N 100 -460 100 -420 {lab=vdd}
+T {reset only: light load on race_inj} 110 -350 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 -390 0 0 {name=MPI body=vdd W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -230 0 1 {name=l5 lab=xn}
-C {lab_pin.sym} 280 -200 0 0 {name=l6 lab=ref}
-C {lab_pin.sym} 320 -170 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 320 -200 0 1 {name=l8 lab=vss}
-T {same as MIP: symmetry sets offset} 260 -158 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 150 -80 0 0 {name=MT W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 280 -390 0 0 {name=l3 lab=race_own}
+N 320 -460 320 -420 {lab=vdd}
+T {regeneration} 400 -400 0 0 0.15 0.15 {}
+N 100 -360 100 -330 {lab=race_inj}
+N 320 -360 320 -330 {lab=race_inj}
+N 100 -330 320 -330 {lab=race_inj}
+C {lab_pin.sym} 100 -330 0 0 {name=l4 lab=race_inj}
+N 320 -330 320 -290 {lab=race_inj}
+C {sky130_fd_pr/nfet3_01v8.sym} 300 -260 0 0 {name=MXI body=vss W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 170 -110 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 130 -80 0 0 {name=l10 lab=ref}
-C {lab_pin.sym} 170 -50 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 170 -80 0 1 {name=l12 lab=vss}
-T {speed: twice MIP, less slope offset} 110 -38 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=MXP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 280 -260 0 0 {name=l5 lab=race_own}
+T {regeneration: wider only adds load} 400 -270 0 0 0.15 0.15 {}
+N 320 -230 320 -180 {lab=inj_mid}
+C {lab_pin.sym} 320 -205 0 1 {name=l6 lab=inj_mid}
+C {sky130_fd_pr/nfet3_01v8.sym} 300 -150 0 0 {name=MNI body=vss W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -350 0 1 {name=l13 lab=outn}
-C {lab_pin.sym} -20 -320 0 0 {name=l14 lab=outp}
-C {lab_pin.sym} 20 -290 0 1 {name=l15 lab=xp}
-C {lab_pin.sym} 20 -320 0 1 {name=l16 lab=vss}
-T {speed: regeneration gain} -40 -278 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -320 0 0 {name=MXN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {speed: resolves 0.1 ps inside the window at slow} 400 -160 0 0 0.15 0.15 {}
+N 320 -120 320 -70 {lab=inj_foot}
+C {lab_pin.sym} 320 -95 0 1 {name=l7 lab=inj_foot}
+C {sky130_fd_pr/nfet3_01v8.sym} 300 -40 0 0 {name=MFI body=vss W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -350 0 1 {name=l17 lab=outp}
-C {lab_pin.sym} 280 -320 0 0 {name=l18 lab=outn}
-C {lab_pin.sym} 320 -290 0 1 {name=l19 lab=xn}
-C {lab_pin.sym} 320 -320 0 1 {name=l20 lab=vss}
-T {speed: regeneration gain} 260 -278 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -440 0 0 {name=MPP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 320 -10 320 40 {lab=vss}
+T {speed: little source degeneration} 400 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 840 -390 0 1 {name=MPO body=vdd W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 -470 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} -20 -440 0 0 {name=l22 lab=outp}
-C {lab_pin.sym} 20 -410 0 1 {name=l23 lab=outn}
-C {lab_pin.sym} 20 -440 0 1 {name=l24 lab=vdd}
-T {speed: regeneration, full swing} -40 -398 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -440 0 0 {name=MPN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 860 -390 0 1 {name=l8 lab=race_inj}
+N 820 -460 820 -420 {lab=vdd}
+C {sky130_fd_pr/pfet3_01v8.sym} 1060 -390 0 1 {name=MRO body=vdd W=0.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 -470 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 280 -440 0 0 {name=l26 lab=outn}
-C {lab_pin.sym} 320 -410 0 1 {name=l27 lab=outp}
-C {lab_pin.sym} 320 -440 0 1 {name=l28 lab=vdd}
-T {speed: regeneration, full swing} 260 -398 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 550 -440 0 0 {name=MRP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1080 -390 0 1 {name=l9 lab=samp}
+N 1040 -460 1040 -420 {lab=vdd}
+T {as MPI and MRI: symmetry} 1060 -350 0 0 0.15 0.15 {}
+N 820 -360 820 -330 {lab=race_own}
+N 1040 -360 1040 -330 {lab=race_own}
+N 820 -330 1040 -330 {lab=race_own}
+C {lab_pin.sym} 1040 -330 0 1 {name=l10 lab=race_own}
+N 820 -330 820 -290 {lab=race_own}
+C {sky130_fd_pr/nfet3_01v8.sym} 840 -260 0 1 {name=MXO body=vss W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 570 -470 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 530 -440 0 0 {name=l30 lab=ref}
-C {lab_pin.sym} 570 -410 0 1 {name=l31 lab=outn}
-C {lab_pin.sym} 570 -440 0 1 {name=l32 lab=vdd}
-T {reset only: keeps ref load low} 510 -398 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 710 -440 0 0 {name=MRN W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 860 -260 0 1 {name=l11 lab=race_inj}
+N 820 -230 820 -180 {lab=own_mid}
+C {lab_pin.sym} 820 -205 0 0 {name=l12 lab=own_mid}
+C {sky130_fd_pr/nfet3_01v8.sym} 840 -150 0 1 {name=MNO body=vss W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 730 -470 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 690 -440 0 0 {name=l34 lab=ref}
-C {lab_pin.sym} 730 -410 0 1 {name=l35 lab=outp}
-C {lab_pin.sym} 730 -440 0 1 {name=l36 lab=vdd}
-T {reset only: keeps ref load low} 670 -398 0 0 0.15 0.15 {}
-T {latch: inverters keep the latch state off the sampler outputs} 0 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPIS W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 860 -150 0 1 {name=l13 lab=own}
+T {as MXI, MNI and MFI: equal load on inj and own} 940 -160 0 0 0.15 0.15 {}
+N 820 -120 820 -70 {lab=own_foot}
+C {lab_pin.sym} 820 -95 0 0 {name=l14 lab=own_foot}
+C {sky130_fd_pr/nfet3_01v8.sym} 840 -40 0 1 {name=MFO body=vss W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 170 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} -20 200 0 0 {name=l38 lab=outn}
-C {lab_pin.sym} 20 230 0 1 {name=l39 lab=set}
-C {lab_pin.sym} 20 200 0 1 {name=l40 lab=vdd}
-T {symmetry: equal load on outp and outn} -40 242 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MNIS W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 860 -40 0 1 {name=l15 lab=samp}
+N 820 -10 820 40 {lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 1280 -290 0 0 {name=MGPI body=vdd W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 290 0 1 {name=l41 lab=set}
-C {lab_pin.sym} -20 320 0 0 {name=l42 lab=outn}
-C {lab_pin.sym} 20 350 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 20 320 0 1 {name=l44 lab=vss}
-T {symmetry: equal load on outp and outn} -40 362 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=MPIR W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 1300 -360 1300 -320 {lab=race_own}
+C {lab_pin.sym} 1300 -360 0 1 {name=l16 lab=race_own}
+T {grant speed} 1380 -300 0 0 0.15 0.15 {}
+N 1260 -290 1260 -220 {lab=race_inj}
+N 1260 -220 1260 -150 {lab=race_inj}
+N 1200 -220 1260 -220 {lab=race_inj}
+C {lab_pin.sym} 1200 -220 0 0 {name=l17 lab=race_inj}
+N 1300 -260 1300 -220 {lab=grant_inj}
+N 1300 -220 1300 -180 {lab=grant_inj}
+N 1300 -220 1340 -220 {lab=grant_inj}
+C {lab_pin.sym} 1340 -220 0 1 {name=l18 lab=grant_inj}
+C {sky130_fd_pr/nfet3_01v8.sym} 1280 -150 0 0 {name=MGNI body=vss W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 170 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 280 200 0 0 {name=l46 lab=outp}
-C {lab_pin.sym} 320 230 0 1 {name=l47 lab=reset}
-C {lab_pin.sym} 320 200 0 1 {name=l48 lab=vdd}
-T {symmetry: equal load on outp and outn} 260 242 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 320 0 0 {name=MNIR W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+N 1300 -120 1300 40 {lab=vss}
+T {minimum: light load on race_inj} 1380 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1620 -290 0 0 {name=MGPO body=vdd W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 290 0 1 {name=l49 lab=reset}
-C {lab_pin.sym} 280 320 0 0 {name=l50 lab=outp}
-C {lab_pin.sym} 320 350 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 320 320 0 1 {name=l52 lab=vss}
-T {symmetry: equal load on outp and outn} 260 362 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 200 0 0 {name=MPSA W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 1640 -360 1640 -320 {lab=race_inj}
+C {lab_pin.sym} 1640 -360 0 1 {name=l19 lab=race_inj}
+N 1600 -290 1600 -220 {lab=race_own}
+N 1600 -220 1600 -150 {lab=race_own}
+N 1540 -220 1600 -220 {lab=race_own}
+C {lab_pin.sym} 1540 -220 0 0 {name=l20 lab=race_own}
+N 1640 -260 1640 -220 {lab=grant_own}
+N 1640 -220 1640 -180 {lab=grant_own}
+N 1640 -220 1680 -220 {lab=grant_own}
+C {lab_pin.sym} 1680 -220 0 1 {name=l21 lab=grant_own}
+C {sky130_fd_pr/nfet3_01v8.sym} 1620 -150 0 0 {name=MGNO body=vss W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 170 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 580 200 0 0 {name=l54 lab=set}
-C {lab_pin.sym} 620 230 0 1 {name=l55 lab=sm}
-C {lab_pin.sym} 620 200 0 1 {name=l56 lab=vdd}
-T {series pair: 2x width} 560 242 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MPSB W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 1640 -120 1640 40 {lab=vss}
+T {as MGPI and MGNI} 1660 -100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1860 -150 0 0 {name=MSET body=vss W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 290 0 1 {name=l57 lab=sm}
-C {lab_pin.sym} 580 320 0 0 {name=l58 lab=q}
-C {lab_pin.sym} 620 350 0 1 {name=l59 lab=qb}
-C {lab_pin.sym} 620 320 0 1 {name=l60 lab=vdd}
-T {series pair: 2x width} 560 362 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 440 0 0 {name=MNSA W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1840 -150 0 0 {name=l22 lab=grant_inj}
+N 1880 -120 1880 40 {lab=vss}
+T {overpowers the keeper} 1890 -100 0 0 0.15 0.15 {}
+N 1880 -180 1880 -220 {lab=qb}
+N 1880 -220 2040 -220 {lab=qb}
+C {lab_pin.sym} 1880 -220 0 0 {name=l23 lab=qb}
+C {sky130_fd_pr/pfet3_01v8.sym} 2020 -290 0 0 {name=MKPB body=vdd W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 620 410 0 1 {name=l61 lab=qb}
-C {lab_pin.sym} 580 440 0 0 {name=l62 lab=set}
-C {lab_pin.sym} 620 470 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 620 440 0 1 {name=l64 lab=vss}
-T {speed: flips the latch} 560 482 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 440 0 0 {name=MNSB W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2000 -290 0 0 {name=l24 lab=q}
+N 2040 -460 2040 -320 {lab=vdd}
+T {weak keeper: the set devices win} 1960 -380 0 0 0.15 0.15 {}
+N 2040 -260 2040 -220 {lab=qb}
+N 2040 -220 2040 -180 {lab=qb}
+C {sky130_fd_pr/nfet3_01v8.sym} 2020 -150 0 0 {name=MKNB body=vss W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 780 410 0 1 {name=l65 lab=qb}
-C {lab_pin.sym} 740 440 0 0 {name=l66 lab=q}
-C {lab_pin.sym} 780 470 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 780 440 0 1 {name=l68 lab=vss}
-T {hold: latch node only} 720 482 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=MPRA W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2000 -150 0 0 {name=l25 lab=q}
+N 2040 -120 2040 40 {lab=vss}
+C {sky130_fd_pr/pfet3_01v8.sym} 2180 -290 0 0 {name=MKPQ body=vdd W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 170 0 1 {name=l69 lab=vdd}
-C {lab_pin.sym} 980 200 0 0 {name=l70 lab=reset}
-C {lab_pin.sym} 1020 230 0 1 {name=l71 lab=rm}
-C {lab_pin.sym} 1020 200 0 1 {name=l72 lab=vdd}
-T {series pair: 2x width} 960 242 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 320 0 0 {name=MPRB W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2160 -290 0 0 {name=l26 lab=qb}
+N 2200 -460 2200 -320 {lab=vdd}
+N 2200 -260 2200 -220 {lab=q}
+N 2200 -220 2200 -180 {lab=q}
+N 2200 -220 2400 -220 {lab=q}
+C {lab_pin.sym} 2400 -220 0 1 {name=l27 lab=q}
+C {sky130_fd_pr/nfet3_01v8.sym} 2180 -150 0 0 {name=MKNQ body=vss W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 290 0 1 {name=l73 lab=rm}
-C {lab_pin.sym} 980 320 0 0 {name=l74 lab=qb}
-C {lab_pin.sym} 1020 350 0 1 {name=l75 lab=q}
-C {lab_pin.sym} 1020 320 0 1 {name=l76 lab=vdd}
-T {series pair: 2x width} 960 362 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 440 0 0 {name=MNRA W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2160 -150 0 0 {name=l28 lab=qb}
+N 2200 -120 2200 40 {lab=vss}
+C {sky130_fd_pr/nfet3_01v8.sym} 2380 -150 0 0 {name=MRESET body=vss W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 410 0 1 {name=l77 lab=q}
-C {lab_pin.sym} 980 440 0 0 {name=l78 lab=reset}
-C {lab_pin.sym} 1020 470 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 1020 440 0 1 {name=l80 lab=vss}
-T {speed: flips the latch} 960 482 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 440 0 0 {name=MNRB W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2360 -150 0 0 {name=l29 lab=grant_own}
+N 2400 -220 2400 -180 {lab=q}
+N 2400 -120 2400 40 {lab=vss}
+T {as MSET} 2410 -100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2560 -290 0 0 {name=MBP body=vdd W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1180 410 0 1 {name=l81 lab=q}
-C {lab_pin.sym} 1140 440 0 0 {name=l82 lab=qb}
-C {lab_pin.sym} 1180 470 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 1180 440 0 1 {name=l84 lab=vss}
-T {hold: latch node only} 1120 482 0 0 0.15 0.15 {}
-T {output} 1400 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MPO W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N 2580 -460 2580 -320 {lab=vdd}
+T {drive: bridge buffer and route} 2500 -380 0 0 0.15 0.15 {}
+N 2540 -290 2540 -220 {lab=qb}
+N 2540 -220 2540 -150 {lab=qb}
+N 2480 -220 2540 -220 {lab=qb}
+C {lab_pin.sym} 2480 -220 0 0 {name=l30 lab=qb}
+N 2580 -260 2580 -220 {lab=bb}
+N 2580 -220 2580 -180 {lab=bb}
+N 2580 -220 2720 -220 {lab=bb}
+C {sky130_fd_pr/nfet3_01v8.sym} 2560 -150 0 0 {name=MBN body=vss W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 170 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 1380 200 0 0 {name=l86 lab=qb}
-C {lab_pin.sym} 1420 230 0 1 {name=l87 lab=bb}
-C {lab_pin.sym} 1420 200 0 1 {name=l88 lab=vdd}
-T {drive: synchroniser and wire} 1360 242 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=MNO W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 290 0 1 {name=l89 lab=bb}
-C {lab_pin.sym} 1380 320 0 0 {name=l90 lab=qb}
-C {lab_pin.sym} 1420 350 0 1 {name=l91 lab=vss}
-C {lab_pin.sym} 1420 320 0 1 {name=l92 lab=vss}
-T {drive: synchroniser and wire} 1360 362 0 0 0.15 0.15 {}
-T {wire loads} 0 560 0 0 0.25 0.25 {}
-C {capa.sym} 0 660 0 0 {name=CW1 m=1 value="'wire_load*0.5f'" footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 630 0 0 {name=l93 lab=outp}
-C {lab_pin.sym} 0 690 0 0 {name=l94 lab=vss}
-T {local} -30 702 0 0 0.15 0.15 {}
-C {capa.sym} 100 660 0 0 {name=CW2 m=1 value="'wire_load*0.5f'" footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 630 0 0 {name=l95 lab=outn}
-C {lab_pin.sym} 100 690 0 0 {name=l96 lab=vss}
-T {local} 70 702 0 0 0.15 0.15 {}
-C {capa.sym} 200 660 0 0 {name=CW3 m=1 value="'wire_load*0.3f'" footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 630 0 0 {name=l97 lab=set}
-C {lab_pin.sym} 200 690 0 0 {name=l98 lab=vss}
-T {local} 170 702 0 0 0.15 0.15 {}
-C {capa.sym} 300 660 0 0 {name=CW4 m=1 value="'wire_load*0.3f'" footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 630 0 0 {name=l99 lab=reset}
-C {lab_pin.sym} 300 690 0 0 {name=l100 lab=vss}
-T {local} 270 702 0 0 0.15 0.15 {}
-C {capa.sym} 400 660 0 0 {name=CW5 m=1 value="'wire_load*0.5f'" footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 630 0 0 {name=l101 lab=q}
-C {lab_pin.sym} 400 690 0 0 {name=l102 lab=vss}
-T {local} 370 702 0 0 0.15 0.15 {}
-C {capa.sym} 500 660 0 0 {name=CW6 m=1 value="'wire_load*0.5f'" footprint=1206 device="wire load"}
-C {lab_pin.sym} 500 630 0 0 {name=l103 lab=qb}
-C {lab_pin.sym} 500 690 0 0 {name=l104 lab=vss}
-T {local} 470 702 0 0 0.15 0.15 {}
-C {capa.sym} 600 660 0 0 {name=CW7 m=1 value="'wire_load*0.2f'" footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 630 0 0 {name=l105 lab=xp}
-C {lab_pin.sym} 600 690 0 0 {name=l106 lab=vss}
-T {local} 570 702 0 0 0.15 0.15 {}
-C {capa.sym} 700 660 0 0 {name=CW8 m=1 value="'wire_load*0.2f'" footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 630 0 0 {name=l107 lab=xn}
-C {lab_pin.sym} 700 690 0 0 {name=l108 lab=vss}
-T {local} 670 702 0 0 0.15 0.15 {}
-C {capa.sym} 800 660 0 0 {name=CW9 m=1 value="'wire_load*0.3f'" footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 630 0 0 {name=l109 lab=tail}
-C {lab_pin.sym} 800 690 0 0 {name=l110 lab=vss}
-T {local} 770 702 0 0 0.15 0.15 {}
-C {capa.sym} 940 660 0 0 {name=CW10 m=1 value="'wire_load*5f'" footprint=1206 device="wire load"}
-C {lab_pin.sym} 940 630 0 0 {name=l111 lab=bb}
-C {lab_pin.sym} 940 690 0 0 {name=l112 lab=vss}
-T {to logic synchroniser} 910 702 0 0 0.15 0.15 {}
+N 2580 -120 2580 40 {lab=vss}
+T {wire loads} -160 100 0 0 0.3 0.3 {}
+C {capa.sym} 0 180 0 0 {name=CW1 m=1 value="'wire_load*0.5f'" footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 150 0 0 {name=l31 lab=inj}
+C {lab_pin.sym} 0 210 0 0 {name=l32 lab=vss}
+C {capa.sym} 160 180 0 0 {name=CW2 m=1 value="'wire_load*0.5f'" footprint=1206 device="wire load"}
+C {lab_pin.sym} 160 150 0 0 {name=l33 lab=own}
+C {lab_pin.sym} 160 210 0 0 {name=l34 lab=vss}
+C {capa.sym} 320 180 0 0 {name=CW3 m=1 value="'wire_load*0.5f'" footprint=1206 device="wire load"}
+C {lab_pin.sym} 320 150 0 0 {name=l35 lab=race_inj}
+C {lab_pin.sym} 320 210 0 0 {name=l36 lab=vss}
+C {capa.sym} 480 180 0 0 {name=CW4 m=1 value="'wire_load*0.5f'" footprint=1206 device="wire load"}
+C {lab_pin.sym} 480 150 0 0 {name=l37 lab=race_own}
+C {lab_pin.sym} 480 210 0 0 {name=l38 lab=vss}
+C {capa.sym} 640 180 0 0 {name=CW5 m=1 value="'wire_load*0.3f'" footprint=1206 device="wire load"}
+C {lab_pin.sym} 640 150 0 0 {name=l39 lab=grant_inj}
+C {lab_pin.sym} 640 210 0 0 {name=l40 lab=vss}
+C {capa.sym} 800 180 0 0 {name=CW6 m=1 value="'wire_load*0.3f'" footprint=1206 device="wire load"}
+C {lab_pin.sym} 800 150 0 0 {name=l41 lab=grant_own}
+C {lab_pin.sym} 800 210 0 0 {name=l42 lab=vss}
+C {capa.sym} 960 180 0 0 {name=CW7 m=1 value="'wire_load*0.3f'" footprint=1206 device="wire load"}
+C {lab_pin.sym} 960 150 0 0 {name=l43 lab=q}
+C {lab_pin.sym} 960 210 0 0 {name=l44 lab=vss}
+C {capa.sym} 1120 180 0 0 {name=CW8 m=1 value="'wire_load*0.3f'" footprint=1206 device="wire load"}
+C {lab_pin.sym} 1120 150 0 0 {name=l45 lab=qb}
+C {lab_pin.sym} 1120 210 0 0 {name=l46 lab=vss}
+C {capa.sym} 1280 180 0 0 {name=CW9 m=1 value="'wire_load*5f'" footprint=1206 device="wire load"}
+C {lab_pin.sym} 1280 150 0 0 {name=l47 lab=bb}
+C {lab_pin.sym} 1280 210 0 0 {name=l48 lab=vss}
+T {route to the logic} 1250 225 0 0 0.15 0.15 {}
