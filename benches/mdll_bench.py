@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from mdll import measure, spice  # noqa: E402
+from mdll import sampler as sampler_measure  # noqa: E402
 
 DECKS = spice.ROOT / "benches" / "decks"
 VCTRL_LEVELS = [0.5 + 0.1 * k for k in range(8)]
@@ -176,6 +178,34 @@ def report_edges(band, vctrl, injected, free):
         f" ({timeout / free['stage']:.2f} stage delays); late after fb_g in every window: {order}")
 
 
+# bang-bang sampler: offset sweep and frame train with the corner's reference
+def sampler(corner):
+    fref = REFERENCE[corner["name"]]
+    folder = spice.prepare(run_folder("bbpd"), corner)
+    say(f"sampler at {corner['name']}, {fref / 1e6:.0f} MHz reference")
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(DECKS / "bbpd.sp", folder, {"fref": fref})
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    data = measure.read_wrdata(folder / "bbpd.data")
+    figures = sampler_measure.summary(data, corner["vdd"], 1 / (TARGET_RATIO * fref))
+    power = measure.average_power(data["time"], data["i(vsupply)"], corner["vdd"], data["time"][0], data["time"][-1])
+    say(f"  {figures['frames']} frames in {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
+    say(f"  flip at {figures['flip_rising'] * 1e12:+.3f} ps sweeping up and {figures['flip_falling'] * 1e12:+.3f} ps"
+        f" sweeping down, mixed band {figures['mixed_band'] * 1e12:.3f} ps")
+    say(f"  inputs {figures['inj_capacitance'] * 1e15:.3f} fF (inj) and {figures['own_capacitance'] * 1e15:.3f} fF (own),"
+        f" 10 to 90% rise {figures['inj_rise'] * 1e12:.1f} and {figures['own_rise'] * 1e12:.1f} ps")
+    say(f"  window opens {figures['lead']:.2f} stage delays before the first edge and closes {figures['lag']:.2f} after it")
+    say(f"  supply power {power * 1e6:.1f} uW")
+    say(f"  wrong decisions at +/-0.1 ps: {figures['tail_wrong']} of {figures['tail_frames']};"
+        f" most bb changes in one window cycle: {figures['window_changes']}")
+    say(f"bbpd_offset_ps = {figures['offset'] * 1e12:.3f}")
+    say(f"bbpd_settle_ps = {figures['settle'] * 1e12:.1f}")
+    say(f"bbpd_unresolved = {figures['unresolved']}")
+    say(f"bbpd_outside_changes = {figures['outside_changes']}")
+    return figures
+
+
 def blocks():
     corner = spice.corner_from_environment()
     fref = REFERENCE[corner["name"]]
@@ -192,6 +222,7 @@ def blocks():
         report_edges(band, vctrl, injected, free)
         runts += injected["runts"] + free["runts"]
     say(f"stage 1 runts at bands 0 and 7: {runts}")
+    sampler(corner)
     say(f"band_low_mhz = {table[0][0] / 1e6:.2f}")
     say(f"band_high_mhz = {table[7][-1] / 1e6:.2f}")
     say(f"band_overlap_pct = {min(overlaps):.2f}")
@@ -366,11 +397,11 @@ def loop_figures(folder, corner, fref, sequence):
 
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "loop", "sampler"])
     args = parser.parse_args()
     started = time.time()
     try:
-        {"blocks": blocks, "loop": loop}[args.bench]()
+        {"blocks": blocks, "loop": loop, "sampler": lambda: sampler(spice.corner_from_environment())}[args.bench]()
     except (spice.SimulationError, measure.MeasurementError, BenchError) as error:
         say(f"bench {args.bench} failed: {error}")
         return 1
