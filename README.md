@@ -17,7 +17,7 @@ sampler, declares lock and reports the count to the chip's tester.
    fb ------> seldiv (TSPC /8 on fb falling) --> count8 (to the ring), div8 --> div4 --> div32
    fb ------> outbuf --> clk_out (200 fF)
  ref_g, fb_g, late --> pfd --> up, dn --> pump (Icp by band, 5-bit trim, hold, clamp) --> vctrl on 2 pF
- ref_g samples fb --> bbpd --> bb
+ inj, own, samp (ring) --> bbpd: arbiter in the window cycle, held --> bb
  bias (beta multiplier on res_high_po, start-up) --> ibias, v_low
  logic (ref and div32 domains): trim search and tracker, lock, frequency counter
         --> band, trim, inj_en, pump_on, clamp, bias_en through sky130_fd_sc_hd__buf_2
