@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from mdll import measure, spice  # noqa: E402
+from mdll import logic_power, measure, registers, spice  # noqa: E402
 from mdll import sampler as sampler_measure  # noqa: E402
 
 DECKS = spice.ROOT / "benches" / "decks"
@@ -228,26 +228,21 @@ def blocks():
     say(f"band_overlap_pct = {min(overlaps):.2f}")
 
 
-# loop run lengths in reference frames
-RESET_RELEASE = 20e-9
-SEQUENCE = {
-    "full": {"start": 96, "settle": 35, "decide": 32, "track": 64},
-    "fast": {"start": 24, "settle": 12, "decide": 16, "track": 16},
-}
-RELEASE_FRAMES = 16
-UNTRIMMED_FRAMES = 24
+# loop run in reference frames from reset
+RESET = 5e-9
+REGISTER_PERIOD = 10e-9
+LOOP_FRAMES = 200
+UNTRIMMED_FRAMES = 16
+TRACK_FRAMES = 16
 PHASE_ERROR = 200e-12
 SETTLED_PS = 15
+PRESET_CODES = (0, 8, 16, 24, 31)
+STEP = {"acquisition": 3, "trim": 4, "track": 5}
 BITS = {
     "trim": [f"trim{bit}_d" for bit in range(4, -1, -1)],
     "count": [f"count{bit}_d" for bit in range(12, -1, -1)],
+    "step": [f"step{bit}_d" for bit in range(2, -1, -1)],
 }
-
-
-def loop_frames(sequence):
-    """Reset to search, three tracker steps to lock, one whole tracker cycle, and a margin."""
-    search = 5 * (sequence["settle"] + sequence["decide"])
-    return RELEASE_FRAMES + sequence["start"] + search + 3 * sequence["track"] + 2 * sequence["track"] + 8
 
 
 def ring_step(fref):
@@ -263,51 +258,75 @@ def code_changes(signals, names):
     return changes
 
 
+def preset_code(delays, path):
+    """Trim code whose zero-charge delay cancels the ring's path term, kept off the end codes."""
+    codes = np.array(sorted(delays))
+    values = np.array([delays[code] for code in codes])
+    if np.any(np.diff(values) >= 0):
+        raise BenchError("the zero-charge delay does not fall with the trim code")
+    every = np.arange(32)
+    errors = np.abs(np.interp(every, codes, values) + path)
+    return int(np.clip(every[np.argmin(errors)], 1, 30))
+
+
 def loop():
     corner = spice.corner_from_environment()
     fref = REFERENCE[corner["name"]]
     target = TARGET_RATIO * fref
-    mode = os.environ.get("MDLL_TRIM", "fast")
-    sequence = SEQUENCE[mode]
-    say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz, trim sequence {mode}")
+    say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz")
 
-    # band and preset control voltage from the ring's own tuning
+    # band, preset control voltage and trim code from the blocks at this corner
     band, rates = search_band_runs(corner, target)
     vlock, gain = lock_point(rates, target)
     vpre = vlock - PHASE_ERROR / gain
     say(f"band {band}: lock near vctrl {vlock:.3f} V, gain {gain * 1e9:.2f} ns/V over 8 periods;"
         f" preset {vpre:.3f} V for a {PHASE_ERROR * 1e12:.0f} ps error a frame")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        edges = pool.submit(ring_path, corner, band, rates, fref)
+        delays = pool.submit(zero_charge_delays, corner, band, fref, PRESET_CODES)
+        path, delays = edges.result(), delays.result()
+    code = preset_code(dict(zip(PRESET_CODES, delays)), path)
+    say("zero-charge delay " + ", ".join(f"{c}: {d * 1e12:+.1f} ps" for c, d in zip(PRESET_CODES, delays))
+        + f"; ring path term {path * 1e12:+.1f} ps; preset trim code {code}")
 
     # closed loop on transistors with the logic co-simulated
-    frames = loop_frames(sequence)
     period = 1 / fref
-    tstop = 2e-9 + frames * period
+    tstop = RESET + LOOP_FRAMES * period
     folder = spice.prepare(run_folder("loop"), corner)
     library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
     if not library.exists():
         raise BenchError(f"{library} is missing; run make cosim")
+    registers.write_source(folder / "registers.txt", registers.preset_writes(band, code),
+                           REGISTER_PERIOD, RESET + REGISTER_PERIOD)
     params = {
         "fref": fref, "tstop": tstop, "tstep": ring_step(fref), "vpre": f"{vpre:.4f}",
-        "b2": band >> 2 & 1, "b1": band >> 1 & 1, "b0": band & 1,
-        "fast": 1 if mode == "fast" else 0, "cosim_lib": f'"{library}"',
+        "reset": RESET, "cosim_lib": f'"{library}"',
     }
     started = time.time()
     spice.run(DECKS / "loop.sp", folder, params)
     wall = time.time() - started
-    figures = loop_figures(folder, corner, fref, sequence)
-    say(f"loop run: {frames} frames, {figures.pop('steps')} time steps, {wall:.0f} s wall")
+    figures = loop_figures(folder, corner, fref, code)
+    say(f"loop run: {LOOP_FRAMES} frames, {figures.pop('steps')} time steps, {wall:.0f} s wall")
     for name, value in figures.items():
         say(f"{name} = {value}")
 
 
 def late_first_frames(signals, start, stop):
-    """Runs of frames in which late passed instead of the reference, from the logic's input."""
+    """Frames in which late passed instead of the reference, from the logic's input."""
     rises = measure.rises(signals["late_first_d"])
     count = int(np.count_nonzero((rises > start) & (rises <= stop)))
     return count + measure.level_at(signals["late_first_d"], start)
 
 
-def loop_figures(folder, corner, fref, sequence):
+def step_start(signals, step):
+    """Time at which the sequencer first enters a step."""
+    for moment, value in code_changes(signals, BITS["step"]):
+        if value == step:
+            return moment
+    raise BenchError(f"the sequencer never entered step {step}")
+
+
+def loop_figures(folder, corner, fref, preset):
     """Figures of one closed-loop run from its analog record and the logic's status."""
     period = 1 / fref
     data = measure.read_wrdata(folder / "loop.data")
@@ -319,36 +338,32 @@ def loop_figures(folder, corner, fref, sequence):
     out_edges = measure.crossings(t, data["v(clk_out)"], half)
     ref_edges = measure.crossings(t, data["v(ref_in)"], half)
     ring_period = period / TARGET_RATIO
-    injecting = measure.rises(signals["inj_en_d"])
-    if injecting.size == 0:
-        raise BenchError("the logic never enabled injection")
-    first = float(injecting[0]) + 4 * period
+    first = step_start(signals, STEP["acquisition"]) + 4 * period
     ref_edges = ref_edges[(ref_edges > first) & (ref_edges + 1.5 * ring_period < out_edges[-1])]
     inject = measure.injected_edges(out_edges, ref_edges + ring_period / 2, ring_period)
 
-    # untrimmed error, before the search first moves the code
-    trims = code_changes(signals, BITS["trim"])
-    moved = [t_change for t_change, code in trims if code != 16 and t_change > first]
-    if not moved:
-        raise BenchError("the trim search never moved the code")
-    stop = moved[0]
-    spe_untrimmed, frames_untrimmed = measure.static_phase_error(
-        out_edges, inject, stop - UNTRIMMED_FRAMES * period, stop)
+    # untrimmed error over the last frames of acquisition, at mid-scale
+    stop = step_start(signals, STEP["trim"])
+    start = stop - UNTRIMMED_FRAMES * period
+    if measure.word_from_vcd(signals, BITS["trim"], start) != 16:
+        raise BenchError("the trim was not at mid-scale before the trim step")
+    spe_untrimmed, frames_untrimmed = measure.static_phase_error(out_edges, inject, start, stop)
     say(f"untrimmed static phase error {spe_untrimmed * 1e12:+.2f} ps over {frames_untrimmed} frames,"
-        f" late_first runs {late_first_frames(signals, stop - UNTRIMMED_FRAMES * period, stop)}")
+        f" late_first frames {late_first_frames(signals, start, stop)}")
 
     # lock and the trimmed error over whole tracker cycles
+    trims = code_changes(signals, BITS["trim"])
     lock_rises = measure.rises(signals["lock_d"])
     lol_rises = measure.rises(signals["lol_d"])
     end = t[-1]
+    cycle = 2 * TRACK_FRAMES * period
     if lock_rises.size == 0:
         locked = 0
-        start = end - 2 * sequence["track"] * period
+        start = end - cycle - 2 * period
         stop = end - 2 * period
         say("the logic never set lock")
     else:
         start = float(lock_rises[0])
-        cycle = 2 * sequence["track"] * period
         whole = int((end - 2 * period - start) // cycle)
         if whole < 1:
             raise BenchError("the run ends less than one tracker cycle after lock")
@@ -358,11 +373,12 @@ def loop_figures(folder, corner, fref, sequence):
         late_frames = late_first_frames(signals, start, stop)
         locked = int(held and settled and lol_rises.size == 0 and late_frames == 0)
         say(f"lock at {start * 1e6:.3f} us; held {held}, phase settled within {SETTLED_PS} ps {settled},"
-            f" loss of lock {lol_rises.size > 0}, late_first runs {late_frames};"
+            f" loss of lock {lol_rises.size > 0}, late_first frames {late_frames};"
             f" measured over {whole} tracker cycles")
     spe, frames_trimmed = measure.static_phase_error(out_edges, inject, start, stop)
-    say(f"trimmed static phase error {spe * 1e12:+.2f} ps over {frames_trimmed} frames,"
-        f" final trim code {trims[-1][1]}")
+    codes = " ".join(f"{code}@{moment * 1e6:.3f}us" for moment, code in trims)
+    say(f"trimmed static phase error {spe * 1e12:+.2f} ps over {frames_trimmed} frames;"
+        f" preset code {preset}, trim codes {codes}")
 
     # count word, spur and power
     valid = measure.rises(signals["count_valid_d"])
@@ -375,8 +391,6 @@ def loop_figures(folder, corner, fref, sequence):
     say(f"last count {count} of 32")
 
     # add the logic core's share from OpenSTA
-    from mdll import logic_power
-
     core = logic_power.core_power(corner["name"], fref)
     power = measured + core
     say(f"power {power * 1e3:.3f} mW: macro and the logic's output cells {measured * 1e3:.3f} mW from the"

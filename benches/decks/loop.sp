@@ -5,7 +5,7 @@
 .include top.spice
 
 .param fref=85e6 delay=2n tstop=1u tstep=20p vpre=0.8
-.param b2=1 b1=0 b0=0 fast=0
+.param reset=5n
 .param cosim_lib="../../cosim/mdll_logic.so"
 .include params.spice
 
@@ -26,23 +26,26 @@ xdut vdda 0 ref_in bias_en band2 band1 band0 trim4 trim3 trim2 trim1 trim0
 + inj_en pump_on clamp clk_out div8 div32 bb early late_first mdll
 cload clk_out 0 10f
 
-* reset and quasi-static inputs of the logic
-vrst rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
-vband2 band_preset2 0 {b2*vdd}
-vband1 band_preset1 0 {b1*vdd}
-vband0 band_preset0 0 {b0*vdd}
-vfast trim_fast_level 0 {fast*vdd}
+* reset of the logic
+vrst rst_source 0 pwl(0 0 {reset} 0 {reset+100p} {vdd})
+
+* register writes from the bench, made by python/mdll/registers.py
+aregisters [reg_clk reg_en reg_we reg_addr2 reg_addr1 reg_addr0
++ reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
++ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0] register_writes
+.model register_writes d_source(input_file="registers.txt")
 
 * logic, co-simulated
-abridge_in [rst_source ref_in div32 bb early late_first band_preset2 band_preset1 band_preset0 trim_fast_level]
-+ [rst_n_d ref_d div32_d bb_d early_d late_first_d band_preset2_d band_preset1_d band_preset0_d trim_fast_d]
-+ logic_in
+abridge_in [rst_source ref_in div32 bb early late_first] [rst_n_d ref_d div32_d bb_d early_d late_first_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-alogic [rst_n_d ref_d div32_d bb_d early_d late_first_d band_preset2_d band_preset1_d band_preset0_d trim_fast_d]
-+ [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d
-+ clamp_d bias_en_d lock_d lol_d search_done_d count12_d count11_d count10_d count9_d count8_d
-+ count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d count_valid_d] logic_model
+alogic [rst_n_d ref_d div32_d bb_d early_d late_first_d reg_clk reg_en reg_we reg_addr2 reg_addr1 reg_addr0
++ reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
++ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
++ [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d
++ lock_d lol_d search_done_d step2_d step1_d step0_d
++ count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d
++ count1_d count0_d count_valid_d] logic_model
 .model logic_model d_cosim simulation=cosim_lib delay=100p
 
 abridge_out [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d]
@@ -85,7 +88,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata loop.data v(clk_out) v(ref_in) v(xdut.vctrl) i(vdda) i(vddl)
-eprvcd lock_d lol_d search_done_d bb_d early_d late_first_d trim4_d trim3_d trim2_d trim1_d trim0_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d count_valid_d inj_en_d > loop.vcd
+eprvcd lock_d lol_d search_done_d step2_d step1_d step0_d bb_d early_d late_first_d trim4_d trim3_d trim2_d trim1_d trim0_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d count_valid_d inj_en_d > loop.vcd
 .endc
 
 .end
