@@ -14,6 +14,11 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky1
 COMBINED = KIT / "libs.tech" / "combined"
 STDCELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
+# ngspice settings of the sign-off runs, for runs outside signoff
+# ngspice reads .spiceinit from SPICE_USERINIT_DIR before the run folder, so under signoff its
+# own copy wins. Without ngbehavior=hsa the loop deck took 8 to 11 s longer to read the models.
+SPICEINIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
+
 ERROR_PATTERNS = (
     re.compile(r"^\s*Error", re.IGNORECASE),
     re.compile(r"could not find a valid modelname"),
@@ -90,7 +95,7 @@ def cells_text():
 
 
 def prepare(folder, corner):
-    """Write header.spice, cells.spice and stdcells.spice into a run folder."""
+    """Write header.spice, cells.spice, stdcells.spice and .spiceinit into a run folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
@@ -105,6 +110,7 @@ def prepare(folder, corner):
         (folder / "cells.spice").write_text(cells_text())
     (folder / "stdcells.spice").write_text(f'.include "{STDCELLS}"\n')
     (folder / "top.spice").write_text(f'.include "{ROOT / "loop" / "mdll.sp"}"\n')
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     return folder
 
 

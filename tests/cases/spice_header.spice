@@ -1,0 +1,2 @@
+* typical
+.param vdd=1.8
