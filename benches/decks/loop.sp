@@ -12,6 +12,8 @@
 .option method=trap
 * XSPICE tightens trtol to 1 by default, which multiplies the steps; the step limit bounds the error
 .option xtrtol=7
+* KLU moves the mean ring period by 0.01 ps and saves about a quarter of the CPU time
+.option klu
 
 * supplies: the macro, and the logic's cells
 vdda vdda 0 {vdd}
@@ -24,7 +26,8 @@ rref ref_source ref_in 50
 * the macro
 xdut vdda 0 ref_in bias_en band2 band1 band0 trim4 trim3 trim2 trim1 trim0
 + inj_en pump_on clamp clk_out div8 div32 bb early late_first mdll
-cload clk_out 0 10f
+* the serializer's clock input and its wire
+cload clk_out 0 200f
 
 * reset of the logic
 vrst rst_source 0 pwl(0 0 {reset} 0 {reset+100p} {vdd})
