@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from mdll import measure, spice  # noqa: E402
+from mdll import measure, pump, spice  # noqa: E402
 
 DECKS = spice.ROOT / "benches" / "decks"
 VCTRL_LEVELS = [0.5 + 0.1 * k for k in range(8)]
@@ -176,6 +176,177 @@ def report_edges(band, vctrl, injected, free):
         f" ({timeout / free['stage']:.2f} stage delays); late after fb_g in every window: {order}")
 
 
+# pump start-up and the detector's zero-charge delay over trim codes
+START_CODES = {"from": 16, "to": 15}
+START_TIMES = {"enable": 20e-9, "code": 250e-9, "stop": 350e-9, "final": 50e-9}
+VCTRL_HOLD = 0.85
+PUMP_TOLERANCE = 0.01
+TRIM_TOLERANCE = 0.5e-12
+TRIM_CODES = (0, 8, 16, 24, 31)
+TRIM_LSB_GUESS = 4.7e-12 * 75e6
+ZERO_BRACKET = 12e-12
+SETTLE_CYCLES = 2
+ZERO_LEAD = 1e-9
+ZERO_STEP = 10e-12
+
+
+def settled_final(t, current, end, window):
+    """Mean over the last half window before end, and how far it moved from the half before."""
+    late = pump.window_mean(t, current, end - window / 2, end)
+    early = pump.window_mean(t, current, end - window, end - window / 2)
+    return late, abs(late - early)
+
+
+def pump_start(corner):
+    """Settling of the pump's currents from bias_en, every node starting at 0 V."""
+    folder = spice.prepare(run_folder("pump_start"), corner)
+    params = {"band": 0, "vc": VCTRL_HOLD, "ten": START_TIMES["enable"], "tcode": START_TIMES["code"],
+              "tstop": START_TIMES["stop"], "code_from": START_CODES["from"], "code_to": START_CODES["to"]}
+    started = time.time()
+    spice.run(DECKS / "pump_start.sp", folder, params)
+    data = measure.read_wrdata(folder / "pump_start.data")
+    t = data["time"]
+    enable = measure.crossings(t, data["v(bias_en)"], corner["vdd"] / 2)
+    enable = enable[enable > START_TIMES["enable"] / 2]
+    if enable.size == 0:
+        raise BenchError("bias_en never rose in the start-up run")
+    enable = enable[0]
+
+    # settle against the value each case holds at the end of its window
+    window = START_TIMES["final"]
+    cases = {"up": ("v.xup_case.vsense#branch", t[-1]), "down": ("v.xdn_case.vsense#branch", t[-1]),
+             "code 0": ("v.xcode0.vsense#branch", t[-1]), "code 31": ("v.xcode31.vsense#branch", t[-1]),
+             f"code {START_CODES['from']}": ("v.xstep.vsense#branch", START_TIMES["code"])}
+    finals = {}
+    for name, (column, end) in cases.items():
+        finals[name] = settled_final(t, data[column], end, window)
+    icp = (abs(finals["up"][0]) + abs(finals["down"][0])) / 2
+    fref = REFERENCE[corner["name"]]
+    trim_tolerance = TRIM_TOLERANCE * icp * fref
+    times = {}
+    for name, (column, end) in cases.items():
+        final, drift = finals[name]
+        tolerance = PUMP_TOLERANCE * abs(final) if name in ("up", "down") else trim_tolerance
+        if drift > tolerance / 4:
+            raise BenchError(f"the {name} current still moves {drift * 1e9:.3f} nA at the end of its window")
+        moving = t <= end
+        times[name] = pump.settling_time(t[moving], data[column][moving], enable, final, tolerance)
+        say(f"pump start, {name}: {final * 1e9:9.2f} nA, settled within {tolerance * 1e9:.2f} nA"
+            f" {times[name] * 1e9:.1f} ns after bias_en")
+
+    # one code step, from the settled code to the next one
+    column = "v.xstep.vsense#branch"
+    final, drift = settled_final(t, data[column], t[-1], window)
+    if drift > trim_tolerance / 4:
+        raise BenchError("the stepped trim current still moves at the end of the run")
+    step = pump.settling_time(t, data[column], START_TIMES["code"], final, trim_tolerance)
+    say(f"pump start, code {START_CODES['from']} to {START_CODES['to']}: {final * 1e9:.2f} nA,"
+        f" settled {step * 1e9:.1f} ns after the change; run took {time.time() - started:.0f} s wall"
+        f" and {t.size} time steps")
+    return {
+        "pump_settle_ns": max(times["up"], times["down"]) * 1e9,
+        "trim_settle_ns": max(times[name] for name in times if name.startswith("code")) * 1e9,
+        "trim_step_settle_ns": step * 1e9,
+        "icp_ua": icp * 1e6,
+    }
+
+
+def code_stimulus(codes, guesses, fref, vdd):
+    """PWL sources for the reference, feedback and trim levels, four cycles a code."""
+    period = 1 / fref
+    cycles = SETTLE_CYCLES + 2
+    first = ZERO_LEAD + period / 2
+    reference, feedback = [(0, vdd)], [(0, vdd)]
+    for index in range(len(codes) * cycles):
+        slot = index % cycles
+        guess = guesses[index // cycles]
+        delay = guess + (ZERO_BRACKET if slot % 2 else -ZERO_BRACKET)
+        edge = first + index * period
+
+        # ref_g rises at the edge and fb_g a delay earlier, both through kit inverters
+        for points, at in ((reference, edge), (feedback, edge - delay)):
+            points += [(at, vdd), (at + 100e-12, 0), (at + 600e-12, 0), (at + 700e-12, vdd)]
+    levels = {bit: [(0, vdd * (codes[0] >> bit & 1))] for bit in range(5)}
+    for index, code in enumerate(codes[1:], 1):
+        change = first + (index * cycles - 0.5) * period
+        for bit, points in levels.items():
+            points += [(change, points[-1][1]), (change + 100e-12, vdd * (code >> bit & 1))]
+
+    def pwl(name, node, points):
+        values = " ".join(f"{at:.6e} {level:.4g}" for at, level in points)
+        return f"v{name} {node} 0 pwl({values})\n"
+
+    text = pwl("ref_drive", "ref_n", reference) + pwl("fb_drive", "fb_n", feedback)
+    for bit, points in levels.items():
+        text += pwl(f"trim{bit}_level", f"trim{bit}_level", points)
+    stop = first + (len(codes) * cycles + 0.5) * period
+    return text, stop
+
+
+def zero_charge_run(corner, band, fref, codes, guesses, vctrl):
+    """Zero-charge delay for each code from one run of the detector and pump."""
+    folder = spice.prepare(run_folder(f"zero_charge_b{band}_{fref / 1e6:.0f}"), corner)
+    text, stop = code_stimulus(codes, guesses, fref, corner["vdd"])
+    (folder / "stimulus.spice").write_text(text)
+    spice.run(DECKS / "pfd_pump.sp", folder, {"fref": fref, "band": band, "vc": f"{vctrl:.4f}", "stop": stop,
+                                              "tstep": ZERO_STEP})
+    data = measure.read_wrdata(folder / "pfd_pump.data")
+    t = data["time"]
+    half = corner["vdd"] / 2
+    ref_edges = measure.crossings(t, data["v(ref_g)"], half)
+    fb_edges = measure.crossings(t, data["v(fb_g)"], half)
+    cycles = SETTLE_CYCLES + 2
+    if ref_edges.size != len(codes) * cycles:
+        raise BenchError(f"ref_g rose {ref_edges.size} times where {len(codes) * cycles} cycles were driven")
+    charges = pump.cycle_charges(t, data["i(vc_source)"], ref_edges, 1 / fref)
+    delays = {}
+    for index, code in enumerate(codes):
+        measured = range(index * cycles + SETTLE_CYCLES, (index + 1) * cycles)
+        points = [ref_edges[k] - fb_edges[np.argmin(np.abs(fb_edges - ref_edges[k]))] for k in measured]
+        delays[code] = (pump.zero_crossing(points, charges[list(measured)]), min(points), max(points))
+    return delays
+
+
+def zero_charge_delays(corner, band, fref, codes, vctrl=VCTRL_HOLD):
+    """D = t(ref_g) - t(fb_g) at zero net pump charge a cycle, in seconds, for each trim code."""
+    codes = list(codes)
+    guesses = [(16 - code) * TRIM_LSB_GUESS / fref for code in codes]
+    found = zero_charge_run(corner, band, fref, codes, guesses, vctrl)
+
+    # rerun codes whose zero lay outside the two driven delays, centred on the first answer
+    outside = [code for code in codes if not (found[code][1] - ZERO_BRACKET / 2 <= found[code][0]
+                                              <= found[code][2] + ZERO_BRACKET / 2)]
+    if outside:
+        say(f"zero charge at band {band}, {fref / 1e6:.0f} MHz: codes {outside} fell outside their bracket,"
+            f" running them again")
+        again = zero_charge_run(corner, band, fref, outside, [found[code][0] for code in outside], vctrl)
+        found.update(again)
+    return {code: found[code][0] for code in codes}
+
+
+def trim_figures(corner, table):
+    """Zero-charge delays at bands 0 and 7, 75 and 95 MHz, with vctrl at each band's lock value."""
+    jobs = [(band, fref) for band in (0, 7) for fref in (75e6, 95e6)]
+
+    def run(job):
+        band, fref = job
+        rates = table[band]
+        vctrl = float(np.clip(np.interp(TARGET_RATIO * fref, rates, VCTRL_LEVELS), VCTRL_LEVELS[0], VCTRL_LEVELS[-1]))
+        started = time.time()
+        delays = zero_charge_delays(corner, band, fref, TRIM_CODES, vctrl)
+        return job, vctrl, delays, time.time() - started
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(run, jobs))
+    for (band, fref), vctrl, delays, wall in results:
+        cells = " ".join(f"{delays[code] * 1e12:+7.2f}" for code in TRIM_CODES)
+        say(f"zero-charge delay at band {band}, {fref / 1e6:.0f} MHz, vctrl {vctrl:.3f} V, codes"
+            f" {', '.join(map(str, TRIM_CODES))}: {cells} ps ({wall:.0f} s wall)")
+    summary = pump.trim_summary([(fref, delays) for (band, fref), vctrl, delays, wall in results])
+    return {"trim_lsb_ps": summary["lsb"] * 1e12, "trim_reach_ps": summary["reach"] * 1e12,
+            "trim_d16_ps": summary["centre"] * 1e12}
+
+
 def blocks():
     corner = spice.corner_from_environment()
     fref = REFERENCE[corner["name"]]
@@ -195,6 +366,12 @@ def blocks():
     say(f"band_low_mhz = {table[0][0] / 1e6:.2f}")
     say(f"band_high_mhz = {table[7][-1] / 1e6:.2f}")
     say(f"band_overlap_pct = {min(overlaps):.2f}")
+
+    # pump start-up and trim from block runs
+    start = pump_start(corner)
+    trim = trim_figures(corner, table)
+    for name, value in {**start, **trim}.items():
+        say(f"{name} = {value:.2f}")
 
 
 # loop run lengths in reference frames
