@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {offset trim: (13 - code) LSB into vctrl, LSB = Icp/2176} -120 -700 0 0 0.5 0.5 {}
+T {offset trim: (13.5 - code) LSB into vctrl, LSB = Icp/2176} -120 -700 0 0 0.5 0.5 {}
 T {Every branch steers between vctrl and dump, so a code change moves no bias node. pump_on low sends all of it to dump.} -120 -640 0 0 0.25 0.25 {}
 N -120 -500 2500 -500 {lab=vdd}
 N -120 400 2500 400 {lab=vss}
@@ -267,19 +267,19 @@ C {lab_pin.sym} 1500 260 0 0 {name=l54 lab=tnd}
 T {charge injection: minimum switches} 380 -130 0 0 0.18 0.18 {}
 T {matching: bit drains held near the diode's} 400 150 0 0 0.18 0.18 {}
 T {monotonic: binary count of unit sinks} 400 320 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=MNcf W=0.42 L=0.5 nf=1 mult=52 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=MNcf W=0.42 L=0.5 nf=1 mult=54 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 100 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1780 100 0 0 {name=l56 lab=vbnc}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=MNbf W=0.42 L=1 nf=1 mult=52 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=MNbf W=0.42 L=1 nf=1 mult=54 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 260 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1780 260 0 0 {name=l58 lab=tnd}
-T {offset: 4 x 13 units into a 4:1 pair} 1830 320 0 0 0.18 0.18 {}
+T {offset: 54 units into a 4:1 pair give 13.5 LSB} 1830 320 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MPpd W=1 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -292,7 +292,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2300 -400 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 2260 -400 0 0 {name=l61 lab=tpp}
-T {offset: 13 LSB centres D(16)} 2310 -456 0 0 0.18 0.18 {}
+T {offset: 13.5 LSB centres D(16)} 2310 -456 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 -260 0 0 {name=MPpc W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
