@@ -35,7 +35,9 @@ xswitch v_low clamp cint 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.
 xcint cint 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 .ic v(cint)={vstart}
 
-.option method=trap
+* Damp trapezoidal ringing with xmu below 0.5, because the mirror's drain sits on a source and
+* its current would otherwise alternate between steps until the next breakpoint.
+.option method=trap xmu=0.4
 .control
 set num_threads=1
 tran 0.1n 2u 0 0.5n
