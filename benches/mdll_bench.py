@@ -178,14 +178,14 @@ def report_edges(band, vctrl, injected, free):
 
 # pump start-up and the detector's zero-charge delay over trim codes
 START_CODES = {"from": 16, "to": 15}
-START_TIMES = {"enable": 20e-9, "code": 250e-9, "stop": 350e-9, "final": 50e-9}
+START_TIMES = {"enable": 20e-9, "code": 200e-9, "stop": 280e-9, "final": 40e-9}
 VCTRL_HOLD = 0.85
 PUMP_TOLERANCE = 0.01
 TRIM_TOLERANCE = 0.5e-12
 TRIM_CODES = (0, 8, 16, 24, 31)
 TRIM_LSB_GUESS = 4.7e-12 * 75e6
 ZERO_BRACKET = 12e-12
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1
 ZERO_LEAD = 1e-9
 ZERO_STEP = 10e-12
 
@@ -252,7 +252,7 @@ def pump_start(corner):
 
 
 def code_stimulus(codes, guesses, fref, vdd):
-    """PWL sources for the reference, feedback and trim levels, four cycles a code."""
+    """PWL sources for the reference, feedback and trim levels, one settling and two measured cycles a code."""
     period = 1 / fref
     cycles = SETTLE_CYCLES + 2
     first = ZERO_LEAD + period / 2

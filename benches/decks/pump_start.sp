@@ -4,7 +4,7 @@ pump start-up from bias_en, every node from 0 V
 .include stdcells.spice
 
 * set bench defaults, params.spice overrides them
-.param band=0 vc=0.85 ten=20n tcode=250n tstop=350n code_from=16 code_to=15
+.param band=0 vc=0.85 ten=20n tcode=200n tstop=280n code_from=16 code_to=15
 .include params.spice
 
 .param bit(code, index)={vdd*(floor(code/pwr(2, index)) - 2*floor(code/pwr(2, index + 1)))}
