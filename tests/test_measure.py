@@ -9,13 +9,18 @@ from mdll.measure import (
     MeasurementError,
     average_power,
     crossings,
+    edges_between,
+    first_between,
     frequency,
     injected_edges,
+    path_term,
     periods,
     phase_settled,
     read_wrdata,
     reference_spur_dbc,
+    replica_error,
     static_phase_error,
+    whole_windows,
     word_at,
 )
 
@@ -408,3 +413,76 @@ class AveragePower(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main(verbosity=2)
+
+
+class EdgesBetween(unittest.TestCase):
+    def test_window_bounds(self):
+        edges = np.array([1.0, 2.0, 3.0, 4.0]) * NS
+        np.testing.assert_allclose(edges_between(edges, 2 * NS, 4 * NS), [2 * NS, 3 * NS])
+        self.assertEqual(first_between(edges, 2.5 * NS, 5 * NS), 3 * NS)
+        self.assertTrue(np.isnan(first_between(edges, 5 * NS, 6 * NS)))
+
+    def test_empty_window(self):
+        with self.assertRaises(MeasurementError):
+            edges_between(np.array([1.0]), 2 * NS, 2 * NS)
+
+
+class WholeWindows(unittest.TestCase):
+    def test_pulses(self):
+        # two whole windows from 2 to 3 ns and 6 to 8 ns, and one still open at the end
+        time = np.arange(0, 10.01, 0.01) * NS
+        window = np.where(((time > 2 * NS) & (time < 3 * NS)) | ((time > 6 * NS) & (time < 8 * NS))
+                          | (time > 9.5 * NS), 1.8, 0.0)
+        pairs = whole_windows(time, window, 0.9)
+        self.assertEqual(len(pairs), 2)
+        np.testing.assert_allclose(pairs, [(2 * NS, 3 * NS), (6 * NS, 8 * NS)], atol=0.01 * NS)
+
+    def test_no_window(self):
+        time = np.arange(0, 1.01, 0.01) * NS
+        with self.assertRaises(MeasurementError):
+            whole_windows(time, np.zeros_like(time), 0.9)
+
+
+class PathTerm(unittest.TestCase):
+    def test_known_answer(self):
+        # injected n1 40 ps after ref_g's origin, own n1 25 ps after fb_g's: P is +15 ps
+        self.assertAlmostEqual(path_term(140 * PS, 100 * PS, 125 * PS, 100 * PS), 15 * PS, delta=1e-3 * PS)
+
+    def test_swapped_edges_change_sign(self):
+        self.assertAlmostEqual(path_term(125 * PS, 100 * PS, 140 * PS, 100 * PS), -15 * PS, delta=1e-3 * PS)
+
+    def test_missing_edge(self):
+        with self.assertRaises(MeasurementError):
+            path_term(140 * PS, float("nan"), 125 * PS, 100 * PS)
+
+
+class ReplicaError(unittest.TestCase):
+    def setUp(self):
+        # a ring at 1 ns with n1 120 ps after fb, the replica 3 ps later, and one window
+        self.fb = np.arange(20) * NS
+        self.n1 = self.fb + 120 * PS
+        self.own = self.n1 + 3 * PS
+        self.windows = [(9.8 * NS, 10.5 * NS)]
+
+    def test_known_answer(self):
+        self.assertAlmostEqual(replica_error(self.fb, self.n1, self.own, self.windows, 300 * PS), 3 * PS,
+                               delta=1e-3 * PS)
+
+    def test_window_cycle_left_out(self):
+        # a shift of 50 ps in the window cycle only must not move the result
+        own = self.own.copy()
+        own[10] += 50 * PS
+        self.assertAlmostEqual(replica_error(self.fb, self.n1, own, self.windows, 300 * PS), 3 * PS,
+                               delta=1e-3 * PS)
+
+    def test_replica_early(self):
+        self.assertAlmostEqual(replica_error(self.fb, self.n1, self.n1 - 2 * PS, self.windows, 300 * PS), -2 * PS,
+                               delta=1e-3 * PS)
+
+    def test_too_few_cycles(self):
+        with self.assertRaises(MeasurementError):
+            replica_error(self.fb[:3], self.n1[:3], self.own[:3], [(0.5 * NS, 1.5 * NS)], 300 * PS)
+
+    def test_bad_guard(self):
+        with self.assertRaises(MeasurementError):
+            replica_error(self.fb, self.n1, self.own, self.windows, 0)

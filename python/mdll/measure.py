@@ -369,3 +369,63 @@ def runts(time, value, vdd):
         else:
             level = "high_leaving" if level == "high" else level
     return count
+
+
+def edges_between(edges, start, stop):
+    """Edge times inside start <= t < stop."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasurementError("edges must be a vector of times")
+    if not start < stop:
+        raise MeasurementError(f"window {start} to {stop} s is empty")
+    return edges[(edges >= start) & (edges < stop)]
+
+
+def first_between(edges, start, stop):
+    """First edge inside start <= t < stop, or nan when there is none."""
+    inside = edges_between(edges, start, stop)
+    return float(inside[0]) if inside.size else float("nan")
+
+
+def whole_windows(time, window, level):
+    """Open and close times of every window that opens and closes inside the record."""
+    opens = crossings(time, window, level, True)
+    closes = crossings(time, window, level, False)
+    pairs = []
+    for opening in opens:
+        later = closes[closes > opening]
+        if later.size:
+            pairs.append((float(opening), float(later[0])))
+    if not pairs:
+        raise MeasurementError("no window opens and closes inside the record")
+    return pairs
+
+
+def path_term(n1, ref_g, own, fb_g):
+    """Ring path term (n1 - ref_g) - (own - fb_g) of one window, from four edge times."""
+    times = np.array([n1, ref_g, own, fb_g], dtype=float)
+    if not np.all(np.isfinite(times)):
+        raise MeasurementError("an edge of the path term is missing")
+    return float((n1 - ref_g) - (own - fb_g))
+
+
+def replica_error(fb_rises, n1_falls, own_falls, windows, guard):
+    """Median of the replica's fall minus n1's fall after each fb rise that is guard away from every window."""
+    fb_rises = _edge_vector(fb_rises, "fb rises")
+    n1_falls = _edge_vector(n1_falls, "n1 falls")
+    own_falls = _edge_vector(own_falls, "replica falls")
+    if not guard > 0:
+        raise MeasurementError(f"guard {guard} must be positive")
+
+    # pair the falls that follow each quiet fb rise
+    differences = []
+    for rise in fb_rises:
+        if any(opening - guard < rise < closing + guard for opening, closing in windows):
+            continue
+        n1 = n1_falls[n1_falls > rise]
+        own = own_falls[own_falls > rise]
+        if n1.size and own.size and abs(own[0] - n1[0]) < guard:
+            differences.append(own[0] - n1[0])
+    if len(differences) < 3:
+        raise MeasurementError(f"only {len(differences)} fb rises away from the windows")
+    return float(np.median(differences))
