@@ -56,5 +56,14 @@ T {early} 55 -16 0 1 0.15 0.15 {}
 B 5 77.5 7.5 82.5 12.5 {name=late_first dir=out}
 L 4 60 10 80 10 {}
 T {late_first} 55 4 0 1 0.15 0.15 {}
+B 5 77.5 27.5 82.5 32.5 {name=inj dir=out}
+L 4 60 30 80 30 {}
+T {inj} 55 24 0 1 0.15 0.15 {}
+B 5 77.5 47.5 82.5 52.5 {name=own dir=out}
+L 4 60 50 80 50 {}
+T {own} 55 44 0 1 0.15 0.15 {}
+B 5 77.5 67.5 82.5 72.5 {name=samp dir=out}
+L 4 60 70 80 70 {}
+T {samp} 55 64 0 1 0.15 0.15 {}
 T {@name} -60 -130 0 0 0.2 0.2 {}
 T {ring} 0 -106 0 0 0.2 0.2 {hcenter=true}

@@ -4,177 +4,106 @@ K {}
 V {}
 S {}
 E {}
-T {Window flags} -320 -360 0 0 0.5 0.5 {}
-C {iopin.sym} -300 -280 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -260 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -240 0 0 {name=p3 lab=win}
-C {ipin.sym} -300 -220 0 0 {name=p4 lab=arm}
-C {ipin.sym} -300 -200 0 0 {name=p5 lab=ref}
-C {ipin.sym} -300 -180 0 0 {name=p6 lab=late}
-C {opin.sym} -300 -160 0 0 {name=p7 lab=early}
-C {opin.sym} -300 -140 0 0 {name=p8 lab=late_first}
-T {non-overlapping inside and outside phases} -40 -110 0 0 0.3 0.3 {}
-C {ring_not.sym} 0 0 0 0 {name=x1}
-C {lab_pin.sym} -80 -20 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -80 0 0 0 {name=l2 lab=vss}
-C {lab_pin.sym} -80 20 0 0 {name=l3 lab=win}
-C {lab_pin.sym} 80 -20 0 1 {name=l4 lab=delayn}
-C {ring_not.sym} 360 0 0 0 {name=x2}
-C {lab_pin.sym} 280 -20 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=vss}
-C {lab_pin.sym} 280 20 0 0 {name=l7 lab=delayn}
-C {lab_pin.sym} 440 -20 0 1 {name=l8 lab=delayed}
-C {ring_nand2.sym} 720 0 0 0 {name=x3}
-C {lab_pin.sym} 640 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 640 -10 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 640 10 0 0 {name=l11 lab=win}
-C {lab_pin.sym} 640 30 0 0 {name=l12 lab=delayed}
-C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=insiden}
-C {ring_not.sym} 1080 0 0 0 {name=x4}
-C {lab_pin.sym} 1000 -20 0 0 {name=l14 lab=vdd}
-C {lab_pin.sym} 1000 0 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1000 20 0 0 {name=l16 lab=insiden}
-C {lab_pin.sym} 1160 -20 0 1 {name=l17 lab=inside}
-C {ring_nor2.sym} 0 200 0 0 {name=x5}
-C {lab_pin.sym} -80 170 0 0 {name=l18 lab=vdd}
-C {lab_pin.sym} -80 190 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} -80 210 0 0 {name=l20 lab=win}
-C {lab_pin.sym} -80 230 0 0 {name=l21 lab=delayed}
-C {lab_pin.sym} 80 170 0 1 {name=l22 lab=outside}
-C {ring_not.sym} 360 200 0 0 {name=x6}
-C {lab_pin.sym} 280 180 0 0 {name=l23 lab=vdd}
-C {lab_pin.sym} 280 200 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 280 220 0 0 {name=l25 lab=outside}
-C {lab_pin.sym} 440 180 0 1 {name=l26 lab=outsiden}
-T {early: armed ref already high at the opening, moved out at the close} -40 350 0 0 0.3 0.3 {}
-C {ring_nand2.sym} 0 460 0 0 {name=x7}
-C {lab_pin.sym} -80 430 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} -80 450 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} -80 470 0 0 {name=l29 lab=arm}
-C {lab_pin.sym} -80 490 0 0 {name=l30 lab=ref}
-C {lab_pin.sym} 80 430 0 1 {name=l31 lab=armedn}
-C {ring_latch.sym} 360 460 0 0 {name=x8}
-C {lab_pin.sym} 280 420 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} 280 440 0 0 {name=l33 lab=vss}
-C {lab_pin.sym} 280 460 0 0 {name=l34 lab=armedn}
-C {lab_pin.sym} 280 480 0 0 {name=l35 lab=outside}
-C {lab_pin.sym} 280 500 0 0 {name=l36 lab=outsiden}
-C {lab_pin.sym} 440 420 0 1 {name=l37 lab=opening}
-C {ring_latch.sym} 720 460 0 0 {name=x9}
-C {lab_pin.sym} 640 420 0 0 {name=l38 lab=vdd}
-C {lab_pin.sym} 640 440 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 640 460 0 0 {name=l40 lab=opening}
-C {lab_pin.sym} 640 480 0 0 {name=l41 lab=inside}
-C {lab_pin.sym} 640 500 0 0 {name=l42 lab=insiden}
-C {lab_pin.sym} 800 420 0 1 {name=l43 lab=earlyn}
-C {ring_latch.sym} 1080 460 0 0 {name=x10}
-C {lab_pin.sym} 1000 420 0 0 {name=l44 lab=vdd}
-C {lab_pin.sym} 1000 440 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 1000 460 0 0 {name=l46 lab=earlyn}
-C {lab_pin.sym} 1000 480 0 0 {name=l47 lab=outside}
-C {lab_pin.sym} 1000 500 0 0 {name=l48 lab=outsiden}
-C {lab_pin.sym} 1160 420 0 1 {name=l49 lab=early}
-T {late won: set by late, cleared inside the next window unless late wins again} -40 610 0 0 0.3 0.3 {}
-C {ring_not.sym} 0 720 0 0 {name=x12}
-C {lab_pin.sym} -80 700 0 0 {name=l50 lab=vdd}
-C {lab_pin.sym} -80 720 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} -80 740 0 0 {name=l52 lab=late}
-C {lab_pin.sym} 80 700 0 1 {name=l53 lab=latn}
-C {sky130_fd_pr/nfet_01v8.sym} 360 720 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 380 690 0 1 {name=l54 lab=lostn}
-C {lab_pin.sym} 380 750 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 340 720 0 0 {name=l56 lab=late}
-C {lab_pin.sym} 380 720 0 1 {name=l57 lab=vss}
-T {speed: Lmin} 430 710 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 720 0 0 {name=M2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 740 690 0 1 {name=l58 lab=lostn}
-C {lab_pin.sym} 740 750 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 700 720 0 0 {name=l60 lab=won}
-C {lab_pin.sym} 740 720 0 1 {name=l61 lab=vss}
-T {speed: Lmin} 790 710 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 720 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1100 750 0 1 {name=l62 lab=b1}
-C {lab_pin.sym} 1100 690 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 1060 720 0 0 {name=l64 lab=late}
-C {lab_pin.sym} 1100 720 0 1 {name=l65 lab=vdd}
-T {drive: 2-stack} 1150 710 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 920 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 950 0 1 {name=l66 lab=lostn}
-C {lab_pin.sym} 20 890 0 1 {name=l67 lab=b1}
-C {lab_pin.sym} -20 920 0 0 {name=l68 lab=won}
-C {lab_pin.sym} 20 920 0 1 {name=l69 lab=vdd}
-T {drive: 2-stack} 70 910 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 920 0 0 {name=M5 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 380 890 0 1 {name=l70 lab=won}
-C {lab_pin.sym} 380 950 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 340 920 0 0 {name=l72 lab=lostn}
-C {lab_pin.sym} 380 920 0 1 {name=l73 lab=vss}
-T {speed: Lmin} 430 910 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 920 0 0 {name=M6 W=0.75 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 740 890 0 1 {name=l74 lab=won}
-C {lab_pin.sym} 740 950 0 1 {name=l75 lab=b2}
-C {lab_pin.sym} 700 920 0 0 {name=l76 lab=inside}
-C {lab_pin.sym} 740 920 0 1 {name=l77 lab=vss}
-T {drive: 2-stack} 790 910 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 920 0 0 {name=M7 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1100 890 0 1 {name=l78 lab=b2}
-C {lab_pin.sym} 1100 950 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 1060 920 0 0 {name=l80 lab=latn}
-C {lab_pin.sym} 1100 920 0 1 {name=l81 lab=vss}
-T {drive: 2-stack} 1150 910 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 1150 0 1 {name=l82 lab=b3}
-C {lab_pin.sym} 20 1090 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} -20 1120 0 0 {name=l84 lab=lostn}
-C {lab_pin.sym} 20 1120 0 1 {name=l85 lab=vdd}
-T {drive: 2-stack} 70 1110 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1120 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 380 1150 0 1 {name=l86 lab=won}
-C {lab_pin.sym} 380 1090 0 1 {name=l87 lab=b3}
-C {lab_pin.sym} 340 1120 0 0 {name=l88 lab=inside}
-C {lab_pin.sym} 380 1120 0 1 {name=l89 lab=vdd}
-T {drive: 2-stack} 430 1110 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 720 1120 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 740 1150 0 1 {name=l90 lab=won}
-C {lab_pin.sym} 740 1090 0 1 {name=l91 lab=b3}
-C {lab_pin.sym} 700 1120 0 0 {name=l92 lab=latn}
-C {lab_pin.sym} 740 1120 0 1 {name=l93 lab=vdd}
-T {drive: 2-stack} 790 1110 0 0 0.18 0.18 {}
-T {late_first moved out at the close} -40 1270 0 0 0.3 0.3 {}
-C {ring_latch.sym} 0 1380 0 0 {name=x11}
-C {lab_pin.sym} -80 1340 0 0 {name=l94 lab=vdd}
-C {lab_pin.sym} -80 1360 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} -80 1380 0 0 {name=l96 lab=lostn}
-C {lab_pin.sym} -80 1400 0 0 {name=l97 lab=outside}
-C {lab_pin.sym} -80 1420 0 0 {name=l98 lab=outsiden}
-C {lab_pin.sym} 80 1340 0 1 {name=l99 lab=late_first}
+T {Window flags} -400 -320 0 0 0.4 0.4 {}
+T {early: the armed reference (refan low) came before the fine window opened, judged on equal thresholds} -400 -280 0 0 0.22 0.22 {}
+T {late_first: late set inside the fine window, moved out when it closes} -400 -250 0 0 0.22 0.22 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -170 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 20 0 0 {name=p3 lab=count8}
+C {ipin.sym} -400 100 0 0 {name=p4 lab=opening}
+C {ipin.sym} -400 320 0 0 {name=p5 lab=refan}
+C {ipin.sym} -400 1000 0 0 {name=p6 lab=late}
+C {opin.sym} 1100 720 0 0 {name=p7 lab=early}
+C {opin.sym} 1100 960 0 0 {name=p8 lab=late_first}
+C {opin.sym} 1100 -20 0 0 {name=p9 lab=fwin}
+C {opin.sym} 1100 60 0 0 {name=p10 lab=fwinn}
+C {lab_pin.sym} -400 -200 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -400 -170 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} -400 100 0 1 {name=l3 lab=opening}
+T {fine window: count8 and the opening} -60 -80 0 0 0.25 0.25 {}
+C {ring_not.sym} 0 0 0 0 {name=xc8n}
+C {lab_pin.sym} -80 -20 0 0 {name=l4 lab=vdd}
+C {lab_pin.sym} -80 0 0 0 {name=l5 lab=vss}
+N -400 20 -80 20 {lab=count8}
+C {ring_nor2.sym} 300 0 0 0 {name=xopen}
+C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 220 -10 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 220 10 0 0 {name=l8 lab=opening}
+N 80 -20 140 -20 {lab=count8n}
+N 140 -20 140 30 {lab=count8n}
+N 140 30 220 30 {lab=count8n}
+C {ring_not.sym} 600 0 0 0 {name=xfwinn}
+C {lab_pin.sym} 520 -20 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 520 0 0 0 {name=l10 lab=vss}
+N 380 -30 440 -30 {lab=opened}
+N 440 -30 440 20 {lab=opened}
+N 440 20 520 20 {lab=opened}
+C {ring_not.sym} 900 0 0 0 {name=xfwin}
+C {lab_pin.sym} 820 -20 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vss}
+N 680 -20 740 -20 {lab=fwinn}
+N 740 -20 740 20 {lab=fwinn}
+N 740 20 820 20 {lab=fwinn}
+N 740 20 740 60 {lab=fwinn}
+N 740 60 1100 60 {lab=fwinn}
+N 980 -20 1100 -20 {lab=fwin}
+T {early arbiter: first edge of refarm or openhi wins} -60 200 0 0 0.25 0.25 {}
+C {ring_hi.sym} 0 300 0 0 {name=xrefhi}
+C {lab_pin.sym} -80 280 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} -80 300 0 0 {name=l14 lab=vss}
+N -400 320 -80 320 {lab=refan}
+T {matching: same threshold as the shaper's opening device} -60 370 0 0 0.2 0.2 {}
+C {ring_hi.sym} 0 460 0 0 {name=xopenhi}
+C {lab_pin.sym} -80 440 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} -80 460 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} -80 480 0 0 {name=l17 lab=opening}
+C {ring_nand2.sym} 300 300 0 0 {name=xfirst}
+C {lab_pin.sym} 220 270 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 220 290 0 0 {name=l19 lab=vss}
+N 80 280 150 280 {lab=refarm}
+N 150 280 150 310 {lab=refarm}
+N 150 310 220 310 {lab=refarm}
+C {ring_nand3.sym} 300 520 0 0 {name=xsecond}
+C {lab_pin.sym} 220 480 0 0 {name=l20 lab=vdd}
+C {lab_pin.sym} 220 500 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 220 540 0 0 {name=l22 lab=count8}
+N 80 440 150 440 {lab=openhi}
+N 150 440 150 520 {lab=openhi}
+N 150 520 220 520 {lab=openhi}
+N 380 270 420 270 {lab=first}
+N 420 270 420 600 {lab=first}
+N 420 600 190 600 {lab=first}
+N 190 600 190 560 {lab=first}
+N 190 560 220 560 {lab=first}
+N 380 480 450 480 {lab=second}
+N 450 480 450 380 {lab=second}
+N 450 380 190 380 {lab=second}
+N 190 380 190 330 {lab=second}
+N 190 330 220 330 {lab=second}
+T {early moves out as the fine window opens} -60 650 0 0 0.25 0.25 {}
+C {ring_latch.sym} 300 760 0 0 {name=xearly}
+C {lab_pin.sym} 220 720 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 220 740 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 220 780 0 0 {name=l25 lab=fwin}
+C {lab_pin.sym} 220 800 0 0 {name=l26 lab=fwinn}
+N 420 600 420 680 {lab=first}
+N 420 680 200 680 {lab=first}
+N 200 680 200 760 {lab=first}
+N 200 760 220 760 {lab=first}
+N 380 720 1100 720 {lab=early}
+T {late_first: captured while fwin is high, moved out when it falls} -60 880 0 0 0.25 0.25 {}
+C {ring_latch.sym} 300 1000 0 0 {name=xlatea}
+C {lab_pin.sym} 220 960 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 220 980 0 0 {name=l28 lab=vss}
+C {lab_pin.sym} 220 1020 0 0 {name=l29 lab=fwin}
+C {lab_pin.sym} 220 1040 0 0 {name=l30 lab=fwinn}
+N -400 1000 220 1000 {lab=late}
+C {ring_latch.sym} 600 1000 0 0 {name=xlateb}
+C {lab_pin.sym} 520 960 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 520 980 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 520 1020 0 0 {name=l33 lab=fwinn}
+C {lab_pin.sym} 520 1040 0 0 {name=l34 lab=fwin}
+N 380 960 450 960 {lab=latenn}
+N 450 960 450 1000 {lab=latenn}
+N 450 1000 520 1000 {lab=latenn}
+N 680 960 1100 960 {lab=late_first}

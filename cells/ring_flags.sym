@@ -14,15 +14,15 @@ T {vdd} -55 -56 0 0 0.15 0.15 {}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=vss dir=inout}
 L 4 -80 -30 -60 -30 {}
 T {vss} -55 -36 0 0 0.15 0.15 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=win dir=in}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=count8 dir=in}
 L 4 -80 -10 -60 -10 {}
-T {win} -55 -16 0 0 0.15 0.15 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=arm dir=in}
+T {count8} -55 -16 0 0 0.15 0.15 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=opening dir=in}
 L 4 -80 10 -60 10 {}
-T {arm} -55 4 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=ref dir=in}
+T {opening} -55 4 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=refan dir=in}
 L 4 -80 30 -60 30 {}
-T {ref} -55 24 0 0 0.15 0.15 {}
+T {refan} -55 24 0 0 0.15 0.15 {}
 B 5 -82.5 47.5 -77.5 52.5 {name=late dir=in}
 L 4 -80 50 -60 50 {}
 T {late} -55 44 0 0 0.15 0.15 {}
@@ -32,5 +32,11 @@ T {early} 55 -56 0 1 0.15 0.15 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=late_first dir=out}
 L 4 60 -30 80 -30 {}
 T {late_first} 55 -36 0 1 0.15 0.15 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=fwin dir=out}
+L 4 60 -10 80 -10 {}
+T {fwin} 55 -16 0 1 0.15 0.15 {}
+B 5 77.5 7.5 82.5 12.5 {name=fwinn dir=out}
+L 4 60 10 80 10 {}
+T {fwinn} 55 4 0 1 0.15 0.15 {}
 T {@name} -60 -90 0 0 0.2 0.2 {}
 T {window flags} 0 -66 0 0 0.2 0.2 {hcenter=true}

@@ -7,30 +7,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -70 60 -70 60 70 -60 70 -60 -70 {}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=vdd dir=inout}
-L 4 -80 -50 -60 -50 {}
-T {vdd} -55 -56 0 0 0.15 0.15 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=vss dir=inout}
-L 4 -80 -30 -60 -30 {}
-T {vss} -55 -36 0 0 0.15 0.15 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=vp dir=in}
-L 4 -80 -10 -60 -10 {}
-T {vp} -55 -16 0 0 0.15 0.15 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=vn dir=in}
-L 4 -80 10 -60 10 {}
-T {vn} -55 4 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=fbg dir=in}
-L 4 -80 30 -60 30 {}
-T {fbg} -55 24 0 0 0.15 0.15 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=rgn dir=in}
-L 4 -80 50 -60 50 {}
-T {rgn} -55 44 0 0 0.15 0.15 {}
-B 5 77.5 -52.5 82.5 -47.5 {name=lgn dir=out}
-L 4 60 -50 80 -50 {}
-T {lgn} 55 -56 0 1 0.15 0.15 {}
-B 5 77.5 -32.5 82.5 -27.5 {name=late dir=out}
-L 4 60 -30 80 -30 {}
-T {late} 55 -36 0 1 0.15 0.15 {}
-T {@name} -60 -90 0 0 0.2 0.2 {}
-T {timeout replica} 0 -66 0 0 0.2 0.2 {hcenter=true}
+P 4 5 -60 -60 60 -60 60 60 -60 60 -60 -60 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=vdd dir=inout}
+L 4 -80 -40 -60 -40 {}
+T {vdd} -55 -46 0 0 0.15 0.15 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=vss dir=inout}
+L 4 -80 -20 -60 -20 {}
+T {vss} -55 -26 0 0 0.15 0.15 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=tim dir=in}
+L 4 -80 0 -60 0 {}
+T {tim} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=rsx dir=in}
+L 4 -80 20 -60 20 {}
+T {rsx} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=fwin dir=in}
+L 4 -80 40 -60 40 {}
+T {fwin} -55 34 0 0 0.15 0.15 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=late dir=out}
+L 4 60 -40 80 -40 {}
+T {late} 55 -46 0 1 0.15 0.15 {}
+T {@name} -60 -80 0 0 0.2 0.2 {}
+T {late latch} 0 -56 0 0 0.2 0.2 {hcenter=true}
