@@ -33,7 +33,7 @@ run: netlists cosim rtl-netlist
 
 # tuning curves at every corner
 plots: netlists
-	for corner in typical slow fast; do MDLL_CORNER=$$corner $(PYTHON) benches/mdll_bench.py blocks || exit 1; done
+	for corner in typical slow fast; do MDLL_CORNER=$$corner $(PYTHON) benches/mdll_bench.py tuning || exit 1; done
 	$(PYTHON) scripts/plots.py tuning build/runs doc/figures/tuning_curves.png
 
 # unit tests, then sign-off of every configuration

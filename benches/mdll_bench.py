@@ -16,7 +16,7 @@ from mdll import measure, spice  # noqa: E402
 
 DECKS = spice.ROOT / "benches" / "decks"
 VCTRL_LEVELS = [0.5 + 0.1 * k for k in range(8)]
-PLATEAU = 30e-9
+WINDOW_LEVELS = (0.5, 1.2)
 BANDS = range(8)
 TARGET_RATIO = 8
 SEARCH_KEEP = 30 / 32
@@ -40,31 +40,127 @@ def run_folder(name):
     return spice.ROOT / "build" / "runs" / f"bench-{corner}" / name
 
 
-# ring tuning over one band's control window
-def ring_band(corner, band):
-    folder = spice.prepare(run_folder(f"ring_tune_b{band}"), corner)
-    spice.run(DECKS / "ring_tune.sp", folder, {"band": band, "plateau": PLATEAU})
-    return plateau_rates(measure.read_wrdata(folder / "ring_tune.data"), corner["vdd"])
+# ring speed guesses that size the time step and the plateaus; every run checks them afterwards
+RING_NOMINAL = {"typical": (480e6, 1200e6), "slow": (400e6, 980e6), "fast": (580e6, 1550e6)}
+STEPS_PER_CYCLE = 50
+SETTLE_CYCLES = 3
+MEASURE_CYCLES = 5
+BIAS_SETTLE = 16e-9
+BIAS_NODES = ("ibias0", "pg0", "ng0", "rs0", "st0", "vlow0", "vp0", "vn0", "source0")
 
 
-def plateau_rates(data, vdd):
-    """Ring frequency on each vctrl plateau, over its second half."""
+def nominal_rate(corner, band, vctrl):
+    """Rough ring rate from the nominal corner figures, log-linear in band and control voltage."""
+    low, high = RING_NOMINAL[corner["name"]]
+    share = (band / 7 + (vctrl - 0.5) / 0.7) / 2
+    return low * (high / low) ** share
+
+
+def ring_bias(corner):
+    """Bias cell and control stage operating points over the control voltage."""
+    folder = spice.prepare(run_folder("ring_bias"), corner)
+    spice.run(DECKS / "ring_bias.sp", folder, {})
+    data = measure.read_wrdata(folder / "ring_bias.data")
+    names = [name for name in data if name != "v-sweep"]
+    if len(names) != len(BIAS_NODES):
+        raise BenchError(f"ring_bias.data holds {len(names)} node columns, {len(BIAS_NODES)} expected")
+    sweep = data["v-sweep"]
+
+    def at(vctrl):
+        if not sweep[0] <= vctrl <= sweep[-1]:
+            raise BenchError(f"control voltage {vctrl} V lies outside the bias sweep")
+        values = [float(np.interp(vctrl, sweep, data[name])) for name in names]
+        return ".param " + " ".join(f"{node}={value:.5f}" for node, value in zip(BIAS_NODES, values)) + "\n"
+
+    return at
+
+
+def ring_plateaus(corner, name, plateaus, bias):
+    """One tuning run over (band, vctrl) plateaus; the ring rate on each, from its last cycles."""
+    vdd = corner["vdd"]
+    fastest = max(1.35 * nominal_rate(corner, band, vctrl) for band, vctrl in plateaus)
+    step = 1 / fastest / STEPS_PER_CYCLE
+
+    # lay out plateaus long enough for their slowest expected rate
+    rows = []
+    start = 0.0
+    previous = None
+    for band, vctrl in plateaus:
+        cycles = SETTLE_CYCLES + MEASURE_CYCLES
+        length = cycles / (0.8 * nominal_rate(corner, band, vctrl))
+        if previous is not None and previous[1] != vctrl:
+            length += BIAS_SETTLE
+        rows.append((start, start + length, band, vctrl))
+        start += length
+        previous = (band, vctrl)
+
+    # write the schedule as stepped sources
+    def stairs(values):
+        points = [(0.0, values[0])]
+        for (begin, _, _, _), value, prior in zip(rows[1:], values[1:], values[:-1]):
+            points += [(begin - 50e-12, prior), (begin, value)]
+        return " ".join(f"{time:.4e} {value}" for time, value in points)
+
+    bits = {bit: [vdd * (band >> bit & 1) for _, _, band, _ in rows] for bit in (2, 1, 0)}
+    lines = [f"vcontrol control 0 pwl({stairs([vctrl for _, _, _, vctrl in rows])})"]
+    lines += [f"vbit{bit} bit{bit} 0 pwl({stairs(values)})" for bit, values in bits.items()]
+    folder = spice.prepare(run_folder(name), corner)
+    (folder / "schedule.spice").write_text("\n".join(lines) + "\n")
+    (folder / "plateaus.txt").write_text("".join(f"{begin:.6e} {end:.6e} {band} {vctrl}\n" for begin, end, band, vctrl in rows))
+    (folder / "bias.spice").write_text(bias(plateaus[0][1]))
+    spice.run(DECKS / "ring_tune.sp", folder, {"vctrl": plateaus[0][1], "tstop": f"{start:.4e}", "tstep": f"{step:.4e}"})
+    rates = plateau_rates(folder, vdd)
+    for (band, vctrl), rate in zip(plateaus, rates):
+        if rate > fastest:
+            raise BenchError(f"band {band} at {vctrl} V ran at {rate / 1e6:.0f} MHz, above the"
+                             f" {fastest / 1e6:.0f} MHz that sized the time step")
+    return rates
+
+
+def plateau_rates(folder, vdd):
+    """Ring rate over the last cycles of each plateau of a tuning run."""
+    rows = np.loadtxt(Path(folder) / "plateaus.txt", ndmin=2)
+    data = measure.read_wrdata(Path(folder) / "ring_tune.data")
+    edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2)
     rates = []
-    for index in range(len(VCTRL_LEVELS)):
-        start = index * PLATEAU + PLATEAU / 2
-        stop = (index + 1) * PLATEAU
-        rates.append(measure.frequency(data["time"], data["v(fb)"], vdd / 2, start, stop))
+    for begin, end, band, vctrl in rows:
+        inside = measure.edges_between(edges, begin, end)
+        if inside.size < SETTLE_CYCLES + MEASURE_CYCLES:
+            raise BenchError(f"band {band:.0f} at {vctrl} V ran only {inside.size} cycles on its plateau")
+        last = inside[-(MEASURE_CYCLES + 1):]
+        rates.append(MEASURE_CYCLES / (last[-1] - last[0]))
     return np.array(rates)
 
 
-def ring_table(corner, bands=BANDS):
+def tuning():
+    """Full tuning curves at one corner, for the plots; not a signoff bench."""
+    corner = spice.corner_from_environment()
+    bias = ring_bias(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        rows = list(pool.map(lambda band: ring_band(corner, band), bands))
-    table = dict(zip(bands, rows))
+        rows = list(pool.map(lambda band: ring_band(corner, band, VCTRL_LEVELS, bias), BANDS))
+    for band, rates in zip(BANDS, rows):
+        say(f"ring band {band}: {' '.join(f'{rate / 1e6:7.1f}' for rate in rates)} MHz at vctrl 0.5 to 1.2 V")
+
+
+# ring tuning over one band's control window
+def ring_band(corner, band, levels=VCTRL_LEVELS, bias=None):
+    """Ring rate of one band at the given control voltages, in one run."""
+    bias = bias or ring_bias(corner)
+    return ring_plateaus(corner, f"ring_tune_b{band}", [(band, level) for level in levels], bias)
+
+
+def ring_table(corner, bands=BANDS, levels=WINDOW_LEVELS):
+    """Ring rate of every band at each control level, one run a level, bands stepped inside it."""
+    bias = ring_bias(corner)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        columns = list(pool.map(lambda level: ring_plateaus(
+            corner, f"ring_tune_v{level:.2f}", [(band, level) for band in bands], bias), levels))
+    table = {band: np.array([column[index] for column in columns]) for index, band in enumerate(bands)}
     for band in bands:
         cells = " ".join(f"{rate / 1e6:7.1f}" for rate in table[band])
-        say(f"ring band {band}: {cells} MHz at vctrl 0.5 to 1.2 V")
+        say(f"ring band {band}: {cells} MHz at vctrl {', '.join(f'{level:.2f}' for level in levels)} V")
     return table
+
 
 
 def band_overlaps(table):
@@ -101,100 +197,182 @@ def lock_point(rates, target):
     return vctrl, gain
 
 
-# window and flag edges at one band, from an injected run and a run without reference
-def ring_edges(corner, band, rates, fref):
+# window and flag edges at one band: a run without reference, a probe of the reference path, and
+# a run with reference edges placed inside, before and after the window
+EDGE_SIGNALS = {
+    "fb": ("v(fb)", True), "ref": ("v(ref_in)", True), "open": ("v(xring.win)", True),
+    "close": ("v(xring.win)", False), "n1": ("v(xring.n1)", False), "own1": ("v(xring.own1)", False),
+    "rs": ("v(xring.rs)", True), "late": ("v(late)", True), "ref_g": ("v(ref_g)", True),
+    "fb_g": ("v(fb_g)", True), "inj": ("v(inj)", False), "own": ("v(own)", False),
+    "samp_rise": ("v(samp)", True), "samp_fall": ("v(samp)", False),
+}
+SEQUENCE_KINDS = ("inside", "inside", "late", "inside", "early")
+
+
+def edge_run(corner, band, vctrl, bias, name, points, stop, step):
+    """One edge run with reference edges at the given (time, level) points."""
+    folder = spice.prepare(run_folder(name), corner)
+    if points:
+        text = " ".join(f"{time:.5e} {level}" for time, level in points)
+        (folder / "reference.spice").write_text(f"vreference source 0 pwl({text})\n")
+    else:
+        (folder / "reference.spice").write_text("vreference source 0 0\n")
+    (folder / "bias.spice").write_text(bias(vctrl))
+    spice.run(DECKS / "ring_edges.sp", folder,
+              {"band": band, "vctrl": f"{vctrl:.4f}", "tstop": f"{stop:.4e}", "tstep": f"{step:.4e}"})
+    return measure.read_wrdata(folder / "ring_edges.data")
+
+
+def pulse(rise, width, vdd):
+    """Points of one reference pulse with 100 ps edges."""
+    return [(rise - 50e-12, 0), (rise + 50e-12, vdd), (rise + width, vdd), (rise + width + 100e-12, 0)]
+
+
+def ring_edges(corner, band, rates, fref, bias):
+    vdd = corner["vdd"]
     target = TARGET_RATIO * fref
-    vctrl = float(np.clip(np.interp(target, rates, VCTRL_LEVELS), VCTRL_LEVELS[0], VCTRL_LEVELS[-1]))
-    records = {}
-    for deck, periods in (("ring_edges.sp", 6), ("ring_noref.sp", 5)):
-        folder = spice.prepare(run_folder(f"{deck[:-3]}_b{band}"), corner)
-        spice.run(DECKS / deck, folder, {"band": band, "vctrl": f"{vctrl:.4f}", "fref": fref, "periods": periods})
-        records[deck] = measure.read_wrdata(folder / "ring_edges.data")
-    return vctrl, window_edges(records["ring_edges.sp"], corner["vdd"]), window_edges(records["ring_noref.sp"], corner["vdd"])
+    levels = np.array(WINDOW_LEVELS)
+    vctrl = float(np.clip(np.interp(np.log(target), np.log(rates), levels), levels[0], levels[-1]))
+    rate = float(np.exp(np.interp(vctrl, levels, np.log(rates))))
+    step = 1 / (1.3 * rate) / STEPS_PER_CYCLE
+    frame = TARGET_RATIO / rate
+
+    # run without reference: windows, the own edge, the timeout
+    free = edge_run(corner, band, vctrl, bias, f"ring_free_b{band}", [], 4.4 * frame, step)
+    edges = window_edges(free, vdd)
+    period = edges["period"]
+    stage = period / 10
+    if len(edges["windows"]) < 3:
+        raise BenchError(f"only {len(edges['windows'])} windows in the run without reference at band {band}")
+    first = edges["windows"][1]["fb"]
+
+    # probe the reference path: a reference that reaches the shaper late in the second window
+    probe = edge_run(corner, band, vctrl, bias, f"ring_probe_b{band}",
+                     pulse(first, 4 * period, vdd), first + 4 * stage, step)
+    rise_ref = measure.first_between(measure.crossings(probe["time"], probe["v(ref_in)"], vdd / 2), first - stage, first + stage)
+    rise_rs = measure.first_between(measure.crossings(probe["time"], probe["v(xring.rs)"], vdd / 2), rise_ref, first + 4 * stage)
+    if not np.isfinite(rise_rs):
+        raise BenchError(f"the probe reference never reached the shaper at band {band}")
+    delay = rise_rs - rise_ref
+
+    # place the sequence: each inside edge brings rs to the fb rise it replaces
+    timeout = edges["timeout"]
+    lead_guess = 0.5 * stage
+    points = []
+    rise = first - delay
+    for kind in SEQUENCE_KINDS:
+        shift = {"inside": 0.0, "early": -2.5 * stage, "late": timeout + 0.5 * stage}[kind]
+        points += pulse(rise + shift, 4 * period, vdd)
+        follow = {"inside": 0.0, "early": -lead_guess, "late": timeout}[kind]
+        rise += TARGET_RATIO * period + follow
+    placed = edge_run(corner, band, vctrl, bias, f"ring_placed_b{band}", points,
+                      first + (len(SEQUENCE_KINDS) - 0.4) * TARGET_RATIO * period, step)
+    return vctrl, delay, edges, window_edges(placed, vdd)
 
 
 def window_edges(data, vdd):
-    """Edges of each whole window relative to the fb rise inside it, and runts on stage 1."""
+    """Edge times of every whole window relative to its fb rise, flags after it, and the free-running figures."""
     t = data["time"]
     half = vdd / 2
-    edges = {
-        "open": measure.crossings(t, data["v(xring.win)"], half, True),
-        "close": measure.crossings(t, data["v(xring.win)"], half, False),
-        "fb": measure.crossings(t, data["v(fb)"], half, True),
-        "n1": measure.crossings(t, data["v(xring.n1)"], half, False),
-        "ref": measure.crossings(t, data["v(ref_in)"], half, True),
-        "late": measure.crossings(t, data["v(late)"], half, True),
-        "ref_g": measure.crossings(t, data["v(ref_g)"], half, True),
-        "fb_g": measure.crossings(t, data["v(fb_g)"], half, True),
-    }
+    edges = {name: measure.crossings(t, data[column], half, rising) for name, (column, rising) in EDGE_SIGNALS.items()}
     fb = edges["fb"]
     if fb.size < 12:
         raise BenchError("the ring ran fewer than 12 cycles in the edge run")
-    stage = np.median(np.diff(fb)) / 10
+    period = float(np.median(np.diff(fb)))
+    stage = period / 10
+    windows = measure.whole_windows(t, data["v(xring.win)"], half)
 
-    # own delay from fb to n1 outside the windows
-    own = [edges["n1"][edges["n1"] > rise][0] - rise for rise in fb[2:-1]
-           if not np.any(np.abs(edges["open"] - rise) < 4 * stage)]
-    own = float(np.median(own))
+    # own edge outside the windows
+    match = measure.replica_error(fb, edges["n1"], edges["own1"], windows, 3 * stage)
 
+    # edges of each window that holds an fb rise
     rows = []
-    for opening in edges["open"][2:]:
-        closing = edges["close"][edges["close"] > opening]
-        rise = fb[fb > opening]
-        if not closing.size or not rise.size or closing[0] > t[-1] - stage:
+    for opening, closing in windows:
+        rise = measure.first_between(fb, opening, closing)
+        if not np.isfinite(rise):
             continue
-        rise = rise[0]
-        row = {"open": opening - rise, "close": closing[0] - rise}
-        for name in ("n1", "ref", "late", "ref_g", "fb_g"):
-            near = edges[name][(edges[name] > opening - 4 * stage) & (edges[name] < closing[0])]
-            row[name] = near[0] - rise if near.size else np.nan
-        row["shift"] = row["n1"] - own
+        row = {"open": opening - rise, "close": closing - rise, "fb": rise}
+        for name in ("ref", "rs", "n1", "own1", "late", "ref_g", "fb_g", "inj", "own", "samp_rise", "samp_fall"):
+            low = opening - (8 * stage if name in ("ref", "rs", "samp_rise") else 0)
+            row[name] = measure.first_between(edges[name], low, closing + 2 * stage) - rise
+        after = min(closing + 3 * stage, t[-1])
+        row["early"] = int(np.interp(after, t, data["v(early)"]) > half)
+        row["late_first"] = int(np.interp(after, t, data["v(late_first)"]) > half)
+        row["spe"] = row["n1"] - row["own1"]
         rows.append(row)
     if not rows:
-        raise BenchError("no whole window in the edge run")
-    # count runts from the third window on, after the select counter has left its start-up states
-    if edges["open"].size < 4:
-        raise BenchError("fewer than four windows in the edge run")
-    after = t >= edges["open"][2]
-    runts = measure.runts(t[after], data["v(xring.n1)"][after], vdd)
-    return {"stage": stage, "own": own, "rows": rows, "runts": runts}
+        raise BenchError("no whole window with an fb rise in the edge run")
+
+    # late passes in windows without reference
+    lates = [row["spe"] for row in rows if not np.isfinite(row["ref"]) and row["late_first"]]
+    timeout = float(np.median(lates)) if lates else float("nan")
+
+    # count runts on stage 1 from the second window on, after the select counter has started
+    after = t >= windows[1][0] if len(windows) > 1 else t >= t[-1]
+    runts = measure.runts(t[after], data["v(xring.n1)"][after], vdd) if np.any(after) else 0
+    return {"period": period, "stage": stage, "match": match, "windows": rows, "timeout": timeout, "runts": runts}
 
 
-def report_edges(band, vctrl, injected, free):
-    say(f"ring edges at band {band}, vctrl {vctrl:.3f} V: stage delay {injected['stage'] * 1e12:.1f} ps,"
-        f" fb to n1 {injected['own'] * 1e12:.1f} ps; times in ps from the fb rise in each window")
-    for title, record in (("reference running", injected), ("reference held low", free)):
+def report_edges(band, vctrl, delay, free, placed):
+    """Print every window and the figures of one band; return them."""
+    stage = free["stage"]
+    say(f"ring edges at band {band}, vctrl {vctrl:.3f} V: stage delay {stage * 1e12:.1f} ps, reference to rs"
+        f" {delay * 1e12:.1f} ps; times in ps from the fb rise of each window")
+    names = ("open", "close", "ref", "rs", "n1", "own1", "late", "ref_g", "fb_g")
+    for title, record, kinds in (("reference held low", free, None), ("reference placed", placed, SEQUENCE_KINDS)):
         say(f"  {title}:")
-        for row in record["rows"]:
-            say("    " + " ".join(f"{name} {row[name] * 1e12:7.1f}" for name in
-                                  ("open", "close", "ref", "n1", "late", "ref_g", "fb_g", "shift")))
+        rows = record["windows"]
+        for index, row in enumerate(rows):
+            label = f"{kinds[index - 1]:6s}" if kinds and 1 <= index <= len(kinds) else "      "
+            cells = " ".join(f"{name} {row[name] * 1e12:7.1f}" for name in names)
+            say(f"    {label} {cells} early {row['early']} late_first {row['late_first']}")
         say(f"    runts on stage 1: {record['runts']}")
-    lead = -np.median([row["open"] for row in injected["rows"]]) / injected["stage"]
-    timeout = np.median([row["shift"] for row in free["rows"]])
-    order = all(row["late"] > row["fb_g"] for row in free["rows"])
-    say(f"  window lead {lead:.2f} stage delays; timeout {timeout * 1e12:.1f} ps"
-        f" ({timeout / free['stage']:.2f} stage delays); late after fb_g in every window: {order}")
+
+    # pick each kind of window by its intended placement, and check that it landed so
+    rows = placed["windows"][1:1 + len(SEQUENCE_KINDS)]
+    if len(rows) < len(SEQUENCE_KINDS):
+        raise BenchError(f"band {band}: {len(rows)} placed windows, {len(SEQUENCE_KINDS)} expected")
+    inside = [row for row, kind in zip(rows, SEQUENCE_KINDS) if kind == "inside"]
+    early = [row for row, kind in zip(rows, SEQUENCE_KINDS) if kind == "early"]
+    late = [row for row, kind in zip(rows, SEQUENCE_KINDS) if kind == "late"]
+    landed = (all(not row["early"] and not row["late_first"] for row in inside)
+              and all(row["early"] and not row["late_first"] for row in early)
+              and all(row["late_first"] and not row["early"] for row in late))
+    paths = [measure.path_term(row["n1"], row["ref_g"], row["own1"], row["fb_g"]) for row in inside]
+    lead = -early[0]["spe"] / stage
+    timeout = free["timeout"] / stage
+    order = all(row["samp_rise"] < 0 and row["samp_fall"] > max(row["inj"], row["own"]) for row in rows)
+    say(f"  path term P {np.median(paths) * 1e12:+.1f} ps (inside windows {', '.join(f'{p * 1e12:+.1f}' for p in paths)});"
+        f" replica match {free['match'] * 1e12:+.2f} ps")
+    say(f"  window lead {lead:.2f} stage delays; timeout {free['timeout'] * 1e12:.1f} ps ({timeout:.2f} stage delays);"
+        f" late frame with reference {late[0]['spe'] * 1e12:.1f} ps")
+    say(f"  flags as placed: {landed}; samp spans fb, inj and own in every window: {order}")
+    if not landed:
+        raise BenchError(f"band {band}: a placed reference did not give its window kind")
+    return {"path_ps": np.median(paths) * 1e12, "match_ps": free["match"] * 1e12, "lead": lead, "timeout": timeout,
+            "runts": free["runts"] + placed["runts"]}
 
 
 def blocks():
     corner = spice.corner_from_environment()
     fref = REFERENCE[corner["name"]]
     say(f"blocks bench at {corner['name']}")
+    started = time.time()
     table = ring_table(corner)
     overlaps = band_overlaps(table)
     for band, overlap in enumerate(overlaps):
         say(f"overlap of bands {band} and {band + 1}: {overlap:.1f} %")
 
+    bias = ring_bias(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda band: ring_edges(corner, band, table[band], fref), (0, 7)))
-    runts = 0
-    for band, (vctrl, injected, free) in zip((0, 7), results):
-        report_edges(band, vctrl, injected, free)
-        runts += injected["runts"] + free["runts"]
-    say(f"stage 1 runts at bands 0 and 7: {runts}")
+        results = list(pool.map(lambda band: ring_edges(corner, band, table[band], fref, bias), (0, 7)))
+    figures = [report_edges(band, *result) for band, result in zip((0, 7), results)]
+    say(f"stage 1 runts at bands 0 and 7: {sum(figure['runts'] for figure in figures)}")
+    say(f"ring part of the bench: {time.time() - started:.0f} s wall")
     say(f"band_low_mhz = {table[0][0] / 1e6:.2f}")
     say(f"band_high_mhz = {table[7][-1] / 1e6:.2f}")
     say(f"band_overlap_pct = {min(overlaps):.2f}")
+
 
 
 # loop run lengths in reference frames
@@ -366,11 +544,11 @@ def loop_figures(folder, corner, fref, sequence):
 
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "loop", "tuning"])
     args = parser.parse_args()
     started = time.time()
     try:
-        {"blocks": blocks, "loop": loop}[args.bench]()
+        {"blocks": blocks, "loop": loop, "tuning": tuning}[args.bench]()
     except (spice.SimulationError, measure.MeasurementError, BenchError) as error:
         say(f"bench {args.bench} failed: {error}")
         return 1

@@ -27,8 +27,8 @@ def tuning(runs, output):
     axes = np.atleast_1d(axes)
     for axis, corner in zip(axes, corners):
         for band in mdll_bench.BANDS:
-            path = runs / f"bench-{corner}" / f"ring_tune_b{band}" / "ring_tune.data"
-            rates = mdll_bench.plateau_rates(measure.read_wrdata(path), spice.corners()[corner]["vdd"])
+            folder = runs / f"bench-{corner}" / f"ring_tune_b{band}"
+            rates = mdll_bench.plateau_rates(folder, spice.corners()[corner]["vdd"])
             axis.plot(mdll_bench.VCTRL_LEVELS, rates / 1e6, marker=".", label=f"band {band}")
         axis.axhspan(600, 760, color="0.9", zorder=0)
         axis.set_title(f"{corner} (schematic)")

@@ -1,52 +1,61 @@
-ring tuning staircase
+ring tuning plateaus
 .include header.spice
 .include cells.spice
 .include stdcells.spice
-.param band=7 plateau=30n
+.param vctrl=0.5 tstop=100n tstep=20p
 .include params.spice
 
-* supply and bias
+* supplies and bias cell, enabled through a kit buffer
 vsupply vdd 0 {vdd}
 vground vss 0 0
-ibias vdd ibias 10u
-xbiasdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xbufbias vdd vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
+xbias vdd vss bias_en ibias v_low bias
+cvlow v_low vss 10f
 
-* control staircase, 0.5 V to 1.2 V in 0.1 V steps
-vstep step 0 pwl(0 0.5 {1*plateau} 0.5 {1*plateau+100p} 0.6 {2*plateau} 0.6 {2*plateau+100p} 0.7
-+ {3*plateau} 0.7 {3*plateau+100p} 0.8 {4*plateau} 0.8 {4*plateau+100p} 0.9 {5*plateau} 0.9
-+ {5*plateau+100p} 1.0 {6*plateau} 1.0 {6*plateau+100p} 1.1 {7*plateau} 1.1 {7*plateau+100p} 1.2)
-rstep step vctrl 100
-
-* band code and static logic inputs through kit buffers
-vbit2 bit2 0 {vdd*floor(band/4)}
-vbit1 bit1 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vbit0 bit0 0 {vdd*(band-2*floor(band/2))}
+* control voltage and band code plateaus written by the bench
+.include schedule.spice
+.include bias.spice
+rcontrol control vctrl 100
+xcint vctrl vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 xbuf2 bit2 vss vss vdd vdd band2 sky130_fd_sc_hd__buf_2
 xbuf1 bit1 vss vss vdd vdd band1 sky130_fd_sc_hd__buf_2
 xbuf0 bit0 vss vss vdd vdd band0 sky130_fd_sc_hd__buf_2
+
+* injection off, as in the band search
 xbufen vss vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2
-xbufcount vss vss vss vdd vdd count8 sky130_fd_sc_hd__buf_2
 xbufref vss vss vss vdd vdd ref_in sky130_fd_sc_hd__buf_2
+xbufpump vdd vss vss vdd vdd pump_on sky130_fd_sc_hd__buf_2
 
-* block under test
-xring vdd vss vctrl ibias ref_in count8 inj_en band2 band1 band0 fb ref_g fb_g late early late_first ring
-
-* loads: seldiv, bbpd and outbuf on fb, pfd on the edges, logic on the flags
-cfb fb vss 15f
-crefg ref_g vss 4f
-cfbg fb_g vss 4f
-clate late vss 4f
+* block under test and its next stages
+xring vdd vss vctrl ibias ref_in count8 inj_en band2 band1 band0 fb ref_g fb_g late early late_first inj own samp ring
+xselect vdd vss fb inj_en count8 div8 seldiv
+xdiv4 vdd vss div8 div32 div4
+xoutbuf vdd vss fb clk_out outbuf
+cclk clk_out vss 200f
+xpfd vdd vss ref_g fb_g vss pump_on up dn pfd
+cup up vss 5f
+cdn dn vss 5f
+xinj inj vss vss vdd vdd injn sky130_fd_sc_hd__inv_1
+xown own vss vss vdd vdd ownn sky130_fd_sc_hd__inv_1
+xsamp samp vss vss vdd vdd sampn sky130_fd_sc_hd__inv_1
 cearly early vss 2f
 clatefirst late_first vss 2f
 
-.csparam stop={8*plateau}
+* Start from the bias operating point and a ring that is off balance, because the latches and
+* the counter have no unique operating point and ngspice's search for one takes minutes.
+.ic v(vdd)={vdd} v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd} v(fb)={vdd}
+.ic v(ibias)={ibias0} v(xbias.pg)={pg0} v(xbias.ng)={ng0} v(xbias.rs)={rs0} v(xbias.st)={st0}
+.ic v(v_low)={vlow0} v(xring.vp)={vp0} v(xring.vn)={vn0} v(xring.xbias.source)={source0}
+.ic v(vctrl)={vctrl} v(bias_en)={vdd}
+
+.csparam tstop={tstop}
+.csparam tstep={tstep}
 .option method=trap
 .control
 set num_threads=1
-tran 10p $&stop 0 10p
+tran $&tstep $&tstop 0 $&tstep uic
 set wr_singlescale
 set wr_vecnames
-wrdata ring_tune.data v(fb) v(vctrl) i(vsupply)
+wrdata ring_tune.data v(fb) v(vctrl)
 .endc
 .end
