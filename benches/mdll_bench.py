@@ -44,8 +44,8 @@ def run_folder(name):
 RING_NOMINAL = {"typical": (480e6, 1200e6), "slow": (400e6, 980e6), "fast": (580e6, 1550e6)}
 STEPS_PER_CYCLE = 50
 SETTLE_CYCLES = 3
-MEASURE_CYCLES = 5
-BIAS_SETTLE = 16e-9
+MEASURE_CYCLES = 4
+BIAS_SETTLE = 12e-9
 BIAS_NODES = ("ibias0", "pg0", "ng0", "rs0", "st0", "vlow0", "vp0", "vn0", "source0")
 
 
@@ -78,7 +78,7 @@ def ring_bias(corner):
 def ring_plateaus(corner, name, plateaus, bias):
     """One tuning run over (band, vctrl) plateaus; the ring rate on each, from its last cycles."""
     vdd = corner["vdd"]
-    fastest = max(1.35 * nominal_rate(corner, band, vctrl) for band, vctrl in plateaus)
+    fastest = max(1.1 * nominal_rate(corner, band, vctrl) for band, vctrl in plateaus)
     step = 1 / fastest / STEPS_PER_CYCLE
 
     # lay out plateaus long enough for their slowest expected rate
@@ -87,8 +87,10 @@ def ring_plateaus(corner, name, plateaus, bias):
     previous = None
     for band, vctrl in plateaus:
         cycles = SETTLE_CYCLES + MEASURE_CYCLES
-        length = cycles / (0.8 * nominal_rate(corner, band, vctrl))
-        if previous is not None and previous[1] != vctrl:
+        length = cycles / (0.85 * nominal_rate(corner, band, vctrl))
+        # The first plateau settles too, because the bias starts from its DC point, not from
+        # the average that the switching ring pulls it to.
+        if previous is None or previous[1] != vctrl:
             length += BIAS_SETTLE
         rows.append((start, start + length, band, vctrl))
         start += length
@@ -205,8 +207,10 @@ EDGE_SIGNALS = {
     "rs": ("v(xring.rs)", True), "late": ("v(late)", True), "ref_g": ("v(ref_g)", True),
     "fb_g": ("v(fb_g)", True), "inj": ("v(inj)", False), "own": ("v(own)", False),
     "samp_rise": ("v(samp)", True), "samp_fall": ("v(samp)", False),
+    "early_rise": ("v(early)", True), "early_fall": ("v(early)", False),
+    "late_first_rise": ("v(late_first)", True), "late_first_fall": ("v(late_first)", False),
 }
-SEQUENCE_KINDS = ("inside", "inside", "late", "inside", "early")
+SEQUENCE_KINDS = ("inside", "inside", "inside", "early", "late")
 
 
 def edge_run(corner, band, vctrl, bias, name, points, stop, step):
@@ -234,15 +238,22 @@ def ring_edges(corner, band, rates, fref, bias):
     levels = np.array(WINDOW_LEVELS)
     vctrl = float(np.clip(np.interp(np.log(target), np.log(rates), levels), levels[0], levels[-1]))
     rate = float(np.exp(np.interp(vctrl, levels, np.log(rates))))
-    step = 1 / (1.3 * rate) / STEPS_PER_CYCLE
+    step = 1 / (1.12 * rate) / STEPS_PER_CYCLE
     frame = TARGET_RATIO / rate
 
     # run without reference: windows, the own edge, the timeout
-    free = edge_run(corner, band, vctrl, bias, f"ring_free_b{band}", [], 4.4 * frame, step)
+    free = edge_run(corner, band, vctrl, bias, f"ring_free_b{band}", [], 3.6 * frame, step)
     edges = window_edges(free, vdd)
     period = edges["period"]
+
+    # take the frame rate from the last two windows, after the bias has settled from its DC point
+    if len(edges["windows"]) >= 3 and np.isfinite(edges["timeout"]):
+        period = (edges["windows"][2]["fb"] - edges["windows"][1]["fb"] - edges["timeout"]) / TARGET_RATIO
+    if step > period / STEPS_PER_CYCLE:
+        raise BenchError(f"band {band} ran at {1 / period / 1e6:.0f} MHz, faster than the {1.12 * rate / 1e6:.0f} MHz"
+                         f" that sized the time step")
     stage = period / 10
-    if len(edges["windows"]) < 3:
+    if len(edges["windows"]) < 2:
         raise BenchError(f"only {len(edges['windows'])} windows in the run without reference at band {band}")
     first = edges["windows"][1]["fb"]
 
@@ -261,7 +272,7 @@ def ring_edges(corner, band, rates, fref, bias):
     points = []
     rise = first - delay
     for kind in SEQUENCE_KINDS:
-        shift = {"inside": 0.0, "early": -2.5 * stage, "late": timeout + 0.5 * stage}[kind]
+        shift = {"inside": 0.0, "early": -2.5 * stage, "late": timeout + 1.5 * stage}[kind]
         points += pulse(rise + shift, 4 * period, vdd)
         follow = {"inside": 0.0, "early": -lead_guess, "late": timeout}[kind]
         rise += TARGET_RATIO * period + follow
@@ -278,7 +289,8 @@ def window_edges(data, vdd):
     fb = edges["fb"]
     if fb.size < 12:
         raise BenchError("the ring ran fewer than 12 cycles in the edge run")
-    period = float(np.median(np.diff(fb)))
+    # the bias settles from its DC point over the first frames, so take the period late in the run
+    period = float(np.median(np.diff(fb[fb.size // 2:])))
     stage = period / 10
     windows = measure.whole_windows(t, data["v(xring.win)"], half)
 
@@ -299,9 +311,22 @@ def window_edges(data, vdd):
         row["early"] = int(np.interp(after, t, data["v(early)"]) > half)
         row["late_first"] = int(np.interp(after, t, data["v(late_first)"]) > half)
         row["spe"] = row["n1"] - row["own1"]
+
+        # flag changes inside this window cycle, and the last one against the reference
+        changes = {flag: np.concatenate([measure.edges_between(edges[f"{flag}_{way}"], opening, closing + 3 * stage)
+                                         for way in ("rise", "fall")]) for flag in ("early", "late_first")}
+        row["flag_changes"] = max(times.size for times in changes.values())
+        changes = np.concatenate(list(changes.values()))
+        row["flag_settled"] = float(changes.max()) - rise if changes.size else float("nan")
         rows.append(row)
     if not rows:
         raise BenchError("no whole window with an fb rise in the edge run")
+
+    # flag changes outside the window cycles
+    cycles = [(opening, closing + 3 * stage) for opening, closing in windows]
+    flag_edges = np.concatenate([edges[f"{flag}_{way}"] for flag in ("early", "late_first") for way in ("rise", "fall")])
+    start = windows[0][0]
+    stray = [edge for edge in flag_edges if edge > start and not any(a <= edge < b for a, b in cycles)]
 
     # late passes in windows without reference
     lates = [row["spe"] for row in rows if not np.isfinite(row["ref"]) and row["late_first"]]
@@ -310,13 +335,15 @@ def window_edges(data, vdd):
     # count runts on stage 1 from the second window on, after the select counter has started
     after = t >= windows[1][0] if len(windows) > 1 else t >= t[-1]
     runts = measure.runts(t[after], data["v(xring.n1)"][after], vdd) if np.any(after) else 0
-    return {"period": period, "stage": stage, "match": match, "windows": rows, "timeout": timeout, "runts": runts}
+    return {"period": period, "stage": stage, "match": match, "windows": rows, "timeout": timeout, "runts": runts,
+            "stray_flags": len(stray)}
 
 
 def report_edges(band, vctrl, delay, free, placed):
     """Print every window and the figures of one band; return them."""
     stage = free["stage"]
-    say(f"ring edges at band {band}, vctrl {vctrl:.3f} V: stage delay {stage * 1e12:.1f} ps, reference to rs"
+    say(f"ring edges at band {band}, vctrl {vctrl:.3f} V, {1 / free['period'] / 1e6:.1f} MHz: stage delay"
+        f" {stage * 1e12:.1f} ps, reference to rs"
         f" {delay * 1e12:.1f} ps; times in ps from the fb rise of each window")
     names = ("open", "close", "ref", "rs", "n1", "own1", "late", "ref_g", "fb_g")
     for title, record, kinds in (("reference held low", free, None), ("reference placed", placed, SEQUENCE_KINDS)):
@@ -342,11 +369,16 @@ def report_edges(band, vctrl, delay, free, placed):
     lead = -early[0]["spe"] / stage
     timeout = free["timeout"] / stage
     order = all(row["samp_rise"] < 0 and row["samp_fall"] > max(row["inj"], row["own"]) for row in rows)
+    once = all(row["flag_changes"] <= 1 for record in (free, placed) for row in record["windows"])
+    stray = free["stray_flags"] + placed["stray_flags"]
+    settled = max(row["flag_settled"] - row["ref"] for row in rows if np.isfinite(row["flag_settled"]))
     say(f"  path term P {np.median(paths) * 1e12:+.1f} ps (inside windows {', '.join(f'{p * 1e12:+.1f}' for p in paths)});"
         f" replica match {free['match'] * 1e12:+.2f} ps")
     say(f"  window lead {lead:.2f} stage delays; timeout {free['timeout'] * 1e12:.1f} ps ({timeout:.2f} stage delays);"
         f" late frame with reference {late[0]['spe'] * 1e12:.1f} ps")
     say(f"  flags as placed: {landed}; samp spans fb, inj and own in every window: {order}")
+    say(f"  flags change at most once a window cycle: {once}; changes outside window cycles: {stray};"
+        f" last change {settled * 1e9:.2f} ns after the reference")
     if not landed:
         raise BenchError(f"band {band}: a placed reference did not give its window kind")
     return {"path_ps": np.median(paths) * 1e12, "match_ps": free["match"] * 1e12, "lead": lead, "timeout": timeout,

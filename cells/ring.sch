@@ -180,7 +180,7 @@ C {lab_pin.sym} 420 1040 0 0 {name=l100 lab=vdd}
 C {lab_pin.sym} 420 1060 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 420 1080 0 0 {name=l102 lab=n2}
 C {lab_pin.sym} 580 1040 0 1 {name=l103 lab=n2x}
-C {ring_isolow.sym} 800 1060 0 0 {name=xiso3}
+C {ring_opener.sym} 800 1060 0 0 {name=xiso3}
 C {lab_pin.sym} 720 1040 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 720 1060 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 720 1080 0 0 {name=l106 lab=n3}
@@ -366,6 +366,12 @@ C {lab_pin.sym} 1120 2910 0 0 {name=l218 lab=bandn2}
 C {lab_pin.sym} 1120 2930 0 0 {name=l219 lab=bandn1}
 C {lab_pin.sym} 1120 2950 0 0 {name=l220 lab=bandn0}
 C {lab_pin.sym} 1280 2890 0 1 {name=l221 lab=rs}
+C {ring_not4.sym} 1200 3080 0 0 {name=xrsload}
+C {lab_pin.sym} 1120 3060 0 0 {name=l222 lab=vdd}
+C {lab_pin.sym} 1120 3080 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 1120 3100 0 0 {name=l224 lab=rs}
+C {lab_pin.sym} 1280 3060 0 1 {name=l225 lab=rsload}
+T {lead: fixed load slows rs most where the band caps are off} 1130 3120 0 0 0.2 0.2 {}
 C {ring_iso.sym} 1500 3080 0 0 {name=xisors}
 C {lab_pin.sym} 1420 3060 0 0 {name=l226 lab=vdd}
 C {lab_pin.sym} 1420 3080 0 0 {name=l227 lab=vss}

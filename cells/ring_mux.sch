@@ -105,6 +105,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 380 -40 0 0 {name=l15 lab=win}
 C {lab_pin.sym} 420 -40 0 1 {name=l16 lab=vss}
+N 420 0 500 0 {lab=nr}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -30 0 0 {name=MRPC W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 460 -30 0 0 {name=l23 lab=win}
+C {lab_pin.sym} 500 -60 0 1 {name=l24 lab=vdd}
+C {lab_pin.sym} 500 -30 0 1 {name=l25 lab=vdd}
+T {precharge: the branch node meets a high n1 when the window opens} 520 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 40 0 0 {name=MRN1 W=4.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

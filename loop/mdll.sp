@@ -12,7 +12,7 @@ xbias vdd vss bias_en ibias v_low bias
 
 * ring with its multiplexer, timeout and bands
 xring vdd vss vctrl ibias ref_in count8 inj_en band2 band1 band0 fb ref_g fb_g late
-+ early late_first ring
++ early late_first inj own samp ring
 
 * select counter and monitor divider
 xseldiv vdd vss fb inj_en count8 div8 seldiv
@@ -26,8 +26,8 @@ xpfd vdd vss ref_g fb_g vss pump_on up dn pfd
 xpump vdd vss up dn pump_on band2 band1 band0 trim4 trim3 trim2 trim1 trim0 ibias clamp
 + v_low vctrl pump
 
-* residual phase sign at the detector inputs, so the trim cancels the pump's offset
-xbbpd vdd vss ref_g fb_g bb bbpd
+* sign of the injected n1 edge against the replica's own edge, once a frame
+xbbpd vdd vss inj own samp bb bbpd
 
 * serializer clock
 xoutbuf vdd vss fb clk_out outbuf
