@@ -175,11 +175,12 @@ C {lab_pin.sym} 120 1060 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 120 1080 0 0 {name=l98 lab=n1}
 C {lab_pin.sym} 280 1040 0 1 {name=l99 lab=n1x}
 T {matching: same as the replica's} 130 1100 0 0 0.2 0.2 {}
-C {ring_iso.sym} 500 1060 0 0 {name=xiso2}
+C {ring_hi.sym} 500 1060 0 0 {name=xiso2}
 C {lab_pin.sym} 420 1040 0 0 {name=l100 lab=vdd}
 C {lab_pin.sym} 420 1060 0 0 {name=l101 lab=vss}
 C {lab_pin.sym} 420 1080 0 0 {name=l102 lab=n2}
 C {lab_pin.sym} 580 1040 0 1 {name=l103 lab=n2x}
+T {timing: sees n2 fall early, for the window} 430 1100 0 0 0.2 0.2 {}
 C {ring_opener.sym} 800 1060 0 0 {name=xiso3}
 C {lab_pin.sym} 720 1040 0 0 {name=l104 lab=vdd}
 C {lab_pin.sym} 720 1060 0 0 {name=l105 lab=vss}
@@ -284,15 +285,16 @@ C {ring_nand3.sym} 500 2400 0 0 {name=xwindown}
 C {lab_pin.sym} 420 2360 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 420 2380 0 0 {name=l174 lab=vss}
 C {lab_pin.sym} 420 2420 0 0 {name=l175 lab=count8}
-C {lab_pin.sym} 420 2440 0 0 {name=l308 lab=n2x}
+C {lab_pin.sym} 420 2400 0 0 {name=l308 lab=n2x}
 N 280 2370 340 2370 {lab=wincond}
-N 340 2370 340 2400 {lab=wincond}
-N 340 2400 420 2400 {lab=wincond}
+N 340 2370 340 2440 {lab=wincond}
+N 340 2440 420 2440 {lab=wincond}
 T {timing: n2 low, so n1 has finished rising when the branches swap} 400 2480 0 0 0.2 0.2 {}
 C {ring_not8.sym} 800 2400 0 0 {name=xwindow}
 C {lab_pin.sym} 720 2380 0 0 {name=l176 lab=vdd}
 C {lab_pin.sym} 720 2400 0 0 {name=l177 lab=vss}
 N 580 2360 640 2360 {lab=opened}
+C {lab_wire.sym} 640 2360 0 0 {name=l309 lab=opened}
 N 640 2360 640 2420 {lab=opened}
 N 640 2420 720 2420 {lab=opened}
 T {drive: both mux enables} 730 2440 0 0 0.2 0.2 {}
@@ -307,9 +309,9 @@ C {lab_pin.sym} 1180 2380 0 1 {name=l181 lab=winn}
 C {ring_not4.sym} 1400 2400 0 0 {name=xsamp}
 C {lab_pin.sym} 1320 2380 0 0 {name=l182 lab=vdd}
 C {lab_pin.sym} 1320 2400 0 0 {name=l183 lab=vss}
-C {lab_pin.sym} 1320 2420 0 0 {name=l184 lab=winn}
+C {lab_pin.sym} 1320 2420 0 0 {name=l184 lab=opened}
 C {lab_pin.sym} 1480 2380 0 1 {name=l185 lab=samp}
-T {drive: sampler clock} 1330 2440 0 0 0.2 0.2 {}
+T {timing: one gate after the window, so samp leads fb} 1330 2440 0 0 0.2 0.2 {}
 T {reference: buffer, arm latch, armed gate and the shaper that gives rs the slope of fb} -300 2560 0 0 0.3 0.3 {}
 C {ring_not4.sym} 200 2700 0 0 {name=xrefn}
 C {lab_pin.sym} 120 2680 0 0 {name=l186 lab=vdd}
