@@ -172,22 +172,6 @@ def band_overlaps(table):
     return [100 * (table[band][-1] / table[band + 1][0] - 1) for band in range(7)]
 
 
-def search_band_runs(corner, target):
-    """The band search on ring runs: the bands that the binary search would try, in its order."""
-    band = 0
-    measured = {}
-    for bit in (4, 2, 1):
-        trial = band | bit
-        measured[trial] = ring_band(corner, trial)
-        kept = measured[trial][0] <= SEARCH_KEEP * target
-        say(f"search trial band {trial}: {measured[trial][0] / 1e6:.1f} MHz at v_low, {'kept' if kept else 'dropped'}")
-        if kept:
-            band = trial
-    if band not in measured:
-        measured[band] = ring_band(corner, band)
-    return band, measured[band]
-
-
 def lock_point(rates, target):
     """Control voltage and 8-period gain where one band runs at the target."""
     if not (rates[0] < target < rates[-1]):
@@ -564,13 +548,14 @@ def zero_charge_delays(corner, band, fref, codes, vctrl=VCTRL_HOLD):
 
 
 def trim_figures(corner, table):
-    """Zero-charge delays at bands 0 and 7, 75 and 95 MHz, with vctrl at each band's lock value."""
-    jobs = [(band, fref) for band in (0, 7) for fref in (75e6, 95e6)]
+    """Zero-charge delays at band 0 and 75 MHz (the LSB) and band 7 and 95 MHz (the reach), vctrl at lock."""
+    jobs = [(0, 75e6), (7, 95e6)]
 
     def run(job):
         band, fref = job
-        rates = table[band]
-        vctrl = float(np.clip(np.interp(TARGET_RATIO * fref, rates, VCTRL_LEVELS), VCTRL_LEVELS[0], VCTRL_LEVELS[-1]))
+        levels = np.array(WINDOW_LEVELS)
+        vctrl = float(np.clip(np.interp(np.log(TARGET_RATIO * fref), np.log(table[band]), levels),
+                              levels[0], levels[-1]))
         started = time.time()
         delays = zero_charge_delays(corner, band, fref, TRIM_CODES, vctrl)
         return job, vctrl, delays, time.time() - started
@@ -644,6 +629,25 @@ def code_changes(signals, names):
     return changes
 
 
+def search_band(lows, target):
+    """Band that the three-bit search keeps: each trial bit stays while its band at v_low is slow enough."""
+    band = 0
+    for bit in (4, 2, 1):
+        trial = band | bit
+        kept = lows[trial] <= SEARCH_KEEP * target
+        say(f"search trial band {trial}: {lows[trial] / 1e6:.1f} MHz at v_low, {'kept' if kept else 'dropped'}")
+        if kept:
+            band = trial
+    return band
+
+
+def ring_path(corner, band, rates, fref, bias):
+    """The ring's path term at one band, from its edge runs with the reference placed."""
+    window = np.array([rates[0], rates[-1]])
+    figures = report_edges(band, *ring_edges(corner, band, window, fref, bias))
+    return figures["path_ps"] * 1e-12
+
+
 def preset_code(delays, path):
     """Trim code whose zero-charge delay cancels the ring's path term, kept off the end codes."""
     codes = np.array(sorted(delays))
@@ -661,18 +665,22 @@ def loop():
     target = TARGET_RATIO * fref
     say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz")
 
-    # band, preset control voltage and trim code from the blocks at this corner
-    band, rates = search_band_runs(corner, target)
+    # band by the search's rule, then preset control voltage and trim code, from block runs
+    bias = ring_bias(corner)
+    lows = ring_table(corner, levels=(VCTRL_LEVELS[0],))
+    band = search_band({band: rates[0] for band, rates in lows.items()}, target)
+    rates = ring_band(corner, band, VCTRL_LEVELS, bias)
     vlock, gain = lock_point(rates, target)
     vpre = vlock - PHASE_ERROR / gain
-    say(f"band {band}: lock near vctrl {vlock:.3f} V, gain {gain * 1e9:.2f} ns/V over 8 periods;"
+    say(f"band {band}: {' '.join(f'{rate / 1e6:.1f}' for rate in rates)} MHz at vctrl 0.5 to 1.2 V;"
+        f" lock near vctrl {vlock:.3f} V, gain {gain * 1e9:.2f} ns/V over 8 periods;"
         f" preset {vpre:.3f} V for a {PHASE_ERROR * 1e12:.0f} ps error a frame")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        edges = pool.submit(ring_path, corner, band, rates, fref)
-        delays = pool.submit(zero_charge_delays, corner, band, fref, PRESET_CODES)
+        edges = pool.submit(ring_path, corner, band, rates, fref, bias)
+        delays = pool.submit(zero_charge_delays, corner, band, fref, PRESET_CODES, vlock)
         path, delays = edges.result(), delays.result()
-    code = preset_code(dict(zip(PRESET_CODES, delays)), path)
-    say("zero-charge delay " + ", ".join(f"{c}: {d * 1e12:+.1f} ps" for c, d in zip(PRESET_CODES, delays))
+    code = preset_code(delays, path)
+    say("zero-charge delay " + ", ".join(f"{c}: {d * 1e12:+.1f} ps" for c, d in delays.items())
         + f"; ring path term {path * 1e12:+.1f} ps; preset trim code {code}")
 
     # closed loop on transistors with the logic co-simulated
