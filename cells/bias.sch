@@ -17,6 +17,7 @@ N -220 -300 -220 -230 {lab=vdd}
 N -220 -170 -220 -120 {lab=pg}
 N -220 -120 -20 -120 {lab=pg}
 N 20 150 20 230 {lab=rs}
+C {lab_wire.sym} 20 190 0 0 {name=lrs lab=rs}
 N 20 290 20 400 {lab=vss}
 N 260 -300 260 -230 {lab=vdd}
 N 260 -170 260 100 {lab=ng}
