@@ -201,8 +201,14 @@ C {ring_not4.sym} 500 1220 0 0 {name=xinj}
 C {lab_pin.sym} 420 1200 0 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 420 1220 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 420 1240 0 0 {name=l118 lab=n1x}
-C {lab_pin.sym} 580 1200 0 1 {name=l119 lab=inj}
+C {lab_pin.sym} 580 1200 0 1 {name=l119 lab=injn}
 T {drive: sampler input, same as own} 430 1260 0 0 0.2 0.2 {}
+C {ring_not4.sym} 800 1220 0 0 {name=xinj2}
+C {lab_pin.sym} 720 1200 0 0 {name=l500 lab=vdd}
+C {lab_pin.sym} 720 1220 0 0 {name=l501 lab=vss}
+C {lab_pin.sym} 720 1240 0 0 {name=l502 lab=injn}
+C {lab_pin.sym} 880 1200 0 1 {name=l503 lab=inj}
+T {polarity: the sampler's inputs rise at the compared edge} 700 1260 0 0 0.2 0.2 {}
 T {replica of stage 1 for the own edge: enables at their outside-window levels, same band, next stage and isolation load as n1} -300 1380 0 0 0.3 0.3 {}
 C {ring_mux.sym} 0 1600 0 0 {name=xrep}
 C {lab_pin.sym} -80 1510 0 0 {name=l120 lab=vdd}
@@ -251,8 +257,14 @@ C {ring_not4.sym} 1100 1560 0 0 {name=xown}
 C {lab_pin.sym} 1020 1540 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 1020 1560 0 0 {name=l154 lab=vss}
 C {lab_pin.sym} 1020 1580 0 0 {name=l155 lab=own1x}
-C {lab_pin.sym} 1180 1540 0 1 {name=l156 lab=own}
+C {lab_pin.sym} 1180 1540 0 1 {name=l156 lab=ownn}
 T {drive: sampler input, same as inj} 1030 1600 0 0 0.2 0.2 {}
+C {ring_not4.sym} 1400 1560 0 0 {name=xown2}
+C {lab_pin.sym} 1320 1540 0 0 {name=l504 lab=vdd}
+C {lab_pin.sym} 1320 1560 0 0 {name=l505 lab=vss}
+C {lab_pin.sym} 1320 1580 0 0 {name=l506 lab=ownn}
+C {lab_pin.sym} 1480 1540 0 1 {name=l507 lab=own}
+T {polarity: as inj} 1330 1600 0 0 0.2 0.2 {}
 T {timeout: the own edge has fallen inside the window; the same detector hangs on n1 so both nodes match} -300 1980 0 0 0.3 0.3 {}
 C {ring_timer.sym} 200 2100 0 0 {name=xtimer}
 C {lab_pin.sym} 120 2070 0 0 {name=l157 lab=vdd}

@@ -67,8 +67,10 @@ module trim_search #(
   // Vote of this frame
   // A frame with early set injected at the window opening, so its sampler
   // reading says nothing about the trim and it casts no vote.
+  // A late_first frame passed the ring's own edge after the timeout, so the
+  // reference lagged and the frame votes for a higher code whatever bb says.
   assign votes        = !early;
-  assign lower        = bb || late_first;
+  assign lower        = bb && !late_first;
   assign lower_total  = lower_votes + 7'(votes && lower);
   assign higher_total = higher_votes + 7'(votes && !lower);
   assign lower_wins   = lower_total > higher_total;

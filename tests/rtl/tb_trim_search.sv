@@ -284,7 +284,7 @@ module tb_trim_search;
     begin_run(1'b1, 1'b1, 9, 20.5, 0.35);
     frames(1 + 12);
     track(2, 1'b1, low_code, high_code, steps);
-    check("late_first votes for a lower code", trim == 5'd7 && steps == 2);
+    check("late_first votes for a higher code", trim == 5'd11 && steps == 2);
     late_always = 1'b0;
 
     // End codes
