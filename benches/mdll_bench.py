@@ -187,11 +187,14 @@ def lock_point(rates, target):
 
 # window and flag edges at one band: a run without reference, a probe of the reference path, and
 # a run with reference edges placed inside, before and after the window
+# the sampler must read every pair of edges farther apart than its offset budget
+SAMPLER_MARGIN = 8e-12
+
 EDGE_SIGNALS = {
     "fb": ("v(fb)", True), "ref": ("v(ref_in)", True), "open": ("v(xring.win)", True),
     "close": ("v(xring.win)", False), "n1": ("v(xring.n1)", False), "own1": ("v(xring.own1)", False),
     "rs": ("v(xring.rs)", True), "late": ("v(late)", True), "ref_g": ("v(ref_g)", True),
-    "fb_g": ("v(fb_g)", True), "inj": ("v(inj)", False), "own": ("v(own)", False),
+    "fb_g": ("v(fb_g)", True), "inj": ("v(inj)", True), "own": ("v(own)", True),
     "samp_rise": ("v(samp)", True), "samp_fall": ("v(samp)", False),
     "early_rise": ("v(early)", True), "early_fall": ("v(early)", False),
     "late_first_rise": ("v(late_first)", True), "late_first_fall": ("v(late_first)", False),
@@ -296,6 +299,7 @@ def window_edges(data, vdd):
         after = min(closing + 3 * stage, t[-1])
         row["early"] = int(np.interp(after, t, data["v(early)"]) > half)
         row["late_first"] = int(np.interp(after, t, data["v(late_first)"]) > half)
+        row["bb"] = int(np.interp(after, t, data["v(bb)"]) > half)
         row["spe"] = row["n1"] - row["own1"]
 
         # flag changes inside this window cycle, and the last one against the reference
@@ -338,7 +342,7 @@ def report_edges(band, vctrl, delay, free, placed):
         for index, row in enumerate(rows):
             label = f"{kinds[index - 1]:6s}" if kinds and 1 <= index <= len(kinds) else "      "
             cells = " ".join(f"{name} {row[name] * 1e12:7.1f}" for name in names)
-            say(f"    {label} {cells} early {row['early']} late_first {row['late_first']}")
+            say(f"    {label} {cells} early {row['early']} late_first {row['late_first']} bb {row['bb']}")
         say(f"    runts on stage 1: {record['runts']}")
 
     # pick each kind of window by its intended placement, and check that it landed so
@@ -358,6 +362,10 @@ def report_edges(band, vctrl, delay, free, placed):
     once = all(row["flag_changes"] <= 1 for record in (free, placed) for row in record["windows"])
     stray = free["stray_flags"] + placed["stray_flags"]
     settled = max(row["flag_settled"] - row["ref"] for row in rows if np.isfinite(row["flag_settled"]))
+    # sampler against the edge order, from the second window on
+    judged = [row for record in (free, placed) for row in record["windows"][1:] if abs(row["spe"]) > SAMPLER_MARGIN]
+    wrong = sum(row["bb"] != int(row["spe"] < 0) for row in judged)
+
     say(f"  path term P {np.median(paths) * 1e12:+.1f} ps (inside windows {', '.join(f'{p * 1e12:+.1f}' for p in paths)});"
         f" replica match {free['match'] * 1e12:+.2f} ps")
     say(f"  window lead {lead:.2f} stage delays; timeout {free['timeout'] * 1e12:.1f} ps ({timeout:.2f} stage delays);"
@@ -365,8 +373,12 @@ def report_edges(band, vctrl, delay, free, placed):
     say(f"  flags as placed: {landed}; samp spans fb, inj and own in every window: {order}")
     say(f"  flags change at most once a window cycle: {once}; changes outside window cycles: {stray};"
         f" last change {settled * 1e9:.2f} ns after the reference")
+    say(f"  sampler reads the edge order in {len(judged) - wrong} of {len(judged)} windows"
+        f" with n1 and own1 more than {SAMPLER_MARGIN * 1e12:.0f} ps apart")
     if not landed:
         raise BenchError(f"band {band}: a placed reference did not give its window kind")
+    if wrong:
+        raise BenchError(f"band {band}: the sampler misread the edge order in {wrong} windows")
     return {"path_ps": np.median(paths) * 1e12, "match_ps": free["match"] * 1e12, "lead": lead, "timeout": timeout,
             "runts": free["runts"] + placed["runts"]}
 
@@ -602,7 +614,7 @@ def blocks():
 # loop run in reference frames from reset
 RESET = 5e-9
 REGISTER_PERIOD = 10e-9
-LOOP_FRAMES = 200
+LOOP_FRAMES = 215
 UNTRIMMED_FRAMES = 16
 TRACK_FRAMES = 16
 PHASE_ERROR = 200e-12
@@ -732,7 +744,7 @@ def loop_figures(folder, corner, fref, preset):
     out_edges = measure.crossings(t, data["v(clk_out)"], half)
     ref_edges = measure.crossings(t, data["v(ref_in)"], half)
     ring_period = period / TARGET_RATIO
-    first = step_start(signals, STEP["acquisition"]) + 4 * period
+    first = step_start(signals, STEP["trim"]) - (UNTRIMMED_FRAMES + 1) * period
     ref_edges = ref_edges[(ref_edges > first) & (ref_edges + 1.5 * ring_period < out_edges[-1])]
     inject = measure.injected_edges(out_edges, ref_edges + ring_period / 2, ring_period)
 

@@ -128,12 +128,14 @@ specification alone. Each names where it stands in this design.
        can put the reference behind the timeout. late then wins every frame and the search
        never sees the sampler change sign.
      - serious
-     - The trim search counts a late_first frame as an early decision, so such a trial is
-       rejected, and a late frame pumps down for the timeout, which pulls the loop back
-       inside the window.
-     - The logic unit bench votes on late_first alone and converges. The offset bench
-       with the timeout replica under mismatch is not built yet. The measured timeout
-       itself misses its budget at the slow and fast corners (pending list).
+     - A late_first frame counts as a vote for a higher trim code, which lowers the
+       detector's zero-charge delay and brings the reference back before the timeout, and
+       a late frame pumps down for the timeout, which pulls the loop back inside the window.
+       The first logic counted it the other way (design note "Late frames voted for a lower
+       trim code").
+     - The logic unit bench votes on late_first alone and moves to a higher code. The offset
+       bench with the timeout replica under mismatch is not built yet. The measured timeout
+       misses its budget at the typical and slow corners (pending list).
    * - R2-3
      - The reference stops low mid-frame and the latch arms at the next window close; when
        the line then goes high and stays there, the next opening injects at once, a period
@@ -158,3 +160,130 @@ specification alone. Each names where it stands in this design.
      - Budget temperature and supply drift into the search threshold and band overlap.
      - Still open: a ring bench row in which a band chosen at either temperature extreme
        still reaches the target inside the control window at the other.
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was read as a whole: its netlists, loop deck, logic,
+design notes, lock transient and a clean-clone CI run at every corner. It did not lock, and
+its trim never acted. The ten findings below are repaired in this design, except where the
+last column says otherwise. After the repair, one reviewer who read only the requirements,
+the plan and the new sampler and ring tried to break the sampler change by working concrete
+cases, four of them in ring edge runs with the sampler on the ring's ports. Its finds are
+R-11 to R-14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - The sampler compared ref_g with fb_g, so the trim cancelled only the pump's offset
+       and never saw the multiplexer's branch mismatch. The untrimmed error was +81 ps at
+       typical, +93 ps at slow and +76 ps at fast.
+     - serious
+     - The sampler compares stage 1's injected n1 edge (inj) with the edge of a replica of
+       stage 1 driven by fb alone and loaded like n1 at the same band (own), through equal
+       buffers. The multiplexer's branches are mirrored, so the ring's path term is a few ps.
+     - Blocks bench: path term and replica match at bands 0 and 7 at every corner. Loop
+       bench: spe_untrimmed_ps and spe_ps at every corner. The offset bench under mismatch
+       is not built yet.
+   * - R-2
+     - A replica sampler fired every ring cycle, and the logic read the previous frame.
+     - serious
+     - samp is high only in the window cycle, and the sampler holds its decision until the
+       next window. The logic captures bb, early and late_first on the reference's falling
+       edge.
+     - Blocks bench: the sampler's sweep through frames counts changes outside the window
+       (none at any corner), and the ring edge runs check that samp spans fb, inj and own
+       in every window.
+   * - R-3
+     - Once the sampler saw the error, the trim could not reach it, and one code was over
+       6 ps at fast.
+     - serious
+     - The multiplexer's mismatch is cut first. The trim is a steered NMOS DAC whose LSB is
+       a fixed share of the band-scaled pump current, so one code is the same time at
+       every band, centred by a 13.5-LSB offset source.
+     - Blocks bench: trim_lsb_ps, trim_reach_ps and trim_d16_ps at 75 and 95 MHz at every
+       corner. The step from code 0 to 1 exceeds 6 ps, and the trim is not monotonic
+       under mismatch (pending list).
+   * - R-4
+     - The loop deck started every node from 0 V, and the pump's trim mirrors took
+       microseconds to start, so no trim decision of the first loop acted.
+     - serious
+     - The pump's bias and trim settle within the bias step (a start-up kick and shorter
+       mirrors), and the loop run simulates the bias start-up from bias_en before the
+       sequencer turns on the pump and injection 16 frames later.
+     - Blocks bench: pump start-up from bias_en at every corner (pump_settle_ns,
+       trim_settle_ns, trim_step_settle_ns).
+   * - R-5
+     - The early flag was set by a reference inside the window.
+     - serious
+     - early is set only for a reference that was high before the window opened, and early
+       frames cast no vote in the trim.
+     - Blocks bench: ring edge runs with the reference placed before, inside and after the
+       window at bands 0 and 7, at every corner. Logic unit bench: early frames do not vote.
+   * - R-6
+     - The calibration could not run on transistors in the time.
+     - serious
+     - The loop run starts from the search's band, a preset control voltage and the preset
+       trim code found by the same bench at that corner, with the short tracker mode set by
+       the CONTROL register. It measures the untrimmed error at code 16 first.
+     - README: the loop run's frames, time steps and wall time. The whole trim search on
+       transistors and the model's cold start are not built yet, and the loop run still
+       takes more than 20 minutes a corner (pending list).
+   * - R-7
+     - Window lead and timeout break the holdover row.
+     - serious
+     - Lead at most 0.9 stage delays and at least the branch difference plus the flag's
+       set-up, timeout at most 0.8 stage delays.
+     - Blocks bench: window lead and timeout at bands 0 and 7 at every corner. The lead is
+       within 0.9 stage delays everywhere; the timeout is over 0.8 at typical and slow
+       (pending list). The holdover bench is not built yet.
+   * - R-8
+     - The schematics were written by a script onto a grid.
+     - serious for the field
+     - The sheets are the source, and the generator is gone.
+     - The sheets changed here (ring, sampler, pump, bias and their parts) were redrawn as
+       schematics. seldiv, div4, pfd and outbuf are still grids (pending list).
+   * - R-9
+     - The ring bench was loaded by 15 fF and biased from an ideal source.
+     - minor
+     - The ring benches bias the ring from the bias cell and load it with its next stages.
+     - Blocks bench.
+   * - R-10
+     - The window gate on n3 and the fb_g gate loaded those nodes only in the window cycle.
+     - minor
+     - n3 and fb reach those gates through buffers, like the other nodes.
+     - Blocks bench: ring edge runs (path term and replica match).
+   * - R-11
+     - The ring gave the sampler inputs that fell at the compared edge, so its arbiter
+       resolved at the window opening and bb held one value whatever the edge order.
+     - serious
+     - One more inverter in each of the inj and own paths, so both rise at the edge (design
+       note "Sampler decided before the compared edges").
+     - Ring edge runs with the sampler on the ring's ports at typical, outside CI. The
+       blocks bench does not join the two blocks yet (pending list).
+   * - R-12
+     - A late_first frame voted for a lower trim code.
+     - serious
+     - It votes for a higher code.
+     - Logic unit bench.
+   * - R-13
+     - The sampler bench opens samp 1.5 stage delays before the edges and closes it 3
+       after, while the ring closes it 1.2 to 1.35 stage delays after the later edge.
+     - minor
+     - The bench's settle and resolution figures are optimistic until it takes samp from
+       the ring's timing.
+     - Not built yet (pending list).
+   * - R-14
+     - A frame with a missing reference edge casts no vote, and its late_first is never
+       captured, so a late_first while locked cannot flag it. A block with no votes keeps
+       the trial bit, which biases the search to a higher code when many frames are early.
+     - minor
+     - Left for the holdover bench and the model's cold start.
+     - Not built yet (pending list).

@@ -48,6 +48,7 @@ module mdll_logic #(
   logic       short_mode;
   logic [4:0] manual_trim;
   logic [1:0] reversals;
+  logic       cal_fail;
   logic       end_code;
   logic       drift;
 
@@ -111,7 +112,7 @@ module mdll_logic #(
     .lol         (lol),
     .lor         (1'b0),
     .rate_error  (1'b0),
-    .cal_fail    (1'b0),
+    .cal_fail    (cal_fail),
     .enable      (enable),
     .restart     (restart),
     .monitor_on  (monitor_on),
@@ -137,7 +138,10 @@ module mdll_logic #(
     .control_band        (control_band),
     .control_trim        (control_trim),
     .search_done         (search_done),
+    .early               (early_frame),
+    .late_first          (late_first_frame),
     .step                (step),
+    .cal_fail            (cal_fail),
     .bias_en             (bias_en),
     .clamp               (clamp),
     .inj_en              (inj_en),

@@ -3,7 +3,9 @@
 module sequencer #(
   parameter int unsigned BIAS_FRAMES       = 16,
   parameter int unsigned HOLD_FRAMES       = 96,
-  parameter int unsigned HOLD_FRAMES_SHORT = 40
+  parameter int unsigned HOLD_FRAMES_SHORT = 40,
+  parameter int unsigned CLEAN_FRAMES      = 16,
+  parameter int unsigned ACQUIRE_LIMIT     = 400
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -14,7 +16,10 @@ module sequencer #(
   input  logic [2:0] control_band,
   input  logic [4:0] control_trim,
   input  logic       search_done,
+  input  logic       early,
+  input  logic       late_first,
   output logic [2:0] step,
+  output logic       cal_fail,
   output logic       bias_en,
   output logic       clamp,
   output logic       inj_en,
@@ -32,11 +37,19 @@ module sequencer #(
   localparam logic [2:0] ACQUIRE = 3'd3;
   localparam logic [2:0] TRIM    = 3'd4;
   localparam logic [2:0] TRACK   = 3'd5;
+  localparam logic [2:0] FAILED  = 3'd7;
 
-  localparam int unsigned FRAME_BITS = $clog2(HOLD_FRAMES + 1);
+  localparam int unsigned FRAME_BITS = $clog2(ACQUIRE_LIMIT + 1);
+  localparam int unsigned CLEAN_BITS = $clog2(CLEAN_FRAMES + 1);
 
   logic [FRAME_BITS-1:0] frames;
   logic [FRAME_BITS-1:0] hold_last;
+  logic [CLEAN_BITS-1:0] clean;
+  logic                  frame_clean;
+  logic                  settled;
+
+  assign frame_clean = !early && !late_first;
+  assign settled     = frames >= hold_last && clean == CLEAN_BITS'(CLEAN_FRAMES);
 
   assign hold_last = short_mode ? FRAME_BITS'(HOLD_FRAMES_SHORT - 1)
                                 : FRAME_BITS'(HOLD_FRAMES - 1);
@@ -49,6 +62,8 @@ module sequencer #(
     if (!rst_n) begin
       step        <= OFF;
       frames      <= '0;
+      clean       <= '0;
+      cal_fail    <= 1'b0;
       bias_en     <= 1'b0;
       inj_en      <= 1'b0;
       pump_on     <= 1'b0;
@@ -69,6 +84,8 @@ module sequencer #(
       // bias_en stays high through a restart.
       step        <= BIAS;
       frames      <= '0;
+      clean       <= '0;
+      cal_fail    <= 1'b0;
       bias_en     <= 1'b1;
       inj_en      <= 1'b0;
       pump_on     <= 1'b0;
@@ -91,12 +108,23 @@ module sequencer #(
         end
 
         // Hold the trim at mid-scale while the loop pulls in
+        // The step ends after a run of frames with neither flag, once the
+        // hold is over, and gives up with the pump held at its limit.
         ACQUIRE: begin
           frames <= frames + 1'b1;
-          if (frames == hold_last) begin
+          if (!frame_clean)
+            clean <= '0;
+          else if (clean != CLEAN_BITS'(CLEAN_FRAMES))
+            clean <= clean + 1'b1;
+
+          if (settled) begin
             step     <= TRIM;
             frames   <= '0;
             trim_run <= 1'b1;
+          end else if (frames == FRAME_BITS'(ACQUIRE_LIMIT - 1)) begin
+            step     <= FAILED;
+            cal_fail <= 1'b1;
+            pump_on  <= 1'b0;
           end
         end
 
@@ -106,6 +134,8 @@ module sequencer #(
         end
 
         TRACK: ;
+
+        FAILED: ;
 
         // Leave an unused state through a fresh start
         default: step <= OFF;

@@ -40,9 +40,8 @@ cclk clk_out vss 200f
 xpfd vdd vss ref_g fb_g vss pump_on up dn pfd
 cup up vss 5f
 cdn dn vss 5f
-xinj inj vss vss vdd vdd injn sky130_fd_sc_hd__inv_1
-xown own vss vss vdd vdd ownn sky130_fd_sc_hd__inv_1
-xsamp samp vss vss vdd vdd sampn sky130_fd_sc_hd__inv_1
+xbbpd vdd vss inj own samp bb bbpd
+cbb bb vss 2f
 cearly early vss 2f
 clatefirst late_first vss 2f
 
@@ -62,6 +61,6 @@ set num_threads=1
 tran $&tstep $&tstop 0 $&tstep uic
 set wr_singlescale
 set wr_vecnames
-wrdata ring_edges.data v(fb) v(ref_in) v(xring.win) v(xring.n1) v(xring.own1) v(xring.n2) v(xring.own2) v(xring.rs) v(xring.refan) v(xring.n3x) v(late) v(ref_g) v(fb_g) v(early) v(late_first) v(inj) v(own) v(samp) v(count8)
+wrdata ring_edges.data v(fb) v(ref_in) v(xring.win) v(xring.n1) v(xring.own1) v(xring.n2) v(xring.own2) v(xring.rs) v(xring.refan) v(xring.n3x) v(late) v(ref_g) v(fb_g) v(early) v(late_first) v(inj) v(own) v(samp) v(count8) v(bb)
 .endc
 .end

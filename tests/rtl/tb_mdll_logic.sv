@@ -443,6 +443,43 @@ module tb_mdll_logic;
     $display("preset band 3, trim 22, short counts, zero at 21.5, beta 0.2");
     preset_run(3, 22, 21.5, 0.2);
 
+    // Acquisition waits for clean frames
+    $display("early in every frame for 60 frames after injection, preset band 5, trim 9");
+    loop_at(9.5, 0.35, 1.0);
+    reset_logic();
+    repeat (3) @(posedge reg_clk);
+    reg_write(MANUAL, 16'(5 << 8 | 9));
+    reg_write(CONTROL, RUN | PRESET | RESTART);
+    wait_frames(INJECTION_ON, 60, taken);
+    early_frames = 1;
+    early_cycle = 1;
+    frames(60);
+    early_frames = 0;
+    mark = frame;
+    wait_frames(TRIM_LOADED, 60, taken);
+    // two frames through the flag capture, sixteen clean ones, then the step
+    check($sformatf("trim step %0d frames after the last early frame", taken),
+          taken == 19 && step == STEP_TRIM);
+
+    // An acquisition that never settles
+    $display("late_first in every frame from injection on");
+    reset_logic();
+    repeat (3) @(posedge reg_clk);
+    reg_write(MANUAL, 16'(5 << 8 | 9));
+    reg_write(CONTROL, RUN | PRESET | RESTART);
+    wait_frames(INJECTION_ON, 60, taken);
+    force_late = 1'b1;
+    frames(398);
+    check("still acquiring after 398 frames", step == STEP_ACQUIRE && pump_on);
+    frames(4);
+    force_late = 1'b0;
+    frames(4);
+    reg_read(STATUS, data);
+    check($sformatf("cal_fail after 400 frames, pump held, STATUS 0x%04h", data),
+          step == 3'd7 && !pump_on && inj_en && data[11] && trim == 5'd16);
+    frames(40);
+    check("the sequence stays stopped", step == 3'd7 && !pump_on && !search_done);
+
     $display("tb_mdll_logic: %0d checks, %0d failed", checks, failures);
     if (failures != 0)
       $fatal(1, "tb_mdll_logic FAILED");
