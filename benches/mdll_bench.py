@@ -612,9 +612,12 @@ def blocks():
 
 
 # loop run in reference frames from reset
+# A frame costs about 12 s of ngspice at typical, 10 s at slow and 18 s at fast. The whole
+# sequence to lock and one tracker cycle after it needs 215 frames, which only the typical run
+# can afford under the bench's time limit, so slow and fast stop earlier.
 RESET = 5e-9
 REGISTER_PERIOD = 10e-9
-LOOP_FRAMES = 215
+LOOP_FRAMES = {"typical": 215, "slow": 130, "fast": 80}
 UNTRIMMED_FRAMES = 16
 TRACK_FRAMES = 16
 PHASE_ERROR = 200e-12
@@ -697,7 +700,8 @@ def loop():
 
     # closed loop on transistors with the logic co-simulated
     period = 1 / fref
-    tstop = RESET + LOOP_FRAMES * period
+    frames = LOOP_FRAMES[corner["name"]]
+    tstop = RESET + frames * period
     folder = spice.prepare(run_folder("loop"), corner)
     library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
     if not library.exists():
@@ -712,7 +716,7 @@ def loop():
     spice.run(DECKS / "loop.sp", folder, params)
     wall = time.time() - started
     figures = loop_figures(folder, corner, fref, code)
-    say(f"loop run: {LOOP_FRAMES} frames, {figures.pop('steps')} time steps, {wall:.0f} s wall")
+    say(f"loop run: {frames} frames, {figures.pop('steps')} time steps, {wall:.0f} s wall")
     for name, value in figures.items():
         say(f"{name} = {value}")
 
@@ -725,76 +729,100 @@ def late_first_frames(signals, start, stop):
 
 
 def step_start(signals, step):
-    """Time at which the sequencer first enters a step."""
+    """Time at which the sequencer first enters a step, or None."""
     for moment, value in code_changes(signals, BITS["step"]):
         if value == step:
             return moment
-    raise BenchError(f"the sequencer never entered step {step}")
+    return None
 
 
 def loop_figures(folder, corner, fref, preset):
-    """Figures of one closed-loop run from its analog record and the logic's status."""
+    """Figures of one closed-loop run from its analog record and the logic's status.
+
+    A figure that the run cannot give (no trim step, no count word) is left out and said so,
+    so that its row fails.
+    """
     period = 1 / fref
     data = measure.read_wrdata(folder / "loop.data")
     signals = measure.read_vcd(folder / "loop.vcd")
+    figures = {"steps": data["time"].size, "locked": 0}
 
-    # edges at the output and the injected ones
+    # edges at the output
     half = corner["vdd"] / 2
     t = data["time"]
+    end = t[-1]
+    cycle = 2 * TRACK_FRAMES * period
     out_edges = measure.crossings(t, data["v(clk_out)"], half)
     ref_edges = measure.crossings(t, data["v(ref_in)"], half)
     ring_period = period / TARGET_RATIO
-    first = step_start(signals, STEP["trim"]) - (UNTRIMMED_FRAMES + 1) * period
-    ref_edges = ref_edges[(ref_edges > first) & (ref_edges + 1.5 * ring_period < out_edges[-1])]
-    inject = measure.injected_edges(out_edges, ref_edges + ring_period / 2, ring_period)
+    trim_start = step_start(signals, STEP["trim"])
+    start, stop = end - cycle - 2 * period, end - 2 * period
 
-    # untrimmed error over the last frames of acquisition, at mid-scale
-    stop = step_start(signals, STEP["trim"])
-    start = stop - UNTRIMMED_FRAMES * period
-    if measure.word_from_vcd(signals, BITS["trim"], start) != 16:
-        raise BenchError("the trim was not at mid-scale before the trim step")
-    spe_untrimmed, frames_untrimmed = measure.static_phase_error(out_edges, inject, start, stop)
-    say(f"untrimmed static phase error {spe_untrimmed * 1e12:+.2f} ps over {frames_untrimmed} frames,"
-        f" late_first frames {late_first_frames(signals, start, stop)}")
-
-    # lock and the trimmed error over whole tracker cycles
-    trims = code_changes(signals, BITS["trim"])
-    lock_rises = measure.rises(signals["lock_d"])
-    lol_rises = measure.rises(signals["lol_d"])
-    end = t[-1]
-    cycle = 2 * TRACK_FRAMES * period
-    if lock_rises.size == 0:
-        locked = 0
-        start = end - cycle - 2 * period
-        stop = end - 2 * period
-        say("the logic never set lock")
+    if trim_start is None:
+        final = measure.word_from_vcd(signals, BITS["step"], end)
+        late = late_first_frames(signals, start, stop)
+        say(f"the sequencer is still in step {final} at the end of the run and never started the trim,"
+            f" so neither static phase error is measured and lock is 0; late_first frames in the last"
+            f" {2 * TRACK_FRAMES} frames: {late}")
     else:
-        start = float(lock_rises[0])
-        whole = int((end - 2 * period - start) // cycle)
-        if whole < 1:
-            raise BenchError("the run ends less than one tracker cycle after lock")
-        stop = start + whole * cycle
-        held = measure.level_at(signals["lock_d"], end) == 1 and lock_rises.size == 1
-        settled = measure.phase_settled(out_edges, inject, start, stop, SETTLED_PS * 1e-12)
-        late_frames = late_first_frames(signals, start, stop)
-        locked = int(held and settled and lol_rises.size == 0 and late_frames == 0)
-        say(f"lock at {start * 1e6:.3f} us; held {held}, phase settled within {SETTLED_PS} ps {settled},"
-            f" loss of lock {lol_rises.size > 0}, late_first frames {late_frames};"
-            f" measured over {whole} tracker cycles")
-    spe, frames_trimmed = measure.static_phase_error(out_edges, inject, start, stop)
-    codes = " ".join(f"{code}@{moment * 1e6:.3f}us" for moment, code in trims)
-    say(f"trimmed static phase error {spe * 1e12:+.2f} ps over {frames_trimmed} frames;"
-        f" preset code {preset}, trim codes {codes}")
+        # injected edges from the untrimmed frames on
+        first = trim_start - (UNTRIMMED_FRAMES + 1) * period
+        ref_edges = ref_edges[(ref_edges > first) & (ref_edges + 1.5 * ring_period < out_edges[-1])]
+        inject = measure.injected_edges(out_edges, ref_edges + ring_period / 2, ring_period)
 
-    # count word, spur and power
+        # untrimmed error over the last frames of acquisition, at mid-scale
+        if measure.word_from_vcd(signals, BITS["trim"], trim_start - UNTRIMMED_FRAMES * period) != 16:
+            raise BenchError("the trim was not at mid-scale before the trim step")
+        spe_untrimmed, frames_untrimmed = measure.static_phase_error(
+            out_edges, inject, trim_start - UNTRIMMED_FRAMES * period, trim_start)
+        say(f"untrimmed static phase error {spe_untrimmed * 1e12:+.2f} ps over {frames_untrimmed} frames,"
+            f" late_first frames {late_first_frames(signals, trim_start - UNTRIMMED_FRAMES * period, trim_start)}")
+        figures["spe_untrimmed_ps"] = f"{abs(spe_untrimmed) * 1e12:.3f}"
+
+        # lock and the trimmed error over whole tracker cycles
+        trims = code_changes(signals, BITS["trim"])
+        lock_rises = measure.rises(signals["lock_d"])
+        lol_rises = measure.rises(signals["lol_d"])
+        if lock_rises.size == 0:
+            say("the logic never set lock")
+        else:
+            start = float(lock_rises[0])
+            whole = int((end - 2 * period - start) // cycle)
+            if whole < 1:
+                raise BenchError("the run ends less than one tracker cycle after lock")
+            stop = start + whole * cycle
+            held = measure.level_at(signals["lock_d"], end) == 1 and lock_rises.size == 1
+            settled = measure.phase_settled(out_edges, inject, start, stop, SETTLED_PS * 1e-12)
+            late_frames = late_first_frames(signals, start, stop)
+            figures["locked"] = int(held and settled and lol_rises.size == 0 and late_frames == 0)
+            say(f"lock at {start * 1e6:.3f} us; held {held}, phase settled within {SETTLED_PS} ps {settled},"
+                f" loss of lock {lol_rises.size > 0}, late_first frames {late_frames};"
+                f" measured over {whole} tracker cycles")
+        spe, frames_trimmed = measure.static_phase_error(out_edges, inject, start, stop)
+        codes = " ".join(f"{code}@{moment * 1e6:.3f}us" for moment, code in trims)
+        say(f"trimmed static phase error {spe * 1e12:+.2f} ps over {frames_trimmed} frames;"
+            f" preset code {preset}, trim codes {codes}")
+        figures["spe_ps"] = f"{abs(spe) * 1e12:.3f}"
+
+    # last count word
     valid = measure.rises(signals["count_valid_d"])
     if valid.size == 0:
-        raise BenchError("the counter never returned a word")
-    count = measure.word_from_vcd(signals, BITS["count"], float(valid[-1]) + period / 2)
-    spur = measure.reference_spur_dbc(out_edges, period, start, stop)
-    measured = (measure.average_power(t, data["i(vdda)"], corner["vdd"], start, stop)
-                + measure.average_power(t, data["i(vddl)"], corner["vdd"], start, stop))
-    say(f"last count {count} of 32")
+        say("the counter never returned a word in the run, so count_error is not measured")
+    else:
+        count = measure.word_from_vcd(signals, BITS["count"], float(valid[-1]) + period / 2)
+        say(f"last count {count} of 32")
+        figures["count_error"] = abs(count - 32)
+
+    # spur and power over the same frames
+    try:
+        figures["spur_dbc"] = f"{measure.reference_spur_dbc(out_edges, period, start, stop):.2f}"
+    except measure.MeasurementError as error:
+        say(f"spur_dbc is not measured: {error}")
+    # The logic's output cells alone draw next to nothing while no code changes, so both
+    # supplies are summed before the power is taken.
+    supply = data["i(vdda)"] + data["i(vddl)"]
+    measured = measure.average_power(t, supply, corner["vdd"], start, stop)
+    say(f"spur and power from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
 
     # add the logic core's share from OpenSTA
     core = logic_power.core_power(corner["name"], fref)
@@ -803,16 +831,8 @@ def loop_figures(folder, corner, fref, preset):
         f" supply currents, logic core {core * 1e3:.3f} mW as an OpenSTA estimate on the mapped netlist"
         f" with {logic_power.liberty(corner['name']).name} at ref_clk {fref / 1e6:.0f} MHz"
         f" and div32 {fref / 4e6:.2f} MHz")
-
-    return {
-        "steps": t.size,
-        "locked": locked,
-        "spe_untrimmed_ps": f"{abs(spe_untrimmed) * 1e12:.3f}",
-        "spe_ps": f"{abs(spe) * 1e12:.3f}",
-        "count_error": abs(count - 32),
-        "spur_dbc": f"{spur:.2f}",
-        "power_mw": f"{power * 1e3:.3f}",
-    }
+    figures["power_mw"] = f"{power * 1e3:.3f}"
+    return figures
 
 
 def main():
