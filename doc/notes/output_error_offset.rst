@@ -11,9 +11,8 @@ sampler on the ring's ports puts the sampler's own offset at about -2 ps.
 Stage 2 is not the cause. In the ring edge run of the same loop bench (band 5, reference placed
 window by window), n1 to n2 takes 146.9 to 148.5 ps for injected edges and 147.6 to 148.0 ps for
 the ring's own edges, and the replica's own1 falls 1.0 to 1.4 ps after where n1 falls in an
-ordinary cycle. Each frame's long period at clk_out is the one that follows the injected edge
-in the loop run's record, and where the extra 20 ps enters between n2 and clk_out, or whether
-the bench's choice of the injected clk_out edge adds it, is not found yet.
+ordinary cycle. Where the extra 20 ps enters between n2 and clk_out, or whether the bench's
+choice of the injected clk_out edge adds it, is not found yet.
 
 This is open. The row for the static phase error is met at typical, but its figure does not
 follow from the blocks, and the trim cannot remove an error that the sampler does not see.
