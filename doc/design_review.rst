@@ -54,7 +54,8 @@ First review
      - Acquisition step that ends after 16 clean frames (limit 400), late_first frames
        that pump nothing after the reset, Icp scaled by band, 35 settle frames a bit, and
        a model that carries the window, arm latch, timeout and hold.
-     - Not built yet: the acquisition step, the band search and the model's cold start.
+     - Logic unit bench: acquisition ends only after 16 frames with neither flag and sets
+       cal_fail at 400 frames. Not built yet: the band search and the model's cold start.
        The loop bench starts from a preset band and control voltage.
    * - DR-4
      - A reference lost high injects at every window opening, a period 20% short.
@@ -68,7 +69,9 @@ First review
      - serious
      - A fourth search window confirms an unmeasured result, every step has a limit that
        sets cal_fail, and loss-of-reference detection holds the pump.
-     - Not built yet: the sequencer, the band search and the loss-of-reference detector.
+     - Logic unit bench: the acquisition limit sets cal_fail and holds the pump. Not built
+       yet: the band search with its confirming window, the trim's own limit and the
+       loss-of-reference detector.
    * - DR-6
      - Ring coverage margin was smaller than the extraction loss.
      - serious
@@ -79,20 +82,24 @@ First review
    * - DR-7
      - The loop run's simulated time was understated.
      - serious against the 30-minute aim
-     - Budget taken from the sequence. The trim_fast control shortens settling in the
-       transistor run where that corner's beta allows.
-     - README: the loop run's time steps and wall time at each corner.
+     - Budget taken from the sequence. The trim_step bit of CONTROL shortens the settling
+       and decision counts in the transistor run.
+     - README: the loop run's frames, time steps and wall time at each corner. The runs are
+       still longer than the budget (pending list).
    * - DR-8
      - Trim LSB and range contradict each other over 75 to 95 MHz.
      - minor
      - Range at least +/-50 ps at 95 MHz and LSB at most 6 ps at 75 MHz.
-     - Not built yet: the offset bench at 75 and 95 MHz.
+     - Blocks bench: trim_lsb_ps and trim_reach_ps from zero-charge runs at band 0, 75 MHz
+       and band 7, 95 MHz at every corner. The offset bench under mismatch is not built yet.
    * - DR-9
      - COUNT can be read torn in the register clock domain.
      - minor
      - COUNT and CODES cross on a synchronised toggle.
      - The frequency counter returns its word on a synchronised toggle (logic unit
-       bench). The register block is not built yet.
+       bench). The register block copies STATUS, CODES and COUNT into the reg_clk domain as
+       one word through the same kind of toggle. The logic bench that reads COUNT every
+       reg_clk cycle across updates is not built yet.
 
 Second reading
 --------------
@@ -266,8 +273,9 @@ R-11 to R-14.
      - serious
      - One more inverter in each of the inj and own paths, so both rise at the edge (design
        note "Sampler decided before the compared edges").
-     - Ring edge runs with the sampler on the ring's ports at typical, outside CI. The
-       blocks bench does not join the two blocks yet (pending list).
+     - Blocks bench: the ring edge runs load inj, own and samp with the sampler, which
+       must read the order of every pair of edges more than 8 ps apart, at bands 0 and 7 at
+       every corner.
    * - R-12
      - A late_first frame voted for a lower trim code.
      - serious

@@ -5,75 +5,104 @@ reference and gives the 600 to 760 MHz clock of a serial-link transmitter, eight
 for each reference cycle. A five-stage current-starved ring replaces every eighth rising edge
 with the reference edge, a tri-state detector and charge pump trim the ring's rate until the
 edge that the multiplexer discards lines up with the reference, and a counter of ring/32
-cycles measures the rate against the reference. The logic runs an offset trim on a bang-bang
-sampler, declares lock and reports the count to the chip's tester.
+cycles measures the rate against the reference. A bang-bang sampler compares the injected
+stage-1 edge with the edge of a replica of stage 1 that only the ring drives, and the logic
+trims the pump's offset until the two agree, declares lock and reports the count to the
+chip's tester through a small register port.
 
 ## Block diagram
 
 ```
- ref_in --> ring: refbuf, arm latch, NAND multiplexer (n1), four starved inverters (n2..n5 = fb)
-              |  window = count8 AND n3, timeout replica (late), 3-bit MIM bands on every node
-              |  outputs: fb, ref_g, fb_g, late, early, late_first
+ ref_in --> ring: refbuf, arm latch, mirrored NAND multiplexer (n1), four starved inverters (n2..n5 = fb)
+              |  stage-1 replica (own), window = count8 AND n2/n1 terms, timeout from the replica (late)
+              |  3-bit MIM bands on every node; outputs fb, ref_g, fb_g, late, early, late_first,
+              |  inj (n1 buffered), own (replica buffered), samp (window cycle)
    fb ------> seldiv (TSPC /8 on fb falling) --> count8 (to the ring), div8 --> div4 --> div32
    fb ------> outbuf --> clk_out (200 fF)
- ref_g, fb_g, late --> pfd --> up, dn --> pump (Icp by band, 5-bit trim, hold, clamp) --> vctrl on 2 pF
- inj, own, samp (ring) --> bbpd: arbiter in the window cycle, held --> bb
+ ref_g, fb_g --> pfd --> up, dn --> pump (Icp by band, 5-bit steered trim, hold, clamp) --> vctrl on 2 pF
+ inj, own, samp --> bbpd: arbiter enabled in the window cycle, decision held --> bb
  bias (beta multiplier on res_high_po, start-up) --> ibias, v_low
- logic (ref and div32 domains): trim search and tracker, lock, frequency counter
-        --> band, trim, inj_en, pump_on, clamp, bias_en through sky130_fd_sc_hd__buf_2
+ logic (ref, div32 and reg_clk domains): sequencer, trim search and tracker, lock, frequency
+        counter, registers --> band, trim, inj_en, pump_on, clamp, bias_en through sky130_fd_sc_hd__buf_2
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, in the
-blocks and loop benches that `signoff run signoff/mdll.toml` calls. Nothing here is from a
-model or an extracted layout yet. The figures are from the CI run described under
-"Run time". The two plots come from runs of the same benches at the same commit on this
-machine, outside CI (`make plots` and `make run` repeat them).
+Every figure below comes from the schematic netlists with estimated wire loads, in the blocks
+and loop benches that `signoff run signoff/mdll.toml` calls, run one corner at a time with
+`python3 benches/mdll_bench.py blocks` or `loop` at the commit that introduced them, outside
+CI. Nothing here is from a model or an extracted layout yet.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 444.9 | 384.0 | 542.2 | met |
-| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1137.0 | 928.0 | 1456.7 | met |
-| band_overlap | at least 15 % | 47.6 | 27.2 | 69.9 | met |
-| static_phase_error, after trim (magnitude) | at most 25 ps | 22.6 | 44.7 | 46.3 | pending |
-| static_phase_error_untrimmed | reported | 81.4 | 93.0 | 75.8 | reported |
-| reference_spur | at most -30 dBc | -34.0 | -27.9 | -31.3 | pending |
-| transistor_count, 128-cycle count | at most 1 count off | 0 | 0 | 0 | met |
-| power, typical only | at most 10 mW | 2.43 | | | met |
-| lock_typical, lock_corners | locked = 1 | 0 | 0 | 0 | pending |
+| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 445.2 | 392.5 | 536.0 | met |
+| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1139.0 | 926.5 | 1458.3 | met |
+| band_overlap | at least 15 % | 49.9 | 27.6 | 73.2 | met |
+| lock_typical | locked = 1 | 1 | | | met |
+| lock_corners | locked = 1 | 1 | 0 | 0 | pending |
+| static_phase_error, after trim (magnitude) | at most 25 ps | 18.9 | | | pending |
+| static_phase_error_untrimmed, code 16 | reported | 24.9 | | | reported |
+| reference_spur | at most -30 dBc | -37.1 | | | pending |
+| transistor_count, 128-cycle count | at most 1 count off | 0 | | | pending |
+| power, typical only | at most 10 mW | 3.66 | | | met |
 
-Power is the supply current of the macro and of the logic's output cells in the loop run
-(1.81 mW at typical) plus the logic core's share, 0.62 mW, which is an OpenSTA estimate on
-the mapped netlist at the run's clock rates without a clock tree or wiring.
+Power is the supply current of the macro and of the logic's output cells in the typical loop
+run over the tracker cycle after lock (3.10 mW) plus the logic core's share, 0.56 mW, an
+OpenSTA estimate on the mapped netlist at the run's clock rates without a clock tree or wiring.
 
-The loop does not lock yet. It pulls in from its preset, the trim search runs on the sampler
-and the counter reads 32, but the tracker never reverses, so the logic never sets lock, and
-the static phase error after the trim is still above its limit at the slow and fast corners. The
-pending list, `signoff/pending`, gives each open row with its best figure, and the design
-notes in `doc/notes/` give the faults found so far.
+The loop locks at typical. The run starts from the band that the search rule picks (band 5),
+vctrl preset so that the ring is 200 ps a frame slow, and the trim code that the same bench
+finds from the ring's path term and the detector's zero-charge delays (code 15). The bias
+starts from bias_en inside the run, and the sequencer turns on injection and the pump 16
+frames later, after the pump's trim has settled. Acquisition takes about 65 frames from that
+start, then the tracker dithers between codes 15 and 16, and lock is set at 2.061 us and holds
+through the tracker cycle that follows. The static phase error after the trim is 18.9 ps, but
+it sits about 20 ps above what the blocks predict for the sampler's zero, which is not
+understood yet (design note "Output error above the sampler's zero").
+
+The slow and fast corners do not lock. At slow, acquisition from the 200 ps a frame start falls
+into a cycle of early and late frames that drives vctrl down (design note "Acquisition caught in
+a cycle at the slow corner"). A frame also costs up to 18 s of ngspice, so the slow and fast runs
+stop at 130 and 80 frames to stay inside the bench's time limit, before the sequence can reach
+lock. The pending list, `signoff/pending`, gives each open row with its best figure.
 
 ![Ring tuning over bands and corners](doc/figures/tuning_curves.png)
 
 ![Loop run at typical](doc/figures/lock_transient.png)
 
 The ring edge runs of the blocks bench print, at bands 0 and 7, the window, fb, reference,
-late, ref_g and fb_g edges of every window, with and without a reference. Stage 1 shows no
-runt in any of them at any corner, and late reaches the detector after fb_g in every window.
+late, ref_g and fb_g edges and the early, late_first and bb flags of every window, with and
+without a reference. Stage 1 shows no runt at any corner, the flags land as the reference is
+placed, and the sampler on the ring's ports reads the order of every pair of edges more than
+8 ps apart.
+
+| Ring figure, bands 0 and 7 | Typical | Slow | Fast | Plan |
+|---|---|---|---|---|
+| path term (ps) | -0.5, -2.9 | -3.4, +0.2 | -3.3, -2.1 | a few ps |
+| replica match (ps) | -0.14, +0.37 | -0.44, +0.21 | +0.22, +0.15 | |
+| window lead (stage delays) | 0.34, 0.52 | 0.28, 0.13 | 0.75, 0.79 | at most 0.9 |
+| timeout (stage delays) | 1.06, 0.99 | 1.11, 1.43 | 0.60, 0.74 | at most 0.8 |
+
+| Pump and trim figure | Typical | Slow | Fast |
+|---|---|---|---|
+| pump current settled after bias_en (ns) | 56.2 | 57.0 | 48.8 |
+| trim settled after bias_en (ns) | 85.4 | 108.7 | 83.8 |
+| one trim step settled (ns) | 7.1 | 6.1 | 8.1 |
+| trim LSB, mean (ps) | 5.63 | 5.42 | 5.49 |
+| trim reach each side (ps) | 54.5 | 53.8 | 55.5 |
+| zero-charge delay at code 16 (ps) | 0.92 | -9.95 | -6.80 |
 
 ### Run time
 
-The whole of `.ci/run` took 2152 s (36 minutes) on a clean clone on this 8-core machine,
-at the commit that introduced these results. The six bench runs (blocks and loop at three
-corners) run in parallel, so the fast corner's loop bench, 2118 s, sets the time. Each loop
-run simulates 268 reference frames with the fast trim sequence.
+| Corner | Reference | Frames | Time steps | ngspice wall time | Whole bench |
+|---|---|---|---|---|---|
+| typical | 85 MHz | 215 | 94,524 | 2590 s | 3033 s |
+| slow | 95 MHz | 130 | SLOW_STEPS | SLOW_WALL | SLOW_BENCH |
+| fast | 75 MHz | 80 | FAST_STEPS | FAST_WALL | FAST_BENCH |
 
-| Corner | Reference | Frames | Time steps | ngspice wall time |
-|---|---|---|---|---|
-| typical | 85 MHz | 268 | 118258 | 1569 s |
-| slow | 95 MHz | 268 | 115394 | 1439 s |
-| fast | 75 MHz | 268 | 123348 | 1767 s |
-
+A time step of the loop deck costs about 27 ms at typical and 45 ms at fast, where the solver
+takes 5.8 Newton iterations a time point against 4.5 and rejects twice as many points. The
+blocks bench takes about 7 minutes of wall time and 12 minutes of CPU a corner.
 
 ## Using it
 
@@ -87,8 +116,9 @@ pending list, `signoff/pending`, which `make test` prints after every run.
 |---|---|
 | `make run` | Simulates the closed loop on transistors at the typical corner and writes `doc/figures/lock_transient.png`. |
 | `make test` | Runs the unit tests (measurements and logic), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
-| `make plots` | Runs the blocks bench at every corner and writes `doc/figures/tuning_curves.png`. |
+| `make plots` | Runs the ring's tuning curves at every corner and writes `doc/figures/tuning_curves.png`. |
 | `make sim DECK=benches/decks/NAME.sp CORNER=slow` | Runs one bench deck at one corner while you design. |
+| `signoff sim signoff/mdll.toml loop --corner tt` | Runs one sign-off bench at one corner and prints all that it prints. |
 
 `.ci/run` installs what is missing and calls `make test`.
 
