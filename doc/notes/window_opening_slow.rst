@@ -16,8 +16,8 @@ over a 0.42 um n device), which switches early on the falling n2, and n2's term 
 nand3 input next to the output. samp is buffered from the window gate itself, one gate ahead
 of the window driver.
 
-The window now opens before fb by 190 to 220 ps at typical, 90 to 220 ps at slow and 190 to
-310 ps at fast, and samp rises before fb in every window of the edge runs.
+The window now opens before fb by 184 to 210 ps at typical, 80 to 227 ps at slow and 193 to
+321 ps at fast, and samp rises before fb in every window of the edge runs.
 
 The figures are from ring edge runs of the blocks bench at bands 0 and 7, on the schematic
 netlists, outside CI.
