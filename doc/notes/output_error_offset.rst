@@ -14,8 +14,12 @@ the ring's own edges, and the replica's own1 falls 1.0 to 1.4 ps after where n1 
 ordinary cycle. Where the extra 20 ps enters between n2 and clk_out, or whether the bench's
 choice of the injected clk_out edge adds it, is not found yet.
 
+A 215-frame run at fast (75 MHz, band 0, preset code 14) also locked, with the tracker
+dithering over codes 13 to 15, and there the error at clk_out is -35.3 ps at code 16 and -29.3 ps
+after the trim, so the offset changes sign between corners.
+
 This is open. The row for the static phase error is met at typical, but its figure does not
 follow from the blocks, and the trim cannot remove an error that the sampler does not see.
 
-The figures are from the loop bench run at typical on the schematic netlists (215 frames) and
-from its ring edge runs, outside CI.
+The figures are from loop bench runs at typical and fast on the schematic netlists (215 frames
+each) and from the typical run's ring edge runs, outside CI.

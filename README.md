@@ -39,12 +39,12 @@ CI. Nothing here is from a model or an extracted layout yet.
 | band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1139.0 | 926.5 | 1458.3 | met |
 | band_overlap | at least 15 % | 49.9 | 27.6 | 73.2 | met |
 | lock_typical | locked = 1 | 1 | | | met |
-| lock_corners | locked = 1 | 1 | 0 | 0 | pending |
-| static_phase_error, after trim (magnitude) | at most 25 ps | 18.9 | | | pending |
-| static_phase_error_untrimmed, code 16 | reported | 24.9 | | | reported |
-| reference_spur | at most -30 dBc | -37.1 | | | pending |
+| lock_corners | locked = 1 | 1 | 0 | 0 (1 in 215 frames) | pending |
+| static_phase_error, after trim (magnitude) | at most 25 ps | 18.9 | | 31.0 | pending |
+| static_phase_error_untrimmed, code 16 | reported | 24.9 | | 35.3 | reported |
+| reference_spur | at most -30 dBc | -37.1 | | -34.6 | pending |
 | transistor_count, 128-cycle count | at most 1 count off | 0 | | | pending |
-| power, typical only | at most 10 mW | 3.66 | | | met |
+| power, typical only | at most 10 mW | 3.66 | 3.39 | 3.87 | met |
 
 Power is the supply current of the macro and of the logic's output cells in the typical loop
 run over the tracker cycle after lock (3.10 mW) plus the logic core's share, 0.56 mW, an
@@ -60,11 +60,13 @@ through the tracker cycle that follows. The static phase error after the trim is
 it sits about 20 ps above what the blocks predict for the sampler's zero, which is not
 understood yet (design note "Output error above the sampler's zero").
 
-The slow and fast corners do not lock. At slow, acquisition from the 200 ps a frame start falls
-into a cycle of early and late frames that drives vctrl down (design note "Acquisition caught in
-a cycle at the slow corner"). A frame also costs up to 18 s of ngspice, so the slow and fast runs
-stop at 130 and 80 frames to stay inside the bench's time limit, before the sequence can reach
-lock. The pending list, `signoff/pending`, gives each open row with its best figure.
+The slow and fast corners do not lock in CI. A frame costs up to 19 s of ngspice at fast, so the
+slow and fast runs stop at 130 and 80 frames to stay inside the bench's time limit, before the
+sequence can reach lock. A 215-frame run at fast outside CI did lock, in 75 minutes, with a
+static phase error of 29.3 ps. At slow, acquisition from the 200 ps a frame start falls into a
+cycle of early and late frames that drives vctrl down, and a 215-frame run never left it (design
+note "Acquisition caught in a cycle at the slow corner"). The pending list, `signoff/pending`,
+gives each open row with its best figure.
 
 ![Ring tuning over bands and corners](doc/figures/tuning_curves.png)
 
@@ -97,11 +99,14 @@ placed, and the sampler on the ring's ports reads the order of every pair of edg
 | Corner | Reference | Frames | Time steps | ngspice wall time | Whole bench |
 |---|---|---|---|---|---|
 | typical | 85 MHz | 215 | 94,524 | 2590 s | 3033 s |
-| slow | 95 MHz | 130 | SLOW_STEPS | SLOW_WALL | SLOW_BENCH |
-| fast | 75 MHz | 80 | FAST_STEPS | FAST_WALL | FAST_BENCH |
+| slow | 95 MHz | 130 | 55,404 | 1373 s | 1802 s |
+| fast | 75 MHz | 80 | 38,481 | 1366 s | 1906 s |
+| fast, outside CI | 75 MHz | 215 | 104,078 | 4025 s | 4513 s |
 
-A time step of the loop deck costs about 27 ms at typical and 45 ms at fast, where the solver
-takes 5.8 Newton iterations a time point against 4.5 and rejects twice as many points. The
+A time step of the loop deck costs about 27 ms at typical and 39 ms at fast, where the solver
+takes 5.8 Newton iterations a time point against 4.5 and rejects twice as many points, so the
+whole sequence at fast (215 frames) passes the bench's 60-minute limit. The 215-frame run at
+fast outside CI locked too, with a static phase error of 29.3 ps. The
 blocks bench takes about 7 minutes of wall time and 12 minutes of CPU a corner.
 
 ## Using it
