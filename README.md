@@ -29,9 +29,10 @@ chip's tester through a small register port.
 ## Results
 
 Every figure below comes from the schematic netlists with estimated wire loads, in the blocks
-and loop benches that `signoff run signoff/mdll.toml` calls, run one corner at a time with
-`python3 benches/mdll_bench.py blocks` or `loop` at the commit that introduced them, outside
-CI. Nothing here is from a model or an extracted layout yet.
+and loop benches that `signoff run signoff/mdll.toml` calls. They are from a run of `.ci/run`
+on a clean clone at commit 86050cc on this 8-core machine, except the figures marked as
+outside CI, which come from `python3 benches/mdll_bench.py loop` at the same commit with a
+longer run. Nothing here is from a model or an extracted layout yet.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
@@ -39,16 +40,16 @@ CI. Nothing here is from a model or an extracted layout yet.
 | band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1139.0 | 926.5 | 1458.3 | met |
 | band_overlap | at least 15 % | 49.9 | 27.6 | 73.2 | met |
 | lock_typical | locked = 1 | 1 | | | met |
-| lock_corners | locked = 1 | 1 | 0 | 0 (1 in 215 frames) | pending |
+| lock_corners | locked = 1 | 1 | 0 | 0 (1 in 215 frames outside CI) | pending |
 | static_phase_error, after trim (magnitude) | at most 25 ps | 18.9 | | 31.0 | pending |
 | static_phase_error_untrimmed, code 16 | reported | 24.9 | | 35.3 | reported |
 | reference_spur | at most -30 dBc | -37.1 | | -34.6 | pending |
 | transistor_count, 128-cycle count | at most 1 count off | 0 | | | pending |
-| power, typical only | at most 10 mW | 3.66 | 3.39 | 3.87 | met |
+| power, typical only | at most 10 mW | 3.69 | 3.42 | 3.91 | met |
 
 Power is the supply current of the macro and of the logic's output cells in the typical loop
-run over the tracker cycle after lock (3.10 mW) plus the logic core's share, 0.56 mW, an
-OpenSTA estimate on the mapped netlist at the run's clock rates without a clock tree or wiring.
+run over the tracker cycle after lock plus the logic core's share, 0.56 mW, an OpenSTA
+estimate on the mapped netlist at the run's clock rates without a clock tree or wiring.
 
 The loop locks at typical. The run starts from the band that the search rule picks (band 5),
 vctrl preset so that the ring is 200 ps a frame slow, and the trim code that the same bench
@@ -80,10 +81,10 @@ placed, and the sampler on the ring's ports reads the order of every pair of edg
 
 | Ring figure, bands 0 and 7 | Typical | Slow | Fast | Plan |
 |---|---|---|---|---|
-| path term (ps) | -0.5, -2.9 | -3.4, +0.2 | -3.3, -2.1 | a few ps |
-| replica match (ps) | -0.14, +0.37 | -0.44, +0.21 | +0.22, +0.15 | |
-| window lead (stage delays) | 0.34, 0.52 | 0.28, 0.13 | 0.75, 0.79 | at most 0.9 |
-| timeout (stage delays) | 1.06, 0.99 | 1.11, 1.43 | 0.60, 0.74 | at most 0.8 |
+| path term (ps) | +0.2, -1.9 | -2.8, +0.2 | -5.6, -3.9 | a few ps |
+| replica match (ps) | -0.14, +0.37 | -0.44, +0.21 | +0.22, +0.14 | |
+| window lead (stage delays) | 0.34, 0.52 | 0.28, 0.14 | 0.75, 0.78 | at most 0.9 |
+| timeout (stage delays) | 1.04, 0.99 | 1.11, 1.44 | 0.60, 0.74 | at most 0.8 |
 
 | Pump and trim figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -98,16 +99,21 @@ placed, and the sampler on the ring's ports reads the order of every pair of edg
 
 | Corner | Reference | Frames | Time steps | ngspice wall time | Whole bench |
 |---|---|---|---|---|---|
-| typical | 85 MHz | 215 | 94,524 | 2590 s | 3033 s |
-| slow | 95 MHz | 130 | 55,404 | 1373 s | 1802 s |
-| fast | 75 MHz | 80 | 38,481 | 1366 s | 1906 s |
+| typical | 85 MHz | 215 | 94,524 | 2637 s | 3163 s |
+| slow | 95 MHz | 130 | 55,404 | 1410 s | 1894 s |
+| fast | 75 MHz | 80 | 38,481 | 1514 s | 2097 s |
 | fast, outside CI | 75 MHz | 215 | 104,078 | 4025 s | 4513 s |
 
-A time step of the loop deck costs about 27 ms at typical and 39 ms at fast, where the solver
+The whole of `.ci/run` took 3261 s (54 minutes) and 163.8 core-minutes of CPU on a clean clone
+at commit 86050cc on this 8-core machine, with an empty HOME. The six bench runs go side by
+side, so the typical loop bench, 3163 s, sets the time. This is over the 30 minutes that CI
+aims at and over the 120 core-minutes it should use, and the typical loop bench is over half
+of its 60-minute limit (pending list).
+
+A time step of the loop deck costs about 28 ms at typical and 39 ms at fast, where the solver
 takes 5.8 Newton iterations a time point against 4.5 and rejects twice as many points, so the
-whole sequence at fast (215 frames) passes the bench's 60-minute limit. The 215-frame run at
-fast outside CI locked too, with a static phase error of 29.3 ps. The
-blocks bench takes about 7 minutes of wall time and 12 minutes of CPU a corner.
+whole sequence at fast (215 frames) passes the bench's 60-minute limit. The blocks bench takes
+about 8 to 9 minutes a corner in CI.
 
 ## Using it
 
