@@ -45,7 +45,7 @@ def run_folder(name):
 # ring speed guesses that size the time step and the plateaus; every run checks them afterwards
 RING_NOMINAL = {"typical": (480e6, 1200e6), "slow": (400e6, 980e6), "fast": (580e6, 1550e6)}
 STEPS_PER_CYCLE = 50
-SETTLE_CYCLES = 3
+PLATEAU_SETTLE_CYCLES = 1
 MEASURE_CYCLES = 4
 BIAS_SETTLE = 12e-9
 BIAS_NODES = ("ibias0", "pg0", "ng0", "rs0", "st0", "vlow0", "vp0", "vn0", "source0")
@@ -88,7 +88,7 @@ def ring_plateaus(corner, name, plateaus, bias):
     start = 0.0
     previous = None
     for band, vctrl in plateaus:
-        cycles = SETTLE_CYCLES + MEASURE_CYCLES
+        cycles = PLATEAU_SETTLE_CYCLES + MEASURE_CYCLES
         length = cycles / (0.85 * nominal_rate(corner, band, vctrl))
         # The first plateau settles too, because the bias starts from its DC point, not from
         # the average that the switching ring pulls it to.
@@ -129,7 +129,7 @@ def plateau_rates(folder, vdd):
     rates = []
     for begin, end, band, vctrl in rows:
         inside = measure.edges_between(edges, begin, end)
-        if inside.size < SETTLE_CYCLES + MEASURE_CYCLES:
+        if inside.size < PLATEAU_SETTLE_CYCLES + MEASURE_CYCLES:
             raise BenchError(f"band {band:.0f} at {vctrl} V ran only {inside.size} cycles on its plateau")
         last = inside[-(MEASURE_CYCLES + 1):]
         rates.append(MEASURE_CYCLES / (last[-1] - last[0]))
@@ -420,7 +420,7 @@ TRIM_TOLERANCE = 0.5e-12
 TRIM_CODES = (0, 8, 16, 24, 31)
 TRIM_LSB_GUESS = 4.7e-12 * 75e6
 ZERO_BRACKET = 12e-12
-SETTLE_CYCLES = 1
+ZERO_SETTLE_CYCLES = 1
 ZERO_LEAD = 1e-9
 ZERO_STEP = 10e-12
 
@@ -489,7 +489,7 @@ def pump_start(corner):
 def code_stimulus(codes, guesses, fref, vdd):
     """PWL sources for the reference, feedback and trim levels, one settling and two measured cycles a code."""
     period = 1 / fref
-    cycles = SETTLE_CYCLES + 2
+    cycles = ZERO_SETTLE_CYCLES + 2
     first = ZERO_LEAD + period / 2
     reference, feedback = [(0, vdd)], [(0, vdd)]
     for index in range(len(codes) * cycles):
@@ -530,13 +530,13 @@ def zero_charge_run(corner, band, fref, codes, guesses, vctrl):
     half = corner["vdd"] / 2
     ref_edges = measure.crossings(t, data["v(ref_g)"], half)
     fb_edges = measure.crossings(t, data["v(fb_g)"], half)
-    cycles = SETTLE_CYCLES + 2
+    cycles = ZERO_SETTLE_CYCLES + 2
     if ref_edges.size != len(codes) * cycles:
         raise BenchError(f"ref_g rose {ref_edges.size} times where {len(codes) * cycles} cycles were driven")
     charges = pump.cycle_charges(t, data["i(vc_source)"], ref_edges, 1 / fref)
     delays = {}
     for index, code in enumerate(codes):
-        measured = range(index * cycles + SETTLE_CYCLES, (index + 1) * cycles)
+        measured = range(index * cycles + ZERO_SETTLE_CYCLES, (index + 1) * cycles)
         points = [ref_edges[k] - fb_edges[np.argmin(np.abs(fb_edges - ref_edges[k]))] for k in measured]
         delays[code] = (pump.zero_crossing(points, charges[list(measured)]), min(points), max(points))
     return delays
