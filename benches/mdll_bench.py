@@ -153,9 +153,9 @@ def ring_band(corner, band, levels=VCTRL_LEVELS, bias=None):
     return ring_plateaus(corner, f"ring_tune_b{band}", [(band, level) for level in levels], bias)
 
 
-def ring_table(corner, bands=BANDS, levels=WINDOW_LEVELS):
+def ring_table(corner, bands=BANDS, levels=WINDOW_LEVELS, bias=None):
     """Ring rate of every band at each control level, one run a level, bands stepped inside it."""
-    bias = ring_bias(corner)
+    bias = bias or ring_bias(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         columns = list(pool.map(lambda level: ring_plateaus(
             corner, f"ring_tune_v{level:.2f}", [(band, level) for band in bands], bias), levels))
@@ -588,12 +588,12 @@ def blocks():
     fref = REFERENCE[corner["name"]]
     say(f"blocks bench at {corner['name']}")
     started = time.time()
-    table = ring_table(corner)
+    bias = ring_bias(corner)
+    table = ring_table(corner, bias=bias)
     overlaps = band_overlaps(table)
     for band, overlap in enumerate(overlaps):
         say(f"overlap of bands {band} and {band + 1}: {overlap:.1f} %")
 
-    bias = ring_bias(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda band: ring_edges(corner, band, table[band], fref, bias), (0, 7)))
     figures = [report_edges(band, *result) for band, result in zip((0, 7), results)]
@@ -682,7 +682,7 @@ def loop():
 
     # band by the search's rule, then preset control voltage and trim code, from block runs
     bias = ring_bias(corner)
-    lows = ring_table(corner, levels=(VCTRL_LEVELS[0],))
+    lows = ring_table(corner, levels=(VCTRL_LEVELS[0],), bias=bias)
     band = search_band({band: rates[0] for band, rates in lows.items()}, target)
     rates = ring_band(corner, band, VCTRL_LEVELS, bias)
     vlock, gain = lock_point(rates, target)
@@ -771,12 +771,12 @@ def loop_figures(folder, corner, fref, preset):
         inject = measure.injected_edges(out_edges, ref_edges + ring_period / 2, ring_period)
 
         # untrimmed error over the last frames of acquisition, at mid-scale
-        if measure.word_from_vcd(signals, BITS["trim"], trim_start - UNTRIMMED_FRAMES * period) != 16:
+        untrimmed = trim_start - UNTRIMMED_FRAMES * period
+        if measure.word_from_vcd(signals, BITS["trim"], untrimmed) != 16:
             raise BenchError("the trim was not at mid-scale before the trim step")
-        spe_untrimmed, frames_untrimmed = measure.static_phase_error(
-            out_edges, inject, trim_start - UNTRIMMED_FRAMES * period, trim_start)
+        spe_untrimmed, frames_untrimmed = measure.static_phase_error(out_edges, inject, untrimmed, trim_start)
         say(f"untrimmed static phase error {spe_untrimmed * 1e12:+.2f} ps over {frames_untrimmed} frames,"
-            f" late_first frames {late_first_frames(signals, trim_start - UNTRIMMED_FRAMES * period, trim_start)}")
+            f" late_first frames {late_first_frames(signals, untrimmed, trim_start)}")
         figures["spe_untrimmed_ps"] = f"{abs(spe_untrimmed) * 1e12:.3f}"
 
         # lock and the trimmed error over whole tracker cycles
