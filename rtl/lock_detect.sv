@@ -6,30 +6,34 @@ module lock_detect (
   input  logic [12:0] expected,
   input  logic [12:0] count,
   input  logic        count_valid,
+  input  logic        count_monitor,
   input  logic        search_done,
+  input  logic        tracking,
   input  logic [1:0]  reversals,
   input  logic        end_code,
   input  logic        drift,
   input  logic        late_first,
+  input  logic        rate_fault,
   output logic        lock,
   output logic        lol
 );
 
-  logic count_ok;
+  logic count_new;
   logic count_good;
-  logic count_bad;
+  logic count_ok;
   logic lock_ready;
   logic lost;
 
-  // Judge each new count
-  assign count_good = count_valid && count + 13'd1 >= expected && count <= expected + 13'd1;
-  assign count_bad  = count_valid && !count_good;
+  // Judge each new 128-cycle count
+  // Monitor windows are judged by the monitor alone.
+  assign count_new  = count_valid && !count_monitor;
+  assign count_good = count + 13'd1 >= expected && count <= expected + 13'd1;
 
-  // Once asserted, lock drops only through lol or a new search. A count
-  // outside the window while locked also sets lol, which holds until the
-  // next search.
+  // Once asserted, lock drops through lol, a new search or a step away from
+  // tracking. lol holds until the next search. A step away from tracking
+  // (loss of reference, a failed step) drops lock without lol.
   assign lock_ready = search_done && reversals >= 2'd2 && !end_code && !drift && !late_first;
-  assign lost       = lock && (end_code || drift || late_first || count_bad);
+  assign lost       = lock && tracking && (end_code || drift || late_first || rate_fault);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -37,7 +41,7 @@ module lock_detect (
       lock     <= 1'b0;
       lol      <= 1'b0;
     end else begin
-      if (count_valid)
+      if (count_new)
         count_ok <= count_good;
 
       if (!search_done)
@@ -45,7 +49,7 @@ module lock_detect (
       else if (lost)
         lol <= 1'b1;
 
-      if (lost || lol || !search_done)
+      if (lost || lol || !search_done || !tracking)
         lock <= 1'b0;
       else if (lock_ready && count_ok)
         lock <= 1'b1;

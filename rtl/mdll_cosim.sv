@@ -2,8 +2,8 @@
 // Co-simulation wrapper
 
 module mdll_cosim (
-  input  logic [27:0] inputs,
-  output logic [31:0] outputs
+  input  logic [28:0] inputs,
+  output logic [34:0] outputs
 );
 
   // The bench has no use for read data.
@@ -12,8 +12,9 @@ module mdll_cosim (
   // verilator lint_on UNUSEDSIGNAL
 
   mdll_logic core (
-    .rst_n       (inputs[27]),
-    .ref_clk     (inputs[26]),
+    .rst_n       (inputs[28]),
+    .ref_clk     (inputs[27]),
+    .div8        (inputs[26]),
     .div32       (inputs[25]),
     .bb          (inputs[24]),
     .early       (inputs[23]),
@@ -24,18 +25,21 @@ module mdll_cosim (
     .reg_addr    (inputs[18:16]),
     .reg_wdata   (inputs[15:0]),
     .reg_rdata   (read_data),
-    .band        (outputs[31:29]),
-    .trim        (outputs[28:24]),
-    .inj_en      (outputs[23]),
-    .pump_on     (outputs[22]),
-    .clamp       (outputs[21]),
-    .bias_en     (outputs[20]),
-    .lock        (outputs[19]),
-    .lol         (outputs[18]),
-    .search_done (outputs[17]),
-    .step        (outputs[16:14]),
-    .count       (outputs[13:1]),
-    .count_valid (outputs[0])
+    .band        (outputs[34:32]),
+    .trim        (outputs[31:27]),
+    .inj_en      (outputs[26]),
+    .pump_on     (outputs[25]),
+    .clamp       (outputs[24]),
+    .bias_en     (outputs[23]),
+    .lock        (outputs[22]),
+    .lol         (outputs[21]),
+    .search_done (outputs[20]),
+    .step        (outputs[19:17]),
+    .count       (outputs[16:4]),
+    .count_valid (outputs[3]),
+    .lor         (outputs[2]),
+    .rate_error  (outputs[1]),
+    .cal_fail    (outputs[0])
   );
 
 endmodule

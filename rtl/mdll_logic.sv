@@ -5,6 +5,7 @@ module mdll_logic #(
 ) (
   input  logic        rst_n,
   input  logic        ref_clk,
+  input  logic        div8,
   input  logic        div32,
   input  logic        bb,
   input  logic        early,
@@ -26,47 +27,67 @@ module mdll_logic #(
   output logic        search_done,
   output logic [2:0]  step,
   output logic [12:0] count,
-  output logic        count_valid
+  output logic        count_valid,
+  output logic        lor,
+  output logic        rate_error,
+  output logic        cal_fail
 );
 
   localparam logic [12:0] EXPECTED = 13'd1 << (LOG2_WINDOW - 4'd2);
 
-  logic       ref_rst_n;
-  logic       div32_rst_n;
-  logic       reg_rst_n;
-  logic       bb_frame;
-  logic       early_frame;
-  logic       late_first_frame;
-  logic       enable;
-  logic       restart;
-  logic       control_trim_manual;
-  logic       control_trim_step;
-  logic [2:0] control_band;
-  logic [4:0] control_trim;
-  logic       trim_run;
-  logic       trim_manual;
-  logic       short_mode;
-  logic [4:0] manual_trim;
-  logic [1:0] reversals;
-  logic       cal_fail;
-  logic       end_code;
-  logic       drift;
-
-  // The monitor and the loss-of-reference detector will read these settings.
-  // verilator lint_off UNUSEDSIGNAL
-  logic        monitor_on;
-  logic        lor_on;
-  logic        band_manual;
+  logic        ref_rst_n;
+  logic        div8_rst_n;
+  logic        div32_rst_n;
+  logic        reg_rst_n;
+  logic        bb_frame;
+  logic        early_frame;
+  logic        late_first_frame;
+  logic        enable;
+  logic        restart;
+  logic        control_monitor_on;
+  logic        control_lor_on;
+  logic        control_band_manual;
+  logic        control_trim_manual;
+  logic        control_trim_step;
+  logic [2:0]  control_band;
+  logic [4:0]  control_trim;
+  logic [3:0]  control_window_log2;
+  logic [12:0] control_limit_low;
+  logic [12:0] control_limit_high;
+  logic        sequence_inj_en;
+  logic        sequence_pump_on;
+  logic        trim_run;
+  logic        trim_hold;
+  logic        trim_manual;
+  logic        short_mode;
+  logic [4:0]  manual_trim;
+  logic [4:0]  idle_trim;
+  logic        tracking;
+  logic        load;
+  logic        counter_restart;
+  logic        lor_arm;
+  logic        lor_ref;
+  logic [1:0]  reversals;
+  logic        end_code;
+  logic        drift;
+  logic        locked;
   logic [3:0]  window_log2;
-  logic [12:0] limit_low;
-  logic [12:0] limit_high;
-  // verilator lint_on UNUSEDSIGNAL
+  logic        monitor_active;
+  logic        rate_fault;
+  logic        count_monitor;
+  logic        count_opened;
 
   // Release reset per domain
   reset_sync ref_reset (
     .clk        (ref_clk),
     .rst_n      (rst_n),
     .rst_sync_n (ref_rst_n)
+  );
+
+  reset_sync div8_reset (
+    .clk        (div8),
+    .rst_n      (rst_n),
+    .rst_sync_n (div8_rst_n)
   );
 
   reset_sync div32_reset (
@@ -110,21 +131,21 @@ module mdll_logic #(
     .count       (count),
     .lock        (lock),
     .lol         (lol),
-    .lor         (1'b0),
-    .rate_error  (1'b0),
+    .lor         (lor),
+    .rate_error  (rate_error),
     .cal_fail    (cal_fail),
     .enable      (enable),
     .restart     (restart),
-    .monitor_on  (monitor_on),
-    .lor_on      (lor_on),
-    .band_manual (band_manual),
+    .monitor_on  (control_monitor_on),
+    .lor_on      (control_lor_on),
+    .band_manual (control_band_manual),
     .trim_manual (control_trim_manual),
     .trim_step   (control_trim_step),
     .manual_band (control_band),
     .manual_trim (control_trim),
-    .window_log2 (window_log2),
-    .limit_low   (limit_low),
-    .limit_high  (limit_high)
+    .window_log2 (control_window_log2),
+    .limit_low   (control_limit_low),
+    .limit_high  (control_limit_high)
   );
 
   // Start-up steps
@@ -133,24 +154,39 @@ module mdll_logic #(
     .rst_n               (ref_rst_n),
     .enable              (enable),
     .restart             (restart),
+    .control_band_manual (control_band_manual),
     .control_trim_manual (control_trim_manual),
     .control_trim_step   (control_trim_step),
+    .control_lor_on      (control_lor_on),
     .control_band        (control_band),
     .control_trim        (control_trim),
     .search_done         (search_done),
     .early               (early_frame),
     .late_first          (late_first_frame),
+    .trim                (trim),
+    .lock                (locked),
+    .lor                 (lor_ref),
+    .count               (count),
+    .count_valid         (count_valid),
+    .count_monitor       (count_monitor),
+    .count_opened        (count_opened),
     .step                (step),
     .cal_fail            (cal_fail),
     .bias_en             (bias_en),
     .clamp               (clamp),
-    .inj_en              (inj_en),
-    .pump_on             (pump_on),
+    .inj_en              (sequence_inj_en),
+    .pump_on             (sequence_pump_on),
     .trim_run            (trim_run),
+    .trim_hold           (trim_hold),
     .trim_manual         (trim_manual),
     .short_mode          (short_mode),
     .band                (band),
-    .manual_trim         (manual_trim)
+    .manual_trim         (manual_trim),
+    .idle_trim           (idle_trim),
+    .tracking            (tracking),
+    .load                (load),
+    .counter_restart     (counter_restart),
+    .lor_arm             (lor_arm)
   );
 
   // Offset trim
@@ -158,9 +194,11 @@ module mdll_logic #(
     .clk         (ref_clk),
     .rst_n       (ref_rst_n),
     .start       (trim_run),
+    .hold        (trim_hold),
     .short_mode  (short_mode),
     .manual      (trim_manual),
     .manual_code (manual_trim),
+    .idle_code   (idle_trim),
     .bb          (bb_frame),
     .early       (early_frame),
     .late_first  (late_first_frame),
@@ -172,30 +210,77 @@ module mdll_logic #(
   );
 
   // Rate count
-  freq_counter counter (
-    .ref_clk     (ref_clk),
-    .ref_rst_n   (ref_rst_n),
-    .div32       (div32),
-    .div32_rst_n (div32_rst_n),
-    .log2_window (LOG2_WINDOW),
-    .count       (count),
-    .count_valid (count_valid)
+  freq_counter #(
+    .SHORT_LOG2 (LOG2_WINDOW)
+  ) counter (
+    .ref_clk       (ref_clk),
+    .ref_rst_n     (ref_rst_n),
+    .div32         (div32),
+    .div32_rst_n   (div32_rst_n),
+    .log2_window   (window_log2),
+    .monitor       (monitor_active),
+    .restart       (counter_restart),
+    .count         (count),
+    .count_valid   (count_valid),
+    .count_monitor (count_monitor),
+    .opened        (count_opened)
+  );
+
+  // Rate monitor
+  monitor rate_monitor (
+    .clk                 (ref_clk),
+    .rst_n               (ref_rst_n),
+    .load                (load),
+    .clear               (!search_done),
+    .control_monitor_on  (control_monitor_on),
+    .control_window_log2 (control_window_log2),
+    .control_limit_low   (control_limit_low),
+    .control_limit_high  (control_limit_high),
+    .lock                (locked),
+    .count               (count),
+    .count_valid         (count_valid),
+    .count_monitor       (count_monitor),
+    .window_log2         (window_log2),
+    .active              (monitor_active),
+    .rate_fault          (rate_fault),
+    .rate_error          (rate_error)
   );
 
   // Lock flags
   lock_detect lock_flags (
-    .clk         (ref_clk),
-    .rst_n       (ref_rst_n),
-    .expected    (EXPECTED),
-    .count       (count),
-    .count_valid (count_valid),
-    .search_done (search_done),
-    .reversals   (reversals),
-    .end_code    (end_code),
-    .drift       (drift),
-    .late_first  (late_first_frame),
-    .lock        (lock),
-    .lol         (lol)
+    .clk           (ref_clk),
+    .rst_n         (ref_rst_n),
+    .expected      (EXPECTED),
+    .count         (count),
+    .count_valid   (count_valid),
+    .count_monitor (count_monitor),
+    .search_done   (search_done),
+    .tracking      (tracking),
+    .reversals     (reversals),
+    .end_code      (end_code),
+    .drift         (drift),
+    .late_first    (late_first_frame),
+    .rate_fault    (rate_fault),
+    .lock          (locked),
+    .lol           (lol)
   );
+
+  // Loss of reference, div8 domain
+  lor_detect reference_watch (
+    .ref_clk    (ref_clk),
+    .ref_rst_n  (ref_rst_n),
+    .div8       (div8),
+    .div8_rst_n (div8_rst_n),
+    .arm        (lor_arm),
+    .flag       (lor),
+    .flag_ref   (lor_ref)
+  );
+
+  // Hold the pump and stop injection from the div8 domain
+  // The ref domain stands still without its reference, so the flag acts on
+  // the outputs directly, and lock falls with it.
+  assign inj_en  = sequence_inj_en && !lor;
+  assign pump_on = sequence_pump_on && !lor;
+  assign lock    = locked && !lor;
 
 endmodule

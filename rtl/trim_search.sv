@@ -11,9 +11,11 @@ module trim_search #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       hold,
   input  logic       short_mode,
   input  logic       manual,
   input  logic [4:0] manual_code,
+  input  logic [4:0] idle_code,
   input  logic       bb,
   input  logic       early,
   input  logic       late_first,
@@ -104,12 +106,12 @@ module trim_search #(
     end else if (!start) begin
       state       <= IDLE;
       searching   <= 1'b0;
-      trim        <= MID_CODE;
-      result      <= MID_CODE;
+      trim        <= idle_code;
+      result      <= idle_code;
       search_done <= 1'b0;
       reversals   <= '0;
       stepped     <= 1'b0;
-    end else begin
+    end else if (!hold) begin
       case (state)
         // Load the preset, or try the MSB first
         IDLE: begin

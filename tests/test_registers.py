@@ -9,6 +9,7 @@ from pathlib import Path
 from mdll.registers import (
     INPUTS,
     OUTPUTS,
+    REGISTER_PORT,
     REGISTERS,
     RegisterError,
     bit_names,
@@ -63,7 +64,7 @@ class MatchesTheLogic(unittest.TestCase):
     def test_port_order_matches_the_wrapper(self):
         text = (ROOT / "rtl" / "mdll_cosim.sv").read_text()
         widths = {name: int(msb) + 1 for msb, name in re.findall(r"(?:input|output)\s+logic\s+\[(\d+):0\]\s+(\w+)", text)}
-        self.assertEqual(widths, {"inputs": 28, "outputs": 32})
+        self.assertEqual(widths, {"inputs": 29, "outputs": 35})
         for vector, ports in (("inputs", INPUTS), ("outputs", OUTPUTS)):
             found = []
             for name, msb, lsb in re.findall(rf"\.(\w+)\s*\({vector}\[(\d+)(?::(\d+))?\]\)", text):
@@ -78,13 +79,15 @@ class MatchesTheLogic(unittest.TestCase):
 
     def test_bit_names(self):
         names = bit_names(INPUTS, "_d")
-        self.assertEqual(len(names), 28)
-        self.assertEqual(names[:3], ["rst_n_d", "ref_clk_d", "div32_d"])
-        self.assertEqual(names[9:12], ["reg_addr2_d", "reg_addr1_d", "reg_addr0_d"])
-        self.assertEqual(names[12], "reg_wdata15_d")
+        self.assertEqual(len(names), 29)
+        self.assertEqual(names[:4], ["rst_n_d", "ref_clk_d", "div8_d", "div32_d"])
+        self.assertEqual(names[10:13], ["reg_addr2_d", "reg_addr1_d", "reg_addr0_d"])
+        self.assertEqual(names[13], "reg_wdata15_d")
         self.assertEqual(names[-1], "reg_wdata0_d")
-        self.assertEqual(len(bit_names(OUTPUTS)), 32)
-        self.assertEqual(bit_names(OUTPUTS)[-2:], ["count0", "count_valid"])
+        self.assertEqual(len(bit_names(OUTPUTS)), 35)
+        self.assertEqual(bit_names(OUTPUTS)[-5:], ["count0", "count_valid", "lor", "rate_error", "cal_fail"])
+        self.assertEqual(bit_names(REGISTER_PORT)[:4], ["reg_clk", "reg_en", "reg_we", "reg_addr2"])
+        self.assertEqual(len(bit_names(REGISTER_PORT)), 22)
 
 
 class Words(unittest.TestCase):
@@ -105,8 +108,8 @@ class Words(unittest.TestCase):
     def test_preset(self):
         (manual, band_trim), (control, data) = preset_writes(3, 22)
         self.assertEqual((manual, band_trim), (1, 0x0316))
-        self.assertEqual((control, data), (0, 0x006F))
-        self.assertEqual(preset_writes(3, 22, short=False)[1], (0, 0x002F))
+        self.assertEqual((control, data), (0, 0x007F))
+        self.assertEqual(preset_writes(3, 22, short=False)[1], (0, 0x003F))
 
     def test_bad_words_fail(self):
         with self.assertRaisesRegex(RegisterError, "does not fit"):
@@ -164,7 +167,7 @@ class Source(unittest.TestCase):
 
     def test_preset_sequence(self):
         writes = bus_writes(source_text(preset_writes(5, 9), 20 * NS, 100 * NS))
-        self.assertEqual([(address, data) for _, address, data in writes], [(1, 0x0509), (0, 0x006F)])
+        self.assertEqual([(address, data) for _, address, data in writes], [(1, 0x0509), (0, 0x007F)])
 
     def test_file_and_quiet_time(self):
         with tempfile.TemporaryDirectory() as folder:

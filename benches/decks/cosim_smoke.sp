@@ -16,6 +16,8 @@ vsupply vdd 0 {vdd}
 * Clocks
 vref ref_source 0 pulse(0 {vdd} 1n 50p 50p {0.5/f_ref-50p} {1/f_ref})
 rref ref_source ref_pin 50
+vdiv8 div8_source 0 pulse(0 {vdd} {1n+0.5/f_ref} 50p 50p {0.5/f_ref-50p} {1/f_ref})
+rdiv8 div8_source div8_pin 50
 vdiv32 div32_source 0 pulse(0 {vdd} 3n 50p 50p {2/f_ref-50p} {4/f_ref})
 rdiv32 div32_source div32_pin 50
 
@@ -34,13 +36,14 @@ rlate late_first_source late_first_pin 50
 * Input cells of the logic
 xin_rst_n rst_n_pin 0 0 vdd vdd rst_n_cell sky130_fd_sc_hd__buf_2
 xin_ref ref_pin 0 0 vdd vdd ref_cell sky130_fd_sc_hd__buf_2
+xin_div8 div8_pin 0 0 vdd vdd div8_cell sky130_fd_sc_hd__buf_2
 xin_div32 div32_pin 0 0 vdd vdd div32_cell sky130_fd_sc_hd__buf_2
 xin_bb bb_pin 0 0 vdd vdd bb_cell sky130_fd_sc_hd__buf_2
 xin_early early_pin 0 0 vdd vdd early_cell sky130_fd_sc_hd__buf_2
 xin_late_first late_first_pin 0 0 vdd vdd late_first_cell sky130_fd_sc_hd__buf_2
 
-abridge_in [rst_n_cell ref_cell div32_cell bb_cell early_cell late_first_cell]
-+ [rst_n_d ref_d div32_d bb_d early_d late_first_d] logic_in
+abridge_in [rst_n_cell ref_cell div8_cell div32_cell bb_cell early_cell late_first_cell]
++ [rst_n_d ref_d div8_d div32_d bb_d early_d late_first_d] logic_in
 .model logic_in adc_bridge in_low={vdd/3} in_high={2*vdd/3} rise_delay=1p fall_delay=1p
 
 * Register writes, made by python -m mdll.registers
@@ -52,13 +55,13 @@ aregisters [reg_clk reg_en reg_we reg_addr2 reg_addr1 reg_addr0
 .model register_writes d_source(input_file="registers.txt")
 
 * Logic
-alogic [rst_n_d ref_d div32_d bb_d early_d late_first_d reg_clk reg_en reg_we reg_addr2 reg_addr1 reg_addr0
+alogic [rst_n_d ref_d div8_d div32_d bb_d early_d late_first_d reg_clk reg_en reg_we reg_addr2 reg_addr1 reg_addr0
 + reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
 + reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
 + [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d
 + lock_d lol_d search_done_d step2_d step1_d step0_d
 + count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d
-+ count1_d count0_d count_valid_d] logic_model
++ count1_d count0_d count_valid_d lor_d rate_error_d cal_fail_d] logic_model
 .model logic_model d_cosim simulation=cosim_lib delay=100p
 
 abridge_out [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d
@@ -139,12 +142,12 @@ cload_count_valid count_valid 0 5f
 
 .control
 set num_threads=1
-tran 10p 2.2u 0 100p
+tran 10p 2.6u 0 100p
 
 * Save the buffered outputs
 set wr_singlescale
 set wr_vecnames
-wrdata cosim_smoke.data v(ref_pin) v(bb_pin) v(rst_n_pin) v(band2) v(band1) v(band0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(inj_en) v(pump_on) v(bias_en) v(lock) v(lol) v(search_done) v(step2) v(step1) v(step0) v(count5) v(count_valid)
+wrdata cosim_smoke.data v(ref_pin) v(bb_pin) v(rst_n_pin) v(band2) v(band1) v(band0) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(inj_en) v(pump_on) v(clamp) v(bias_en) v(lock) v(lol) v(search_done) v(step2) v(step1) v(step0) v(count5) v(count_valid)
 
 * Measure the reference period
 let half = v(vdd)[0] / 2
@@ -153,19 +156,24 @@ meas tran ref_twelfth when v(ref_pin)=$&half rise=12
 let frame = (ref_twelfth - ref_second) / 10
 
 * Time the sequence
-* The trim goes from 16 to the preset 9 (trim4 falls), and the first tracker
-* step goes down to 8 (trim0 falls), because bb votes lower in most blocks.
+* The first sequence runs the band search with vctrl clamped until the
+* register writes restart it with band_manual. The trim then goes from 16 to
+* the preset 9 (trim4 falls), and the first tracker step goes down to 8
+* (trim0 falls), because bb votes lower in most blocks.
+let tend = 2.6e-6
 meas tran reset_release when v(rst_n_pin)=$&half rise=1
 meas tran bias_on when v(bias_en)=$&half rise=1
-meas tran bias_low min v(bias_en) from=200n to=2.2u
-meas tran injection_on when v(inj_en)=$&half rise=1
-meas tran restart when v(inj_en)=$&half fall=1
-meas tran injection_again when v(inj_en)=$&half rise=2
+meas tran bias_low min v(bias_en) from=200n to=$&tend
+meas tran search_on when v(clamp)=$&half rise=1
+meas tran restart when v(clamp)=$&half fall=1
+meas tran search_injection max v(inj_en) from=$&search_on to=$&restart
+meas tran injection_again when v(inj_en)=$&half rise=1
 meas tran trim_load when v(trim4)=$&half fall=1
 meas tran tracker_on when v(search_done)=$&half rise=1
 meas tran tracker_step when v(trim0)=$&half fall=1
 meas tran first_count when v(count_valid)=$&half rise=1
 let bias_frame = (bias_on - reset_release) / frame
+let search_frames = (search_on - bias_on) / frame
 let restart_frame = (restart - reset_release) / frame
 let injection_frames = (injection_again - restart) / frame
 let hold_frames = (trim_load - injection_again) / frame
@@ -173,6 +181,7 @@ let settle_frames = (tracker_on - trim_load) / frame
 let step_frames = (tracker_step - trim_load) / frame
 let count_frame = (first_count - reset_release) / frame
 echo "bias_frame = $&bias_frame"
+echo "search_frames = $&search_frames"
 echo "restart_frame = $&restart_frame"
 echo "injection_frames = $&injection_frames"
 echo "hold_frames = $&hold_frames"
@@ -186,8 +195,8 @@ let trim_loaded = 0
 let step_code = 0
 let count_word = 0
 foreach bit 2 1 0
-  meas tran band_bit find v(band$bit) at=2.2u
-  meas tran step_bit find v(step$bit) at=2.2u
+  meas tran band_bit find v(band$bit) at=$&tend
+  meas tran step_bit find v(step$bit) at=$&tend
   let band_code = band_code + (band_bit gt half) * 2^$bit
   let step_code = step_code + (step_bit gt half) * 2^$bit
 end
@@ -210,6 +219,12 @@ if bias_low lt half
 end
 if abs(bias_frame - 2.5) gt 1
   echo "Error: bias_en rose $&bias_frame frames after reset"
+end
+if abs(search_frames - 16) gt 0.5
+  echo "Error: the band search began $&search_frames frames after bias_en, not 16"
+end
+if search_injection gt half
+  echo "Error: injection came on during the band search"
 end
 if abs(injection_frames - 16) gt 0.5
   echo "Error: injection came back $&injection_frames frames after the restart, not 16"

@@ -39,16 +39,17 @@ aregisters [reg_clk reg_en reg_we reg_addr2 reg_addr1 reg_addr0
 .model register_writes d_source(input_file="registers.txt")
 
 * logic, co-simulated
-abridge_in [rst_source ref_in div32 bb early late_first] [rst_n_d ref_d div32_d bb_d early_d late_first_d] logic_in
+abridge_in [rst_source ref_in div8 div32 bb early late_first]
++ [rst_n_d ref_d div8_d div32_d bb_d early_d late_first_d] logic_in
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
-alogic [rst_n_d ref_d div32_d bb_d early_d late_first_d reg_clk reg_en reg_we reg_addr2 reg_addr1 reg_addr0
+alogic [rst_n_d ref_d div8_d div32_d bb_d early_d late_first_d reg_clk reg_en reg_we reg_addr2 reg_addr1 reg_addr0
 + reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
 + reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
 + [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d
 + lock_d lol_d search_done_d step2_d step1_d step0_d
 + count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d
-+ count1_d count0_d count_valid_d] logic_model
++ count1_d count0_d count_valid_d lor_d rate_error_d cal_fail_d] logic_model
 .model logic_model d_cosim simulation=cosim_lib delay=100p
 
 abridge_out [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d]

@@ -67,21 +67,24 @@ REGISTERS = (
 )
 
 # Sequencer steps as read in STATUS.state and on the step outputs
-STEPS = {0: "off", 1: "bias", 3: "acquisition", 4: "trim", 5: "track"}
+STEPS = {0: "off", 1: "bias", 2: "band search", 3: "acquisition", 4: "trim", 5: "track",
+         6: "holdover", 7: "failed"}
 
 # Ports of mdll_cosim, most significant bit first, which is the order of the
 # nodes on the d_cosim instance
 INPUTS = (
-    ("rst_n", 1), ("ref_clk", 1), ("div32", 1), ("bb", 1), ("early", 1), ("late_first", 1),
-    ("reg_clk", 1), ("reg_en", 1), ("reg_we", 1), ("reg_addr", 3), ("reg_wdata", 16),
+    ("rst_n", 1), ("ref_clk", 1), ("div8", 1), ("div32", 1), ("bb", 1), ("early", 1),
+    ("late_first", 1), ("reg_clk", 1), ("reg_en", 1), ("reg_we", 1), ("reg_addr", 3),
+    ("reg_wdata", 16),
 )
 OUTPUTS = (
     ("band", 3), ("trim", 5), ("inj_en", 1), ("pump_on", 1), ("clamp", 1), ("bias_en", 1),
     ("lock", 1), ("lol", 1), ("search_done", 1), ("step", 3), ("count", 13), ("count_valid", 1),
+    ("lor", 1), ("rate_error", 1), ("cal_fail", 1),
 )
 
 # The register port, in the order of the d_source outputs
-REGISTER_PORT = INPUTS[6:]
+REGISTER_PORT = INPUTS[[name for name, _ in INPUTS].index("reg_clk"):]
 
 
 def register(name):
@@ -118,8 +121,12 @@ def word(register_name, **values):
 
 
 def preset_writes(band, trim, short=True):
-    """Writes that restart the sequence from a preset band and trim code, the loop run's start."""
-    control = dict(enable=1, monitor_on=1, lor_on=1, trim_manual=1, trim_step=int(short), restart=1)
+    """Writes that restart the sequence from a preset band and trim code, the loop run's start.
+
+    band_manual skips the band search, so the band is MANUAL.band and vctrl is never clamped.
+    """
+    control = dict(enable=1, monitor_on=1, lor_on=1, band_manual=1, trim_manual=1,
+                   trim_step=int(short), restart=1)
     return [
         (register("MANUAL").address, word("MANUAL", band=band, trim=trim)),
         (register("CONTROL").address, word("CONTROL", **control)),

@@ -11,8 +11,12 @@ module tb_freq_counter;
   logic        ref_rst_n;
   logic        div32_rst_n;
   logic [3:0]  log2_window = 4'd7;
+  logic        monitor = 1'b1;
+  logic        restart = 1'b0;
   logic [12:0] count;
   logic        count_valid;
+  logic        count_monitor;
+  logic        opened;
 
   real div_period = 4.0 * REF_PERIOD;
   bit  div_running = 1'b1;
@@ -24,9 +28,13 @@ module tb_freq_counter;
     .ref_rst_n   (ref_rst_n),
     .div32       (div32),
     .div32_rst_n (div32_rst_n),
-    .log2_window (log2_window),
-    .count       (count),
-    .count_valid (count_valid)
+    .log2_window   (log2_window),
+    .monitor       (monitor),
+    .restart       (restart),
+    .count         (count),
+    .count_valid   (count_valid),
+    .count_monitor (count_monitor),
+    .opened        (opened)
   );
 
   reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(ref_rst_n));
@@ -100,6 +108,7 @@ module tb_freq_counter;
     int     value;
     longint waited;
     longint spacing;
+    longint restart_time;
 
     $display("tb_freq_counter: ref period %0d ps", REF_PERIOD);
     #(REF_PERIOD * 3.3);
@@ -169,6 +178,68 @@ module tb_freq_counter;
     div_running = 1'b1;
     next_count(value, waited);
     expect_counts("restart, 2^7", 4, 32, 32, 32.0, 32.0);
+
+    // Short windows whatever the programmed length
+    $display("monitor low with log2_window 11");
+    log2_window = 4'd11;
+    monitor = 1'b0;
+    next_count(value, waited);
+    expect_counts("short windows, 2^7", 3, 32, 32, 32.0, 32.0);
+    checks++;
+    if (!count_monitor) begin
+      $display("  pass count_monitor low on short windows");
+    end else begin
+      $display("  FAIL count_monitor high on a short window");
+      failures++;
+    end
+
+    // Kind taken at the opening
+    $display("monitor raised in the middle of a short window");
+    @(posedge opened);
+    #(REF_PERIOD * 10);
+    monitor = 1'b1;
+    next_count(value, waited);
+    checks++;
+    if (value == 32 && !count_monitor) begin
+      $display("  pass window in flight stays short: count %0d", value);
+    end else begin
+      $display("  FAIL window in flight: count %0d, count_monitor %b", value, count_monitor);
+      failures++;
+    end
+    next_count(value, waited);
+    checks++;
+    if (value == 512 && count_monitor && waited == 2048 + 24) begin
+      $display("  pass next window is a monitor window: count %0d after %0d cycles", value, waited);
+    end else begin
+      $display("  FAIL next window: count %0d, count_monitor %b after %0d cycles", value,
+               count_monitor, waited);
+      failures++;
+    end
+
+    // Restart drops the window in flight
+    $display("restart in the middle of a monitor window");
+    @(posedge opened);
+    #(REF_PERIOD * 300);
+    monitor = 1'b0;
+    @(negedge ref_clk);
+    restart = 1'b1;
+    @(negedge ref_clk);
+    restart = 1'b0;
+    restart_time = $time;
+    @(posedge opened);
+    waited = ($time - restart_time + REF_PERIOD / 2) / REF_PERIOD;
+    next_count(value, spacing);
+    checks++;
+    if (waited == 24 && value == 32 && !count_monitor && spacing > 128 && spacing < 128 + 24) begin
+      $display("  pass reopened %0d cycles after restart; count %0d after %0d more", waited, value,
+               spacing);
+    end else begin
+      $display("  FAIL reopened %0d cycles after restart; count %0d (monitor %b) after %0d more",
+               waited, value, count_monitor, spacing);
+      failures++;
+    end
+    monitor = 1'b1;
+    log2_window = 4'd7;
 
     // Phase sweep
     $display("div32 phase sweep at ref/4");

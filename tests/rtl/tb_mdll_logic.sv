@@ -15,16 +15,19 @@ module tb_mdll_logic;
   // CONTROL words: enable, monitor_on and lor_on, then the options
   localparam logic [15:0] RUN       = 16'h000D;
   localparam logic [15:0] RESTART   = 16'h0002;
-  localparam logic [15:0] PRESET    = 16'h0060;
+  localparam logic [15:0] PRESET    = 16'h0070;
+  localparam logic [15:0] MANUAL_BAND = 16'h0010;
 
   localparam logic [2:0] STEP_OFF     = 3'd0;
   localparam logic [2:0] STEP_BIAS    = 3'd1;
+  localparam logic [2:0] STEP_SEARCH  = 3'd2;
   localparam logic [2:0] STEP_ACQUIRE = 3'd3;
   localparam logic [2:0] STEP_TRIM    = 3'd4;
   localparam logic [2:0] STEP_TRACK   = 3'd5;
 
   logic        rst_n = 1'b0;
   logic        ref_clk = 1'b0;
+  logic        div8 = 1'b0;
   logic        div32 = 1'b0;
   logic        bb = 1'b0;
   logic        early = 1'b0;
@@ -47,6 +50,9 @@ module tb_mdll_logic;
   logic [2:0]  step;
   logic [12:0] count;
   logic        count_valid;
+  logic        lor;
+  logic        rate_error;
+  logic        cal_fail;
 
   // Loop model
   // The error in LSB settles towards zero_code - trim by beta a frame, and the
@@ -54,7 +60,10 @@ module tb_mdll_logic;
   real    beta = 0.35;
   real    zero_code = 16.5;
   real    error = 0.0;
-  real    div_period = 4.0 * REF_PERIOD;
+  real    ratio = 1.0;
+  // Ring rate at v_low against the target for each band, used while clamped
+  // Band 4 is the fastest at or under 30 counts (29.4), band 5 reads 31.7.
+  real    band_rate[8] = '{0.70, 0.76, 0.82, 0.88, 0.92, 0.99, 1.05, 1.11};
   int     early_frames = 0;
   int     early_cycle = 1;
   bit     force_late = 1'b0;
@@ -69,6 +78,7 @@ module tb_mdll_logic;
   mdll_logic dut (
     .rst_n       (rst_n),
     .ref_clk     (ref_clk),
+    .div8        (div8),
     .div32       (div32),
     .bb          (bb),
     .early       (early),
@@ -90,18 +100,37 @@ module tb_mdll_logic;
     .search_done (search_done),
     .step        (step),
     .count       (count),
-    .count_valid (count_valid)
+    .count_valid (count_valid),
+    .lor         (lor),
+    .rate_error  (rate_error),
+    .cal_fail    (cal_fail)
   );
 
   // Clocks
   always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
   always #(REG_PERIOD / 2) reg_clk = ~reg_clk;
 
+  // div32 runs at the band's v_low rate while clamped
+  function automatic real div_period();
+    if (clamp === 1'b1 && !$isunknown(band))
+      return 4.0 * REF_PERIOD / band_rate[band];
+    return 4.0 * REF_PERIOD / ratio;
+  endfunction
+
   initial begin
     #(REF_PERIOD / 3);
     forever begin
-      #(div_period / 2.0) div32 = 1'b1;
-      #(div_period / 2.0) div32 = 1'b0;
+      #(div_period() / 2.0) div32 = 1'b1;
+      #(div_period() / 2.0) div32 = 1'b0;
+    end
+  end
+
+  // div8 half a frame after the reference edge
+  initial begin
+    #(REF_PERIOD / 2);
+    forever begin
+      #(REF_PERIOD / 2) div8 = 1'b1;
+      #(REF_PERIOD / 2) div8 = 1'b0;
     end
   end
 
@@ -168,7 +197,7 @@ module tb_mdll_logic;
 
   function automatic bit outputs_known();
     return (^{band, trim, inj_en, pump_on, clamp, bias_en, lock, lol, search_done, step, count,
-              count_valid, reg_rdata}) !== 1'bx;
+              count_valid, lor, rate_error, cal_fail, reg_rdata}) !== 1'bx;
   endfunction
 
   // Conditions to wait for
@@ -205,10 +234,10 @@ module tb_mdll_logic;
     end
   endtask
 
-  task automatic loop_at(real zero, real loop_beta, real ratio);
+  task automatic loop_at(real zero, real loop_beta, real loop_ratio);
     zero_code = zero;
     beta = loop_beta;
-    div_period = 4.0 * REF_PERIOD / ratio;
+    ratio = loop_ratio;
     error = zero_code - 16.0;
     force_late = 1'b0;
     early_frames = 0;
@@ -224,7 +253,7 @@ module tb_mdll_logic;
     check("outputs known and at reset values in reset",
           outputs_known() && trim == 5'd16 && !clamp && !inj_en && !pump_on && !bias_en &&
           !lock && !lol && !search_done && !count_valid && step == STEP_OFF &&
-          reg_rdata == 16'h0000);
+          !lor && !rate_error && !cal_fail && reg_rdata == 16'h0000);
     #(REF_PERIOD / 4);
     rst_n = 1'b1;
     reset_frame = frame;
@@ -342,10 +371,12 @@ module tb_mdll_logic;
     reset_logic();
     wait_frames(BIAS_ON, 8, taken);
     check($sformatf("bias_en %0d frames after reset release", taken), taken == 3);
-    mark = frame;
-    wait_frames(INJECTION_ON, 40, taken);
-    check($sformatf("injection and pump on %0d frames after bias_en, band %0d", taken, band),
-          taken == 16 && !clamp && pump_on && trim == 5'd16 && band == 3'd4 &&
+    frames(16);
+    check($sformatf("band search with vctrl clamped 16 frames after bias_en, band %0d", band),
+          step == STEP_SEARCH && clamp && !inj_en && !pump_on && band == 3'd4);
+    wait_frames(INJECTION_ON, 1000, taken);
+    check($sformatf("injection and pump on %0d frames into the search, band %0d", taken, band),
+          taken <= 24 + 3 * (128 + 24) && !clamp && pump_on && trim == 5'd16 && band == 3'd4 &&
           step == STEP_ACQUIRE);
     wait_frames(TRACKING, 1000, taken);
     check($sformatf("search done on code %0d %0d frames after injection", trim, taken),
@@ -392,10 +423,12 @@ module tb_mdll_logic;
     check($sformatf("lock again %0d frames after the restart", taken), lock && !lol);
 
     // Rate error while locked
+    // The monitor judges whole 2048-cycle windows that open after lock.
     $display("ring 10%% fast while locked");
-    div_period = 4.0 * REF_PERIOD / 1.1;
-    wait_frames(LOST, 400, taken);
-    check($sformatf("lol after %0d frames on count %0d", taken, count), lol && !lock);
+    ratio = 1.1;
+    wait_frames(LOST, 2 * (2048 + 24) + 40, taken);
+    check($sformatf("lol and rate_error after %0d frames on count %0d", taken, count),
+          lol && !lock && rate_error && count > 13'd518);
 
     // Enable
     $display("enable cleared and set");
@@ -406,9 +439,9 @@ module tb_mdll_logic;
     bias_dropped = 1'b0;
     frames(20);
     check("still off", !bias_en && step == STEP_OFF);
-    div_period = 4.0 * REF_PERIOD;
+    ratio = 1.0;
     reg_write(MANUAL, 16'h0210);
-    reg_write(CONTROL, RUN);
+    reg_write(CONTROL, RUN | MANUAL_BAND);
     wait_frames(BIAS_ON, 8, taken);
     mark = frame;
     wait_frames(INJECTION_ON, 40, taken);

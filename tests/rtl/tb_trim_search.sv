@@ -62,6 +62,8 @@ module tb_trim_search;
     .short_mode  (short_mode),
     .manual      (manual),
     .manual_code (manual_code),
+    .idle_code   (5'd16),
+    .hold        (1'b0),
     .bb          (bb_frame),
     .early       (early_frame),
     .late_first  (late_first_frame),
