@@ -24,7 +24,7 @@ module lock_detect (
   logic lock_ready;
   logic lost;
 
-  // Judge each new 128-cycle count
+  // Judge each 128-cycle count taken since the trim started
   // Monitor windows are judged by the monitor alone.
   assign count_new  = count_valid && !count_monitor;
   assign count_good = count + 13'd1 >= expected && count <= expected + 13'd1;
@@ -41,7 +41,9 @@ module lock_detect (
       lock     <= 1'b0;
       lol      <= 1'b0;
     end else begin
-      if (count_new)
+      if (!search_done)
+        count_ok <= 1'b0;
+      else if (count_new)
         count_ok <= count_good;
 
       if (!search_done)

@@ -3,12 +3,16 @@
 
 module mdll_cosim (
   input  logic [28:0] inputs,
-  output logic [34:0] outputs
+  output logic [31:0] outputs
 );
 
-  // The bench has no use for read data.
+  // The benches have no use for read data or the status flags. d_cosim
+  // mangles a vector wider than 32 bits, so the flags stay inside.
   // verilator lint_off UNUSEDSIGNAL
   logic [15:0] read_data;
+  logic        lor;
+  logic        rate_error;
+  logic        cal_fail;
   // verilator lint_on UNUSEDSIGNAL
 
   mdll_logic core (
@@ -25,21 +29,21 @@ module mdll_cosim (
     .reg_addr    (inputs[18:16]),
     .reg_wdata   (inputs[15:0]),
     .reg_rdata   (read_data),
-    .band        (outputs[34:32]),
-    .trim        (outputs[31:27]),
-    .inj_en      (outputs[26]),
-    .pump_on     (outputs[25]),
-    .clamp       (outputs[24]),
-    .bias_en     (outputs[23]),
-    .lock        (outputs[22]),
-    .lol         (outputs[21]),
-    .search_done (outputs[20]),
-    .step        (outputs[19:17]),
-    .count       (outputs[16:4]),
-    .count_valid (outputs[3]),
-    .lor         (outputs[2]),
-    .rate_error  (outputs[1]),
-    .cal_fail    (outputs[0])
+    .band        (outputs[31:29]),
+    .trim        (outputs[28:24]),
+    .inj_en      (outputs[23]),
+    .pump_on     (outputs[22]),
+    .clamp       (outputs[21]),
+    .bias_en     (outputs[20]),
+    .lock        (outputs[19]),
+    .lol         (outputs[18]),
+    .search_done (outputs[17]),
+    .step        (outputs[16:14]),
+    .count       (outputs[13:1]),
+    .count_valid (outputs[0]),
+    .lor         (lor),
+    .rate_error  (rate_error),
+    .cal_fail    (cal_fail)
   );
 
 endmodule

@@ -64,7 +64,7 @@ class MatchesTheLogic(unittest.TestCase):
     def test_port_order_matches_the_wrapper(self):
         text = (ROOT / "rtl" / "mdll_cosim.sv").read_text()
         widths = {name: int(msb) + 1 for msb, name in re.findall(r"(?:input|output)\s+logic\s+\[(\d+):0\]\s+(\w+)", text)}
-        self.assertEqual(widths, {"inputs": 29, "outputs": 35})
+        self.assertEqual(widths, {"inputs": 29, "outputs": 32})
         for vector, ports in (("inputs", INPUTS), ("outputs", OUTPUTS)):
             found = []
             for name, msb, lsb in re.findall(rf"\.(\w+)\s*\({vector}\[(\d+)(?::(\d+))?\]\)", text):
@@ -84,8 +84,8 @@ class MatchesTheLogic(unittest.TestCase):
         self.assertEqual(names[10:13], ["reg_addr2_d", "reg_addr1_d", "reg_addr0_d"])
         self.assertEqual(names[13], "reg_wdata15_d")
         self.assertEqual(names[-1], "reg_wdata0_d")
-        self.assertEqual(len(bit_names(OUTPUTS)), 35)
-        self.assertEqual(bit_names(OUTPUTS)[-5:], ["count0", "count_valid", "lor", "rate_error", "cal_fail"])
+        self.assertEqual(len(bit_names(OUTPUTS)), 32)
+        self.assertEqual(bit_names(OUTPUTS)[-2:], ["count0", "count_valid"])
         self.assertEqual(bit_names(REGISTER_PORT)[:4], ["reg_clk", "reg_en", "reg_we", "reg_addr2"])
         self.assertEqual(len(bit_names(REGISTER_PORT)), 22)
 

@@ -61,7 +61,7 @@ alogic [rst_n_d ref_d div8_d div32_d bb_d early_d late_first_d reg_clk reg_en re
 + [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d
 + lock_d lol_d search_done_d step2_d step1_d step0_d
 + count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d
-+ count1_d count0_d count_valid_d lor_d rate_error_d cal_fail_d] logic_model
++ count1_d count0_d count_valid_d] logic_model
 .model logic_model d_cosim simulation=cosim_lib delay=100p
 
 abridge_out [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d
@@ -160,10 +160,10 @@ let frame = (ref_twelfth - ref_second) / 10
 * register writes restart it with band_manual. The trim then goes from 16 to
 * the preset 9 (trim4 falls), and the first tracker step goes down to 8
 * (trim0 falls), because bb votes lower in most blocks.
-let tend = 2.6e-6
+let read_time = 2.59e-6
 meas tran reset_release when v(rst_n_pin)=$&half rise=1
 meas tran bias_on when v(bias_en)=$&half rise=1
-meas tran bias_low min v(bias_en) from=200n to=$&tend
+meas tran bias_low min v(bias_en) from=200n to=$&read_time
 meas tran search_on when v(clamp)=$&half rise=1
 meas tran restart when v(clamp)=$&half fall=1
 meas tran search_injection max v(inj_en) from=$&search_on to=$&restart
@@ -195,8 +195,8 @@ let trim_loaded = 0
 let step_code = 0
 let count_word = 0
 foreach bit 2 1 0
-  meas tran band_bit find v(band$bit) at=$&tend
-  meas tran step_bit find v(step$bit) at=$&tend
+  meas tran band_bit find v(band$bit) at=$&read_time
+  meas tran step_bit find v(step$bit) at=$&read_time
   let band_code = band_code + (band_bit gt half) * 2^$bit
   let step_code = step_code + (step_bit gt half) * 2^$bit
 end

@@ -49,7 +49,7 @@ alogic [rst_n_d ref_d div8_d div32_d bb_d early_d late_first_d reg_clk reg_en re
 + [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d
 + lock_d lol_d search_done_d step2_d step1_d step0_d
 + count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d
-+ count1_d count0_d count_valid_d lor_d rate_error_d cal_fail_d] logic_model
++ count1_d count0_d count_valid_d] logic_model
 .model logic_model d_cosim simulation=cosim_lib delay=100p
 
 abridge_out [band2_d band1_d band0_d trim4_d trim3_d trim2_d trim1_d trim0_d inj_en_d pump_on_d clamp_d bias_en_d]

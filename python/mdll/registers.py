@@ -80,7 +80,6 @@ INPUTS = (
 OUTPUTS = (
     ("band", 3), ("trim", 5), ("inj_en", 1), ("pump_on", 1), ("clamp", 1), ("bias_en", 1),
     ("lock", 1), ("lol", 1), ("search_done", 1), ("step", 3), ("count", 13), ("count_valid", 1),
-    ("lor", 1), ("rate_error", 1), ("cal_fail", 1),
 )
 
 # The register port, in the order of the d_source outputs

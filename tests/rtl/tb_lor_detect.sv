@@ -59,7 +59,8 @@ module tb_lor_detect;
         last_edge = $time;
         ref_edges++;
       end
-      #(ref_period / 2.0);
+      // Fall well before the next div8 edge while aligned
+      #(aligned ? div8_period / 8.0 : ref_period / 2.0);
       if (ref_running || !stop_level)
         ref_clk = 1'b0;
     end else begin
