@@ -16,11 +16,12 @@ read_verilog $netlist
 link_design mdll_logic
 
 # Create the run's clocks
-# The Liberty time unit is 1 ns, and div32 runs at 8 * fref / 32.
+# The Liberty time unit is 1 ns, div8 runs at 8 * fref / 8 and div32 at 8 * fref / 32.
 set ref_period [expr {1e9 / $fref}]
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
+create_clock -name div8 -period $ref_period [get_ports div8]
 create_clock -name div32 -period [expr {4 * $ref_period}] [get_ports div32]
-set_clock_groups -asynchronous -group ref_clk -group div32
+set_clock_groups -asynchronous -group ref_clk -group div8 -group div32
 
 # Set the bench's edges and loads
 set_input_transition 0.1 [all_inputs]
@@ -36,5 +37,5 @@ set_power_activity -input_ports {reg_clk reg_en reg_we reg_addr[*] reg_wdata[*]}
 set_power_activity -input_ports bb -activity 0.5
 
 # Report the total
-puts "logic power: liberty [file tail $liberty], ref_clk [format %.3f [expr {$fref / 1e6}]] MHz, div32 [format %.3f [expr {$fref / 4e6}]] MHz"
+puts "logic power: liberty [file tail $liberty], ref_clk and div8 [format %.3f [expr {$fref / 1e6}]] MHz, div32 [format %.3f [expr {$fref / 4e6}]] MHz"
 report_power -digits 6

@@ -397,6 +397,17 @@ module tb_mdll_logic;
           !lost && low_code == 5 && high_code == 6);
     early_frames = 0;
 
+    // Monitor window while locked
+    $display("monitor count while locked");
+    mark = frame;
+    while (!(count_valid && count > 13'd100) && frame - mark < 2 * (2048 + 24))
+      frames(1);
+    frames(20);
+    reg_read(COUNT, data);
+    check($sformatf("monitor count %0d, COUNT reads %0d, no rate_error", count, data),
+          count == 13'd512 && data == 16'd512 && !rate_error && lock);
+    frames(1);
+
     // Loss of lock
     $display("one late_first frame while locked");
     force_late = 1'b1;
@@ -433,7 +444,7 @@ module tb_mdll_logic;
     // Enable
     $display("enable cleared and set");
     reg_write(CONTROL, 16'h000C);
-    frames(4);
+    frames(6);
     check("bias_en, injection and pump off, step OFF",
           !bias_en && !inj_en && !pump_on && step == STEP_OFF && trim == 5'd16 && !lol);
     bias_dropped = 1'b0;

@@ -172,10 +172,10 @@ module tb_monitor;
         if (high > highest) highest = high;
       end
       if (sign < 2)
-        check($sformatf("%+0.1f%%: %0d of %0d windows flagged, counts %0d..%0d", error_pct, hits,
+        check($sformatf("%0.1f%%: %0d of %0d windows flagged, counts %0d..%0d", error_pct, hits,
                         total, lowest, highest), hits == total);
       else
-        check($sformatf("%+0.1f%%: %0d of %0d windows flagged, counts %0d..%0d", error_pct, hits,
+        check($sformatf("%0.1f%%: %0d of %0d windows flagged, counts %0d..%0d", error_pct, hits,
                         total, lowest, highest), hits == 0);
     end
     check("rate_error held from the 2% windows", rate_error);
