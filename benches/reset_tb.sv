@@ -71,10 +71,11 @@ module reset_tb;
   always #(REG_PERIOD / 2) reg_clk = ~reg_clk;
 
   initial begin
-    #(REF_PERIOD / 2);
+    #(REF_PERIOD * 84 / 100);
     forever begin
+      div8 = 1'b0;
       #(REF_PERIOD / 2) div8 = 1'b1;
-      #(REF_PERIOD / 2) div8 = 1'b0;
+      #(REF_PERIOD / 2);
     end
   end
 

@@ -4,10 +4,10 @@ module lor_detect #(
   parameter int unsigned MISSED_LIMIT = 2,
   parameter int unsigned CLEAR_EDGES  = 16
 ) (
+  input  logic rst_n,
   input  logic ref_clk,
   input  logic ref_rst_n,
   input  logic div8,
-  input  logic div8_rst_n,
   input  logic arm,
   output logic flag,
   output logic flag_ref
@@ -17,6 +17,9 @@ module lor_detect #(
   localparam int unsigned CLEAN_BITS  = $clog2(CLEAR_EDGES + 1);
 
   logic                   ref_toggle;
+  logic                   div8_rst_meta;
+  logic                   div8_rst_n;
+  logic                   arm_meta;
   logic                   armed;
   logic                   sampled;
   logic                   sampled_last;
@@ -34,19 +37,36 @@ module lor_detect #(
       ref_toggle <= ~ref_toggle;
   end
 
+  // Run on the falling edge of div8
+  // Once locked, div8 falls about 2.7 ring cycles after the injected edge and
+  // rises about 1.2 before the next one (dividers bench at typical). The
+  // falling edge sits nearer the middle of the frame, so the flag comes 3.4
+  // frames after the last reference edge instead of 3.9.
+  always_ff @(negedge div8 or negedge rst_n) begin
+    if (!rst_n) begin
+      div8_rst_meta <= 1'b0;
+      div8_rst_n    <= 1'b0;
+    end else begin
+      div8_rst_meta <= 1'b1;
+      div8_rst_n    <= div8_rst_meta;
+    end
+  end
+
   // Carry the arm across
-  sync_bit arm_synchroniser (
-    .clk   (div8),
-    .rst_n (div8_rst_n),
-    .d     (arm),
-    .q     (armed)
-  );
+  always_ff @(negedge div8 or negedge div8_rst_n) begin
+    if (!div8_rst_n) begin
+      arm_meta <= 1'b0;
+      armed    <= 1'b0;
+    end else begin
+      arm_meta <= arm;
+      armed    <= arm_meta;
+    end
+  end
 
   // Sample the toggle once a frame
-  // Once locked, div8 rises four ring cycles after the injected edge, half a
-  // frame away from any move of the toggle, so the first flop is read without
-  // a second stage. A flag 3.5 frames after the last edge needs that.
-  always_ff @(posedge div8 or negedge div8_rst_n) begin
+  // The sampling edge is far from any move of the toggle once locked, so the
+  // first flop is read without a second stage, which the flag latency needs.
+  always_ff @(negedge div8 or negedge div8_rst_n) begin
     if (!div8_rst_n) begin
       sampled      <= 1'b0;
       sampled_last <= 1'b0;
@@ -62,7 +82,7 @@ module lor_detect #(
   // Flag two frames without an edge, clear after 16 edges
   // Single misses do not restart the clear count, because a reference that
   // returns slower than the ring skips a div8 cycle now and then.
-  always_ff @(posedge div8 or negedge div8_rst_n) begin
+  always_ff @(negedge div8 or negedge div8_rst_n) begin
     if (!div8_rst_n) begin
       missed <= '0;
       clean  <= '0;

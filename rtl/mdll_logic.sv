@@ -36,7 +36,6 @@ module mdll_logic #(
   localparam logic [12:0] EXPECTED = 13'd1 << (LOG2_WINDOW - 4'd2);
 
   logic        ref_rst_n;
-  logic        div8_rst_n;
   logic        div32_rst_n;
   logic        reg_rst_n;
   logic        bb_frame;
@@ -82,12 +81,6 @@ module mdll_logic #(
     .clk        (ref_clk),
     .rst_n      (rst_n),
     .rst_sync_n (ref_rst_n)
-  );
-
-  reset_sync div8_reset (
-    .clk        (div8),
-    .rst_n      (rst_n),
-    .rst_sync_n (div8_rst_n)
   );
 
   reset_sync div32_reset (
@@ -265,15 +258,15 @@ module mdll_logic #(
     .lol           (lol)
   );
 
-  // Loss of reference, div8 domain
+  // Loss of reference, div8 domain with its own reset release
   lor_detect reference_watch (
-    .ref_clk    (ref_clk),
-    .ref_rst_n  (ref_rst_n),
-    .div8       (div8),
-    .div8_rst_n (div8_rst_n),
-    .arm        (lor_arm),
-    .flag       (lor),
-    .flag_ref   (lor_ref)
+    .rst_n     (rst_n),
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .div8      (div8),
+    .arm       (lor_arm),
+    .flag      (lor),
+    .flag_ref  (lor_ref)
   );
 
   // Hold the pump and stop injection from the div8 domain

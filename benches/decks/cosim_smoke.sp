@@ -16,7 +16,8 @@ vsupply vdd 0 {vdd}
 * Clocks
 vref ref_source 0 pulse(0 {vdd} 1n 50p 50p {0.5/f_ref-50p} {1/f_ref})
 rref ref_source ref_pin 50
-vdiv8 div8_source 0 pulse(0 {vdd} {1n+0.5/f_ref} 50p 50p {0.5/f_ref-50p} {1/f_ref})
+* div8 falls a third of a frame after the reference, as the select counter gives it in lock
+vdiv8 div8_source 0 pulse(0 {vdd} {1n+0.84/f_ref} 50p 50p {0.5/f_ref-50p} {1/f_ref})
 rdiv8 div8_source div8_pin 50
 vdiv32 div32_source 0 pulse(0 {vdd} 3n 50p 50p {2/f_ref-50p} {4/f_ref})
 rdiv32 div32_source div32_pin 50

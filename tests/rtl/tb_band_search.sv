@@ -118,10 +118,11 @@ module tb_band_search;
   end
 
   initial begin
-    #(REF_PERIOD / 2);
+    #(REF_PERIOD * 84 / 100);
     forever begin
+      div8 = 1'b0;
       #(REF_PERIOD / 2) div8 = 1'b1;
-      #(REF_PERIOD / 2) div8 = 1'b0;
+      #(REF_PERIOD / 2);
     end
   end
 

@@ -52,7 +52,7 @@ module tb_holdover;
 
   // Ring and reference model
   // The ring runs free at ring_period (one div8 cycle). While aligned, the
-  // reference rises half a frame after div8, as in lock. While clamped the
+  // reference rises two thirds of a frame after div8 falls, as in lock. While clamped the
   // ring runs at its band's rate, with injection on it follows the
   // reference, and otherwise it keeps its last rate, as with the pump held.
   // Without injection the ring's own edge passes, so late_first is set.
@@ -124,8 +124,8 @@ module tb_holdover;
   always begin
     if (ref_running) begin
       if (aligned) begin
-        @(posedge div8);
-        #(ring_period / 2.0);
+        @(negedge div8);
+        #(ring_period * 0.66);
       end else begin
         #(ref_period / 2.0);
       end
@@ -135,7 +135,7 @@ module tb_holdover;
         ref_edges++;
       end
       // Fall well before the next div8 edge while aligned
-      #(aligned ? ring_period / 8.0 : ref_period / 2.0);
+      #(aligned ? ring_period / 16.0 : ref_period / 2.0);
       if (ref_running || !stop_level)
         ref_clk = 1'b0;
     end else begin
@@ -221,7 +221,7 @@ module tb_holdover;
     longint start = $time;
     while (!lor && $time - start < longint'(limit) * REF_PERIOD)
       #(REF_PERIOD / 32);
-    periods = lor ? real'($time - last_edge) / REF_PERIOD : -1.0;
+    periods = lor ? real'($time - last_edge) / ref_period : -1.0;
   endtask
 
   initial begin

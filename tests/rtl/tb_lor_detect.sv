@@ -9,7 +9,6 @@ module tb_lor_detect;
   logic ref_clk = 1'b0;
   logic div8 = 1'b0;
   logic ref_rst_n;
-  logic div8_rst_n;
   logic arm = 1'b0;
   logic flag;
   logic flag_ref;
@@ -26,31 +25,31 @@ module tb_lor_detect;
   int checks = 0;
 
   lor_detect dut (
-    .ref_clk    (ref_clk),
-    .ref_rst_n  (ref_rst_n),
-    .div8       (div8),
-    .div8_rst_n (div8_rst_n),
-    .arm        (arm),
-    .flag       (flag),
-    .flag_ref   (flag_ref)
+    .rst_n     (rst_n),
+    .ref_clk   (ref_clk),
+    .ref_rst_n (ref_rst_n),
+    .div8      (div8),
+    .arm       (arm),
+    .flag      (flag),
+    .flag_ref  (flag_ref)
   );
 
   reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(ref_rst_n));
-  reset_sync div8_reset (.clk(div8), .rst_n(rst_n), .rst_sync_n(div8_rst_n));
 
   // Clocks
   // A stopped reference holds stop_level. div8 keeps running, as the ring
   // does when late takes over.
-  // While aligned, the reference rises half a frame plus ref_offset after
-  // div8, as in lock. Otherwise it runs free at ref_period.
+  // While aligned, the reference rises two thirds of a frame plus ref_offset
+  // after div8 falls, so div8 falls a third of a frame after it, as in lock.
+  // Otherwise it runs free at ref_period.
   bit  aligned = 1'b1;
   real ref_offset = 0.0;
 
   always begin
     if (ref_running) begin
       if (aligned) begin
-        @(posedge div8);
-        #(div8_period / 2.0 + ref_offset);
+        @(negedge div8);
+        #(div8_period * 0.66 + ref_offset);
       end else begin
         #(ref_period / 2.0);
       end
@@ -60,7 +59,7 @@ module tb_lor_detect;
         ref_edges++;
       end
       // Fall well before the next div8 edge while aligned
-      #(aligned ? div8_period / 8.0 : ref_period / 2.0);
+      #(aligned ? div8_period / 16.0 : ref_period / 2.0);
       if (ref_running || !stop_level)
         ref_clk = 1'b0;
     end else begin
@@ -129,7 +128,7 @@ module tb_lor_detect;
     int  flag_ref_edge;
     bit  seen;
 
-    $display("tb_lor_detect: reference at %0d ps, div8 half a frame later", REF_PERIOD);
+    $display("tb_lor_detect: reference at %0d ps, div8 falling a third of a frame later", REF_PERIOD);
     #(REF_PERIOD * 2.3);
     rst_n = 1'b1;
     ref_cycles(6);
@@ -163,18 +162,17 @@ module tb_lor_detect;
     end
 
     // Stops at other phases of div8
-    $display("reference stops high with div8 a quarter and three quarters of a frame after it");
-    for (int offset = 1; offset <= 3; offset += 2) begin
-      ref_offset = real'((offset - 2) * REF_PERIOD) / 4.0;
+    $display("reference stops high with div8 falling 0.14 and 0.54 frame after it");
+    for (int offset = -1; offset <= 1; offset += 2) begin
+      ref_offset = real'(offset * REF_PERIOD) / 5.0;
       ref_cycles(4);
       stop_reference(1'b1);
       flag_delay(20, periods);
-      check($sformatf("div8 %0d/4 frame after the reference: flag %0.2f periods after the last edge",
-                      4 - offset, periods),
+      check($sformatf("offset %0.2f frame: flag %0.2f periods after the last edge",
+                      ref_offset / REF_PERIOD, periods),
             periods >= 3.0 && periods <= 4.0);
       return_reference(edges, flag_ref_edge);
-      check($sformatf("div8 %0d/4 frame after the reference: cleared after %0d edges", 4 - offset,
-                      edges),
+      check($sformatf("offset %0.2f frame: cleared after %0d edges", ref_offset / REF_PERIOD, edges),
             edges >= 16 && edges <= 18);
     end
 

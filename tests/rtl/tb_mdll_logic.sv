@@ -125,12 +125,13 @@ module tb_mdll_logic;
     end
   end
 
-  // div8 half a frame after the reference edge
+  // div8 falls a third of a frame after the reference edge, as in lock
   initial begin
-    #(REF_PERIOD / 2);
+    #(REF_PERIOD * 84 / 100);
     forever begin
+      div8 = 1'b0;
       #(REF_PERIOD / 2) div8 = 1'b1;
-      #(REF_PERIOD / 2) div8 = 1'b0;
+      #(REF_PERIOD / 2);
     end
   end
 
