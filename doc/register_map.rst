@@ -116,4 +116,5 @@ Address  Register    Bits   Field        Reset   Access and meaning
 
 The loop run on transistors starts from a preset: it writes MANUAL with the band and trim code
 and then CONTROL with enable, monitor_on, lor_on, band_manual, trim_manual, trim_step and
-restart (0x007F), as python/mdll/registers.py does for the benches.
+restart (0x007F), which are the writes that the benches' register source (mdll.registers)
+makes for a preset.
