@@ -11,6 +11,7 @@ from mdll.registers import (
     OUTPUTS,
     REGISTER_PORT,
     REGISTERS,
+    STEPS,
     RegisterError,
     bit_names,
     parse_write,
@@ -76,6 +77,15 @@ class MatchesTheLogic(unittest.TestCase):
                 top -= width
             self.assertEqual(top, 0)
             self.assertEqual(found, expected)
+
+    def test_steps_match_the_sequencer(self):
+        text = (ROOT / "rtl" / "sequencer.sv").read_text()
+        codes = {int(value): name for name, value in re.findall(r"localparam logic \[2:0\] (\w+)\s*=\s*3'd(\d+);", text)}
+        print(f"\nsequencer.sv: steps {codes}")
+        self.assertEqual(sorted(codes), sorted(STEPS))
+        words = {"OFF": "off", "BIAS": "bias", "SEARCH": "band search", "ACQUIRE": "acquisition",
+                 "TRIM": "trim", "TRACK": "track", "HOLDOVER": "holdover", "FAILED": "failed"}
+        self.assertEqual({code: words[name] for code, name in codes.items()}, STEPS)
 
     def test_bit_names(self):
         names = bit_names(INPUTS, "_d")
