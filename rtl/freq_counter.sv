@@ -42,7 +42,7 @@ module freq_counter #(
   logic        toggle;
   logic [12:0] edges;
 
-  // Monitor window in ref cycles
+  // Clamp the monitor window
   always_comb begin
     if (log2_window < 4'd7)
       monitor_log2 = 4'd7;

@@ -195,7 +195,7 @@ module sequencer #(
             end
           end
 
-          // Binary band search with vctrl clamped low
+          // Search the bands with vctrl clamped low
           // Each trial keeps its bit while the count is at most SEARCH_KEEP.
           // A search that keeps no bit ends on band 0, which no trial has
           // measured, so a fourth window confirms it.
