@@ -7,7 +7,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists sim run test plots clean
+.PHONY: all netlists sim run test plots phase-noise clean
 
 all: netlists cosim
 
@@ -35,6 +35,11 @@ run: netlists cosim rtl-netlist
 plots: netlists
 	for corner in typical slow fast; do MDLL_CORNER=$$corner $(PYTHON) benches/mdll_bench.py tuning || exit 1; done
 	$(PYTHON) scripts/plots.py tuning build/runs doc/figures/tuning_curves.png
+
+# jitter budget at typical and its phase noise by source
+phase-noise: netlists
+	MDLL_CORNER=typical $(PYTHON) benches/mdll_bench.py jitter
+	$(PYTHON) scripts/plots.py phase_noise build/runs/bench-typical/jitter doc/figures/phase_noise.png
 
 # unit tests, then sign-off of every configuration
 test: netlists cosim rtl-netlist

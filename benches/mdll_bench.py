@@ -2,6 +2,7 @@
 """bromdll block and loop benches"""
 
 import argparse
+import math
 import os
 import resource
 import sys
@@ -13,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from mdll import logic_power, measure, pump, registers, spice  # noqa: E402
+from mdll import jitter, logic_power, measure, pump, registers, spice  # noqa: E402
 from mdll import sampler as sampler_measure  # noqa: E402
 
 DECKS = spice.ROOT / "benches" / "decks"
@@ -583,6 +584,231 @@ def trim_figures(corner, table):
             "trim_d16_ps": summary["centre"] * 1e12}
 
 
+# random-jitter budget at the typical lock point
+# The kick is about 3% of the charge that stage 3 swings, small enough to stay linear.
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 10e-12
+KICK_EDGE = 2e-12
+KICK_COUNT = 24
+KICK_SETTLE_CYCLES = 1.2
+ISF_STEPS_PER_CYCLE = 200
+NOISE_POINTS = 48
+AVERAGE_CYCLES = 3
+NOISE_SPAN = (1e3, 1e9)
+JITTER_BAND = (10e3, 37.5e6)
+# Stages 1 to 4 are taken as stage 3. Stage 5 is two stages in parallel on twice the load, so
+# its sensitivity halves and its noise doubles, which counts as half a stage.
+STAGE_EQUIVALENTS = 4.5
+# The shaper's pull-up starve device is 23 of the stage's in parallel.
+SHAPER_DRIVE = 23
+DETECTOR_OVERLAP = 250e-12
+C_INT = 2e-12
+PUMP_CODE = 16
+LOCK_SPAN = 0.08
+
+
+def kick_source(kicks, charge):
+    """PWL current into stage 3's output, one trapezoid centred on each kick time."""
+    level = charge / (KICK_WIDTH + KICK_EDGE)
+    points = [(0.0, 0.0)]
+    for centre in kicks:
+        start = centre - KICK_WIDTH / 2 - KICK_EDGE
+        points += [(start, 0.0), (start + KICK_EDGE, level), (start + KICK_EDGE + KICK_WIDTH, level),
+                   (start + 2 * KICK_EDGE + KICK_WIDTH, 0.0)]
+    text = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
+    return f"ikick vss xring.n3 pwl({text})\n"
+
+
+def isf_run(corner, band, vctrl, bias, name, kicks, charge, stop, step):
+    folder = spice.prepare(run_folder(name), corner)
+    (folder / "bias.spice").write_text(bias(vctrl))
+    (folder / "kicks.spice").write_text(kick_source(kicks, charge))
+    spice.run(DECKS / "ring_isf.sp", folder,
+              {"band": band, "vctrl": f"{vctrl:.4f}", "tstop": f"{stop:.4e}", "tstep": f"{step:.4e}"})
+    return measure.read_wrdata(folder / "ring_isf.data")
+
+
+def stage_points(bias_points, span):
+    """Control block that runs .noise at every bias point of stage 3."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, (vp, vn, vin, vout) in enumerate(bias_points):
+        lines += [f"alter vbiasp dc={vp:.6f}", f"alter vbiasn dc={vn:.6f}", f"alter vinput dc={vin:.6f}",
+                  f"alter vhold dc={vout:.6f}", f"noise v(sense) vinput dec 10 {span[0]:g} {span[1]:g}",
+                  "setplot previous", f"wrdata stage_{index:02d}.data onoise_spectrum"]
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
+def stage_noise(corner, bias_points):
+    """One-sided current noise density at stage 3's held output, at each bias point."""
+    folder = spice.prepare(run_folder("stage_noise"), corner)
+    (folder / "points.spice").write_text(stage_points(bias_points, NOISE_SPAN))
+    spice.run(DECKS / "stage_noise.sp", folder, {})
+    spectra = [jitter.read_spectrum(folder / f"stage_{index:02d}.data") for index in range(len(bias_points))]
+    frequency = spectra[0][0]
+    if any(not np.array_equal(grid, frequency) for grid, _ in spectra):
+        raise BenchError("the stage noise spectra differ in frequency grid")
+    return frequency, np.array([density for _, density in spectra])
+
+
+def bias_noise(corner, vctrl, frequency):
+    """Starve bias noise referred to vctrl, with the V-to-I's correlation between vp and vn kept."""
+    folder = spice.prepare(run_folder("vtoi_noise"), corner)
+    text = spice.run(DECKS / "vtoi_noise.sp", folder,
+                     {"vctrl": f"{vctrl:.4f}", "fstart": NOISE_SPAN[0], "fstop": NOISE_SPAN[1]})
+    value = {name: spice.printed(text, name) for name in ("gm_p", "id_p", "gm_n", "id_n", "slope_p", "slope_n")}
+    spectra = {}
+    for name in ("p", "n", "pn"):
+        grid, density = jitter.read_spectrum(folder / f"vtoi_{name}.data")
+        spectra[name] = jitter.log_interp(frequency, grid, density)
+
+    # The stages' pull-up current follows vp and their pull-down vn, each through a mirror of
+    # the V-to-I's own device, so each side's fractional current change is gm/id there.
+    weight_p = value["gm_p"] / abs(value["id_p"])
+    weight_n = value["gm_n"] / abs(value["id_n"])
+    cross = (spectra["p"] + spectra["n"] - spectra["pn"]) / 2
+    current = (weight_p ** 2 * spectra["p"] + weight_n ** 2 * spectra["n"] - 2 * weight_p * weight_n * cross) / 4
+    gain = (-weight_p * value["slope_p"] + weight_n * value["slope_n"]) / 2
+    if gain <= 0:
+        raise BenchError(f"the starve currents fall with vctrl (gain {gain:.3g} /V)")
+    return np.maximum(current, 0) / gain ** 2
+
+
+def pump_noise(corner, band, vctrl, frequency):
+    """Pump current and its output noise with both sources on and both off, at the lock voltage."""
+    folder = spice.prepare(run_folder("pump_noise"), corner)
+    text = spice.run(DECKS / "pump_noise.sp", folder, {"band": band, "vc": f"{vctrl:.4f}", "code": PUMP_CODE,
+                                                       "fstart": NOISE_SPAN[0], "fstop": NOISE_SPAN[1]})
+    up, down = spice.printed(text, "current_up"), spice.printed(text, "current_down")
+    if not (up > 0 > down):
+        raise BenchError(f"pump currents up {up * 1e6:.2f} uA and down {down * 1e6:.2f} uA have the wrong sign")
+    spectra = {}
+    for name in ("on", "off"):
+        grid, density = jitter.read_spectrum(folder / f"pump_{name}.data")
+        spectra[name] = (jitter.log_interp(frequency, grid, density), density[-1])
+    return (up - down) / 2, spectra
+
+
+def local_lock_point(corner, band, rates, target, bias):
+    """Control voltage and 8-period gain at the target, from two plateaus astride the table's guess."""
+    levels = np.array(WINDOW_LEVELS)
+    guess = float(np.interp(np.log(target), np.log(rates), levels))
+    low = float(np.clip(guess - LOCK_SPAN / 2, levels[0], levels[-1] - LOCK_SPAN))
+    pair = (low, low + LOCK_SPAN)
+    periods = TARGET_RATIO / ring_plateaus(corner, f"ring_lock_b{band}", [(band, level) for level in pair], bias)
+    gain = float(-(periods[1] - periods[0]) / LOCK_SPAN)
+    if gain <= 0:
+        raise BenchError(f"band {band}: the ring does not speed up from {pair[0]:.3f} to {pair[1]:.3f} V")
+    vctrl = pair[0] + float(periods[0] - TARGET_RATIO / target) / gain
+    if not pair[0] - LOCK_SPAN <= vctrl <= pair[1] + LOCK_SPAN:
+        raise BenchError(f"band {band}: the target lies at {vctrl:.3f} V, far outside {pair[0]:.3f} to {pair[1]:.3f} V")
+    return vctrl, gain
+
+
+def jitter_budget(corner, table, bias):
+    """Random-jitter estimate from kit device noise, the ring's impulse sensitivity and the loop."""
+    fref = REFERENCE[corner["name"]]
+    target = TARGET_RATIO * fref
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    say(f"random-jitter budget at {corner['name']}, {fref / 1e6:.0f} MHz reference (estimate)")
+
+    # lock point of the band that the search keeps
+    band = search_band({band: rates[0] for band, rates in table.items()}, target)
+    vctrl, gain = local_lock_point(corner, band, table[band], target, bias)
+    say(f"  band {band}, lock near vctrl {vctrl:.3f} V, gain {gain * 1e9:.2f} ns/V over 8 periods")
+
+    # kicked and free runs of the ring, injection off
+    period = 1 / target
+    kicks = jitter.kick_times(BIAS_SETTLE, period, KICK_COUNT)
+    stop = kicks[-1] + 3 * period
+    step = period / ISF_STEPS_PER_CYCLE
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda job: isf_run(corner, band, vctrl, bias, job[0], kicks, job[1], stop, step),
+                             (("ring_isf_free", 0.0), ("ring_isf_kicked", KICK_CHARGE))))
+    free, kicked = runs
+    half = corner["vdd"] / 2
+    free_edges = measure.crossings(free["time"], free["v(fb)"], half)
+    kicked_edges = measure.crossings(kicked["time"], kicked["v(fb)"], half)
+    phases, sensitivity, ring_period = jitter.kick_sensitivity(
+        kicks, KICK_CHARGE, free_edges, kicked_edges, KICK_SETTLE_CYCLES * period)
+    if abs(ring_period / period - 1) > 0.1:
+        raise BenchError(f"the free ring ran at {1 / ring_period / 1e6:.1f} MHz, not near {target / 1e6:.1f} MHz")
+    order = np.argsort(phases)
+    say(f"  ring at {1 / ring_period / 1e6:.1f} MHz; edge delay per kick charge at stage 3 (ps/fC) by phase in"
+        f" the cycle after the fb rise:")
+    say("    " + " ".join(f"{phases[k]:.2f}:{sensitivity[k] * 1e-3:+.2f}" for k in order))
+
+    # bias points along the cycle, then stage 3's noise at each
+    grid = (np.arange(NOISE_POINTS) + 0.5) / NOISE_POINTS
+    tail = free_edges[free_edges > BIAS_SETTLE]
+    waves = {name: jitter.cycle_average(free["time"], free[f"v(xring.{name})"], tail, grid, AVERAGE_CYCLES)
+             for name in ("vp", "vn", "n2", "n3")}
+    points = list(zip(waves["vp"], waves["vn"], waves["n2"], waves["n3"]))
+    frequency = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 400)
+    noise_grid, noise = stage_noise(corner, points)
+    white = noise[:, -1]
+    flicker = np.array([np.maximum(jitter.log_interp(frequency, noise_grid, row) - level, 0)
+                        for row, level in zip(noise, white)]).T
+    on_grid = jitter.periodic_resample(phases, sensitivity, grid)
+    rising = jitter.rising_segment(waves["n3"])
+    stage = jitter.stage_sources(on_grid, white, flicker, rising, ring_period)
+    say(f"  stage 3 per cycle: white {math.sqrt(stage['white']) * 1e15:.1f} fs rms; flicker rate density at"
+        f" 100 kHz {np.interp(1e5, frequency, stage['flicker']):.3g} /Hz (rising {np.interp(1e5, frequency, stage['flicker_rise']):.3g},"
+        f" falling {np.interp(1e5, frequency, stage['flicker_fall']):.3g})")
+
+    # bias through vctrl, pump and the loop gain
+    bias_density = bias_noise(corner, vctrl, frequency)
+    icp, pump = pump_noise(corner, band, vctrl, frequency)
+    beta = gain * icp / C_INT
+    duty = DETECTOR_OVERLAP * fref
+    pump_density = duty ** 2 * pump["on"][0] + (duty - duty ** 2) * pump["on"][1] + pump["off"][0]
+    say(f"  Icp {icp * 1e6:.2f} uA at band {band}, beta {beta:.3f}, bandwidth"
+        f" {-math.log(1 - beta) * fref / 2 / math.pi / 1e6:.2f} MHz; pump both on {math.sqrt(pump['on'][1]) * 1e12:.2f}"
+        f" pA/rtHz white; bias at vctrl {math.sqrt(np.interp(1e5, frequency, bias_density)) * 1e9:.1f} nV/rtHz at 100 kHz")
+    if not 0 < beta < 1:
+        raise BenchError(f"beta {beta:.3f} leaves the loop unstable")
+
+    # frame-rate input densities, two-sided, and the output by source
+    reference_white = stage["white_fall"] + stage["white_rise"] / SHAPER_DRIVE
+    reference_flicker = ring_period ** 2 * (stage["flicker_fall"] + stage["flicker_rise"] / SHAPER_DRIVE)
+    inputs = {
+        "ring white": ("cycles", STAGE_EQUIVALENTS * stage["white"] / fref),
+        "ring flicker": ("period", STAGE_EQUIVALENTS * stage["flicker"] / (2 * fref ** 2)),
+        "bias and V-to-I": ("period", gain ** 2 * bias_density / 2),
+        "pump": ("pump", (gain / C_INT) ** 2 * pump_density / (2 * fref ** 2)),
+        "reference path": ("reference", reference_white / fref + reference_flicker / 2),
+    }
+    density = jitter.output_density(frequency, fref, beta, inputs)
+    parts = {name: jitter.band_rms(frequency, value, *JITTER_BAND) for name, value in density.items()}
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    density["total"] = sum(density.values())
+
+    # written results for the phase noise plot
+    folder = run_folder("jitter")
+    folder.mkdir(parents=True, exist_ok=True)
+    names = list(density)
+    columns = np.column_stack([frequency] + [jitter.phase_noise_dbc(density[name], target) for name in names])
+    header = "frequency " + " ".join(name.replace(" ", "_") for name in names)
+    np.savetxt(folder / "phase_noise.data", columns, header=header, comments="", fmt="%.6e")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    say(f"  random jitter from {JITTER_BAND[0] / 1e3:.0f} kHz to {JITTER_BAND[1] / 1e6:.1f} MHz by source"
+        f" (estimate from kit device noise and the schematic's impulse sensitivity):")
+    for name, value in parts.items():
+        say(f"    {name:15s} {value * 1e12:6.3f} ps rms")
+    say(f"    {'total':15s} {total * 1e12:6.3f} ps rms")
+    say(f"  jitter budget took {time.time() - started:.0f} s wall, {cpu:.0f} s of ngspice CPU")
+    return total
+
+
+def jitter_alone():
+    """The jitter budget with the ring table it needs; not a signoff bench."""
+    corner = spice.corner_from_environment()
+    bias = ring_bias(corner)
+    table = ring_table(corner, levels=(VCTRL_LEVELS[0],), bias=bias)
+    say(f"random jitter estimate {jitter_budget(corner, table, bias) * 1e12:.3f} ps rms")
+
+
 def blocks():
     corner = spice.corner_from_environment()
     fref = REFERENCE[corner["name"]]
@@ -609,6 +835,10 @@ def blocks():
     trim = trim_figures(corner, table)
     for name, value in {**start, **trim}.items():
         say(f"{name} = {value:.2f}")
+
+    # random jitter, a row at typical alone
+    if corner["name"] == "typical":
+        say(f"rj_ps = {jitter_budget(corner, table, bias) * 1e12:.3f}")
 
 
 # loop run in reference frames from reset
@@ -837,11 +1067,11 @@ def loop_figures(folder, corner, fref, preset):
 
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
-    parser.add_argument("bench", choices=["blocks", "loop", "sampler", "tuning"])
+    parser.add_argument("bench", choices=["blocks", "loop", "sampler", "tuning", "jitter"])
     args = parser.parse_args()
     started = time.time()
     benches = {"blocks": blocks, "loop": loop, "tuning": tuning,
-               "sampler": lambda: sampler(spice.corner_from_environment())}
+               "sampler": lambda: sampler(spice.corner_from_environment()), "jitter": jitter_alone}
     try:
         benches[args.bench]()
     except (spice.SimulationError, measure.MeasurementError, BenchError) as error:

@@ -73,14 +73,31 @@ def lock(folder, output):
     figure.savefig(output, dpi=90)
 
 
+def phase_noise(folder, output):
+    """Phase noise by source from the jitter budget's written results."""
+    data = measure.read_wrdata(folder / "phase_noise.data")
+    frequency = data.pop("frequency")
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for name, values in data.items():
+        style = {"color": "black", "linewidth": 1.6} if name == "total" else {"linewidth": 1.0}
+        axis.semilogx(frequency, values, label=name.replace("_", " "), **style)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_title("estimated phase noise at the output, typical (schematic)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description="bromdll plots")
-    parser.add_argument("kind", choices=["tuning", "lock"])
+    parser.add_argument("kind", choices=["tuning", "lock", "phase_noise"])
     parser.add_argument("source", type=Path)
     parser.add_argument("output", type=Path)
     args = parser.parse_args()
     print(f"plotting {args.kind} from {args.source}", flush=True)
-    {"tuning": tuning, "lock": lock}[args.kind](args.source, args.output)
+    {"tuning": tuning, "lock": lock, "phase_noise": phase_noise}[args.kind](args.source, args.output)
     print(f"wrote {args.output}")
 
 

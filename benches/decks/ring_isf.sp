@@ -1,0 +1,68 @@
+ring impulse sensitivity from charge kicks
+.include header.spice
+.include cells.spice
+.include stdcells.spice
+.param band=5 vctrl=0.8 tstop=100n tstep=5p
+.include params.spice
+
+* supplies and bias cell, enabled through a kit buffer
+vsupply vdd 0 {vdd}
+vground vss 0 0
+xbufbias vdd vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
+xbias vdd vss bias_en ibias v_low bias
+cvlow v_low vss 10f
+
+* control voltage held on the integrating capacitor
+vcontrol control 0 {vctrl}
+rcontrol control vctrl 1k
+xcint vctrl vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+
+* band code through kit buffers, injection off so that no edge resets the phase
+vbit2 bit2 0 {vdd*floor(band/4)}
+vbit1 bit1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vbit0 bit0 0 {vdd*(band-2*floor(band/2))}
+xbuf2 bit2 vss vss vdd vdd band2 sky130_fd_sc_hd__buf_2
+xbuf1 bit1 vss vss vdd vdd band1 sky130_fd_sc_hd__buf_2
+xbuf0 bit0 vss vss vdd vdd band0 sky130_fd_sc_hd__buf_2
+xbufen vss vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2
+xbufref vss vss vss vdd vdd ref_in sky130_fd_sc_hd__buf_2
+xbufpump vdd vss vss vdd vdd pump_on sky130_fd_sc_hd__buf_2
+
+* block under test and its next stages
+xring vdd vss vctrl ibias ref_in count8 inj_en band2 band1 band0 fb ref_g fb_g late early late_first inj own samp ring
+xselect vdd vss fb inj_en count8 div8 seldiv
+xdiv4 vdd vss div8 div32 div4
+xoutbuf vdd vss fb clk_out outbuf
+cclk clk_out vss 200f
+xpfd vdd vss ref_g fb_g vss pump_on up dn pfd
+cup up vss 5f
+cdn dn vss 5f
+xinj inj vss vss vdd vdd injn sky130_fd_sc_hd__inv_1
+xown own vss vss vdd vdd ownn sky130_fd_sc_hd__inv_1
+xsamp samp vss vss vdd vdd sampn sky130_fd_sc_hd__inv_1
+cearly early vss 2f
+clatefirst late_first vss 2f
+
+* Charge kicks into stage 3's output, written by the bench. The run without kicks uses the
+* same breakpoints at zero current, so that both runs take the same time steps.
+.include kicks.spice
+
+* Start from the bias operating point and a ring that is off balance, because the latches and
+* the counter have no unique operating point and ngspice's search for one takes minutes.
+.include bias.spice
+.ic v(vdd)={vdd} v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd} v(fb)={vdd}
+.ic v(ibias)={ibias0} v(xbias.pg)={pg0} v(xbias.ng)={ng0} v(xbias.rs)={rs0} v(xbias.st)={st0}
+.ic v(v_low)={vlow0} v(xring.vp)={vp0} v(xring.vn)={vn0} v(xring.xbias.source)={source0}
+.ic v(vctrl)={vctrl} v(bias_en)={vdd}
+
+.csparam tstop={tstop}
+.csparam tstep={tstep}
+.option method=trap
+.control
+set num_threads=1
+tran $&tstep $&tstop 0 $&tstep uic
+set wr_singlescale
+set wr_vecnames
+wrdata ring_isf.data v(fb) v(xring.n2) v(xring.n3) v(xring.vp) v(xring.vn)
+.endc
+.end
