@@ -601,6 +601,7 @@ JITTER_BAND = (10e3, 37.5e6)
 STAGE_EQUIVALENTS = 4.5
 # The shaper's pull-up starve device is 23 of the stage's in parallel.
 SHAPER_DRIVE = 23
+# Both pump sources are on for the detector's reset delay each frame, 150 to 250 ps by design.
 DETECTOR_OVERLAP = 250e-12
 C_INT = 2e-12
 PUMP_CODE = 16
@@ -752,9 +753,9 @@ def jitter_budget(corner, table, bias):
     on_grid = jitter.periodic_resample(phases, sensitivity, grid)
     rising = jitter.rising_segment(waves["n3"])
     stage = jitter.stage_sources(on_grid, white, flicker, rising, ring_period)
+    at = {name: np.interp(1e5, frequency, stage[name]) for name in ("flicker", "flicker_rise", "flicker_fall")}
     say(f"  stage 3 per cycle: white {math.sqrt(stage['white']) * 1e15:.1f} fs rms; flicker rate density at"
-        f" 100 kHz {np.interp(1e5, frequency, stage['flicker']):.3g} /Hz (rising {np.interp(1e5, frequency, stage['flicker_rise']):.3g},"
-        f" falling {np.interp(1e5, frequency, stage['flicker_fall']):.3g})")
+        f" 100 kHz {at['flicker']:.3g} /Hz (rising {at['flicker_rise']:.3g}, falling {at['flicker_fall']:.3g})")
 
     # bias through vctrl, pump and the loop gain
     bias_density = bias_noise(corner, vctrl, frequency)
@@ -762,13 +763,18 @@ def jitter_budget(corner, table, bias):
     beta = gain * icp / C_INT
     duty = DETECTOR_OVERLAP * fref
     pump_density = duty ** 2 * pump["on"][0] + (duty - duty ** 2) * pump["on"][1] + pump["off"][0]
-    say(f"  Icp {icp * 1e6:.2f} uA at band {band}, beta {beta:.3f}, bandwidth"
-        f" {-math.log(1 - beta) * fref / 2 / math.pi / 1e6:.2f} MHz; pump both on {math.sqrt(pump['on'][1]) * 1e12:.2f}"
-        f" pA/rtHz white; bias at vctrl {math.sqrt(np.interp(1e5, frequency, bias_density)) * 1e9:.1f} nV/rtHz at 100 kHz")
     if not 0 < beta < 1:
         raise BenchError(f"beta {beta:.3f} leaves the loop unstable")
+    bandwidth = -math.log(1 - beta) * fref / 2 / math.pi
+    say(f"  Icp {icp * 1e6:.2f} uA at band {band}, beta {beta:.3f}, bandwidth {bandwidth / 1e6:.2f} MHz;"
+        f" pump with both sources on {math.sqrt(pump['on'][1]) * 1e12:.2f} pA/rtHz white")
+    for offset in (1e5, 1e6, 1e7):
+        say(f"  bias and V-to-I noise referred to vctrl at {offset / 1e6:g} MHz:"
+            f" {math.sqrt(np.interp(offset, frequency, bias_density)) * 1e9:.1f} nV/rtHz")
 
     # frame-rate input densities, two-sided, and the output by source
+    # The reference path is stage 1's injected fall, taken as stage 3's fall, and the shaper's
+    # rise. The unstarved buffers ahead of the shaper are left out.
     reference_white = stage["white_fall"] + stage["white_rise"] / SHAPER_DRIVE
     reference_flicker = ring_period ** 2 * (stage["flicker_fall"] + stage["flicker_rise"] / SHAPER_DRIVE)
     inputs = {
@@ -796,6 +802,8 @@ def jitter_budget(corner, table, bias):
         f" (estimate from kit device noise and the schematic's impulse sensitivity):")
     for name, value in parts.items():
         say(f"    {name:15s} {value * 1e12:6.3f} ps rms")
+    say("    (stages 1 to 5 as 4.5 times stage 3; reference path as stage 1's injected fall and the shaper's rise,"
+        " without the buffers ahead of the shaper)")
     say(f"    {'total':15s} {total * 1e12:6.3f} ps rms")
     say(f"  jitter budget took {time.time() - started:.0f} s wall, {cpu:.0f} s of ngspice CPU")
     return total
@@ -805,7 +813,7 @@ def jitter_alone():
     """The jitter budget with the ring table it needs; not a signoff bench."""
     corner = spice.corner_from_environment()
     bias = ring_bias(corner)
-    table = ring_table(corner, levels=(VCTRL_LEVELS[0],), bias=bias)
+    table = ring_table(corner, bias=bias)
     say(f"random jitter estimate {jitter_budget(corner, table, bias) * 1e12:.3f} ps rms")
 
 
