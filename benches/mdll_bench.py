@@ -802,9 +802,9 @@ def jitter_budget(corner, table, bias):
         f" (estimate from kit device noise and the schematic's impulse sensitivity):")
     for name, value in parts.items():
         say(f"    {name:15s} {value * 1e12:6.3f} ps rms")
-    say("    (stages 1 to 5 as 4.5 times stage 3; reference path as stage 1's injected fall and the shaper's rise,"
-        " without the buffers ahead of the shaper)")
     say(f"    {'total':15s} {total * 1e12:6.3f} ps rms")
+    say("  stages 1 to 5 count as 4.5 times stage 3; the reference path is stage 1's injected fall and the"
+        " shaper's rise, without the buffers ahead of the shaper")
     say(f"  jitter budget took {time.time() - started:.0f} s wall, {cpu:.0f} s of ngspice CPU")
     return total
 
