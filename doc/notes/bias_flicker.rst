@@ -24,6 +24,11 @@ which the loop bench starts 16 frames before acquisition, and the start-up seque
 need a longer bias step. Larger bias devices (MN1, MN2, MP3), or a V-to-I whose vctrl leg
 carries most of the current at the lock point, would lower the same noise at its source.
 
+The referred noise depends little on how the ring's period splits between its pull-up and
+pull-down currents, because the bias cell moves vp and vn together: weighting vp alone or vn
+alone instead of half each changes it by at most 23% at 100 kHz and 8% at 10 MHz.
+
 The figures are estimates from kit device noise (.noise at the bias points) and the schematic
-ring's impulse sensitivity, made by the blocks bench's jitter budget (`mdll_bench.py jitter`)
-at typical outside CI. The filtered case is the same budget with the changed noise deck.
+ring's impulse sensitivity. They come from the jitter budget of the blocks bench, run at typical
+outside CI with `signoff sim`, and the device shares from a .noise summary of the same noise
+deck. The filtered case is the budget's own `jitter` mode with the changed noise deck.
