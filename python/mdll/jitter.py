@@ -64,7 +64,7 @@ def kick_sensitivity(kicks, charge, free, kicked, settle):
     if np.any(np.abs(shift) > period / 4):
         raise MeasurementError("an edge of the kicked run lies more than a quarter cycle from its pair")
 
-    # shift left before the first kick and after each one
+    # average the shift before the first kick and after each one
     before = free < kicks[0]
     if not np.any(before):
         raise MeasurementError("no edge precedes the first kick")
@@ -78,7 +78,7 @@ def kick_sensitivity(kicks, charge, free, kicked, settle):
         levels.append(float(np.mean(shift[after])))
     delays = np.diff(levels)
 
-    # phase of each kick after the last free edge
+    # place each kick in the cycle after the last free edge
     index = np.searchsorted(free, kicks) - 1
     if np.any(index < 0) or np.any(index + 1 >= free.size):
         raise MeasurementError("a kick lies outside the free run's edges")
