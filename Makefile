@@ -9,9 +9,10 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlists sim run test plots clean
 
-all: netlists cosim
+all: netlists cosim model
 
 include rtl/rtl.mk
+include model/model.mk
 
 netlists: $(NETLISTS)
 
@@ -37,7 +38,7 @@ plots: netlists
 	$(PYTHON) scripts/plots.py tuning build/runs doc/figures/tuning_curves.png
 
 # unit tests, then sign-off of every configuration
-test: netlists cosim rtl-netlist
+test: netlists cosim rtl-netlist model
 	$(PYTHON) -m unittest discover -s tests -v
 	$(MAKE) rtl-test
 	status=0; \

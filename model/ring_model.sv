@@ -1,0 +1,141 @@
+// Ring with injection multiplexer
+
+module ring_model
+  import model_params::*;
+(
+  input  logic       bias_ok,
+  input  real        vctrl,
+  input  logic [2:0] band,
+  input  logic       ref_in,
+  input  logic       count8,
+  input  real        rate_scale,
+  input  real        free_rate,
+  output logic       fb,
+  output logic       ref_g,
+  output logic       fb_g,
+  output logic       inj,
+  output logic       own,
+  output logic       early,
+  output logic       late_first
+);
+
+  // rise_time records, in ns
+  real  last_rise;
+  real  period;
+  real  stage;
+  real  lead;
+  real  timeout;
+  real  opening;
+  real  own_time;
+  real  rise_time;
+  logic armed;
+  logic in_window;
+  int   windows;
+  int   injections;
+
+  // Period of the cycle that starts now, in ns
+  function automatic real cycle_period();
+    if (free_rate > 0.0)
+      return 1e9 / free_rate;
+    return 1e9 / (rate_scale * ring_frequency(int'(band), vctrl));
+  endfunction
+
+  // Arm latch: a reference seen low after a window closes
+  always @(negedge ref_in)
+    if (!in_window) armed = 1'b1;
+
+  // Pulse a window output for a quarter period
+  task automatic mark(ref logic line, input real width);
+    line = 1'b1;
+    #(width) line = 1'b0;
+  endtask
+
+  initial begin
+    {fb, ref_g, fb_g, inj, own, early, late_first} = '0;
+    armed      = 1'b0;
+    in_window     = 1'b0;
+    windows    = 0;
+    injections = 0;
+    last_rise  = -1.0;
+
+    forever begin
+      // Stop while the bias is off
+      if (!bias_ok) begin
+        fb = 1'b0;
+        last_rise = -1.0;
+        wait (bias_ok);
+      end
+
+      // First half
+      period = cycle_period();
+      #(period / 2.0) fb = 1'b0;
+
+      // Second half, with the window when the select counter is on state 7
+      // The window opens lead before the own rise_time and the decision waits for an
+      // armed reference rise_time or for late, the own rise_time delayed by the timeout.
+      period   = cycle_period();
+      stage    = period / 10.0;
+      lead     = by_band(lead_stages[0], lead_stages[1], int'(band)) * stage;
+      timeout  = by_band(timeout_stages[0], timeout_stages[1], int'(band)) * stage;
+      own_time = $realtime + period / 2.0;
+      #(period / 2.0 - lead);
+      opening = $realtime;
+
+      if (count8 && !(free_rate > 0.0)) begin
+        in_window = 1'b1;
+        windows++;
+        fork
+          begin
+            #(lead);
+            fork mark(fb_g, period / 4.0); mark(own, period / 4.0); join
+          end
+        join_none
+
+        if (armed && ref_in) begin
+          early      = 1'b1;
+          late_first = 1'b0;
+          injections++;
+        end else begin
+          fork : decide
+            @(posedge ref_in iff armed);
+            #(lead + timeout);
+          join_any
+          disable decide;
+          if (ref_in && armed && $realtime < own_time + timeout) begin
+            early      = 1'b0;
+            late_first = 1'b0;
+            injections++;
+          end else begin
+            early      = 1'b0;
+            late_first = 1'b1;
+          end
+        end
+        armed = 1'b0;
+
+        // Pass the first rise_time, then close three stage delays later
+        fork mark(ref_g, period / 4.0); mark(inj, period / 4.0); join_none
+        fork
+          begin
+            #(3.0 * stage);
+            in_window = 1'b0;
+            if (!ref_in) armed = 1'b1;
+          end
+        join_none
+        assert (injections <= windows)
+          else $error("ring: more injected edges than windows at %0.3f ns", $realtime);
+      end else begin
+        #(lead);
+      end
+
+      // Rising rise_time, period checked against the table's reach
+      rise_time = $realtime;
+      if (last_rise >= 0.0 && !(free_rate > 0.0)) begin
+        assert (rise_time - last_rise > 0.5 * period && rise_time - last_rise < 1.5 * period)
+          else $error("ring: period %0.4f ns against %0.4f ns at %0.3f ns", rise_time - last_rise, period, rise_time);
+      end
+      last_rise = rise_time;
+      fb = 1'b1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,298 @@
+"""Real-number model: fit, parameter files and runs"""
+
+import math
+import os
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from mdll.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[2]
+BINARY = ROOT / "build" / "model" / "Vtb_model"
+TRIM_POINTS = (0, 8, 16, 24, 31)
+BANDS = range(8)
+EDGE_BANDS = (0, 7)
+TARGET_RATIO = 8
+REFERENCE_RANGE = (75e6, 95e6)
+COLD_REFERENCES = (75e6, 95e6)
+CASE_LIMIT = 1800
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ring table, the same log-linear interpolation as the SystemVerilog model
+def ring_frequency(params, band, vctrl):
+    levels = params["levels"]
+    segment = 0
+    while segment < len(levels) - 2 and vctrl > levels[segment + 1]:
+        segment += 1
+    low, high = params["ring"][band][segment], params["ring"][band][segment + 1]
+    share = (vctrl - levels[segment]) / (levels[segment + 1] - levels[segment])
+    return low * math.exp(share * math.log(high / low))
+
+
+def by_band(pair, band):
+    return pair[0] + (pair[1] - pair[0]) * band / 7
+
+
+def lock_vctrl(params, band, target):
+    """Control voltage at which one band runs at the target, or None outside the table."""
+    levels = params["levels"]
+    if not params["ring"][band][0] <= target <= params["ring"][band][-1]:
+        return None
+    low, high = levels[0], levels[-1]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if ring_frequency(params, band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def beta(params, band, fref):
+    """Loop gain G Icp / C_int at the lock point of one band, None where the band cannot reach 8 fref."""
+    target = TARGET_RATIO * fref
+    vctrl = lock_vctrl(params, band, target)
+    if vctrl is None:
+        return None
+    delta = 1e-4
+    periods = [TARGET_RATIO / ring_frequency(params, band, vctrl + way * delta) for way in (-1, 1)]
+    gain = (periods[0] - periods[1]) / (2 * delta)
+    return gain * by_band(params["icp"], band) / params["c_int"]
+
+
+def loop_bandwidth(params, references=None):
+    """Widest -3 dB bandwidth over every band and the reference range, with its band, reference and beta."""
+    references = references if references is not None else np.linspace(*REFERENCE_RANGE, 21)
+    widest = None
+    for band in BANDS:
+        for fref in references:
+            gain = beta(params, band, fref)
+            if gain is None:
+                continue
+            if not 0 < gain < 1:
+                raise ModelError(f"beta {gain:.3f} at band {band}, {fref / 1e6:.1f} MHz leaves the loop unstable")
+            width = -math.log(1 - gain) * fref / (2 * math.pi)
+            if widest is None or width > widest[0]:
+                widest = (width, band, float(fref), gain)
+    if widest is None:
+        raise ModelError("no band reaches 8 times the reference anywhere in the range")
+    return widest
+
+
+# held pump: C_int from a known charge, leakage from the quiet stretch before it
+def hold_figures(time, vctrl, charge_start, charge_width, current):
+    """C_int and the leakage current out of vctrl from a held-pump record."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 4:
+        raise MeasurementError("time and vctrl must be vectors of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl))) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the held record is not finite or its time does not rise")
+    quiet = (charge_start / 6, charge_start * 5 / 6)
+    before = charge_start - charge_start / 30
+    after = charge_start + charge_width + charge_start / 6
+    if time[0] > quiet[0] or time[-1] < after:
+        raise MeasurementError("the held record does not span the quiet stretch and the charge")
+    values = np.interp([quiet[0], quiet[1], before, after], time, vctrl)
+    slope = (values[1] - values[0]) / (quiet[1] - quiet[0])
+    rise = values[3] - values[2] - slope * (after - before)
+    if rise <= 0:
+        raise MeasurementError("vctrl did not rise with the test charge")
+    c_int = current * charge_width / rise
+    return c_int, -slope * c_int
+
+
+def fit(table, levels, edges, zero_charge, hold, sampler_offset, bias_start, vdd, v_low):
+    """Model parameters from the block benches of one corner.
+
+    table maps band to ring frequencies at levels; edges maps bands 0 and 7 to their window lead and
+    timeout in stage delays; zero_charge maps bands 0 and 7 to (reference, {code: delay}, icp).
+    """
+    levels = [float(level) for level in levels]
+    if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ModelError("the control levels must rise")
+    ring = {}
+    for band in BANDS:
+        if band not in table or len(table[band]) != len(levels):
+            raise ModelError(f"band {band} has no rate at every control level")
+        rates = [float(rate) for rate in table[band]]
+        if any(rate <= 0 for rate in rates) or any(b <= a for a, b in zip(rates, rates[1:])):
+            raise ModelError(f"band {band}'s rate does not rise with vctrl")
+        ring[band] = rates
+    missing = [band for band in EDGE_BANDS if band not in edges or band not in zero_charge]
+    if missing:
+        raise ModelError(f"no edge or zero-charge figures at bands {missing}")
+    trim = []
+    icp = []
+    for band in EDGE_BANDS:
+        fref, delays, current = zero_charge[band]
+        if current <= 0:
+            raise ModelError(f"the pump gain at band {band} is not positive")
+        absent = [code for code in TRIM_POINTS if code not in delays]
+        if absent:
+            raise ModelError(f"no zero-charge delay at band {band} for codes {absent}")
+        icp.append(float(current))
+        trim.append([float(current * delays[code] * fref) for code in TRIM_POINTS])
+    c_int, leak = hold
+    if c_int <= 0:
+        raise ModelError("C_int must be positive")
+    return {
+        "levels": levels, "ring": ring,
+        "lead": [float(edges[band]["lead"]) for band in EDGE_BANDS],
+        "timeout": [float(edges[band]["timeout"]) for band in EDGE_BANDS],
+        "icp": icp, "trim": trim, "c_int": float(c_int), "leak": float(leak),
+        "v_low": float(v_low), "vdd": float(vdd),
+        "sampler_offset": float(sampler_offset), "bias_start": float(bias_start),
+    }
+
+
+def params_text(params, title=()):
+    """Parameter file text, in SI units, read by the model at run time."""
+    lines = [f"# {line}" for line in title]
+    lines.append(f"levels {len(params['levels'])}")
+    lines += [f"level_{index} {level:.6g}" for index, level in enumerate(params["levels"])]
+    for band in BANDS:
+        lines += [f"ring_b{band}_l{index} {rate:.9g}" for index, rate in enumerate(params["ring"][band])]
+    for side, band in enumerate(EDGE_BANDS):
+        lines.append(f"lead_b{band} {params['lead'][side]:.6g}")
+        lines.append(f"timeout_b{band} {params['timeout'][side]:.6g}")
+        lines.append(f"icp_b{band} {params['icp'][side]:.6g}")
+        lines += [f"trim_b{band}_p{point} {value:.6g}" for point, value in enumerate(params["trim"][side])]
+    for name in ("c_int", "leak", "v_low", "vdd", "sampler_offset", "bias_start"):
+        lines.append(f"{name} {params[name]:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+def read_params(path):
+    """Parameters back from a file; every value must be there once."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"{path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split()
+        try:
+            if len(parts) != 2:
+                raise ValueError
+            value = float(parts[1])
+        except ValueError:
+            raise ModelError(f"{path}:{number} is not 'name value'") from None
+        if parts[0] in values:
+            raise ModelError(f"{path}:{number} repeats {parts[0]}")
+        values[parts[0]] = value
+
+    def take(name):
+        if name not in values:
+            raise ModelError(f"{path} has no {name}")
+        return values.pop(name)
+
+    count = int(take("levels"))
+    params = {"levels": [take(f"level_{index}") for index in range(count)],
+              "ring": {band: [take(f"ring_b{band}_l{index}") for index in range(count)] for band in BANDS}}
+    for name in ("lead", "timeout", "icp"):
+        params[name] = [take(f"{name}_b{band}") for band in EDGE_BANDS]
+    params["trim"] = [[take(f"trim_b{band}_p{point}") for point in range(len(TRIM_POINTS))] for band in EDGE_BANDS]
+    for name in ("c_int", "leak", "v_low", "vdd", "sampler_offset", "bias_start"):
+        params[name] = take(name)
+    if values:
+        raise ModelError(f"{path} holds unknown names {sorted(values)}")
+    return params
+
+
+# model runs
+def run_case(params_path, case, fref=None, options=(), binary=BINARY):
+    """Run one case of the model testbench; its checks, figures, frames and notes."""
+    binary = Path(binary)
+    if not binary.exists():
+        raise ModelError(f"{binary} is missing; run make model")
+    command = [str(binary), f"+params={params_path}", f"+case={case}"]
+    if fref is not None:
+        command.append(f"+fref={fref:.6e}")
+    command += list(options)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=CASE_LIMIT)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"case {case} ran past {CASE_LIMIT} s") from None
+    return parse_output(result.stdout + result.stderr, case, result.returncode)
+
+
+def parse_output(text, case, returncode=0):
+    """Checks, figures and frames printed by one case; a case that did not finish raises."""
+    record = {"checks": [], "figures": {}, "frames": {}, "notes": [], "text": text}
+    finished = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            if words[0] == "check" and len(words) >= 4:
+                if words[3] not in ("pass", "fail"):
+                    raise ValueError
+                record["checks"].append((words[2], words[3] == "pass", " ".join(words[4:])))
+            elif words[0] == "figure" and len(words) == 3:
+                record["figures"].setdefault(words[1], []).append(float(words[2]))
+            elif words[0] == "frame" and len(words) == 3:
+                record["frames"][int(words[1])] = float(words[2]) * 1e-12
+            elif words[0] == "done":
+                finished = words[1] == case
+            elif words[0] == "note":
+                record["notes"].append(" ".join(words[1:]))
+        except ValueError:
+            raise ModelError(f"case {case} printed a line that cannot be read: {line!r}") from None
+    errors = [line for line in text.splitlines() if line.startswith("%Error") or line.startswith("%Fatal")]
+    if returncode != 0 or errors or not finished:
+        detail = "; ".join(errors[:3]) or f"exit code {returncode}, finished {finished}"
+        raise ModelError(f"case {case} did not finish cleanly: {detail}")
+    return record
+
+
+def write_params(params, path, title=()):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(params_text(params, title))
+    return path
+
+
+def lock_time(params_path, references=COLD_REFERENCES, say=print):
+    """Slowest cold start to lock over the references, in seconds; None if one never locks."""
+    slowest = 0.0
+    for fref in references:
+        record = run_case(params_path, "cold", fref)
+        for name, ok, detail in record["checks"]:
+            say(f"model cold start at {fref / 1e6:.0f} MHz: {name} {'pass' if ok else 'fail'}, {detail}")
+        times = record["figures"].get("lock_time_us")
+        if not times:
+            return None
+        slowest = max(slowest, times[0] * 1e-6)
+    return slowest
+
+
+def phase_step(params, band, vctrl, trim, fref, step=100e-12, frames=40, settle=64):
+    """Per-frame phase error after a reference phase step, from a preset lock on the model.
+
+    params is a parameter dict or file. The error of frame k is the discarded (own) edge's time less
+    the injected edge's, in seconds, at the detector; frame 0 is the first frame after the step and
+    the four frames before it are returned at keys -4 to -1.
+    """
+    with tempfile.TemporaryDirectory(dir=os.environ.get("TMPDIR", "/tmp")) as scratch:
+        if isinstance(params, dict):
+            path = write_params(params, Path(scratch) / "params.txt")
+        else:
+            path = Path(params)
+        options = [f"+band={int(band)}", f"+trim={int(trim)}", f"+vctrl={vctrl:.6f}", f"+settle={int(settle)}",
+                   f"+frames={int(frames)}", f"+step_ps={step * 1e12:.6f}"]
+        record = run_case(path, "step", fref, options)
+    errors = record["frames"]
+    expected = list(range(-4, frames))
+    if sorted(errors) != expected:
+        raise ModelError(f"the step run returned frames {sorted(errors)[:3]}... instead of -4 to {frames - 1}")
+    return {frame: errors[frame] for frame in expected}
