@@ -14,11 +14,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from mdll import logic_power, measure, pump, registers, spice  # noqa: E402
+from mdll import model as loop_model  # noqa: E402
 from mdll import sampler as sampler_measure  # noqa: E402
 
 DECKS = spice.ROOT / "benches" / "decks"
 VCTRL_LEVELS = [0.5 + 0.1 * k for k in range(8)]
 WINDOW_LEVELS = (0.5, 1.2)
+MODEL_LEVELS = (0.5, 0.7333, 0.9667, 1.2)
 BANDS = range(8)
 TARGET_RATIO = 8
 SEARCH_KEEP = 30 / 32
@@ -486,6 +488,43 @@ def pump_start(corner):
     }
 
 
+HOLD_TIMES = {"pulse": 30e-9, "width": 10e-9, "stop": 70e-9}
+HOLD_CURRENT = 10e-6
+
+
+def pump_hold(corner):
+    """C_int and the leakage out of vctrl with the pump held, from a known test charge."""
+    folder = spice.prepare(run_folder("pump_hold"), corner)
+    spice.run(DECKS / "pump_hold.sp", folder, {"vc": VCTRL_HOLD, "itest": HOLD_CURRENT, "tpulse": HOLD_TIMES["pulse"],
+                                               "wpulse": HOLD_TIMES["width"], "tstop": HOLD_TIMES["stop"]})
+    data = measure.read_wrdata(folder / "pump_hold.data")
+    c_int, leak = loop_model.hold_figures(data["time"], data["v(vctrl)"], HOLD_TIMES["pulse"], HOLD_TIMES["width"],
+                                          HOLD_CURRENT)
+    say(f"pump held at {VCTRL_HOLD} V: C_int {c_int * 1e12:.3f} pF, leakage {leak * 1e12:+.1f} pA out of vctrl")
+    return c_int, leak
+
+
+def model_figures(corner, params):
+    """Cold start and bandwidth of the model at this corner's parameters."""
+    path = loop_model.write_params(params, run_folder("model") / "model_params.txt",
+                                   [f"model parameters fitted by the blocks bench at {corner['name']}"])
+    say(f"model parameters in {path}")
+    for band in (0, 7):
+        gains = [loop_model.beta(params, band, fref) for fref in (75e6, 85e6, 95e6)]
+        cells = ", ".join("none" if gain is None else f"{gain:.3f}" for gain in gains)
+        say(f"model beta at band {band}, 75, 85 and 95 MHz: {cells}")
+    width, band, fref, gain = loop_model.loop_bandwidth(params)
+    say(f"widest loop bandwidth at band {band}, {fref / 1e6:.1f} MHz: beta {gain:.3f} (model)")
+    started = time.time()
+    slowest = loop_model.lock_time(path, say=say)
+    say(f"model cold starts took {time.time() - started:.1f} s wall")
+    say(f"loop_bw_mhz = {width / 1e6:.3f}")
+    if slowest is None:
+        say("lock_time_us is not given: a model cold start never locked")
+    else:
+        say(f"lock_time_us = {slowest * 1e6:.3f}")
+
+
 def code_stimulus(codes, guesses, fref, vdd):
     """PWL sources for the reference, feedback and trim levels, one settling and two measured cycles a code."""
     period = 1 / fref
@@ -538,12 +577,16 @@ def zero_charge_run(corner, band, fref, codes, guesses, vctrl):
     for index, code in enumerate(codes):
         measured = range(index * cycles + ZERO_SETTLE_CYCLES, (index + 1) * cycles)
         points = [ref_edges[k] - fb_edges[np.argmin(np.abs(fb_edges - ref_edges[k]))] for k in measured]
-        delays[code] = (pump.zero_crossing(points, charges[list(measured)]), min(points), max(points))
+        delays[code] = (pump.zero_crossing(points, charges[list(measured)]), min(points), max(points),
+                        pump.charge_gain(points, charges[list(measured)]))
     return delays
 
 
-def zero_charge_delays(corner, band, fref, codes, vctrl=VCTRL_HOLD):
-    """D = t(ref_g) - t(fb_g) at zero net pump charge a cycle, in seconds, for each trim code."""
+def zero_charge_delays(corner, band, fref, codes, vctrl=VCTRL_HOLD, gains=None):
+    """D = t(ref_g) - t(fb_g) at zero net pump charge a cycle, in seconds, for each trim code.
+
+    gains, if given, receives each code's charge per second of delay (the pump's Icp) in A.
+    """
     codes = list(codes)
     guesses = [(16 - code) * TRIM_LSB_GUESS / fref for code in codes]
     found = zero_charge_run(corner, band, fref, codes, guesses, vctrl)
@@ -556,20 +599,28 @@ def zero_charge_delays(corner, band, fref, codes, vctrl=VCTRL_HOLD):
             f" running them again")
         again = zero_charge_run(corner, band, fref, outside, [found[code][0] for code in outside], vctrl)
         found.update(again)
+    if gains is not None:
+        gains.update({code: found[code][3] for code in codes})
     return {code: found[code][0] for code in codes}
 
 
-def trim_figures(corner, table):
-    """Zero-charge delays at band 0 and 75 MHz (the LSB) and band 7 and 95 MHz (the reach), vctrl at lock."""
+def trim_figures(corner, table, levels=WINDOW_LEVELS, record=None):
+    """Zero-charge delays at band 0 and 75 MHz (the LSB) and band 7 and 95 MHz (the reach), vctrl at lock.
+
+    record, if given, receives (reference, delays, Icp) for each band.
+    """
     jobs = [(0, 75e6), (7, 95e6)]
 
     def run(job):
         band, fref = job
-        levels = np.array(WINDOW_LEVELS)
-        vctrl = float(np.clip(np.interp(np.log(TARGET_RATIO * fref), np.log(table[band]), levels),
-                              levels[0], levels[-1]))
+        window = np.array(levels)
+        vctrl = float(np.clip(np.interp(np.log(TARGET_RATIO * fref), np.log(table[band]), window),
+                              window[0], window[-1]))
         started = time.time()
-        delays = zero_charge_delays(corner, band, fref, TRIM_CODES, vctrl)
+        gains = {}
+        delays = zero_charge_delays(corner, band, fref, TRIM_CODES, vctrl, gains)
+        if record is not None:
+            record[band] = (fref, delays, float(np.median(list(gains.values()))))
         return job, vctrl, delays, time.time() - started
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -589,26 +640,36 @@ def blocks():
     say(f"blocks bench at {corner['name']}")
     started = time.time()
     bias = ring_bias(corner)
-    table = ring_table(corner, bias=bias)
+    table = ring_table(corner, levels=MODEL_LEVELS, bias=bias)
+    ends = {band: rates[[0, -1]] for band, rates in table.items()}
     overlaps = band_overlaps(table)
     for band, overlap in enumerate(overlaps):
         say(f"overlap of bands {band} and {band + 1}: {overlap:.1f} %")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda band: ring_edges(corner, band, table[band], fref, bias), (0, 7)))
+        results = list(pool.map(lambda band: ring_edges(corner, band, ends[band], fref, bias), (0, 7)))
     figures = [report_edges(band, *result) for band, result in zip((0, 7), results)]
     say(f"stage 1 runts at bands 0 and 7: {sum(figure['runts'] for figure in figures)}")
-    sampler(corner)
+    sampled = sampler(corner)
     say(f"ring part of the bench: {time.time() - started:.0f} s wall")
     say(f"band_low_mhz = {table[0][0] / 1e6:.2f}")
     say(f"band_high_mhz = {table[7][-1] / 1e6:.2f}")
     say(f"band_overlap_pct = {min(overlaps):.2f}")
 
-    # pump start-up and trim from block runs
-    start = pump_start(corner)
-    trim = trim_figures(corner, table)
+    # pump start-up, hold and trim from block runs
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        start, hold = pool.submit(pump_start, corner), pool.submit(pump_hold, corner)
+        start, hold = start.result(), hold.result()
+    zero = {}
+    trim = trim_figures(corner, table, MODEL_LEVELS, zero)
     for name, value in {**start, **trim}.items():
         say(f"{name} = {value:.2f}")
+
+    # model fitted to this corner's block runs
+    params = loop_model.fit(table, MODEL_LEVELS, dict(zip((0, 7), figures)), zero, hold, sampled["offset"],
+                            max(start["pump_settle_ns"], start["trim_settle_ns"]) * 1e-9, corner["vdd"],
+                            MODEL_LEVELS[0])
+    model_figures(corner, params)
 
 
 # loop run in reference frames from reset
@@ -835,16 +896,85 @@ def loop_figures(folder, corner, fref, preset):
     return figures
 
 
+# logic bench: the real logic closed around the model at the typical corner's parameters
+LOGIC_PARAMETERS = spice.ROOT / "tests" / "cases" / "model_typical.txt"
+ACQUISITION_RATES = (75e6, 80e6, 85e6, 90e6, 95e6)
+ACQUISITION_STARTS = (10.0, 13.3, 16.7, 20.0)
+LOGIC_CASES = (
+    [("cold_75", "cold", 75e6, ()), ("cold_95", "cold", 95e6, ())]
+    + [(f"acquire_{rate / 1e6:.0f}_{start:.1f}ns", "cold", rate, (f"+ref_start={start}",))
+       for rate in ACQUISITION_RATES for start in ACQUISITION_STARTS]
+    + [(name, name, None, ()) for name in (
+        "too_fast", "too_slow", "gap_in_trim", "never_returns", "return_slower", "residual_plus",
+        "residual_minus", "return_phases", "count_reads", "monitor_up_2", "monitor_down_2",
+        "monitor_up_half", "monitor_down_half", "lor_high_75", "lor_low_75", "lor_high_95", "lor_low_95")]
+)
+
+
+def logic():
+    say(f"logic bench with the model at {LOGIC_PARAMETERS.relative_to(spice.ROOT)}")
+    if not LOGIC_PARAMETERS.exists():
+        raise BenchError(f"{LOGIC_PARAMETERS} is missing")
+    loop_model.read_params(LOGIC_PARAMETERS)
+
+    def run(entry):
+        label, case, fref, options = entry
+        started = time.time()
+        try:
+            record = loop_model.run_case(LOGIC_PARAMETERS, case, fref, options)
+        except loop_model.ModelError as error:
+            return label, None, str(error), time.time() - started
+        return label, record, "", time.time() - started
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(run, LOGIC_CASES))
+
+    # count failed checks, and every case that did not finish as one more
+    failures = 0
+    crashed = []
+    latencies = []
+    missed = false = 0
+    for label, record, error, wall in results:
+        if record is None:
+            say(f"case {label}: did not finish ({error})")
+            failures += 1
+            crashed.append(label)
+            continue
+        for name, ok, detail in record["checks"]:
+            say(f"case {label}: {name} {'pass' if ok else 'FAIL'}, {detail}")
+            failures += 0 if ok else 1
+        for note in record["notes"]:
+            say(f"case {label}: {note}")
+        latencies += record["figures"].get("lor_periods", [])
+        missed += int(sum(record["figures"].get("monitor_missed", [0])))
+        false += int(sum(record["figures"].get("monitor_false", [0])))
+        say(f"case {label}: {wall:.1f} s wall")
+
+    # A monitor case that did not finish counts against its own figure.
+    missed += sum(label.endswith("_2") for label in crashed if label.startswith("monitor"))
+    false += sum(label.endswith("_half") for label in crashed if label.startswith("monitor"))
+    say(f"failures = {failures}")
+    say(f"monitor_missed = {missed}")
+    say(f"monitor_false = {false}")
+    lor_cases = [label for label, case, fref, options in LOGIC_CASES if case.startswith("lor_")]
+    if any(label in crashed for label in lor_cases) or len(latencies) != len(lor_cases):
+        say("lor_periods is not given: a loss-of-reference case did not return its latency")
+    else:
+        say(f"lor_periods = {max(latencies):.3f}")
+    if crashed:
+        raise BenchError(f"{len(crashed)} cases did not finish: {', '.join(crashed)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
-    parser.add_argument("bench", choices=["blocks", "loop", "sampler", "tuning"])
+    parser.add_argument("bench", choices=["blocks", "loop", "logic", "sampler", "tuning"])
     args = parser.parse_args()
     started = time.time()
-    benches = {"blocks": blocks, "loop": loop, "tuning": tuning,
+    benches = {"blocks": blocks, "loop": loop, "logic": logic, "tuning": tuning,
                "sampler": lambda: sampler(spice.corner_from_environment())}
     try:
         benches[args.bench]()
-    except (spice.SimulationError, measure.MeasurementError, BenchError) as error:
+    except (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, BenchError) as error:
         say(f"bench {args.bench} failed: {error}")
         return 1
     say(f"bench {args.bench} took {time.time() - started:.0f} s")

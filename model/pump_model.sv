@@ -18,6 +18,7 @@ module pump_model
   // Sources fade over the last 0.2 V before either rail, as the real ones lose headroom.
   localparam real HEADROOM = 0.2;
   localparam real TICK = 0.5;
+  localparam real RAIL_SLACK = 0.01;
 
   real  last_time;
   logic up_was;
@@ -33,6 +34,7 @@ module pump_model
     real span;
     real icp;
     real current;
+    real next;
     span = ($realtime - last_time) * 1e-9;
     if (span > 0.0 && loaded) begin
       icp     = by_band(icp_a[0], icp_a[1], int'(band));
@@ -41,15 +43,19 @@ module pump_model
         current += trim_current(int'(band), int'(trim));
         current += (up_was ? icp * fade(vdd - vctrl) : 0.0) - (dn_was ? icp * fade(vctrl) : 0.0);
       end
-      vctrl += current * span / c_int_f;
+      next = vctrl + current * span / c_int_f;
+
+      // The faded sources stop at the rails; a step past them by more than
+      // the integration error means the model is broken.
+      assert (next > -RAIL_SLACK && next < vdd + RAIL_SLACK)
+        else $error("pump: vctrl %0.4f V outside the rails at %0.3f ns", next, $realtime);
+      vctrl = next < 0.0 ? 0.0 : (next > vdd ? vdd : next);
     end
     if (clamp) vctrl = v_low;
     last_time = $realtime;
     up_was = up;
     dn_was = dn;
     on_was = pump_on;
-    assert (vctrl >= 0.0 && vctrl <= vdd)
-      else $error("pump: vctrl %0.4f V outside the rails at %0.3f ns", vctrl, $realtime);
   endtask
 
   initial begin

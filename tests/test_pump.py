@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from mdll.measure import MeasurementError, read_wrdata
-from mdll.pump import cycle_charges, settling_time, trim_steps, trim_summary, window_mean, zero_crossing
+from mdll.pump import charge_gain, cycle_charges, settling_time, trim_steps, trim_summary, window_mean, zero_crossing
 
 CASES = Path(__file__).resolve().parent / "cases"
 PS = 1e-12
@@ -86,6 +86,22 @@ class CycleCharges(unittest.TestCase):
         t = np.linspace(0, 10 * NS, 11)
         with self.assertRaises(MeasurementError):
             cycle_charges(t, t, [], 1 * NS)
+
+
+class ChargeGain(unittest.TestCase):
+    def test_line_both_orders(self):
+        delays = np.array([8, 32]) * PS
+        charges = -40e-6 * (delays - 20 * PS)
+        self.assertAlmostEqual(charge_gain(delays, charges) / 40e-6, 1.0, places=9)
+        self.assertAlmostEqual(charge_gain(delays[::-1], charges[::-1]) / 40e-6, 1.0, places=9)
+
+    def test_rising_charge_is_an_error(self):
+        with self.assertRaises(MeasurementError):
+            charge_gain([0, 10 * PS], [-1e-15, 1e-15])
+
+    def test_garbled(self):
+        with self.assertRaises(MeasurementError):
+            charge_gain([0, float("nan")], [1e-15, -1e-15])
 
 
 class ZeroCrossing(unittest.TestCase):

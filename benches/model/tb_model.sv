@@ -104,9 +104,10 @@ module tb_model;
   // A stop high holds the level from the next rising edge, a stop low from
   // the next falling edge. A return drops the level and rises resume_delay later.
   real next_rise;
+  bit  started;
   initial begin
     ref_in = 1'b0;
-    next_rise = 10.0;
+    wait (started);
     forever begin
       #(next_rise - $realtime);
       ref_in = 1'b1;
@@ -549,10 +550,13 @@ module tb_model;
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "+params=FILE missing");
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "+case=NAME missing");
     void'($value$plusargs("fref=%f", fref));
+    next_rise = 10.0;
+    void'($value$plusargs("ref_start=%f", next_rise));
     trace = $test$plusargs("trace");
     load(params_path);
     ref_period = 1e9 / fref;
-    $display("case %s at %.2f MHz", case_name, fref / 1e6);
+    started = 1'b1;
+    $display("case %s at %.2f MHz, first reference edge at %.3f ns", case_name, fref / 1e6, next_rise);
 
     case (case_name)
       "cold": run_cold(fref);

@@ -82,6 +82,20 @@ def zero_crossing(delays, charges):
     return float(-offset / slope)
 
 
+def charge_gain(delays, charges):
+    """Charge lost per second of reference delay on the straight line through (delay, charge), in A."""
+    delays = np.asarray(delays, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if delays.ndim != 1 or delays.shape != charges.shape or delays.size < 2:
+        raise MeasurementError("need two or more (delay, charge) points of one length")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(charges))) or np.ptp(delays) <= 0:
+        raise MeasurementError("the delays must be finite and differ")
+    slope = float(np.polyfit(delays, charges, 1)[0])
+    if slope >= 0:
+        raise MeasurementError("charge does not fall as the reference edge comes later")
+    return -slope
+
+
 def trim_steps(codes, delays):
     """Zero-charge delay lost per code between neighbouring measured codes; every step must be positive."""
     codes = list(codes)
