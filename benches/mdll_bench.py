@@ -381,8 +381,13 @@ def report_edges(band, vctrl, delay, free, placed):
         raise BenchError(f"band {band}: a placed reference did not give its window kind")
     if wrong:
         raise BenchError(f"band {band}: the sampler misread the edge order in {wrong} windows")
+    # detector's charge time in early and late frames, for the model
+    late_rows = [row for record in (free, placed) for row in record["windows"][1:] if row["late_first"]]
+    early_pump = float(np.median([row["fb_g"] - row["ref_g"] for row in early])) / stage
+    late_pump = float(np.median([row["ref_g"] - row["fb_g"] for row in late_rows])) / stage if late_rows else float("nan")
+    say(f"  detector charge time: early frames {early_pump:+.2f}, late frames {-late_pump:+.2f} stage delays")
     return {"path_ps": np.median(paths) * 1e12, "match_ps": free["match"] * 1e12, "lead": lead, "timeout": timeout,
-            "runts": free["runts"] + placed["runts"]}
+            "runts": free["runts"] + placed["runts"], "early_pump": early_pump, "late_pump": late_pump}
 
 
 # bang-bang sampler: offset sweep and frame train with the corner's reference

@@ -19,6 +19,9 @@ module mdll_model (
   output logic [4:0]  trim,
   output logic        inj_en,
   output logic        pump_on,
+  output logic        lor,
+  output logic        rate_error,
+  output logic        cal_fail,
   output real         vctrl
 );
 
@@ -61,6 +64,7 @@ module mdll_model (
   mdll_logic logic_core (
     .rst_n       (rst_n),
     .ref_clk     (ref_in),
+    .div8        (div8),
     .div32       (div32),
     .bb          (bb),
     .early       (early),
@@ -82,7 +86,10 @@ module mdll_model (
     .search_done (search_done),
     .step        (step),
     .count       (count),
-    .count_valid (count_valid)
+    .count_valid (count_valid),
+    .lor         (lor),
+    .rate_error  (rate_error),
+    .cal_fail    (cal_fail)
   );
 
 endmodule

@@ -16,6 +16,10 @@ package model_params;
   real lead_stages[2];
   real timeout_stages[2];
 
+  // detector's charge time in early and late frames, in stage delays, at bands 0 and 7
+  real early_pump_stages[2];
+  real late_pump_stages[2];
+
   // pump and detector, at bands 0 and 7
   real icp_a[2];
   real trim_a[2][TRIM_POINTS];
@@ -49,8 +53,8 @@ package model_params;
       seen++;
     end
     $fclose(file);
-    if (seen != 23 + 9 * levels)
-      $fatal(1, "model parameters: %0d values in %s, %0d expected", seen, path, 23 + 9 * levels);
+    if (seen != 27 + 9 * levels)
+      $fatal(1, "model parameters: %0d values in %s, %0d expected", seen, path, 27 + 9 * levels);
     check();
     loaded = 1;
   endfunction
@@ -91,6 +95,8 @@ package model_params;
     if (name.len() == 7 && name.substr(0, 5) == "lead_b") begin lead_stages[side] = value; return 1; end
     if (name.len() == 10 && name.substr(0, 8) == "timeout_b") begin timeout_stages[side] = value; return 1; end
     if (name.len() == 6 && name.substr(0, 4) == "icp_b") begin icp_a[side] = value; return 1; end
+    if (name.len() == 13 && name.substr(0, 11) == "early_pump_b") begin early_pump_stages[side] = value; return 1; end
+    if (name.len() == 12 && name.substr(0, 10) == "late_pump_b") begin late_pump_stages[side] = value; return 1; end
     return 0;
   endfunction
 
@@ -105,6 +111,8 @@ package model_params;
     for (int side = 0; side < 2; side++) begin
       if (!(lead_stages[side] > 0.0) || !(timeout_stages[side] > 0.0) || !(icp_a[side] > 0.0))
         $fatal(1, "model parameters: lead, timeout or icp missing");
+      if (!(late_pump_stages[side] < timeout_stages[side] + 2.0) || !(early_pump_stages[side] > -2.0))
+        $fatal(1, "model parameters: early or late charge time out of reach");
     end
     if (!(c_int_f > 0.0) || !(vdd > 0.0) || !(v_low > 0.0) || !(bias_start_s >= 0.0))
       $fatal(1, "model parameters: c_int, vdd, v_low or bias_start missing");

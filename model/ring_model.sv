@@ -19,7 +19,7 @@ module ring_model
   output logic       late_first
 );
 
-  // rise_time records, in ns
+  // edge records, in ns
   real  last_rise;
   real  period;
   real  stage;
@@ -28,6 +28,8 @@ module ring_model
   real  opening;
   real  own_time;
   real  rise_time;
+  real  detect;
+  real  charge_at;
   logic armed;
   logic in_window;
   int   windows;
@@ -71,8 +73,8 @@ module ring_model
       #(period / 2.0) fb = 1'b0;
 
       // Second half, with the window when the select counter is on state 7
-      // The window opens lead before the own rise_time and the decision waits for an
-      // armed reference rise_time or for late, the own rise_time delayed by the timeout.
+      // The window opens lead before the own edge and the decision waits for an
+      // armed reference edge or for late, the own edge delayed by the timeout.
       period   = cycle_period();
       stage    = period / 10.0;
       lead     = by_band(lead_stages[0], lead_stages[1], int'(band)) * stage;
@@ -84,16 +86,25 @@ module ring_model
       if (count8 && !(free_rate > 0.0)) begin
         in_window = 1'b1;
         windows++;
+
+        // The detector's inputs follow the edges through a fixed delay, long
+        // enough that a late frame's ref_g, set by late_pump, is never in the past.
+        detect = timeout + lead + stage;
         fork
           begin
             #(lead);
-            fork mark(fb_g, period / 4.0); mark(own, period / 4.0); join
+            own = 1'b1;
+            #(detect);
+            fb_g = 1'b1;
+            #(period / 4.0);
+            {own, fb_g} = '0;
           end
         join_none
 
         if (armed && ref_in) begin
           early      = 1'b1;
           late_first = 1'b0;
+          charge_at  = own_time - by_band(early_pump_stages[0], early_pump_stages[1], int'(band)) * stage;
           injections++;
         end else begin
           fork : decide
@@ -104,17 +115,23 @@ module ring_model
           if (ref_in && armed && $realtime < own_time + timeout) begin
             early      = 1'b0;
             late_first = 1'b0;
+            charge_at  = $realtime;
             injections++;
           end else begin
             early      = 1'b0;
             late_first = 1'b1;
+            charge_at  = own_time + by_band(late_pump_stages[0], late_pump_stages[1], int'(band)) * stage;
           end
         end
         armed = 1'b0;
 
-        // Pass the first rise_time, then close three stage delays later
-        fork mark(ref_g, period / 4.0); mark(inj, period / 4.0); join_none
+        // Pass the first edge, then close three stage delays later
         fork
+          mark(inj, period / 4.0);
+          begin
+            #(charge_at + detect - $realtime);
+            mark(ref_g, period / 4.0);
+          end
           begin
             #(3.0 * stage);
             in_window = 1'b0;
@@ -127,7 +144,7 @@ module ring_model
         #(lead);
       end
 
-      // Rising rise_time, period checked against the table's reach
+      // Rising edge, period checked against the table's reach
       rise_time = $realtime;
       if (last_rise >= 0.0 && !(free_rate > 0.0)) begin
         assert (rise_time - last_rise > 0.5 * period && rise_time - last_rise < 1.5 * period)

@@ -22,7 +22,8 @@ def exponential_table(base=500e6, step=1.07):
 def fitted(icp=(30e-6, 45e-6), c_int=2e-12, table=None):
     delays = {code: (16 - code) * 5e-12 for code in model.TRIM_POINTS}
     return model.fit(table or exponential_table(), LEVELS,
-                     {0: {"lead": 0.4, "timeout": 0.7}, 7: {"lead": 0.5, "timeout": 0.6}},
+                     {0: {"lead": 0.4, "timeout": 0.7, "early_pump": 0.4, "late_pump": 0.3},
+                      7: {"lead": 0.5, "timeout": 0.6, "early_pump": 0.5, "late_pump": 0.35}},
                      {0: (75e6, delays, icp[0]), 7: (95e6, delays, icp[1])},
                      (c_int, 3e-12), 1e-12, 80e-9, 1.8, 0.5)
 
@@ -80,6 +81,13 @@ class Fit(unittest.TestCase):
         del table[5]
         with self.assertRaises(model.ModelError):
             fitted(table=table)
+
+    def test_missing_edge_figure_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.fit(exponential_table(), LEVELS, {0: {"lead": 0.4, "timeout": 0.7}, 7: {"lead": 0.5, "timeout": 0.6}},
+                      {0: (75e6, {code: 0.0 for code in model.TRIM_POINTS}, 30e-6),
+                       7: (95e6, {code: 0.0 for code in model.TRIM_POINTS}, 45e-6)},
+                      (2e-12, 0.0), 0.0, 80e-9, 1.8, 0.5)
 
     def test_falling_rate_fails(self):
         table = exponential_table()

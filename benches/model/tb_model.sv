@@ -56,6 +56,9 @@ module tb_model;
   logic [4:0]  trim;
   logic        inj_en;
   logic        pump_on;
+  logic        lor;
+  logic        rate_error;
+  logic        cal_fail;
   real         vctrl;
 
   mdll_model dut (.*);
@@ -167,6 +170,10 @@ module tb_model;
   // Time of the first lock after reset
   real lock_time;
   always @(posedge lock) if (lock_time < 0.0) lock_time = $realtime;
+
+  // Time of the latest loss-of-reference flag
+  real lor_time;
+  always @(posedge lor) lor_time = $realtime;
 
   // Steps seen
   bit search_seen;
@@ -470,24 +477,22 @@ module tb_model;
     end
   endtask
 
-  // Flag latency after the last reference edge, polled through STATUS
+  // Flag latency after the last reference edge, at the detector's output
   task automatic run_lor_latency(input real rate, input int level);
     real waited;
     real latency;
-    logic [15:0] status;
+    real stop_edge;
     cold_start(rate, waited);
     check("lock", waited >= 0.0, "locked before the stop");
-    reg_write(ADDR_STATUS, 16'hffff);
-    reg_period = 2.0;
     ref_cycles(64);
+    check("armed_quiet", lor == 1'b0, "no flag while the reference runs");
     ref_stop = level;
     wait (ref_stopped);
-    status = '0;
-    while (!status[STATUS_LOR] && $realtime - last_ref_rise < 20.0 * ref_period)
-      reg_read(ADDR_STATUS, status);
-    latency = status[STATUS_LOR] ? ($realtime - last_ref_rise) / ref_period : 20.0;
+    stop_edge = last_ref_rise;
+    while (!lor && $realtime - stop_edge < 20.0 * ref_period) out_cycles(1);
+    latency = lor ? (lor_time - stop_edge) / ref_period : 20.0;
     $display("figure lor_periods %.3f", latency);
-    check("latency", latency <= 4.0, $sformatf("flag read %.2f reference periods after the last edge, stopped %s",
+    check("latency", latency <= 4.0, $sformatf("flag %.2f reference periods after the last edge, stopped %s",
                                               latency, level == 1 ? "high" : "low"));
   endtask
 

@@ -15,6 +15,7 @@ BINARY = ROOT / "build" / "model" / "Vtb_model"
 TRIM_POINTS = (0, 8, 16, 24, 31)
 BANDS = range(8)
 EDGE_BANDS = (0, 7)
+EDGE_NAMES = ("lead", "timeout", "early_pump", "late_pump")
 TARGET_RATIO = 8
 REFERENCE_RANGE = (75e6, 95e6)
 COLD_REFERENCES = (75e6, 95e6)
@@ -112,8 +113,9 @@ def hold_figures(time, vctrl, charge_start, charge_width, current):
 def fit(table, levels, edges, zero_charge, hold, sampler_offset, bias_start, vdd, v_low):
     """Model parameters from the block benches of one corner.
 
-    table maps band to ring frequencies at levels; edges maps bands 0 and 7 to their window lead and
-    timeout in stage delays; zero_charge maps bands 0 and 7 to (reference, {code: delay}, icp).
+    table maps band to ring frequencies at levels; edges maps bands 0 and 7 to their window lead,
+    timeout and the detector's charge time in early and late frames (early_pump, late_pump), all in
+    stage delays; zero_charge maps bands 0 and 7 to (reference, {code: delay}, icp).
     """
     levels = [float(level) for level in levels]
     if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
@@ -129,6 +131,10 @@ def fit(table, levels, edges, zero_charge, hold, sampler_offset, bias_start, vdd
     missing = [band for band in EDGE_BANDS if band not in edges or band not in zero_charge]
     if missing:
         raise ModelError(f"no edge or zero-charge figures at bands {missing}")
+    for band in EDGE_BANDS:
+        absent = [name for name in EDGE_NAMES if not np.isfinite(edges[band].get(name, float("nan")))]
+        if absent:
+            raise ModelError(f"band {band} has no {', '.join(absent)}")
     trim = []
     icp = []
     for band in EDGE_BANDS:
@@ -145,8 +151,7 @@ def fit(table, levels, edges, zero_charge, hold, sampler_offset, bias_start, vdd
         raise ModelError("C_int must be positive")
     return {
         "levels": levels, "ring": ring,
-        "lead": [float(edges[band]["lead"]) for band in EDGE_BANDS],
-        "timeout": [float(edges[band]["timeout"]) for band in EDGE_BANDS],
+        **{name: [float(edges[band][name]) for band in EDGE_BANDS] for name in EDGE_NAMES},
         "icp": icp, "trim": trim, "c_int": float(c_int), "leak": float(leak),
         "v_low": float(v_low), "vdd": float(vdd),
         "sampler_offset": float(sampler_offset), "bias_start": float(bias_start),
@@ -161,8 +166,7 @@ def params_text(params, title=()):
     for band in BANDS:
         lines += [f"ring_b{band}_l{index} {rate:.9g}" for index, rate in enumerate(params["ring"][band])]
     for side, band in enumerate(EDGE_BANDS):
-        lines.append(f"lead_b{band} {params['lead'][side]:.6g}")
-        lines.append(f"timeout_b{band} {params['timeout'][side]:.6g}")
+        lines += [f"{name}_b{band} {params[name][side]:.6g}" for name in EDGE_NAMES]
         lines.append(f"icp_b{band} {params['icp'][side]:.6g}")
         lines += [f"trim_b{band}_p{point} {value:.6g}" for point, value in enumerate(params["trim"][side])]
     for name in ("c_int", "leak", "v_low", "vdd", "sampler_offset", "bias_start"):
@@ -198,7 +202,7 @@ def read_params(path):
     count = int(take("levels"))
     params = {"levels": [take(f"level_{index}") for index in range(count)],
               "ring": {band: [take(f"ring_b{band}_l{index}") for index in range(count)] for band in BANDS}}
-    for name in ("lead", "timeout", "icp"):
+    for name in EDGE_NAMES + ("icp",):
         params[name] = [take(f"{name}_b{band}") for band in EDGE_BANDS]
     params["trim"] = [[take(f"trim_b{band}_p{point}") for point in range(len(TRIM_POINTS))] for band in EDGE_BANDS]
     for name in ("c_int", "leak", "v_low", "vdd", "sampler_offset", "bias_start"):
