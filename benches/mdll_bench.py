@@ -905,14 +905,17 @@ def loop_figures(folder, corner, fref, preset):
 LOGIC_PARAMETERS = spice.ROOT / "tests" / "cases" / "model_typical.txt"
 ACQUISITION_RATES = (75e6, 80e6, 85e6, 90e6, 95e6)
 ACQUISITION_STARTS = (10.0, 13.3, 16.7, 20.0)
+# Cases that need lock before their event run at 75 MHz. The sweep's cold starts cover the
+# whole reference range, so a rate that never locks fails there once.
+LOCKED_REFERENCE = 75e6
 LOGIC_CASES = (
-    [("cold_75", "cold", 75e6, ()), ("cold_95", "cold", 95e6, ())]
-    + [(f"acquire_{rate / 1e6:.0f}_{start:.1f}ns", "cold", rate, (f"+ref_start={start}",))
-       for rate in ACQUISITION_RATES for start in ACQUISITION_STARTS]
-    + [(name, name, None, ()) for name in (
-        "too_fast", "too_slow", "gap_in_trim", "never_returns", "return_slower", "residual_plus",
-        "residual_minus", "return_phases", "count_reads", "monitor_up_2", "monitor_down_2",
-        "monitor_up_half", "monitor_down_half", "lor_high_75", "lor_low_75", "lor_high_95", "lor_low_95")]
+    [(f"acquire_{rate / 1e6:.0f}_{start:.1f}ns", "cold", rate, (f"+ref_start={start}",))
+     for rate in ACQUISITION_RATES for start in ACQUISITION_STARTS]
+    + [(name, name, None, ()) for name in ("too_fast", "too_slow", "return_slower", "count_reads")]
+    + [(name, name, LOCKED_REFERENCE, ()) for name in (
+        "gap_in_trim", "never_returns", "residual_plus", "residual_minus", "return_phases",
+        "monitor_up_2", "monitor_down_2", "monitor_up_half", "monitor_down_half")]
+    + [(name, name, None, ()) for name in ("lor_high_75", "lor_low_75", "lor_high_95", "lor_low_95")]
 )
 
 

@@ -155,6 +155,10 @@ module tb_model;
     if (watch_periods) begin
       if (out_period > 1.1 * locked_period || out_period < 0.9 * locked_period) long_periods++;
       if (out_period < locked_period - allowed_short - 0.001) short_periods++;
+      if ((out_period > 1.1 * locked_period || out_period < locked_period - allowed_short - 0.001)
+          && long_periods + short_periods <= 8)
+        $display("note %s period %.4f ns against %.4f ns at %.4f us, step %0d, early %0d, late_first %0d",
+                 case_name, out_period, locked_period, $realtime / 1e3, step, dut.early, dut.late_first);
       if (magnitude(out_period / locked_period - 1.0) > worst_period_error)
         worst_period_error = magnitude(out_period / locked_period - 1.0);
     end
@@ -453,7 +457,19 @@ module tb_model;
     end
   endtask
 
-  // Monitor against a ring off its rate, injection blocked in the model
+  // Monitor against a ring off its rate
+  // The ring runs free at the wrong rate, and the frame flags are held as in
+  // lock (bb alternating, neither early nor late_first) so that only the
+  // monitor can see the error and the tracker neither drifts nor drops lock.
+  bit  flags_held;
+  bit  bb_alternate;
+  always @(posedge ref_in) bb_alternate <= ~bb_alternate;
+  always @(posedge flags_held) begin
+    force dut.bb = bb_alternate;
+    force dut.early = 1'b0;
+    force dut.late_first = 1'b0;
+  end
+
   int monitor_missed;
   int monitor_false;
   task automatic run_monitor(input real error);
@@ -463,9 +479,12 @@ module tb_model;
     check("lock", waited >= 0.0, "locked before the rate error");
     reg_write(ADDR_WINDOW, 16'd11);
     reg_write(ADDR_STATUS, 16'hffff);
+    flags_held = 1'b1;
     free_rate = 8.0 * fref * (1.0 + error);
     ref_cycles(4 * 2200);
     reg_read(ADDR_STATUS, status);
+    check("lock_held", lock == 1'b1 || status[STATUS_RATE_ERROR] == 1'b1,
+          $sformatf("lock %0d with rate_error %0d at the end", lock, status[STATUS_RATE_ERROR]));
     if (magnitude(error) > 0.01) begin
       check("flagged", status[STATUS_RATE_ERROR] == 1'b1,
             $sformatf("rate error %.1f %%, STATUS 0x%04h", 100.0 * error, status));

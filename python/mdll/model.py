@@ -18,7 +18,7 @@ EDGE_BANDS = (0, 7)
 EDGE_NAMES = ("lead", "timeout", "early_pump", "late_pump")
 TARGET_RATIO = 8
 REFERENCE_RANGE = (75e6, 95e6)
-COLD_REFERENCES = (75e6, 95e6)
+COLD_REFERENCES = (75e6, 80e6, 85e6, 90e6, 95e6)
 CASE_LIMIT = 1800
 
 
