@@ -62,7 +62,7 @@ package model_params;
   // Digit at one place of a name, -1 if none
   function automatic int digit(string name, int place);
     if (place >= name.len() || name[place] < "0" || name[place] > "9") return -1;
-    return int'(name[place] - "0");
+    return int'(name[place]) - 48;
   endfunction
 
   // Names carry one-digit indices: level_3, ring_b5_l2, lead_b7, trim_b0_p4

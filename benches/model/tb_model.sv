@@ -182,7 +182,7 @@ module tb_model;
   // Steps seen
   bit search_seen;
   bit lol_seen;
-  always @(step) if (step == STEP_SEARCH) search_seen = 1'b1;
+  always @(posedge ref_in) if (step == STEP_SEARCH) search_seen <= 1'b1;
   always @(posedge lol) lol_seen = 1'b1;
 
   function automatic real magnitude(real value);
