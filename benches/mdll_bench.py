@@ -904,13 +904,13 @@ def loop_figures(folder, corner, fref, preset):
 # logic bench: the real logic closed around the model at the typical corner's parameters
 LOGIC_PARAMETERS = spice.ROOT / "tests" / "cases" / "model_typical.txt"
 ACQUISITION_RATES = (75e6, 80e6, 85e6, 90e6, 95e6)
-ACQUISITION_STARTS = (10.0, 13.3, 16.7, 20.0)
+ACQUISITION_SHIFTS = (0.0, 3.3, 6.7, 10.0)
 # Cases that need lock before their event run at 75 MHz. The sweep's cold starts cover the
 # whole reference range, so a rate that never locks fails there once.
 LOCKED_REFERENCE = 75e6
 LOGIC_CASES = (
-    [(f"acquire_{rate / 1e6:.0f}_{start:.1f}ns", "cold", rate, (f"+ref_start={start}",))
-     for rate in ACQUISITION_RATES for start in ACQUISITION_STARTS]
+    [(f"acquire_{rate / 1e6:.0f}_{shift:.1f}ns", "cold", rate, (f"+ring_shift={shift}",))
+     for rate in ACQUISITION_RATES for shift in ACQUISITION_SHIFTS]
     + [(name, name, None, ()) for name in ("too_fast", "too_slow", "return_slower", "count_reads")]
     + [(name, name, LOCKED_REFERENCE, ()) for name in (
         "gap_in_trim", "never_returns", "residual_plus", "residual_minus", "return_phases",

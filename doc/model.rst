@@ -84,7 +84,8 @@ Benches
 -------
 
 The blocks bench prints ``loop_bw_mhz`` and ``lock_time_us``, the slowest cold start to lock over
-75, 80, 85, 90 and 95 MHz. A cold start that never locks leaves lock_time_us out, so its row fails.
+75, 80, 85, 90 and 95 MHz, each with the ring started at four phases against the reference. A
+cold start that never locks leaves lock_time_us out, so its row fails.
 
 The logic bench (``python3 benches/mdll_bench.py logic``) runs the cases below on the parameters
 in tests/cases/model_typical.txt, which ``scripts/model_case.py RUN_FOLDER`` writes from a
@@ -98,8 +99,9 @@ typical blocks run. Regenerate it after a block changes. Each case is one run of
    * - Case
      - Checks
    * - acquire_F_Sns
-     - Cold start at F MHz (75 to 95) with the first reference edge at S ns: the search step
-       runs, the kept band is slow, lock within 20 us, no cal_fail, lock held 400 cycles.
+     - Cold start at F MHz (75 to 95) with the ring's start S ns later than the bias alone
+       gives (0 to 10 ns, which moves its phase against the reference): the search step runs,
+       the kept band is slow, lock within 20 us, no cal_fail, lock held 400 cycles.
    * - too_fast, too_slow
      - Every band too fast (75 MHz) or too slow (95 MHz): cal_fail, pump held, no lock.
    * - gap_in_trim
@@ -145,9 +147,9 @@ Results
    * - loop_bw_mhz
      - 4.24 (band 7, 89 MHz, beta 0.259)
      - blocks bench, model fitted to schematic blocks
-   * - lock_time_us at 75 and 95 MHz
-     - 16.6 and 12.5
-     - same run
+   * - cold start to lock at 75, 90 and 95 MHz, slowest of four ring phases
+     - 16.6, 14.8 and 12.6 us
+     - logic bench cases, same parameters
    * - cold start at 80 and 85 MHz
      - no lock, cal_fail after the 400-frame acquisition limit
      - logic bench

@@ -10,7 +10,7 @@ module bias_model
   initial bias_ok = 1'b0;
 
   always @(posedge bias_en) begin
-    #(bias_start_s * 1e9);
+    #((bias_start_s + start_shift_s) * 1e9);
     if (bias_en) bias_ok = 1'b1;
   end
 

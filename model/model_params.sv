@@ -32,6 +32,9 @@ package model_params;
   real sampler_offset_s;
   real bias_start_s;
 
+  // bench setting, not from the file: extra start-up time that moves the ring's start
+  real start_shift_s = 0.0;
+
   bit loaded = 0;
 
   // Read "name value" lines; lines starting with # are comments

@@ -575,12 +575,13 @@ module tb_model;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "+case=NAME missing");
     void'($value$plusargs("fref=%f", fref));
     next_rise = 10.0;
-    void'($value$plusargs("ref_start=%f", next_rise));
+    if ($value$plusargs("ring_shift=%f", start_shift_s)) start_shift_s = start_shift_s * 1e-9;
     trace = $test$plusargs("trace");
     load(params_path);
     ref_period = 1e9 / fref;
     started = 1'b1;
-    $display("case %s at %.2f MHz, first reference edge at %.3f ns", case_name, fref / 1e6, next_rise);
+    $display("case %s at %.2f MHz, ring start %.3f ns later than the bias alone", case_name, fref / 1e6,
+             start_shift_s * 1e9);
 
     case (case_name)
       "cold": run_cold(fref);

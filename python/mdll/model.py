@@ -19,6 +19,7 @@ EDGE_NAMES = ("lead", "timeout", "early_pump", "late_pump")
 TARGET_RATIO = 8
 REFERENCE_RANGE = (75e6, 95e6)
 COLD_REFERENCES = (75e6, 80e6, 85e6, 90e6, 95e6)
+COLD_STARTS = (0.0, 3.3e-9, 6.7e-9, 10e-9)
 CASE_LIMIT = 1800
 
 
@@ -266,18 +267,30 @@ def write_params(params, path, title=()):
     return path
 
 
-def lock_time(params_path, references=COLD_REFERENCES, say=print):
-    """Slowest cold start to lock over the references, in seconds; None if one never locks."""
+def lock_time(params_path, references=COLD_REFERENCES, starts=COLD_STARTS, say=print):
+    """Slowest cold start to lock over the references and ring start shifts, in seconds.
+
+    None if any of them never locks.
+    """
     slowest = 0.0
+    locked = True
     for fref in references:
-        record = run_case(params_path, "cold", fref)
-        for name, ok, detail in record["checks"]:
-            say(f"model cold start at {fref / 1e6:.0f} MHz: {name} {'pass' if ok else 'fail'}, {detail}")
-        times = record["figures"].get("lock_time_us")
-        if not times:
-            return None
-        slowest = max(slowest, times[0] * 1e-6)
-    return slowest
+        times = []
+        for start in starts:
+            record = run_case(params_path, "cold", fref, [f"+ring_shift={start * 1e9:.4f}"])
+            failed = [f"{name} ({detail})" for name, ok, detail in record["checks"] if not ok]
+            found = record["figures"].get("lock_time_us")
+            if found:
+                times.append(found[0] * 1e-6)
+            else:
+                locked = False
+            if failed:
+                say(f"model cold start at {fref / 1e6:.0f} MHz, ring {start * 1e9:.1f} ns later, failed: "
+                    + "; ".join(failed))
+        cells = ", ".join(f"{value * 1e6:.2f}" for value in times) or "none"
+        say(f"model cold start at {fref / 1e6:.0f} MHz: lock after {cells} us over {len(starts)} ring start shifts")
+        slowest = max([slowest] + times)
+    return slowest if locked else None
 
 
 def phase_step(params, band, vctrl, trim, fref, step=100e-12, frames=40, settle=64):
