@@ -138,29 +138,46 @@ from four frames before the step to 40 after it.
 Results
 -------
 
+Every figure below comes from the model fitted to schematic blocks by a blocks bench run at
+that corner (runs outside CI, on this branch), and the logic bench figures from the typical
+case file.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Typical
-     - Run
-   * - loop_bw_mhz
-     - 4.24 (band 7, 89 MHz, beta 0.259)
-     - blocks bench, model fitted to schematic blocks
-   * - cold start to lock at 75, 90 and 95 MHz, slowest of four ring phases
-     - 16.6, 14.8 and 12.6 us
-     - logic bench cases, same parameters
-   * - cold start at 80 and 85 MHz
-     - no lock, cal_fail after the 400-frame acquisition limit
-     - logic bench
+     - Slow
+     - Fast
+   * - loop_bw_mhz (band, reference, beta at the widest)
+     - 4.24 (band 7, 89 MHz, 0.259)
+     - 2.77 (band 7, 84 MHz, 0.187)
+     - 6.02 (band 6, 94 MHz, 0.331)
+   * - cold starts that lock, of 20 (5 references, 4 ring phases)
+     - 12, slowest 16.6 us; none at 80 and 85 MHz
+     - none
+     - 6, slowest 15.6 us
+   * - lock_time_us
+     - not given
+     - not given
+     - not given
+
+From the loop bench's typical preset (band 5, 85 MHz, trim 16, vctrl set for a 200 ps error a
+frame), the model's frames alternate early and late_first and settle within 1 ps about 70 frames
+after injection comes on. The transistor loop run from the same kind of preset settled about
+65 frames after injection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic bench figure (typical)
+     - Value
+   * - failures
+     - 29: cold starts at 80 and 85 MHz (24 checks), the gap in the trim (3), periods around
+       a lost and returning reference (2)
    * - lor_periods
      - 3.61
-     - logic bench
    * - monitor_missed, monitor_false
      - 0, 0
-     - logic bench
-   * - failures
-     - 29
-     - logic bench
 
 Random jitter and the phase-noise budget are not part of this model yet.

@@ -19,5 +19,12 @@ that pumps nothing after an early one, or a search that keeps a band nearer the 
 help. The logic bench's cold starts sweep 75 to 95 MHz in 5 MHz steps and four start phases so
 that a fix is seen.
 
-The figures are from the model with the typical corner's parameters fitted by a blocks bench
-run on the schematic netlists (the logic bench's case file), outside CI.
+The other corners fail the other way round as well. At slow the detector sees a late frame for
+0.89 to 1.04 stage delays and an early one for only 0.17 to 0.29, so vctrl runs down from v_low
+at every reference and ring phase, as in the transistor loop run at slow. At fast a late frame
+counts only 0.05 to 0.09 stage delays against 0.74 to 0.78 for an early one, so early frames
+drive the ring past the target (1.15 ns against 1.33 ns at 75 MHz) and it never comes back;
+6 of the 20 cold starts lock.
+
+The figures are from the model with each corner's parameters fitted by a blocks bench run on
+the schematic netlists (at typical, the logic bench's case file), outside CI.
