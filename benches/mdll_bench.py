@@ -640,6 +640,7 @@ def trim_figures(corner, table, levels=WINDOW_LEVELS, record=None):
 
 
 def blocks():
+    """Every block bench at the corner and the model fitted to them; the model's parameters."""
     corner = spice.corner_from_environment()
     fref = REFERENCE[corner["name"]]
     say(f"blocks bench at {corner['name']}")
@@ -675,6 +676,7 @@ def blocks():
                             max(start["pump_settle_ns"], start["trim_settle_ns"]) * 1e-9, corner["vdd"],
                             MODEL_LEVELS[0])
     model_figures(corner, params)
+    return params
 
 
 # loop run in reference frames from reset
