@@ -176,7 +176,7 @@ after injection comes on. The transistor loop run from the same kind of preset s
      - 29: cold starts at 80 and 85 MHz (24 checks), the gap in the trim (3), periods around
        a lost and returning reference (2)
    * - lor_periods
-     - 3.61
+     - 3.11
    * - monitor_missed, monitor_false
      - 0, 0
 
