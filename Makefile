@@ -9,9 +9,10 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlists sim run test plots phase-noise clean
 
-all: netlists cosim
+all: netlists cosim model
 
 include rtl/rtl.mk
+include model/model.mk
 
 netlists: $(NETLISTS)
 
@@ -42,7 +43,7 @@ phase-noise: netlists
 	$(PYTHON) scripts/plots.py phase_noise build/runs/bench-typical/jitter doc/figures/phase_noise.png
 
 # unit tests, then sign-off of every configuration
-test: netlists cosim rtl-netlist
+test: netlists cosim rtl-netlist model
 	$(PYTHON) -m unittest discover -s tests -v
 	$(MAKE) rtl-test
 	status=0; \
