@@ -19,6 +19,12 @@ module pfd_model (
   always @(posedge ref_g) if (en) up = 1'b1;
   always @(posedge fb_g) if (en) dn = 1'b1;
 
+  // Clear while disabled, as the detector's enable pulls its state nodes low
+  always @(negedge en) begin
+    up = 1'b0;
+    dn = 1'b0;
+  end
+
   // Reset once both are high
   always @(posedge up or posedge dn) begin
     if (up && dn) begin

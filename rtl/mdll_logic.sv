@@ -34,6 +34,7 @@ module mdll_logic #(
 );
 
   localparam logic [12:0] EXPECTED = 13'd1 << (LOG2_WINDOW - 4'd2);
+  localparam logic [2:0]  ACQUIRE  = 3'd3;
 
   logic        ref_rst_n;
   logic        div32_rst_n;
@@ -75,6 +76,7 @@ module mdll_logic #(
   logic        rate_fault;
   logic        count_monitor;
   logic        count_opened;
+  logic        pump_hold;
 
   // Release reset per domain
   reset_sync ref_reset (
@@ -182,6 +184,16 @@ module mdll_logic #(
     .lor_arm             (lor_arm)
   );
 
+  // Hold the pump after wrong-way frames while the loop pulls in
+  pull_in acquisition (
+    .div8       (div8),
+    .rst_n      (rst_n),
+    .active     (step == ACQUIRE && sequence_pump_on),
+    .early      (early),
+    .late_first (late_first),
+    .hold       (pump_hold)
+  );
+
   // Offset trim
   trim_search trim_loop (
     .clk         (ref_clk),
@@ -273,7 +285,7 @@ module mdll_logic #(
   // The ref domain stands still without its reference, so the flag acts on
   // the outputs directly, and lock falls with it.
   assign inj_en  = sequence_inj_en && !lor;
-  assign pump_on = sequence_pump_on && !lor;
+  assign pump_on = sequence_pump_on && !pump_hold && !lor;
   assign lock    = locked && !lor;
 
 endmodule

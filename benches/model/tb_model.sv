@@ -171,6 +171,12 @@ module tb_model;
       $display("trace %.3f us vctrl %.4f step %0d band %0d trim %0d early %0d late_first %0d bb %0d lock %0d period %.4f",
                $realtime / 1e3, vctrl, step, band, trim, dut.early, dut.late_first, dut.bb, lock, out_period);
 
+  // Window trace on request, one line a window with the detector's enable
+  always @(posedge dut.fb_g)
+    if (trace)
+      $display("window %.4f us vctrl %.4f early %0d late_first %0d pump_on %0d",
+               $realtime / 1e3, vctrl, dut.early, dut.late_first, pump_on);
+
   // Time of the first lock after reset
   real lock_time;
   always @(posedge lock) if (lock_time < 0.0) lock_time = $realtime;

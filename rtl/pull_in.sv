@@ -1,0 +1,95 @@
+// Acquisition pump hold
+
+module pull_in #(
+  parameter int unsigned RUN_BITS   = 9,
+  parameter int unsigned FIRST_RUN  = 8,
+  parameter int unsigned RETRY_LOG2 = 3
+) (
+  input  logic div8,
+  input  logic rst_n,
+  input  logic active,
+  input  logic early,
+  input  logic late_first,
+  output logic hold
+);
+
+  localparam logic [RUN_BITS-1:0] RUN_FULL = '1;
+
+  logic                active_meta;
+  logic                running;
+  logic                slow;
+  logic                was_early;
+  logic                was_late;
+  logic                was_clean;
+  logic                clean;
+  logic                right_way;
+  logic                wrong_way;
+  logic [RUN_BITS-1:0] run;
+  logic [RUN_BITS-1:0] run_next;
+  logic [RUN_BITS-1:0] last_run;
+  logic                run_over;
+  logic                retry;
+
+  // Frames with the flag that matches the sign of the error pump the right way
+  assign clean     = !early && !late_first;
+  assign right_way = slow ? early : late_first;
+  assign wrong_way = slow ? late_first : early;
+
+  // Count the right-way run, and stop one frame short of the last run's length
+  // A run as long as the last one ends in a wrong-way frame, which would pump
+  // before its flag is read. Every eighth frame past that still pumps, so that
+  // a ring that sits one lead slow keeps moving.
+  assign run_next = !right_way ? '0 : (run == RUN_FULL ? run : run + 1'b1);
+  assign run_over = {1'b0, run_next} + (RUN_BITS+1)'(2) > {1'b0, last_run};
+  assign retry    = run_next[RETRY_LOG2-1:0] == '0;
+
+  // Carry the step across
+  always_ff @(negedge div8 or negedge rst_n) begin
+    if (!rst_n) begin
+      active_meta <= 1'b0;
+      running     <= 1'b0;
+    end else begin
+      active_meta <= active;
+      running     <= active_meta;
+    end
+  end
+
+  // Read the flags once a frame on the falling edge of div8
+  // That edge comes mid-frame, well after the window has set the flags and
+  // well before the next window, so the hold never cuts a detector pulse.
+  always_ff @(negedge div8 or negedge rst_n) begin
+    if (!rst_n) begin
+      slow      <= 1'b1;
+      was_early <= 1'b0;
+      was_late  <= 1'b0;
+      was_clean <= 1'b0;
+      run       <= '0;
+      last_run  <= RUN_BITS'(FIRST_RUN);
+      hold      <= 1'b0;
+    end else if (!running) begin
+      slow      <= 1'b1;
+      was_early <= 1'b0;
+      was_late  <= 1'b0;
+      was_clean <= 1'b0;
+      run       <= '0;
+      last_run  <= RUN_BITS'(FIRST_RUN);
+      hold      <= 1'b0;
+    end else begin
+      hold      <= wrong_way || (right_way && run_over && !retry);
+      was_early <= early;
+      was_late  <= late_first;
+      was_clean <= clean;
+      run       <= run_next;
+      if (!right_way && run != '0)
+        last_run <= run;
+
+      // Take the sign from the flags next to a frame with neither
+      // The search leaves the ring slow, so acquisition starts slow.
+      if ((was_clean && early) || (was_late && clean))
+        slow <= 1'b1;
+      else if ((was_clean && late_first) || (was_early && clean))
+        slow <= 1'b0;
+    end
+  end
+
+endmodule
