@@ -494,6 +494,40 @@ def pump_start(corner):
     }
 
 
+RESUME_TIMES = {"off": 200e-9, "on": 300e-9, "stop": 340e-9, "before": 20e-9}
+
+
+def pump_resume(corner):
+    """Return of the pump's currents after a hold, against their values before it."""
+    folder = spice.prepare(run_folder("pump_resume"), corner)
+    params = {"band": 0, "vc": VCTRL_HOLD, "ten": START_TIMES["enable"], "tcode": 2 * RESUME_TIMES["stop"],
+              "tstop": RESUME_TIMES["stop"], "code_from": START_CODES["from"], "code_to": START_CODES["from"],
+              "toff": RESUME_TIMES["off"], "ton": RESUME_TIMES["on"]}
+    started = time.time()
+    spice.run(DECKS / "pump_start.sp", folder, params)
+    data = measure.read_wrdata(folder / "pump_start.data")
+    t = data["time"]
+    if t[-1] < RESUME_TIMES["stop"] * 0.99:
+        raise BenchError("the pump resume run ended early")
+
+    # compare each current after the hold with its mean before it
+    cases = {"up": "v.xup_case.vsense#branch", "down": "v.xdn_case.vsense#branch",
+             "code 0": "v.xcode0.vsense#branch", "code 31": "v.xcode31.vsense#branch"}
+    before = {name: pump.window_mean(t, data[column], RESUME_TIMES["off"] - RESUME_TIMES["before"],
+                                     RESUME_TIMES["off"]) for name, column in cases.items()}
+    icp = (abs(before["up"]) + abs(before["down"])) / 2
+    trim_tolerance = TRIM_TOLERANCE * icp * REFERENCE[corner["name"]]
+    times = {}
+    for name, column in cases.items():
+        tolerance = PUMP_TOLERANCE * abs(before[name]) if name in ("up", "down") else trim_tolerance
+        held = pump.window_mean(t, data[column], RESUME_TIMES["on"] - RESUME_TIMES["before"], RESUME_TIMES["on"])
+        times[name] = pump.settling_time(t, data[column], RESUME_TIMES["on"], before[name], tolerance)
+        say(f"pump resume, {name}: {before[name] * 1e9:9.2f} nA before the hold, {held * 1e9:9.2f} nA held,"
+            f" back within {tolerance * 1e9:.2f} nA {times[name] * 1e9:.2f} ns after pump_on rose")
+    say(f"pump resume run took {time.time() - started:.0f} s wall and {t.size} time steps")
+    return {"pump_resume_ns": max(times.values()) * 1e9}
+
+
 HOLD_TIMES = {"pulse": 30e-9, "width": 10e-9, "stop": 70e-9}
 HOLD_CURRENT = 10e-6
 
@@ -899,7 +933,9 @@ def blocks():
     # pump start-up, hold and trim from block runs
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         start, hold = pool.submit(pump_start, corner), pool.submit(pump_hold, corner)
+        resume = pool.submit(pump_resume, corner)
         start, hold = start.result(), hold.result()
+        start.update(resume.result())
     zero = {}
     trim = trim_figures(corner, table, MODEL_LEVELS, zero)
     for name, value in {**start, **trim}.items():
@@ -1215,11 +1251,12 @@ def logic():
 
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
-    parser.add_argument("bench", choices=["blocks", "loop", "logic", "sampler", "tuning", "jitter"])
+    parser.add_argument("bench", choices=["blocks", "loop", "logic", "sampler", "tuning", "jitter", "pump_resume"])
     args = parser.parse_args()
     started = time.time()
     benches = {"blocks": blocks, "loop": loop, "logic": logic, "tuning": tuning,
-               "sampler": lambda: sampler(spice.corner_from_environment()), "jitter": jitter_alone}
+               "sampler": lambda: sampler(spice.corner_from_environment()), "jitter": jitter_alone,
+               "pump_resume": lambda: pump_resume(spice.corner_from_environment())}
     try:
         benches[args.bench]()
     except (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, BenchError) as error:

@@ -4,7 +4,7 @@ pump start-up from bias_en, every node from 0 V
 .include stdcells.spice
 
 * set bench defaults, params.spice overrides them
-.param band=0 vc=0.85 ten=20n tcode=200n tstop=280n code_from=16 code_to=15
+.param band=0 vc=0.85 ten=20n tcode=200n tstop=280n code_from=16 code_to=15 toff=1 ton=2
 .include params.spice
 
 .param bit(code, index)={vdd*(floor(code/pwr(2, index)) - 2*floor(code/pwr(2, index + 1)))}
@@ -15,16 +15,17 @@ vbench vdd_bench 0 {vdd}
 venable enable_level 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
 xenable enable_level 0 0 vdd_bench vdd_bench bias_en sky130_fd_sc_hd__buf_2
 vhold vc_level 0 {vc}
+von on_level 0 pwl(0 {vdd} {toff} {vdd} {toff + 100p} 0 {ton} 0 {ton + 100p} {vdd})
 
 * one bias cell, its ring load and one pump for each case
-.subckt pump_case vdd vdd_bench bias_en vc_level up_level dn_level t4 t3 t2 t1 t0 b2 b1 b0
+.subckt pump_case vdd vdd_bench on_level bias_en vc_level up_level dn_level t4 t3 t2 t1 t0 b2 b1 b0
 xbias vdd 0 bias_en ibias v_low bias
 xring_share ring_share ibias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 mult=1 m=1
 vring_share vdd ring_share 0
 xup up_level 0 0 vdd_bench vdd_bench up sky130_fd_sc_hd__buf_2
 xdn dn_level 0 0 vdd_bench vdd_bench dn sky130_fd_sc_hd__buf_2
-xon vdd_bench 0 0 vdd_bench vdd_bench pump_on sky130_fd_sc_hd__buf_2
+xon on_level 0 0 vdd_bench vdd_bench pump_on sky130_fd_sc_hd__buf_2
 xclamp 0 0 0 vdd_bench vdd_bench clamp sky130_fd_sc_hd__buf_2
 xtrim4 t4 0 0 vdd_bench vdd_bench trim4 sky130_fd_sc_hd__buf_2
 xtrim3 t3 0 0 vdd_bench vdd_bench trim3 sky130_fd_sc_hd__buf_2
@@ -53,11 +54,12 @@ vstep1 s1 0 pwl(0 {bit(code_from, 1)} {tcode} {bit(code_from, 1)} {tcode + 100p}
 vstep0 s0 0 pwl(0 {bit(code_from, 0)} {tcode} {bit(code_from, 0)} {tcode + 100p} {bit(code_to, 0)})
 
 * up and down held on at code 16, codes 0 and 31 idle, one code step
-xup_case vdd vdd_bench bias_en vc_level high low msb low low low low b2 b1 b0 pump_case
-xdn_case vdd vdd_bench bias_en vc_level low high msb low low low low b2 b1 b0 pump_case
-xcode0 vdd vdd_bench bias_en vc_level low low low low low low low b2 b1 b0 pump_case
-xcode31 vdd vdd_bench bias_en vc_level low low high high high high high b2 b1 b0 pump_case
-xstep vdd vdd_bench bias_en vc_level low low s4 s3 s2 s1 s0 b2 b1 b0 pump_case
+* pump_on is high throughout unless toff and ton set a hold
+xup_case vdd vdd_bench on_level bias_en vc_level high low msb low low low low b2 b1 b0 pump_case
+xdn_case vdd vdd_bench on_level bias_en vc_level low high msb low low low low b2 b1 b0 pump_case
+xcode0 vdd vdd_bench on_level bias_en vc_level low low low low low low low b2 b1 b0 pump_case
+xcode31 vdd vdd_bench on_level bias_en vc_level low low high high high high high b2 b1 b0 pump_case
+xstep vdd vdd_bench on_level bias_en vc_level low low s4 s3 s2 s1 s0 b2 b1 b0 pump_case
 
 * Damp trapezoidal ringing with xmu below 0.5, because each held vctrl is a stiff node
 * whose current would otherwise alternate between steps until the next breakpoint.
