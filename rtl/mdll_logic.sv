@@ -283,9 +283,10 @@ module mdll_logic #(
 
   // Hold the pump and stop injection from the div8 domain
   // The ref domain stands still without its reference, so the flag acts on
-  // the outputs directly, and lock falls with it.
+  // the outputs directly, and lock falls with it. The acquisition hold takes
+  // two frames to clear after the step, so the step gates it as well.
   assign inj_en  = sequence_inj_en && !lor;
-  assign pump_on = sequence_pump_on && !pump_hold && !lor;
+  assign pump_on = sequence_pump_on && !(pump_hold && step == ACQUIRE) && !lor;
   assign lock    = locked && !lor;
 
 endmodule

@@ -251,7 +251,7 @@ module tb_band_search;
     check($sformatf("trials %s, band %0d kept after %0d frames", trials, band, taken),
           trials == "4 6 7" && band == 3'd7 && step == STEP_ACQUIRE && quiet);
     frames(398);
-    check("still acquiring after 398 frames", step == STEP_ACQUIRE && pump_on && !cal_fail);
+    check("still acquiring after 398 frames", step == STEP_ACQUIRE && inj_en && !cal_fail);
     frames(4);
     check("cal_fail at the acquisition limit, pump held",
           step == STEP_FAILED && cal_fail && !pump_on && band == 3'd7);

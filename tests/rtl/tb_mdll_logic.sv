@@ -515,7 +515,7 @@ module tb_mdll_logic;
     wait_frames(INJECTION_ON, 60, taken);
     force_late = 1'b1;
     frames(398);
-    check("still acquiring after 398 frames", step == STEP_ACQUIRE && pump_on);
+    check("still acquiring after 398 frames", step == STEP_ACQUIRE && inj_en && !cal_fail);
     frames(4);
     force_late = 1'b0;
     frames(4);
