@@ -30,7 +30,7 @@ Blocks
      - Select counter on fb falling, window on state 7 while inj_en is high, div8 and div32.
    * - pfd
      - pfd_model.sv
-     - Tri-state detector with a 200 ps reset delay, enabled by pump_on.
+     - Tri-state detector with a 200 ps reset delay, cleared while pump_on is low.
    * - pump
      - pump_model.sv
      - Integrates Icp (up minus down), the trim current of the code and the leakage on C_int.
@@ -154,13 +154,18 @@ case file.
      - 2.77 (band 7, 84 MHz, 0.187)
      - 6.02 (band 6, 94 MHz, 0.331)
    * - cold starts that lock, of 20 (5 references, 4 ring phases)
-     - 12, slowest 16.6 us; none at 80 and 85 MHz
-     - none
-     - 6, slowest 15.6 us
+     - 20, slowest 16.21 us
+     - 7, none at 85 to 95 MHz
+     - 20, slowest 15.12 us
    * - lock_time_us
+     - 16.21
      - not given
-     - not given
-     - not given
+     - 15.12
+
+At slow every cold start pulls in the right way but runs into the 400-frame acquisition limit
+from 85 MHz up, because an early frame pumps only 0.17 to 0.29 stage delays there. With the
+slow corner's lead and early charge at 0.5 stage delays all 20 lock (design note "Acquisition
+that cannot pull in from a band 10% slow").
 
 From the loop bench's typical preset (band 5, 85 MHz, trim 16, vctrl set for a 200 ps error a
 frame), the model's frames alternate early and late_first and settle within 1 ps about 70 frames
@@ -173,8 +178,7 @@ after injection comes on. The transistor loop run from the same kind of preset s
    * - Logic bench figure (typical)
      - Value
    * - failures
-     - 29: cold starts at 80 and 85 MHz (24 checks), the gap in the trim (3), periods around
-       a lost and returning reference (2)
+     - 5: the gap in the trim (3), periods around a lost and returning reference (2)
    * - lor_periods
      - 3.11
    * - monitor_missed, monitor_false
