@@ -525,7 +525,8 @@ def pump_resume(corner):
         say(f"pump resume, {name}: {before[name] * 1e9:9.2f} nA before the hold, {held * 1e9:9.2f} nA held,"
             f" back within {tolerance * 1e9:.2f} nA {times[name] * 1e9:.2f} ns after pump_on rose")
     say(f"pump resume run took {time.time() - started:.0f} s wall and {t.size} time steps")
-    return {"pump_resume_ns": max(times.values()) * 1e9}
+    return {"pump_resume_ns": max(times["up"], times["down"]) * 1e9,
+            "trim_resume_ns": max(times["code 0"], times["code 31"]) * 1e9}
 
 
 HOLD_TIMES = {"pulse": 30e-9, "width": 10e-9, "stop": 70e-9}
