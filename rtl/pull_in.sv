@@ -1,9 +1,10 @@
 // Acquisition pump hold
 
 module pull_in #(
-  parameter int unsigned RUN_BITS   = 9,
-  parameter int unsigned FIRST_RUN  = 8,
-  parameter int unsigned RETRY_LOG2 = 3
+  parameter int unsigned RUN_BITS    = 9,
+  parameter int unsigned FIRST_RUN   = 8,
+  parameter int unsigned RETRY_LOG2  = 3,
+  parameter int unsigned TURN_FRAMES = 128
 ) (
   input  logic div8,
   input  logic rst_n,
@@ -13,22 +14,25 @@ module pull_in #(
   output logic hold
 );
 
+  localparam int unsigned TURN_BITS = $clog2(TURN_FRAMES);
   localparam logic [RUN_BITS-1:0] RUN_FULL = '1;
 
-  logic                active_meta;
-  logic                running;
-  logic                slow;
-  logic                was_early;
-  logic                was_late;
-  logic                was_clean;
-  logic                clean;
-  logic                right_way;
-  logic                wrong_way;
-  logic [RUN_BITS-1:0] run;
-  logic [RUN_BITS-1:0] run_next;
-  logic [RUN_BITS-1:0] last_run;
-  logic                run_over;
-  logic                retry;
+  logic                 active_meta;
+  logic                 running;
+  logic                 slow;
+  logic                 was_early;
+  logic                 was_late;
+  logic                 was_clean;
+  logic                 clean;
+  logic                 right_way;
+  logic                 wrong_way;
+  logic [RUN_BITS-1:0]  run;
+  logic [RUN_BITS-1:0]  run_next;
+  logic [RUN_BITS-1:0]  last_run;
+  logic                 run_over;
+  logic                 retry;
+  logic [TURN_BITS-1:0] wrong_run;
+  logic                 turn;
 
   // Frames with the flag that matches the sign of the error pump the right way
   assign clean     = !early && !late_first;
@@ -42,6 +46,13 @@ module pull_in #(
   assign run_next = !right_way ? '0 : (run == RUN_FULL ? run : run + 1'b1);
   assign run_over = {1'b0, run_next} + (RUN_BITS+1)'(2) > {1'b0, last_run};
   assign retry    = run_next[RETRY_LOG2-1:0] == '0;
+
+  // Turn the sign after 128 wrong-way frames in a row
+  // A slow ring crosses the late part of the frame by the error plus the
+  // timeout a frame, within 128 frames for any timeout over 52 ps, so a
+  // longer late run means a fast ring that no inside frame has shown. A
+  // wrong turn is undone by the next inside frame.
+  assign turn = wrong_way && wrong_run == TURN_BITS'(TURN_FRAMES - 1);
 
   // Carry the step across
   always_ff @(negedge div8 or negedge rst_n) begin
@@ -65,6 +76,7 @@ module pull_in #(
       was_clean <= 1'b0;
       run       <= '0;
       last_run  <= RUN_BITS'(FIRST_RUN);
+      wrong_run <= '0;
       hold      <= 1'b0;
     end else if (!running) begin
       slow      <= 1'b1;
@@ -73,6 +85,16 @@ module pull_in #(
       was_clean <= 1'b0;
       run       <= '0;
       last_run  <= RUN_BITS'(FIRST_RUN);
+      wrong_run <= '0;
+      hold      <= 1'b0;
+    end else if (turn) begin
+      slow      <= !slow;
+      was_early <= early;
+      was_late  <= late_first;
+      was_clean <= clean;
+      run       <= '0;
+      last_run  <= RUN_BITS'(FIRST_RUN);
+      wrong_run <= '0;
       hold      <= 1'b0;
     end else begin
       hold      <= wrong_way || (right_way && run_over && !retry);
@@ -80,6 +102,7 @@ module pull_in #(
       was_late  <= late_first;
       was_clean <= clean;
       run       <= run_next;
+      wrong_run <= wrong_way ? wrong_run + 1'b1 : '0;
       if (!right_way && run != '0)
         last_run <= run;
 

@@ -47,6 +47,10 @@ The logic holds the pump (pump_on low) in acquisition by the rule below, in rtl/
 * Past that point every eighth frame of the run still pumps. A ring that sits about one lead
   slow, where the reference hardly moves, still gets closer, and a reference walking back to
   the window after the target is reached gets few extra pulses.
+* After 128 wrong-way frames in a row the sign turns. A slow ring crosses the late part of the
+  frame within that for any timeout over 52 ps, so a longer late run can only come from a fast
+  ring that no inside frame has shown. Without this, one fast cold start of 72 stayed held in a
+  late run of about 190 frames.
 
 The flags are read, and the hold is moved, on the falling edge of div8. That edge comes mid-frame,
 so the hold never lands between ref_g and fb_g. A hold moved on the reference edge did, and the
@@ -85,6 +89,9 @@ Results
      - not given
      - 15.12
 
+A wider sweep, 75 to 95 MHz in 2.5 MHz steps and eight ring phases, locks 72 of 72 at typical
+(slowest 16.21 us) and 72 of 72 at fast (slowest 15.37 us).
+
 At slow every cold start now pulls in the right way, but too slowly. At 85 MHz the period came
 from 1.637 ns to 1.540 ns in the 400 frames, against a target of 1.471 ns. An early frame there
 pumps only 0.17 to 0.29 stage delays, which at beta 0.19 moves the frame by about 5 ps, and the
@@ -99,7 +106,7 @@ in the trim (3) and the periods around a lost and returning reference (2), as be
 
 The figures are from the model. Typical uses the logic bench's case file, and slow and fast use
 the parameters fitted by blocks bench runs at those corners on the schematic netlists. They come
-from runs outside CI: the cold-start sweeps acquire-model-typical, -slow and -fast, the logic
+from runs outside CI: the cold-start sweeps acquire-model-typical, -slow, -fast and -wide, the logic
 bench runs acquire-logic and, for the figure before the fix, one on the parent commit, and the
 pump bench's resume runs acquire-resume-typical, -slow and -fast (schematic). The slow results
 with a longer lead come from edited copies of the slow parameter file and are estimates.

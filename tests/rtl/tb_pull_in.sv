@@ -132,6 +132,19 @@ module tb_pull_in;
     check($sformatf("5 early frames and 4 retries pumped (%0d)", pumped_early), pumped_early == 9);
     check($sformatf("no late frame pumped (%0d)", pumped_late), pumped_late == 0);
 
+    // A late run longer than a slow ring allows turns the sign
+    $display("late run of 140 frames with no inside frame");
+    restart();
+    frames("EEE", 1);
+    clear_counts();
+    frames(repeat_flag("L", 140), 1);
+    check($sformatf("first late frame, then 7 and one retry after the turn pumped (%0d)", pumped_late),
+          pumped_late == 9);
+    clear_counts();
+    frames("IEEEE", 1);
+    check($sformatf("late then inside turns it slow again, every early frame pumped (%0d)", pumped_early),
+          pumped_early == 4);
+
     // Leaving acquisition drops the hold after the two-flop crossing
     $display("hold dropped on leaving acquisition");
     frames("LL", 1);
