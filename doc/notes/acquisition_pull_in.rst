@@ -101,12 +101,19 @@ all 20 slow cold starts lock, the slowest after 16.1 us. At 0.4 stage delays 15 
 lead at 0.5 and the timeout shortened to 0.7 stage delays (late charge 0.5), 19 lock. So the slow
 corner needs the longer lead, which is a ring change, and the logic alone does not reach it.
 
+In the transistor loop at typical, started from the loop bench's preset (band 5, 200 ps a frame
+slow), acquisition ended 66 frames after injection came on (1.061 us against 0.285 us), and lock
+came at 1.979 us with a static phase error of 19.6 ps, a spur of -36.7 dBc and a count of 32. That
+run had the hold without the 128-frame turn and the step's gate, neither of which can act in an
+acquisition of 66 frames.
+
 The logic bench's failures went from 29 to 5. Every cold start passes, and the 5 left are the gap
 in the trim (3) and the periods around a lost and returning reference (2), as before.
 
 The figures are from the model. Typical uses the logic bench's case file, and slow and fast use
 the parameters fitted by blocks bench runs at those corners on the schematic netlists. They come
 from runs outside CI: the cold-start sweeps acquire-model-typical, -slow, -fast and -wide, the logic
-bench runs acquire-logic and, for the figure before the fix, one on the parent commit, and the
-pump bench's resume runs acquire-resume-typical, -slow and -fast (schematic). The slow results
+bench runs acquire-logic and, for the figure before the fix, one on the parent commit, the pump
+bench's resume runs acquire-resume-typical, -slow and -fast (schematic), and the loop bench run
+acquire-loop (schematic, logic co-simulated). The slow results
 with a longer lead come from edited copies of the slow parameter file and are estimates.
