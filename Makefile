@@ -42,6 +42,11 @@ phase-noise: netlists
 	MDLL_CORNER=typical $(PYTHON) benches/mdll_bench.py jitter
 	$(PYTHON) scripts/plots.py phase_noise build/runs/bench-typical/jitter doc/figures/phase_noise.png
 
+# block benches at the crossings of slow and cold, fast and hot at 1.71 V, and passives
+# against transistors, outside CI
+crossings: netlists cosim rtl-netlist
+	bash scripts/crossings.sh
+
 # unit tests, then sign-off of every configuration
 test: netlists cosim rtl-netlist model
 	$(PYTHON) -m unittest discover -s tests -v

@@ -43,3 +43,36 @@ class Prepare(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Crossing(unittest.TestCase):
+    def corner(self, name):
+        told = {"MDLL_CORNER": name, "SIGNOFF_CORNER": "", "SIGNOFF_VDD": "", "SIGNOFF_TEMP": ""}
+        with mock.patch.dict(os.environ, told):
+            return spice.corner_from_environment()
+
+    def test_crossing_takes_like_corner(self):
+        print("checking that a crossing runs under its like corner", flush=True)
+        corner = self.corner("fast_hot_low")
+        self.assertEqual(corner["name"], "fast")
+        self.assertEqual(corner["crossing"], "fast_hot_low")
+        self.assertEqual((corner["process"], corner["vdd"], corner["temp"]), ("ff", 1.71, 125))
+        self.assertIn("* fast_hot_low", spice.header_text(corner))
+        self.assertIn(".temp 125", spice.header_text(corner))
+
+    def test_passives_cross_the_transistors(self):
+        print("checking that the passive crossings pair opposite corners", flush=True)
+        slow, fast = self.corner("slow_passives_low"), self.corner("fast_passives_high")
+        self.assertEqual((slow["process"], slow["res"], slow["cap"]), ("ss", "low", "low"))
+        self.assertEqual((fast["process"], fast["res"], fast["cap"]), ("ff", "high", "high"))
+
+    def test_limits_corner_is_unchanged(self):
+        print("checking that a corner of the limits has no crossing", flush=True)
+        corner = self.corner("slow")
+        self.assertNotIn("crossing", corner)
+        self.assertEqual(corner["temp"], 125)
+
+    def test_unknown_corner_fails(self):
+        print("checking that an unknown corner fails", flush=True)
+        with self.assertRaises(spice.SimulationError):
+            self.corner("nowhere")

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "mdll.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 CELL_DIR = ROOT / "build" / "cells"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 COMBINED = KIT / "libs.tech" / "combined"
@@ -40,13 +41,27 @@ def corners():
     return {entry["name"]: entry for entry in limits["corner"]}
 
 
+def crossings():
+    with open(CROSSINGS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["crossing"]}
+
+
 def corner_from_environment():
     """Corner of a signoff run, or the one named by MDLL_CORNER (default typical)."""
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("MDLL_CORNER", "typical")
     table = corners()
-    if name not in table:
-        raise SimulationError(f"unknown corner {name!r}; known: {', '.join(table)}")
-    corner = dict(table[name])
+    crossing = crossings() if name not in table else {}
+    if name in crossing:
+        # Run a crossing under the name of its like corner, so that the benches take that
+        # corner's reference and guesses; its own name stays in crossing.
+        corner = dict(crossing[name])
+        corner["crossing"] = corner.pop("name")
+        corner["name"] = corner.pop("like")
+    elif name in table:
+        corner = dict(table[name])
+    else:
+        raise SimulationError(f"unknown corner {name!r}; known: {', '.join([*table, *crossing])}")
     if os.environ.get("SIGNOFF_VDD"):
         corner["vdd"] = float(os.environ["SIGNOFF_VDD"])
     if os.environ.get("SIGNOFF_TEMP"):
@@ -61,7 +76,7 @@ def header_text(corner):
     rescap = {"typ": "typical", "high": "high", "low": "low"}
     fet = corner["process"]
     lines = [
-        f"* {corner['name']}",
+        f"* {corner.get('crossing', corner['name'])}",
         ".param MC_MM_SWITCH=0",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
