@@ -43,7 +43,7 @@ def run_folder(name):
 
 
 # ring speed guesses that size the time step and the plateaus; every run checks them afterwards
-RING_NOMINAL = {"typical": (480e6, 1200e6), "slow": (400e6, 980e6), "fast": (580e6, 1550e6)}
+RING_NOMINAL = {"typical": (480e6, 1200e6), "slow": (400e6, 980e6), "fast": (480e6, 1450e6)}
 STEPS_PER_CYCLE = 50
 PLATEAU_SETTLE_CYCLES = 1
 MEASURE_CYCLES = 4
@@ -198,8 +198,12 @@ EDGE_SIGNALS = {
     "samp_rise": ("v(samp)", True), "samp_fall": ("v(samp)", False),
     "early_rise": ("v(early)", True), "early_fall": ("v(early)", False),
     "late_first_rise": ("v(late_first)", True), "late_first_fall": ("v(late_first)", False),
+    "opening": ("v(xring.n3x)", False), "refan": ("v(xring.refan)", False),
 }
 SEQUENCE_KINDS = ("inside", "inside", "inside", "early", "late")
+
+# reference times after the opening, at the shaper's inputs, that bracket the early flag's set-up
+SETUP_OFFSETS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12)
 
 
 def edge_run(corner, band, vctrl, bias, name, points, stop, step):
@@ -267,7 +271,51 @@ def ring_edges(corner, band, rates, fref, bias):
         rise += TARGET_RATIO * period + follow
     placed = edge_run(corner, band, vctrl, bias, f"ring_placed_b{band}", points,
                       first + (len(SEQUENCE_KINDS) - 0.4) * TARGET_RATIO * period, step)
-    return vctrl, delay, edges, window_edges(placed, vdd)
+    placed = window_edges(placed, vdd)
+
+    # early flag's set-up from references placed about the opening
+    rows = placed["windows"][1:1 + len(SEQUENCE_KINDS)]
+    inside = [row for row, kind in zip(rows, SEQUENCE_KINDS) if kind == "inside"]
+    runs = [later["fb"] - row["fb"] - row["n1"] for row, later, kind in zip(rows, rows[1:], SEQUENCE_KINDS) if kind == "inside"]
+    rise_refan = measure.first_between(measure.crossings(probe["time"], probe["v(xring.refan)"], vdd / 2, False),
+                                       rise_ref, first + 4 * stage)
+    early_row = rows[SEQUENCE_KINDS.index("early")]
+    nearest = min(inside, key=lambda row: abs(row["rs"]))
+    plan = {"first": first, "delay": delay, "refan": rise_refan - rise_ref, "lead": -early_row["spe"],
+            "opening": float(np.median([row["opening"] for row in edges["windows"]])),
+            "ref_branch": nearest["n1"] - nearest["rs"], "fb_branch": nearest["own1"]}
+    if len(runs) < 2 or not np.all(np.isfinite(list(plan.values()) + runs)):
+        raise BenchError(f"band {band}: an edge that places the set-up run is missing")
+
+    # The ring is still settling from its DC point over the first frames, so the first pass takes
+    # the run from an injection to the next fb from the placed run and the second pass from the first.
+    first_pass = setup_run(corner, band, vctrl, bias, f"ring_setup_b{band}", plan, SETUP_OFFSETS,
+                           [runs[0]] + [runs[-1]] * (len(SETUP_OFFSETS) - 1), period, step)
+    trials = first_pass[1::2]
+    centre, _ = measure.flag_boundary([row["refan"] - row["opening"] for row in trials], [row["early"] for row in trials])
+    runs = [trial["fb"] - sync["fb"] - sync["n1"] for sync, trial in zip(first_pass[0::2], trials)]
+    second_pass = setup_run(corner, band, vctrl, bias, f"ring_setup2_b{band}", plan,
+                            [centre + offset / 2 for offset in SETUP_OFFSETS], runs, period, step)
+    return vctrl, delay, edges, placed, first_pass[1::2] + second_pass[1::2]
+
+
+def setup_run(corner, band, vctrl, bias, name, plan, offsets, runs, period, step):
+    """Pairs of windows: one whose reference puts the ring in step, one with refan an offset after the opening."""
+    vdd = corner["vdd"]
+    points = []
+    rise = plan["first"] - plan["delay"]
+    for offset, run in zip(offsets, runs):
+        points += pulse(rise, 4 * period, vdd)
+        trial = rise + plan["delay"] + plan["ref_branch"] + run
+        points += pulse(trial + plan["opening"] + offset - plan["refan"], 4 * period, vdd)
+        rise = trial + plan["fb_branch"] - plan["lead"] + max(offset, 0.0) + run - plan["delay"]
+    data = edge_run(corner, band, vctrl, bias, name, points,
+                    plan["first"] + (2 * len(offsets) - 0.4) * TARGET_RATIO * period, step)
+    windows = window_edges(data, vdd)["windows"][1:1 + 2 * len(offsets)]
+    if len(windows) < 2 * len(offsets) or not all(np.isfinite(row["refan"]) for row in windows[1::2]):
+        raise BenchError(f"band {band}: {name} holds {len(windows)} whole windows with a reference,"
+                         f" {2 * len(offsets)} expected")
+    return windows
 
 
 def window_edges(data, vdd):
@@ -292,7 +340,9 @@ def window_edges(data, vdd):
         rise = measure.first_between(fb, opening, closing)
         if not np.isfinite(rise):
             continue
-        row = {"open": opening - rise, "close": closing - rise, "fb": rise}
+        row = {"open": opening - rise, "close": closing - rise, "fb": rise,
+               "opening": measure.first_between(edges["opening"], rise - 5 * stage, rise) - rise,
+               "refan": measure.first_between(edges["refan"], rise - 8 * stage, closing + 2 * stage) - rise}
         for name in ("ref", "rs", "n1", "own1", "late", "ref_g", "fb_g", "inj", "own", "samp_rise", "samp_fall"):
             low = opening - (8 * stage if name in ("ref", "rs", "samp_rise") else 0)
             row[name] = measure.first_between(edges[name], low, closing + 2 * stage) - rise
@@ -329,7 +379,7 @@ def window_edges(data, vdd):
             "stray_flags": len(stray)}
 
 
-def report_edges(band, vctrl, delay, free, placed):
+def report_edges(band, vctrl, delay, free, placed, ladder):
     """Print every window and the figures of one band; return them."""
     stage = free["stage"]
     say(f"ring edges at band {band}, vctrl {vctrl:.3f} V, {1 / free['period'] / 1e6:.1f} MHz: stage delay"
@@ -358,6 +408,19 @@ def report_edges(band, vctrl, delay, free, placed):
     paths = [measure.path_term(row["n1"], row["ref_g"], row["own1"], row["fb_g"]) for row in inside]
     lead = -early[0]["spe"] / stage
     timeout = free["timeout"] / stage
+
+    # lead floor: ref branch less fb branch at lock, plus the early flag's set-up
+    offsets = [row["refan"] - row["opening"] for row in ladder]
+    say(f"  early flag with the reference after the opening by "
+        + ", ".join(f"{offset * 1e12:+.1f} ps: {row['early']}" for offset, row in sorted(zip(offsets, ladder), key=lambda pair: pair[0])))
+    boundary, resolution = measure.flag_boundary(offsets, [row["early"] for row in ladder])
+    setup = -boundary
+    # The reference branch speeds up once fbd has cut its pull-up, so take the window whose
+    # reference reached rs nearest the fb rise, as at lock.
+    nearest = min(inside, key=lambda row: abs(row["rs"]))
+    ref_branch = [nearest["n1"] - nearest["rs"]]
+    fb_branch = [nearest["own1"]]
+    floor = measure.lead_floor(ref_branch, fb_branch, setup)
     order = all(row["samp_rise"] < 0 and row["samp_fall"] > max(row["inj"], row["own"]) for row in rows)
     once = all(row["flag_changes"] <= 1 for record in (free, placed) for row in record["windows"])
     stray = free["stray_flags"] + placed["stray_flags"]
@@ -368,7 +431,11 @@ def report_edges(band, vctrl, delay, free, placed):
 
     say(f"  path term P {np.median(paths) * 1e12:+.1f} ps (inside windows {', '.join(f'{p * 1e12:+.1f}' for p in paths)});"
         f" replica match {free['match'] * 1e12:+.2f} ps")
-    say(f"  window lead {lead:.2f} stage delays; timeout {free['timeout'] * 1e12:.1f} ps ({timeout:.2f} stage delays);"
+    say(f"  window lead {lead:.2f} stage delays ({lead * stage * 1e12:.1f} ps), at least {floor * 1e12:.1f} ps"
+        f" ({floor / stage:.2f} stage delays): ref branch {ref_branch[0] * 1e12:.1f} ps with rs"
+        f" {nearest['rs'] * 1e12:+.1f} ps from fb, fb branch {fb_branch[0] * 1e12:.1f} ps, early flag set-up {setup * 1e12:+.1f} ps"
+        f" (found within {resolution * 1e12:.1f} ps)")
+    say(f"  timeout {free['timeout'] * 1e12:.1f} ps ({timeout:.2f} stage delays);"
         f" late frame with reference {late[0]['spe'] * 1e12:.1f} ps")
     say(f"  flags as placed: {landed}; samp spans fb, inj and own in every window: {order}")
     say(f"  flags change at most once a window cycle: {once}; changes outside window cycles: {stray};"
@@ -380,7 +447,7 @@ def report_edges(band, vctrl, delay, free, placed):
     if wrong:
         raise BenchError(f"band {band}: the sampler misread the edge order in {wrong} windows")
     return {"path_ps": np.median(paths) * 1e12, "match_ps": free["match"] * 1e12, "lead": lead, "timeout": timeout,
-            "runts": free["runts"] + placed["runts"]}
+            "lead_ps": lead * stage * 1e12, "timeout_ps": free["timeout"] * 1e12, "lead_floor_ps": floor * 1e12, "runts": free["runts"] + placed["runts"]}
 
 
 # bang-bang sampler: offset sweep and frame train with the corner's reference

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Five-stage starved ring with reference injection} -700 -760 0 0 0.6 0.6 {}
-T {Stage 1 passes fb outside the window and the shaped reference rs inside it. A replica of stage 1, driven by fb alone, gives the own edge for the detector, the sampler and the timeout.} -700 -700 0 0 0.28 0.28 {}
+T {Stage 1 passes fb outside the window and the shaped reference rs inside it. A replica of stage 1, driven by fb alone, gives the own edge for the detector and the sampler. Inside the window stage 1 also passes fbd, a slower copy of fb, so the ring's own edge passes about half a stage delay late when no reference comes.} -700 -700 0 0 0.28 0.28 {}
 T {Every stage node drives one isolation inverter, so no node carries a load that switches only in the window cycle.} -700 -670 0 0 0.28 0.28 {}
 C {iopin.sym} -700 -580 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -550 0 0 {name=p2 lab=vss}
@@ -60,8 +60,7 @@ C {lab_pin.sym} -80 -70 0 0 {name=l26 lab=vss}
 C {lab_pin.sym} -80 -50 0 0 {name=l27 lab=vp}
 C {lab_pin.sym} -80 -30 0 0 {name=l28 lab=vn}
 C {lab_pin.sym} -80 10 0 0 {name=l29 lab=rs}
-C {lab_pin.sym} -80 30 0 0 {name=l30 lab=rsx}
-C {lab_pin.sym} -80 50 0 0 {name=l31 lab=tim}
+C {lab_pin.sym} -80 50 0 0 {name=l31 lab=fbd}
 C {lab_pin.sym} -80 70 0 0 {name=l32 lab=win}
 C {lab_pin.sym} -80 90 0 0 {name=l33 lab=winn}
 N 80 -90 150 -90 {lab=n1}
@@ -217,8 +216,7 @@ C {lab_pin.sym} -80 1550 0 0 {name=l122 lab=vp}
 C {lab_pin.sym} -80 1570 0 0 {name=l123 lab=vn}
 C {lab_pin.sym} -80 1590 0 0 {name=l124 lab=fb}
 C {lab_pin.sym} -80 1610 0 0 {name=l125 lab=vss}
-C {lab_pin.sym} -80 1630 0 0 {name=l126 lab=vss}
-C {lab_pin.sym} -80 1650 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} -80 1650 0 0 {name=l127 lab=fbd}
 C {lab_pin.sym} -80 1670 0 0 {name=l128 lab=vss}
 C {lab_pin.sym} -80 1690 0 0 {name=l129 lab=vdd}
 N 80 1510 150 1510 {lab=own1}
@@ -265,28 +263,26 @@ C {lab_pin.sym} 1320 1560 0 0 {name=l505 lab=vss}
 C {lab_pin.sym} 1320 1580 0 0 {name=l506 lab=ownn}
 C {lab_pin.sym} 1480 1540 0 1 {name=l507 lab=own}
 T {polarity: as inj} 1330 1600 0 0 0.2 0.2 {}
-T {timeout: the own edge has fallen inside the window; the same detector hangs on n1 so both nodes match} -300 1980 0 0 0.3 0.3 {}
-C {ring_timer.sym} 200 2100 0 0 {name=xtimer}
-C {lab_pin.sym} 120 2070 0 0 {name=l157 lab=vdd}
-C {lab_pin.sym} 120 2090 0 0 {name=l158 lab=vss}
-C {lab_pin.sym} 120 2110 0 0 {name=l159 lab=own1}
-C {lab_pin.sym} 120 2130 0 0 {name=l160 lab=win}
-C {lab_pin.sym} 120 2150 0 0 {name=l306 lab=winn}
-C {lab_pin.sym} 280 2070 0 1 {name=l161 lab=tim}
-C {ring_timer.sym} 500 2100 0 0 {name=xtimerdummy}
-C {lab_pin.sym} 420 2070 0 0 {name=l162 lab=vdd}
-C {lab_pin.sym} 420 2090 0 0 {name=l163 lab=vss}
-C {lab_pin.sym} 420 2110 0 0 {name=l164 lab=n1}
-C {lab_pin.sym} 420 2130 0 0 {name=l165 lab=win}
-C {lab_pin.sym} 420 2150 0 0 {name=l307 lab=winn}
-N 580 2070 640 2070 {lab=timdummy}
-N 640 2070 640 2120 {lab=timdummy}
-N 640 2120 720 2120 {lab=timdummy}
-C {ring_not8.sym} 800 2100 0 0 {name=xtimload}
-C {lab_pin.sym} 720 2080 0 0 {name=l166 lab=vdd}
-C {lab_pin.sym} 720 2100 0 0 {name=l167 lab=vss}
-C {lab_pin.sym} 880 2080 0 1 {name=l168 lab=timload}
-T {matching: the gate load on tim} 730 2140 0 0 0.2 0.2 {}
+T {timeout: fbd follows n4 through a stage with fewer starve units, with its own band bank, so it lags fb by a share of the stage delay at every band and corner} -300 1980 0 0 0.3 0.3 {}
+C {ring_invt.sym} 200 2100 0 0 {name=xstage5c}
+C {lab_pin.sym} 120 2060 0 0 {name=l157 lab=vdd}
+C {lab_pin.sym} 120 2080 0 0 {name=l158 lab=vss}
+C {lab_pin.sym} 120 2100 0 0 {name=l159 lab=vp}
+C {lab_pin.sym} 120 2120 0 0 {name=l160 lab=vn}
+C {lab_pin.sym} 120 2140 0 0 {name=l306 lab=n4}
+N 280 2060 320 2060 {lab=fbd}
+N 320 2030 320 2060 {lab=fbd}
+N 320 2030 680 2030 {lab=fbd}
+N 680 2030 680 2060 {lab=fbd}
+N 640 2060 680 2060 {lab=fbd}
+C {lab_wire.sym} 400 2030 0 0 {name=l161 lab=fbd}
+T {timing: 13 of 23 starve units set the lag} 130 2170 0 0 0.2 0.2 {}
+C {ring_band.sym} 560 2090 0 0 {name=xband7}
+C {lab_pin.sym} 480 2060 0 0 {name=l162 lab=vss}
+C {lab_pin.sym} 480 2080 0 0 {name=l163 lab=bandn2}
+C {lab_pin.sym} 480 2100 0 0 {name=l164 lab=bandn1}
+C {lab_pin.sym} 480 2120 0 0 {name=l165 lab=bandn0}
+T {tracking: the same bank as a node} 490 2150 0 0 0.2 0.2 {}
 T {window: count8 while n2 is low and n1 or the replica is high, so it opens after n1 has risen and closes on the later of the two falls} -300 2260 0 0 0.3 0.3 {}
 C {ring_nand2.sym} 200 2400 0 0 {name=xwincond}
 C {lab_pin.sym} 120 2370 0 0 {name=l169 lab=vdd}
@@ -386,6 +382,12 @@ C {lab_pin.sym} 1120 3080 0 0 {name=l223 lab=vss}
 C {lab_pin.sym} 1120 3100 0 0 {name=l224 lab=rs}
 C {lab_pin.sym} 1280 3060 0 1 {name=l225 lab=rsload}
 T {lead: fixed load slows rs most where the band caps are off} 1130 3120 0 0 0.2 0.2 {}
+C {ring_not8.sym} 1200 3200 0 0 {name=xrsload2}
+C {lab_pin.sym} 1120 3180 0 0 {name=l166 lab=vdd}
+C {lab_pin.sym} 1120 3200 0 0 {name=l167 lab=vss}
+C {lab_pin.sym} 1120 3220 0 0 {name=l168 lab=rs}
+C {lab_pin.sym} 1280 3180 0 1 {name=l307 lab=rsload2}
+T {lead: the same input as the fbd stage puts on n4} 1130 3240 0 0 0.2 0.2 {}
 C {ring_iso.sym} 1500 3080 0 0 {name=xisors}
 C {lab_pin.sym} 1420 3060 0 0 {name=l226 lab=vdd}
 C {lab_pin.sym} 1420 3080 0 0 {name=l227 lab=vss}
@@ -420,11 +422,19 @@ T {matching: same gates as ref_g} 430 3640 0 0 0.2 0.2 {}
 C {ring_late.sym} 900 3420 0 0 {name=xlate}
 C {lab_pin.sym} 820 3380 0 0 {name=l244 lab=vdd}
 C {lab_pin.sym} 820 3400 0 0 {name=l245 lab=vss}
-C {lab_pin.sym} 820 3420 0 0 {name=l246 lab=tim}
+C {lab_pin.sym} 820 3420 0 0 {name=l246 lab=n1x}
 C {lab_pin.sym} 820 3440 0 0 {name=l247 lab=rsx}
 C {lab_pin.sym} 820 3460 0 0 {name=l248 lab=fwin}
 N 980 3380 1100 3380 {lab=late}
 C {lab_pin.sym} 1100 3380 0 1 {name=l249 lab=late}
+C {ring_nand3.sym} 1400 3420 0 0 {name=xlatedummy}
+C {lab_pin.sym} 1320 3380 0 0 {name=l508 lab=vdd}
+C {lab_pin.sym} 1320 3400 0 0 {name=l509 lab=vss}
+C {lab_pin.sym} 1320 3420 0 0 {name=l510 lab=own1x}
+C {lab_pin.sym} 1320 3440 0 0 {name=l511 lab=vss}
+C {lab_pin.sym} 1320 3460 0 0 {name=l512 lab=vss}
+C {lab_pin.sym} 1480 3380 0 1 {name=l513 lab=latedummy}
+T {matching: the late latch's load on n1x} 1330 3490 0 0 0.2 0.2 {}
 C {ring_flags.sym} 900 3660 0 0 {name=xflags}
 C {lab_pin.sym} 820 3610 0 0 {name=l250 lab=vdd}
 C {lab_pin.sym} 820 3630 0 0 {name=l251 lab=vss}
@@ -461,8 +471,8 @@ C {lab_pin.sym} 700 3970 0 1 {name=l273 lab=vss}
 C {capa.sym} 850 3940 0 0 {name=C8 m=1 value="'wire_load*2f'" footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 850 3910 0 1 {name=l274 lab=rs}
 C {lab_pin.sym} 850 3970 0 1 {name=l275 lab=vss}
-C {capa.sym} 1000 3940 0 0 {name=C9 m=1 value="'wire_load*2f'" footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1000 3910 0 1 {name=l276 lab=tim}
+C {capa.sym} 1000 3940 0 0 {name=C9 m=1 value="'wire_load*3f'" footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1000 3910 0 1 {name=l276 lab=fbd}
 C {lab_pin.sym} 1000 3970 0 1 {name=l277 lab=vss}
 C {capa.sym} 1150 3940 0 0 {name=C10 m=1 value="'wire_load*4f'" footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1150 3910 0 1 {name=l278 lab=win}

@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {Late latch} -400 -260 0 0 0.4 0.4 {}
-T {Set when the timeout passes before the shaped reference, held until the fine window closes} -400 -220 0 0 0.22 0.22 {}
+T {Set when n1 falls inside the fine window before the shaped reference rises, held until the fine window closes} -400 -220 0 0 0.22 0.22 {}
 C {iopin.sym} -400 -140 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -110 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 0 0 0 {name=p3 lab=tim}
+C {ipin.sym} -400 0 0 0 {name=p3 lab=fell}
 C {ipin.sym} -400 20 0 0 {name=p4 lab=rsx}
 C {ipin.sym} -400 40 0 0 {name=p5 lab=fwin}
 C {opin.sym} 600 -30 0 0 {name=p6 lab=late}
@@ -17,7 +17,7 @@ C {lab_pin.sym} -400 -110 0 1 {name=l2 lab=vss}
 C {ring_nand3.sym} 0 0 0 0 {name=xset}
 C {lab_pin.sym} -80 -40 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} -80 -20 0 0 {name=l4 lab=vss}
-N -400 0 -80 0 {lab=tim}
+N -400 0 -80 0 {lab=fell}
 N -400 20 -80 20 {lab=rsx}
 N -400 40 -80 40 {lab=fwin}
 T {timing: any input low blocks the set} -60 70 0 0 0.2 0.2 {}

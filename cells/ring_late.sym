@@ -14,9 +14,9 @@ T {vdd} -55 -46 0 0 0.15 0.15 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=vss dir=inout}
 L 4 -80 -20 -60 -20 {}
 T {vss} -55 -26 0 0 0.15 0.15 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=tim dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=fell dir=in}
 L 4 -80 0 -60 0 {}
-T {tim} -55 -6 0 0 0.15 0.15 {}
+T {fell} -55 -6 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=rsx dir=in}
 L 4 -80 20 -60 20 {}
 T {rsx} -55 14 0 0 0.15 0.15 {}

@@ -6,20 +6,18 @@ S {}
 E {}
 T {Injection mux} -440 -560 0 0 0.4 0.4 {}
 T {Two mirrored starved branches share the starve pair. The enables sit next to vpi and n1, so a disabled branch never hangs its inner node on n1.} -440 -520 0 0 0.22 0.22 {}
-T {The fb branch passes outside the window, the shaped reference rs inside it. The late pull-down passes when the replica's own edge has fallen and rs has not risen.} -440 -490 0 0 0.22 0.22 {}
+T {The fb branch passes outside the window, the shaped reference rs inside it. Inside the window a third branch passes fbd, a slower copy of fb. rs and fbd both cut the pull-up and share the starve pair, so the first of the two passes.} -440 -490 0 0 0.22 0.22 {}
 C {iopin.sym} -440 -420 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -440 300 0 0 {name=p2 lab=vss}
 C {ipin.sym} -440 -360 0 0 {name=p3 lab=vp}
 C {ipin.sym} -440 220 0 0 {name=p4 lab=vn}
 C {ipin.sym} -440 -120 0 0 {name=p5 lab=fb}
 C {ipin.sym} -440 -40 0 0 {name=p6 lab=rs}
-C {ipin.sym} -440 360 0 0 {name=p7 lab=rsx}
-C {ipin.sym} -440 400 0 0 {name=p8 lab=tim}
+C {ipin.sym} -440 400 0 0 {name=p8 lab=fbd}
 C {ipin.sym} -440 440 0 0 {name=p9 lab=win}
 C {ipin.sym} -440 480 0 0 {name=p10 lab=winn}
 C {opin.sym} 960 -100 0 0 {name=p11 lab=n1}
-C {lab_pin.sym} -440 360 0 1 {name=l1 lab=rsx}
-C {lab_pin.sym} -440 400 0 1 {name=l2 lab=tim}
+C {lab_pin.sym} -440 400 0 1 {name=l2 lab=fbd}
 C {lab_pin.sym} -440 440 0 1 {name=l3 lab=win}
 C {lab_pin.sym} -440 480 0 1 {name=l4 lab=winn}
 N -440 -420 220 -420 {lab=vdd}
@@ -27,10 +25,15 @@ N 220 -420 220 -390 {lab=vdd}
 N -440 -360 200 -360 {lab=vp}
 N 220 -330 220 -300 {lab=vpi}
 N 20 -300 420 -300 {lab=vpi}
-N 20 -300 20 -270 {lab=vpi}
 N 420 -300 420 -270 {lab=vpi}
+N 420 -210 520 -210 {lab=pr}
+N 520 -280 520 -210 {lab=pr}
+N 520 -280 620 -280 {lab=pr}
+N 620 -280 620 -270 {lab=pr}
+N 620 -210 620 -190 {lab=pq}
+N 420 -190 620 -190 {lab=pq}
+N 20 -300 20 -270 {lab=vpi}
 N 20 -210 20 -190 {lab=pf}
-N 420 -210 420 -190 {lab=pr}
 N 20 -130 20 -70 {lab=n1}
 N 420 -130 420 -100 {lab=n1}
 N 420 -100 420 -70 {lab=n1}
@@ -44,9 +47,10 @@ N 20 100 420 100 {lab=vni}
 N 220 100 220 190 {lab=vni}
 N -440 220 200 220 {lab=vn}
 N 220 250 220 300 {lab=vss}
-N -440 300 620 300 {lab=vss}
+N -440 300 220 300 {lab=vss}
 N 620 -10 620 10 {lab=la}
-N 620 70 620 300 {lab=vss}
+N 620 70 620 100 {lab=vni}
+N 420 100 620 100 {lab=vni}
 N -440 -120 -60 -120 {lab=fb}
 N -60 -160 -60 40 {lab=fb}
 N -60 -160 -20 -160 {lab=fb}
@@ -87,6 +91,13 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 -160 0 1 {name=l11 lab=vdd}
 T {matching: mirror of the fb branch} 460 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 0 {name=MRP3 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 580 -240 0 0 {name=l26 lab=fbd}
+C {lab_pin.sym} 620 -240 0 1 {name=l27 lab=vdd}
+T {timeout: fbd lets go of n1 when the late edge passes; next to rs, so only one node hangs on n1} 660 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MFN2 W=4.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -120,19 +131,19 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 40 0 1 {name=l17 lab=vss}
 T {matching: mirror of the fb branch} 460 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -40 0 0 {name=MLN1 W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -40 0 0 {name=MLF W=4.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 580 -40 0 0 {name=l18 lab=tim}
+C {lab_pin.sym} 580 -40 0 0 {name=l18 lab=fbd}
 C {lab_pin.sym} 620 -40 0 1 {name=l19 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 40 0 0 {name=MLN2 W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 40 0 0 {name=MLW W=4.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 580 40 0 0 {name=l20 lab=rsx}
+C {lab_pin.sym} 580 40 0 0 {name=l20 lab=win}
 C {lab_pin.sym} 620 40 0 1 {name=l21 lab=vss}
-T {timeout: unstarved, overrides the rs pull-up} 660 0 0 0 0.2 0.2 {}
+T {timeout: same stack as the fb branch, so a late edge falls like the own edge} 660 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MSN W=1 L=0.3 nf=1 mult=23 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

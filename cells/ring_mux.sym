@@ -26,12 +26,9 @@ T {fb} -55 -16 0 0 0.15 0.15 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=rs dir=in}
 L 4 -80 10 -60 10 {}
 T {rs} -55 4 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=rsx dir=in}
-L 4 -80 30 -60 30 {}
-T {rsx} -55 24 0 0 0.15 0.15 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=tim dir=in}
+B 5 -82.5 47.5 -77.5 52.5 {name=fbd dir=in}
 L 4 -80 50 -60 50 {}
-T {tim} -55 44 0 0 0.15 0.15 {}
+T {fbd} -55 44 0 0 0.15 0.15 {}
 B 5 -82.5 67.5 -77.5 72.5 {name=win dir=in}
 L 4 -80 70 -60 70 {}
 T {win} -55 64 0 0 0.15 0.15 {}

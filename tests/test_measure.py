@@ -11,8 +11,10 @@ from mdll.measure import (
     crossings,
     edges_between,
     first_between,
+    flag_boundary,
     frequency,
     injected_edges,
+    lead_floor,
     path_term,
     periods,
     phase_settled,
@@ -486,3 +488,65 @@ class ReplicaError(unittest.TestCase):
     def test_bad_guard(self):
         with self.assertRaises(MeasurementError):
             replica_error(self.fb, self.n1, self.own, self.windows, 0)
+
+
+class FlagBoundaryTest(unittest.TestCase):
+    def test_boundary_between_set_and_clear(self):
+        print("flag boundary: set up to -10 ps, clear from +10 ps")
+        boundary, step = flag_boundary(np.array([-30, -10, 10, 30]) * PS, [1, 1, 0, 0])
+        self.assertAlmostEqual(boundary / PS, 0.0, places=6)
+        self.assertAlmostEqual(step / PS, 20.0, places=6)
+        boundary, step = flag_boundary(np.array([-30, -20, -10, 0]) * PS, [1, 1, 1, 0])
+        self.assertAlmostEqual(boundary / PS, -5.0, places=6)
+        self.assertAlmostEqual(step / PS, 10.0, places=6)
+
+    def test_order_of_windows_does_not_matter(self):
+        print("flag boundary: windows in either order")
+        forward = flag_boundary(np.array([-24, -12, 12, 24]) * PS, [1, 1, 0, 0])
+        backward = flag_boundary(np.array([24, 12, -12, -24]) * PS, [0, 0, 1, 1])
+        self.assertEqual(forward, backward)
+
+    def test_overlap_gives_its_middle(self):
+        print("flag boundary: a set window after a clear one")
+        boundary, step = flag_boundary(np.array([-20, -5, 5, 20]) * PS, [1, 0, 1, 0])
+        self.assertAlmostEqual(boundary / PS, 0.0, places=6)
+        self.assertAlmostEqual(step / PS, 10.0, places=6)
+
+    def test_no_straddle_fails(self):
+        print("flag boundary: every window set, or every window clear, fails")
+        with self.assertRaises(MeasurementError):
+            flag_boundary(np.array([-20, -10, 0]) * PS, [1, 1, 1])
+        with self.assertRaises(MeasurementError):
+            flag_boundary(np.array([-20, -10, 0]) * PS, [0, 0, 0])
+
+    def test_garbled_input_fails(self):
+        print("flag boundary: missing offsets, unequal lengths and odd flags fail")
+        with self.assertRaises(MeasurementError):
+            flag_boundary(np.array([-20, np.nan, 0]) * PS, [1, 0, 0])
+        with self.assertRaises(MeasurementError):
+            flag_boundary(np.array([-20, 0]) * PS, [1, 0, 0])
+        with self.assertRaises(MeasurementError):
+            flag_boundary(np.array([-20, 0]) * PS, [1, 2])
+
+
+class LeadFloorTest(unittest.TestCase):
+    def test_known_floor(self):
+        print("lead floor: ref branch 30 ps slower, set-up 8 ps")
+        floor = lead_floor(np.array([130, 131, 129]) * PS, np.array([100, 100, 100]) * PS, 8 * PS)
+        self.assertAlmostEqual(floor / PS, 38.0, places=6)
+
+    def test_faster_ref_branch_lowers_the_floor(self):
+        print("lead floor: the sign of the branch difference")
+        slower = lead_floor(np.array([120]) * PS, np.array([100]) * PS, 0.0)
+        faster = lead_floor(np.array([100]) * PS, np.array([120]) * PS, 0.0)
+        self.assertAlmostEqual(slower / PS, 20.0, places=6)
+        self.assertAlmostEqual(faster / PS, -20.0, places=6)
+
+    def test_missing_delay_fails(self):
+        print("lead floor: a missing delay or set-up fails")
+        with self.assertRaises(MeasurementError):
+            lead_floor(np.array([120, np.nan]) * PS, np.array([100, 100]) * PS, 0.0)
+        with self.assertRaises(MeasurementError):
+            lead_floor(np.array([120]) * PS, np.array([100]) * PS, float("nan"))
+        with self.assertRaises(MeasurementError):
+            lead_floor(np.array([]), np.array([]), 0.0)

@@ -1,30 +1,31 @@
 Timeout longer than its budget
 ==============================
 
-The repaired ring starts its timeout from the replica of stage 1, so a late window passes the
-ring's own edge after a fixed chain: a high-threshold detector on the replica node, a gate
-that opens only inside the window, a driver and the unstarved late pull-down of stage 1. The
-chain tracks the band through the replica's own edge, but its gates do not scale with the
-stage delay. The plan allows at most 0.8 stage delays (0.7 is the target), and the first ring
-measured up to 1.34.
+The first repaired ring started its timeout from the replica of stage 1, so a late window
+passed the ring's own edge after a fixed chain: a high-threshold detector on the replica node,
+a gate that opened only inside the window, a driver and an unstarved late pull-down on n1. The
+chain tracked the band through the replica's own edge, but its gates did not scale with the
+stage delay. At slow, band 7 and 0.78 V it took 181 ps after the replica's edge (66, 38, 40
+and 41 ps for its four steps), and the blocks bench measured 1.04 and 0.99 stage delays at
+typical, 1.11 and 1.44 at slow and 0.60 and 0.74 at fast (bands 0 and 7). The plan allows at
+most 0.8 (0.7 is the target).
 
-The detector was a nor gate first, then an inverter with a weak pull-down, then a dynamic node
-with an lvt pull-up and a long reset device. At slow, band 7 and 0.78 V, the chain then took
-222 ps from the replica's edge to n1's fall: 52 ps to the detector node, 72 ps through the
-window nand, 55 ps through the driver and 44 ps through the late pull-down. The nand's stack
-was 2 um wide against an 8 um driver. With a 5 um stack and small restore devices in the nand
-and the driver, the same chain takes 181 ps (66, 38, 40 and 41 ps), and the ring is not slower,
-since only the detector's input loads the replica and n1.
+A chain that starts after the own edge cannot be made short enough. The replica node falls
+over about two stage delays, and at slow the gates that sense it are slow, so any detector
+on it fires well after its midpoint.
 
-The timeout is now 149.9 and 142.5 ps at typical (1.06 and 1.01 stage delays at bands 0 and 7),
-192.8 and 180.5 ps at slow (1.11 and 1.43) and 97.1 and 93.6 ps at fast (0.60 and 0.74). Slow,
-band 7 is still above the first ring's worst case, and only the fast corner meets the 0.8 budget.
+The timeout now starts from n4, one stage before fb. A third ring stage on n4 drives fbd, a
+copy of fb with its own band bank and 13 of the 23 starve units, so fbd lags fb by a share of
+the stage delay at every band, vctrl and corner. Inside the window stage 1 has a third branch
+for fbd, with the same stack as the fb branch, on the shared starve pair. fbd also cuts the
+pull-up of the reference branch, next to the rs device, so that only one small node hangs on
+n1. A late edge therefore falls like the own edge, delayed by fbd's lag, and a reference that
+has already started n1 gains nothing from fbd because both branches share one starve current.
+The late latch is now set by n1 falling inside the fine window (n1x) while rs is still low,
+and a copy of its input hangs on the replica's n1x to keep the detector's gates equal.
 
-This is open. A wider lvt detector device saves another 19 ps at slow, band 7, but it loads n1
-and the replica and costs 1 % of the ring's speed, which slow, band 7 at 1.2 V cannot spare.
-A shorter chain needs the late pull-down driven straight from the replica node, which loads n1
-and the replica with a wide gate, or a late pull-up cut in the reference branch, which costs
-speed in the ring.
+The old detector, its dummy on n1 and the 10 um late pull-down took about a quarter of n1's
+load, so n1 and the replica are now lighter and the mux is faster in both branches.
 
-The figures are from blocks bench runs and one ring edge run with extra probes, on the
-schematic netlists, outside CI.
+The figures are from blocks bench runs on the schematic netlists, outside CI, and are
+repeated in the README's ring table.

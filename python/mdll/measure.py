@@ -429,3 +429,39 @@ def replica_error(fb_rises, n1_falls, own_falls, windows, guard):
     if len(differences) < 3:
         raise MeasurementError(f"only {len(differences)} fb rises away from the windows")
     return float(np.median(differences))
+
+
+def flag_boundary(offsets, flags):
+    """Offset at which a flag turns from set (earlier offsets) to clear, and the step it was found in.
+
+    Offsets are the reference's lead over the opening, signed, one a window; flags are 1 where the
+    flag was set. Sets that overlap near the boundary give the middle of the overlap and its width.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    flags = np.asarray(flags)
+    if offsets.ndim != 1 or offsets.shape != flags.shape:
+        raise MeasurementError("offsets and flags must be two vectors of one length")
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError("the flag boundary needs at least two finite offsets")
+    if not np.all((flags == 0) | (flags == 1)):
+        raise MeasurementError("flags must be 0 or 1")
+    set_offsets = offsets[flags == 1]
+    clear_offsets = offsets[flags == 0]
+    if set_offsets.size == 0 or clear_offsets.size == 0:
+        raise MeasurementError("the offsets do not straddle the flag's boundary")
+
+    # the boundary lies between the latest set and the earliest clear window
+    latest_set = float(set_offsets.max())
+    earliest_clear = float(clear_offsets.min())
+    return (latest_set + earliest_clear) / 2, abs(earliest_clear - latest_set)
+
+
+def lead_floor(ref_branch, fb_branch, setup):
+    """Least window lead: the ref branch's delay less the fb branch's, medians over windows, plus the flag's set-up."""
+    ref_branch = np.asarray(ref_branch, dtype=float)
+    fb_branch = np.asarray(fb_branch, dtype=float)
+    if ref_branch.size == 0 or ref_branch.shape != fb_branch.shape:
+        raise MeasurementError("the branch delays must be two vectors of one length")
+    if not (np.all(np.isfinite(ref_branch)) and np.all(np.isfinite(fb_branch)) and np.isfinite(setup)):
+        raise MeasurementError("a branch delay or the set-up is missing")
+    return float(np.median(ref_branch - fb_branch) + setup)
