@@ -276,7 +276,7 @@ N 320 2030 680 2030 {lab=fbd}
 N 680 2030 680 2060 {lab=fbd}
 N 640 2060 680 2060 {lab=fbd}
 C {lab_wire.sym} 400 2030 0 0 {name=l161 lab=fbd}
-T {timing: 13 of 23 starve units set the lag} 130 2170 0 0 0.2 0.2 {}
+T {timing: 15 of 26 starve units set the lag} 130 2170 0 0 0.2 0.2 {}
 C {ring_band.sym} 560 2090 0 0 {name=xband7}
 C {lab_pin.sym} 480 2060 0 0 {name=l162 lab=vss}
 C {lab_pin.sym} 480 2080 0 0 {name=l163 lab=bandn2}

@@ -25,7 +25,7 @@ N -320 -20 -60 -20 {lab=in}
 N -60 -100 -60 60 {lab=in}
 N -60 -100 -20 -100 {lab=in}
 N -60 60 -20 60 {lab=in}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=M1 W=2 L=0.35 nf=1 mult=23 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=M1 W=2 L=0.35 nf=1 mult=26 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,9 +43,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 60 0 1 {name=l3 lab=vss}
 T {speed: Lmin, strong against the starve} 150 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M4 W=1 L=0.3 nf=1 mult=23 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M4 W=1 L=0.3 nf=1 mult=26 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 140 0 1 {name=l4 lab=vss}
-T {flicker: 2x Lmin; 23 units keep band 7 fast} 150 130 0 0 0.2 0.2 {}
+T {flicker: 2x Lmin; 26 units keep band 7 at slow over 950 MHz} 150 130 0 0 0.2 0.2 {}

@@ -61,7 +61,7 @@ N -100 150 340 150 {lab=rs}
 N 340 -160 340 150 {lab=rs}
 N 340 -160 380 -160 {lab=rs}
 N 340 40 380 40 {lab=rs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -360 0 0 {name=MSP W=2 L=0.35 nf=1 mult=23 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -360 0 0 {name=MSP W=2 L=0.35 nf=1 mult=26 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -144,7 +144,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 580 40 0 0 {name=l20 lab=win}
 C {lab_pin.sym} 620 40 0 1 {name=l21 lab=vss}
 T {timeout: same stack as the fb branch, so a late edge falls like the own edge} 660 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MSN W=1 L=0.3 nf=1 mult=23 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MSN W=1 L=0.3 nf=1 mult=26 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

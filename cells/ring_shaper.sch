@@ -36,7 +36,7 @@ N -60 -160 -60 60 {lab=opening}
 N -60 60 140 60 {lab=opening}
 N 140 20 140 60 {lab=opening}
 N 140 20 180 20 {lab=opening}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -240 0 0 {name=MSP W=2 L=0.35 nf=1 mult=23 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -240 0 0 {name=MSP W=2 L=0.35 nf=1 mult=26 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -65,7 +65,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 200 20 0 1 {name=l5 lab=vss}
 T {reset only: fall not timed} 260 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=MSN W=1 L=0.3 nf=1 mult=23 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=MSN W=1 L=0.3 nf=1 mult=26 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -18,4 +18,9 @@ band 7 (11 to 1) makes the wrong pulses win. This is open. A longer lead or a sh
 at slow, or a late frame that pumps only when the previous frame was not early, would break
 the cycle, and the model's cold start has to sweep this case.
 
+The ring now takes its timeout from a slower copy of fb (design note "Timeout longer than its
+budget"). At slow, band 7 the blocks bench measures a lead of 23 ps (0.18 stage delays) and a
+timeout of 63 ps (0.49), so a late frame now takes about 2.7 times an early frame's charge
+instead of 11. The loop run at slow has not been repeated with this ring.
+
 The figures are from a loop bench run at slow on the schematic netlists (215 frames), outside CI.

@@ -15,7 +15,7 @@ over about two stage delays, and at slow the gates that sense it are slow, so an
 on it fires well after its midpoint.
 
 The timeout now starts from n4, one stage before fb. A third ring stage on n4 drives fbd, a
-copy of fb with its own band bank and 13 of the 23 starve units, so fbd lags fb by a share of
+copy of fb with its own band bank and 15 of the 26 starve units, so fbd lags fb by a share of
 the stage delay at every band, vctrl and corner. Inside the window stage 1 has a third branch
 for fbd, with the same stack as the fb branch, on the shared starve pair. fbd also cuts the
 pull-up of the reference branch, next to the rs device, so that only one small node hangs on
