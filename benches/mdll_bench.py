@@ -43,7 +43,7 @@ def run_folder(name):
 
 
 # ring speed guesses that size the time step and the plateaus; every run checks them afterwards
-RING_NOMINAL = {"typical": (480e6, 1200e6), "slow": (400e6, 980e6), "fast": (480e6, 1450e6)}
+RING_NOMINAL = {"typical": (480e6, 1200e6), "slow": (440e6, 1020e6), "fast": (480e6, 1450e6)}
 STEPS_PER_CYCLE = 50
 PLATEAU_SETTLE_CYCLES = 1
 MEASURE_CYCLES = 4
@@ -225,7 +225,7 @@ def pulse(rise, width, vdd):
     return [(rise - 50e-12, 0), (rise + 50e-12, vdd), (rise + width, vdd), (rise + width + 100e-12, 0)]
 
 
-def ring_edges(corner, band, rates, fref, bias):
+def ring_edges(corner, band, rates, fref, bias, setup=True):
     vdd = corner["vdd"]
     target = TARGET_RATIO * fref
     levels = np.array(WINDOW_LEVELS)
@@ -272,6 +272,8 @@ def ring_edges(corner, band, rates, fref, bias):
     placed = edge_run(corner, band, vctrl, bias, f"ring_placed_b{band}", points,
                       first + (len(SEQUENCE_KINDS) - 0.4) * TARGET_RATIO * period, step)
     placed = window_edges(placed, vdd)
+    if not setup:
+        return vctrl, delay, edges, placed, None
 
     # early flag's set-up from references placed about the opening
     rows = placed["windows"][1:1 + len(SEQUENCE_KINDS)]
@@ -410,17 +412,19 @@ def report_edges(band, vctrl, delay, free, placed, ladder):
     timeout = free["timeout"] / stage
 
     # lead floor: ref branch less fb branch at lock, plus the early flag's set-up
-    offsets = [row["refan"] - row["opening"] for row in ladder]
-    say(f"  early flag with the reference after the opening by "
-        + ", ".join(f"{offset * 1e12:+.1f} ps: {row['early']}" for offset, row in sorted(zip(offsets, ladder), key=lambda pair: pair[0])))
-    boundary, resolution = measure.flag_boundary(offsets, [row["early"] for row in ladder])
-    setup = -boundary
-    # The reference branch speeds up once fbd has cut its pull-up, so take the window whose
-    # reference reached rs nearest the fb rise, as at lock.
-    nearest = min(inside, key=lambda row: abs(row["rs"]))
-    ref_branch = [nearest["n1"] - nearest["rs"]]
-    fb_branch = [nearest["own1"]]
-    floor = measure.lead_floor(ref_branch, fb_branch, setup)
+    floor = float("nan")
+    if ladder is not None:
+        offsets = [row["refan"] - row["opening"] for row in ladder]
+        say(f"  early flag with the reference after the opening by "
+            + ", ".join(f"{offset * 1e12:+.1f} ps: {row['early']}"
+                        for offset, row in sorted(zip(offsets, ladder), key=lambda pair: pair[0])))
+        boundary, resolution = measure.flag_boundary(offsets, [row["early"] for row in ladder])
+        setup = -boundary
+        # The reference branch speeds up once fbd has cut its pull-up, so take the window whose
+        # reference reached rs nearest the fb rise, as at lock.
+        nearest = min(inside, key=lambda row: abs(row["rs"]))
+        ref_branch = nearest["n1"] - nearest["rs"]
+        floor = measure.lead_floor([ref_branch], [nearest["own1"]], setup)
     order = all(row["samp_rise"] < 0 and row["samp_fall"] > max(row["inj"], row["own"]) for row in rows)
     once = all(row["flag_changes"] <= 1 for record in (free, placed) for row in record["windows"])
     stray = free["stray_flags"] + placed["stray_flags"]
@@ -431,10 +435,13 @@ def report_edges(band, vctrl, delay, free, placed, ladder):
 
     say(f"  path term P {np.median(paths) * 1e12:+.1f} ps (inside windows {', '.join(f'{p * 1e12:+.1f}' for p in paths)});"
         f" replica match {free['match'] * 1e12:+.2f} ps")
-    say(f"  window lead {lead:.2f} stage delays ({lead * stage * 1e12:.1f} ps), at least {floor * 1e12:.1f} ps"
-        f" ({floor / stage:.2f} stage delays): ref branch {ref_branch[0] * 1e12:.1f} ps with rs"
-        f" {nearest['rs'] * 1e12:+.1f} ps from fb, fb branch {fb_branch[0] * 1e12:.1f} ps, early flag set-up {setup * 1e12:+.1f} ps"
-        f" (found within {resolution * 1e12:.1f} ps)")
+    if ladder is not None:
+        say(f"  window lead {lead:.2f} stage delays ({lead * stage * 1e12:.1f} ps), at least {floor * 1e12:.1f} ps"
+            f" ({floor / stage:.2f} stage delays): ref branch {ref_branch * 1e12:.1f} ps with rs"
+            f" {nearest['rs'] * 1e12:+.1f} ps from fb, fb branch {nearest['own1'] * 1e12:.1f} ps,"
+            f" early flag set-up {setup * 1e12:+.1f} ps (found within {resolution * 1e12:.1f} ps)")
+    else:
+        say(f"  window lead {lead:.2f} stage delays ({lead * stage * 1e12:.1f} ps)")
     say(f"  timeout {free['timeout'] * 1e12:.1f} ps ({timeout:.2f} stage delays);"
         f" late frame with reference {late[0]['spe'] * 1e12:.1f} ps")
     say(f"  flags as placed: {landed}; samp spans fb, inj and own in every window: {order}")
@@ -726,7 +733,7 @@ def search_band(lows, target):
 def ring_path(corner, band, rates, fref, bias):
     """The ring's path term at one band, from its edge runs with the reference placed."""
     window = np.array([rates[0], rates[-1]])
-    figures = report_edges(band, *ring_edges(corner, band, window, fref, bias))
+    figures = report_edges(band, *ring_edges(corner, band, window, fref, bias, setup=False))
     return figures["path_ps"] * 1e-12
 
 
