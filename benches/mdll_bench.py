@@ -265,7 +265,7 @@ def ring_edges(corner, band, rates, fref, bias, setup=True):
     points = []
     rise = first - delay
     for kind in SEQUENCE_KINDS:
-        shift = {"inside": 0.0, "early": -2.5 * stage, "late": timeout + 1.5 * stage}[kind]
+        shift = {"inside": 0.0, "early": -3.5 * stage, "late": timeout + 1.5 * stage}[kind]
         points += pulse(rise + shift, 4 * period, vdd)
         follow = {"inside": 0.0, "early": -lead_guess, "late": timeout}[kind]
         rise += TARGET_RATIO * period + follow
