@@ -27,5 +27,8 @@ and a copy of its input hangs on the replica's n1x to keep the detector's gates 
 The old detector, its dummy on n1 and the 10 um late pull-down took about a quarter of n1's
 load, so n1 and the replica are now lighter and the mux is faster in both branches.
 
-The figures are from blocks bench runs on the schematic netlists, outside CI, and are
-repeated in the README's ring table.
+With 26 starve units (15 in the fbd stage) the timeout is 68.1 and 63.9 ps at slow (0.41 and
+0.49 stage delays at bands 0 and 7), 64.7 and 68.7 ps at typical (0.47 and 0.52) and 95.9 and
+71.0 ps at fast (0.58 and 0.61).
+
+The figures are from blocks bench runs on the schematic netlists, outside CI.
