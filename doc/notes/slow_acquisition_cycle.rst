@@ -19,8 +19,8 @@ at slow, or a late frame that pumps only when the previous frame was not early, 
 the cycle, and the model's cold start has to sweep this case.
 
 The ring now takes its timeout from a slower copy of fb (design note "Timeout longer than its
-budget"). At slow, band 7 the blocks bench measures a lead of 28.5 ps (0.22 stage delays) and
-a timeout of 63.9 ps (0.49), so a late frame now takes about 2.2 times an early frame's charge
+budget"). At slow, band 7 the blocks bench measures a lead of 24.1 ps (0.19 stage delays) and
+a timeout of 63.9 ps (0.49), so a late frame now takes about 2.7 times an early frame's charge
 instead of 11. With 26 starve units band 7 runs at 715 MHz at 0.5 V, over the search's 712.5 MHz
 at 95 MHz, so the search's rule now keeps band 6 at slow. The loop run at slow has not been
 repeated with this ring.
