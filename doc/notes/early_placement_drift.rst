@@ -11,4 +11,8 @@ and the bench stopped because the window was not of its intended kind.
 The early reference is now placed 3.5 stage delays ahead, which still follows the select
 counter's state into the window cycle at every corner.
 
-The figures are from a blocks bench run at fast on the schematic netlists, outside CI.
+The lead an early frame gives depends on how far ahead the reference comes. At typical,
+band 7 it was 0.56 stage delays with the reference placed 2.5 stage delays ahead and 0.41 with
+it 3.5 ahead (0.78 and 0.81 at fast, band 0), and the bench does not sweep that distance.
+
+The figures are from blocks bench runs on the schematic netlists, outside CI.
