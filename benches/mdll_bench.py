@@ -82,8 +82,26 @@ def ring_bias(corner):
 
 def ring_plateaus(corner, name, plateaus, bias):
     """One tuning run over (band, vctrl) plateaus; the ring rate on each, from its last cycles."""
-    vdd = corner["vdd"]
     fastest = max(1.1 * nominal_rate(corner, band, vctrl) for band, vctrl in plateaus)
+    rates = plateau_run(corner, name, plateaus, bias, fastest)
+
+    # Run again with the step sized from the measured rate when the guess was too slow,
+    # because the guess is log-linear in band and vctrl alike and the ring is not.
+    if np.any(rates > fastest):
+        say(f"{name}: the ring ran at {rates.max() / 1e6:.0f} MHz, above the {fastest / 1e6:.0f} MHz"
+            " that sized the time step; running again with the step sized from it")
+        fastest = 1.1 * rates.max()
+        rates = plateau_run(corner, name, plateaus, bias, fastest)
+    for (band, vctrl), rate in zip(plateaus, rates):
+        if rate > fastest:
+            raise BenchError(f"band {band} at {vctrl} V ran at {rate / 1e6:.0f} MHz, above the"
+                             f" {fastest / 1e6:.0f} MHz that sized the time step")
+    return rates
+
+
+def plateau_run(corner, name, plateaus, bias, fastest):
+    """Ring rates of one tuning run with its time step sized for the fastest rate."""
+    vdd = corner["vdd"]
     step = 1 / fastest / STEPS_PER_CYCLE
 
     # lay out plateaus long enough for their slowest expected rate
@@ -116,12 +134,7 @@ def ring_plateaus(corner, name, plateaus, bias):
     (folder / "plateaus.txt").write_text("".join(f"{begin:.6e} {end:.6e} {band} {vctrl}\n" for begin, end, band, vctrl in rows))
     (folder / "bias.spice").write_text(bias(plateaus[0][1]))
     spice.run(DECKS / "ring_tune.sp", folder, {"vctrl": plateaus[0][1], "tstop": f"{start:.4e}", "tstep": f"{step:.4e}"})
-    rates = plateau_rates(folder, vdd)
-    for (band, vctrl), rate in zip(plateaus, rates):
-        if rate > fastest:
-            raise BenchError(f"band {band} at {vctrl} V ran at {rate / 1e6:.0f} MHz, above the"
-                             f" {fastest / 1e6:.0f} MHz that sized the time step")
-    return rates
+    return plateau_rates(folder, vdd)
 
 
 def plateau_rates(folder, vdd):
