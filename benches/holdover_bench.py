@@ -1,0 +1,349 @@
+#!/usr/bin/env python3
+"""bromdll holdover bench"""
+
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import mdll_bench as bench  # noqa: E402
+from mdll import holdover, measure, registers, spice  # noqa: E402
+
+DECKS = bench.DECKS
+BenchError = bench.BenchError
+say = bench.say
+
+# reference frames: the last normal rise, the frames held, the frames after a return
+REFERENCE_DELAY = 2e-9
+REFERENCE_EDGE = 100e-12
+STOP_FRAME = 10
+HOLD_FRAMES = 6
+RETURN_FRAMES = 4
+LOCKED_FRAMES = 3
+LOCK_TOLERANCE = 0.01
+
+# Each case is (level while held, phase of the returning reference in frames or None).
+# The return phases are fixed and far from a window opening and from each other.
+CASES = {
+    "high": ("high", 0.37),
+    "low": ("low", 0.61),
+    "mid": ("mid", None),
+}
+
+# logic prelude: a fast clock and bench inputs carry the logic through its own start-up
+# sequence to lock in a few reference frames, then the macro's signals take over
+FAST_PERIOD = 250e-12
+FAST_START = 25e-9
+PRELUDE_CYCLES = 200
+# bias_en is low from reset until the sequencer's first step, and the bias cell's enable
+# pulls ibias down meanwhile. Three quick edges bring that step within 0.5 ns, and the fast
+# clock then waits 25 ns, while ibias recovers, before it carries the sequence on to
+# injection. d_source loses every event when its first one comes before about 120 ps.
+RESET_RELEASE = 150e-12
+BURST = (200e-12, 250e-12, 300e-12)
+REGISTER_PERIOD = 1e-9
+REGISTER_START = 1e-9
+
+# macro pins that feed the logic once the prelude is over
+MACRO_INPUTS = {"ref_clk": "ref_in", "div32": "div32", "div8": "div8", "bb": "bb", "early": "early",
+                "late_first": "late_first"}
+PRELUDE_INPUTS = {"ref_clk": "ref_pre", "div32": "div32_pre", "div8": "div8_pre", "bb": "bb_pre"}
+ANALOG_OUTPUTS = ("band", "trim", "inj_en", "pump_on", "clamp", "bias_en")
+TRIM_BITS = [f"trim{bit}_d" for bit in range(4, -1, -1)]
+
+
+def reference_points(fref, vdd, case):
+    """PWL points of one case's reference and the time at which the case ends."""
+    level, phase = CASES[case]
+    period = 1 / fref
+    rises = [REFERENCE_DELAY + k * period for k in range(STOP_FRAME + 1)]
+    falls = [rise + period / 2 for rise in rises]
+
+    # held part
+    last = rises[-1]
+    if level == "high":
+        falls = falls[:-1]
+    elif level == "mid":
+        rises.append(last + 1.5 * period)
+    end = last + (1.5 if level == "mid" else 1) * period + HOLD_FRAMES * period
+
+    # return at the case's phase
+    if phase is not None:
+        back = last + (HOLD_FRAMES + phase) * period
+        if level == "high":
+            falls.append(back - period / 2)
+        rises += [back + k * period for k in range(RETURN_FRAMES + 1)]
+        falls += [back + (k + 0.5) * period for k in range(RETURN_FRAMES + 1)]
+        end = back + (RETURN_FRAMES + 0.25) * period
+
+    # edges as points
+    edges = sorted([(t, 1) for t in rises if t < end] + [(t, 0) for t in falls if t < end])
+    points = [(0.0, 0.0)]
+    for moment, value in edges:
+        points += [(moment - REFERENCE_EDGE / 2, vdd * (1 - value)), (moment + REFERENCE_EDGE / 2, vdd * value)]
+    return points, end
+
+
+def switch_time(fref):
+    """First mid-low point of the reference after the prelude, where the logic changes inputs."""
+    period = 1 / fref
+    done = FAST_START + PRELUDE_CYCLES * FAST_PERIOD
+    k = int(np.ceil((done - REFERENCE_DELAY - 0.75 * period) / period))
+    return REFERENCE_DELAY + (max(k, 0) + 0.75) * period
+
+
+def prelude_text(fref):
+    """d_source text of reset, the fast clock, its dividers and the input select."""
+    events = [(0.0, "rst_n", 0), (RESET_RELEASE, "rst_n", 1), (switch_time(fref), "sel", 1)]
+    for rise in BURST:
+        events += [(rise, "ref_pre", 1), (rise + 25e-12, "ref_pre", 0)]
+    for cycle in range(PRELUDE_CYCLES):
+        rise = FAST_START + cycle * FAST_PERIOD
+        events += [(rise, "ref_pre", 1), (rise + FAST_PERIOD / 2, "ref_pre", 0)]
+        shifted = rise + FAST_PERIOD / 4
+        events += [(shifted, "div8_pre", 1), (shifted + FAST_PERIOD / 2, "div8_pre", 0)]
+        if cycle % 4 == 0:
+            events += [(shifted, "div32_pre", 1), (shifted + 2 * FAST_PERIOD, "div32_pre", 0)]
+    # merge events on a femtosecond grid, because d_source refuses two lines at one time
+    names = ("rst_n", "ref_pre", "div32_pre", "div8_pre", "sel")
+    state = dict.fromkeys(names, 0)
+    lines = ["* " + " ".join(names)]
+    grid = {}
+    for when, name, value in events:
+        grid.setdefault(round(when * 1e15), []).append((name, value))
+    for moment in sorted(grid):
+        for name, value in grid[moment]:
+            state[name] = value
+        lines.append(f"{moment * 1e-15:.9e} " + " ".join(f"{state[name]}s" for name in names))
+    return "\n".join(lines) + "\n"
+
+
+def logic_text(code):
+    """Bridges, input select, co-simulated logic and output cells, from the logic's port list."""
+    inputs = registers.bit_names(registers.INPUTS, "_in")
+    outputs = registers.bit_names(registers.OUTPUTS, "_d")
+    register_port = registers.bit_names(registers.REGISTER_PORT, "_in")
+    known = set(MACRO_INPUTS) | {"rst_n"} | {name for name, _ in registers.REGISTER_PORT}
+    unknown = [name for name, _ in registers.INPUTS if name not in known]
+    if unknown:
+        raise BenchError(f"the logic has inputs that the holdover bench does not drive: {', '.join(unknown)}")
+    used = [name for name, _ in registers.INPUTS if name in MACRO_INPUTS]
+
+    lines = ["* prelude, reset and register port",
+             "aprelude [rst_n_in ref_pre div32_pre div8_pre sel] prelude_source",
+             '.model prelude_source d_source(input_file="prelude.txt")',
+             "aregisters [" + " ".join(register_port) + "] register_writes",
+             '.model register_writes d_source(input_file="registers.txt")',
+             "",
+             "* macro pins into the logic",
+             f"abridge_in [{' '.join(MACRO_INPUTS[name] for name in used)}]"
+             f" [{' '.join(name + '_real' for name in used)}] logic_in",
+             ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+             ".model gate d_and(rise_delay=1p fall_delay=1p)",
+             ".model pick d_or(rise_delay=1p fall_delay=1p)",
+             "",
+             "* The prelude's sampler reads 1 at the code above the preset and 0 elsewhere, so the",
+             "* tracker dithers across those two codes and counts its reversals as in lock.",
+             "atrim_match [" + " ".join(bit if (code + 1) >> (4 - index) & 1 else "~" + bit
+                                        for index, bit in enumerate(TRIM_BITS)) + "] bb_match gate",
+             "abb_pre [bb_match ~sel] bb_pre gate"]
+
+    # select the prelude before sel and the macro after it
+    for name in used:
+        if name in PRELUDE_INPUTS:
+            lines += [f"agate_{name} [{name}_real sel] {name}_macro gate",
+                      f"apick_{name} [{name}_macro {PRELUDE_INPUTS[name]}] {name}_in pick"]
+        else:
+            lines.append(f"agate_{name} [{name}_real sel] {name}_in gate")
+
+    # logic and its output cells
+    lines += ["",
+              "* logic",
+              "alogic [" + " ".join(inputs) + "]",
+              "+ [" + " ".join(outputs) + "] logic_model",
+              ".model logic_model d_cosim simulation=cosim_lib delay=100p",
+              ""]
+    driven = registers.bit_names([port for port in registers.OUTPUTS if port[0] in ANALOG_OUTPUTS])
+    if len(driven) != 12:
+        raise BenchError(f"the logic drives {len(driven)} macro bits, 12 expected")
+    lines += ["* output cells of the logic",
+              "abridge_out [" + " ".join(f"{bit}_d" for bit in driven) + "]",
+              "+ [" + " ".join(f"{bit}_a" for bit in driven) + "] logic_out",
+              ".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p"]
+    lines += [f"xo_{bit} {bit}_a 0 0 vddl vddl {bit} sky130_fd_sc_hd__buf_2" for bit in driven]
+    return "\n".join(lines) + "\n", outputs
+
+
+def start_text(corner, band, code, vpre):
+    """Initial conditions: bias, ring control stage and pump from one operating point."""
+    folder = spice.prepare(bench.run_folder("holdover_bias"), corner)
+    spice.run(DECKS / "holdover_bias.sp", folder, {"vpre": f"{vpre:.4f}", "band": band, "code": code})
+    path = folder / "holdover_bias.txt"
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name.startswith("xdut.") or "#" in name:
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise BenchError(f"operating point line cannot be read: {line}") from None
+    for needed in ("xdut.ibias", "xdut.v_low", "xdut.xring.vp", "xdut.xring.vn"):
+        if needed not in values:
+            raise BenchError(f"the operating point holds no value for {needed}")
+    vdd = corner["vdd"]
+    ring = {"xdut.xring.n1": 0, "xdut.xring.n2": vdd, "xdut.xring.n3": 0, "xdut.xring.n4": vdd, "xdut.fb": vdd}
+    values.update(ring)
+    say(f"operating point: ibias node {values['xdut.ibias']:.3f} V, v_low {values['xdut.v_low']:.3f} V,"
+        f" vp {values['xdut.xring.vp']:.3f} V, vn {values['xdut.xring.vn']:.3f} V; {len(values)} nodes preset")
+    return "".join(f".ic v({name})={value:.6g}\n" for name, value in values.items())
+
+
+def run_case(corner, case, fref, band, code, vpre, start):
+    """One case's run; returns its figures."""
+    vdd = corner["vdd"]
+    folder = spice.prepare(bench.run_folder(f"holdover_{case}"), corner)
+    points, end = reference_points(fref, vdd, case)
+    text = " ".join(f"{moment:.6e} {value:.4g}" for moment, value in points)
+    (folder / "reference.spice").write_text(f"vreference ref_source 0 pwl({text})\n")
+    (folder / "prelude.txt").write_text(prelude_text(fref))
+    registers.write_source(folder / "registers.txt", registers.preset_writes(band, code),
+                           REGISTER_PERIOD, REGISTER_START)
+    logic, outputs = logic_text(code)
+    (folder / "logic.spice").write_text(logic)
+    (folder / "start.spice").write_text(start)
+    (folder / "record.spice").write_text("eprvcd " + " ".join(outputs + ["sel"]) + " > holdover.vcd\n")
+    library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
+    if not library.exists():
+        raise BenchError(f"{library} is missing; run make cosim")
+
+    started = time.time()
+    spice.run(DECKS / "holdover.sp", folder, {
+        "tstop": f"{end:.6e}", "tstep": f"{bench.ring_step(fref):.4e}", "vpre": f"{vpre:.4f}",
+        "cosim_lib": f'"{library}"'})
+    wall = time.time() - started
+    return case_figures(folder, corner, case, fref, wall)
+
+
+def case_figures(folder, corner, case, fref, wall):
+    """Period error and runts of one case, from the last locked frame to the end."""
+    vdd = corner["vdd"]
+    period = 1 / fref
+    ring = period / bench.TARGET_RATIO
+    data = measure.read_wrdata(folder / "holdover.data")
+    signals = measure.read_vcd(folder / "holdover.vcd")
+    t = data["time"]
+    out = measure.crossings(t, data["v(clk_out)"], vdd / 2)
+    stop = REFERENCE_DELAY + STOP_FRAME * period
+    lines = [f"{case}: {t.size} time steps, {wall:.0f} s wall"]
+
+    # the logic in lock on the macro's own signals
+    moved = measure.rises(signals["sel"])
+    if moved.size != 1:
+        raise BenchError(f"{case}: the logic's inputs changed over {moved.size} times")
+    moved = float(moved[0])
+    lock = {moment: measure.level_at(signals["lock_d"], moment) for moment in (moved, stop)}
+    lines.append(f"  logic on the macro's signals from {moved * 1e9:.2f} ns; lock {lock[moved]} then and"
+                 f" {lock[stop]} at the last normal reference edge, {stop * 1e9:.2f} ns")
+    if not all(lock.values()):
+        raise BenchError(f"{case}: the logic was not locked when the reference stopped")
+
+    # injected edges of the last normal frames
+    rises = REFERENCE_DELAY + np.arange(STOP_FRAME - LOCKED_FRAMES, STOP_FRAME + 1) * period
+    inject = measure.injected_edges(out, rises + ring / 2, ring)
+    spans = np.diff(inject)
+    if np.any(spans != bench.TARGET_RATIO):
+        raise BenchError(f"{case}: the last normal frames hold {spans.tolist()} output periods, not 8")
+    frames = [holdover.frame_period(out, a, b) for a, b in zip(inject[:-1], inject[1:])]
+    errors = [(8 * value - period) / period for value in frames]
+    lines.append("  last normal frames: " + ", ".join(f"{value * 1e12:.2f}" for value in frames)
+                 + f" ps a period ({', '.join(f'{100 * e:+.2f}' for e in errors)} % against the reference)")
+    if max(abs(e) for e in errors) > LOCK_TOLERANCE:
+        raise BenchError(f"{case}: the loop was not settled before the reference stopped")
+    locked = frames[-1]
+
+    # every period from the last locked frame on
+    first = float(out[inject[-2]])
+    worst, signed, when = holdover.worst_period_error(out, first, t[-1], locked)
+    runts = holdover.runt_pulses(t, data["v(clk_out)"], vdd, first, t[-1])
+    times, period_errors = holdover.period_errors(out, first, t[-1], locked)
+    after = times > stop
+    lines.append(f"  locked period {locked * 1e12:.2f} ps; worst period error {signed:+.2f} % at"
+                 f" {when * 1e9:.2f} ns; runts {len(runts)}"
+                 + (" at " + ", ".join(f"{moment * 1e9:.2f} ns {way}" for moment, way in runts) if runts else ""))
+    per_frame = []
+    for index in range(int(np.ceil((t[-1] - stop) / period))):
+        inside = after & (times > stop + index * period) & (times <= stop + (index + 1) * period)
+        if np.any(inside):
+            per_frame.append(f"{100 * period_errors[inside][np.argmax(np.abs(period_errors[inside]))]:+.1f}")
+    lines.append(f"  worst period error in each frame after the stop (%): {' '.join(per_frame)}")
+
+    # flags after the stop
+    half = vdd / 2
+    early = measure.crossings(t, data["v(early)"], half)
+    late = measure.crossings(t, data["v(late_first)"], half)
+    inj_off = measure.crossings(t, data["v(inj_en)"], half, rising=False)
+    lines.append(f"  after the stop: early rises {np.count_nonzero(early > stop + ring)},"
+                 f" late_first rises {np.count_nonzero(late > stop + ring)},"
+                 f" injection off at {', '.join(f'{x * 1e9:.2f}' for x in inj_off) or 'no time'} ns;"
+                 f" vctrl {np.interp(stop, t, data['v(xdut.vctrl)']):.4f} V at the stop,"
+                 f" {data['v(xdut.vctrl)'][-1]:.4f} V at the end")
+    lol = measure.rises(signals["lol_d"])
+    lines.append(f"  lock at the end {measure.level_at(signals['lock_d'], t[-1])},"
+                 f" loss of lock at {', '.join(f'{x * 1e9:.2f}' for x in lol) or 'no time'} ns")
+    return {"case": case, "worst": worst, "runts": len(runts), "early_held": int(np.count_nonzero(
+        (early > stop + ring) & (early < stop + HOLD_FRAMES * period))), "lines": lines, "steps": t.size,
+        "wall": wall}
+
+
+def main():
+    corner = spice.corner_from_environment()
+    fref = bench.REFERENCE[corner["name"]]
+    target = bench.TARGET_RATIO * fref
+    say(f"holdover bench at {corner['name']}, reference {fref / 1e6:.0f} MHz")
+    started = time.time()
+
+    try:
+        # band, lock point and trim code from block runs
+        bias = bench.ring_bias(corner)
+        lows = bench.ring_table(corner, levels=(bench.VCTRL_LEVELS[0],), bias=bias)
+        band = bench.search_band({band: rates[0] for band, rates in lows.items()}, target)
+        rates = bench.ring_band(corner, band, bench.VCTRL_LEVELS, bias)
+        vlock, gain = bench.lock_point(rates, target)
+        say(f"band {band}: lock near vctrl {vlock:.4f} V, gain {gain * 1e9:.2f} ns/V over 8 periods")
+        delays = bench.zero_charge_delays(corner, band, fref, bench.PRESET_CODES, vlock)
+        code = bench.preset_code(delays, 0.0)
+        say("zero-charge delay " + ", ".join(f"{c}: {d * 1e12:+.1f} ps" for c, d in delays.items())
+            + f"; trim code {code}")
+        start = start_text(corner, band, code, vlock)
+        say(f"block runs took {time.time() - started:.0f} s")
+
+        # the cases, two at a time
+        with ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
+            results = list(pool.map(lambda case: run_case(corner, case, fref, band, code, vlock, start), CASES))
+    except (spice.SimulationError, measure.MeasurementError, BenchError) as error:
+        say(f"bench holdover failed: {error}")
+        return 1
+
+    for result in results:
+        for line in result["lines"]:
+            say(line)
+    held = next(result for result in results if result["case"] == "high")["early_held"]
+    say(f"injections on a reference held high after the stop: {held}")
+    say(f"cases: {sum(r['steps'] for r in results)} time steps, {sum(r['wall'] for r in results):.0f} s of ngspice")
+    say(f"period_error_pct = {max(result['worst'] for result in results):.3f}")
+    say(f"runts = {sum(result['runts'] for result in results)}")
+    say(f"bench holdover took {time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

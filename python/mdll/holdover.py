@@ -1,0 +1,113 @@
+"""Holdover measurements"""
+
+import numpy as np
+
+from mdll.measure import MeasurementError, crossings
+
+
+def _edges(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasurementError("edges must be a vector of times")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError("an edge time is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times do not increase")
+    return edges
+
+
+def frame_period(edges, first, last):
+    """Mean period between two edges given by index, last after first."""
+    edges = _edges(edges)
+    if not (0 <= first < last < edges.size):
+        raise MeasurementError(f"edges {first} to {last} are not inside the {edges.size} edges")
+    return float((edges[last] - edges[first]) / (last - first))
+
+
+def period_errors(edges, start, stop, locked):
+    """Error of every period from the edge at start to stop, against locked, as (times, errors).
+
+    Each period is given at the edge that ends it. The interval from the last edge to stop
+    counts as one more period when it is already longer than locked, so an output that stops
+    gives a large error instead of nothing.
+    """
+    edges = _edges(edges)
+    if not locked > 0:
+        raise MeasurementError(f"locked period {locked} must be positive")
+    if not start < stop:
+        raise MeasurementError(f"window {start} to {stop} s is empty")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasurementError(f"only {inside.size} edges between {start:.4e} and {stop:.4e} s")
+    if not np.isclose(inside[0], start, rtol=0, atol=1e-15):
+        raise MeasurementError(f"no edge at the start {start:.6e} s of the window")
+
+    # whole periods, then the open tail
+    times = inside[1:]
+    lengths = np.diff(inside)
+    tail = stop - inside[-1]
+    if tail > locked:
+        times = np.append(times, stop)
+        lengths = np.append(lengths, tail)
+    return times, (lengths - locked) / locked
+
+
+def worst_period_error(edges, start, stop, locked):
+    """Largest period error magnitude in percent, its signed value and its time."""
+    times, errors = period_errors(edges, start, stop, locked)
+    index = int(np.argmax(np.abs(errors)))
+    return float(100 * abs(errors[index])), float(100 * errors[index]), float(times[index])
+
+
+def runt_pulses(time, value, vdd, start=None, stop=None):
+    """Pulses that cross 20% of the swing but not 80%, in either direction.
+
+    Returns a list of (time, direction): the 20% crossing that starts a high-going runt, or
+    the 80% crossing that starts a low-going one.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be vectors of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("time or value holds a sample that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    if not vdd > 0:
+        raise MeasurementError(f"swing {vdd} V must be positive")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"window {start} to {stop} s does not lie inside the record")
+
+    # cut the record to the window
+    keep = (time >= start) & (time <= stop)
+    time, value = time[keep], value[keep]
+    low, high = 0.2 * vdd, 0.8 * vdd
+    events = sorted(
+        [(t, "low", +1) for t in crossings(time, value, low, True)]
+        + [(t, "low", -1) for t in crossings(time, value, low, False)]
+        + [(t, "high", +1) for t in crossings(time, value, high, True)]
+        + [(t, "high", -1) for t in crossings(time, value, high, False)]
+    )
+
+    # follow the level through the crossings
+    state = "low" if value[0] <= low else "high" if value[0] >= high else "middle"
+    began = None
+    found = []
+    for moment, threshold, way in events:
+        if threshold == "low" and way > 0:
+            if state == "low":
+                state, began = "rising", moment
+        elif threshold == "low" and way < 0:
+            if state == "rising":
+                found.append((began, "high-going"))
+            state = "low"
+        elif threshold == "high" and way < 0:
+            if state == "high":
+                state, began = "falling", moment
+        else:
+            if state == "falling":
+                found.append((began, "low-going"))
+            state = "high"
+    return found
