@@ -1,0 +1,137 @@
+"""Holdover measurement tests"""
+
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from mdll.holdover import frame_period, period_errors, runt_pulses, worst_period_error
+from mdll.measure import MeasurementError, crossings, read_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases"
+NS = 1e-9
+PS = 1e-12
+
+
+def clock(lengths, begin=1 * NS):
+    """Edge times of a clock with the given periods."""
+    return begin + np.concatenate(([0.0], np.cumsum(lengths)))
+
+
+class Periods(unittest.TestCase):
+    def test_long_period(self):
+        print("period error: one period 10% long")
+        edges = clock([1.5 * NS] * 4 + [1.65 * NS] + [1.5 * NS] * 3)
+        worst, signed, when = worst_period_error(edges, edges[0], edges[-1], 1.5 * NS)
+        self.assertAlmostEqual(worst, 10.0, places=6)
+        self.assertAlmostEqual(signed, 10.0, places=6)
+        self.assertAlmostEqual(when, edges[5], delta=1e-3 * PS)
+
+    def test_double_period(self):
+        print("period error: a missing edge doubles a period")
+        edges = clock([1.5 * NS, 3.0 * NS, 1.5 * NS])
+        worst, signed, _ = worst_period_error(edges, edges[0], edges[-1], 1.5 * NS)
+        self.assertAlmostEqual(worst, 100.0, places=6)
+        self.assertGreater(signed, 0)
+
+    def test_short_period_sign(self):
+        print("period error: a short period is negative")
+        edges = clock([1.5 * NS, 1.35 * NS, 1.5 * NS])
+        worst, signed, _ = worst_period_error(edges, edges[0], edges[-1], 1.5 * NS)
+        self.assertAlmostEqual(worst, 10.0, places=6)
+        self.assertAlmostEqual(signed, -10.0, places=6)
+
+    def test_worst_in_both_orders(self):
+        print("period error: the larger of a long and a short period, in both orders")
+        for lengths, expected in (([1.425, 1.62], 8.0), ([1.62, 1.425], 8.0), ([1.38, 1.575], -8.0),
+                                  ([1.575, 1.38], -8.0)):
+            edges = clock(np.array([1.5] + lengths + [1.5]) * NS)
+            _, signed, _ = worst_period_error(edges, edges[0], edges[-1], 1.5 * NS)
+            self.assertAlmostEqual(signed, expected, places=6)
+
+    def test_stopped_output(self):
+        print("period error: an output that stops counts the open interval")
+        edges = clock([1.5 * NS] * 3)
+        worst, _, when = worst_period_error(edges, edges[0], edges[-1] + 6 * NS, 1.5 * NS)
+        self.assertAlmostEqual(worst, 300.0, places=6)
+        self.assertAlmostEqual(when, edges[-1] + 6 * NS, delta=1e-3 * PS)
+
+    def test_window_starts_at_an_edge(self):
+        print("period error: a window that starts between edges fails")
+        edges = clock([1.5 * NS] * 3)
+        with self.assertRaises(MeasurementError):
+            period_errors(edges, edges[0] + 0.1 * NS, edges[-1], 1.5 * NS)
+
+    def test_frame_period(self):
+        print("frame period: mean of eight periods")
+        edges = clock([1.4 * NS] * 7 + [2.1 * NS])
+        self.assertAlmostEqual(frame_period(edges, 0, 8), 1.4875 * NS, delta=1e-6 * PS)
+        with self.assertRaises(MeasurementError):
+            frame_period(edges, 8, 0)
+
+    def test_garbled_edges_fail(self):
+        print("period error: edges that are not finite or go backwards fail")
+        with self.assertRaises(MeasurementError):
+            worst_period_error(np.array([1.0, np.nan, 3.0]) * NS, 1 * NS, 3 * NS, 1 * NS)
+        with self.assertRaises(MeasurementError):
+            worst_period_error(np.array([1.0, 3.0, 2.0]) * NS, 1 * NS, 3 * NS, 1 * NS)
+        with self.assertRaises(MeasurementError):
+            worst_period_error(np.array([1.0, 2.0, 3.0]) * NS, 1 * NS, 3 * NS, 0.0)
+
+
+class Runts(unittest.TestCase):
+    def wave(self, levels):
+        """Piecewise-linear wave through the given levels, 100 ps apart."""
+        return np.arange(len(levels)) * 100 * PS, np.array(levels, dtype=float)
+
+    def test_clean_clock(self):
+        print("runts: a clean clock has none")
+        time, value = self.wave([0, 1.8, 1.8, 0, 0, 1.8, 0])
+        self.assertEqual(runt_pulses(time, value, 1.8), [])
+
+    def test_planted_runts(self):
+        print("runts: one high-going and one low-going runt, found with their kind and time")
+        time, value = self.wave([0, 1.0, 0, 1.8, 0.8, 1.8, 0])
+        found = runt_pulses(time, value, 1.8)
+        self.assertEqual([way for _, way in found], ["high-going", "low-going"])
+        self.assertAlmostEqual(found[0][0], 0.36 / 1.0 * 100 * PS, delta=1e-3 * PS)
+
+    def test_pulse_just_under_high(self):
+        print("runts: a pulse to 79% is a runt and one to 81% is not")
+        time, value = self.wave([0, 0.79 * 1.8, 0, 0, 0.81 * 1.8, 0])
+        self.assertEqual(len(runt_pulses(time, value, 1.8)), 1)
+
+    def test_window(self):
+        print("runts: a runt outside the window is left out")
+        time, value = self.wave([0, 1.0, 0, 0, 1.8, 1.8, 0, 0])
+        self.assertEqual(runt_pulses(time, value, 1.8, 300 * PS, 700 * PS), [])
+
+    def test_garbled_wave_fails(self):
+        print("runts: a sample that is not finite, or a window outside the record, fails")
+        with self.assertRaises(MeasurementError):
+            runt_pulses(np.arange(4) * PS, np.array([0, np.nan, 1.8, 0]), 1.8)
+        time, value = self.wave([0, 1.8, 0])
+        with self.assertRaises(MeasurementError):
+            runt_pulses(time, value, 1.8, 0, 1 * NS)
+
+
+class Records(unittest.TestCase):
+    def test_clock_record(self):
+        print("record: the clock case gives its 10% period and its runt")
+        data = read_wrdata(CASES / "holdover_clock.data")
+        edges = crossings(data["time"], data["v(clk_out)"], 0.9)
+        self.assertEqual(edges.size, 9)
+        worst, signed, _ = worst_period_error(edges, edges[0], edges[-1], frame_period(edges, 0, 4))
+        self.assertAlmostEqual(worst, 10.0, places=4)
+        found = runt_pulses(data["time"], data["v(clk_out)"], 1.8)
+        self.assertEqual([way for _, way in found], ["high-going"])
+
+    def test_broken_records_fail(self):
+        print("record: a garbled, truncated or missing record fails")
+        for name in ("holdover_garbled.data", "holdover_truncated.data", "holdover_absent.data"):
+            with self.assertRaises(MeasurementError):
+                read_wrdata(CASES / name)
+
+
+if __name__ == "__main__":
+    unittest.main()
