@@ -2,18 +2,23 @@
 // Co-simulation wrapper
 
 module mdll_cosim (
-  input  logic [27:0] inputs,
+  input  logic [28:0] inputs,
   output logic [31:0] outputs
 );
 
-  // The bench has no use for read data.
+  // The benches have no use for read data or the status flags. d_cosim
+  // mangles a vector wider than 32 bits, so the flags stay inside.
   // verilator lint_off UNUSEDSIGNAL
   logic [15:0] read_data;
+  logic        lor;
+  logic        rate_error;
+  logic        cal_fail;
   // verilator lint_on UNUSEDSIGNAL
 
   mdll_logic core (
-    .rst_n       (inputs[27]),
-    .ref_clk     (inputs[26]),
+    .rst_n       (inputs[28]),
+    .ref_clk     (inputs[27]),
+    .div8        (inputs[26]),
     .div32       (inputs[25]),
     .bb          (inputs[24]),
     .early       (inputs[23]),
@@ -35,7 +40,10 @@ module mdll_cosim (
     .search_done (outputs[17]),
     .step        (outputs[16:14]),
     .count       (outputs[13:1]),
-    .count_valid (outputs[0])
+    .count_valid (outputs[0]),
+    .lor         (lor),
+    .rate_error  (rate_error),
+    .cal_fail    (cal_fail)
   );
 
 endmodule
