@@ -19,11 +19,11 @@ BenchError = bench.BenchError
 say = bench.say
 
 # reference frames: the last normal rise, the frames held, the frames after a return
-REFERENCE_DELAY = 2e-9
 REFERENCE_EDGE = 100e-12
-STOP_FRAME = 10
-HOLD_FRAMES = 6
-RETURN_FRAMES = 4
+STOP_FRAME = 8
+HOLD_FRAMES = 5
+RETURN_FRAMES = 2
+FREE_STOP = 46e-9
 LOCKED_FRAMES = 3
 LOCK_TOLERANCE = 0.01
 
@@ -57,11 +57,11 @@ ANALOG_OUTPUTS = ("band", "trim", "inj_en", "pump_on", "clamp", "bias_en")
 TRIM_BITS = [f"trim{bit}_d" for bit in range(4, -1, -1)]
 
 
-def reference_points(fref, vdd, case):
+def reference_points(fref, vdd, case, first):
     """PWL points of one case's reference and the time at which the case ends."""
     level, phase = CASES[case]
     period = 1 / fref
-    rises = [REFERENCE_DELAY + k * period for k in range(STOP_FRAME + 1)]
+    rises = [first + k * period for k in range(STOP_FRAME + 1)]
     falls = [rise + period / 2 for rise in rises]
 
     # held part
@@ -89,17 +89,17 @@ def reference_points(fref, vdd, case):
     return points, end
 
 
-def switch_time(fref):
+def switch_time(fref, first):
     """First mid-low point of the reference after the prelude, where the logic changes inputs."""
     period = 1 / fref
     done = FAST_START + PRELUDE_CYCLES * FAST_PERIOD
-    k = int(np.ceil((done - REFERENCE_DELAY - 0.75 * period) / period))
-    return REFERENCE_DELAY + (max(k, 0) + 0.75) * period
+    k = int(np.ceil((done - first - 0.75 * period) / period))
+    return first + (max(k, 0) + 0.75) * period
 
 
-def prelude_text(fref):
+def prelude_text(fref, first):
     """d_source text of reset, the fast clock, its dividers and the input select."""
-    events = [(0.0, "rst_n", 0), (RESET_RELEASE, "rst_n", 1), (switch_time(fref), "sel", 1)]
+    events = [(0.0, "rst_n", 0), (RESET_RELEASE, "rst_n", 1), (switch_time(fref, first), "sel", 1)]
     for rise in BURST:
         events += [(rise, "ref_pre", 1), (rise + 25e-12, "ref_pre", 0)]
     for cycle in range(PRELUDE_CYCLES):
@@ -207,14 +207,11 @@ def start_text(corner, band, code, vpre):
     return "".join(f".ic v({name})={value:.6g}\n" for name, value in values.items())
 
 
-def run_case(corner, case, fref, band, code, vpre, start):
-    """One case's run; returns its figures."""
-    vdd = corner["vdd"]
-    folder = spice.prepare(bench.run_folder(f"holdover_{case}"), corner)
-    points, end = reference_points(fref, vdd, case)
-    text = " ".join(f"{moment:.6e} {value:.4g}" for moment, value in points)
-    (folder / "reference.spice").write_text(f"vreference ref_source 0 pwl({text})\n")
-    (folder / "prelude.txt").write_text(prelude_text(fref))
+def run_deck(corner, name, fref, band, code, vpre, start, first, reference, end):
+    """One run of the holdover deck; returns its folder and wall time."""
+    folder = spice.prepare(bench.run_folder(name), corner)
+    (folder / "reference.spice").write_text(reference)
+    (folder / "prelude.txt").write_text(prelude_text(fref, first))
     registers.write_source(folder / "registers.txt", registers.preset_writes(band, code),
                            REGISTER_PERIOD, REGISTER_START)
     logic, outputs = logic_text(code)
@@ -229,11 +226,45 @@ def run_case(corner, case, fref, band, code, vpre, start):
     spice.run(DECKS / "holdover.sp", folder, {
         "tstop": f"{end:.6e}", "tstep": f"{bench.ring_step(fref):.4e}", "vpre": f"{vpre:.4f}",
         "cosim_lib": f'"{library}"'})
-    wall = time.time() - started
-    return case_figures(folder, corner, case, fref, wall)
+    return folder, time.time() - started
 
 
-def case_figures(folder, corner, case, fref, wall):
+def first_window(corner, fref, band, code, vpre, start):
+    """The ring's own edge in the first window after injection starts, from a run without reference.
+
+    Until that window the run is the same as every case's run, whose reference only reaches the
+    ring once injection is on, so the edge tells where the cases' reference must rise.
+    """
+    folder, wall = run_deck(corner, "holdover_free", fref, band, code, vpre, start, 2e-9,
+                            "vreference ref_source 0 0\n", FREE_STOP)
+    data = measure.read_wrdata(folder / "holdover.data")
+    t = data["time"]
+    half = corner["vdd"] / 2
+    enable = measure.crossings(t, data["v(inj_en)"], half)
+    if enable.size != 1:
+        raise BenchError(f"injection came on {enable.size} times in the run without reference")
+    windows = [pair for pair in measure.whole_windows(t, data["v(xdut.xring.win)"], half) if pair[0] > enable[0]]
+    if not windows:
+        raise BenchError("no window opened after injection came on in the run without reference")
+    opening, closing = windows[0]
+    edge = measure.first_between(measure.crossings(t, data["v(xdut.fb)"], half), opening, closing)
+    if not np.isfinite(edge):
+        raise BenchError("the first window after injection holds no fb rise")
+    say(f"run without reference: injection on at {enable[0] * 1e9:.3f} ns, first window opens at"
+        f" {opening * 1e9:.3f} ns, fb rises in it at {edge * 1e9:.3f} ns ({wall:.0f} s wall)")
+    return edge
+
+
+def run_case(corner, case, fref, band, code, vpre, start, first):
+    """One case's run; returns its figures."""
+    points, end = reference_points(fref, corner["vdd"], case, first)
+    text = " ".join(f"{moment:.6e} {value:.4g}" for moment, value in points)
+    folder, wall = run_deck(corner, f"holdover_{case}", fref, band, code, vpre, start, first,
+                            f"vreference ref_source 0 pwl({text})\n", end)
+    return case_figures(folder, corner, case, fref, first, wall)
+
+
+def case_figures(folder, corner, case, fref, first, wall):
     """Period error and runts of one case, from the last locked frame to the end."""
     vdd = corner["vdd"]
     period = 1 / fref
@@ -242,7 +273,7 @@ def case_figures(folder, corner, case, fref, wall):
     signals = measure.read_vcd(folder / "holdover.vcd")
     t = data["time"]
     out = measure.crossings(t, data["v(clk_out)"], vdd / 2)
-    stop = REFERENCE_DELAY + STOP_FRAME * period
+    stop = first + STOP_FRAME * period
     lines = [f"{case}: {t.size} time steps, {wall:.0f} s wall"]
 
     # the logic in lock on the macro's own signals
@@ -257,17 +288,20 @@ def case_figures(folder, corner, case, fref, wall):
         raise BenchError(f"{case}: the logic was not locked when the reference stopped")
 
     # injected edges of the last normal frames
-    rises = REFERENCE_DELAY + np.arange(STOP_FRAME - LOCKED_FRAMES, STOP_FRAME + 1) * period
+    rises = first + np.arange(STOP_FRAME - LOCKED_FRAMES, STOP_FRAME + 1) * period
     inject = measure.injected_edges(out, rises + ring / 2, ring)
     spans = np.diff(inject)
     if np.any(spans != bench.TARGET_RATIO):
         raise BenchError(f"{case}: the last normal frames hold {spans.tolist()} output periods, not 8")
     frames = [holdover.frame_period(out, a, b) for a, b in zip(inject[:-1], inject[1:])]
     errors = [(8 * value - period) / period for value in frames]
+    lengths = np.diff(out)
+    phase = [float(lengths[b - 1] - np.mean(lengths[a:b - 1])) for a, b in zip(inject[:-1], inject[1:])]
     lines.append("  last normal frames: " + ", ".join(f"{value * 1e12:.2f}" for value in frames)
-                 + f" ps a period ({', '.join(f'{100 * e:+.2f}' for e in errors)} % against the reference)")
+                 + f" ps a period ({', '.join(f'{100 * e:+.2f}' for e in errors)} % against the reference),"
+                 f" injected period less the other seven {', '.join(f'{p * 1e12:+.1f}' for p in phase)} ps")
     if max(abs(e) for e in errors) > LOCK_TOLERANCE:
-        raise BenchError(f"{case}: the loop was not settled before the reference stopped")
+        raise BenchError(f"{case}: the loop was not locked before the reference stopped")
     locked = frames[-1]
 
     # every period from the last locked frame on
@@ -290,10 +324,10 @@ def case_figures(folder, corner, case, fref, wall):
     half = vdd / 2
     early = measure.crossings(t, data["v(early)"], half)
     late = measure.crossings(t, data["v(late_first)"], half)
-    inj_off = measure.crossings(t, data["v(inj_en)"], half, rising=False)
+    inj_off = (measure.crossings(t, data["v(inj_en)"], half, rising=False) - stop) / period
     lines.append(f"  after the stop: early rises {np.count_nonzero(early > stop + ring)},"
                  f" late_first rises {np.count_nonzero(late > stop + ring)},"
-                 f" injection off at {', '.join(f'{x * 1e9:.2f}' for x in inj_off) or 'no time'} ns;"
+                 f" injection off {', '.join(f'{x:.2f}' for x in inj_off) or 'never'} periods after the last edge;"
                  f" vctrl {np.interp(stop, t, data['v(xdut.vctrl)']):.4f} V at the stop,"
                  f" {data['v(xdut.vctrl)'][-1]:.4f} V at the end")
     lol = measure.rises(signals["lol_d"])
@@ -319,16 +353,27 @@ def main():
         rates = bench.ring_band(corner, band, bench.VCTRL_LEVELS, bias)
         vlock, gain = bench.lock_point(rates, target)
         say(f"band {band}: lock near vctrl {vlock:.4f} V, gain {gain * 1e9:.2f} ns/V over 8 periods")
-        delays = bench.zero_charge_delays(corner, band, fref, bench.PRESET_CODES, vlock)
+        with ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
+            delays = pool.submit(bench.zero_charge_delays, corner, band, fref, bench.PRESET_CODES, vlock)
+            path = pool.submit(bench.ring_edges, corner, band, np.array([rates[0], rates[-1]]), fref, bias)
+            delays, delay = delays.result(), path.result()[1]
         code = bench.preset_code(delays, 0.0)
         say("zero-charge delay " + ", ".join(f"{c}: {d * 1e12:+.1f} ps" for c, d in delays.items())
             + f"; trim code {code}")
         start = start_text(corner, band, code, vlock)
+
+        # place the reference so that its first injected edge replaces the ring's own edge
+        edge = first_window(corner, fref, band, code, vlock, start)
+        period = 1 / fref
+        first = edge - delay - np.floor((edge - delay - 1e-9) / period) * period
+        say(f"reference to rs {delay * 1e12:.1f} ps; first reference rise at {first * 1e9:.3f} ns,"
+            f" {(edge - delay - first) / period:.0f} periods before the first window")
         say(f"block runs took {time.time() - started:.0f} s")
 
         # the cases, two at a time
         with ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
-            results = list(pool.map(lambda case: run_case(corner, case, fref, band, code, vlock, start), CASES))
+            results = list(pool.map(lambda case: run_case(corner, case, fref, band, code, vlock, start, first),
+                                    CASES))
     except (spice.SimulationError, measure.MeasurementError, BenchError) as error:
         say(f"bench holdover failed: {error}")
         return 1

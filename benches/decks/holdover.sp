@@ -47,7 +47,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata holdover.data v(clk_out) v(ref_in) v(xdut.vctrl) v(early) v(late_first) v(inj_en) v(pump_on)
+wrdata holdover.data v(clk_out) v(ref_in) v(xdut.vctrl) v(early) v(late_first) v(inj_en) v(pump_on) v(xdut.fb) v(xdut.xring.win)
 .include record.spice
 .endc
 
