@@ -20,7 +20,6 @@ say = bench.say
 
 # reference frames: the last normal rise, the frames held, the frames after a return
 REFERENCE_EDGE = 100e-12
-STOP_FRAME = 8
 HOLD_FRAMES = 5
 RETURN_FRAMES = 2
 FREE_STOP = 46e-9
@@ -39,7 +38,7 @@ CASES = {
 # sequence to lock in a few reference frames, then the macro's signals take over
 FAST_PERIOD = 250e-12
 FAST_START = 25e-9
-PRELUDE_CYCLES = 200
+PRELUDE_CYCLES = 170
 # bias_en is low from reset until the sequencer's first step, and the bias cell's enable
 # pulls ibias down meanwhile. Three quick edges bring that step within 0.5 ns, and the fast
 # clock then waits 25 ns, while ibias recovers, before it carries the sequence on to
@@ -61,7 +60,7 @@ def reference_points(fref, vdd, case, first):
     """PWL points of one case's reference and the time at which the case ends."""
     level, phase = CASES[case]
     period = 1 / fref
-    rises = [first + k * period for k in range(STOP_FRAME + 1)]
+    rises = [first + k * period for k in range(stop_frame(fref, first) + 1)]
     falls = [rise + period / 2 for rise in rises]
 
     # held part
@@ -95,6 +94,12 @@ def switch_time(fref, first):
     done = FAST_START + PRELUDE_CYCLES * FAST_PERIOD
     k = int(np.ceil((done - first - 0.75 * period) / period))
     return first + (max(k, 0) + 0.75) * period
+
+
+def stop_frame(fref, first):
+    """Index of the last normal reference rise, a whole frame after the logic changes inputs."""
+    period = 1 / fref
+    return int(np.ceil((switch_time(fref, first) + period - first) / period))
 
 
 def prelude_text(fref, first):
@@ -273,7 +278,8 @@ def case_figures(folder, corner, case, fref, first, wall):
     signals = measure.read_vcd(folder / "holdover.vcd")
     t = data["time"]
     out = measure.crossings(t, data["v(clk_out)"], vdd / 2)
-    stop = first + STOP_FRAME * period
+    last = stop_frame(fref, first)
+    stop = first + last * period
     lines = [f"{case}: {t.size} time steps, {wall:.0f} s wall"]
 
     # the logic in lock on the macro's own signals
@@ -288,7 +294,7 @@ def case_figures(folder, corner, case, fref, first, wall):
         raise BenchError(f"{case}: the logic was not locked when the reference stopped")
 
     # injected edges of the last normal frames
-    rises = first + np.arange(STOP_FRAME - LOCKED_FRAMES, STOP_FRAME + 1) * period
+    rises = first + np.arange(last - LOCKED_FRAMES, last + 1) * period
     inject = measure.injected_edges(out, rises + ring / 2, ring)
     spans = np.diff(inject)
     if np.any(spans != bench.TARGET_RATIO):
