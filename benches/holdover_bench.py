@@ -212,6 +212,36 @@ def start_text(corner, band, code, vpre):
     return "".join(f".ic v({name})={value:.6g}\n" for name, value in values.items())
 
 
+def reference_delay(corner, band, rates, fref, bias):
+    """Delay from ref_in to the multiplexer's rs, from a ring edge run and a probe, as in the blocks bench."""
+    vdd = corner["vdd"]
+    levels = np.array(bench.WINDOW_LEVELS)
+    vctrl = float(np.clip(np.interp(np.log(bench.TARGET_RATIO * fref), np.log(rates), levels),
+                          levels[0], levels[-1]))
+    rate = float(np.exp(np.interp(vctrl, levels, np.log(rates))))
+    step = 1 / (1.12 * rate) / bench.STEPS_PER_CYCLE
+    frame = bench.TARGET_RATIO / rate
+
+    # the second window of a run without reference
+    free = bench.window_edges(bench.edge_run(corner, band, vctrl, bias, f"ring_free_b{band}", [], 3.6 * frame, step),
+                              vdd)
+    if len(free["windows"]) < 2:
+        raise BenchError(f"only {len(free['windows'])} windows in the ring run without reference at band {band}")
+    first = free["windows"][1]["fb"]
+    stage = free["stage"]
+
+    # a reference rising at that window's fb edge
+    probe = bench.edge_run(corner, band, vctrl, bias, f"ring_probe_b{band}",
+                           bench.pulse(first, 4 * frame, vdd), first + 4 * stage, step)
+    rise_ref = measure.first_between(measure.crossings(probe["time"], probe["v(ref_in)"], vdd / 2),
+                                     first - stage, first + stage)
+    rise_rs = measure.first_between(measure.crossings(probe["time"], probe["v(xring.rs)"], vdd / 2),
+                                    rise_ref, first + 4 * stage)
+    if not np.isfinite(rise_rs):
+        raise BenchError(f"the probe reference never reached rs at band {band}")
+    return rise_rs - rise_ref
+
+
 def run_deck(corner, name, fref, band, code, vpre, start, first, reference, end):
     """One run of the holdover deck; returns its folder and wall time."""
     folder = spice.prepare(bench.run_folder(name), corner)
@@ -361,8 +391,8 @@ def main():
         say(f"band {band}: lock near vctrl {vlock:.4f} V, gain {gain * 1e9:.2f} ns/V over 8 periods")
         with ThreadPoolExecutor(max_workers=bench.WORKERS) as pool:
             delays = pool.submit(bench.zero_charge_delays, corner, band, fref, bench.PRESET_CODES, vlock)
-            path = pool.submit(bench.ring_edges, corner, band, np.array([rates[0], rates[-1]]), fref, bias)
-            delays, delay = delays.result(), path.result()[1]
+            path = pool.submit(reference_delay, corner, band, np.array([rates[0], rates[-1]]), fref, bias)
+            delays, delay = delays.result(), path.result()
         code = bench.preset_code(delays, 0.0)
         say("zero-charge delay " + ", ".join(f"{c}: {d * 1e12:+.1f} ps" for c, d in delays.items())
             + f"; trim code {code}")
