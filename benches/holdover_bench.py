@@ -325,7 +325,12 @@ def case_figures(folder, corner, case, fref, first, wall):
 
     # injected edges of the last normal frames
     rises = first + np.arange(last - LOCKED_FRAMES, last + 1) * period
-    inject = measure.injected_edges(out, rises + ring / 2, ring)
+    fb = measure.crossings(t, data["v(xdut.fb)"], vdd / 2)
+    windows = measure.crossings(t, data["v(xdut.xring.win)"], vdd / 2)
+    openings = [measure.first_between(windows, rise - ring / 2, rise + ring) for rise in rises]
+    if not np.all(np.isfinite(openings)):
+        raise BenchError(f"{case}: a window is missing near the last normal reference edges")
+    inject = holdover.injected_outputs(out, fb, openings)
     spans = np.diff(inject)
     if np.any(spans != bench.TARGET_RATIO):
         raise BenchError(f"{case}: the last normal frames hold {spans.tolist()} output periods, not 8")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mdll.holdover import frame_period, period_errors, runt_pulses, worst_period_error
+from mdll.holdover import frame_period, injected_outputs, period_errors, runt_pulses, worst_period_error
 from mdll.measure import MeasurementError, crossings, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -77,6 +77,30 @@ class Periods(unittest.TestCase):
             worst_period_error(np.array([1.0, 3.0, 2.0]) * NS, 1 * NS, 3 * NS, 1 * NS)
         with self.assertRaises(MeasurementError):
             worst_period_error(np.array([1.0, 2.0, 3.0]) * NS, 1 * NS, 3 * NS, 0.0)
+
+
+class Injected(unittest.TestCase):
+    def test_second_fb_rise_after_opening(self):
+        print("injected edge: the output edge after the second fb rise of each window")
+        fb = np.arange(1, 20) * NS
+        out = fb + 0.3 * NS
+        found = injected_outputs(out, fb, [0.9 * NS, 8.9 * NS])
+        np.testing.assert_allclose(out[found], [2.3 * NS, 10.3 * NS], rtol=0, atol=1e-3 * PS)
+
+    def test_output_delay_near_a_period(self):
+        print("injected edge: an output delay of 0.9 ring periods maps to its own edge")
+        fb = np.arange(1, 20) * NS
+        out = fb + 0.9 * NS
+        found = injected_outputs(out, fb, [0.95 * NS])
+        self.assertAlmostEqual(out[found[0]], 2.9 * NS, delta=1e-3 * PS)
+
+    def test_missing_edges_fail(self):
+        print("injected edge: a window at the end of the record, or a garbled edge, fails")
+        fb = np.arange(1, 6) * NS
+        with self.assertRaises(MeasurementError):
+            injected_outputs(fb + 0.3 * NS, fb, [4.5 * NS])
+        with self.assertRaises(MeasurementError):
+            injected_outputs(np.array([1.0, np.nan, 3.0]) * NS, fb, [0.9 * NS])
 
 
 class Runts(unittest.TestCase):

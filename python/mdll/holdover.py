@@ -111,3 +111,31 @@ def runt_pulses(time, value, vdd, start=None, stop=None):
                 found.append((began, "low-going"))
             state = "high"
     return found
+
+
+def injected_outputs(out_edges, fb_rises, openings):
+    """Index of the output edge that carries each window's injected edge.
+
+    In a window the first fb rise is the ring's own edge, which the multiplexer discards, and
+    the next fb rise is the injected edge after it has gone once round the ring. The output
+    edge is the first one after that fb rise, so the output buffer's delay must stay under a
+    ring period.
+    """
+    out_edges = _edges(out_edges)
+    fb_rises = _edges(fb_rises)
+    openings = _edges(openings)
+    if out_edges.size == 0 or fb_rises.size == 0 or openings.size == 0:
+        raise MeasurementError("no output edges, fb rises or window openings")
+    indices = []
+    for opening in openings:
+        after = np.searchsorted(fb_rises, opening, side="right")
+        if after + 1 >= fb_rises.size:
+            raise MeasurementError(f"the window at {opening:.6e} s has no injected fb rise after it")
+        injected = fb_rises[after + 1]
+        index = int(np.searchsorted(out_edges, injected, side="right"))
+        if index >= out_edges.size:
+            raise MeasurementError(f"no output edge follows the injected fb rise at {injected:.6e} s")
+        indices.append(index)
+    if np.any(np.diff(indices) <= 0):
+        raise MeasurementError("two windows map to one output edge")
+    return np.array(indices)
