@@ -44,9 +44,12 @@ injection and places the reference so that it reaches the multiplexer (rs) at th
 that window. The reference-to-rs delay comes from the ring edge runs of the same bench
 (234.7 ps at typical).
 
-The preset control voltage from the ring's tuning table still leaves the ring about 0.6 %
-fast in the macro at typical, so the injected period at the last frames before the stop is
-68 to 78 ps longer than the other seven and still falling. The frame mean is exact in every
-injected frame, so the holdover figures are taken against it.
+The loop is not fully settled when the reference stops. Over the last three frames the injected
+period is 42 to 79 ps longer than the other seven at typical, 61 to 65 ps at slow and 55 falling
+to 14 ps at fast, where the ring's own period is still drifting from the bias's recovery until
+about 60 ns. The mean period of those frames stays within 0.4 % of the reference's eighth
+even so. The holdover figures are taken against the mean period of the last frame, and the
+bench fails if any of the last three frames is more than 1 % off.
 
-The figures are from the holdover bench at typical on the schematic netlists, outside CI.
+The figures are from the holdover bench on the schematic netlists, run outside CI at typical
+(the start-up failures) and through ``signoff sim`` at each corner (the settling figures).
