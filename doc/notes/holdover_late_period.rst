@@ -35,3 +35,10 @@ the next window opening, and that period is short by the window lead: 4.3 % at t
 The figures are from the holdover bench through ``signoff sim`` at each corner on the schematic
 netlists (holdover_low, holdover_mid and ring_free_b7 runs), before the ring's timeout was
 taken from a slower copy of fb.
+
+With the timeout taken from fbd, a slower copy of fb, the same bench gives late periods of
++5.6 % at typical (band 4) and +5.0 % at slow (band 6), and the row is met at both with 8.98 %
+and 6.27 %. The largest error then comes from the reference that rises halfway through a
+frame: -9.0 % at typical and -6.3 % at slow, so the window lead now sets the margin. The fast
+corner did not run with that ring, because the band 0 tuning run outran the time step sized
+from the corner's nominal rates (972 MHz at 1.0 V against 918 MHz) and the bench stopped.
