@@ -7,7 +7,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists sim run test plots clean
+.PHONY: all netlists sim run test plots trim-search clean
 
 all: netlists cosim
 
@@ -30,6 +30,16 @@ sim: netlists
 run: netlists cosim rtl-netlist
 	MDLL_CORNER=typical $(PYTHON) benches/mdll_bench.py loop
 	$(PYTHON) scripts/plots.py lock build/runs/bench-typical/loop doc/figures/lock_transient.png
+
+# whole five-bit trim search on transistors at typical, from code 16, outside CI
+# TRIM_STEP=0 runs the full trim counts (about 800 frames) instead of the short ones (320).
+TRIM_STEP ?= 1
+TRIM_SEARCH_DIR = build/runs/trim-search
+trim-search: netlists cosim rtl-netlist
+	@mkdir -p $(TRIM_SEARCH_DIR)
+	git rev-parse HEAD > $(TRIM_SEARCH_DIR)/commit.txt
+	bash -o pipefail -c 'SIGNOFF_DIR=$(CURDIR)/$(TRIM_SEARCH_DIR) MDLL_CORNER=typical MDLL_WORKERS=1 TRIM_STEP=$(TRIM_STEP) \
+		$(PYTHON) benches/mdll_bench.py trim_search 2>&1 | tee $(TRIM_SEARCH_DIR)/bench.log'
 
 # tuning curves at every corner
 plots: netlists

@@ -674,13 +674,9 @@ def preset_code(delays, path):
     return int(np.clip(every[np.argmin(errors)], 1, 30))
 
 
-def loop():
-    corner = spice.corner_from_environment()
-    fref = REFERENCE[corner["name"]]
+def loop_start(corner, fref):
+    """Band by the search's rule, the lock point of that band and the preset control voltage."""
     target = TARGET_RATIO * fref
-    say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz")
-
-    # band by the search's rule, then preset control voltage and trim code, from block runs
     bias = ring_bias(corner)
     lows = ring_table(corner, levels=(VCTRL_LEVELS[0],), bias=bias)
     band = search_band({band: rates[0] for band, rates in lows.items()}, target)
@@ -690,6 +686,42 @@ def loop():
     say(f"band {band}: {' '.join(f'{rate / 1e6:.1f}' for rate in rates)} MHz at vctrl 0.5 to 1.2 V;"
         f" lock near vctrl {vlock:.3f} V, gain {gain * 1e9:.2f} ns/V over 8 periods;"
         f" preset {vpre:.3f} V for a {PHASE_ERROR * 1e12:.0f} ps error a frame")
+    return bias, band, rates, vlock, vpre
+
+
+def loop_run(corner, fref, name, band, code, vpre, frames, manual=True, short=True):
+    """Closed loop on transistors with the logic co-simulated; the run folder and its figures."""
+    period = 1 / fref
+    tstop = RESET + frames * period
+    folder = spice.prepare(run_folder(name), corner)
+    library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
+    if not library.exists():
+        raise BenchError(f"{library} is missing; run make cosim")
+    registers.write_source(folder / "registers.txt", registers.preset_writes(band, code, short, manual),
+                           REGISTER_PERIOD, RESET + REGISTER_PERIOD)
+    params = {
+        "fref": fref, "tstop": tstop, "tstep": ring_step(fref), "vpre": f"{vpre:.4f}",
+        "reset": RESET, "cosim_lib": f'"{library}"',
+    }
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(DECKS / "loop.sp", folder, params)
+    wall = time.time() - started
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures = loop_figures(folder, corner, fref, code)
+    steps = figures.pop("steps")
+    say(f"loop run {name}: {frames} frames, {steps} time steps, {wall:.0f} s wall, {cpu:.0f} s CPU,"
+        f" {1e3 * cpu / steps:.1f} ms CPU a step")
+    return folder, figures
+
+
+def loop():
+    corner = spice.corner_from_environment()
+    fref = REFERENCE[corner["name"]]
+    say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz")
+
+    # preset band, control voltage and trim code, from block runs
+    bias, band, rates, vlock, vpre = loop_start(corner, fref)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         edges = pool.submit(ring_path, corner, band, rates, fref, bias)
         delays = pool.submit(zero_charge_delays, corner, band, fref, PRESET_CODES, vlock)
@@ -699,24 +731,26 @@ def loop():
         + f"; ring path term {path * 1e12:+.1f} ps; preset trim code {code}")
 
     # closed loop on transistors with the logic co-simulated
-    period = 1 / fref
-    frames = LOOP_FRAMES[corner["name"]]
-    tstop = RESET + frames * period
-    folder = spice.prepare(run_folder("loop"), corner)
-    library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
-    if not library.exists():
-        raise BenchError(f"{library} is missing; run make cosim")
-    registers.write_source(folder / "registers.txt", registers.preset_writes(band, code),
-                           REGISTER_PERIOD, RESET + REGISTER_PERIOD)
-    params = {
-        "fref": fref, "tstop": tstop, "tstep": ring_step(fref), "vpre": f"{vpre:.4f}",
-        "reset": RESET, "cosim_lib": f'"{library}"',
-    }
-    started = time.time()
-    spice.run(DECKS / "loop.sp", folder, params)
-    wall = time.time() - started
-    figures = loop_figures(folder, corner, fref, code)
-    say(f"loop run: {frames} frames, {figures.pop('steps')} time steps, {wall:.0f} s wall")
+    frames = int(os.environ.get("LOOP_FRAMES", LOOP_FRAMES[corner["name"]]))
+    folder, figures = loop_run(corner, fref, "loop", band, code, vpre, frames)
+    for name, value in figures.items():
+        say(f"{name} = {value}")
+
+
+# whole trim search on transistors, outside CI
+SEARCH_FRAMES = {True: 320, False: 800}
+
+
+def trim_search():
+    """The sequencer's own five-bit search from code 16, then the tracker to lock."""
+    corner = spice.corner_from_environment()
+    fref = REFERENCE[corner["name"]]
+    short = os.environ.get("TRIM_STEP", "1") == "1"
+    frames = int(os.environ.get("SEARCH_FRAMES", SEARCH_FRAMES[short]))
+    say(f"trim search at {corner['name']}, reference {fref / 1e6:.0f} MHz,"
+        f" {'short' if short else 'full'} trim counts, {frames} frames")
+    bias, band, rates, vlock, vpre = loop_start(corner, fref)
+    folder, figures = loop_run(corner, fref, "trim_search", band, 16, vpre, frames, manual=False, short=short)
     for name, value in figures.items():
         say(f"{name} = {value}")
 
@@ -837,10 +871,10 @@ def loop_figures(folder, corner, fref, preset):
 
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
-    parser.add_argument("bench", choices=["blocks", "loop", "sampler", "tuning"])
+    parser.add_argument("bench", choices=["blocks", "loop", "sampler", "trim_search", "tuning"])
     args = parser.parse_args()
     started = time.time()
-    benches = {"blocks": blocks, "loop": loop, "tuning": tuning,
+    benches = {"blocks": blocks, "loop": loop, "trim_search": trim_search, "tuning": tuning,
                "sampler": lambda: sampler(spice.corner_from_environment())}
     try:
         benches[args.bench]()

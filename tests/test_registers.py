@@ -107,6 +107,7 @@ class Words(unittest.TestCase):
         self.assertEqual((manual, band_trim), (1, 0x0316))
         self.assertEqual((control, data), (0, 0x006F))
         self.assertEqual(preset_writes(3, 22, short=False)[1], (0, 0x002F))
+        self.assertEqual(preset_writes(3, 16, manual=False)[1], (0, 0x004F))
 
     def test_bad_words_fail(self):
         with self.assertRaisesRegex(RegisterError, "does not fit"):

@@ -117,9 +117,13 @@ def word(register_name, **values):
     return data
 
 
-def preset_writes(band, trim, short=True):
-    """Writes that restart the sequence from a preset band and trim code, the loop run's start."""
-    control = dict(enable=1, monitor_on=1, lor_on=1, trim_manual=1, trim_step=int(short), restart=1)
+def preset_writes(band, trim, short=True, manual=True):
+    """Writes that restart the sequence from a preset band and trim code, the loop run's start.
+
+    With manual false the trim code is only the MANUAL field's value and the sequencer runs its
+    own search from mid-scale.
+    """
+    control = dict(enable=1, monitor_on=1, lor_on=1, trim_manual=int(manual), trim_step=int(short), restart=1)
     return [
         (register("MANUAL").address, word("MANUAL", band=band, trim=trim)),
         (register("CONTROL").address, word("CONTROL", **control)),
