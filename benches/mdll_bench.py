@@ -616,8 +616,12 @@ def blocks():
 # sequence to lock and one tracker cycle after it needs 215 frames, which only the typical run
 # can afford under the bench's time limit, so slow and fast stop earlier.
 RESET = 5e-9
+REFERENCE_DELAY = 2e-9
 REGISTER_PERIOD = 10e-9
 LOOP_FRAMES = {"typical": 215, "slow": 130, "fast": 80}
+STEP_PHASE = 100e-12
+STEP_BEFORE = 4
+STEP_AFTER = 16
 UNTRIMMED_FRAMES = 16
 TRACK_FRAMES = 16
 PHASE_ERROR = 200e-12
@@ -689,11 +693,27 @@ def loop_start(corner, fref):
     return bias, band, rates, vlock, vpre
 
 
-def loop_run(corner, fref, name, band, code, vpre, frames, manual=True, short=True):
-    """Closed loop on transistors with the logic co-simulated; the run folder and its figures."""
+def reference_source(fref, vdd, edges, step_at=None, step=0.0):
+    """PWL reference with 100 ps edges, as pulse() gives them, whose edges from step_at on come step later."""
+    period = 1 / fref
+    points = [(0.0, 0.0)]
+    for index in range(edges):
+        rise = REFERENCE_DELAY + index * period + (step if step_at is not None and index >= step_at else 0.0)
+        points += [(rise, 0.0), (rise + 100e-12, vdd), (rise + period / 2, vdd), (rise + period / 2 + 100e-12, 0.0)]
+    text = " ".join(f"{at:.6e} {level:g}" for at, level in points)
+    return f"vref ref_source 0 pwl({text})\n"
+
+
+def loop_run(corner, fref, name, band, code, vpre, frames, manual=True, short=True, step_at=None):
+    """Closed loop on transistors with the logic co-simulated; the run folder and its figures.
+
+    With step_at, the reference edges from that one on come STEP_PHASE later.
+    """
     period = 1 / fref
     tstop = RESET + frames * period
     folder = spice.prepare(run_folder(name), corner)
+    (folder / "reference.spice").write_text(
+        reference_source(fref, corner["vdd"], frames + 1, step_at, STEP_PHASE))
     library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
     if not library.exists():
         raise BenchError(f"{library} is missing; run make cosim")
@@ -705,13 +725,21 @@ def loop_run(corner, fref, name, band, code, vpre, frames, manual=True, short=Tr
     }
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(DECKS / "loop.sp", folder, params)
+    text = spice.run(DECKS / "loop.sp", folder, params)
     wall = time.time() - started
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    figures = loop_figures(folder, corner, fref, code)
-    steps = figures.pop("steps")
-    say(f"loop run {name}: {frames} frames, {steps} time steps, {wall:.0f} s wall, {cpu:.0f} s CPU,"
-        f" {1e3 * cpu / steps:.1f} ms CPU a step")
+
+    # solver counts from ngspice's own statistics
+    points = spice.printed(text, "Transient timepoints")
+    accepted = spice.printed(text, "Accepted timepoints")
+    rejected = spice.printed(text, "Rejected timepoints")
+    iterations = spice.printed(text, "Total iterations")
+    say(f"loop run {name}: {frames} frames, {accepted:.0f} time steps ({accepted / frames:.1f} a frame),"
+        f" {rejected:.0f} rejected, {iterations / points:.2f} Newton iterations a point;"
+        f" {wall:.0f} s wall, {cpu:.0f} s CPU, {1e3 * cpu / accepted:.1f} ms CPU a step")
+    step_time = REFERENCE_DELAY + step_at * period if step_at is not None else None
+    figures = loop_figures(folder, corner, fref, code, step_time)
+    figures.pop("steps")
     return folder, figures
 
 
@@ -730,11 +758,54 @@ def loop():
     say("zero-charge delay " + ", ".join(f"{c}: {d * 1e12:+.1f} ps" for c, d in delays.items())
         + f"; ring path term {path * 1e12:+.1f} ps; preset trim code {code}")
 
-    # closed loop on transistors with the logic co-simulated
-    frames = int(os.environ.get("LOOP_FRAMES", LOOP_FRAMES[corner["name"]]))
-    folder, figures = loop_run(corner, fref, "loop", band, code, vpre, frames)
+    # closed loop on transistors with the logic co-simulated, then a reference phase step
+    step_at = LOOP_FRAMES[corner["name"]]
+    frames = step_at + STEP_AFTER + 1
+    folder, figures = loop_run(corner, fref, "loop", band, code, vpre, frames, step_at=step_at)
+    measured, state = step_figures(folder, corner, fref, step_at)
+    try:
+        model = model_step(corner, fref, band, state)
+    except BenchError as error:
+        say(f"model_error_pct is not measured: {error}")
+    else:
+        figures["model_error_pct"] = f"{measure.response_error_pct(measured, model, -STEP_PHASE):.2f}"
     for name, value in figures.items():
         say(f"{name} = {value}")
+
+
+def step_figures(folder, corner, fref, step_at):
+    """Detector error of each frame around the reference phase step, and the loop's state before it."""
+    period = 1 / fref
+    data = measure.read_wrdata(folder / "loop.data")
+    signals = measure.read_vcd(folder / "loop.vcd")
+    t = data["time"]
+    half = corner["vdd"] / 2
+    edges = {name: measure.crossings(t, data[f"v({node})"], half)
+             for name, node in (("ref", "ref_in"), ("ref_g", "xdut.ref_g"), ("fb_g", "xdut.fb_g"))}
+    step_time = REFERENCE_DELAY + (step_at - 0.5) * period
+    response = measure.step_response(edges["ref"], edges["ref_g"], edges["fb_g"], step_time, STEP_BEFORE,
+                                     STEP_AFTER, period / 2, period / TARGET_RATIO / 2)
+
+    # state of the loop over the frames before the step
+    before = (t > step_time - STEP_BEFORE * period) & (t < step_time)
+    state = {"vctrl": float(np.mean(data["v(xdut.vctrl)"][before])),
+             "trim": measure.word_from_vcd(signals, BITS["trim"], step_time),
+             "lock": measure.level_at(signals["lock_d"], step_time)}
+    say(f"reference phase step of {STEP_PHASE * 1e12:.0f} ps (later) at {step_time * 1e6:.3f} us, lock {state['lock']},"
+        f" vctrl {state['vctrl']:.4f} V, trim code {state['trim']}; detector error fb_g - ref_g by frame (ps):")
+    say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))
+    late = late_first_frames(signals, step_time, step_time + STEP_AFTER * period)
+    say(f"  late_first frames after the step: {late}")
+    return response, state
+
+
+def model_step(corner, fref, band, state):
+    """The model's detector error by frame for the same step from the same state."""
+    try:
+        from mdll import model
+    except ImportError as error:
+        raise BenchError(f"the real-number model is not available ({error})") from None
+    raise BenchError("the model's fitted parameters are not handed to the loop bench yet")
 
 
 # whole trim search on transistors, outside CI
@@ -770,7 +841,7 @@ def step_start(signals, step):
     return None
 
 
-def loop_figures(folder, corner, fref, preset):
+def loop_figures(folder, corner, fref, preset, step_time=None):
     """Figures of one closed-loop run from its analog record and the logic's status.
 
     A figure that the run cannot give (no trim step, no count word) is left out and said so,
@@ -784,10 +855,11 @@ def loop_figures(folder, corner, fref, preset):
     # edges at the output
     half = corner["vdd"] / 2
     t = data["time"]
-    end = t[-1]
+    end = t[-1] if step_time is None else step_time
     cycle = 2 * TRACK_FRAMES * period
     out_edges = measure.crossings(t, data["v(clk_out)"], half)
     ref_edges = measure.crossings(t, data["v(ref_in)"], half)
+    ref_edges = ref_edges[ref_edges < end]
     ring_period = period / TARGET_RATIO
     trim_start = step_start(signals, STEP["trim"])
     start, stop = end - cycle - 2 * period, end - 2 * period
@@ -816,7 +888,9 @@ def loop_figures(folder, corner, fref, preset):
         # lock and the trimmed error over whole tracker cycles
         trims = code_changes(signals, BITS["trim"])
         lock_rises = measure.rises(signals["lock_d"])
+        lock_rises = lock_rises[lock_rises < end]
         lol_rises = measure.rises(signals["lol_d"])
+        lol_rises = lol_rises[lol_rises < end]
         if lock_rises.size == 0:
             say("the logic never set lock")
         else:
@@ -840,6 +914,7 @@ def loop_figures(folder, corner, fref, preset):
 
     # last count word
     valid = measure.rises(signals["count_valid_d"])
+    valid = valid[valid < end]
     if valid.size == 0:
         say("the counter never returned a word in the run, so count_error is not measured")
     else:

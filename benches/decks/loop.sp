@@ -4,7 +4,7 @@
 .include stdcells.spice
 .include top.spice
 
-.param fref=85e6 delay=2n tstop=1u tstep=20p vpre=0.8
+.param fref=85e6 tstop=1u tstep=20p vpre=0.8
 .param reset=5n
 .param cosim_lib="../../cosim/mdll_logic.so"
 .include params.spice
@@ -19,8 +19,8 @@
 vdda vdda 0 {vdd}
 vddl vddl 0 {vdd}
 
-* reference with real edges behind 50 ohm
-vref ref_source 0 pulse(0 {vdd} {delay} 100p 100p {0.5/fref-100p} {1/fref})
+* reference with real edges behind 50 ohm, written by the bench with its phase step
+.include reference.spice
 rref ref_source ref_in 50
 
 * the macro
@@ -70,7 +70,7 @@ xo_clamp clamp_a 0 0 vddl vddl clamp sky130_fd_sc_hd__buf_2
 xo_bias_en bias_en_a 0 0 vddl vddl bias_en sky130_fd_sc_hd__buf_2
 
 * keep only what the bench reads
-.save v(clk_out) v(ref_in) v(xdut.vctrl) i(vdda) i(vddl)
+.save v(clk_out) v(ref_in) v(xdut.vctrl) v(xdut.ref_g) v(xdut.fb_g) i(vdda) i(vddl)
 
 * preset control voltage, held by the bench until injection starts
 * The start-up of the pump and its switch drivers from zero kicks vctrl by about 17 mV,
@@ -86,11 +86,12 @@ spreset xdut.vctrl preset hold 0 preset_switch
 .control
 set num_threads=1
 run
+rusage all
 
 * analog record and the logic's status
 set wr_singlescale
 set wr_vecnames
-wrdata loop.data v(clk_out) v(ref_in) v(xdut.vctrl) i(vdda) i(vddl)
+wrdata loop.data v(clk_out) v(ref_in) v(xdut.vctrl) v(xdut.ref_g) v(xdut.fb_g) i(vdda) i(vddl)
 eprvcd lock_d lol_d search_done_d step2_d step1_d step0_d bb_d early_d late_first_d trim4_d trim3_d trim2_d trim1_d trim0_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d count_valid_d inj_en_d > loop.vcd
 .endc
 

@@ -429,3 +429,69 @@ def replica_error(fb_rises, n1_falls, own_falls, windows, guard):
     if len(differences) < 3:
         raise MeasurementError(f"only {len(differences)} fb rises away from the windows")
     return float(np.median(differences))
+
+
+def detector_errors(ref_edges, ref_g_edges, fb_g_edges, reach, pair):
+    """fb_g rise less ref_g rise at the detector for each reference edge, in seconds.
+
+    ref_g must rise within reach after each reference edge, and fb_g within pair of that ref_g rise.
+    """
+    ref_edges = _edge_vector(ref_edges, "reference edges")
+    ref_g_edges = _edge_vector(ref_g_edges, "ref_g edges")
+    fb_g_edges = _edge_vector(fb_g_edges, "fb_g edges")
+    if not (reach > 0 and pair > 0):
+        raise MeasurementError(f"reach {reach} and pair {pair} must be positive")
+
+    # ref_g rise that follows each reference edge
+    errors = []
+    for edge in ref_edges:
+        after = ref_g_edges[(ref_g_edges > edge) & (ref_g_edges <= edge + reach)]
+        if after.size == 0:
+            raise MeasurementError(f"ref_g never rose within {reach:.3e} s of the reference edge at {edge:.6e} s")
+        detector = after[0]
+
+        # nearest fb_g rise
+        nearest = fb_g_edges[np.argmin(np.abs(fb_g_edges - detector))]
+        if abs(nearest - detector) > pair:
+            raise MeasurementError(f"no fb_g rise within {pair:.3e} s of the ref_g rise at {detector:.6e} s")
+        errors.append(nearest - detector)
+    return np.array(errors)
+
+
+def step_response(ref_edges, ref_g_edges, fb_g_edges, step_time, before, after, reach, pair):
+    """Detector error of each frame around a reference phase step, keyed -before to after - 1.
+
+    Frame 0 is the first reference edge at or after step_time.
+    """
+    ref_edges = _edge_vector(ref_edges, "reference edges")
+    if int(before) != before or int(after) != after or before < 1 or after < 1:
+        raise MeasurementError(f"before {before} and after {after} must be whole frame counts of at least 1")
+    first = int(np.searchsorted(ref_edges, step_time))
+    if first - before < 0 or first + after > ref_edges.size:
+        raise MeasurementError(f"the record holds {first} reference edges before the step and"
+                               f" {ref_edges.size - first} from it, {before} and {after} needed")
+    chosen = ref_edges[first - before:first + after]
+    errors = detector_errors(chosen, ref_g_edges, fb_g_edges, reach, pair)
+    return {frame: float(error) for frame, error in zip(range(-before, after), errors)}
+
+
+def response_error_pct(measured, model, step):
+    """Largest difference of two step responses, each taken from its own mean before the step,
+    as a percent of the step."""
+    if not (np.isfinite(step) and step != 0):
+        raise MeasurementError(f"step {step} must be finite and not zero")
+    if sorted(measured) != sorted(model):
+        raise MeasurementError("the two responses do not hold the same frames")
+    frames = sorted(measured)
+    ahead = [frame for frame in frames if frame < 0]
+    following = [frame for frame in frames if frame >= 0]
+    if not ahead or not following:
+        raise MeasurementError("a response needs frames before and after the step")
+    values = np.array([[measured[frame], model[frame]] for frame in frames], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a response holds a value that is not finite")
+
+    # deviation of each from its own static error
+    base = values[:len(ahead)].mean(axis=0)
+    deviation = values[len(ahead):] - base
+    return float(100 * np.max(np.abs(deviation[:, 0] - deviation[:, 1])) / abs(step))
