@@ -809,7 +809,7 @@ def model_step(corner, fref, band, state):
 
 
 # whole trim search on transistors, outside CI
-SEARCH_FRAMES = {True: 320, False: 800}
+SEARCH_FRAMES = {True: 370, False: 800}
 
 
 def trim_search():
@@ -887,6 +887,8 @@ def loop_figures(folder, corner, fref, preset, step_time=None):
 
         # lock and the trimmed error over whole tracker cycles
         trims = code_changes(signals, BITS["trim"])
+        codes = " ".join(f"{code}@{moment * 1e6:.3f}us" for moment, code in trims if moment < end)
+        say(f"trim step at {trim_start * 1e6:.3f} us; trim codes {codes}")
         lock_rises = measure.rises(signals["lock_d"])
         lock_rises = lock_rises[lock_rises < end]
         lol_rises = measure.rises(signals["lol_d"])
@@ -897,7 +899,8 @@ def loop_figures(folder, corner, fref, preset, step_time=None):
             start = float(lock_rises[0])
             whole = int((end - 2 * period - start) // cycle)
             if whole < 1:
-                raise BenchError("the run ends less than one tracker cycle after lock")
+                raise BenchError(f"lock at {start * 1e6:.3f} us, less than one tracker cycle before the run's"
+                                 f" end at {end * 1e6:.3f} us")
             stop = start + whole * cycle
             held = measure.level_at(signals["lock_d"], end) == 1 and lock_rises.size == 1
             settled = measure.phase_settled(out_edges, inject, start, stop, SETTLED_PS * 1e-12)
@@ -907,9 +910,7 @@ def loop_figures(folder, corner, fref, preset, step_time=None):
                 f" loss of lock {lol_rises.size > 0}, late_first frames {late_frames};"
                 f" measured over {whole} tracker cycles")
         spe, frames_trimmed = measure.static_phase_error(out_edges, inject, start, stop)
-        codes = " ".join(f"{code}@{moment * 1e6:.3f}us" for moment, code in trims)
-        say(f"trimmed static phase error {spe * 1e12:+.2f} ps over {frames_trimmed} frames;"
-            f" preset code {preset}, trim codes {codes}")
+        say(f"trimmed static phase error {spe * 1e12:+.2f} ps over {frames_trimmed} frames; preset code {preset}")
         figures["spe_ps"] = f"{abs(spe) * 1e12:.3f}"
 
     # last count word
