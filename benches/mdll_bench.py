@@ -623,7 +623,7 @@ STEP_PHASE = 100e-12
 STEP_BEFORE = 4
 STEP_AFTER = 16
 UNTRIMMED_FRAMES = 16
-TRACK_FRAMES = 16
+TRACK_FRAMES = {True: 16, False: 64}
 PHASE_ERROR = 200e-12
 SETTLED_PS = 15
 PRESET_CODES = (0, 8, 16, 24, 31)
@@ -738,7 +738,7 @@ def loop_run(corner, fref, name, band, code, vpre, frames, manual=True, short=Tr
         f" {rejected:.0f} rejected, {iterations / points:.2f} Newton iterations a point;"
         f" {wall:.0f} s wall, {cpu:.0f} s CPU, {1e3 * cpu / accepted:.1f} ms CPU a step")
     step_time = REFERENCE_DELAY + step_at * period if step_at is not None else None
-    figures = loop_figures(folder, corner, fref, code, step_time)
+    figures = loop_figures(folder, corner, fref, code, step_time, short)
     figures.pop("steps")
     return folder, figures
 
@@ -809,7 +809,7 @@ def model_step(corner, fref, band, state):
 
 
 # whole trim search on transistors, outside CI
-SEARCH_FRAMES = {True: 370, False: 800}
+SEARCH_FRAMES = {True: 370, False: 860}
 
 
 def trim_search():
@@ -841,7 +841,7 @@ def step_start(signals, step):
     return None
 
 
-def loop_figures(folder, corner, fref, preset, step_time=None):
+def loop_figures(folder, corner, fref, preset, step_time=None, short=True):
     """Figures of one closed-loop run from its analog record and the logic's status.
 
     A figure that the run cannot give (no trim step, no count word) is left out and said so,
@@ -856,7 +856,7 @@ def loop_figures(folder, corner, fref, preset, step_time=None):
     half = corner["vdd"] / 2
     t = data["time"]
     end = t[-1] if step_time is None else step_time
-    cycle = 2 * TRACK_FRAMES * period
+    cycle = 2 * TRACK_FRAMES[short] * period
     out_edges = measure.crossings(t, data["v(clk_out)"], half)
     ref_edges = measure.crossings(t, data["v(ref_in)"], half)
     ref_edges = ref_edges[ref_edges < end]
@@ -869,7 +869,7 @@ def loop_figures(folder, corner, fref, preset, step_time=None):
         late = late_first_frames(signals, start, stop)
         say(f"the sequencer is still in step {final} at the end of the run and never started the trim,"
             f" so neither static phase error is measured and lock is 0; late_first frames in the last"
-            f" {2 * TRACK_FRAMES} frames: {late}")
+            f" {round(cycle / period)} frames: {late}")
     else:
         # injected edges from the untrimmed frames on
         first = trim_start - (UNTRIMMED_FRAMES + 1) * period
