@@ -612,13 +612,12 @@ def blocks():
 
 
 # loop run in reference frames from reset
-# A frame costs about 12 s of ngspice at typical, 10 s at slow and 18 s at fast. The whole
-# sequence to lock and one tracker cycle after it needs 215 frames, which only the typical run
-# can afford under the bench's time limit, so slow and fast stop earlier.
+# The sequence to lock and one tracker cycle after it takes 215 frames at typical (lock near frame
+# 175), and the phase step follows it.
 RESET = 5e-9
 REFERENCE_DELAY = 2e-9
 REGISTER_PERIOD = 10e-9
-LOOP_FRAMES = {"typical": 215, "slow": 130, "fast": 80}
+SEQUENCE_FRAMES = 215
 STEP_PHASE = 100e-12
 STEP_BEFORE = 4
 STEP_AFTER = 16
@@ -759,7 +758,7 @@ def loop():
         + f"; ring path term {path * 1e12:+.1f} ps; preset trim code {code}")
 
     # closed loop on transistors with the logic co-simulated, then a reference phase step
-    step_at = LOOP_FRAMES[corner["name"]]
+    step_at = SEQUENCE_FRAMES
     frames = step_at + STEP_AFTER + 1
     folder, figures = loop_run(corner, fref, "loop", band, code, vpre, frames, step_at=step_at)
     measured, state = step_figures(folder, corner, fref, step_at)
