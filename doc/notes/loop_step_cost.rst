@@ -152,3 +152,38 @@ passes or fails.
 The loop deck uses the KLU solver and loads clk_out with 200 fF, which together take about
 30 % off the CPU time of a step. Before them, at 443.5 steps a frame and 21 to 28 ms a step
 with the machine shared, a 175-frame loop run took 27 to 36 CPU minutes a corner.
+
+The repaired ring
+-----------------
+
+The ring with its mirrored multiplexer, replica and window-cycle buffers brings the deck to 3979
+equations. The CI run at typical took about 28 ms of ngspice wall time a step and a run at fast
+39 ms, against 13 ms in the first loop. Short runs of the same deck outside CI, from the preset
+start (band 5 at typical, band 0 at fast), show that the deck is not the cause.
+
+============================================  ============  ============  ============
+30-frame run                                  Typical       Fast          Fast again
+============================================  ============  ============  ============
+Accepted steps a frame                        441.0         473.7         473.7
+Rejected timepoints                           886 (6.3 %)   1803 (11 %)   1802 (11 %)
+Newton iterations a timepoint                 4.40          5.50          5.50
+Transient CPU time                            120 s         225 s         364 s
+CPU time a step                               9.1 ms        15.8 ms       25.6 ms
+CPU time a Newton iteration                   1.93 ms       2.55 ms       4.13 ms
+Device load share of the transient            70 %          75 %          72 %
+============================================  ============  ============  ============
+
+The typical run takes as many iterations a point as the CI run (4.5), so the CI figure comes from
+the time an iteration takes, three times what it takes here. The third column repeats the fast
+run with ``itl4=25``, at a load average of 13 on the 8 cores against about 5 for the second.
+The counts are the same to one timepoint and the CPU time is 62 % longer. The cost of a step
+on this machine follows its load, and a wall time is only a figure for the load it ran under.
+
+The fast corner takes 25 % more iterations a point and rejects twice as many timepoints as
+typical. No rejection comes from the Newton limit, because a limit of 25 iterations instead of
+10 changed no count. They come from the truncation error at the sharp edges of the fast, cold
+corner, and only a looser trtol or a shorter step limit would move them, which would cost either
+the edge times or more steps. The deck keeps its settings.
+
+The runs take 441 to 474 steps a frame, against the 400 that the 1/50 step limit sets, so the
+run time is set by the number of frames.
