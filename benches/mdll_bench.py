@@ -680,12 +680,12 @@ def blocks():
 
 
 # loop run in reference frames from reset
-# The sequence to lock and one tracker cycle after it takes 215 frames at typical (lock near frame
-# 175), and the phase step follows it.
+# The sequence to lock and one tracker cycle after it takes up to 245 frames at typical (lock
+# between frames 175 and 208), and the phase step follows it.
 RESET = 5e-9
 REFERENCE_DELAY = 2e-9
 REGISTER_PERIOD = 10e-9
-SEQUENCE_FRAMES = 215
+SEQUENCE_FRAMES = 245
 STEP_PHASE = 100e-12
 STEP_BEFORE = 4
 STEP_AFTER = 16
@@ -767,7 +767,8 @@ def reference_source(fref, vdd, edges, step_at=None, step=0.0):
     for index in range(edges):
         rise = REFERENCE_DELAY + index * period + (step if step_at is not None and index >= step_at else 0.0)
         points += [(rise, 0.0), (rise + 100e-12, vdd), (rise + period / 2, vdd), (rise + period / 2 + 100e-12, 0.0)]
-    text = " ".join(f"{at:.6e} {level:g}" for at, level in points)
+    # Edge times keep 1 fs of resolution; six digits would round them by up to 0.5 ps.
+    text = " ".join(f"{at:.9e} {level:g}" for at, level in points)
     return f"vref ref_source 0 pwl({text})\n"
 
 
