@@ -874,6 +874,24 @@ def model_step(params, fref, band, state):
     return response
 
 
+# whole trim search on transistors, outside CI
+SEARCH_FRAMES = {True: 370, False: 860}
+
+
+def trim_search():
+    """The sequencer's own five-bit search from code 16, then the tracker to lock."""
+    corner = spice.corner_from_environment()
+    fref = REFERENCE[corner["name"]]
+    short = os.environ.get("TRIM_STEP", "1") == "1"
+    frames = int(os.environ.get("SEARCH_FRAMES", SEARCH_FRAMES[short]))
+    say(f"trim search at {corner['name']}, reference {fref / 1e6:.0f} MHz,"
+        f" {'short' if short else 'full'} trim counts, {frames} frames")
+    bias, band, rates, vlock, vpre = loop_start(corner, fref)
+    folder, figures = loop_run(corner, fref, "trim_search", band, 16, vpre, frames, manual=False, short=short)
+    for name, value in figures.items():
+        say(f"{name} = {value}")
+
+
 def late_first_frames(signals, start, stop):
     """Frames in which late passed instead of the reference, from the logic's input."""
     rises = measure.rises(signals["late_first_d"])
