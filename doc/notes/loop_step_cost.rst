@@ -185,5 +185,19 @@ typical. No rejection comes from the Newton limit, because a limit of 25 iterati
 corner, and only a looser trtol or a shorter step limit would move them, which would cost either
 the edge times or more steps. The deck keeps its settings.
 
-The runs take 441 to 474 steps a frame, against the 400 that the 1/50 step limit sets, so the
+Over whole runs the fast corner's share grows, because its tracker and lock frames cost more
+than its bias frames:
+
+============================================  ============  ============
+232-frame run (215, then the phase step)      Typical       Fast
+============================================  ============  ============
+Accepted steps a frame                        439.6         483.9
+Rejected timepoints                           8953 (8 %)    16753 (13 %)
+Newton iterations a timepoint                 4.60          6.41
+ngspice CPU time                              1253 s        1879 s
+ngspice wall time                             1538 s        2100 s
+CPU time a step                               12.3 ms       16.7 ms
+============================================  ============  ============
+
+The runs take 440 to 484 steps a frame, against the 400 that the 1/50 step limit sets, so the
 run time is set by the number of frames.
