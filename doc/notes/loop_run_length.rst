@@ -23,7 +23,9 @@ A 232-frame run at typical (215 frames, then the phase step) failed because lock
 code 15 down to 14, then up to 15 and 16, and back to 15, so the second reversal came after
 five blocks instead of three. The clean-clone CI run had locked at frame 175 from the same
 preset code. Lock therefore moves by two tracker blocks with the order of the tracker's votes,
-and the run now gives the sequence 245 frames.
+and the run now gives the sequence 245 frames. With them the next typical run locked at frame
+188.8. At fast the window lead is larger, acquisition took 40 frames, and lock came at frame
+159.8, one frame after the first count word, so there the counter's window sets the time.
 
 The same run wrote the reference as a PWL source with six significant digits, which rounds an
 edge near 2 us by up to 0.5 ps. The bench now writes the edge times to 1 fs.

@@ -18,6 +18,10 @@ A 215-frame run at fast (75 MHz, band 0, preset code 14) also locked, with the t
 dithering over codes 13 to 15, and there the error at clk_out is -35.3 ps at code 16 and -29.3 ps
 after the trim, so the offset changes sign between corners.
 
+Later runs with the phase step after the tracker cycle give +24.1 ps at code 16 and +23.8 ps
+after the trim at typical (tracker over codes 14 to 16), and -37.8 ps and -28.7 ps at fast
+(codes 13 to 15), so the fast corner still misses the specification's 25 ps.
+
 This is open. The row for the static phase error is met at typical, but its figure does not
 follow from the blocks, and the trim cannot remove an error that the sampler does not see.
 
