@@ -31,6 +31,10 @@ it in two blocks. The run took 140,777 time steps and 1648 s of ngspice wall tim
 the whole bench, one ngspice process) on the shared machine.
 
 The target now gives the short search 370 frames, which leaves the tracker cycle after lock
-inside the run.
+inside the run. The second run, at commit 35275a6 with the merged logic, went the same way: the
+search ended at code 14 at frame 251.8, the tracker moved to 15 and 16, and lock came at frame
+316.8 and held through the tracker cycle after it. The static phase error was +18.97 ps after
+the trim and +24.08 ps at code 16, the spur -37.14 dBc and the count 32. That run took 162,691
+time steps, 1886 s of ngspice CPU time and 2035 s of wall time (2179 s for the whole bench).
 
 The figures are from the trim-search run at typical on the schematic netlists, outside CI.
