@@ -996,7 +996,7 @@ def jitter_alone():
     say(f"random jitter estimate {jitter_budget(corner, table, bias) * 1e12:.3f} ps rms")
 
 
-def blocks():
+def blocks(jitter=True):
     """Every block bench at the corner and the model fitted to them; the model's parameters."""
     corner = spice.corner_from_environment()
     fref = REFERENCE[corner["name"]]
@@ -1031,7 +1031,7 @@ def blocks():
         say(f"{name} = {value:.2f}")
 
     # estimate random jitter, a row at typical alone
-    if corner["name"] == "typical":
+    if jitter and corner["name"] == "typical":
         say(f"rj_ps = {jitter_budget(corner, table, bias, MODEL_LEVELS) * 1e12:.3f}")
 
     # model fitted to this corner's block runs
@@ -1043,14 +1043,18 @@ def blocks():
 
 
 # loop run in reference frames from reset
-# A frame costs about 12 s of ngspice at typical, 10 s at slow and 18 s at fast. The whole
-# sequence to lock and one tracker cycle after it needs 215 frames, which only the typical run
-# can afford under the bench's time limit, so slow and fast stop earlier.
+# The sequence to lock and one tracker cycle after it takes up to 245 frames at typical (lock
+# between frames 175 and 208), and the phase step follows it. A whole sequence at slow or fast
+# takes longer than half of the bench's limit, so those corners run the start of it only.
 RESET = 5e-9
+REFERENCE_DELAY = 2e-9
 REGISTER_PERIOD = 10e-9
-LOOP_FRAMES = {"typical": 215, "slow": 130, "fast": 80}
+SEQUENCE_FRAMES = {"typical": 245, "slow": 60, "fast": 60}
+STEP_PHASE = 100e-12
+STEP_BEFORE = 4
+STEP_AFTER = 16
 UNTRIMMED_FRAMES = 16
-TRACK_FRAMES = 16
+TRACK_FRAMES = {True: 16, False: 64}
 PHASE_ERROR = 200e-12
 SETTLED_PS = 15
 PRESET_CODES = (0, 8, 16, 24, 31)
@@ -1105,13 +1109,9 @@ def preset_code(delays, path):
     return int(np.clip(every[np.argmin(errors)], 1, 30))
 
 
-def loop():
-    corner = spice.corner_from_environment()
-    fref = REFERENCE[corner["name"]]
+def loop_start(corner, fref):
+    """Band by the search's rule, the lock point of that band and the preset control voltage."""
     target = TARGET_RATIO * fref
-    say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz")
-
-    # band by the search's rule, then preset control voltage and trim code, from block runs
     bias = ring_bias(corner)
     lows = ring_table(corner, levels=(VCTRL_LEVELS[0],), bias=bias)
     band = search_band({band: rates[0] for band, rates in lows.items()}, target)
@@ -1121,6 +1121,71 @@ def loop():
     say(f"band {band}: {' '.join(f'{rate / 1e6:.1f}' for rate in rates)} MHz at vctrl 0.5 to 1.2 V;"
         f" lock near vctrl {vlock:.3f} V, gain {gain * 1e9:.2f} ns/V over 8 periods;"
         f" preset {vpre:.3f} V for a {PHASE_ERROR * 1e12:.0f} ps error a frame")
+    return bias, band, rates, vlock, vpre
+
+
+def reference_source(fref, vdd, edges, step_at=None, step=0.0):
+    """PWL reference with 100 ps edges, as pulse() gives them, whose edges from step_at on come step later."""
+    period = 1 / fref
+    points = [(0.0, 0.0)]
+    for index in range(edges):
+        rise = REFERENCE_DELAY + index * period + (step if step_at is not None and index >= step_at else 0.0)
+        points += [(rise, 0.0), (rise + 100e-12, vdd), (rise + period / 2, vdd), (rise + period / 2 + 100e-12, 0.0)]
+    # Edge times keep 1 fs of resolution; six digits would round them by up to 0.5 ps.
+    text = " ".join(f"{at:.9e} {level:g}" for at, level in points)
+    return f"vref ref_source 0 pwl({text})\n"
+
+
+def loop_run(corner, fref, name, band, code, vpre, frames, manual=True, short=True, step_at=None):
+    """Closed loop on transistors with the logic co-simulated; the run folder and its figures.
+
+    With step_at, the reference edges from that one on come STEP_PHASE later.
+    """
+    period = 1 / fref
+    tstop = RESET + frames * period
+    folder = spice.prepare(run_folder(name), corner)
+    (folder / "reference.spice").write_text(
+        reference_source(fref, corner["vdd"], frames + 1, step_at, STEP_PHASE))
+    library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
+    if not library.exists():
+        raise BenchError(f"{library} is missing; run make cosim")
+    registers.write_source(folder / "registers.txt", registers.preset_writes(band, code, short, manual),
+                           REGISTER_PERIOD, RESET + REGISTER_PERIOD)
+    params = {
+        "fref": fref, "tstop": tstop, "tstep": ring_step(fref), "vpre": f"{vpre:.4f}",
+        "reset": RESET, "cosim_lib": f'"{library}"',
+    }
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = spice.run(DECKS / "loop.sp", folder, params)
+    wall = time.time() - started
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    # solver counts from ngspice's own statistics
+    points = spice.printed(text, "Transient timepoints")
+    accepted = spice.printed(text, "Accepted timepoints")
+    rejected = spice.printed(text, "Rejected timepoints")
+    iterations = spice.printed(text, "Total iterations")
+    say(f"loop run {name}: {frames} frames, {accepted:.0f} time steps ({accepted / frames:.1f} a frame),"
+        f" {rejected:.0f} rejected, {iterations / points:.2f} Newton iterations a point;"
+        f" {wall:.0f} s wall, {cpu:.0f} s CPU, {1e3 * cpu / accepted:.1f} ms CPU a step")
+    step_time = REFERENCE_DELAY + step_at * period if step_at is not None else None
+    figures = loop_figures(folder, corner, fref, code, step_time, short)
+    figures.pop("steps")
+    return folder, figures
+
+
+def loop():
+    corner = spice.corner_from_environment()
+    fref = REFERENCE[corner["name"]]
+    say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz")
+
+    # block benches and the model fitted to them at this corner
+    whole = corner["name"] == "typical"
+    params = blocks(jitter=False) if whole else None
+
+    # preset band, control voltage and trim code, from block runs
+    bias, band, rates, vlock, vpre = loop_start(corner, fref)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         edges = pool.submit(ring_path, corner, band, rates, fref, bias)
         delays = pool.submit(zero_charge_delays, corner, band, fref, PRESET_CODES, vlock)
@@ -1129,25 +1194,69 @@ def loop():
     say("zero-charge delay " + ", ".join(f"{c}: {d * 1e12:+.1f} ps" for c, d in delays.items())
         + f"; ring path term {path * 1e12:+.1f} ps; preset trim code {code}")
 
-    # closed loop on transistors with the logic co-simulated
+    # closed loop on transistors with the logic co-simulated, then a reference phase step
+    frames = SEQUENCE_FRAMES[corner["name"]]
+    if not whole:
+        say(f"the run stops after {frames} frames, before the sequence ends, so it gives neither lock nor the phase step")
+        folder, figures = loop_run(corner, fref, "loop", band, code, vpre, frames)
+    else:
+        step_at = frames
+        folder, figures = loop_run(corner, fref, "loop", band, code, vpre, step_at + STEP_AFTER + 1, step_at=step_at)
+        measured, state = step_figures(folder, corner, fref, step_at)
+        model = model_step(params, fref, band, state)
+        figures["model_error_pct"] = f"{measure.response_error_pct(measured, model, STEP_PHASE):.2f}"
+    for name, value in figures.items():
+        say(f"{name} = {value}")
+
+
+def step_figures(folder, corner, fref, step_at):
+    """Detector error of each frame around the reference phase step, and the loop's state before it."""
     period = 1 / fref
-    frames = LOOP_FRAMES[corner["name"]]
-    tstop = RESET + frames * period
-    folder = spice.prepare(run_folder("loop"), corner)
-    library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
-    if not library.exists():
-        raise BenchError(f"{library} is missing; run make cosim")
-    registers.write_source(folder / "registers.txt", registers.preset_writes(band, code),
-                           REGISTER_PERIOD, RESET + REGISTER_PERIOD)
-    params = {
-        "fref": fref, "tstop": tstop, "tstep": ring_step(fref), "vpre": f"{vpre:.4f}",
-        "reset": RESET, "cosim_lib": f'"{library}"',
-    }
-    started = time.time()
-    spice.run(DECKS / "loop.sp", folder, params)
-    wall = time.time() - started
-    figures = loop_figures(folder, corner, fref, code)
-    say(f"loop run: {frames} frames, {figures.pop('steps')} time steps, {wall:.0f} s wall")
+    data = measure.read_wrdata(folder / "loop.data")
+    signals = measure.read_vcd(folder / "loop.vcd")
+    t = data["time"]
+    half = corner["vdd"] / 2
+    edges = {name: measure.crossings(t, data[f"v({node})"], half)
+             for name, node in (("ref", "ref_in"), ("ref_g", "xdut.ref_g"), ("fb_g", "xdut.fb_g"))}
+    step_time = REFERENCE_DELAY + (step_at - 0.5) * period
+    response = measure.step_response(edges["ref"], edges["ref_g"], edges["fb_g"], step_time, STEP_BEFORE,
+                                     STEP_AFTER, period / 2, period / TARGET_RATIO / 2)
+
+    # state of the loop over the frames before the step
+    before = (t > step_time - STEP_BEFORE * period) & (t < step_time)
+    state = {"vctrl": float(np.mean(data["v(xdut.vctrl)"][before])),
+             "trim": measure.word_from_vcd(signals, BITS["trim"], step_time),
+             "lock": measure.level_at(signals["lock_d"], step_time)}
+    say(f"reference phase step of {STEP_PHASE * 1e12:.0f} ps (later) at {step_time * 1e6:.3f} us, lock {state['lock']},"
+        f" vctrl {state['vctrl']:.4f} V, trim code {state['trim']}; detector error fb_g - ref_g by frame (ps):")
+    say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))
+    late = late_first_frames(signals, step_time, step_time + STEP_AFTER * period)
+    say(f"  late_first frames after the step: {late}")
+    return response, state
+
+
+def model_step(params, fref, band, state):
+    """The model's detector error by frame for the same step from the same band, trim and vctrl."""
+    response = loop_model.phase_step(params, band, state["vctrl"], state["trim"], fref, STEP_PHASE, STEP_AFTER)
+    say("model detector error by frame (ps):")
+    say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))
+    return response
+
+
+# whole trim search on transistors, outside CI
+SEARCH_FRAMES = {True: 370, False: 860}
+
+
+def trim_search():
+    """The sequencer's own five-bit search from code 16, then the tracker to lock."""
+    corner = spice.corner_from_environment()
+    fref = REFERENCE[corner["name"]]
+    short = os.environ.get("TRIM_STEP", "1") == "1"
+    frames = int(os.environ.get("SEARCH_FRAMES", SEARCH_FRAMES[short]))
+    say(f"trim search at {corner['name']}, reference {fref / 1e6:.0f} MHz,"
+        f" {'short' if short else 'full'} trim counts, {frames} frames")
+    bias, band, rates, vlock, vpre = loop_start(corner, fref)
+    folder, figures = loop_run(corner, fref, "trim_search", band, 16, vpre, frames, manual=False, short=short)
     for name, value in figures.items():
         say(f"{name} = {value}")
 
@@ -1167,7 +1276,7 @@ def step_start(signals, step):
     return None
 
 
-def loop_figures(folder, corner, fref, preset):
+def loop_figures(folder, corner, fref, preset, step_time=None, short=True):
     """Figures of one closed-loop run from its analog record and the logic's status.
 
     A figure that the run cannot give (no trim step, no count word) is left out and said so,
@@ -1181,10 +1290,11 @@ def loop_figures(folder, corner, fref, preset):
     # edges at the output
     half = corner["vdd"] / 2
     t = data["time"]
-    end = t[-1]
-    cycle = 2 * TRACK_FRAMES * period
+    end = t[-1] if step_time is None else step_time
+    cycle = 2 * TRACK_FRAMES[short] * period
     out_edges = measure.crossings(t, data["v(clk_out)"], half)
     ref_edges = measure.crossings(t, data["v(ref_in)"], half)
+    ref_edges = ref_edges[ref_edges < end]
     ring_period = period / TARGET_RATIO
     trim_start = step_start(signals, STEP["trim"])
     start, stop = end - cycle - 2 * period, end - 2 * period
@@ -1194,7 +1304,7 @@ def loop_figures(folder, corner, fref, preset):
         late = late_first_frames(signals, start, stop)
         say(f"the sequencer is still in step {final} at the end of the run and never started the trim,"
             f" so neither static phase error is measured and lock is 0; late_first frames in the last"
-            f" {2 * TRACK_FRAMES} frames: {late}")
+            f" {round(cycle / period)} frames: {late}")
     else:
         # injected edges from the untrimmed frames on
         first = trim_start - (UNTRIMMED_FRAMES + 1) * period
@@ -1212,15 +1322,20 @@ def loop_figures(folder, corner, fref, preset):
 
         # lock and the trimmed error over whole tracker cycles
         trims = code_changes(signals, BITS["trim"])
+        codes = " ".join(f"{code}@{moment * 1e6:.3f}us" for moment, code in trims if moment < end)
+        say(f"trim step at {trim_start * 1e6:.3f} us; trim codes {codes}")
         lock_rises = measure.rises(signals["lock_d"])
+        lock_rises = lock_rises[lock_rises < end]
         lol_rises = measure.rises(signals["lol_d"])
+        lol_rises = lol_rises[lol_rises < end]
         if lock_rises.size == 0:
             say("the logic never set lock")
         else:
             start = float(lock_rises[0])
             whole = int((end - 2 * period - start) // cycle)
             if whole < 1:
-                raise BenchError("the run ends less than one tracker cycle after lock")
+                raise BenchError(f"lock at {start * 1e6:.3f} us, less than one tracker cycle before the run's"
+                                 f" end at {end * 1e6:.3f} us")
             stop = start + whole * cycle
             held = measure.level_at(signals["lock_d"], end) == 1 and lock_rises.size == 1
             settled = measure.phase_settled(out_edges, inject, start, stop, SETTLED_PS * 1e-12)
@@ -1230,13 +1345,12 @@ def loop_figures(folder, corner, fref, preset):
                 f" loss of lock {lol_rises.size > 0}, late_first frames {late_frames};"
                 f" measured over {whole} tracker cycles")
         spe, frames_trimmed = measure.static_phase_error(out_edges, inject, start, stop)
-        codes = " ".join(f"{code}@{moment * 1e6:.3f}us" for moment, code in trims)
-        say(f"trimmed static phase error {spe * 1e12:+.2f} ps over {frames_trimmed} frames;"
-            f" preset code {preset}, trim codes {codes}")
+        say(f"trimmed static phase error {spe * 1e12:+.2f} ps over {frames_trimmed} frames; preset code {preset}")
         figures["spe_ps"] = f"{abs(spe) * 1e12:.3f}"
 
     # last count word
     valid = measure.rises(signals["count_valid_d"])
+    valid = valid[valid < end]
     if valid.size == 0:
         say("the counter never returned a word in the run, so count_error is not measured")
     else:
@@ -1340,10 +1454,11 @@ def logic():
 
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
-    parser.add_argument("bench", choices=["blocks", "loop", "logic", "sampler", "tuning", "jitter", "pump_resume"])
+    parser.add_argument("bench", choices=["blocks", "loop", "logic", "sampler", "trim_search", "tuning", "jitter",
+                                          "pump_resume"])
     args = parser.parse_args()
     started = time.time()
-    benches = {"blocks": blocks, "loop": loop, "logic": logic, "tuning": tuning,
+    benches = {"blocks": blocks, "loop": loop, "logic": logic, "trim_search": trim_search, "tuning": tuning,
                "sampler": lambda: sampler(spice.corner_from_environment()), "jitter": jitter_alone,
                "pump_resume": lambda: pump_resume(spice.corner_from_environment())}
     try:

@@ -119,12 +119,14 @@ def word(register_name, **values):
     return data
 
 
-def preset_writes(band, trim, short=True):
+def preset_writes(band, trim, short=True, manual=True):
     """Writes that restart the sequence from a preset band and trim code, the loop run's start.
 
     band_manual skips the band search, so the band is MANUAL.band and vctrl is never clamped.
+    With manual false the trim code is only the MANUAL field's value and the sequencer runs its
+    own search from mid-scale.
     """
-    control = dict(enable=1, monitor_on=1, lor_on=1, band_manual=1, trim_manual=1,
+    control = dict(enable=1, monitor_on=1, lor_on=1, band_manual=1, trim_manual=int(manual),
                    trim_step=int(short), restart=1)
     return [
         (register("MANUAL").address, word("MANUAL", band=band, trim=trim)),
