@@ -613,50 +613,49 @@ def blocks():
 
 
 # offset trim against the sampler under mismatch
+# Frames cost about 11 s of ngspice each at 75 MHz with the step at a 200th of a ring cycle.
+# A 50th left the pump charge off by up to 0.5 fC (10 ps) near zero delay.
 OFFSET_REFERENCES = (75e6, 95e6)
 OFFSET_LEAD = 3e-9
-OFFSET_WARMUP = 2
-OFFSET_CURVE = (-130, -100, -70, -45, -25, -10, 0, 10, 25, 45, 70, 100, 130)
-OFFSET_CODES = (0, 1, 2, 4, 8, 15, 31)
+OFFSET_STEPS = 200
+OFFSET_CURVE = (-125e-12, -55e-12, -15e-12, 10e-12, 45e-12, 120e-12)
+OFFSET_CODES = (0, 1, 2, 4, 8, 15)
 OFFSET_MARGIN = 40e-12
-OFFSET_ROUNDS = 5
+OFFSET_ROUNDS = 4
 STAGE5_DELAY = 120e-12
 REFERENCE_LEAD = 260e-12
-TUNE_LEVELS = (0.6, 0.8, 1.0)
+OFFSET_LEVELS = (0.5, 0.85)
 
 
-def offset_point(corner, fref, lows, bias):
-    """Band by the search rule and the control voltage at which it runs at 8 fref."""
+def offset_point(table, fref):
+    """Band by the search rule and the control voltage at which it runs at 8 fref, log-linear in vctrl."""
     target = TARGET_RATIO * fref
-    band = search_band(lows, target)
-    levels = (0.5,) + TUNE_LEVELS + (1.2,)
-    rates = np.concatenate(([lows[band]], ring_plateaus(corner, f"offset_tune_{fref / 1e6:.0f}",
-                                                        [(band, level) for level in TUNE_LEVELS + (1.2,)], bias)))
-    if np.any(np.diff(rates) <= 0):
-        raise BenchError(f"band {band} does not speed up with vctrl")
-    vctrl = float(np.interp(np.log(target), np.log(rates), levels))
-    if not rates[0] <= target <= rates[-1]:
-        say(f"band {band} cannot reach {target / 1e6:.0f} MHz, so vctrl is held at {vctrl:.3f} V")
+    band = search_band({band: rates[0] for band, rates in table.items()}, target)
+    rates = table[band]
+    vctrl = float(np.interp(np.log(target), np.log(rates), OFFSET_LEVELS, left=np.nan, right=np.nan))
+    if not np.isfinite(vctrl):
+        slope = (OFFSET_LEVELS[1] - OFFSET_LEVELS[0]) / np.log(rates[1] / rates[0])
+        vctrl = float(np.clip(OFFSET_LEVELS[0] + slope * np.log(target / rates[0]), *WINDOW_LEVELS))
     return band, vctrl
 
 
-def offset_run(corner, fref, band, vctrl, name, frames, mapping):
-    """One run of the opened ring front end, detector, pump and sampler over a train of frames."""
+def offset_run(corner, fref, band, vctrl, name, frames):
+    """Frames of the opened ring front end, detector, pump and sampler; frames hold (code, placement)."""
     folder = spice.prepare(run_folder(name), corner)
-    scale, shift = mapping
-    placed = [(code, (delay - shift) / scale) for code, delay in frames]
-    warmup = [(offset_measure.MID_CODE, placed[0][1])] * OFFSET_WARMUP
-    text, starts, stop = offset_measure.schedule(warmup + placed, fref, corner["vdd"], OFFSET_LEAD,
-                                                 STAGE5_DELAY, REFERENCE_LEAD)
+    frames = [frames[0]] + list(frames)
+    text, starts, stop = offset_measure.schedule(frames, fref, corner["vdd"], OFFSET_LEAD, STAGE5_DELAY,
+                                                 REFERENCE_LEAD)
     (folder / "stimulus.spice").write_text(text)
-    step = 1 / (TARGET_RATIO * fref) / 50
+    step = 1 / (TARGET_RATIO * fref) / OFFSET_STEPS
     spice.run(DECKS / "offset.sp", folder, {"band": band, "vc": f"{vctrl:.4f}", "stop": f"{stop:.5e}",
                                             "tstep": f"{step:.4e}"})
     data = measure.read_wrdata(folder / "offset.data")
-    records = offset_measure.frame_records(data, corner["vdd"], fref, starts)[OFFSET_WARMUP:]
-    for (code, delay), record in zip(frames, records):
+
+    # the first frame arms the reference path and is not used
+    records = offset_measure.frame_records(data, corner["vdd"], fref, starts)[1:]
+    for (code, placement), record in zip(frames[1:], records):
         record["code"] = code
-        record["target"] = delay
+        record["placement"] = placement
     return records
 
 
@@ -664,56 +663,63 @@ def offset_frequency(corner, fref, band, vctrl):
     """Zero-charge delay of every code, the trim search on the sampler and the error it leaves."""
     label = f"{fref / 1e6:.0f} MHz"
     started = time.time()
+    say(f"{label}: band {band}, vctrl {vctrl:.3f} V")
 
-    # charge against delay at code 16, then the bit codes, each after a settling frame
-    frames = [(offset_measure.MID_CODE, delay * 1e-12) for delay in OFFSET_CURVE]
+    # charge against delay at code 16, then each bit code after a settling frame
+    frames = [(offset_measure.MID_CODE, placement) for placement in OFFSET_CURVE]
     for code in OFFSET_CODES:
         frames += [(code, 0.0)] * 2
-    records = offset_run(corner, fref, band, vctrl, f"offset_curve_{fref / 1e6:.0f}", frames, (1.0, 0.0))
+    records = offset_run(corner, fref, band, vctrl, f"offset_curve_{fref / 1e6:.0f}", frames)
     curve = records[:len(OFFSET_CURVE)]
+    for record in curve:
+        flags = [name for name in ("early", "late_first", "at_opening") if record[name]]
+        say(f"{label}: code 16, delay {record['delay'] * 1e12:+7.2f} ps, charge {record['charge'] * 1e15:+.3f} fC,"
+            f" error at n1 {record['error'] * 1e12:+7.2f} ps, bb {record['bb']} {' '.join(flags)}")
     delays, charges = offset_measure.charge_curve(curve)
-    late = [record["target"] for record in curve if record["late_first"]]
-    early = [record["target"] for record in curve if record["early"]]
-    say(f"{label}: band {band}, vctrl {vctrl:.3f} V; charge at code 16 against delay: "
-        + ", ".join(f"{record['delay'] * 1e12:+.1f} ps {record['charge'] * 1e15:+.3f} fC"
-                    + (" late_first" if record["late_first"] else "") + (" early" if record["early"] else "")
-                    for record in curve))
 
-    # placement of the reference, and the error that each delay leaves at n1
+    # error at n1 against delay, and where each delay is placed
     good = [record for record in records if offset_measure.usable(record)]
-    scale, shift = np.polyfit([record["target"] for record in good], [record["delay"] for record in good], 1)
     slope, intercept = np.polyfit([record["delay"] for record in good], [record["error"] for record in good], 1)
-    replica = np.median([record["replica"] for record in good])
-    say(f"{label}: delay {scale:.3f} ps per placed ps {shift * 1e12:+.1f} ps; error at n1 {slope:.3f} ps per ps"
-        f" {intercept * 1e12:+.2f} ps; replica against stage 1's own edge {replica * 1e12:+.2f} ps")
+    replica = [record["replica"] for record in good]
+    say(f"{label}: error at n1 {slope:.3f} ps per ps of delay, {intercept * 1e12:+.2f} ps at zero delay;"
+        f" replica against stage 1's own edge {min(replica) * 1e12:+.2f} to {max(replica) * 1e12:+.2f} ps")
+    pairs = sorted((record["delay"], record["placement"]) for record in curve if offset_measure.usable(record))
+    known = np.array(pairs)
+
+    def placement(delay):
+        if known[0, 0] <= delay <= known[-1, 0]:
+            return float(np.interp(delay, known[:, 0], known[:, 1]))
+        end = known[:2] if delay < known[0, 0] else known[-2:]
+        return float(end[0, 1] + (delay - end[0, 0]) * (end[1, 1] - end[0, 1]) / (end[1, 0] - end[0, 0]))
 
     # zero-charge delay of every code by superposition of the bits
     measured = {}
     for index, code in enumerate(OFFSET_CODES):
         record = records[len(OFFSET_CURVE) + 2 * index + 1]
         if not offset_measure.usable(record):
-            raise BenchError(f"{label}: the frame of code {code} did not inject cleanly")
+            raise BenchError(f"{label}: the frame of code {code} did not inject from the reference")
         measured[code] = (record["delay"], record["charge"])
     shifts, misfit, weights = offset_measure.code_charges(delays, charges, measured)
     zeros = offset_measure.zero_delays(delays, charges, shifts)
-    lsb_charge = (weights[0] + weights[1] / 2 + weights[2] / 4 + weights[3] / 8 + weights[4] / 16) / 5
-    say(f"{label}: bit charges " + ", ".join(f"{weight / lsb_charge:.3f}" for weight in weights)
-        + " LSB; measured codes against the sum of their bits "
-        + ", ".join(f"{code}: {misfit[code] / lsb_charge:+.3f}" for code in sorted(misfit)) + " LSB")
-    say(f"{label}: zero-charge delay by code: " + " ".join(f"{zeros[code] * 1e12:+.1f}" for code in offset_measure.CODES)
-        + " ps")
+    lsb = (shifts[0] - shifts[31]) / 31
+    say(f"{label}: bit charges " + ", ".join(f"{-weight / lsb:.3f}" for weight in weights)
+        + " LSB; measured codes less the sum of their bits "
+        + ", ".join(f"{code}: {misfit[code] / lsb:+.3f}" for code in sorted(misfit)) + " LSB")
+    say(f"{label}: zero-charge delay of codes 0 to 31: "
+        + " ".join(f"{zeros[code] * 1e12:+.1f}" for code in offset_measure.CODES) + " ps")
 
-    # sampler decisions of the loop settled at each trial code
-    flip = [record["delay"] for record in good if record["bb"] == 1], [record["delay"] for record in good if record["bb"] == 0]
-    guess = (max(flip[0]) + min(flip[1])) / 2 if flip[0] and flip[1] else 0.0
-    lowest, highest = delays[0], delays[-1]
+    # sampler decisions of the loop settled at each trial code, predicted from the curve's
+    # decisions and then simulated until the trials hold still
+    ones = [record["delay"] for record in good if record["bb"] == 1]
+    zeros_bb = [record["delay"] for record in good if record["bb"] == 0]
+    flip = (max(ones) + min(zeros_bb)) / 2 if ones and zeros_bb else (delays[-1] if ones else delays[0])
 
-    def placement(code):
+    def settled(code):
         zero = zeros[code]
         if zero == -np.inf:
-            return lowest - OFFSET_MARGIN
+            return delays[0] - OFFSET_MARGIN
         if zero == np.inf:
-            return highest + OFFSET_MARGIN
+            return delays[-1] + OFFSET_MARGIN
         return zero
 
     decisions, placed = {}, {}
@@ -721,68 +727,68 @@ def offset_frequency(corner, fref, band, vctrl):
     def predicted(code):
         if code in decisions:
             return decisions[code]
-        return int(placement(code) < guess), int(zeros[code] == -np.inf), int(zeros[code] == np.inf)
+        return int(settled(code) < flip), int(zeros[code] == -np.inf), int(zeros[code] == np.inf)
 
     for round_index in range(OFFSET_ROUNDS):
         final, trials = offset_measure.search(predicted)
         wanted = [trial for trial, *_ in trials if trial not in decisions]
-        wanted += [final] if final not in decisions and final not in wanted else []
+        if final not in decisions and final not in wanted:
+            wanted.append(final)
         if not wanted:
             break
-        frames = []
-        for code in wanted:
-            frames += [(code, placement(code))] * 2
-        trial_records = offset_run(corner, fref, band, vctrl, f"offset_search_{fref / 1e6:.0f}_{round_index}",
-                                   frames, (scale, shift))
-        for code, record in zip(wanted, trial_records[1::2]):
+        frames = [(offset_measure.MID_CODE, placement(settled(code))) for code in wanted]
+        for code, record in zip(wanted, offset_run(corner, fref, band, vctrl,
+                                                   f"offset_search_{fref / 1e6:.0f}_{round_index}", frames)):
             decisions[code] = (record["bb"], record["early"], record["late_first"])
             placed[code] = record
     else:
-        raise BenchError(f"{label}: the search's trial codes still changed after {OFFSET_ROUNDS} rounds")
+        raise BenchError(f"{label}: the search's trials still moved after {OFFSET_ROUNDS} rounds")
     final, trials = offset_measure.search(lambda code: decisions[code])
-    record = placed[final]
     say(f"{label}: search trials " + ", ".join(f"{trial} (bb {bb}, early {early}, late_first {late_first})"
                                                 for trial, bb, early, late_first in trials)
         + f"; final code {final}")
 
     # error at n1 with the loop settled at the final code
+    record = placed[final]
+    error = record["error"]
     if np.isfinite(zeros[final]):
-        error = record["error"] + slope * (zeros[final] - record["delay"])
-    else:
-        error = record["error"]
-    say(f"{label}: at code {final} the placed frame reads delay {record['delay'] * 1e12:+.1f} ps, charge"
-        f" {record['charge'] * 1e15:+.3f} fC, error {record['error'] * 1e12:+.2f} ps; error at the zero-charge"
-        f" delay {error * 1e12:+.2f} ps; sampler flip near {guess * 1e12:+.1f} ps of delay; {time.time() - started:.0f} s wall")
-    return {"zeros": zeros, "error": error, "final": final, "late": late, "early": early}
+        error += slope * (zeros[final] - record["delay"])
+    say(f"{label}: code {final} placed at {record['delay'] * 1e12:+.2f} ps reads error {record['error'] * 1e12:+.2f} ps"
+        f" and bb {record['bb']}; error at its zero-charge delay {error * 1e12:+.2f} ps;"
+        f" sampler flip near {flip * 1e12:+.1f} ps of delay; {time.time() - started:.0f} s wall")
+    return {"zeros": zeros, "error": error, "final": final}
 
 
 def offset():
     corner = spice.corner_from_environment()
-    seed = os.environ.get("SIGNOFF_SEED", "none")
-    say(f"offset bench at {corner['name']}, mismatch seed {seed}")
+    say(f"offset bench at {corner['name']}, mismatch seed {os.environ.get('SIGNOFF_SEED', 'none')}")
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     bias = ring_bias(corner)
-    lows = ring_table(corner, levels=(0.5,), bias=bias)
-    lows = {band: rates[0] for band, rates in lows.items()}
+    table = ring_table(corner, levels=OFFSET_LEVELS, bias=bias)
+    points = [offset_point(table, fref) for fref in OFFSET_REFERENCES]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        points = list(pool.map(lambda fref: offset_point(corner, fref, lows, bias), OFFSET_REFERENCES))
         results = list(pool.map(lambda job: offset_frequency(corner, job[0], *job[1]),
                                 zip(OFFSET_REFERENCES, points)))
     summary = dict(zip(OFFSET_REFERENCES, results))
 
-    # trim figures at 75 MHz, reach at both ends
-    zeros = summary[75e6]["zeros"]
-    steps = offset_measure.trim_steps(zeros)
-    lsb = (zeros[0] - zeros[31]) / 31
-    largest = int(np.argmax(steps))
+    # trim figures: LSB, largest step and order at 75 MHz, reach at both
     for fref, result in summary.items():
         near = result["zeros"]
-        reach = min(near[0] - near[16], near[16] - near[31])
-        say(f"trim at {fref / 1e6:.0f} MHz: reach {reach * 1e12:.1f} ps each side of code 16,"
-            f" zero-charge delay at code 16 {near[16] * 1e12:+.2f} ps")
-    say(f"trim at 75 MHz: LSB {lsb * 1e12:.2f} ps, largest step {steps[largest] * 1e12:.2f} ps from code {largest}"
-        f" to {largest + 1}, smallest step {steps.min() * 1e12:+.2f} ps, monotonic {bool(np.all(steps > 0))}")
+        codes = [code for code in offset_measure.CODES if np.isfinite(near[code])]
+        beyond = [code for code in offset_measure.CODES if code not in codes]
+        reach = min(near[codes[0]] - near[16], near[16] - near[codes[-1]])
+        say(f"trim at {fref / 1e6:.0f} MHz: reach {reach * 1e12:.1f} ps each side of code 16 over codes {codes[0]}"
+            f" to {codes[-1]}, zero-charge delay at code 16 {near[16] * 1e12:+.2f} ps"
+            + (f"; codes {beyond} lie past the frames that injected" if beyond else ""))
+        if fref == 75e6:
+            steps = offset_measure.trim_steps(near, range(codes[0], codes[-1] + 1))
+            largest = int(np.argmax(steps))
+            smallest = int(np.argmin(steps))
+            say(f"trim at 75 MHz: LSB {(near[codes[0]] - near[codes[-1]]) / (codes[-1] - codes[0]) * 1e12:.2f} ps,"
+                f" largest step {steps[largest] * 1e12:.2f} ps from code {codes[0] + largest} to"
+                f" {codes[0] + largest + 1}, smallest {steps[smallest] * 1e12:+.2f} ps from code"
+                f" {codes[0] + smallest} to {codes[0] + smallest + 1}, monotonic {bool(np.all(steps > 0))}")
     errors = [result["error"] for result in summary.values()]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     say(f"offset bench: {time.time() - started:.0f} s wall, {cpu:.0f} s ngspice CPU")

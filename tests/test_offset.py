@@ -30,7 +30,7 @@ def square(time, edges, start_high=False, ramp=20e-12):
 def synthetic(starts, delays, errors, charges, decisions, late_first=None):
     """A record of frames with known edges: ref_g after fb_g by delay, n1 error, charge, bb."""
     time = np.arange(0, starts[-1] + PERIOD + 1e-9, 1e-12)
-    edges = {name: [] for name in ("fb", "n1", "own1", "win", "ref_g", "fb_g", "inj", "own", "bb", "late_first")}
+    edges = {name: [] for name in ("fb", "n1", "own1", "win", "rs", "ref_g", "fb_g", "inj", "own", "bb", "late_first")}
     current = np.zeros(time.shape)
     bb_level = 0
     late_level = 0
@@ -45,6 +45,7 @@ def synthetic(starts, delays, errors, charges, decisions, late_first=None):
         edges["n1"] += [window + 150 * PS + error, window + CYCLE / 2 + 150 * PS]
         edges["own1"] += [window + 151 * PS, window + CYCLE / 2 + 151 * PS]
         edges["win"] += [window - 100 * PS, window + 400 * PS]
+        edges["rs"] += [window + delay - 20 * PS, window + 300 * PS]
         edges["fb_g"] += [window + 300 * PS, window + 700 * PS]
         edges["ref_g"] += [window + 300 * PS + delay, window + 700 * PS]
         edges["inj"] += [window + 200 * PS + error, window + 600 * PS]
@@ -106,6 +107,14 @@ class FrameTest(unittest.TestCase):
         records = offset.frame_records(data, VDD, FREF, starts)
         self.assertEqual([record["late_first"] for record in records], [0, 1])
         self.assertEqual([offset.usable(record) for record in records], [True, False])
+
+    def test_reference_before_opening(self):
+        print("frames: a shaped reference that rises before the window opens is left off the curve")
+        starts = [1e-9, 1e-9 + PERIOD]
+        data = synthetic(starts, [-150 * PS, 0.0], [0.0, 0.0], [0.0, 0.0], [0, 0])
+        records = offset.frame_records(data, VDD, FREF, starts)
+        self.assertEqual([record["at_opening"] for record in records], [1, 0])
+        self.assertEqual([offset.usable(record) for record in records], [False, True])
 
     def test_missing_column_fails(self):
         print("frames: a record without the pump current must fail")
@@ -188,7 +197,8 @@ class ZeroTest(unittest.TestCase):
 
     def test_rising_curve_fails(self):
         print("zeros: a curve whose charge rises with delay must fail")
-        records = [{"delay": d * PS, "charge": d * 1e-16, "early": 0, "late_first": 0} for d in (-10, 0, 10)]
+        records = [{"delay": d * PS, "charge": d * 1e-16, "early": 0, "late_first": 0, "at_opening": 0}
+                   for d in (-10, 0, 10)]
         with self.assertRaises(MeasurementError):
             offset.charge_curve(records)
 

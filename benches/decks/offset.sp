@@ -150,6 +150,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata offset.data v(ref_in) v(fb) v(n1) v(own1) v(ref_g) v(fb_g) v(win) v(samp) v(bb) v(late) v(early) v(late_first) v(inj) v(own) v(n4) i(vc_source)
+wrdata offset.data v(ref_in) v(rs) v(fb) v(n1) v(own1) v(ref_g) v(fb_g) v(win) v(samp) v(bb) v(late) v(early) v(late_first) v(inj) v(own) v(n4) i(vc_source)
 .endc
 .end

@@ -46,8 +46,9 @@ def schedule(frames, fref, vdd, lead, stage5_delay, reference_lead):
             rise = fall + cycle / 2
             stage5 += [(fall - ramp / 2, vdd), (fall + ramp / 2, 0), (rise - ramp / 2, 0), (rise + ramp / 2, vdd)]
 
-        # count8 follows the fb fall before the window cycle and the one after it
-        for at, before, after in ((window - cycle / 2 + 2 * ramp, 0, vdd), (window + cycle / 2 + 2 * ramp, vdd, 0)):
+        # count8 follows the fb fall before the window cycle and the one after it, through buf_2
+        # about as late as the select counter's clock-to-q
+        for at, before, after in ((window - cycle / 2, 0, vdd), (window + cycle / 2, vdd, 0)):
             count8 += [(at, before), (at + ramp, after)]
 
         # reference edge, high for half a reference period
@@ -65,7 +66,7 @@ def schedule(frames, fref, vdd, lead, stage5_delay, reference_lead):
     text += pwl("count8_level", "count8_level", count8)
     for bit, points in levels.items():
         text += pwl(f"trim{bit}_level", f"trim{bit}_level", points)
-    stop = lead + len(frames) * period
+    stop = lead + len(frames) * period + cycle
     return text, starts, stop
 
 
@@ -89,7 +90,7 @@ def frame_records(data, vdd, fref, starts):
     period = 1 / fref
     cycle = period / 8
     rising = {name: crossings(time, _column(data, f"v({name})"), half, True)
-              for name in ("fb", "ref_g", "fb_g", "win", "inj", "own")}
+              for name in ("fb", "ref_g", "fb_g", "win", "rs", "inj", "own")}
     falling = {name: crossings(time, _column(data, f"v({name})"), half, False) for name in ("n1", "own1")}
     current = _column(data, "i(vc_source)")
     if time[-1] < starts[-1] + period:
@@ -106,6 +107,7 @@ def frame_records(data, vdd, fref, starts):
         own1 = _one(falling["own1"], fb, fb + cycle / 2, "replica", start)
         ref_g = _one(rising["ref_g"], opening - cycle / 2, fb + cycle, "ref_g", start)
         fb_g = _one(rising["fb_g"], opening - cycle / 2, fb + cycle, "fb_g", start)
+        shaped = rising["rs"][(rising["rs"] > start) & (rising["rs"] < fb + cycle)]
 
         # flags and decision are held until the next frame
         held = stop - cycle
@@ -122,13 +124,15 @@ def frame_records(data, vdd, fref, starts):
             "charge": window_mean(time, current, start, stop) * period,
             "bb": int(level["bb"] > half),
             "early": int(level["early"] > half),
+            "at_opening": int(shaped.size > 0 and shaped[0] <= opening),
             "late_first": int(level["late_first"] > half),
         })
     return records
 
 
 def usable(record):
-    return not record["early"] and not record["late_first"]
+    """A frame in which the reference itself injected, after the window opened."""
+    return not (record["early"] or record["late_first"] or record["at_opening"])
 
 
 def charge_curve(records):
