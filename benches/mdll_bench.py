@@ -32,7 +32,9 @@ class BenchError(RuntimeError):
 
 
 def say(text):
-    print(text, flush=True)
+    # one write a line, so that lines from the worker threads never interleave
+    sys.stdout.write(f"{text}\n")
+    sys.stdout.flush()
 
 
 def run_folder(name):
