@@ -704,9 +704,10 @@ def offset_frequency(corner, fref, band, vctrl):
     shifts, misfit, weights = offset_measure.code_charges(delays, charges, measured)
     zeros = offset_measure.zero_delays(delays, charges, shifts)
     lsb = (shifts[0] - shifts[31]) / 31
-    say(f"{label}: bit charges " + ", ".join(f"{-weight / lsb:.3f}" for weight in weights)
-        + " LSB; measured codes less the sum of their bits "
-        + ", ".join(f"{code}: {misfit[code] / lsb:+.3f}" for code in sorted(misfit)) + " LSB")
+    checks = [code for code in OFFSET_CODES if code & (code - 1)]
+    say(f"{label}: bit charges " + ", ".join(f"{-weight / lsb:.3f}" for weight in weights) + " LSB"
+        + ("; measured codes less the sum of their bits " + ", ".join(f"{code}: {misfit[code] / lsb:+.3f}" for code in checks)
+           + " LSB" if checks else ""))
     say(f"{label}: zero-charge delay of codes 0 to 31: "
         + " ".join(f"{zeros[code] * 1e12:+.1f}" for code in offset_measure.CODES) + " ps")
 
