@@ -780,9 +780,9 @@ def offset():
         near = result["zeros"]
         codes = [code for code in offset_measure.CODES if np.isfinite(near[code])]
         beyond = [code for code in offset_measure.CODES if code not in codes]
-        reach = min(near[codes[0]] - near[16], near[16] - near[codes[-1]])
-        say(f"trim at {fref / 1e6:.0f} MHz: reach {reach * 1e12:.1f} ps each side of code 16 over codes {codes[0]}"
-            f" to {codes[-1]}, zero-charge delay at code 16 {near[16] * 1e12:+.2f} ps"
+        say(f"trim at {fref / 1e6:.0f} MHz: reach {(near[codes[0]] - near[16]) * 1e12:.1f} ps from code 16 to"
+            f" code {codes[0]} and {(near[16] - near[codes[-1]]) * 1e12:.1f} ps to code {codes[-1]}, zero-charge"
+            f" delay at code 16 {near[16] * 1e12:+.2f} ps"
             + (f"; codes {beyond} lie past the frames that injected" if beyond else ""))
         if fref == 75e6:
             steps = offset_measure.trim_steps(near, range(codes[0], codes[-1] + 1))
