@@ -80,10 +80,14 @@ def ring_bias(corner):
     return at
 
 
-def ring_plateaus(corner, name, plateaus, bias):
-    """One tuning run over (band, vctrl) plateaus; the ring rate on each, from its last cycles."""
+def ring_plateaus(corner, name, plateaus, bias, spread=(0.85, 1.1)):
+    """One tuning run over (band, vctrl) plateaus; the ring rate on each, from its last cycles.
+
+    spread bounds the rate against the nominal guess: the plateaus are long enough for the
+    lower bound and the time step short enough for the upper one.
+    """
     vdd = corner["vdd"]
-    fastest = max(1.1 * nominal_rate(corner, band, vctrl) for band, vctrl in plateaus)
+    fastest = max(spread[1] * nominal_rate(corner, band, vctrl) for band, vctrl in plateaus)
     step = 1 / fastest / STEPS_PER_CYCLE
 
     # lay out plateaus long enough for their slowest expected rate
@@ -92,7 +96,7 @@ def ring_plateaus(corner, name, plateaus, bias):
     previous = None
     for band, vctrl in plateaus:
         cycles = PLATEAU_SETTLE_CYCLES + MEASURE_CYCLES
-        length = cycles / (0.85 * nominal_rate(corner, band, vctrl))
+        length = cycles / (spread[0] * nominal_rate(corner, band, vctrl))
         # The first plateau settles too, because the bias starts from its DC point, not from
         # the average that the switching ring pulls it to.
         if previous is None or previous[1] != vctrl:
@@ -156,12 +160,12 @@ def ring_band(corner, band, levels=VCTRL_LEVELS, bias=None):
     return ring_plateaus(corner, f"ring_tune_b{band}", [(band, level) for level in levels], bias)
 
 
-def ring_table(corner, bands=BANDS, levels=WINDOW_LEVELS, bias=None):
+def ring_table(corner, bands=BANDS, levels=WINDOW_LEVELS, bias=None, spread=(0.85, 1.1)):
     """Ring rate of every band at each control level, one run a level, bands stepped inside it."""
     bias = bias or ring_bias(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         columns = list(pool.map(lambda level: ring_plateaus(
-            corner, f"ring_tune_v{level:.2f}", [(band, level) for band in bands], bias), levels))
+            corner, f"ring_tune_v{level:.2f}", [(band, level) for band in bands], bias, spread), levels))
     table = {band: np.array([column[index] for column in columns]) for index, band in enumerate(bands)}
     for band in bands:
         cells = " ".join(f"{rate / 1e6:7.1f}" for rate in table[band])
@@ -627,6 +631,8 @@ OFFSET_ROUNDS = 4
 STAGE5_DELAY = 120e-12
 REFERENCE_LEAD = 260e-12
 OFFSET_LEVELS = (0.5, 0.85)
+# mismatch moved the ring's rate at v_low by -15 to +6 % in the first samples
+OFFSET_SPREAD = (0.7, 1.25)
 
 
 def offset_point(table, fref):
@@ -768,7 +774,7 @@ def offset():
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     bias = ring_bias(corner)
-    table = ring_table(corner, levels=OFFSET_LEVELS, bias=bias)
+    table = ring_table(corner, levels=OFFSET_LEVELS, bias=bias, spread=OFFSET_SPREAD)
     points = [offset_point(table, fref) for fref in OFFSET_REFERENCES]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = list(pool.map(lambda job: offset_frequency(corner, job[0], *job[1]),
