@@ -13,8 +13,8 @@ edge, depending on the seed, and about 5 ps of that moves with the time of the i
 because both stages hang on the same vp and vn lines. With seed 3 the replica is 15 to 21 ps
 late at 75 MHz, the search ends on code 18 with the sampler reading zero there, and the error
 at n1 is +25.0 ps, just over the specification's 25 ps. The same seed gives +21.8 ps at 95 MHz.
-The other seeds run so far leave 0.3 to 10.6 ps. The plan gave the whole sampler-to-multiplexer
-path 5 ps.
+With seed 8 the replica is 8 to 13 ps late and the error is +14.7 ps. The other eight seeds
+leave 0.8 to 10.6 ps. The plan gave the whole sampler-to-multiplexer path 5 ps.
 
 The trim is not the cause. In the seed-3 run its codes are monotonic and the final code sits one
 code from the sampler's flip. A fix has to match the replica to stage 1 better (larger devices
@@ -22,4 +22,4 @@ in the fb branch and the starving devices of both, common-centroid placement in 
 ring) or take the sampler's reference from stage 1 itself. Neither is done.
 
 The figures are from the offset bench at typical with the kit's mismatch switch set (seeds 1 to
-5) on the schematic netlists with estimated wire loads, outside CI.
+10) on the schematic netlists with estimated wire loads, outside CI.
