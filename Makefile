@@ -7,7 +7,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists sim run test plots phase-noise trim-search crossings clean
+.PHONY: all netlists sim run test plots phase-noise trim-search crossings offset clean
 
 all: netlists cosim model
 
@@ -51,6 +51,15 @@ plots: netlists
 phase-noise: netlists
 	MDLL_CORNER=typical $(PYTHON) benches/mdll_bench.py jitter
 	$(PYTHON) scripts/plots.py phase_noise build/runs/bench-typical/jitter doc/figures/phase_noise.png
+
+# offset bench under the kit's mismatch, ten fixed seeds at typical, outside CI
+offset: netlists
+	@mkdir -p build/runs/offset-mc
+	for seed in 1 2 3 4 5 6 7 8 9 10; do \
+		SIGNOFF_DIR=$(CURDIR)/build/runs/offset-mc/sample_$$seed MDLL_SEED=$$seed MDLL_CORNER=typical \
+			$(PYTHON) benches/mdll_bench.py offset > build/runs/offset-mc/sample_$$seed.log 2>&1; \
+		grep -H "spe_ps =\|failed" build/runs/offset-mc/sample_$$seed.log; \
+	done
 
 # block benches at the crossings of slow and cold, fast and hot at 1.71 V, and passives
 # against transistors, outside CI

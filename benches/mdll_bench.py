@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from mdll import jitter, logic_power, measure, pump, registers, spice  # noqa: E402
 from mdll import model as loop_model  # noqa: E402
+from mdll import offset as offset_measure  # noqa: E402
 from mdll import sampler as sampler_measure  # noqa: E402
 
 DECKS = spice.ROOT / "benches" / "decks"
@@ -34,7 +35,9 @@ class BenchError(RuntimeError):
 
 
 def say(text):
-    print(text, flush=True)
+    # one write a line, so that lines from the worker threads never interleave
+    sys.stdout.write(f"{text}\n")
+    sys.stdout.flush()
 
 
 def run_folder(name):
@@ -80,18 +83,22 @@ def ring_bias(corner):
     return at
 
 
-def ring_plateaus(corner, name, plateaus, bias):
-    """One tuning run over (band, vctrl) plateaus; the ring rate on each, from its last cycles."""
-    fastest = max(1.1 * nominal_rate(corner, band, vctrl) for band, vctrl in plateaus)
-    rates = plateau_run(corner, name, plateaus, bias, fastest)
+def ring_plateaus(corner, name, plateaus, bias, spread=(0.85, 1.1)):
+    """One tuning run over (band, vctrl) plateaus; the ring rate on each, from its last cycles.
+
+    spread bounds the rate against the nominal guess: the plateaus are long enough for the
+    lower bound and the time step short enough for the upper one.
+    """
+    fastest = max(spread[1] * nominal_rate(corner, band, vctrl) for band, vctrl in plateaus)
+    rates = plateau_run(corner, name, plateaus, bias, fastest, spread[0])
 
     # Run again with the step sized from the measured rate when the guess was too slow,
     # because the guess is log-linear in band and vctrl alike and the ring is not.
     if np.any(rates > fastest):
         say(f"{name}: the ring ran at {rates.max() / 1e6:.0f} MHz, above the {fastest / 1e6:.0f} MHz"
             " that sized the time step; running again with the step sized from it")
-        fastest = 1.1 * rates.max()
-        rates = plateau_run(corner, name, plateaus, bias, fastest)
+        fastest = spread[1] * rates.max()
+        rates = plateau_run(corner, name, plateaus, bias, fastest, spread[0])
     for (band, vctrl), rate in zip(plateaus, rates):
         if rate > fastest:
             raise BenchError(f"band {band} at {vctrl} V ran at {rate / 1e6:.0f} MHz, above the"
@@ -99,7 +106,7 @@ def ring_plateaus(corner, name, plateaus, bias):
     return rates
 
 
-def plateau_run(corner, name, plateaus, bias, fastest):
+def plateau_run(corner, name, plateaus, bias, fastest, slowest_share):
     """Ring rates of one tuning run with its time step sized for the fastest rate."""
     vdd = corner["vdd"]
     step = 1 / fastest / STEPS_PER_CYCLE
@@ -110,7 +117,7 @@ def plateau_run(corner, name, plateaus, bias, fastest):
     previous = None
     for band, vctrl in plateaus:
         cycles = PLATEAU_SETTLE_CYCLES + MEASURE_CYCLES
-        length = cycles / (0.85 * nominal_rate(corner, band, vctrl))
+        length = cycles / (slowest_share * nominal_rate(corner, band, vctrl))
         # The first plateau settles too, because the bias starts from its DC point, not from
         # the average that the switching ring pulls it to.
         if previous is None or previous[1] != vctrl:
@@ -169,12 +176,12 @@ def ring_band(corner, band, levels=VCTRL_LEVELS, bias=None):
     return ring_plateaus(corner, f"ring_tune_b{band}", [(band, level) for level in levels], bias)
 
 
-def ring_table(corner, bands=BANDS, levels=WINDOW_LEVELS, bias=None):
+def ring_table(corner, bands=BANDS, levels=WINDOW_LEVELS, bias=None, spread=(0.85, 1.1)):
     """Ring rate of every band at each control level, one run a level, bands stepped inside it."""
     bias = bias or ring_bias(corner)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         columns = list(pool.map(lambda level: ring_plateaus(
-            corner, f"ring_tune_v{level:.2f}", [(band, level) for band in bands], bias), levels))
+            corner, f"ring_tune_v{level:.2f}", [(band, level) for band in bands], bias, spread), levels))
     table = {band: np.array([column[index] for column in columns]) for index, band in enumerate(bands)}
     for band in bands:
         cells = " ".join(f"{rate / 1e6:7.1f}" for rate in table[band])
@@ -1042,6 +1049,192 @@ def blocks(jitter=True):
     return params
 
 
+# offset trim against the sampler under mismatch
+# Frames cost about 11 s of ngspice each at 75 MHz with the step at a 200th of a ring cycle.
+# A 50th left the pump charge off by up to 0.5 fC (10 ps) near zero delay.
+OFFSET_REFERENCES = (75e6, 95e6)
+OFFSET_LEAD = 3e-9
+OFFSET_STEPS = 200
+OFFSET_CURVE = (-125e-12, -55e-12, -15e-12, 10e-12, 45e-12, 120e-12)
+OFFSET_CODES = (0, 1, 2, 4, 8)
+OFFSET_MARGIN = 40e-12
+OFFSET_ROUNDS = 4
+STAGE5_DELAY = 120e-12
+REFERENCE_LEAD = 260e-12
+OFFSET_LEVELS = (0.5, 0.85)
+# mismatch moved the ring's rate at v_low by -15 to +6 % in the first samples
+OFFSET_SPREAD = (0.7, 1.25)
+
+
+def offset_point(table, fref):
+    """Band by the search rule and the control voltage at which it runs at 8 fref, log-linear in vctrl."""
+    target = TARGET_RATIO * fref
+    band = search_band({band: rates[0] for band, rates in table.items()}, target)
+    rates = table[band]
+    vctrl = float(np.interp(np.log(target), np.log(rates), OFFSET_LEVELS, left=np.nan, right=np.nan))
+    if not np.isfinite(vctrl):
+        slope = (OFFSET_LEVELS[1] - OFFSET_LEVELS[0]) / np.log(rates[1] / rates[0])
+        vctrl = float(np.clip(OFFSET_LEVELS[0] + slope * np.log(target / rates[0]), *WINDOW_LEVELS))
+    return band, vctrl
+
+
+def offset_run(corner, fref, band, vctrl, name, frames):
+    """Frames of the opened ring front end, detector, pump and sampler; frames hold (code, placement)."""
+    folder = spice.prepare(run_folder(name), corner)
+    frames = [frames[0]] + list(frames)
+    text, starts, stop = offset_measure.schedule(frames, fref, corner["vdd"], OFFSET_LEAD, STAGE5_DELAY,
+                                                 REFERENCE_LEAD)
+    (folder / "stimulus.spice").write_text(text)
+    step = 1 / (TARGET_RATIO * fref) / OFFSET_STEPS
+    spice.run(DECKS / "offset.sp", folder, {"band": band, "vc": f"{vctrl:.4f}", "stop": f"{stop:.5e}",
+                                            "tstep": f"{step:.4e}"})
+    data = measure.read_wrdata(folder / "offset.data")
+
+    # the first frame arms the reference path and is not used
+    records = offset_measure.frame_records(data, corner["vdd"], fref, starts)[1:]
+    for (code, placement), record in zip(frames[1:], records):
+        record["code"] = code
+        record["placement"] = placement
+    return records
+
+
+def offset_frequency(corner, fref, band, vctrl):
+    """Zero-charge delay of every code, the trim search on the sampler and the error it leaves."""
+    label = f"{fref / 1e6:.0f} MHz"
+    started = time.time()
+    say(f"{label}: band {band}, vctrl {vctrl:.3f} V")
+
+    # charge against delay at code 16, then each bit code after a settling frame
+    frames = [(offset_measure.MID_CODE, placement) for placement in OFFSET_CURVE]
+    for code in OFFSET_CODES:
+        frames += [(code, 0.0)] * 2
+    records = offset_run(corner, fref, band, vctrl, f"offset_curve_{fref / 1e6:.0f}", frames)
+    curve = records[:len(OFFSET_CURVE)]
+    for record in curve:
+        flags = [name for name in ("early", "late_first", "at_opening") if record[name]]
+        say(f"{label}: code 16, delay {record['delay'] * 1e12:+7.2f} ps, charge {record['charge'] * 1e15:+.3f} fC,"
+            f" error at n1 {record['error'] * 1e12:+7.2f} ps, bb {record['bb']} {' '.join(flags)}")
+    delays, charges = offset_measure.charge_curve(curve)
+
+    # error at n1 against delay, and where each delay is placed
+    good = [record for record in records if offset_measure.usable(record)]
+    slope, intercept = np.polyfit([record["delay"] for record in good], [record["error"] for record in good], 1)
+    replica = [record["replica"] for record in good]
+    say(f"{label}: error at n1 {slope:.3f} ps per ps of delay, {intercept * 1e12:+.2f} ps at zero delay;"
+        f" replica against stage 1's own edge {min(replica) * 1e12:+.2f} to {max(replica) * 1e12:+.2f} ps")
+    pairs = sorted((record["delay"], record["placement"]) for record in curve if offset_measure.usable(record))
+    known = np.array(pairs)
+
+    def placement(delay):
+        if known[0, 0] <= delay <= known[-1, 0]:
+            return float(np.interp(delay, known[:, 0], known[:, 1]))
+        end = known[:2] if delay < known[0, 0] else known[-2:]
+        return float(end[0, 1] + (delay - end[0, 0]) * (end[1, 1] - end[0, 1]) / (end[1, 0] - end[0, 0]))
+
+    # zero-charge delay of every code by superposition of the bits
+    measured = {}
+    for index, code in enumerate(OFFSET_CODES):
+        record = records[len(OFFSET_CURVE) + 2 * index + 1]
+        if not offset_measure.usable(record):
+            raise BenchError(f"{label}: the frame of code {code} did not inject from the reference")
+        measured[code] = (record["delay"], record["charge"])
+    shifts, misfit, weights = offset_measure.code_charges(delays, charges, measured)
+    zeros = offset_measure.zero_delays(delays, charges, shifts)
+    lsb = (shifts[0] - shifts[31]) / 31
+    checks = [code for code in OFFSET_CODES if code & (code - 1)]
+    say(f"{label}: bit charges " + ", ".join(f"{-weight / lsb:.3f}" for weight in weights) + " LSB"
+        + ("; measured codes less the sum of their bits " + ", ".join(f"{code}: {misfit[code] / lsb:+.3f}" for code in checks)
+           + " LSB" if checks else ""))
+    say(f"{label}: zero-charge delay of codes 0 to 31: "
+        + " ".join(f"{zeros[code] * 1e12:+.1f}" for code in offset_measure.CODES) + " ps")
+
+    # sampler decisions of the loop settled at each trial code, predicted from the curve's
+    # decisions and then simulated until the trials hold still
+    ones = [record["delay"] for record in good if record["bb"] == 1]
+    zeros_bb = [record["delay"] for record in good if record["bb"] == 0]
+    flip = (max(ones) + min(zeros_bb)) / 2 if ones and zeros_bb else (delays[-1] if ones else delays[0])
+
+    def settled(code):
+        zero = zeros[code]
+        if zero == -np.inf:
+            return delays[0] - OFFSET_MARGIN
+        if zero == np.inf:
+            return delays[-1] + OFFSET_MARGIN
+        return zero
+
+    decisions, placed = {}, {}
+
+    def predicted(code):
+        if code in decisions:
+            return decisions[code]
+        return int(settled(code) < flip), int(zeros[code] == -np.inf), int(zeros[code] == np.inf)
+
+    for round_index in range(OFFSET_ROUNDS):
+        final, trials = offset_measure.search(predicted)
+        wanted = [trial for trial, *_ in trials if trial not in decisions]
+        if final not in decisions and final not in wanted:
+            wanted.append(final)
+        if not wanted:
+            break
+        frames = [(offset_measure.MID_CODE, placement(settled(code))) for code in wanted]
+        for code, record in zip(wanted, offset_run(corner, fref, band, vctrl,
+                                                   f"offset_search_{fref / 1e6:.0f}_{round_index}", frames)):
+            decisions[code] = (record["bb"], record["early"], record["late_first"])
+            placed[code] = record
+    else:
+        raise BenchError(f"{label}: the search's trials still moved after {OFFSET_ROUNDS} rounds")
+    final, trials = offset_measure.search(lambda code: decisions[code])
+    say(f"{label}: search trials " + ", ".join(f"{trial} (bb {bb}, early {early}, late_first {late_first})"
+                                                for trial, bb, early, late_first in trials)
+        + f"; final code {final}")
+
+    # error at n1 with the loop settled at the final code
+    record = placed[final]
+    error = record["error"]
+    if np.isfinite(zeros[final]):
+        error += slope * (zeros[final] - record["delay"])
+    say(f"{label}: code {final} placed at {record['delay'] * 1e12:+.2f} ps reads error {record['error'] * 1e12:+.2f} ps"
+        f" and bb {record['bb']}; error at its zero-charge delay {error * 1e12:+.2f} ps;"
+        f" sampler flip near {flip * 1e12:+.1f} ps of delay; {time.time() - started:.0f} s wall")
+    return {"zeros": zeros, "error": error, "final": final}
+
+
+def offset():
+    corner = spice.corner_from_environment()
+    say(f"offset bench at {corner['name']}, mismatch seed {os.environ.get('SIGNOFF_SEED', 'none')}")
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    bias = ring_bias(corner)
+    table = ring_table(corner, levels=OFFSET_LEVELS, bias=bias, spread=OFFSET_SPREAD)
+    points = [offset_point(table, fref) for fref in OFFSET_REFERENCES]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda job: offset_frequency(corner, job[0], *job[1]),
+                                zip(OFFSET_REFERENCES, points)))
+    summary = dict(zip(OFFSET_REFERENCES, results))
+
+    # trim figures: LSB, largest step and order at 75 MHz, reach at both
+    for fref, result in summary.items():
+        near = result["zeros"]
+        codes = [code for code in offset_measure.CODES if np.isfinite(near[code])]
+        beyond = [code for code in offset_measure.CODES if code not in codes]
+        say(f"trim at {fref / 1e6:.0f} MHz: reach {(near[codes[0]] - near[16]) * 1e12:.1f} ps from code 16 to"
+            f" code {codes[0]} and {(near[16] - near[codes[-1]]) * 1e12:.1f} ps to code {codes[-1]}, zero-charge"
+            f" delay at code 16 {near[16] * 1e12:+.2f} ps"
+            + (f"; codes {beyond} lie past the frames that injected" if beyond else ""))
+        if fref == 75e6:
+            steps = offset_measure.trim_steps(near, range(codes[0], codes[-1] + 1))
+            largest = int(np.argmax(steps))
+            smallest = int(np.argmin(steps))
+            say(f"trim at 75 MHz: LSB {(near[codes[0]] - near[codes[-1]]) / (codes[-1] - codes[0]) * 1e12:.2f} ps,"
+                f" largest step {steps[largest] * 1e12:.2f} ps from code {codes[0] + largest} to"
+                f" {codes[0] + largest + 1}, smallest {steps[smallest] * 1e12:+.2f} ps from code"
+                f" {codes[0] + smallest} to {codes[0] + smallest + 1}, monotonic {bool(np.all(steps > 0))}")
+    errors = [result["error"] for result in summary.values()]
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    say(f"offset bench: {time.time() - started:.0f} s wall, {cpu:.0f} s ngspice CPU")
+    say(f"spe_ps = {abs(offset_measure.worst(errors)) * 1e12:.3f}")
+
+
 # loop run in reference frames from reset
 # The sequence to lock and one tracker cycle after it takes up to 245 frames at typical (lock
 # between frames 175 and 208), and the phase step follows it. A whole sequence at slow or fast
@@ -1454,12 +1647,12 @@ def logic():
 
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
-    parser.add_argument("bench", choices=["blocks", "loop", "logic", "sampler", "trim_search", "tuning", "jitter",
-                                          "pump_resume"])
+    parser.add_argument("bench", choices=["blocks", "loop", "logic", "offset", "sampler", "trim_search", "tuning",
+                                          "jitter", "pump_resume"])
     args = parser.parse_args()
     started = time.time()
-    benches = {"blocks": blocks, "loop": loop, "logic": logic, "trim_search": trim_search, "tuning": tuning,
-               "sampler": lambda: sampler(spice.corner_from_environment()), "jitter": jitter_alone,
+    benches = {"blocks": blocks, "loop": loop, "logic": logic, "offset": offset, "trim_search": trim_search,
+               "tuning": tuning, "sampler": lambda: sampler(spice.corner_from_environment()), "jitter": jitter_alone,
                "pump_resume": lambda: pump_resume(spice.corner_from_environment())}
     try:
         benches[args.bench]()

@@ -76,3 +76,20 @@ class Crossing(unittest.TestCase):
         print("checking that an unknown corner fails", flush=True)
         with self.assertRaises(spice.SimulationError):
             self.corner("nowhere")
+
+
+class Seed(unittest.TestCase):
+    def test_seed_switches_mismatch_on(self):
+        print("checking that a seed turns the kit's mismatch on", flush=True)
+        told = {"MDLL_CORNER": "typical", "MDLL_SEED": "3", "SIGNOFF_CORNER": ""}
+        with mock.patch.dict(os.environ, told):
+            corner = spice.corner_from_environment()
+        text = spice.header_text(corner)
+        self.assertIn(".param MC_MM_SWITCH=1", text)
+        self.assertIn(".option seed=3", text)
+
+    def test_no_seed_is_nominal(self):
+        print("checking that no seed leaves the devices nominal", flush=True)
+        with mock.patch.dict(os.environ, {"MDLL_CORNER": "typical", "MDLL_SEED": "", "SIGNOFF_CORNER": ""}):
+            corner = spice.corner_from_environment()
+        self.assertIn(".param MC_MM_SWITCH=0", spice.header_text(corner))

@@ -62,6 +62,8 @@ def corner_from_environment():
         corner = dict(table[name])
     else:
         raise SimulationError(f"unknown corner {name!r}; known: {', '.join([*table, *crossing])}")
+    if os.environ.get("MDLL_SEED"):
+        corner["seed"] = int(os.environ["MDLL_SEED"])
     if os.environ.get("SIGNOFF_VDD"):
         corner["vdd"] = float(os.environ["SIGNOFF_VDD"])
     if os.environ.get("SIGNOFF_TEMP"):
@@ -77,7 +79,7 @@ def header_text(corner):
     fet = corner["process"]
     lines = [
         f"* {corner.get('crossing', corner['name'])}",
-        ".param MC_MM_SWITCH=0",
+        f".param MC_MM_SWITCH={1 if corner.get('seed') else 0}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
@@ -94,7 +96,7 @@ def header_text(corner):
         f".include {COMBINED}/corners/{fet}/specialized_cells.spice",
         f".include {COMBINED}/rescap/{pair}.spice",
         f".include {COMBINED}/rescap/{pair}__lin.spice",
-        ".option seed=1",
+        f".option seed={corner.get('seed') or 1}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
