@@ -16,5 +16,9 @@ after 38, 45 and 32 ns at typical, slow and fast, and 2 % after 30, 37 and 27 ns
 deck with twenty unit loads. Note that a quarter of the gate area should double the core's
 flicker noise in amplitude. That follows from the areas and has not been simulated.
 
+The core has since moved to 40 uA a branch for its noise (note "Bias core noise through the
+ring's starve current"), with the same L = 1 and the same overdrive, and now reaches 2 % after
+27, 31 and 22 ns in the bias deck.
+
 The figures are from transient runs of the bias cell from bias_en with every node at 0 V, on
 the schematic netlist, outside CI, and from the bias deck (bias.sp) at each corner.
