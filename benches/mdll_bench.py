@@ -1236,13 +1236,14 @@ def offset():
 
 
 # loop run in reference frames from reset
-# The sequence to lock and one tracker cycle after it takes up to 245 frames at typical (lock
-# between frames 175 and 208), and the phase step follows it. A whole sequence at slow or fast
-# takes longer than half of the bench's limit, so those corners run the start of it only.
+# Lock came between frames 175 and 208 in typical runs before the 40 uA bias core, which ends
+# acquisition about 13 frames later, so the typical run keeps 30 frames beyond the sequence and
+# one tracker cycle, and the phase step follows. A whole sequence at slow or fast takes longer
+# than half of the bench's limit, so those corners run the start of it only.
 RESET = 5e-9
 REFERENCE_DELAY = 2e-9
 REGISTER_PERIOD = 10e-9
-SEQUENCE_FRAMES = {"typical": 245, "slow": 60, "fast": 60}
+SEQUENCE_FRAMES = {"typical": 275, "slow": 60, "fast": 60}
 STEP_PHASE = 100e-12
 STEP_BEFORE = 4
 STEP_AFTER = 16
