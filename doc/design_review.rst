@@ -295,3 +295,80 @@ R-11 to R-14.
      - minor
      - Left for the holdover bench and the model's cold start.
      - Not built yet (pending list).
+
+Findings while building the model, the logic and the corner benches
+-------------------------------------------------------------------
+
+Fitting the real-number model to the block benches and closing the logic around it, and the
+holdover, offset and jitter benches, showed the faults below. Each is kept in a design note.
+M-1 replaces the acquisition argument of DR-3 and R2-1, which held only while the frame error
+stayed under the window lead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M-1
+     - The search leaves the ring 3 to 15% slow, so a frame starts 1.2 to 1.4 ns long while
+       an early frame takes back only the lead. The reference slips through the frame, runs
+       of early frames pump up and runs of late frames pump down, and they cancel. In the
+       model no cold start locked at 80 or 85 MHz at typical, none at slow, and 6 of 20 at
+       fast, where early frames drove the ring past the target.
+     - serious
+     - The acquisition hold: the logic learns the sign of the frequency error from the order
+       of the flags and holds the pump in the frame after a wrong-way flag, with the
+       right-way runs cut one frame short (design note "Acquisition that cannot pull in from
+       a band 10% slow"). At slow an early frame still pumps only 0.17 to 0.29 stage delays,
+       too little to pull in within the 400-frame limit.
+     - Blocks bench: model cold starts at 75 to 95 MHz and four ring phases (lock_time_us).
+       Logic bench: cold starts. Slow is open (pending list).
+   * - M-2
+     - A late frame lengthened a period by the timeout from the replica, 1.0 to 1.44 stage
+       delays, and by 2.8 stage delays at slow, band 7 in the holdover bench, a period error
+       of 27%.
+     - serious
+     - The timeout comes from fbd, a slower starved copy of fb, through a third branch of
+       the multiplexer, and is 0.41 to 0.61 stage delays (design note "Timeout longer than its budget").
+     - Blocks bench: ring edge runs. Holdover bench at every corner.
+   * - M-3
+     - The bias core's noise reaches every ring stage through the V-to-I's fixed leg, and
+       the random-jitter estimate was 8.2 ps rms against 8 ps.
+     - serious
+     - The bias core runs 40 uA a branch at the same overdrive (design note "Bias core noise
+       through the ring's starve current").
+     - Blocks bench: jitter budget at typical (rj_ps).
+   * - M-4
+     - The loss-of-reference detector is armed only after lock, so a 2 us reference gap
+       during the trim is never flagged and vctrl falls 399 mV with the pump on.
+     - serious
+     - None yet. The specification arms the detector after lock and the plan from the bias
+       step, and a step limit counted in reference cycles stops with the reference.
+     - Logic bench: the gap_in_trim case is a listed miss (pending list).
+   * - M-5
+     - Under mismatch the stage-1 replica's edge lies 8 ps early to 21 ps late against stage
+       1's own edge, against the 5 ps that the plan budgets for the sampler's path. One seed
+       of ten leaves 25.0 ps after the trim search.
+     - serious
+     - None yet (design note "Static phase error from the stage-1 replica under mismatch").
+     - Offset bench, ten seeds at typical, outside CI (pending list).
+   * - M-6
+     - div8 rises 6.77 ring cycles after injection, so a loss-of-reference detector on that
+       edge would flag 3.85 periods after the last reference edge, close to the 4-period
+       limit.
+     - minor
+     - The detector runs on the falling edge of div8 (design note "Loss-of-reference
+       flag late on the rising edge of div8").
+     - Logic bench: lor_periods.
+   * - M-7
+     - d_cosim returned wrong values when the co-simulation wrapper's output vector was
+       widened from 32 to 35 bits, so lor, rate_error and cal_fail are not brought out to
+       the transistor benches.
+     - minor
+     - The wrapper keeps 32 outputs and the benches read lor through inj_en (design note
+       "Co-simulation outputs wider than 32 bits").
+     - Pending list.
