@@ -18,12 +18,12 @@ run_bench() {
   local log=$build/$bench.$simulator.log
   case $simulator in
     icarus)
-      iverilog -g2012 -Wall -Wno-timescale -o "$build/$bench.vvp" -s "$bench" \
+      iverilog -g2012 -Wall -Wno-timescale -I tests/rtl -o "$build/$bench.vvp" -s "$bench" \
         "tests/rtl/$bench.sv" "${sources[@]}" > "$log" 2>&1 || return 1
       vvp -n "$build/$bench.vvp" | tee -a "$log" || return 1
       ;;
     verilator)
-      verilator --binary --timing -Wno-fatal --timescale 1ns/1ps --build-jobs 2 \
+      verilator --binary --timing -Wno-fatal --timescale 1ns/1ps --build-jobs 2 -Itests/rtl \
         --Mdir "$build/$bench.obj" --top-module "$bench" \
         "tests/rtl/$bench.sv" "${sources[@]}" > "$log" 2>&1 || return 1
       "$build/$bench.obj/V$bench" | tee -a "$log" || return 1

@@ -135,42 +135,14 @@ module tb_band_search;
     bb = error < 0.0;
   end
 
-  task automatic check(string name, bit ok);
-    checks++;
-    if (ok) begin
-      $display("  pass %s", name);
-    end else begin
-      $display("  FAIL %s", name);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   task automatic frames(int number);
     repeat (number) @(posedge ref_clk);
     #1;
   endtask
 
-  task automatic reg_write(logic [2:0] address, logic [15:0] data);
-    @(negedge reg_clk);
-    reg_en = 1'b1;
-    reg_we = 1'b1;
-    reg_addr = address;
-    reg_wdata = data;
-    @(negedge reg_clk);
-    reg_en = 1'b0;
-    reg_we = 1'b0;
-    reg_wdata = '0;
-  endtask
-
-  task automatic reg_read(logic [2:0] address, output logic [15:0] data);
-    @(negedge reg_clk);
-    reg_en = 1'b1;
-    reg_we = 1'b0;
-    reg_addr = address;
-    @(negedge reg_clk);
-    reg_en = 1'b0;
-    data = reg_rdata;
-  endtask
+  `include "register_access.svh"
 
   task automatic set_rates(real rate0, real step_rate);
     for (int index = 0; index < 8; index++)

@@ -43,15 +43,7 @@ module tb_lock_detect;
 
   always #(REF_PERIOD / 2) clk = ~clk;
 
-  task automatic check(string name, bit ok);
-    checks++;
-    if (ok) begin
-      $display("  pass %s", name);
-    end else begin
-      $display("  FAIL %s", name);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   task automatic cycles(int number);
     repeat (number) @(posedge clk);

@@ -75,15 +75,7 @@ module tb_lor_detect;
     end
   end
 
-  task automatic check(string name, bit ok);
-    checks++;
-    if (ok) begin
-      $display("  pass %s", name);
-    end else begin
-      $display("  FAIL %s", name);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   task automatic ref_cycles(int number);
     repeat (number) @(posedge ref_clk);

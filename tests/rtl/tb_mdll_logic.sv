@@ -159,42 +159,14 @@ module tb_mdll_logic;
       first_count_frame = frame - reset_frame;
   end
 
-  task automatic check(string name, bit ok);
-    checks++;
-    if (ok) begin
-      $display("  pass %s", name);
-    end else begin
-      $display("  FAIL %s", name);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   task automatic frames(int number);
     repeat (number) @(posedge ref_clk);
     #1;
   endtask
 
-  task automatic reg_write(logic [2:0] address, logic [15:0] data);
-    @(negedge reg_clk);
-    reg_en = 1'b1;
-    reg_we = 1'b1;
-    reg_addr = address;
-    reg_wdata = data;
-    @(negedge reg_clk);
-    reg_en = 1'b0;
-    reg_we = 1'b0;
-    reg_wdata = '0;
-  endtask
-
-  task automatic reg_read(logic [2:0] address, output logic [15:0] data);
-    @(negedge reg_clk);
-    reg_en = 1'b1;
-    reg_we = 1'b0;
-    reg_addr = address;
-    @(negedge reg_clk);
-    reg_en = 1'b0;
-    data = reg_rdata;
-  endtask
+  `include "register_access.svh"
 
   function automatic bit outputs_known();
     return (^{band, trim, inj_en, pump_on, clamp, bias_en, lock, lol, search_done, step, count,

@@ -29,15 +29,7 @@ module tb_pull_in;
     .hold       (hold)
   );
 
-  task automatic check(string name, bit ok);
-    checks++;
-    if (ok) begin
-      $display("  pass %s", name);
-    end else begin
-      $display("  FAIL %s", name);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   // One frame: the window sets the flags an eighth of a frame after div8
   // rises, and div8 falls mid-frame, where the logic reads them.

@@ -127,15 +127,7 @@ module tb_regs;
       restarts++;
   end
 
-  task automatic check(string name, bit ok);
-    checks++;
-    if (ok) begin
-      $display("  pass %s", name);
-    end else begin
-      $display("  FAIL %s", name);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   task automatic reg_cycles(int number);
     repeat (number) @(negedge reg_clk);
@@ -146,27 +138,7 @@ module tb_regs;
     #1;
   endtask
 
-  task automatic reg_write(logic [2:0] address, logic [15:0] data);
-    @(negedge reg_clk);
-    reg_en = 1'b1;
-    reg_we = 1'b1;
-    reg_addr = address;
-    reg_wdata = data;
-    @(negedge reg_clk);
-    reg_en = 1'b0;
-    reg_we = 1'b0;
-    reg_wdata = '0;
-  endtask
-
-  task automatic reg_read(logic [2:0] address, output logic [15:0] data);
-    @(negedge reg_clk);
-    reg_en = 1'b1;
-    reg_we = 1'b0;
-    reg_addr = address;
-    @(negedge reg_clk);
-    reg_en = 1'b0;
-    data = reg_rdata;
-  endtask
+  `include "register_access.svh"
 
   task automatic expect_read(string name, logic [2:0] address, logic [15:0] expected);
     logic [15:0] data;

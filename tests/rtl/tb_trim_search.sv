@@ -99,15 +99,7 @@ module tb_trim_search;
     end
   end
 
-  task automatic check(string name, bit ok);
-    checks++;
-    if (ok) begin
-      $display("  pass %s", name);
-    end else begin
-      $display("  FAIL %s", name);
-      failures++;
-    end
-  endtask
+  `include "check.svh"
 
   task automatic frames(int count);
     repeat (count) @(posedge ref_clk);
