@@ -372,3 +372,11 @@ stayed under the window lead.
      - The wrapper keeps 32 outputs and the benches read lor through inj_en (design note
        "Co-simulation outputs wider than 32 bits").
      - Pending list.
+   * - M-8
+     - With the timeout from fbd (M-2) the typical loop's error at clk_out moved from +24 ps
+       to -42 ps at code 16 and -38 ps after the trim, while the blocks give a zero-charge
+       delay of -0.9 ps and a path term of +10.6 ps. The static phase error row, met at
+       typical before, is missed there.
+     - serious
+     - None yet (design note "Output error above the sampler's zero").
+     - Loop bench at typical (spe_ps, spe_untrimmed_ps). Pending list.

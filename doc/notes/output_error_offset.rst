@@ -22,8 +22,17 @@ Later runs with the phase step after the tracker cycle give +24.1 ps at code 16 
 after the trim at typical (tracker over codes 14 to 16), and -37.8 ps and -28.7 ps at fast
 (codes 13 to 15), so the fast corner still misses the specification's 25 ps.
 
-This is open. The row for the static phase error is met at typical, but its figure does not
-follow from the blocks, and the trim cannot remove an error that the sampler does not see.
+The ring whose timeout comes from fbd, a slower copy of fb through a third branch of the
+multiplexer, moved the error the other way. With it and the 40 uA bias core, the typical run
+(band 4, preset code 19) gives -41.9 ps at code 16 and -38.0 ps after the trim (tracker at
+code 15), while its blocks give a zero-charge delay of -0.9 ps at code 16 and a path term of
++10.6 ps. A bench that took the wrong output edge would read about a seventh of the error
+with the other sign, not -40 ps, so the figure is taken as the loop's own. The row for the
+static phase error, met at typical before this ring, is missed there now.
 
-The figures are from loop bench runs at typical and fast on the schematic netlists (215 frames
-each) and from the typical run's ring edge runs, outside CI.
+This is open. The figure does not follow from the blocks, and the trim cannot remove an error
+that the sampler does not see. The next step is to log the injected and own edges at n1, the
+replica and clk_out frame by frame in the locked typical run, with fbd's branch in and out.
+
+The figures are from loop bench runs at typical and fast on the schematic netlists (215 to 292
+frames) and from the typical run's ring edge runs, outside CI.

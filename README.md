@@ -14,17 +14,22 @@ chip's tester through a small register port.
 
 ```
  ref_in --> ring: refbuf, arm latch, mirrored NAND multiplexer (n1), four starved inverters (n2..n5 = fb)
-              |  stage-1 replica (own), window = count8 AND n2/n1 terms, timeout from the replica (late)
+              |  stage-1 replica (own), window = count8 AND n2/n1 terms, timeout from fbd, a slower
+              |  starved copy of fb, through a third multiplexer branch (late)
               |  3-bit MIM bands on every node; outputs fb, ref_g, fb_g, late, early, late_first,
               |  inj (n1 buffered), own (replica buffered), samp (window cycle)
    fb ------> seldiv (TSPC /8 on fb falling) --> count8 (to the ring), div8 --> div4 --> div32
    fb ------> outbuf --> clk_out (200 fF)
  ref_g, fb_g --> pfd --> up, dn --> pump (Icp by band, 5-bit steered trim, hold, clamp) --> vctrl on 2 pF
  inj, own, samp --> bbpd: arbiter enabled in the window cycle, decision held --> bb
- bias (beta multiplier on res_high_po, start-up) --> ibias, v_low
- logic (ref, div32 and reg_clk domains): sequencer, trim search and tracker, lock, frequency
-        counter, registers --> band, trim, inj_en, pump_on, clamp, bias_en through sky130_fd_sc_hd__buf_2
+ bias (beta multiplier on res_high_po, 40 uA core, start-up) --> ibias, v_low
+ logic (ref, div8, div32 and reg_clk domains): sequencer with band search, acquisition hold,
+        trim search and tracker, lock, frequency counter and rate monitor, loss-of-reference
+        detector, registers --> band, trim, inj_en, pump_on, clamp, bias_en through sky130_fd_sc_hd__buf_2
 ```
+
+The logic's steps, lock, monitor, loss of reference and registers are described in the
+register map (doc/register_map.rst), and the real-number model in doc/model.rst.
 
 ## Results
 
@@ -128,8 +133,13 @@ pending list, `signoff/pending`, which `make test` prints after every run.
 | `make run` | Simulates the closed loop on transistors at the typical corner and writes `doc/figures/lock_transient.png`. |
 | `make test` | Runs the unit tests (measurements and logic), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make plots` | Runs the ring's tuning curves at every corner and writes `doc/figures/tuning_curves.png`. |
+| `make phase-noise` | Runs the random-jitter budget at typical and writes `doc/figures/phase_noise.png`. |
+| `make model` | Builds the real-number model with the logic in Verilator. |
+| `make trim-search` | Runs the sequencer's own five-bit trim search on transistors at typical, outside CI (`TRIM_STEP=0` for the full counts). |
+| `make offset` | Runs the offset bench under the kit's mismatch with ten fixed seeds at typical, outside CI. |
+| `make crossings` | Runs the blocks bench and the divider, buffer and bias decks at the crossings of the specification's ranges, outside CI. |
 | `make sim DECK=benches/decks/NAME.sp CORNER=slow` | Runs one bench deck at one corner while you design. |
-| `signoff sim signoff/mdll.toml loop --corner tt` | Runs one sign-off bench at one corner and prints all that it prints. |
+| `signoff sim signoff/mdll.toml loop --corner typical` | Runs one sign-off bench at one corner and prints all that it prints. |
 
 `.ci/run` installs what is missing and calls `make test`.
 
@@ -147,7 +157,8 @@ from one `wire_load` parameter per block.
 | `cells/` | One xschem schematic and symbol for each block; `BLOCK_PART` files are parts of a block. |
 | `loop/` | The analog top level, a hand-written SPICE netlist of the blocks. |
 | `rtl/` | The logic in SystemVerilog and its co-simulation wrapper. |
-| `benches/` | Bench decks and the script that runs the blocks and loop benches. |
+| `model/` | The real-number SystemVerilog models of the analog blocks, one file a block. |
+| `benches/` | Bench decks, the scripts of the blocks, loop, holdover, offset, logic and reset benches, the model's testbench and the crossings table. |
 | `python/mdll/` | Bench runner and waveform measurements. |
 | `tests/` | Unit tests of the measurements and the logic; test inputs in `tests/cases/`. |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list. |
