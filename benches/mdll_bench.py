@@ -27,7 +27,9 @@ BANDS = range(8)
 TARGET_RATIO = 8
 SEARCH_KEEP = 30 / 32
 REFERENCE = {"typical": 85e6, "slow": 95e6, "fast": 75e6}
-WORKERS = int(os.environ.get("MDLL_WORKERS", "2"))
+# One ngspice run a bench at a time by default, because sign-off counts a bench as one core
+# and runs as many benches side by side as the machine has cores.
+WORKERS = int(os.environ.get("MDLL_WORKERS", "1"))
 
 
 class BenchError(RuntimeError):
@@ -1374,9 +1376,11 @@ def loop():
     fref = REFERENCE[corner["name"]]
     say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz")
 
-    # block benches and the model fitted to them at this corner
+    # The model's phase step needs the whole blocks bench fitted in this run, which CI cannot
+    # afford beside the other benches, so the comparison runs only with MDLL_MODEL_STEP=1.
     whole = corner["name"] == "typical"
-    params = blocks(jitter=False) if whole else None
+    compare = whole and os.environ.get("MDLL_MODEL_STEP") == "1"
+    params = blocks(jitter=False) if compare else None
 
     # preset band, control voltage and trim code, from block runs
     bias, band, rates, vlock, vpre = loop_start(corner, fref)
@@ -1392,6 +1396,9 @@ def loop():
     frames = SEQUENCE_FRAMES[corner["name"]]
     if not whole:
         say(f"the run stops after {frames} frames, before the sequence ends, so it gives neither lock nor the phase step")
+        folder, figures = loop_run(corner, fref, "loop", band, code, vpre, frames)
+    elif not compare:
+        say("the run ends after the sequence, with no phase step and no comparison with the model")
         folder, figures = loop_run(corner, fref, "loop", band, code, vpre, frames)
     else:
         step_at = frames
