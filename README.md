@@ -33,92 +33,106 @@ register map (doc/register_map.rst), and the real-number model in doc/model.rst.
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, in the blocks
-and loop benches that `signoff run signoff/mdll.toml` calls. They are from a run of `.ci/run`
-on a clean clone at commit 86050cc on this 8-core machine, except the figures marked as
-outside CI, which come from `python3 benches/mdll_bench.py loop` at the same commit with a
-longer run. Nothing here is from a model or an extracted layout yet.
+Every figure below names its source. Schematic figures come from the netlists built from
+`cells/` with estimated wire loads, model figures from the real-number model fitted to those
+block benches at the same corner, and the random jitter is an estimate. Nothing is from an
+extracted layout yet. The figures are from the clean-clone run of `.ci/run` described under
+Run time, except those marked as outside CI, which come from the same benches run alone at
+the same design (run folders under `build/runs/`).
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 445.2 | 392.5 | 536.0 | met |
-| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1139.0 | 926.5 | 1458.3 | met |
-| band_overlap | at least 15 % | 49.9 | 27.6 | 73.2 | met |
-| lock_typical | locked = 1 | 1 | | | met |
-| lock_corners | locked = 1 | 1 | 0 | 0 (1 in 215 frames outside CI) | pending |
-| static_phase_error, after trim (magnitude) | at most 25 ps | 18.9 | | 31.0 | pending |
-| static_phase_error_untrimmed, code 16 | reported | 24.9 | | 35.3 | reported |
-| reference_spur | at most -30 dBc | -37.1 | | -34.6 | pending |
-| transistor_count, 128-cycle count | at most 1 count off | 0 | | | pending |
-| power, typical only | at most 10 mW | 3.69 | 3.42 | 3.91 | met |
+| Row | Limit | Typical | Slow | Fast | Source | Status |
+|---|---|---|---|---|---|---|
+| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 476.9 | 417.4 | 583.6 | schematic, blocks | met |
+| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1190.7 | 966.7 | 1525.3 | schematic, blocks | met |
+| band_overlap | at least 15 % | 46.2 | 24.3 | 67.3 | schematic, blocks | met |
+| loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.92 | 2.56 | 5.02 | model, blocks | met |
+| cold_start, slowest of 20 starts | at most 20 us | 17 of 20 lock | fewer lock | 16 of 20 lock | model, blocks | pending |
+| random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 4.39 | | | estimate, blocks | met |
+| lock_typical | locked = 1 | 1 | | | schematic, loop | met |
+| lock_corners | locked = 1 | 1 | 0 (60 frames) | 0 (60 frames) | schematic, loop | pending |
+| static_phase_error, after trim | at most 25 ps | 37.98 | | | schematic, loop | pending |
+| static_phase_error_untrimmed, code 16 | reported | 41.9 | | | schematic, loop | reported |
+| reference_spur | at most -30 dBc | -31.6 | -23.8 (in acquisition) | | schematic, loop | pending |
+| transistor_count | at most 1 count off | 0 | | | schematic, loop | pending |
+| power, typical only | at most 10 mW | 4.23 | | | schematic, loop, logic from OpenSTA | met |
+| model_agreement, 100 ps phase step | at most 20 % | 31.8 outside CI | | 64.7 outside CI, earlier ring | model against schematic | pending |
+| holdover_period | at most 10 % | 8.98 | 6.27 | 12.74 | schematic, holdover | pending |
+| holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover | met |
+| static_phase_error_mismatch, 10 seeds | at most 25 ps | 25.02 outside CI | | | schematic, offset | pending |
+| loss_of_reference_flag | at most 4 periods | 3.11 | | | logic bench with the model | met |
+| monitor_detects, 2 % errors missed | 0 | 0 | | | logic bench with the model | met |
+| monitor_quiet, 0.5 % errors flagged | 0 | 0 | | | logic bench with the model | met |
+| logic_bench, failed checks | 0 | 5 | | | logic bench with the model | pending |
+| reset_unknowns | 0 | 0 | | | Icarus reset test | met |
+| route_violations, setup_slack, hold_slack | 0, at least 0 | | | | flow not built | pending |
 
-Power is the supply current of the macro and of the logic's output cells in the typical loop
-run over the tracker cycle after lock plus the logic core's share, 0.56 mW, an OpenSTA
-estimate on the mapped netlist at the run's clock rates without a clock tree or wiring.
-
-The loop locks at typical. The run starts from the band that the search rule picks (band 5),
+The loop locks at typical. The run starts from the band that the search rule picks (band 4),
 vctrl preset so that the ring is 200 ps a frame slow, and the trim code that the same bench
-finds from the ring's path term and the detector's zero-charge delays (code 15). The bias
-starts from bias_en inside the run, and the sequencer turns on injection and the pump 16
-frames later, after the pump's trim has settled. Acquisition takes about 65 frames from that
-start, then the tracker dithers between codes 15 and 16, and lock is set at 2.061 us and holds
-through the tracker cycle that follows. The static phase error after the trim is 18.9 ps, but
-it sits about 20 ps above what the blocks predict for the sampler's zero, which is not
-understood yet (design note "Output error above the sampler's zero").
+finds from the ring's path term and the detector's zero-charge delays (code 19). The bias
+starts from bias_en inside the run, and the sequencer turns injection and the pump on after
+16 frames. Acquisition, with the pull-in hold, takes about 40 frames, the tracker then settles
+at codes 15 and 16, and lock is set at 2.085 us (frame 177) and holds to the end of the run, 115
+frames later. The static phase error at clk_out is -38 ps after the trim, while the sampler reads
+zero there and the blocks predict about +10 ps. The timeout from fbd moved this figure from
+about +24 ps, and the cause is not found yet (design note "Output error above the sampler's
+zero"), so the row that was met at typical is missed there now.
 
-The slow and fast corners do not lock in CI. A frame costs up to 19 s of ngspice at fast, so the
-slow and fast runs stop at 130 and 80 frames to stay inside the bench's time limit, before the
-sequence can reach lock. A 215-frame run at fast outside CI did lock, in 75 minutes, with a
-static phase error of 29.3 ps. At slow, acquisition from the 200 ps a frame start falls into a
-cycle of early and late frames that drives vctrl down, and a 215-frame run never left it (design
-note "Acquisition caught in a cycle at the slow corner"). The pending list, `signoff/pending`,
-gives each open row with its best figure.
+The slow and fast loop runs in CI stop after 60 frames, in acquisition, because the whole
+sequence takes over half of the bench's limit at those corners and the specification's
+two-run form is not built yet. The model's cold starts lock at typical and fast in most but
+not all cases with the faster ring, and too few at slow, where an early frame pumps too little
+to pull the ring in from a band 10% slow (design note "Acquisition that cannot pull in from a
+band 10% slow"). At fast, a reference that rises halfway through a frame and stays high
+injects at the next opening and gives a period 12.7% short. The pending list,
+`signoff/pending`, gives each open row with its best figure and the run that made it.
 
 ![Ring tuning over bands and corners](doc/figures/tuning_curves.png)
 
 ![Loop run at typical](doc/figures/lock_transient.png)
 
+![Phase noise by source at typical, an estimate](doc/figures/phase_noise.png)
+
+Random jitter is an estimate from kit device noise (.noise at the ring's bias points over one
+cycle), the ring's impulse sensitivity from 24 charge kicks in one transient, and the loop's
+noise transfer with injection every eighth cycle. At typical it is 4.39 ps rms from 10 kHz to
+37.5 MHz (`make phase-noise`, outside CI), of which 4.31 ps is the bias core's noise reaching
+the starve current through the V-to-I (design note "Bias core noise through the ring's starve
+current").
+
 The ring edge runs of the blocks bench print, at bands 0 and 7, the window, fb, reference,
 late, ref_g and fb_g edges and the early, late_first and bb flags of every window, with and
-without a reference. Stage 1 shows no runt at any corner, the flags land as the reference is
-placed, and the sampler on the ring's ports reads the order of every pair of edges more than
-8 ps apart.
+without a reference, and the window lead beside its floor (the multiplexer's reference-branch
+delay less its fb-branch delay, plus the early flag's set-up).
 
 | Ring figure, bands 0 and 7 | Typical | Slow | Fast | Plan |
 |---|---|---|---|---|
-| path term (ps) | +0.2, -1.9 | -2.8, +0.2 | -5.6, -3.9 | a few ps |
-| replica match (ps) | -0.14, +0.37 | -0.44, +0.21 | +0.22, +0.14 | |
-| window lead (stage delays) | 0.34, 0.52 | 0.28, 0.14 | 0.75, 0.78 | at most 0.9 |
-| timeout (stage delays) | 1.04, 0.99 | 1.11, 1.44 | 0.60, 0.74 | at most 0.8 |
+| path term (ps) | +9.0, +17.5 | +16.9, +12.6 | +11.3, +16.9 | a few ps |
+| window lead (stage delays) | 0.29, 0.41 | 0.28, 0.19 | 0.78, 0.66 | floor to 0.9 |
+| timeout (stage delays) | 0.47, 0.52 | 0.41, 0.50 | 0.58, 0.61 | at most 0.8 |
 
 | Pump and trim figure | Typical | Slow | Fast |
 |---|---|---|---|
-| pump current settled after bias_en (ns) | 56.2 | 57.0 | 48.8 |
-| trim settled after bias_en (ns) | 85.4 | 108.7 | 83.8 |
-| one trim step settled (ns) | 7.1 | 6.1 | 8.1 |
-| trim LSB, mean (ps) | 5.63 | 5.42 | 5.49 |
-| trim reach each side (ps) | 54.5 | 53.8 | 55.5 |
-| zero-charge delay at code 16 (ps) | 0.92 | -9.95 | -6.80 |
+| pump current settled after bias_en (ns) | 61.1 | 66.5 | 54.4 |
+| trim settled after bias_en (ns) | 88.9 | 110.4 | 89.5 |
+| trim LSB, mean (ps) | 5.53 | 5.43 | 5.48 |
+| trim reach each side (ps) | 54.9 | 53.9 | 55.5 |
+
+The offset bench (`make offset`) opens the ring at stage 5's input, drives the reference and
+stage 5 through 50 ohm, finds each trim code's zero-charge delay from the bit codes at 75 and
+95 MHz, and runs the five-bit search with the sampler simulated at every trial. Over ten
+mismatch seeds at typical, outside CI, the remaining error is 0.8 to 25.0 ps, and the worst
+seed comes from the stage-1 replica's mismatch (design note "Static phase error from the
+stage-1 replica under mismatch"). Its ten samples would take about 130 core-minutes, so the
+bench is not in the sign-off configuration yet.
+
+The whole trim search on transistors (`make trim-search`, typical, short trim counts) ran once
+before the faster ring: the search ended at code 14 at frame 252, and lock came at frame 317
+and held, with 18.97 ps after the trim and a count of 32 (design note "Trim search on
+transistors").
 
 ### Run time
 
-| Corner | Reference | Frames | Time steps | ngspice wall time | Whole bench |
-|---|---|---|---|---|---|
-| typical | 85 MHz | 215 | 94,524 | 2637 s | 3163 s |
-| slow | 95 MHz | 130 | 55,404 | 1410 s | 1894 s |
-| fast | 75 MHz | 80 | 38,481 | 1514 s | 2097 s |
-| fast, outside CI | 75 MHz | 215 | 104,078 | 4025 s | 4513 s |
-
-The whole of `.ci/run` took 3261 s (54 minutes) and 163.8 core-minutes of CPU on a clean clone
-at commit 86050cc on this 8-core machine, with an empty HOME. The six bench runs go side by
-side, so the typical loop bench, 3163 s, sets the time. This is over the 30 minutes that CI
-aims at and over the 120 core-minutes it should use, and the typical loop bench is over half
-of its 60-minute limit (pending list).
-
-A time step of the loop deck costs about 28 ms at typical and 39 ms at fast, where the solver
-takes 5.8 Newton iterations a time point against 4.5 and rejects twice as many points, so the
-whole sequence at fast (215 frames) passes the bench's 60-minute limit. The blocks bench takes
-about 8 to 9 minutes a corner in CI.
+RUN_TIME_PLACEHOLDER
 
 ## Using it
 
