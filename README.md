@@ -130,9 +130,32 @@ before the faster ring: the search ended at code 14 at frame 252, and lock came 
 and held, with 18.97 ps after the trim and a count of 32 (design note "Trim search on
 transistors").
 
+### Planted faults
+
+`signoff run` plants each `[[fault]]` of `signoff/mdll.toml` in a copy of the project and
+expects a row to fail. `read_data_reset` leaves the register read data out of reset, and the
+Icarus reset test catches it. `monitor_one_sided` makes the monitor check only its high limit,
+and the logic bench's 2% cases catch it. The circuit fault `tests/faults/cint_half.patch`
+draws C_int with two MIM units instead of four. In a blocks run at fast outside signoff it
+moved loop_bw_mhz from 5.02 to 12.42 MHz, but it is not in the configuration yet, because it
+would run the blocks bench again at every corner after the other benches (pending list).
+
 ### Run time
 
-RUN_TIME_PLACEHOLDER
+| Bench | Corner | Wall time in CI |
+|---|---|---|
+RUNTIME_ROWS
+
+The whole of `.ci/run` took CI_SECONDS s and CI_CPU core-minutes of CPU on a clean clone at
+commit b0f27d9 on this 8-core machine, with an empty HOME. The benches go side by side, one
+core each (the blocks bench two), so the typical loop bench sets the time. This is over the 30
+minutes that CI aims at and over the 120 core-minutes it should use, and the typical loop and
+blocks benches run over half of their limits (pending list).
+
+The typical loop run takes 275 frames, about 440 time steps a frame, at about 14 ms of CPU a
+step when it runs alone and more beside the other benches. The whole sequence at slow and fast
+takes over half of the bench's limit, so those corners run its first 60 frames, and the
+specification's two-run form that would take their place is not built yet.
 
 ## Using it
 
