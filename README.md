@@ -46,7 +46,7 @@ the same design (run folders under `build/runs/`).
 | band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1190.7 | 966.7 | 1525.3 | schematic, blocks | met |
 | band_overlap | at least 15 % | 46.2 | 24.3 | 67.3 | schematic, blocks | met |
 | loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.92 | 2.56 | 5.02 | model, blocks | met |
-| cold_start, slowest of 20 starts | at most 20 us | 17 of 20 lock | fewer lock | 16 of 20 lock | model, blocks | pending |
+| cold_start, slowest of 20 starts | at most 20 us | 17 of 20 lock | 10 of 20 lock | 16 of 20 lock | model, blocks | pending |
 | random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 4.39 | | | estimate, blocks | met |
 | lock_typical | locked = 1 | 1 | | | schematic, loop | met |
 | lock_corners | locked = 1 | 1 | 0 (60 frames) | 0 (60 frames) | schematic, loop | pending |
