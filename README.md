@@ -47,16 +47,16 @@ the same design (run folders under `build/runs/`).
 | band_overlap | at least 15 % | 46.2 | 24.3 | 67.3 | schematic, blocks | met |
 | loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.92 | 2.56 | 5.02 | model, blocks | met |
 | cold_start, slowest of 20 starts | at most 20 us | 17 of 20 lock | 10 of 20 lock | 16 of 20 lock | model, blocks | pending |
-| random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 4.39 | | | estimate, blocks | met |
+| random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 4.52 | | | estimate, blocks | met |
 | lock_typical | locked = 1 | 1 | | | schematic, loop | met |
 | lock_corners | locked = 1 | 1 | 0 (60 frames) | 0 (60 frames) | schematic, loop | pending |
 | static_phase_error, after trim | at most 25 ps | 37.98 | | | schematic, loop | pending |
 | static_phase_error_untrimmed, code 16 | reported | 41.9 | | | schematic, loop | reported |
-| reference_spur | at most -30 dBc | -31.6 | -23.8 (in acquisition) | | schematic, loop | pending |
+| reference_spur | at most -30 dBc | -31.6 | -23.8 (in acquisition) | -26.6 (in acquisition) | schematic, loop | pending |
 | transistor_count | at most 1 count off | 0 | | | schematic, loop | pending |
-| power, typical only | at most 10 mW | 4.23 | | | schematic, loop, logic from OpenSTA | met |
+| power, typical only | at most 10 mW | 4.23 | 4.10 | 4.32 | schematic, loop, logic from OpenSTA | met |
 | model_agreement, 100 ps phase step | at most 20 % | 31.8 outside CI | | 64.7 outside CI, earlier ring | model against schematic | pending |
-| holdover_period | at most 10 % | 8.98 | 6.27 | 12.74 | schematic, holdover | pending |
+| holdover_period | at most 10 % | 9.02 | 6.27 | 12.74 | schematic, holdover | pending |
 | holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover | met |
 | static_phase_error_mismatch, 10 seeds | at most 25 ps | 25.02 outside CI | | | schematic, offset | pending |
 | loss_of_reference_flag | at most 4 periods | 3.11 | | | logic bench with the model | met |
@@ -94,9 +94,10 @@ injects at the next opening and gives a period 12.7% short. The pending list,
 
 Random jitter is an estimate from kit device noise (.noise at the ring's bias points over one
 cycle), the ring's impulse sensitivity from 24 charge kicks in one transient, and the loop's
-noise transfer with injection every eighth cycle. At typical it is 4.39 ps rms from 10 kHz to
-37.5 MHz (`make phase-noise`, outside CI), of which 4.31 ps is the bias core's noise reaching
-the starve current through the V-to-I (design note "Bias core noise through the ring's starve
+noise transfer with injection every eighth cycle. At typical it is 4.52 ps rms from 10 kHz to
+37.5 MHz in the CI run, and 4.39 ps in `make phase-noise` outside CI, which finds the lock point
+from the ring's two-level table (the plot comes from that run). Of the latter, 4.31 ps is the
+bias core's noise reaching the starve current through the V-to-I (design note "Bias core noise through the ring's starve
 current").
 
 The ring edge runs of the blocks bench print, at bands 0 and 7, the window, fb, reference,
