@@ -107,9 +107,10 @@ delay less its fb-branch delay, plus the early flag's set-up).
 
 | Ring figure, bands 0 and 7 | Typical | Slow | Fast | Plan |
 |---|---|---|---|---|
-| path term (ps) | +9.0, +17.5 | +16.9, +12.6 | +11.3, +16.9 | a few ps |
-| window lead (stage delays) | 0.29, 0.41 | 0.28, 0.19 | 0.78, 0.66 | floor to 0.9 |
-| timeout (stage delays) | 0.47, 0.52 | 0.41, 0.50 | 0.58, 0.61 | at most 0.8 |
+| path term (ps) | +5.9, +17.0 | +16.4, +12.7 | +13.0, +16.4 | a few ps |
+| window lead (stage delays) | 0.29, 0.43 | 0.28, 0.19 | 0.77, 0.69 | floor to 0.9 |
+| window lead floor (stage delays) | -0.01, -0.11 | -0.03, 0.15 | -0.09, -0.10 | |
+| timeout (stage delays) | 0.47, 0.52 | 0.41, 0.50 | 0.58, 0.62 | 40 ps to 0.7 |
 
 | Pump and trim figure | Typical | Slow | Fast |
 |---|---|---|---|
