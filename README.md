@@ -56,7 +56,7 @@ the same design (run folders under `build/runs/`).
 | transistor_count | at most 1 count off | 0 | | | schematic, loop | pending |
 | power, typical only | at most 10 mW | 4.23 | 4.10 | 4.32 | schematic, loop, logic from OpenSTA | met |
 | model_agreement, 100 ps phase step | at most 20 % | 31.8 outside CI | | 64.7 outside CI, earlier ring | model against schematic | pending |
-| holdover_period | at most 10 % | 9.02 | 6.27 | 12.74 | schematic, holdover | pending |
+| holdover_period | at most 10 % | 9.02 | 6.27 | 12.64 | schematic, holdover | pending |
 | holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover | met |
 | static_phase_error_mismatch, 10 seeds | at most 25 ps | 25.02 outside CI | | | schematic, offset | pending |
 | loss_of_reference_flag | at most 4 periods | 3.11 | | | logic bench with the model | met |
@@ -83,7 +83,7 @@ two-run form is not built yet. The model's cold starts lock at typical and fast 
 not all cases with the faster ring, and too few at slow, where an early frame pumps too little
 to pull the ring in from a band 10% slow (design note "Acquisition that cannot pull in from a
 band 10% slow"). At fast, a reference that rises halfway through a frame and stays high
-injects at the next opening and gives a period 12.7% short. The pending list,
+injects at the next opening and gives a period 12.6% short. The pending list,
 `signoff/pending`, gives each open row with its best figure and the run that made it.
 
 ![Ring tuning over bands and corners](doc/figures/tuning_curves.png)
