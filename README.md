@@ -50,9 +50,9 @@ the same design (run folders under `build/runs/`).
 | random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 4.52 | | | estimate, blocks | met |
 | lock_typical | locked = 1 | 1 | | | schematic, loop | met |
 | lock_corners | locked = 1 | 1 | 0 (60 frames) | 0 (60 frames) | schematic, loop | pending |
-| static_phase_error, after trim | at most 25 ps | 37.98 | | | schematic, loop | pending |
+| static_phase_error, after trim | at most 25 ps | 37.79 | | | schematic, loop | pending |
 | static_phase_error_untrimmed, code 16 | reported | 41.9 | | | schematic, loop | reported |
-| reference_spur | at most -30 dBc | -31.6 | -23.8 (in acquisition) | -26.6 (in acquisition) | schematic, loop | pending |
+| reference_spur | at most -30 dBc | -31.7 | -23.8 (in acquisition) | -26.6 (in acquisition) | schematic, loop | pending |
 | transistor_count | at most 1 count off | 0 | | | schematic, loop | pending |
 | power, typical only | at most 10 mW | 4.23 | 4.10 | 4.32 | schematic, loop, logic from OpenSTA | met |
 | model_agreement, 100 ps phase step | at most 20 % | 31.8 outside CI | | 64.7 outside CI, earlier ring | model against schematic | pending |
@@ -72,7 +72,7 @@ finds from the ring's path term and the detector's zero-charge delays (code 19).
 starts from bias_en inside the run, and the sequencer turns injection and the pump on after
 16 frames. Acquisition, with the pull-in hold, takes about 40 frames, the tracker then settles
 at codes 15 and 16, and lock is set at 2.085 us (frame 177) and holds to the end of the run, 115
-frames later. The static phase error at clk_out is -38 ps after the trim, while the sampler reads
+frames later. The static phase error at clk_out is -37.8 ps after the trim, while the sampler reads
 zero there and the blocks predict about +10 ps. The timeout from fbd moved this figure from
 about +24 ps, and the cause is not found yet (design note "Output error above the sampler's
 zero"), so the row that was met at typical is missed there now.
@@ -146,9 +146,12 @@ would run the blocks bench again at every corner after the other benches (pendin
 
 | Bench | Corner | Wall time in CI |
 |---|---|---|
-RUNTIME_ROWS
+| blocks | typical, slow, fast | 1163 s, 877 s, 1148 s |
+| loop | typical (275 frames), slow and fast (60 frames) | 2445 s, 1188 s, 1495 s |
+| holdover | typical, slow, fast | 1285 s, 1451 s, 1033 s |
+| logic, reset | once | 50 s, a few seconds |
 
-The whole of `.ci/run` took CI_SECONDS s and CI_CPU core-minutes of CPU on a clean clone at
+The whole of `.ci/run` took 2629 s and 167.9 core-minutes of CPU on a clean clone at
 commit b0f27d9 on this 8-core machine, with an empty HOME. The benches go side by side, one
 core each (the blocks bench two), so the typical loop bench sets the time. This is over the 30
 minutes that CI aims at and over the 120 core-minutes it should use, and the typical loop and
