@@ -27,9 +27,9 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 sim: netlists
 	$(PYTHON) -m mdll.sim $(DECK) --corner $(or $(CORNER),typical)
 
-# locked loop at typical and its lock transient
+# whole sequence on transistors at typical and its lock transient, outside CI
 run: netlists cosim rtl-netlist
-	MDLL_CORNER=typical $(PYTHON) benches/mdll_bench.py loop
+	MDLL_CORNER=typical $(PYTHON) benches/mdll_bench.py sequence
 	$(PYTHON) scripts/plots.py lock build/runs/bench-typical/loop doc/figures/lock_transient.png
 
 # whole five-bit trim search on transistors at typical, from code 16, outside CI

@@ -184,34 +184,6 @@ def logic_text(code):
     return "\n".join(lines) + "\n", outputs
 
 
-def start_text(corner, band, code, vpre):
-    """Initial conditions: bias, ring control stage and pump from one operating point."""
-    folder = spice.prepare(bench.run_folder("holdover_bias"), corner)
-    spice.run(DECKS / "holdover_bias.sp", folder, {"vpre": f"{vpre:.4f}", "band": band, "code": code})
-    path = folder / "holdover_bias.txt"
-    if not path.exists():
-        raise BenchError(f"{path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition("=")
-        name = name.strip()
-        if not equals or not name.startswith("xdut.") or "#" in name:
-            continue
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise BenchError(f"operating point line cannot be read: {line}") from None
-    for needed in ("xdut.ibias", "xdut.v_low", "xdut.xring.vp", "xdut.xring.vn"):
-        if needed not in values:
-            raise BenchError(f"the operating point holds no value for {needed}")
-    vdd = corner["vdd"]
-    ring = {"xdut.xring.n1": 0, "xdut.xring.n2": vdd, "xdut.xring.n3": 0, "xdut.xring.n4": vdd, "xdut.fb": vdd}
-    values.update(ring)
-    say(f"operating point: ibias node {values['xdut.ibias']:.3f} V, v_low {values['xdut.v_low']:.3f} V,"
-        f" vp {values['xdut.xring.vp']:.3f} V, vn {values['xdut.xring.vn']:.3f} V; {len(values)} nodes preset")
-    return "".join(f".ic v({name})={value:.6g}\n" for name, value in values.items())
-
-
 def reference_delay(corner, band, rates, fref, bias):
     """Delay from ref_in to the multiplexer's rs, from a ring edge run and a probe, as in the blocks bench."""
     vdd = corner["vdd"]
@@ -389,7 +361,8 @@ def main():
     try:
         # band, lock point and trim code from block runs
         bias = bench.ring_bias(corner)
-        lows = bench.ring_table(corner, levels=(bench.VCTRL_LEVELS[0],), bias=bias)
+        # the blocks bench's own table, so that one sign-off run makes it once
+        lows = bench.ring_table(corner, levels=bench.MODEL_LEVELS, bias=bias)
         band = bench.search_band({band: rates[0] for band, rates in lows.items()}, target)
         rates = bench.ring_band(corner, band, bench.VCTRL_LEVELS, bias)
         vlock, gain = bench.lock_point(rates, target)
@@ -401,7 +374,7 @@ def main():
         code = bench.preset_code(delays, 0.0)
         say("zero-charge delay " + ", ".join(f"{c}: {d * 1e12:+.1f} ps" for c, d in delays.items())
             + f"; trim code {code}")
-        start = start_text(corner, band, code, vlock)
+        start = bench.operating_start(corner, band, code, vlock)
 
         # place the reference so that its first injected edge replaces the ring's own edge
         edge = first_window(corner, fref, band, code, vlock, start)
@@ -427,7 +400,7 @@ def main():
     say(f"cases: {sum(r['steps'] for r in results)} time steps, {sum(r['wall'] for r in results):.0f} s of ngspice")
     say(f"period_error_pct = {max(result['worst'] for result in results):.3f}")
     say(f"runts = {sum(result['runts'] for result in results)}")
-    say(f"bench holdover took {time.time() - started:.0f} s")
+    say(f"bench holdover took {time.time() - started:.0f} s, {bench.cpu_seconds():.0f} s of CPU")
     return 0
 
 

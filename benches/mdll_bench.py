@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from mdll import jitter, logic_power, measure, pump, registers, spice  # noqa: E402
+from mdll import held, jitter, logic_power, measure, pump, registers, spice  # noqa: E402
 from mdll import model as loop_model  # noqa: E402
 from mdll import offset as offset_measure  # noqa: E402
 from mdll import sampler as sampler_measure  # noqa: E402
@@ -40,6 +40,13 @@ def say(text):
     # one write a line, so that lines from the worker threads never interleave
     sys.stdout.write(f"{text}\n")
     sys.stdout.flush()
+
+
+def cpu_seconds():
+    """User and system time of this process and its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_folder(name):
@@ -1005,11 +1012,13 @@ def jitter_alone():
     say(f"random jitter estimate {jitter_budget(corner, table, bias) * 1e12:.3f} ps rms")
 
 
-def blocks(jitter=True):
-    """Every block bench at the corner and the model fitted to them; the model's parameters."""
-    corner = spice.corner_from_environment()
+def block_fit(corner, jitter=False):
+    """Every block bench at the corner and the model fitted to them; the model's parameters and figures.
+
+    The loop bench asks for the same runs as the blocks bench, so under one sign-off run they are
+    made once and shared through the run cache.
+    """
     fref = REFERENCE[corner["name"]]
-    say(f"blocks bench at {corner['name']}")
     started = time.time()
     bias = ring_bias(corner)
     table = ring_table(corner, levels=MODEL_LEVELS, bias=bias)
@@ -1024,9 +1033,8 @@ def blocks(jitter=True):
     say(f"stage 1 runts at bands 0 and 7: {sum(figure['runts'] for figure in figures)}")
     sampled = sampler(corner)
     say(f"ring part of the bench: {time.time() - started:.0f} s wall")
-    say(f"band_low_mhz = {table[0][0] / 1e6:.2f}")
-    say(f"band_high_mhz = {table[7][-1] / 1e6:.2f}")
-    say(f"band_overlap_pct = {min(overlaps):.2f}")
+    printed = {"band_low_mhz": f"{table[0][0] / 1e6:.2f}", "band_high_mhz": f"{table[7][-1] / 1e6:.2f}",
+               "band_overlap_pct": f"{min(overlaps):.2f}"}
 
     # pump start-up, hold and trim from block runs
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -1036,17 +1044,27 @@ def blocks(jitter=True):
         start.update(resume.result())
     zero = {}
     trim = trim_figures(corner, table, MODEL_LEVELS, zero)
-    for name, value in {**start, **trim}.items():
-        say(f"{name} = {value:.2f}")
+    printed.update({name: f"{value:.2f}" for name, value in {**start, **trim}.items()})
 
     # estimate random jitter, a row at typical alone
     if jitter and corner["name"] == "typical":
-        say(f"rj_ps = {jitter_budget(corner, table, bias, MODEL_LEVELS) * 1e12:.3f}")
+        printed["rj_ps"] = f"{jitter_budget(corner, table, bias, MODEL_LEVELS) * 1e12:.3f}"
 
     # model fitted to this corner's block runs
     params = loop_model.fit(table, MODEL_LEVELS, dict(zip((0, 7), figures)), zero, hold, sampled["offset"],
                             max(start["pump_settle_ns"], start["trim_settle_ns"]) * 1e-9, corner["vdd"],
                             MODEL_LEVELS[0])
+    delays = {band: result[1] for band, result in zip((0, 7), results)}
+    return params, table, printed, delays
+
+
+def blocks(jitter=True):
+    """Every block bench at the corner and the model fitted to them; the model's parameters."""
+    corner = spice.corner_from_environment()
+    say(f"blocks bench at {corner['name']}")
+    params, table, printed, _ = block_fit(corner, jitter)
+    for name, value in printed.items():
+        say(f"{name} = {value}")
     model_figures(corner, params)
     return params
 
@@ -1309,7 +1327,7 @@ def loop_start(corner, fref):
     """Band by the search's rule, the lock point of that band and the preset control voltage."""
     target = TARGET_RATIO * fref
     bias = ring_bias(corner)
-    lows = ring_table(corner, levels=(VCTRL_LEVELS[0],), bias=bias)
+    lows = ring_table(corner, levels=MODEL_LEVELS, bias=bias)
     band = search_band({band: rates[0] for band, rates in lows.items()}, target)
     rates = ring_band(corner, band, VCTRL_LEVELS, bias)
     vlock, gain = lock_point(rates, target)
@@ -1320,12 +1338,12 @@ def loop_start(corner, fref):
     return bias, band, rates, vlock, vpre
 
 
-def reference_source(fref, vdd, edges, step_at=None, step=0.0):
+def reference_source(fref, vdd, edges, step_at=None, step=0.0, first=REFERENCE_DELAY):
     """PWL reference with 100 ps edges, as pulse() gives them, whose edges from step_at on come step later."""
     period = 1 / fref
     points = [(0.0, 0.0)]
     for index in range(edges):
-        rise = REFERENCE_DELAY + index * period + (step if step_at is not None and index >= step_at else 0.0)
+        rise = first + index * period + (step if step_at is not None and index >= step_at else 0.0)
         points += [(rise, 0.0), (rise + 100e-12, vdd), (rise + period / 2, vdd), (rise + period / 2 + 100e-12, 0.0)]
     # Edge times keep 1 fs of resolution; six digits would round them by up to 0.5 ps.
     text = " ".join(f"{at:.9e} {level:g}" for at, level in points)
@@ -1371,10 +1389,272 @@ def loop_run(corner, fref, name, band, code, vpre, frames, manual=True, short=Tr
     return folder, figures
 
 
+def operating_start(corner, band, code, vpre):
+    """Initial conditions: bias, ring control stage and pump from one operating point."""
+    folder = spice.prepare(run_folder("holdover_bias"), corner)
+    spice.run(DECKS / "holdover_bias.sp", folder, {"vpre": f"{vpre:.4f}", "band": band, "code": code})
+    path = folder / "holdover_bias.txt"
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name.startswith("xdut.") or "#" in name:
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise BenchError(f"operating point line cannot be read: {line}") from None
+    for needed in ("xdut.ibias", "xdut.v_low", "xdut.xring.vp", "xdut.xring.vn"):
+        if needed not in values:
+            raise BenchError(f"the operating point holds no value for {needed}")
+    vdd = corner["vdd"]
+    ring = {"xdut.xring.n1": 0, "xdut.xring.n2": vdd, "xdut.xring.n3": 0, "xdut.xring.n4": vdd, "xdut.fb": vdd}
+    values.update(ring)
+    say(f"operating point: ibias node {values['xdut.ibias']:.3f} V, v_low {values['xdut.v_low']:.3f} V,"
+        f" vp {values['xdut.xring.vp']:.3f} V, vn {values['xdut.xring.vn']:.3f} V; {len(values)} nodes preset")
+    return "".join(f".ic v({name})={value:.6g}\n" for name, value in values.items())
+
+
+# loop in two runs: the sequence on the model, then the loop on transistors with the codes held
+# The whole sequence on transistors took 2445 s at typical in CI (275 frames, see the note on the
+# loop run's length), over the 30 minutes a corner that the single run may take, so the model runs
+# the sequence and the transistors run from its codes.
+HELD_FRAMES = {"start": 3, "settle": 20, "untrimmed": 12, "trimmed": 17}
+HELD_ERROR = 30e-12
+HELD_LAG = 150e-12
+COUNT_FRAMES = 48
+CORRECTION_PS = 5
+SETTLING_LIMIT = 1000
+
+
+def control_sources(vdd, band, codes, times, enable_at, bias_at):
+    """PWL sources on the logic's output cells: band, trim codes from each time on, enables."""
+    edge = 80e-12
+
+    def source(node, steps):
+        points = [(0.0, steps[0][1])]
+        for at, level in steps[1:]:
+            points += [(at, points[-1][1]), (at + edge, level)]
+        text = " ".join(f"{at:.9e} {level:g}" for at, level in points)
+        return f"v{node} {node} 0 pwl({text})\n"
+
+    lines = []
+    for bit in range(3):
+        lines.append(source(f"band{bit}_a", [(0.0, vdd * ((band >> bit) & 1))]))
+    for bit in range(5):
+        lines.append(source(f"trim{bit}_a", [(at, vdd * ((code >> bit) & 1)) for at, code in zip(times, codes)]))
+    for node in ("inj_en_a", "pump_on_a"):
+        lines.append(source(node, [(0.0, 0.0), (enable_at, vdd)]))
+    lines.append(source("bias_en_a", [(0.0, vdd)] if bias_at <= 0 else [(0.0, 0.0), (bias_at, vdd)]))
+    lines.append(source("clamp_a", [(0.0, 0.0)]))
+    return "".join(lines)
+
+
+def held_deck(corner, fref, name, start, reference, controls, tstop, vstart):
+    """One run of the held-code loop deck; its folder."""
+    folder = spice.prepare(run_folder(name), corner)
+    (folder / "reference.spice").write_text(reference)
+    (folder / "controls.spice").write_text(controls)
+    (folder / "start.spice").write_text(start)
+    params = {"fref": fref, "tstop": f"{tstop:.9e}", "tstep": ring_step(fref), "vpre": f"{vstart:.4f}"}
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = spice.run(DECKS / "loop_held.sp", folder, params)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    accepted = spice.printed(text, "Accepted timepoints")
+    say(f"{name}: {tstop * fref:.1f} frames, {accepted:.0f} time steps ({accepted / (tstop * fref):.1f} a frame);"
+        f" {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
+    return folder
+
+
+def held_run(corner, fref, band, code, vstart, delay):
+    """Loop on transistors with the codes held: code 16, then the settled code, then a phase step.
+
+    The run starts from the operating point of the bias and the pump. A first run without a
+    reference finds the ring's own edge in the first window after injection starts, and the
+    reference of the second run reaches the multiplexer there, so the loop starts in lock
+    except for its control voltage.
+    """
+    period = 1 / fref
+    vdd = corner["vdd"]
+    frames = HELD_FRAMES
+    start = operating_start(corner, band, 16, vstart)
+    enable = RESET + frames["start"] * period
+
+    # the ring's own edge in the first window with injection on
+    controls = control_sources(vdd, band, (16,), (0.0,), enable, 0.0)
+    free = held_deck(corner, fref, "loop_held_free", start, "vref ref_source 0 0\n", controls,
+                     enable + 2.5 * period, vstart)
+    data = measure.read_wrdata(free / "loop.data")
+    t = data["time"]
+    on = measure.crossings(t, data["v(inj_en)"], vdd / 2)
+    if on.size != 1:
+        raise BenchError(f"injection came on {on.size} times in the run without reference")
+    windows = [pair for pair in measure.whole_windows(t, data["v(xdut.xring.win)"], vdd / 2) if pair[0] > on[0]]
+    if not windows:
+        raise BenchError("no window opened after injection came on in the run without reference")
+    own = measure.first_between(measure.crossings(t, data["v(xdut.fb)"], vdd / 2), *windows[0])
+    if not np.isfinite(own):
+        raise BenchError("the first window after injection holds no fb rise")
+
+    # reference placed on that edge, its rises before it kept a whole period apart
+    first = own - delay
+    zero = first - np.floor((first - REFERENCE_DELAY) / period) * period
+    rise = lambda index: zero + index * period
+    injected = int(round((first - zero) / period))
+    switch = injected + frames["settle"] + frames["untrimmed"]
+    measured = switch + frames["settle"]
+    step_at = measured + frames["trimmed"]
+    total = step_at + STEP_AFTER + 1
+    say(f"run without reference: injection on at {on[0] * 1e9:.3f} ns, own fb edge at {own * 1e9:.3f} ns;"
+        f" reference {delay * 1e12:.1f} ps ahead of it, frame {injected} of {total}")
+    controls = control_sources(vdd, band, (16, code), (0.0, rise(switch) + HELD_LAG), enable, 0.0)
+    folder = held_deck(corner, fref, "loop_held", start, reference_source(fref, vdd, total + 1, step_at, STEP_PHASE, zero),
+                       controls, rise(total), vstart)
+    marks = {"first": rise(injected), "switch": rise(switch), "measured": rise(measured), "step": rise(step_at)}
+    return folder, marks
+
+
+def held_figures(folder, corner, fref, marks):
+    """Figures of the held run: both errors, settling, count, spur, power and the step response."""
+    period = 1 / fref
+    ring_period = period / TARGET_RATIO
+    data = measure.read_wrdata(folder / "loop.data")
+    t = data["time"]
+    half = corner["vdd"] / 2
+    out_edges = measure.crossings(t, data["v(clk_out)"], half)
+    ref_edges = measure.crossings(t, data["v(ref_in)"], half)
+    injected = ref_edges[(ref_edges > marks["first"] - period / 4) & (ref_edges < marks["step"])]
+    inject = measure.injected_edges(out_edges, injected + ring_period / 2, ring_period)
+    figures = {}
+
+    # correction from the slow start, code 16
+    errors = measure.frame_errors(out_edges, inject, marks["first"], marks["switch"])
+    starts = out_edges[inject[:errors.size]]
+    vctrl = np.interp(starts, t, data["v(xdut.vctrl)"])
+    settle = HELD_FRAMES["settle"]
+    corrected = held.correction(errors, vctrl, settle, CORRECTION_PS * 1e-12)
+    say(f"code 16 from a start {HELD_ERROR * 1e12:.0f} ps a frame slow: first error {corrected['first'] * 1e12:+.1f} ps"
+        f" from the settled {corrected['settled'] * 1e12:+.1f} ps, {corrected['last'] * 1e12:.1f} ps left after"
+        f" {settle} frames, spread after them {corrected['spread'] * 1e12:.1f} ps, vctrl moved"
+        f" {corrected['moved'] * 1e3:+.2f} mV; correction of the right sign {corrected['ok']}")
+    say("  frame errors (ps): " + " ".join(f"{value * 1e12:+.1f}" for value in errors))
+
+    # errors at code 16 and at the settled code
+    untrimmed, count_untrimmed = measure.static_phase_error(
+        out_edges, inject, marks["switch"] - HELD_FRAMES["untrimmed"] * period, marks["switch"])
+    spe, count_trimmed = measure.static_phase_error(out_edges, inject, marks["measured"], marks["step"])
+    settled = measure.phase_settled(out_edges, inject, marks["measured"], marks["step"], SETTLED_PS * 1e-12)
+    say(f"static phase error {untrimmed * 1e12:+.2f} ps at code 16 over {count_untrimmed} frames,"
+        f" {spe * 1e12:+.2f} ps at the settled code over {count_trimmed} frames, settled within {SETTLED_PS} ps {settled}")
+    figures["spe_untrimmed_ps"] = f"{abs(untrimmed) * 1e12:.3f}"
+    figures["spe_ps"] = f"{abs(spe) * 1e12:.3f}"
+
+    # frame flags and sampler votes as the logic would sample them
+    window = ref_edges[(ref_edges > marks["measured"]) & (ref_edges < marks["step"])]
+    flags = {name: int(np.count_nonzero(np.interp(window, t, data[f"v({name})"]) > half))
+             for name in ("early", "late_first", "bb")}
+    say(f"over {window.size} frames at the settled code: early {flags['early']}, late_first {flags['late_first']},"
+        f" bb high {flags['bb']}")
+
+    # ring cycles counted on div32
+    div32 = measure.crossings(t, data["v(div32)"], half)
+    start = marks["first"] + period / 2
+    counted = held.edge_count(div32, start, start + COUNT_FRAMES * period)
+    expected = COUNT_FRAMES * TARGET_RATIO // 32
+    figures["count_error"] = abs(counted - expected)
+    say(f"div32 rose {counted} times in {COUNT_FRAMES} frames from injection on, {expected} expected")
+
+    # spur and power over the settled frames
+    try:
+        figures["spur_dbc"] = f"{measure.reference_spur_dbc(out_edges, period, marks['measured'], marks['step']):.2f}"
+    except measure.MeasurementError as error:
+        say(f"spur_dbc is not measured: {error}")
+    supply = data["i(vdda)"] + data["i(vddl)"]
+    measured = measure.average_power(t, supply, corner["vdd"], marks["measured"], marks["step"])
+    core = logic_power.core_power(corner["name"], fref)
+    figures["power_mw"] = f"{(measured + core) * 1e3:.3f}"
+    say(f"power {(measured + core) * 1e3:.3f} mW: macro and the logic's output cells {measured * 1e3:.3f} mW from"
+        f" the supply currents, logic core {core * 1e3:.3f} mW as an OpenSTA estimate on the mapped netlist"
+        f" with {logic_power.liberty(corner['name']).name} at ref_clk {fref / 1e6:.0f} MHz")
+
+    held_ok = corrected["ok"] and settled and flags["early"] == 0 and flags["late_first"] == 0 and counted == round(expected)
+    return figures, held_ok
+
+
+def held_step(folder, corner, fref, marks):
+    """Detector error by frame around the reference phase step, and vctrl before it."""
+    period = 1 / fref
+    data = measure.read_wrdata(folder / "loop.data")
+    t = data["time"]
+    half = corner["vdd"] / 2
+    edges = {name: measure.crossings(t, data[f"v({node})"], half)
+             for name, node in (("ref", "ref_in"), ("ref_g", "xdut.ref_g"), ("fb_g", "xdut.fb_g"))}
+    step_time = marks["step"] - period / 2
+    response = measure.step_response(edges["ref"], edges["ref_g"], edges["fb_g"], step_time, STEP_BEFORE,
+                                     STEP_AFTER, period / 2, period / TARGET_RATIO / 2)
+    before = (t > step_time - STEP_BEFORE * period) & (t < step_time)
+    vctrl = float(np.mean(data["v(xdut.vctrl)"][before]))
+    say(f"reference phase step of {STEP_PHASE * 1e12:.0f} ps (later) at {step_time * 1e6:.3f} us, vctrl {vctrl:.4f} V;"
+        " detector error fb_g - ref_g by frame (ps):")
+    say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))
+    return response, vctrl
+
+
 def loop():
     corner = spice.corner_from_environment()
     fref = REFERENCE[corner["name"]]
-    say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz")
+    say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz, in two runs")
+
+    # model fitted to this corner's block runs, shared with the blocks bench
+    params, table, _, delays = block_fit(corner)
+    band = search_band({band: rates[0] for band, rates in table.items()}, TARGET_RATIO * fref)
+
+    # settling run on the model from the preset band and a slow control voltage
+    vpre = loop_model.preset_vctrl(params, band, fref, PHASE_ERROR)
+    settled, checks = loop_model.settling_run(params, band, vpre, fref, frames=SETTLING_LIMIT,
+                                              hold=2 * TRACK_FRAMES[True])
+    for name, ok, detail in checks:
+        say(f"settling run on the model: {name} {'pass' if ok else 'FAIL'}, {detail}")
+    model_locked = all(ok for _, ok, _ in checks) and "final_trim" in settled
+    if not model_locked:
+        say("locked = 0")
+        raise BenchError("the settling run on the model did not lock and hold, so no transistor run follows")
+    code = int(settled["final_trim"])
+    say(f"settling run on the model: band {band}, preset vctrl {vpre:.4f} V, {PHASE_ERROR * 1e12:.0f} ps a frame slow;"
+        f" lock after {settled['lock_frame']:.0f} frames ({settled['lock_us']:.3f} us), held"
+        f" {2 * TRACK_FRAMES[True]} frames; trim code {code}, vctrl {settled['final_vctrl']:.4f} V")
+
+    # loop on transistors from the band's own lock point, a little slow
+    bias = ring_bias(corner)
+    rates = ring_band(corner, band, VCTRL_LEVELS, bias)
+    vlock, gain = lock_point(rates, TARGET_RATIO * fref)
+    vstart = vlock - HELD_ERROR / gain
+    say(f"band {band} on transistors: lock near vctrl {vlock:.4f} V, gain {gain * 1e9:.2f} ns/V over 8 periods;"
+        f" start at {vstart:.4f} V")
+    delay = float(np.interp(band, (0, 7), (delays[0], delays[7])))
+    folder, marks = held_run(corner, fref, band, code, vstart, delay)
+    figures, held_ok = held_figures(folder, corner, fref, marks)
+
+    # the model's answer to the same phase step
+    measured, vctrl = held_step(folder, corner, fref, marks)
+    model = model_step(params, fref, band, {"vctrl": vctrl, "trim": code})
+    figures["model_error_pct"] = f"{measure.response_error_pct(measured, model, STEP_PHASE):.2f}"
+
+    figures["locked"] = int(model_locked and held_ok)
+    say(f"locked: the model's sequence locked and held {model_locked}; the transistor loop at its codes corrected,"
+        f" settled and counted right {held_ok}")
+    for name, value in figures.items():
+        say(f"{name} = {value}")
+
+
+def sequence():
+    """The whole sequence on transistors from the preset start, with the logic co-simulated; outside CI."""
+    corner = spice.corner_from_environment()
+    fref = REFERENCE[corner["name"]]
+    say(f"sequence run at {corner['name']}, reference {fref / 1e6:.0f} MHz")
 
     # The model's phase step needs the whole blocks bench fitted in this run, which CI cannot
     # afford beside the other benches, so the comparison runs only with MDLL_MODEL_STEP=1.
@@ -1655,11 +1935,11 @@ def logic():
 
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
-    parser.add_argument("bench", choices=["blocks", "loop", "logic", "offset", "sampler", "trim_search", "tuning",
+    parser.add_argument("bench", choices=["blocks", "loop", "sequence", "logic", "offset", "sampler", "trim_search", "tuning",
                                           "jitter", "pump_resume"])
     args = parser.parse_args()
     started = time.time()
-    benches = {"blocks": blocks, "loop": loop, "logic": logic, "offset": offset, "trim_search": trim_search,
+    benches = {"blocks": blocks, "loop": loop, "sequence": sequence, "logic": logic, "offset": offset, "trim_search": trim_search,
                "tuning": tuning, "sampler": lambda: sampler(spice.corner_from_environment()), "jitter": jitter_alone,
                "pump_resume": lambda: pump_resume(spice.corner_from_environment())}
     try:
@@ -1667,7 +1947,7 @@ def main():
     except (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, BenchError) as error:
         say(f"bench {args.bench} failed: {error}")
         return 1
-    say(f"bench {args.bench} took {time.time() - started:.0f} s")
+    say(f"bench {args.bench} took {time.time() - started:.0f} s, {cpu_seconds():.0f} s of CPU")
     return 0
 
 

@@ -168,3 +168,28 @@ class CaseOutput(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Preset(unittest.TestCase):
+    def test_preset_vctrl_known_answer(self):
+        print("checking the preset control voltage for a slow start", flush=True)
+        params = fitted()
+        fref = 500e6 * math.exp(SLOPE * 0.4) / 8
+        # 8 T = 8 / f, so d(8 T)/dv = 8 SLOPE / f at lock and 200 ps is 200 ps / that gain lower
+        gain = 8 * SLOPE / (8 * fref)
+        self.assertAlmostEqual(model.preset_vctrl(params, 0, fref, 200e-12), 0.9 - 200e-12 / gain, places=5)
+
+    def test_unreachable_band_fails(self):
+        print("checking that a band that cannot reach 8 fref fails", flush=True)
+        with self.assertRaises(model.ModelError):
+            model.preset_vctrl(fitted(), 0, 1e9, 200e-12)
+
+    def test_settling_run_locks(self):
+        print("running the model's settling run from a preset at typical's committed parameters", flush=True)
+        params = model.read_params(CASES / "model_typical.txt")
+        vpre = model.preset_vctrl(params, 4, 85e6, 200e-12)
+        figures, checks = model.settling_run(params, 4, vpre, 85e6)
+        self.assertEqual([name for name, ok, _ in checks if not ok], [])
+        self.assertIn(int(figures["final_trim"]), range(12, 21))
+        self.assertEqual(figures["final_band"], 4)
+        self.assertGreater(figures["final_vctrl"], vpre)

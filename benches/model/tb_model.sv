@@ -9,6 +9,7 @@ module tb_model;
   localparam logic [2:0] STEP_FAILED = 3'd7;
 
   localparam logic [2:0] ADDR_CONTROL = 3'd0;
+  localparam logic [2:0] ADDR_MANUAL  = 3'd1;
   localparam logic [2:0] ADDR_WINDOW  = 3'd2;
   localparam logic [2:0] ADDR_STATUS  = 3'd5;
   localparam logic [2:0] ADDR_COUNT   = 3'd7;
@@ -60,6 +61,8 @@ module tb_model;
   logic        rate_error;
   logic        cal_fail;
   real         vctrl;
+  logic        preset;
+  real         preset_v;
 
   mdll_model dut (.*);
 
@@ -550,10 +553,59 @@ module tb_model;
     end
   endtask
 
+  // Settling run from a preset band, trim code and control voltage
+  // The writes are those of the transistor loop run: band_manual, trim_manual unless +manual=0
+  // (the trim search then starts from +trim), the short trim counts, then a restart. The run
+  // ends once lock has held for hold frames.
+  task automatic run_preset();
+    int  preset_band;
+    int  preset_trim;
+    int  limit;
+    int  hold;
+    int  frames;
+    int  manual;
+    real waited;
+    limit = 400;
+    hold = 32;
+    if (!$value$plusargs("band=%d", preset_band)) $fatal(1, "preset: +band missing");
+    if (!$value$plusargs("trim=%d", preset_trim)) $fatal(1, "preset: +trim missing");
+    if (!$value$plusargs("vctrl=%f", preset_v)) $fatal(1, "preset: +vctrl missing");
+    void'($value$plusargs("frames=%d", limit));
+    void'($value$plusargs("hold=%d", hold));
+    if (!$value$plusargs("manual=%d", manual)) manual = 1;
+    rst_n = 1'b0;
+    ref_cycles(2);
+    rst_n = 1'b1;
+    preset = 1'b1;
+    reg_write(ADDR_MANUAL, 16'(preset_trim) | (16'(preset_band) << 8));
+    reg_write(ADDR_CONTROL, manual != 0 ? 16'h007f : 16'h005f);
+    lock_time = -1.0;
+
+    // wait for lock by frames, then hold it
+    frames = 0;
+    while (!lock && frames < limit) begin
+      @(posedge ref_in);
+      frames++;
+    end
+    waited = lock ? lock_time : -1.0;
+    check("lock", lock == 1'b1, $sformatf("lock %s after %0d frames", lock ? "asserted" : "not asserted", frames));
+    if (!lock) return;
+    $display("figure lock_frame %0d", frames);
+    $display("figure lock_us %.4f", waited / 1e3);
+    ref_cycles(hold);
+    check("held", lock == 1'b1 && !lol_seen, $sformatf("lock %0d, lol seen %0d, %0d frames after lock", lock, lol_seen, hold));
+    $display("figure final_trim %0d", trim);
+    $display("figure final_band %0d", band);
+    $display("figure final_vctrl %.6f", vctrl);
+    $display("figure end_frame %0d", frames + hold);
+  endtask
+
   assign step_ref = ref_in;
 
   initial begin
     rst_n = 1'b0;
+    preset = 1'b0;
+    preset_v = 0.0;
     {reg_en, reg_we, reg_addr, reg_wdata} = '0;
     rate_scale = 1.0;
     free_rate = 0.0;
@@ -609,6 +661,7 @@ module tb_model;
       "lor_high_95": run_lor_latency(95e6, 1);
       "lor_low_95": run_lor_latency(95e6, 2);
       "step": run_step();
+      "preset": run_preset();
       default: $fatal(1, "unknown case %s", case_name);
     endcase
 

@@ -313,3 +313,32 @@ def phase_step(params, band, vctrl, trim, fref, step=100e-12, frames=40, settle=
     if sorted(errors) != expected:
         raise ModelError(f"the step run returned frames {sorted(errors)[:3]}... instead of -4 to {frames - 1}")
     return {frame: errors[frame] for frame in expected}
+
+
+def preset_vctrl(params, band, fref, error):
+    """Control voltage at which one band runs error seconds a frame slower than 8 fref."""
+    vlock = lock_vctrl(params, band, TARGET_RATIO * fref)
+    if vlock is None:
+        raise ModelError(f"band {band} cannot reach {TARGET_RATIO * fref / 1e6:.1f} MHz in the model")
+    delta = 1e-4
+    periods = [TARGET_RATIO / ring_frequency(params, band, vlock + way * delta) for way in (-1, 1)]
+    gain = (periods[0] - periods[1]) / (2 * delta)
+    return vlock - error / gain
+
+
+def settling_run(params, band, vctrl, fref, trim=16, manual=False, frames=1000, hold=32):
+    """The sequence from a preset band and control voltage on the model, until lock has held for hold frames.
+
+    With manual false the sequencer's own trim search starts from trim. Returns the figures
+    lock_frame, lock_us, final_trim, final_band, final_vctrl and end_frame, and the checks.
+    """
+    with tempfile.TemporaryDirectory(dir=os.environ.get("TMPDIR", "/tmp")) as scratch:
+        if isinstance(params, dict):
+            path = write_params(params, Path(scratch) / "params.txt")
+        else:
+            path = Path(params)
+        options = [f"+band={int(band)}", f"+trim={int(trim)}", f"+vctrl={vctrl:.6f}", f"+manual={int(manual)}",
+                   f"+frames={int(frames)}", f"+hold={int(hold)}"]
+        record = run_case(path, "preset", fref, options)
+    figures = {name: values[-1] for name, values in record["figures"].items()}
+    return figures, record["checks"]
