@@ -2,19 +2,23 @@
 
 module lor_detect #(
   parameter int unsigned MISSED_LIMIT = 2,
-  parameter int unsigned CLEAR_EDGES  = 16
+  parameter int unsigned CLEAR_EDGES  = 16,
+  parameter int unsigned LATE_FRAMES  = 4
 ) (
   input  logic rst_n,
   input  logic ref_clk,
   input  logic ref_rst_n,
   input  logic div8,
   input  logic arm,
+  input  logic late_first,
   output logic flag,
-  output logic flag_ref
+  output logic flag_ref,
+  output logic late_hold
 );
 
   localparam int unsigned MISSED_BITS = $clog2(MISSED_LIMIT + 1);
   localparam int unsigned CLEAN_BITS  = $clog2(CLEAR_EDGES + 1);
+  localparam int unsigned LATE_BITS   = $clog2(LATE_FRAMES + 2);
 
   logic                   ref_toggle;
   logic                   div8_rst_meta;
@@ -28,6 +32,7 @@ module lor_detect #(
   logic [CLEAN_BITS-1:0]  clean;
   logic                   lost;
   logic                   flag_capture;
+  logic [LATE_BITS-1:0]   late_run;
 
   // Toggle on every reference edge
   always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -107,6 +112,23 @@ module lor_detect #(
       end
     end
   end
+
+  // Hold the pump on the first late frames in a row while armed
+  // Every frame between a lost reference and the flag passes late and would
+  // pump the held rate down by the timeout, so the rate that the returning
+  // reference meets would be slower than the window lead can pull in. The
+  // first late frame has pumped before its flag is read here. A run longer
+  // than LATE_FRAMES with the reference present pumps again.
+  always_ff @(negedge div8 or negedge div8_rst_n) begin
+    if (!div8_rst_n)
+      late_run <= '0;
+    else if (!armed || !late_first)
+      late_run <= '0;
+    else if (late_run != LATE_BITS'(LATE_FRAMES + 1))
+      late_run <= late_run + 1'b1;
+  end
+
+  assign late_hold = late_run != '0 && late_run != LATE_BITS'(LATE_FRAMES + 1);
 
   // Carry the flag into the ref domain
   // The first stage takes the falling edge, as the frame flags do, so the

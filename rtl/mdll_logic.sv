@@ -77,6 +77,7 @@ module mdll_logic #(
   logic        count_monitor;
   logic        count_opened;
   logic        pump_hold;
+  logic        late_hold;
 
   // Release reset per domain
   reset_sync ref_reset (
@@ -272,13 +273,15 @@ module mdll_logic #(
 
   // Loss of reference, div8 domain with its own reset release
   lor_detect reference_watch (
-    .rst_n     (rst_n),
-    .ref_clk   (ref_clk),
-    .ref_rst_n (ref_rst_n),
-    .div8      (div8),
-    .arm       (lor_arm),
-    .flag      (lor),
-    .flag_ref  (lor_ref)
+    .rst_n      (rst_n),
+    .ref_clk    (ref_clk),
+    .ref_rst_n  (ref_rst_n),
+    .div8       (div8),
+    .arm        (lor_arm),
+    .late_first (late_first),
+    .flag       (lor),
+    .flag_ref   (lor_ref),
+    .late_hold  (late_hold)
   );
 
   // Hold the pump and stop injection from the div8 domain
@@ -286,7 +289,7 @@ module mdll_logic #(
   // the outputs directly, and lock falls with it. The acquisition hold takes
   // two frames to clear after the step, so the step gates it as well.
   assign inj_en  = sequence_inj_en && !lor;
-  assign pump_on = sequence_pump_on && !(pump_hold && step == ACQUIRE) && !lor;
+  assign pump_on = sequence_pump_on && !(pump_hold && step == ACQUIRE) && !late_hold && !lor;
   assign lock    = locked && !lor;
 
 endmodule

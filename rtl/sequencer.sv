@@ -10,6 +10,8 @@ module sequencer #(
   parameter int unsigned TRIM_LIMIT        = 400,
   parameter int unsigned LOCK_LIMIT        = 1024,
   parameter int unsigned HOLDOVER_LIMIT    = 512,
+  parameter int unsigned CAPTURE_LIMIT     = 256,
+  parameter int unsigned CAPTURE_START     = 4,
   parameter int unsigned SEARCH_KEEP       = 30,
   parameter int unsigned EXPECTED          = 32
 ) (
@@ -82,6 +84,7 @@ module sequencer #(
   logic       fresh;
   logic       waiting;
   logic       locked_once;
+  logic       capture;
 
   logic       short_count;
   logic       keep;
@@ -136,6 +139,7 @@ module sequencer #(
       fresh             <= 1'b0;
       waiting           <= 1'b0;
       locked_once       <= 1'b0;
+      capture           <= 1'b0;
     end else begin
       load            <= 1'b0;
       counter_restart <= 1'b0;
@@ -149,6 +153,7 @@ module sequencer #(
         pump_on  <= 1'b0;
         trim_run <= 1'b0;
         lor_arm  <= 1'b0;
+        capture  <= 1'b0;
       end else if (step == OFF || restart) begin
         // Start with the control values of this moment
         // bias_en stays high through a restart.
@@ -168,6 +173,7 @@ module sequencer #(
         idle_trim         <= MID_CODE;
         load              <= 1'b1;
         lor_arm           <= 1'b0;
+        capture           <= 1'b0;
         band_manual       <= control_band_manual;
         lor_on            <= control_lor_on;
         start_trim_manual <= control_trim_manual;
@@ -242,29 +248,53 @@ module sequencer #(
 
           // Hold the trim at its idle code while the loop pulls in
           // The step ends after a run of frames with neither flag, once the
-          // hold is over, and gives up with the pump held at its limit.
+          // hold is over, and gives up with the pump held at its limit. After
+          // a holdover the pump waits until injection alone has caught the
+          // reference (a frame with neither flag), because early frames at an
+          // arbitrary phase would pump the held rate far past its value.
           ACQUIRE: begin
             frames      <= frames + 1'b1;
             locked_once <= 1'b0;
-            if (!frame_clean)
-              clean <= '0;
-            else if (clean != CLEAN_BITS'(CLEAN_FRAMES))
-              clean <= clean + 1'b1;
+            if (capture) begin
+              if ((frame_clean && frames >= FRAME_BITS'(CAPTURE_START))
+                  || frames == FRAME_BITS'(CAPTURE_LIMIT - 1)) begin
+                capture <= 1'b0;
+                frames  <= '0;
+                clean   <= '0;
+                pump_on <= 1'b1;
+              end
+            end else begin
+              if (!frame_clean)
+                clean <= '0;
+              else if (clean != CLEAN_BITS'(CLEAN_FRAMES))
+                clean <= clean + 1'b1;
 
-            if (settled) begin
-              step     <= TRIM;
-              frames   <= '0;
-              trim_run <= 1'b1;
-            end else if (frames == FRAME_BITS'(ACQUIRE_LIMIT - 1)) begin
-              step     <= FAILED;
-              cal_fail <= 1'b1;
-              pump_on  <= 1'b0;
+              // Arm the loss-of-reference detector with the trim
+              // Only from here on does the reference edge sit at the injection
+              // point, away from the detector's sampling edge.
+              if (settled) begin
+                step     <= TRIM;
+                frames   <= '0;
+                trim_run <= 1'b1;
+                lor_arm  <= lor_on;
+              end else if (frames == FRAME_BITS'(ACQUIRE_LIMIT - 1)) begin
+                step     <= FAILED;
+                cal_fail <= 1'b1;
+                pump_on  <= 1'b0;
+              end
             end
           end
 
           TRIM: begin
             frames <= frames + 1'b1;
-            if (search_done) begin
+            if (lor) begin
+              step    <= HOLDOVER;
+              frames  <= '0;
+              inj_en  <= 1'b0;
+              pump_on <= 1'b0;
+              waiting <= 1'b1;
+              fresh   <= 1'b0;
+            end else if (search_done) begin
               step   <= TRACK;
               frames <= '0;
             end else if (frames == FRAME_BITS'(TRIM_LIMIT - 1)) begin
@@ -274,7 +304,6 @@ module sequencer #(
             end
           end
 
-          // Track, arm the loss-of-reference detector at lock
           TRACK: begin
             if (lor) begin
               step    <= HOLDOVER;
@@ -285,7 +314,6 @@ module sequencer #(
               fresh   <= 1'b0;
             end else if (lock) begin
               locked_once <= 1'b1;
-              lor_arm     <= lor_on;
             end else if (!locked_once) begin
               frames <= frames + 1'b1;
               if (frames == FRAME_BITS'(LOCK_LIMIT - 1)) begin
@@ -298,7 +326,8 @@ module sequencer #(
 
           // Wait for the reference, then one count decides the way back
           // The codes stay as they were. A count of EXPECTED +/- 1 rejoins
-          // acquisition on them, and any other count searches again.
+          // acquisition on them, and any other count searches again. A trim
+          // search cut short by the loss starts over once acquisition ends.
           HOLDOVER: begin
             frames <= frames + 1'b1;
             if (lor) begin
@@ -315,11 +344,11 @@ module sequencer #(
               if (count_near) begin
                 step        <= ACQUIRE;
                 clean       <= '0;
+                capture     <= 1'b1;
                 inj_en      <= 1'b1;
-                pump_on     <= 1'b1;
                 trim_run    <= 1'b0;
-                trim_manual <= 1'b1;
-                manual_trim <= trim;
+                trim_manual <= search_done || start_trim_manual;
+                manual_trim <= search_done ? trim : start_trim;
                 idle_trim   <= trim;
               end else begin
                 step            <= SEARCH;
