@@ -188,6 +188,16 @@ module tb_holdover;
     ref_running = 1'b0;
   endtask
 
+  // Wait for the pump after a holdover, which comes on after a frame with neither flag
+  task automatic wait_pump(longint mark);
+    longint start = ref_edges;
+    while (!pump_on && ref_edges - start < 20)
+      frames(1);
+    check($sformatf("pump on %0d frames into acquisition, %0d edges after the return", ref_edges - start,
+                    ref_edges - mark),
+          pump_on && inj_en && step == STEP_ACQUIRE && ref_edges - start >= 4 && ref_edges - start <= 8);
+  endtask
+
   // Wait for the flag; returns its delay after the last edge in reference periods
   task automatic flag_delay(int limit, output real periods);
     longint start = $time;
@@ -246,10 +256,11 @@ module tb_holdover;
         kept &= band == kept_band && trim == kept_trim && !inj_en && !lock;
         frames(1);
       end
-      check($sformatf("acquisition again %0d edges after the return, band %0d trim %0d", ref_edges
+      check($sformatf("acquisition again %0d edges after the return, band %0d trim %0d, pump held", ref_edges
                       - mark, band, trim),
             step == STEP_ACQUIRE && kept && band == kept_band && trim == kept_trim && inj_en &&
-            pump_on && !dut.lor_arm);
+            !pump_on && !dut.lor_arm);
+      wait_pump(mark);
       while (step != STEP_TRIM && ref_edges - mark < 600)
         frames(1);
       frames(2);
@@ -321,7 +332,7 @@ module tb_holdover;
     ref_running = 1'b1;
     frames(10);
 
-    // Before lock
+    // Loss during the trim, before lock
     $display("reference stops during the trim");
     rst_n = 1'b0;
     #(REF_PERIOD * 4);
@@ -331,15 +342,38 @@ module tb_holdover;
     reg_write(CONTROL, RUN | PRESET | RESTART);
     while (step != STEP_TRIM)
       frames(1);
+    frames(4);
+    check("detector armed with the trim", dut.lor_arm && !search_done);
+    kept_band = band;
+    kept_trim = trim;
     stop_reference(1'b1);
+    flag_delay(20, periods);
+    check($sformatf("lor %0.2f periods after the last edge", periods), periods > 3.0 && periods <= 4.0);
+    #1;
+    check("injection and pump off with the flag", !inj_en && !pump_on && !lock);
     quiet = 1'b1;
-    repeat (40) begin
+    repeat (200) begin
       @(posedge div8);
-      quiet &= !lor;
+      quiet &= lor && !inj_en && !pump_on && band == kept_band && trim == kept_trim && step == STEP_TRIM;
     end
-    check("detector not armed before lock", quiet && !dut.lor_arm);
+    check("flag, outputs and codes held for 200 div8 cycles", quiet);
     ref_running = 1'b1;
-    frames(10);
+    mark = ref_edges;
+    while (step != STEP_HOLDOVER && ref_edges - mark < 10)
+      frames(1);
+    check($sformatf("holdover step %0d edges after the return", ref_edges - mark),
+          step == STEP_HOLDOVER && !inj_en && !pump_on);
+    while (step == STEP_HOLDOVER && ref_edges - mark < 400)
+      frames(1);
+    check($sformatf("acquisition again %0d edges after the return, band %0d trim %0d, pump held",
+                    ref_edges - mark, band, trim),
+          step == STEP_ACQUIRE && band == kept_band && trim == kept_trim && inj_en && !pump_on &&
+          !dut.lor_arm);
+    wait_pump(mark);
+    while (!lock && ref_edges - mark < 1200)
+      frames(1);
+    frames(1);
+    check($sformatf("lock %0d edges after the return, trim %0d", ref_edges - mark, trim), lock && dut.lor_arm);
 
     $display("tb_holdover: %0d checks, %0d failed", checks, failures);
     if (failures != 0)

@@ -10,8 +10,10 @@ module tb_lor_detect;
   logic div8 = 1'b0;
   logic ref_rst_n;
   logic arm = 1'b0;
+  logic late_first = 1'b0;
   logic flag;
   logic flag_ref;
+  logic late_hold;
 
   // Reference: running, or stopped at a level
   real    ref_period = REF_PERIOD;
@@ -25,13 +27,15 @@ module tb_lor_detect;
   int checks = 0;
 
   lor_detect dut (
-    .rst_n     (rst_n),
-    .ref_clk   (ref_clk),
-    .ref_rst_n (ref_rst_n),
-    .div8      (div8),
-    .arm       (arm),
-    .flag      (flag),
-    .flag_ref  (flag_ref)
+    .rst_n      (rst_n),
+    .ref_clk    (ref_clk),
+    .ref_rst_n  (ref_rst_n),
+    .div8       (div8),
+    .arm        (arm),
+    .late_first (late_first),
+    .flag       (flag),
+    .flag_ref   (flag_ref),
+    .late_hold  (late_hold)
   );
 
   reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(ref_rst_n));
@@ -99,6 +103,22 @@ module tb_lor_detect;
     periods = flag ? real'($time - last_edge) / REF_PERIOD : -1.0;
   endtask
 
+  // Set late_first for a number of frames; returns late_hold after each, first frame in the MSB
+  task automatic late_frames(int number, output logic [7:0] pattern);
+    @(posedge div8);
+    late_first = 1'b1;
+    pattern = '0;
+    for (int frame = 0; frame < number; frame++) begin
+      @(negedge div8);
+      #1;
+      pattern[7 - frame] = late_hold;
+    end
+    @(posedge div8);
+    late_first = 1'b0;
+    @(negedge div8);
+    #1;
+  endtask
+
   // Bring the reference back; returns the edges taken to clear the flag
   task automatic return_reference(output int edges, output int flag_ref_edge);
     longint first;
@@ -119,6 +139,7 @@ module tb_lor_detect;
     int  edges;
     int  flag_ref_edge;
     bit  seen;
+    logic [7:0] pattern;
 
     $display("tb_lor_detect: reference at %0d ps, div8 falling a third of a frame later", REF_PERIOD);
     #(REF_PERIOD * 2.3);
@@ -213,6 +234,16 @@ module tb_lor_detect;
     div8_period = REF_PERIOD;
     aligned = 1'b1;
 
+    // Late frames with the reference running
+    $display("late frames while armed");
+    ref_cycles(4);
+    late_frames(8, pattern);
+    check($sformatf("late_hold after eight late frames in a row %08b", pattern),
+          pattern == 8'b11110000 && !late_hold && !flag);
+    late_frames(2, pattern);
+    check($sformatf("late_hold after two late frames %08b, clear after a frame that is not late", pattern),
+          pattern == 8'b11000000 && !late_hold);
+
     // Disarm
     $display("disarmed while flagged");
     ref_cycles(4);
@@ -221,6 +252,8 @@ module tb_lor_detect;
     arm = 1'b0;
     #(REF_PERIOD * 4);
     check("flag cleared by disarming", !flag);
+    late_frames(8, pattern);
+    check($sformatf("late_hold after eight late frames while not armed %08b", pattern), pattern == 8'b0);
 
     $display("tb_lor_detect: %0d checks, %0d failed", checks, failures);
     if (failures != 0)
