@@ -10,7 +10,7 @@ module sequencer #(
   parameter int unsigned TRIM_LIMIT        = 400,
   parameter int unsigned LOCK_LIMIT        = 1024,
   parameter int unsigned HOLDOVER_LIMIT    = 512,
-  parameter int unsigned CAPTURE_LIMIT     = 256,
+  parameter int unsigned CAPTURE_LIMIT     = 512,
   parameter int unsigned CAPTURE_START     = 4,
   parameter int unsigned SEARCH_KEEP       = 30,
   parameter int unsigned EXPECTED          = 32
