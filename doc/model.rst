@@ -178,9 +178,10 @@ after injection comes on. The transistor loop run from the same kind of preset s
    * - Logic bench figure (typical)
      - Value
    * - failures
-     - 5: the gap in the trim (3), periods around a lost and returning reference (2)
+     - 9: three cold starts that reach the acquisition limit (75 MHz at 3.3 ns, 80 MHz at
+       10 ns, 85 MHz at 6.7 ns), three checks each
    * - lor_periods
-     - 3.11
+     - 3.09
    * - monitor_missed, monitor_false
      - 0, 0
 

@@ -25,7 +25,8 @@ State  Step         What happens                                                
 3      acquisition  injection and pump on, trim at code 16                          400
 4      trim         five-bit trim search on the sampler                             400
 5      track        tracker running, lock when its conditions hold                  1024 until lock
-6      holdover     reference lost after lock, codes kept, one count decides        512
+6      holdover     reference lost in the trim or later, codes kept, one count      512
+                    decides
 7      failed       a limit was reached, pump held
 =====  ===========  ==============================================================  ==================
 
@@ -37,10 +38,10 @@ no trial has measured, so a fourth window confirms it and sets cal_fail if its c
 and vctrl starts where it is.
 
 Acquisition holds for 96 frames (40 with CONTROL.trim_step) and ends after 16 frames in a row
-with neither early nor late_first. The trim then searches its five bits with 35 settle frames
-and 32 decisions a bit (12 and 16 with trim_step), or loads MANUAL.trim with CONTROL.trim_manual,
-and goes on as a tracker that moves one code on a majority of 64 decisions (16 with
-trim_step).
+with neither early nor late_first. After a holdover it begins with the pump held (see Loss of
+reference). The trim then searches its five bits with 35 settle frames and 32 decisions a bit
+(12 and 16 with trim_step), or loads MANUAL.trim with CONTROL.trim_manual, and goes on as a
+tracker that moves one code on a majority of 64 decisions (16 with trim_step).
 
 Lock and loss of lock
 ---------------------
@@ -65,18 +66,26 @@ first window judged is the first one that opens after lock. Set CONTROL.monitor_
 Loss of reference
 -----------------
 
-With CONTROL.lor_on set, the loss-of-reference detector is armed at lock. It samples a toggle of
-the reference on each falling edge of div8, about a third of a frame after the reference edge,
-and flags after two frames without a change, 3.3 to 3.4 frames after the last edge. The flag
-holds the pump, turns injection off and drops lock at once from the div8 domain, because the
-reference domain stops with its clock. band and trim keep their codes.
+With CONTROL.lor_on set, the loss-of-reference detector is armed when acquisition ends and the
+trim begins, and stays armed through tracking and holdover. It samples a toggle of the reference
+on each falling edge of div8, about a third of a frame after the reference edge, and flags after
+two frames without a change, 3.3 to 3.4 frames after the last edge. The flag holds the pump,
+turns injection off and drops lock at once from the div8 domain, because the reference domain
+stops with its clock. band and trim keep their codes. Until the flag, every frame passes late,
+so while the detector is armed the pump is also held on the first four late frames in a row. The
+first late frame still pumps, because its flag is read after its pulse. A fifth late frame in a
+row, which only a present reference can cause, pumps as usual.
 
 When the reference returns, the flag clears after 16 div8 cycles that each saw an edge. The
 sequencer, now in holdover, measures one 128-cycle count with injection still off. A count of
-32 +/- 1 rejoins acquisition with the kept band and trim (the trim then tracks from the kept
-code), and any other count starts a new band search. Lock stays low until the loop locks again.
-The detector is disarmed whenever the sequencer enters band search or acquisition, so a
-reference lost before lock is not flagged.
+32 +/- 1 rejoins acquisition with the kept band and trim, and any other count starts a new band
+search. Acquisition then turns injection on with the pump held, and the injected edges move the
+ring towards the reference by the window lead or the timeout a frame. The pump comes on after
+the first frame with neither flag (no sooner than the fourth frame), or after 512 frames, and
+acquisition goes on from there as at start-up. After a loss during tracking the trim then tracks
+from the kept code. After a loss during the trim the search starts over once acquisition ends.
+Lock stays low until the loop locks again. The detector is disarmed when the sequencer leaves
+holdover, and a reference lost during the band search or acquisition is not flagged.
 
 Register port
 -------------
