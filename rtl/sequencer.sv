@@ -85,6 +85,9 @@ module sequencer #(
   logic       waiting;
   logic       locked_once;
   logic       capture;
+  logic       was_early;
+  logic       was_late;
+  logic       crossed;
 
   logic       short_count;
   logic       keep;
@@ -93,6 +96,7 @@ module sequencer #(
   logic       count_near;
 
   assign frame_clean = !early && !late_first;
+  assign crossed     = (early && was_late) || (late_first && was_early);
   assign settled     = frames >= hold_last && clean == CLEAN_BITS'(CLEAN_FRAMES);
 
   assign hold_last = short_mode ? FRAME_BITS'(HOLD_FRAMES_SHORT - 1)
@@ -140,6 +144,8 @@ module sequencer #(
       waiting           <= 1'b0;
       locked_once       <= 1'b0;
       capture           <= 1'b0;
+      was_early         <= 1'b0;
+      was_late          <= 1'b0;
     end else begin
       load            <= 1'b0;
       counter_restart <= 1'b0;
@@ -251,12 +257,18 @@ module sequencer #(
           // hold is over, and gives up with the pump held at its limit. After
           // a holdover the pump waits until injection alone has caught the
           // reference (a frame with neither flag), because early frames at an
-          // arbitrary phase would pump the held rate far past its value.
+          // arbitrary phase would pump the held rate far past its value. On
+          // the held rate the reference cannot step over the window, so a
+          // switch between early and late with no clean frame between shows a
+          // rate error, and the pump starts at once.
           ACQUIRE: begin
             frames      <= frames + 1'b1;
             locked_once <= 1'b0;
             if (capture) begin
+              was_early <= early;
+              was_late  <= late_first;
               if ((frame_clean && frames >= FRAME_BITS'(CAPTURE_START))
+                  || (crossed && frames > FRAME_BITS'(CAPTURE_START))
                   || frames == FRAME_BITS'(CAPTURE_LIMIT - 1)) begin
                 capture <= 1'b0;
                 frames  <= '0;
