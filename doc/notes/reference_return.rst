@@ -59,7 +59,9 @@ to one late frame's charge.
 After a holdover, acquisition turns injection on with the pump held and waits for a frame with
 neither flag, at least four frames in and at most 512. The injected edges move the ring by the
 lead (early) or the timeout (late) a frame without changing its rate. The pump then comes on
-with the reference in the window, and acquisition goes on as at start-up.
+with the reference in the window, and acquisition goes on as at start-up. A reference that
+returns at another rate, still within the count of 32 +/- 1, can step over the window, so a
+switch between early and late frames with no clean frame between also ends the wait.
 
 The case file is now the fit of the CI run's blocks bench at typical, whose blocks are those of
 the current schematics.
@@ -72,7 +74,11 @@ again 11.9 us after the return. never_returns and return_phases stay within 5.0%
 no period short by more than the lead, and every return locks again after 6.9 to 9.1 us. The
 capture took up to 180 frames at 85 MHz. At 85 and 95 MHz the worst periods are 5.2 and 5.4%.
 The same cases with the slow and fast fits of the CI run pass at 75 and 95 MHz, except at fast,
-75 MHz, where the model does not lock from a cold start at all. With the old case file the fix
+75 MHz, where the model does not lock from a cold start at all. In a variant of the
+return_slower case, which is not in the bench, a reference that returns 1 or 2% faster or slower
+than it left locks again in all 12 runs at 75, 85 and 95 MHz on the typical fit, and in all
+runs with the slow fit at 75 and 95 MHz and the fast fit at 95 MHz. With the logic as it was,
+two of the 12 typical runs reached the acquisition limit. With the old case file the fix
 leaves only the late periods before the flag and after the return over 10% (10.3%), which a
 timeout of 1.04 stage delays forces.
 
