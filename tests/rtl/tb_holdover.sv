@@ -51,6 +51,7 @@ module tb_holdover;
   logic        cal_fail;
 
   // Ring and reference model
+  // early and late stand for a reference that injection has not yet caught.
   // The ring runs free at ring_period (one div8 cycle). While aligned, the
   // reference rises two thirds of a frame after div8 falls, as in lock. While clamped the
   // ring runs at its band's rate, with injection on it follows the
@@ -72,7 +73,9 @@ module tb_holdover;
   int failures = 0;
   int checks = 0;
 
-  assign late_first = !inj_en;
+  bit     late = 1'b0;
+
+  assign late_first = !inj_en || late;
 
   mdll_logic dut (
     .rst_n       (rst_n),
@@ -331,6 +334,41 @@ module tb_holdover;
     check("no flag, injection and pump stay on", quiet);
     ref_running = 1'b1;
     frames(10);
+
+    // Returns that injection alone does not catch
+    $display("reference returns out of the window");
+    for (int crossing = 1; crossing >= 0; crossing--) begin
+      preset_lock(RUN, locked);
+      stop_reference(1'b1);
+      flag_delay(20, periods);
+      early = 1'b1;
+      ref_running = 1'b1;
+      mark = ref_edges;
+      while (step != STEP_ACQUIRE && ref_edges - mark < 400)
+        frames(1);
+      mark = ref_edges;
+      quiet = 1'b1;
+      repeat (crossing ? 20 : 500) begin
+        frames(1);
+        quiet &= inj_en && !pump_on && step == STEP_ACQUIRE;
+      end
+      check($sformatf("pump held over %0d early frames", ref_edges - mark), quiet);
+      if (crossing) begin
+        early = 1'b0;
+        late = 1'b1;
+      end
+      while (!pump_on && ref_edges - mark < 600)
+        frames(1);
+      check($sformatf("pump on %0d frames into acquisition, %0s", ref_edges - mark,
+                      crossing ? "after a switch to late frames" : "with every frame early"),
+            pump_on && (crossing ? ref_edges - mark <= 24 : ref_edges - mark >= 510 && ref_edges - mark <= 514));
+      early = 1'b0;
+      late = 1'b0;
+      mark = ref_edges;
+      while (!lock && ref_edges - mark < 1200)
+        frames(1);
+      check($sformatf("lock %0d edges later", ref_edges - mark), lock);
+    end
 
     // Loss during the trim, before lock
     $display("reference stops during the trim");
