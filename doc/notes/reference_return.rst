@@ -43,14 +43,17 @@ Fix
 ---
 
 The detector is armed at the step from acquisition to the trim, and no second guard is added.
-The detector already holds the pump, stops injection and keeps the codes, and it waited for
-lock only because its single sampling flop needs the reference edge away from div8's falling
-edge. That holds once acquisition has ended on 16 frames with neither flag, because the
-reference is then injected in every window. It does not hold during the band search or
-acquisition, where the reference can sit anywhere in the frame, so a reference lost there is
-still not flagged. A loss during the trim now takes the sequencer to holdover as a loss during
-tracking does. On the way back the kept trim code serves as the acquisition's idle code, and the
-search starts over once acquisition ends.
+The detector already holds the pump, stops injection and keeps the codes, and it waited for lock
+only because its single sampling flop needs the reference edge away from div8's falling edge.
+That holds once acquisition has ended on 16 frames with neither flag, because the reference is
+then injected in every window. It does not hold during the band search or acquisition, where the
+reference can sit anywhere in the frame. In the search the ring can also run so slow (near 490
+MHz at slow) that div8 sees two reference edges in some frames and would flag a healthy
+reference. A reference lost there is still not flagged. In a model run with the 2 us gap moved
+40 frames into acquisition, vctrl fell 20 to 31 mV at 75, 85 and 95 MHz, and at 75 MHz the loop
+did not lock again within 20 us. A loss during the trim now takes the sequencer to holdover as a
+loss during tracking does. On the way back the kept trim code serves as the acquisition's idle
+code, and the search starts over once acquisition ends.
 
 While the detector is armed it also holds the pump on the first four late frames in a row. The
 first late frame has pumped before the falling edge of div8 reads its flag, so the droop falls
@@ -72,15 +75,20 @@ Results
 With the fix and the new case file, gap_in_trim keeps vctrl within 0.01 mV, sets lor and locks
 again 11.9 us after the return. never_returns and return_phases stay within 5.0% at worst with
 no period short by more than the lead, and every return locks again after 6.9 to 9.1 us. The
-capture took up to 180 frames at 85 MHz. At 85 and 95 MHz the worst periods are 5.2 and 5.4%.
-The same cases with the slow and fast fits of the CI run pass at 75 and 95 MHz, except at fast,
-75 MHz, where the model does not lock from a cold start at all. In a variant of the
-return_slower case, which is not in the bench, a reference that returns 1 or 2% faster or slower
-than it left locks again in all 12 runs at 75, 85 and 95 MHz on the typical fit, and in all
-runs with the slow fit at 75 and 95 MHz and the fast fit at 95 MHz. With the logic as it was,
-two of the 12 typical runs reached the acquisition limit. With the old case file the fix
-leaves only the late periods before the flag and after the return over 10% (10.3%), which a
-timeout of 1.04 stage delays forces.
+wait for a clean frame took up to 180 frames (85 MHz). At 85 and 95 MHz the worst periods are
+5.2 and 5.4%. The same cases with the slow and fast fits of the CI run pass at 75 and 95 MHz,
+except at fast, 75 MHz, where the model does not lock from a cold start at all. With the old
+case file the fix leaves only the late periods before the flag and after the return over 10%
+(10.3%), which a timeout of 1.04 stage delays forces.
+
+In a variant of the return_slower case, which is not in the bench, a reference that returns 1
+or 2% faster or slower than it left locks again in all 12 runs at 75, 85 and 95 MHz on the
+typical fit, and in every run with the slow fit at 75 and 95 MHz and the fast fit at 95 MHz.
+With the logic as it was, two of the 12 typical runs reached the acquisition limit.
+
+On transistors the holdover bench at typical with the changed logic co-simulated gives a worst
+period error of 9.03% and no runt, as before, because its worst period comes from a reference
+that rises halfway through a frame.
 
 The new case file brings in a known acquisition miss. Three cold starts (75 MHz with the ring
 3.3 ns later, 80 MHz with 10 ns, 85 MHz with 6.7 ns) reach the 400-frame acquisition limit, as
@@ -88,4 +96,5 @@ the blocks bench's own cold starts at typical do, so the logic bench now gives 9
 checks each).
 
 The figures are from the model with the typical case files (the logic bench) and with the CI
-run's slow and fast fits (the model testbench run case by case), outside CI.
+run's slow and fast fits (the model testbench run case by case), and from the holdover bench on
+the schematic netlists, all outside CI.
