@@ -77,8 +77,8 @@ first late frame still pumps, because its flag is read after its pulse. A fifth 
 row, which only a present reference can cause, pumps as usual.
 
 When the reference returns, the flag clears after 16 div8 cycles that each saw an edge. The
-sequencer, now in holdover, measures one 128-cycle count with injection still off. A count of 32
-+/- 1 rejoins acquisition with the kept band and trim, and any other count starts a new band
+sequencer, now in holdover, measures one 128-cycle count with injection still off. A count of
+32 +/- 1 rejoins acquisition with the kept band and trim, and any other count starts a new band
 search. Acquisition then turns injection on with the pump held, and the injected edges move the
 ring towards the reference by the window lead or the timeout a frame. The pump comes on after
 the first frame with neither flag (no sooner than the fourth frame), or when the flags switch
