@@ -1421,7 +1421,7 @@ def operating_start(corner, band, code, vpre):
 # The whole sequence on transistors took 2445 s at typical in CI (275 frames, see the note on the
 # loop run's length), over the 30 minutes a corner that the single run may take, so the model runs
 # the sequence and the transistors run from its codes.
-HELD_FRAMES = {"start": 3, "settle": 20, "untrimmed": 12, "trimmed": 17}
+HELD_FRAMES = {"start": 8, "settle": 20, "untrimmed": 12, "trimmed": 17}
 HELD_ERROR = 30e-12
 HELD_LAG = 150e-12
 COUNT_FRAMES = 48

@@ -237,12 +237,15 @@ R-11 to R-14.
    * - R-6
      - The calibration could not run on transistors in the time.
      - serious
-     - The loop run starts from the search's band, a preset control voltage and the preset
-       trim code found by the same bench at that corner, with the short tracker mode set by
-       the CONTROL register. It measures the untrimmed error at code 16 first.
-     - README: the loop run's frames, time steps and wall time. The whole trim search on
-       transistors and the model's cold start are not built yet, and the loop run still
-       takes more than 20 minutes a corner (pending list).
+     - The whole sequence on transistors took 2445 s at typical in CI, so the loop bench
+       runs the specification's two-run form at every corner: the model fitted at that
+       corner runs the sequence from the search's band and a preset control voltage, with
+       the short tracker mode set by the CONTROL register and the sequencer's own trim
+       search, until lock has held a tracker cycle; the transistor loop then runs from its
+       codes, at code 16 first and at the settled code next (design note "Loop run in two
+       parts"). The whole sequence on transistors stays a make target (`make run`).
+     - Loop bench at every corner: lock, both errors, spur, count and the phase step. README:
+       run time of every bench.
    * - R-7
      - Window lead and timeout break the holdover row.
      - serious
@@ -346,9 +349,14 @@ stayed under the window lead.
      - The loss-of-reference detector is armed only after lock, so a 2 us reference gap
        during the trim is never flagged and vctrl falls 399 mV with the pump on.
      - serious
-     - None yet. The specification arms the detector after lock and the plan from the bias
-       step, and a step limit counted in reference cycles stops with the reference.
-     - Logic bench: the gap_in_trim case is a listed miss (pending list).
+     - The detector is armed at the step from acquisition to the trim and stays armed through
+       lock. A loss during the trim goes to holdover. While armed, the pump is held on the
+       first four late frames in a row. After a holdover, acquisition waits with the pump held
+       for a clean frame or a switch between early and late frames, 512 frames at most
+       (design note "Periods out of bounds around a lost and returning reference"). A
+       reference lost in the band search or acquisition is still not flagged.
+     - Logic bench: gap_in_trim, never_returns and return_phases. RTL benches tb_holdover and
+       tb_lor_detect. Pending list for the search and acquisition.
    * - M-5
      - Under mismatch the stage-1 replica's edge lies 8 ps early to 21 ps late against stage
        1's own edge, against the 5 ps that the plan budgets for the sampler's path. One seed

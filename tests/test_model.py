@@ -187,9 +187,10 @@ class Preset(unittest.TestCase):
     def test_settling_run_locks(self):
         print("running the model's settling run from a preset at typical's committed parameters", flush=True)
         params = model.read_params(CASES / "model_typical.txt")
-        vpre = model.preset_vctrl(params, 4, 85e6, 200e-12)
-        figures, checks = model.settling_run(params, 4, vpre, 85e6)
+        # Band 5 rather than the register's reset band 4, so that a lost MANUAL write shows.
+        vpre = model.preset_vctrl(params, 5, 85e6, 200e-12)
+        figures, checks = model.settling_run(params, 5, vpre, 85e6)
         self.assertEqual([name for name, ok, _ in checks if not ok], [])
         self.assertIn(int(figures["final_trim"]), range(12, 21))
-        self.assertEqual(figures["final_band"], 4)
+        self.assertEqual(figures["final_band"], 5)
         self.assertGreater(figures["final_vctrl"], vpre)

@@ -577,6 +577,9 @@ module tb_model;
     ref_cycles(2);
     rst_n = 1'b1;
     preset = 1'b1;
+
+    // Let reg_clk release its own reset first, or the first write is lost.
+    repeat (3) @(negedge reg_clk);
     reg_write(ADDR_MANUAL, 16'(preset_trim) | (16'(preset_band) << 8));
     reg_write(ADDR_CONTROL, manual != 0 ? 16'h007f : 16'h005f);
     lock_time = -1.0;
