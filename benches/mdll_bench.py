@@ -1535,8 +1535,8 @@ def held_figures(folder, corner, fref, marks):
     starts = out_edges[inject[:errors.size]]
     vctrl = np.interp(starts, t, data["v(xdut.vctrl)"])
     settle = HELD_FRAMES["settle"]
-    corrected = held.correction(errors, vctrl, settle, CORRECTION_PS * 1e-12)
-    say(f"code 16 from a start {HELD_ERROR * 1e12:.0f} ps a frame slow: first error {corrected['first'] * 1e12:+.1f} ps"
+    corrected = held.correction(errors, vctrl, settle, CORRECTION_PS * 1e-12, SETTLED_PS * 1e-12)
+    say(f"code 16, vctrl started {HELD_ERROR * 1e12:.0f} ps a frame below the free-running lock point: first error {corrected['first'] * 1e12:+.1f} ps"
         f" from the settled {corrected['settled'] * 1e12:+.1f} ps, {corrected['last'] * 1e12:.1f} ps left after"
         f" {settle} frames, spread after them {corrected['spread'] * 1e12:.1f} ps, vctrl moved"
         f" {corrected['moved'] * 1e3:+.2f} mV; correction of the right sign {corrected['ok']}")
