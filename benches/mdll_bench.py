@@ -36,6 +36,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class ShortPlateau(BenchError):
+    pass
+
+
 def say(text):
     # one write a line, so that lines from the worker threads never interleave
     sys.stdout.write(f"{text}\n")
@@ -99,7 +103,19 @@ def ring_plateaus(corner, name, plateaus, bias, spread=(0.85, 1.1)):
     lower bound and the time step short enough for the upper one.
     """
     fastest = max(spread[1] * nominal_rate(corner, band, vctrl) for band, vctrl in plateaus)
-    rates = plateau_run(corner, name, plateaus, bias, fastest, spread[0])
+
+    # Lengthen the plateaus when the ring runs slower than the guess allows, twice at most,
+    # because a starved ring at the slow process runs slower still when cold.
+    share = spread[0]
+    for attempt in range(3):
+        try:
+            rates = plateau_run(corner, name, plateaus, bias, fastest, share)
+            break
+        except ShortPlateau as error:
+            if attempt == 2:
+                raise
+            share /= 2
+            say(f"{name}: {error}; running again with plateaus for {share:.2f} of the guessed rate")
 
     # Run again with the step sized from the measured rate when the guess was too slow,
     # because the guess is log-linear in band and vctrl alike and the ring is not.
@@ -107,7 +123,7 @@ def ring_plateaus(corner, name, plateaus, bias, spread=(0.85, 1.1)):
         say(f"{name}: the ring ran at {rates.max() / 1e6:.0f} MHz, above the {fastest / 1e6:.0f} MHz"
             " that sized the time step; running again with the step sized from it")
         fastest = spread[1] * rates.max()
-        rates = plateau_run(corner, name, plateaus, bias, fastest, spread[0])
+        rates = plateau_run(corner, name, plateaus, bias, fastest, share)
     for (band, vctrl), rate in zip(plateaus, rates):
         if rate > fastest:
             raise BenchError(f"band {band} at {vctrl} V ran at {rate / 1e6:.0f} MHz, above the"
@@ -162,7 +178,7 @@ def plateau_rates(folder, vdd):
     for begin, end, band, vctrl in rows:
         inside = measure.edges_between(edges, begin, end)
         if inside.size < PLATEAU_SETTLE_CYCLES + MEASURE_CYCLES:
-            raise BenchError(f"band {band:.0f} at {vctrl} V ran only {inside.size} cycles on its plateau")
+            raise ShortPlateau(f"band {band:.0f} at {vctrl} V ran only {inside.size} cycles on its plateau")
         last = inside[-(MEASURE_CYCLES + 1):]
         rates.append(MEASURE_CYCLES / (last[-1] - last[0]))
     return np.array(rates)
