@@ -77,6 +77,8 @@ module mdll_logic #(
   logic        count_monitor;
   logic        count_opened;
   logic        pump_hold;
+  logic        pull_boost;
+  logic        pull_boost_up;
 
   // Release reset per domain
   reset_sync ref_reset (
@@ -191,7 +193,9 @@ module mdll_logic #(
     .active     (step == ACQUIRE && sequence_pump_on),
     .early      (early),
     .late_first (late_first),
-    .hold       (pump_hold)
+    .hold       (pump_hold),
+    .boost      (pull_boost),
+    .boost_up   (pull_boost_up)
   );
 
   // Offset trim
@@ -203,7 +207,7 @@ module mdll_logic #(
     .short_mode  (short_mode),
     .manual      (trim_manual),
     .manual_code (manual_trim),
-    .idle_code   (idle_trim),
+    .idle_code   (pull_boost && !trim_manual ? (pull_boost_up ? 5'd0 : 5'd31) : idle_trim),
     .bb          (bb_frame),
     .early       (early_frame),
     .late_first  (late_first_frame),
