@@ -11,6 +11,8 @@ module tb_pull_in;
   logic early = 1'b0;
   logic late_first = 1'b0;
   logic hold;
+  logic boost;
+  logic boost_up;
 
   int failures = 0;
   int checks = 0;
@@ -19,6 +21,9 @@ module tb_pull_in;
   int pumped_early;
   int pumped_late;
   int pumped_clean;
+  int boosted;
+  int boosted_up;
+  int boosted_held;
 
   pull_in dut (
     .div8       (div8),
@@ -26,7 +31,9 @@ module tb_pull_in;
     .active     (active),
     .early      (early),
     .late_first (late_first),
-    .hold       (hold)
+    .hold       (hold),
+    .boost      (boost),
+    .boost_up   (boost_up)
   );
 
   `include "check.svh"
@@ -41,6 +48,10 @@ module tb_pull_in;
       pumped_early += kind == "E";
       pumped_late  += kind == "L";
       pumped_clean += kind == "I";
+      boosted      += boost;
+      boosted_up   += boost && boost_up;
+    end else begin
+      boosted_held += boost;
     end
     #(FRAME / 2 - FRAME / 8) div8 = 1'b0;
     #(FRAME / 2) div8 = 1'b1;
@@ -57,6 +68,9 @@ module tb_pull_in;
     pumped_early = 0;
     pumped_late  = 0;
     pumped_clean = 0;
+    boosted      = 0;
+    boosted_up   = 0;
+    boosted_held = 0;
   endtask
 
   // Leave acquisition and come back, so that each case starts afresh
@@ -96,6 +110,9 @@ module tb_pull_in;
     check($sformatf("no late frame pumped (%0d)", pumped_late), pumped_late == 0);
     check($sformatf("five early frames of six pumped a run (%0d in 8 runs)", pumped_early), pumped_early == 40);
     check($sformatf("the inside frame after a late one held (%0d)", pumped_clean), pumped_clean == 0);
+    check($sformatf("four of them boosted upward (%0d up of %0d)", boosted_up, boosted),
+          boosted == 32 && boosted_up == 32);
+    check($sformatf("no boost in a held frame (%0d)", boosted_held), boosted_held == 0);
 
     // A fast ring runs the other way round
     $display("fast ring, runs of 6 late and 5 early frames");
@@ -105,6 +122,8 @@ module tb_pull_in;
     frames({"I", repeat_flag("L", 6), repeat_flag("E", 5)}, 8);
     check($sformatf("no early frame pumped (%0d)", pumped_early), pumped_early == 0);
     check($sformatf("five late frames of six pumped a run (%0d in 8 runs)", pumped_late), pumped_late == 40);
+    check($sformatf("four of them boosted downward (%0d, %0d up)", boosted, boosted_up),
+          boosted == 32 && boosted_up == 0);
 
     // Far from the target no frame is inside, and the start is taken as slow
     $display("slow ring with no inside frame");
@@ -113,25 +132,49 @@ module tb_pull_in;
     clear_counts();
     frames({repeat_flag("E", 4), repeat_flag("L", 3)}, 8);
     check($sformatf("no late frame pumped (%0d)", pumped_late), pumped_late == 0);
-    check($sformatf("two early frames of four pumped a run (%0d in 8 runs)", pumped_early), pumped_early == 16);
+    check($sformatf("two early frames of four pumped and boosted a run (%0d, %0d in 8 runs)", pumped_early, boosted),
+          pumped_early == 16 && boosted == 16);
 
-    // A run far longer than the last one still pumps every eighth frame
-    $display("early run of 38 frames after runs of 6");
+    // After runs of 20 a burst stops at 256 / 16 frames, then every eighth frame pumps
+    $display("early run of 39 frames after runs of 20");
     restart();
-    frames({"I", repeat_flag("E", 6), repeat_flag("L", 5)}, 2);
+    frames({"I", repeat_flag("E", 20), repeat_flag("L", 15)}, 2);
     clear_counts();
-    frames({"I", repeat_flag("E", 38), repeat_flag("L", 5)}, 1);
-    check($sformatf("5 early frames and 4 retries pumped (%0d)", pumped_early), pumped_early == 9);
+    frames({"I", repeat_flag("E", 39), repeat_flag("L", 15)}, 1);
+    check($sformatf("17 early frames and 2 retries pumped (%0d)", pumped_early), pumped_early == 19);
+    check($sformatf("16 of them boosted, no retry (%0d)", boosted), boosted == 16);
     check($sformatf("no late frame pumped (%0d)", pumped_late), pumped_late == 0);
 
-    // A late run longer than a slow ring allows turns the sign
-    $display("late run of 140 frames with no inside frame");
+    // A late run two frames longer than the last early run turns the sign
+    $display("late run of 12 frames after early runs of 6");
     restart();
-    frames("EEE", 1);
+    frames({"I", repeat_flag("E", 6), repeat_flag("L", 5)}, 2);
+    frames({"I", repeat_flag("E", 6)}, 1);
+    clear_counts();
+    frames(repeat_flag("L", 12), 1);
+    check($sformatf("eight late frames held, then four pumped (%0d)", pumped_late), pumped_late == 4);
+    check($sformatf("three of them boosted downward (%0d, %0d up)", boosted, boosted_up),
+          boosted == 3 && boosted_up == 0);
+
+    // The first run of the step is cut short, so it sets no length
+    $display("early run of 2 frames at the start, then 7 late frames");
+    active = 1'b0;
+    frames("I", 4);
+    active = 1'b1;
+    frames("EE", 1);
+    clear_counts();
+    frames({repeat_flag("E", 2), repeat_flag("L", 7), repeat_flag("E", 4)}, 1);
+    check($sformatf("only the first late frame pumped (%0d)", pumped_late), pumped_late == 1);
+    check($sformatf("the sign stays slow, both early frames before and three after pumped (%0d)", pumped_early),
+          pumped_early == 5);
+
+    // A late run after a very long early run turns at 128 frames
+    $display("late run of 140 frames after an early run of 130");
+    restart();
+    frames({"I", repeat_flag("E", 130)}, 1);
     clear_counts();
     frames(repeat_flag("L", 140), 1);
-    check($sformatf("first late frame, then 7 and one retry after the turn pumped (%0d)", pumped_late),
-          pumped_late == 9);
+    check($sformatf("seven late frames and one retry pumped after the turn (%0d)", pumped_late), pumped_late == 8);
     clear_counts();
     frames("IEEEE", 1);
     check($sformatf("late then inside turns it slow again, every early frame pumped (%0d)", pumped_early),
