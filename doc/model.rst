@@ -150,22 +150,21 @@ case file.
      - Slow
      - Fast
    * - loop_bw_mhz (band, reference, beta at the widest)
-     - 4.24 (band 7, 89 MHz, 0.259)
-     - 2.77 (band 7, 84 MHz, 0.187)
-     - 6.02 (band 6, 94 MHz, 0.331)
+     - 3.92 (band 6, 89 MHz, 0.242)
+     - 2.56 (band 7, 90 MHz, 0.163)
+     - 5.02 (band 4, 91 MHz, 0.293)
    * - cold starts that lock, of 20 (5 references, 4 ring phases)
-     - 20, slowest 16.21 us
-     - 7, none at 85 to 95 MHz
-     - 20, slowest 15.12 us
+     - 20, slowest 17.13 us
+     - 20, slowest 16.24 us
+     - 16, none at 75 MHz
    * - lock_time_us
-     - 16.21
+     - 17.13
+     - 16.24
      - not given
-     - 15.12
 
-At slow every cold start pulls in the right way but runs into the 400-frame acquisition limit
-from 85 MHz up, because an early frame pumps only 0.17 to 0.29 stage delays there. With the
-slow corner's lead and early charge at 0.5 stage delays all 20 lock (design note "Acquisition
-that cannot pull in from a band 10% slow").
+At fast no start at 75 MHz reaches acquisition. Band 0 runs at 583.6 MHz at v_low, over the
+562.5 MHz that the search's 30 counts allow, so the confirming window sets cal_fail (design note
+"Acquisition bursts that overshoot or starve with the faster ring").
 
 From the loop bench's typical preset (band 5, 85 MHz, trim 16, vctrl set for a 200 ps error a
 frame), the model's frames alternate early and late_first and settle within 1 ps about 70 frames
