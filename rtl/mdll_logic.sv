@@ -199,6 +199,9 @@ module mdll_logic #(
   );
 
   // Offset trim
+  // In acquisition the pull-in's boost replaces the idle code with an end code.
+  // The boost comes from the div8 domain, so a code torn by the crossing can
+  // stand for one reference cycle, while the trim only assists the pump.
   trim_search trim_loop (
     .clk         (ref_clk),
     .rst_n       (ref_rst_n),
