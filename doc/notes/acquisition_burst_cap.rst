@@ -83,7 +83,7 @@ Results
      - 17.125
      - 16.240
      - not given
-   * - Longest acquisition, before and after (reference cycles)
+   * - Longest acquisition of the bench set, before and after (reference cycles)
      - 400, 352
      - 400, 326
      - 275, 139
