@@ -22,10 +22,12 @@ Cause
 
 A run of N early frames means that the reference crossed half a reference period in N frames,
 so the ring is about Tref / 2N beyond the lead. One pumped frame moves the frame by beta times
-the early charge time, 10 ps at slow, 16 ps at typical and 35 ps at fast (band 0). Far from the
-target a burst of N - 1 frames hardly shortens the next run, but once runs are 20 frames long the
-same burst is two to five times what the remaining error needs. A ring that ends fast by more
-than the timeout jumps the window in one frame, so no inside frame shows the new sign.
+the early charge time, about 8 ps at slow, 15 ps at typical and 32 ps at fast at the band the
+search keeps. Far from the target a burst of N - 1 frames hardly shortens the next run. After a
+run of 22 frames at typical, 75 MHz, the ring is about 300 ps a frame beyond the lead, and a burst
+of 20 frames takes all of it, so the retries that follow carry the ring past the timeout. At fast
+the same burst is twice the error. A ring that ends fast by more than the timeout jumps the window
+in one frame, so no inside frame shows the new sign.
 
 Fix
 ---
