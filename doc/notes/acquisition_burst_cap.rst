@@ -126,4 +126,7 @@ starts at fast (slowest 16.89 us), and typical and slow are unchanged.
 The figures are from the model fitted to the schematic blocks. The before figures use the
 parameter files of a blocks bench run at each corner on the parent commit, the after figures the
 runs acq-blocks-typical, acq-blocks-slow and acq-blocks-fast on this one (the same parameters),
-all outside CI. The transistor loop has not been run with the boost.
+all outside CI. The transistor loop at typical (loop bench run acq-loop-typical, schematic, logic
+co-simulated, 275 frames) still locks with the new hold, at 2.39 us, with a static phase error
+of 37.5 ps and a spur of -31.7 dBc as before. That run presets the trim as a manual code, so the
+boost has not yet acted on transistors.
