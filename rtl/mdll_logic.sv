@@ -78,6 +78,8 @@ module mdll_logic #(
   logic        count_opened;
   logic        pump_hold;
   logic        late_hold;
+  logic        pull_boost;
+  logic        pull_boost_up;
 
   // Release reset per domain
   reset_sync ref_reset (
@@ -192,10 +194,15 @@ module mdll_logic #(
     .active     (step == ACQUIRE && sequence_pump_on),
     .early      (early),
     .late_first (late_first),
-    .hold       (pump_hold)
+    .hold       (pump_hold),
+    .boost      (pull_boost),
+    .boost_up   (pull_boost_up)
   );
 
   // Offset trim
+  // In acquisition the pull-in's boost replaces the idle code with an end code.
+  // The boost comes from the div8 domain, so a code torn by the crossing can
+  // stand for one reference cycle, while the trim only assists the pump.
   trim_search trim_loop (
     .clk         (ref_clk),
     .rst_n       (ref_rst_n),
@@ -204,7 +211,7 @@ module mdll_logic #(
     .short_mode  (short_mode),
     .manual      (trim_manual),
     .manual_code (manual_trim),
-    .idle_code   (idle_trim),
+    .idle_code   (pull_boost && !trim_manual ? (pull_boost_up ? 5'd0 : 5'd31) : idle_trim),
     .bb          (bb_frame),
     .early       (early_frame),
     .late_first  (late_first_frame),
