@@ -198,13 +198,15 @@ module sequencer #(
           // Search the bands with vctrl clamped low
           // Each trial keeps its bit while the count is at most SEARCH_KEEP.
           // A search that keeps no bit ends on band 0, which no trial has
-          // measured, so a fourth window confirms it.
+          // measured, so a fourth window confirms it. Band 0 passes there on any
+          // count under EXPECTED, because the slowest band may sit closer to the
+          // target than SEARCH_KEEP allows and still lie under it at v_low.
           SEARCH: begin
             frames <= frames + 1'b1;
             if (short_count) begin
               fresh <= 1'b0;
               if (confirming) begin
-                if (keep) begin
+                if (count < 13'(EXPECTED)) begin
                   step    <= ACQUIRE;
                   frames  <= '0;
                   clean   <= '0;
