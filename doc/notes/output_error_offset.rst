@@ -36,3 +36,12 @@ replica and clk_out frame by frame in the locked typical run, with fbd's branch 
 
 The figures are from loop bench runs at typical and fast on the schematic netlists (215 to 292
 frames) and from the typical run's ring edge runs, outside CI.
+
+The held loop runs of the two-run loop bench read the sampler's own inputs. At code 16, over
+12 settled windows, the injected n1 fall came 13.0 ps after the replica's own1 fall at typical
+(12.6 to 13.6 ps) and 23.9 ps after it at slow (21.7 to 26.4 ps), while the sampler decided
+bb high in every settled frame at typical, the decision that it gives in the ring edge runs
+for an n1 fall before own1. The sampler therefore does not decide on n1 against own1 in the
+loop as it does on the ring's ports, and its zero lies 13 ps or more from theirs. The next step
+is to compare the buffered inj and own signals at the sampler's inputs in the same windows.
+These figures are from held runs at code 16 on the schematic netlists, outside CI.
