@@ -46,45 +46,56 @@ the same design (run folders under `build/runs/`).
 | band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1190.7 | 966.7 | 1525.3 | schematic, blocks | met |
 | band_overlap | at least 15 % | 46.2 | 24.3 | 67.3 | schematic, blocks | met |
 | loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.92 | 2.56 | 5.02 | model, blocks | met |
-| cold_start, slowest of 20 starts | at most 20 us | 17 of 20 lock | 10 of 20 lock | 16 of 20 lock | model, blocks | pending |
+| cold_start, slowest of 20 starts | at most 20 us | 17.13 | 16.24 | 16.89 | model, blocks | met |
 | random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 4.52 | | | estimate, blocks | met |
-| lock_typical | locked = 1 | 1 | | | schematic, loop | met |
-| lock_corners | locked = 1 | 1 | 0 (60 frames) | 0 (60 frames) | schematic, loop | pending |
-| static_phase_error, after trim | at most 25 ps | 37.79 | | | schematic, loop | pending |
-| static_phase_error_untrimmed, code 16 | reported | 41.9 | | | schematic, loop | reported |
-| reference_spur | at most -30 dBc | -31.7 | -23.8 (in acquisition) | -26.6 (in acquisition) | schematic, loop | pending |
-| transistor_count | at most 1 count off | 0 | | | schematic, loop | pending |
-| power, typical only | at most 10 mW | 4.23 | 4.10 | 4.32 | schematic, loop, logic from OpenSTA | met |
-| model_agreement, 100 ps phase step | at most 20 % | 31.8 outside CI | | 64.7 outside CI, earlier ring | model against schematic | pending |
-| holdover_period | at most 10 % | 9.02 | 6.27 | 12.64 | schematic, holdover | pending |
+| lock_typical | locked = 1 | 1 | | | model settling run and schematic held run, loop | met |
+| lock_corners | locked = 1 | 1 | 1 | 1 | model settling run and schematic held run, loop | met |
+| static_phase_error, at the settled code | at most 25 ps | 45.9 (code 17) | 30.7 (code 18) | 33.1 (code 14) | schematic held run, loop | pending |
+| static_phase_error_untrimmed, code 16 | reported | 39.6 | 23.6 | 37.9 | schematic held run, loop | reported |
+| reference_spur | at most -30 dBc | -29.99 | -32.69 | -34.54 | schematic held run, loop | pending |
+| transistor_count, div32 edges in 48 frames | at most 1 count off | 0 | 0 | 0 | schematic held run, loop | met |
+| power, typical only | at most 10 mW | 4.25 | 4.16 | 4.33 | schematic held run, loop, logic from OpenSTA | met |
+| model_agreement, 100 ps phase step | at most 20 % | 38.0 | 43.8 | 37.2 | model against schematic held run | pending |
+| holdover_period | at most 10 % | 9.02 | 6.27 | 12.52 | schematic, holdover | pending |
 | holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover | met |
 | static_phase_error_mismatch, 10 seeds | at most 25 ps | 25.02 outside CI | | | schematic, offset | pending |
-| loss_of_reference_flag | at most 4 periods | 3.11 | | | logic bench with the model | met |
+| loss_of_reference_flag | at most 4 periods | 3.09 | | | logic bench with the model | met |
 | monitor_detects, 2 % errors missed | 0 | 0 | | | logic bench with the model | met |
 | monitor_quiet, 0.5 % errors flagged | 0 | 0 | | | logic bench with the model | met |
-| logic_bench, failed checks | 0 | 5 | | | logic bench with the model | pending |
+| logic_bench, failed checks | 0 | 0 | | | logic bench with the model | met |
 | reset_unknowns | 0 | 0 | | | Icarus reset test | met |
 | route_violations, setup_slack, hold_slack | 0, at least 0 | | | | flow not built | pending |
 
-The loop locks at typical. The run starts from the band that the search rule picks (band 4),
-vctrl preset so that the ring is 200 ps a frame slow, and the trim code that the same bench
-finds from the ring's path term and the detector's zero-charge delays (code 19). The bias
-starts from bias_en inside the run, and the sequencer turns injection and the pump on after
-16 frames. Acquisition, with the pull-in hold, takes about 40 frames, the tracker then settles
-at codes 15 and 16, and lock is set at 2.085 us (frame 177) and holds to the end of the run, 115
-frames later. The static phase error at clk_out is -37.8 ps after the trim, while the sampler reads
-zero there and the blocks predict about +10 ps. The timeout from fbd moved this figure from
-about +24 ps, and the cause is not found yet (design note "Output error above the sampler's
-zero"), so the row that was met at typical is missed there now.
+The loop bench runs the specification's two-run form at every corner, because the whole
+sequence on transistors took 2445 s at typical in CI (design note "Loop run in two parts"). The
+settling run is the real-number model fitted to this corner's block runs, with the real logic:
+it starts from the band that the search rule picks, vctrl 200 ps a frame slow and the trim at
+code 16, runs the sequencer's own trim search and tracker, and locks and holds lock for a
+tracker cycle at every corner (after 305, 453 and 304 frames at typical, slow and fast). The
+transistor run then holds the model's band and code on the logic's output cells, starts from
+the operating point of the bias and the pump with the reference placed on the ring's own edge
+and vctrl 30 ps a frame below the ring's free-running lock point, and runs 32 frames at code 16,
+37 at the settled code and a 100 ps reference step. The loop corrects its starting error with
+the right sign, settles within 15 ps, sees no early or late_first frame and counts 12 div32
+edges in 48 frames at every corner, so lock is set.
 
-The slow and fast loop runs in CI stop after 60 frames, in acquisition, because the whole
-sequence takes over half of the bench's limit at those corners and the specification's
-two-run form is not built yet. The model's cold starts lock at typical and fast in most but
-not all cases with the faster ring, and too few at slow, where an early frame pumps too little
-to pull the ring in from a band 10% slow (design note "Acquisition that cannot pull in from a
-band 10% slow"). At fast, a reference that rises halfway through a frame and stays high
-injects at the next opening and gives a period 12.6% short. The pending list,
-`signoff/pending`, gives each open row with its best figure and the run that made it.
+The static phase error at clk_out is over the row at every corner, and at typical the spur
+misses by 0.01 dB at code 17. The model's tracker settles a code or more away from where the
+transistor sampler would take it (at typical the sampler votes down in every settled frame at
+code 17, and the whole sequence on transistors dithered at codes 15 and 16 with -37.8 ps and
+-31.7 dBc), and the sampler itself decides 13 ps or more away from the n1 and own1 edges that
+it should compare (design note "Output error above the sampler's zero"). The whole sequence on
+transistors stays a make target (`make run`).
+
+The model's cold starts lock in 20 of 20 cases at every corner with the acquisition's burst
+cap, run-length turn and trim boost, and the band search confirms band 0 on any count under
+the target (design note "Acquisition bursts that overshoot or starve with the faster ring"). The logic arms
+the loss-of-reference detector from the trim step on, holds the pump on the first four late
+frames in a row, and after a holdover waits with the pump held until a clean frame (design
+note "Periods out of bounds around a lost and returning reference"). At fast, a reference that
+rises halfway through a frame and stays high injects at the next opening and gives a period
+12.5% short. The pending list, `signoff/pending`, gives each open row with its best figure and
+the run that made it.
 
 ![Ring tuning over bands and corners](doc/figures/tuning_curves.png)
 
@@ -137,30 +148,28 @@ transistors").
 `signoff run` plants each `[[fault]]` of `signoff/mdll.toml` in a copy of the project and
 expects a row to fail. `read_data_reset` leaves the register read data out of reset, and the
 Icarus reset test catches it. `monitor_one_sided` makes the monitor check only its high limit,
-and the logic bench's 2% cases catch it. The circuit fault `tests/faults/cint_half.patch`
-draws C_int with two MIM units instead of four. In a blocks run at fast outside signoff it
-moved loop_bw_mhz from 5.02 to 12.42 MHz, but it is not in the configuration yet, because it
-would run the blocks bench again at every corner after the other benches (pending list).
+and the logic bench's 2% cases catch it. `cint_half` draws C_int with two MIM units instead of
+four, and the blocks bench's loop_bandwidth row catches it (12.42 MHz at fast in a run of the
+patched copy outside signoff). The copy keeps the run cache, so only the pump's runs are made
+again. `tests/faults/band_switch_off.patch` wires the gate of band bit 2's switch to vss, and a
+blocks run of the patched copy at fast gave band_low_mhz = 712.03 against the 600 MHz row. It
+is not in the configuration yet, because it makes every ring run again at every corner
+(pending list).
 
 ### Run time
 
-| Bench | Corner | Wall time in CI |
-|---|---|---|
-| blocks | typical, slow, fast | 1163 s, 877 s, 1148 s |
-| loop | typical (275 frames), slow and fast (60 frames) | 2445 s, 1188 s, 1495 s |
-| holdover | typical, slow, fast | 1285 s, 1451 s, 1033 s |
-| logic, reset | once | 50 s, a few seconds |
+ngspice runs go through a run cache (build/spice-cache), so a run that two benches need is made
+once, and at most half as many ngspice runs as there are cores go at once (design note "CI over
+its CPU budget"). Alone on this machine, at this design, the benches took:
 
-The whole of `.ci/run` took 2629 s and 167.9 core-minutes of CPU on a clean clone at
-commit b0f27d9 on this 8-core machine, with an empty HOME. The benches go side by side, one
-core each (the blocks bench two), so the typical loop bench sets the time. This is over the 30
-minutes that CI aims at and over the 120 core-minutes it should use, and the typical loop and
-blocks benches run over half of their limits (pending list).
+| Bench | Typical | Slow | Fast |
+|---|---|---|---|
+| blocks, alone with its runs | 476 s wall | | |
+| loop, with the blocks runs cached | 394 s CPU | 351 s CPU | 829 s CPU (block runs included) |
+| holdover, with the ring table cached | | | 566 s CPU |
 
-The typical loop run takes 275 frames, about 440 time steps a frame, at about 14 ms of CPU a
-step when it runs alone and more beside the other benches. The whole sequence at slow and fast
-takes over half of the bench's limit, so those corners run its first 60 frames, and the
-specification's two-run form that would take their place is not built yet.
+The clean-clone CI run is described in the closing section of this file's Results once it has
+run.
 
 ## Using it
 
@@ -172,7 +181,7 @@ pending list, `signoff/pending`, which `make test` prints after every run.
 
 | Command | What it does |
 |---|---|
-| `make run` | Simulates the closed loop on transistors at the typical corner and writes `doc/figures/lock_transient.png`. |
+| `make run` | Simulates the whole sequence on transistors at the typical corner, outside CI, and writes `doc/figures/lock_transient.png`. |
 | `make test` | Runs the unit tests (measurements and logic), then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. |
 | `make plots` | Runs the ring's tuning curves at every corner and writes `doc/figures/tuning_curves.png`. |
 | `make phase-noise` | Runs the random-jitter budget at typical and writes `doc/figures/phase_noise.png`. |
