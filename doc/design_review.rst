@@ -388,3 +388,28 @@ stayed under the window lead.
      - serious
      - None yet (design note "Output error above the sampler's zero").
      - Loop bench at typical (spe_ps, spe_untrimmed_ps). Pending list.
+   * - M-9
+     - In the held loop runs at code 16 the injected n1 fall comes 13.0 ps after the
+       replica's own1 fall at typical and 23.9 ps after it at slow, yet the sampler decides
+       as it does on the ring's ports for an n1 fall before own1. Its zero in the loop lies
+       13 ps or more from the edges it compares, and the model, fitted to the ring's ports,
+       settles one or more codes away from the transistor tracker.
+     - serious
+     - None yet (design note "Output error above the sampler's zero").
+     - Loop bench held runs at every corner (bb votes, spe_ps). Pending list.
+   * - M-10
+     - At ff, 1.71 V and 125 C the slowest band runs at 791.6 MHz at the bottom of the control
+       window, so the ring cannot reach 600 MHz and no band reaches 8 times a 75 to 95 MHz
+       reference. The V-to-I's current at low vctrl rises as the threshold falls with
+       temperature, and the bands and v_low do not follow it.
+     - serious
+     - None yet. The bands or the V-to-I must be re-centred for the hot, fast crossing.
+     - `make crossings` (fast_hot_low), outside CI. Pending list.
+   * - M-11
+     - The whole sequence on transistors takes over 30 minutes a corner (2445 s at typical in
+       CI), and the slow and fast runs in CI never reached lock.
+     - serious
+     - The specification's two-run form: the model's settling run and held transistor runs
+       from its codes, with ngspice runs shared between benches through a run cache (design
+       notes "Loop run in two parts" and "CI over its CPU budget").
+     - Loop bench at every corner (locked).
