@@ -45,3 +45,21 @@ for an n1 fall before own1. The sampler therefore does not decide on n1 against 
 loop as it does on the ring's ports, and its zero lies 13 ps or more from theirs. The next step
 is to compare the buffered inj and own signals at the sampler's inputs in the same windows.
 These figures are from held runs at code 16 on the schematic netlists, outside CI.
+
+A ring run that places the reference frame by frame near the sampler's zero and follows every
+edge around the ring found the cause. On the ring as it is, at typical, it gives -38.7 ps at
+clk_out where inj meets own, as the loop does. Most of it, about -35 ps, is the first n1 rise
+after each injection, which comes early. Outside the window the two inner nodes of the
+reference branch's pull-up stack (the winn enable, the fbd device and the rs device next to n1)
+hang on n1. During the window they are cut off at rs and charge to vdd, and when rs falls at
+the start of the next n1 rise their charge lands on n1. The sampler compares edges in the
+window cycle only, so it never sees the early rise one cycle later. A smaller part comes from
+the pull-down precharge, which draws current through rs into the starve node while rs stays high
+after the window.
+
+A multiplexer with an enable next to n1, its precharge gated by rs and a small capacitor on n1
+brought the error at the sampler's zero to -6.6, -2.8 and -8.5 ps at typical, slow and fast
+(ring runs), and a held transistor loop at typical to -6.4 ps. That ring is not in the design
+yet, because its ring edge runs fail the sampler-order check at slow, band 0, and its window
+lead at slow, band 7 falls to zero. The figures are from ring runs and a held loop run on the
+schematic netlists, outside CI.
