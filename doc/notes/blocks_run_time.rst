@@ -20,3 +20,8 @@ limit in CI, which the pending list carries. Sharing the ring table between the 
 and the model's fit, and running the set-up passes at one band, would cut it.
 
 The figures are from the two CI runs' bench logs (schematic netlists).
+
+With the run cache and the shared run slots (design note "CI over its CPU budget") the blocks
+bench took 882 s at typical in the next CI run and the holdover bench at slow 1367 s, most of
+it waiting for the ring runs that the blocks bench was making. The blocks, loop and holdover
+benches now have 60-minute limits, because their wall time holds the runs that they wait for.

@@ -36,9 +36,9 @@ register map (doc/register_map.rst), and the real-number model in doc/model.rst.
 Every figure below names its source. Schematic figures come from the netlists built from
 `cells/` with estimated wire loads, model figures from the real-number model fitted to those
 block benches at the same corner, and the random jitter is an estimate. Nothing is from an
-extracted layout yet. The figures are from the clean-clone run of `.ci/run` described under
-Run time, except those marked as outside CI, which come from the same benches run alone at
-the same design (run folders under `build/runs/`).
+extracted layout yet. The figures are from the clean-clone run of `.ci/run` at commit 62012b3
+described under Run time, except those marked as outside CI, which come from the same benches
+run alone (run folders under `build/runs/`).
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -160,16 +160,20 @@ is not in the configuration yet, because it makes every ring run again at every 
 
 ngspice runs go through a run cache (build/spice-cache), so a run that two benches need is made
 once, and at most half as many ngspice runs as there are cores go at once (design note "CI over
-its CPU budget"). Alone on this machine, at this design, the benches took:
+its CPU budget"). A bench's wall time therefore includes the runs that it waited for.
 
-| Bench | Typical | Slow | Fast |
-|---|---|---|---|
-| blocks, alone with its runs | 476 s wall | | |
-| loop, with the blocks runs cached | 394 s CPU | 351 s CPU | 829 s CPU (block runs included) |
-| holdover, with the ring table cached | | | 566 s CPU |
+| Bench | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| blocks, wall and CPU | 882 s, 615 s | 454 s, 523 s | 790 s, 612 s | 60 min |
+| loop, wall and CPU | 1324 s, 593 s | 895 s, 475 s | 1410 s, 681 s | 60 min |
+| holdover, wall and CPU | 636 s, 545 s | 1367 s, 602 s | 781 s, 712 s | 60 min |
+| logic, reset | 19 s | | | 15 min, 5 min |
 
-The clean-clone CI run is described in the closing section of this file's Results once it has
-run.
+The whole of `.ci/run` took 2051 s and 118.6 core-minutes of CPU on a clean clone at commit
+62012b3 on this 8-core machine, with an empty HOME, and ended SIGNOFF OPEN with every failure on
+the pending list. The faults took 530 s of it. The blocks and holdover benches had a 30-minute
+limit in that run, and the holdover bench at slow ran over half of it while it waited for the
+blocks bench's ring runs, so both now have 60 minutes like the loop bench.
 
 ## Using it
 
