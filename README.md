@@ -99,7 +99,7 @@ the run that made it.
 
 ![Ring tuning over bands and corners](doc/figures/tuning_curves.png)
 
-![Loop run at typical](doc/figures/lock_transient.png)
+![Whole sequence on transistors at typical, make run, outside CI](doc/figures/lock_transient.png)
 
 ![Phase noise by source at typical, an estimate](doc/figures/phase_noise.png)
 
