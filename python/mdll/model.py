@@ -293,6 +293,14 @@ def lock_time(params_path, references=COLD_REFERENCES, starts=COLD_STARTS, say=p
     return slowest if locked else None
 
 
+def run_with_params(params, case, fref, options):
+    """Run one case with parameters given as a dict, written to a scratch file, or as a file."""
+    if not isinstance(params, dict):
+        return run_case(Path(params), case, fref, options)
+    with tempfile.TemporaryDirectory(dir=os.environ.get("TMPDIR", "/tmp")) as scratch:
+        return run_case(write_params(params, Path(scratch) / "params.txt"), case, fref, options)
+
+
 def phase_step(params, band, vctrl, trim, fref, step=100e-12, frames=40, settle=64):
     """Per-frame phase error after a reference phase step, from a preset lock on the model.
 
@@ -300,14 +308,9 @@ def phase_step(params, band, vctrl, trim, fref, step=100e-12, frames=40, settle=
     the injected edge's, in seconds, at the detector; frame 0 is the first frame after the step and
     the four frames before it are returned at keys -4 to -1.
     """
-    with tempfile.TemporaryDirectory(dir=os.environ.get("TMPDIR", "/tmp")) as scratch:
-        if isinstance(params, dict):
-            path = write_params(params, Path(scratch) / "params.txt")
-        else:
-            path = Path(params)
-        options = [f"+band={int(band)}", f"+trim={int(trim)}", f"+vctrl={vctrl:.6f}", f"+settle={int(settle)}",
-                   f"+frames={int(frames)}", f"+step_ps={step * 1e12:.6f}"]
-        record = run_case(path, "step", fref, options)
+    options = [f"+band={int(band)}", f"+trim={int(trim)}", f"+vctrl={vctrl:.6f}", f"+settle={int(settle)}",
+               f"+frames={int(frames)}", f"+step_ps={step * 1e12:.6f}"]
+    record = run_with_params(params, "step", fref, options)
     errors = record["frames"]
     expected = list(range(-4, frames))
     if sorted(errors) != expected:
@@ -332,13 +335,8 @@ def settling_run(params, band, vctrl, fref, trim=16, manual=False, frames=1000, 
     With manual false the sequencer's own trim search starts from trim. Returns the figures
     lock_frame, lock_us, final_trim, final_band, final_vctrl and end_frame, and the checks.
     """
-    with tempfile.TemporaryDirectory(dir=os.environ.get("TMPDIR", "/tmp")) as scratch:
-        if isinstance(params, dict):
-            path = write_params(params, Path(scratch) / "params.txt")
-        else:
-            path = Path(params)
-        options = [f"+band={int(band)}", f"+trim={int(trim)}", f"+vctrl={vctrl:.6f}", f"+manual={int(manual)}",
-                   f"+frames={int(frames)}", f"+hold={int(hold)}"]
-        record = run_case(path, "preset", fref, options)
+    options = [f"+band={int(band)}", f"+trim={int(trim)}", f"+vctrl={vctrl:.6f}", f"+manual={int(manual)}",
+               f"+frames={int(frames)}", f"+hold={int(hold)}"]
+    record = run_with_params(params, "preset", fref, options)
     figures = {name: values[-1] for name, values in record["figures"].items()}
     return figures, record["checks"]
