@@ -164,16 +164,19 @@ its CPU budget"). A bench's wall time therefore includes the runs that it waited
 
 | Bench | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| blocks, wall and CPU | 882 s, 615 s | 454 s, 523 s | 790 s, 612 s | 60 min |
+| blocks, wall and CPU | 882 s, 615 s | 454 s, 523 s | 790 s, 612 s | 30 min in that run, now 60 |
 | loop, wall and CPU | 1324 s, 593 s | 895 s, 475 s | 1410 s, 681 s | 60 min |
-| holdover, wall and CPU | 636 s, 545 s | 1367 s, 602 s | 781 s, 712 s | 60 min |
+| holdover, wall and CPU | 636 s, 545 s | 1367 s, 602 s | 781 s, 712 s | 30 min in that run, now 60 |
 | logic, reset | 19 s | | | 15 min, 5 min |
 
 The whole of `.ci/run` took 2051 s and 118.6 core-minutes of CPU on a clean clone at commit
 62012b3 on this 8-core machine, with an empty HOME, and ended SIGNOFF OPEN with every failure on
-the pending list. The faults took 530 s of it. The blocks and holdover benches had a 30-minute
-limit in that run, and the holdover bench at slow ran over half of it while it waited for the
-blocks bench's ring runs, so both now have 60 minutes like the loop bench.
+the pending list. The faults took 530 s of it. The holdover bench at slow ran over half of its
+30-minute limit while it waited for the blocks bench's ring runs, so the blocks and holdover
+benches now have 60 minutes like the loop bench. A second clean-clone run of the same benches
+at commit 835ee1e, 50 minutes later, ended SIGNOFF OPEN with the same figures but took 2985 s
+and 153.1 core-minutes, because each time step cost more CPU (the typical held run took 534 s
+against about 400 s), so CI does not yet stay reliably inside 120 core-minutes (pending list).
 
 ## Using it
 
