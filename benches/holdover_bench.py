@@ -244,20 +244,8 @@ def first_window(corner, fref, band, code, vpre, start):
     """
     folder, wall = run_deck(corner, "holdover_free", fref, band, code, vpre, start, 2e-9,
                             "vreference ref_source 0 0\n", FREE_STOP)
-    data = measure.read_wrdata(folder / "holdover.data")
-    t = data["time"]
-    half = corner["vdd"] / 2
-    enable = measure.crossings(t, data["v(inj_en)"], half)
-    if enable.size != 1:
-        raise BenchError(f"injection came on {enable.size} times in the run without reference")
-    windows = [pair for pair in measure.whole_windows(t, data["v(xdut.xring.win)"], half) if pair[0] > enable[0]]
-    if not windows:
-        raise BenchError("no window opened after injection came on in the run without reference")
-    opening, closing = windows[0]
-    edge = measure.first_between(measure.crossings(t, data["v(xdut.fb)"], half), opening, closing)
-    if not np.isfinite(edge):
-        raise BenchError("the first window after injection holds no fb rise")
-    say(f"run without reference: injection on at {enable[0] * 1e9:.3f} ns, first window opens at"
+    enable, opening, edge = bench.first_own_edge(measure.read_wrdata(folder / "holdover.data"), corner["vdd"])
+    say(f"run without reference: injection on at {enable * 1e9:.3f} ns, first window opens at"
         f" {opening * 1e9:.3f} ns, fb rises in it at {edge * 1e9:.3f} ns ({wall:.0f} s wall)")
     return edge
 

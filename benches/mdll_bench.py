@@ -1468,6 +1468,35 @@ def control_sources(vdd, band, codes, times, enable_at, bias_at):
     return "".join(lines)
 
 
+def first_own_edge(data, vdd):
+    """Injection's turn-on, and the opening, closing and fb rise of the first window after it, from a run without reference."""
+    t = data["time"]
+    on = measure.crossings(t, data["v(inj_en)"], vdd / 2)
+    if on.size != 1:
+        raise BenchError(f"injection came on {on.size} times in the run without reference")
+    windows = [pair for pair in measure.whole_windows(t, data["v(xdut.xring.win)"], vdd / 2) if pair[0] > on[0]]
+    if not windows:
+        raise BenchError("no window opened after injection came on in the run without reference")
+    opening, closing = windows[0]
+    edge = measure.first_between(measure.crossings(t, data["v(xdut.fb)"], vdd / 2), opening, closing)
+    if not np.isfinite(edge):
+        raise BenchError("the first window after injection holds no fb rise")
+    return on[0], opening, edge
+
+
+def detector_step(data, corner, fref, step_time):
+    """Detector error fb_g - ref_g of each frame around a reference step, and the mean vctrl before it."""
+    period = 1 / fref
+    t = data["time"]
+    half = corner["vdd"] / 2
+    edges = {name: measure.crossings(t, data[f"v({node})"], half)
+             for name, node in (("ref", "ref_in"), ("ref_g", "xdut.ref_g"), ("fb_g", "xdut.fb_g"))}
+    response = measure.step_response(edges["ref"], edges["ref_g"], edges["fb_g"], step_time, STEP_BEFORE,
+                                     STEP_AFTER, period / 2, period / TARGET_RATIO / 2)
+    before = (t > step_time - STEP_BEFORE * period) & (t < step_time)
+    return response, float(np.mean(data["v(xdut.vctrl)"][before]))
+
+
 def held_deck(corner, fref, name, start, reference, controls, tstop, vstart):
     """One run of the held-code loop deck; its folder."""
     folder = spice.prepare(run_folder(name), corner)
@@ -1503,17 +1532,7 @@ def held_run(corner, fref, band, code, vstart, delay):
     controls = control_sources(vdd, band, (16,), (0.0,), enable, 0.0)
     free = held_deck(corner, fref, "loop_held_free", start, "vref ref_source 0 0\n", controls,
                      enable + 2.5 * period, vstart)
-    data = measure.read_wrdata(free / "loop.data")
-    t = data["time"]
-    on = measure.crossings(t, data["v(inj_en)"], vdd / 2)
-    if on.size != 1:
-        raise BenchError(f"injection came on {on.size} times in the run without reference")
-    windows = [pair for pair in measure.whole_windows(t, data["v(xdut.xring.win)"], vdd / 2) if pair[0] > on[0]]
-    if not windows:
-        raise BenchError("no window opened after injection came on in the run without reference")
-    own = measure.first_between(measure.crossings(t, data["v(xdut.fb)"], vdd / 2), *windows[0])
-    if not np.isfinite(own):
-        raise BenchError("the first window after injection holds no fb rise")
+    on, _, own = first_own_edge(measure.read_wrdata(free / "loop.data"), vdd)
 
     # reference placed on that edge, its rises before it kept a whole period apart
     first = own - delay
@@ -1524,7 +1543,7 @@ def held_run(corner, fref, band, code, vstart, delay):
     measured = switch + frames["settle"]
     step_at = measured + frames["trimmed"]
     total = step_at + STEP_AFTER + 1
-    say(f"run without reference: injection on at {on[0] * 1e9:.3f} ns, own fb edge at {own * 1e9:.3f} ns;"
+    say(f"run without reference: injection on at {on * 1e9:.3f} ns, own fb edge at {own * 1e9:.3f} ns;"
         f" reference {delay * 1e12:.1f} ps ahead of it, frame {injected} of {total}")
     controls = control_sources(vdd, band, (16, code), (0.0, rise(switch) + HELD_LAG), enable, 0.0)
     folder = held_deck(corner, fref, "loop_held", start, reference_source(fref, vdd, total + 1, step_at, STEP_PHASE, zero),
@@ -1533,11 +1552,10 @@ def held_run(corner, fref, band, code, vstart, delay):
     return folder, marks
 
 
-def held_figures(folder, corner, fref, marks):
-    """Figures of the held run: both errors, settling, count, spur, power and the step response."""
+def held_figures(data, corner, fref, marks):
+    """Figures of the held run: both errors, settling, count, spur and power."""
     period = 1 / fref
     ring_period = period / TARGET_RATIO
-    data = measure.read_wrdata(folder / "loop.data")
     t = data["time"]
     half = corner["vdd"] / 2
     out_edges = measure.crossings(t, data["v(clk_out)"], half)
@@ -1596,23 +1614,14 @@ def held_figures(folder, corner, fref, marks):
         f" the supply currents, logic core {core * 1e3:.3f} mW as an OpenSTA estimate on the mapped netlist"
         f" with {logic_power.liberty(corner['name']).name} at ref_clk {fref / 1e6:.0f} MHz")
 
-    held_ok = corrected["ok"] and settled and flags["early"] == 0 and flags["late_first"] == 0 and counted == round(expected)
+    held_ok = corrected["ok"] and settled and flags["early"] == 0 and flags["late_first"] == 0 and counted == expected
     return figures, held_ok
 
 
-def held_step(folder, corner, fref, marks):
+def held_step(data, corner, fref, marks):
     """Detector error by frame around the reference phase step, and vctrl before it."""
-    period = 1 / fref
-    data = measure.read_wrdata(folder / "loop.data")
-    t = data["time"]
-    half = corner["vdd"] / 2
-    edges = {name: measure.crossings(t, data[f"v({node})"], half)
-             for name, node in (("ref", "ref_in"), ("ref_g", "xdut.ref_g"), ("fb_g", "xdut.fb_g"))}
-    step_time = marks["step"] - period / 2
-    response = measure.step_response(edges["ref"], edges["ref_g"], edges["fb_g"], step_time, STEP_BEFORE,
-                                     STEP_AFTER, period / 2, period / TARGET_RATIO / 2)
-    before = (t > step_time - STEP_BEFORE * period) & (t < step_time)
-    vctrl = float(np.mean(data["v(xdut.vctrl)"][before]))
+    step_time = marks["step"] - 0.5 / fref
+    response, vctrl = detector_step(data, corner, fref, step_time)
     say(f"reference phase step of {STEP_PHASE * 1e12:.0f} ps (later) at {step_time * 1e6:.3f} us, vctrl {vctrl:.4f} V;"
         " detector error fb_g - ref_g by frame (ps):")
     say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))
@@ -1652,10 +1661,11 @@ def loop():
         f" start at {vstart:.4f} V")
     delay = float(np.interp(band, (0, 7), (delays[0], delays[7])))
     folder, marks = held_run(corner, fref, band, code, vstart, delay)
-    figures, held_ok = held_figures(folder, corner, fref, marks)
+    data = measure.read_wrdata(folder / "loop.data")
+    figures, held_ok = held_figures(data, corner, fref, marks)
 
     # the model's answer to the same phase step
-    measured, vctrl = held_step(folder, corner, fref, marks)
+    measured, vctrl = held_step(data, corner, fref, marks)
     model = model_step(params, fref, band, {"vctrl": vctrl, "trim": code})
     figures["model_error_pct"] = f"{measure.response_error_pct(measured, model, STEP_PHASE):.2f}"
 
@@ -1709,19 +1719,12 @@ def sequence():
 def step_figures(folder, corner, fref, step_at):
     """Detector error of each frame around the reference phase step, and the loop's state before it."""
     period = 1 / fref
-    data = measure.read_wrdata(folder / "loop.data")
     signals = measure.read_vcd(folder / "loop.vcd")
-    t = data["time"]
-    half = corner["vdd"] / 2
-    edges = {name: measure.crossings(t, data[f"v({node})"], half)
-             for name, node in (("ref", "ref_in"), ("ref_g", "xdut.ref_g"), ("fb_g", "xdut.fb_g"))}
     step_time = REFERENCE_DELAY + (step_at - 0.5) * period
-    response = measure.step_response(edges["ref"], edges["ref_g"], edges["fb_g"], step_time, STEP_BEFORE,
-                                     STEP_AFTER, period / 2, period / TARGET_RATIO / 2)
+    response, vctrl = detector_step(measure.read_wrdata(folder / "loop.data"), corner, fref, step_time)
 
     # state of the loop over the frames before the step
-    before = (t > step_time - STEP_BEFORE * period) & (t < step_time)
-    state = {"vctrl": float(np.mean(data["v(xdut.vctrl)"][before])),
+    state = {"vctrl": vctrl,
              "trim": measure.word_from_vcd(signals, BITS["trim"], step_time),
              "lock": measure.level_at(signals["lock_d"], step_time)}
     say(f"reference phase step of {STEP_PHASE * 1e12:.0f} ps (later) at {step_time * 1e6:.3f} us, lock {state['lock']},"

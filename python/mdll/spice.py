@@ -308,7 +308,6 @@ def run(deck, folder, params=None, timeout=None, log_name=None):
             for path in stored.iterdir():
                 if path.name != "finished":
                     shutil.copyfile(path, folder / path.name)
-            shutil.copyfile(stored / log.name, log)
             return log.read_text(errors="replace")
         text = _ngspice(target, folder, log, timeout)
 
