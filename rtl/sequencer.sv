@@ -87,6 +87,8 @@ module sequencer #(
   logic       capture;
   logic       was_early;
   logic       was_late;
+  logic       older_early;
+  logic       older_late;
   logic       crossed;
 
   logic       short_count;
@@ -96,7 +98,7 @@ module sequencer #(
   logic       count_near;
 
   assign frame_clean = !early && !late_first;
-  assign crossed     = (early && was_late) || (late_first && was_early);
+  assign crossed     = (early && was_early && older_late) || (late_first && was_late && older_early);
   assign settled     = frames >= hold_last && clean == CLEAN_BITS'(CLEAN_FRAMES);
 
   assign hold_last = short_mode ? FRAME_BITS'(HOLD_FRAMES_SHORT - 1)
@@ -146,6 +148,8 @@ module sequencer #(
       capture           <= 1'b0;
       was_early         <= 1'b0;
       was_late          <= 1'b0;
+      older_early       <= 1'b0;
+      older_late        <= 1'b0;
     end else begin
       load            <= 1'b0;
       counter_restart <= 1'b0;
@@ -258,18 +262,23 @@ module sequencer #(
           // The step ends after a run of frames with neither flag, once the
           // hold is over, and gives up with the pump held at its limit. After
           // a holdover the pump waits until injection alone has caught the
-          // reference (a frame with neither flag), because early frames at an
-          // arbitrary phase would pump the held rate far past its value. On
-          // the held rate the reference cannot step over the window, so a
-          // switch between early and late with no clean frame between shows a
-          // rate error, and the pump starts at once.
+          // reference (two frames in a row with neither flag), because early
+          // frames at an arbitrary phase would pump the held rate far past its
+          // value. On the held rate the reference cannot step over the window,
+          // so a switch between early and late with no clean frame between,
+          // held for two frames, shows a rate error, and the pump starts at
+          // once. Each of these takes two frames because a reference that
+          // falls inside the window just after an injection at the opening
+          // reads as an early or clean frame and the next window passes late.
           ACQUIRE: begin
             frames      <= frames + 1'b1;
             locked_once <= 1'b0;
             if (capture) begin
-              was_early <= early;
-              was_late  <= late_first;
-              if ((frame_clean && frames >= FRAME_BITS'(CAPTURE_START))
+              was_early   <= early;
+              was_late    <= late_first;
+              older_early <= was_early;
+              older_late  <= was_late;
+              if ((frame_clean && !was_early && !was_late && frames >= FRAME_BITS'(CAPTURE_START))
                   || (crossed && frames > FRAME_BITS'(CAPTURE_START))
                   || frames == FRAME_BITS'(CAPTURE_LIMIT - 1)) begin
                 capture <= 1'b0;

@@ -370,6 +370,44 @@ module tb_holdover;
       check($sformatf("lock %0d edges later", ref_edges - mark), lock);
     end
 
+    // A return that injects in every other window
+    // A reference that falls inside the window just after an injection at
+    // the opening reads as an early or a clean frame, and the next window
+    // passes late.
+    for (int injected_early = 0; injected_early <= 1; injected_early++) begin
+      string injected;
+      injected = injected_early ? "early" : "neither flag";
+      $display("reference that injects in every other window after the return, read as %s", injected);
+      preset_lock(RUN, locked);
+      stop_reference(1'b1);
+      flag_delay(20, periods);
+      ref_running = 1'b1;
+      mark = ref_edges;
+      while (step != STEP_ACQUIRE && ref_edges - mark < 400)
+        frames(1);
+      mark = ref_edges;
+      quiet = 1'b1;
+      repeat (40) begin
+        late = !late;
+        early = 1'(injected_early) && !late;
+        frames(1);
+        quiet &= inj_en && !pump_on && step == STEP_ACQUIRE;
+      end
+      check($sformatf("pump held over %0d frames that alternate between late and %s", ref_edges - mark,
+                      injected), quiet);
+      late = 1'b0;
+      early = 1'b0;
+      mark = ref_edges;
+      while (!pump_on && ref_edges - mark < 20)
+        frames(1);
+      check($sformatf("pump on %0d frames after two frames in a row with neither flag", ref_edges - mark),
+            pump_on && ref_edges - mark >= 2 && ref_edges - mark <= 4);
+      mark = ref_edges;
+      while (!lock && ref_edges - mark < 1200)
+        frames(1);
+      check($sformatf("lock %0d edges later", ref_edges - mark), lock);
+    end
+
     // Loss during the trim, before lock
     $display("reference stops during the trim");
     rst_n = 1'b0;
