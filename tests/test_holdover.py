@@ -1,11 +1,13 @@
 """Holdover measurement tests"""
 
+import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
 
-from mdll.holdover import frame_period, injected_outputs, period_errors, runt_pulses, worst_period_error
+from mdll.holdover import (frame_period, frame_worst, free_period, initial_solution, injected_outputs, period_errors,
+                           read_state, runt_pulses, state_commands, worst_period_error)
 from mdll.measure import MeasurementError, crossings, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -155,6 +157,105 @@ class Records(unittest.TestCase):
         for name in ("holdover_garbled.data", "holdover_truncated.data", "holdover_absent.data"):
             with self.assertRaises(MeasurementError):
                 read_wrdata(CASES / name)
+
+
+class Frames(unittest.TestCase):
+    def test_worst_of_each_frame(self):
+        print("frame worst: the signed error of largest size in each period-long slot")
+        times = np.array([1.2, 1.8, 2.1, 2.6, 3.5]) * NS
+        errors = np.array([0.02, -0.05, 0.08, -0.03, 0.01])
+        np.testing.assert_allclose(frame_worst(times, errors, 1 * NS, 4 * NS, 1 * NS), [-0.05, 0.08, 0.01])
+
+    def test_worst_in_both_orders(self):
+        print("frame worst: a long and a short period in one slot, in both orders")
+        for errors, expected in (([0.06, -0.09], -0.09), ([-0.09, 0.06], -0.09), ([0.09, -0.06], 0.09),
+                                 ([-0.06, 0.09], 0.09)):
+            found = frame_worst(np.array([1.3, 1.6]) * NS, np.array(errors), 1 * NS, 2 * NS, 1 * NS)
+            self.assertAlmostEqual(found[0], expected)
+
+    def test_empty_slot(self):
+        print("frame worst: a slot without a period gives nan")
+        found = frame_worst(np.array([1.5, 3.5]) * NS, np.array([0.01, 0.02]), 1 * NS, 4 * NS, 1 * NS)
+        self.assertTrue(np.isnan(found[1]))
+        self.assertAlmostEqual(found[2], 0.02)
+
+    def test_garbled_errors_fail(self):
+        print("frame worst: errors that do not match the times fail")
+        with self.assertRaises(MeasurementError):
+            frame_worst(np.array([1.5, 2.5]) * NS, np.array([0.01]), 1 * NS, 3 * NS, 1 * NS)
+        with self.assertRaises(MeasurementError):
+            frame_worst(np.array([1.5, 2.5]) * NS, np.array([0.01, np.nan]), 1 * NS, 3 * NS, 1 * NS)
+
+    def test_free_period(self):
+        print("free period: mean of the periods inside the window")
+        edges = clock([1.5 * NS] * 3 + [1.6 * NS] * 4)
+        self.assertAlmostEqual(free_period(edges, edges[3], edges[-1]), 1.6 * NS, delta=1e-6 * PS)
+        with self.assertRaises(MeasurementError):
+            free_period(edges, edges[6], edges[-1])
+
+
+SOLUTION = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdda                                       1.8
+xdut.vctrl                            0.615262
+xdut.xring.n1                          1.53401
+trim0_a                                      0
+vdda#branch                       -0.000391252
+
+Source  Current
+"""
+
+
+class Solution(unittest.TestCase):
+    def test_node_voltages(self):
+        print("initial solution: node voltages without branch currents or excluded nodes")
+        found = initial_solution(SOLUTION, ("vdda", "*_a"))
+        self.assertEqual(found, {"xdut.vctrl": 0.615262, "xdut.xring.n1": 1.53401})
+
+    def test_missing_or_garbled_fails(self):
+        print("initial solution: a log without one, or with a line that cannot be read, fails")
+        with self.assertRaises(MeasurementError):
+            initial_solution("Circuit: holdover\n")
+        with self.assertRaises(MeasurementError):
+            initial_solution(SOLUTION.replace("0.615262", "0.61x"))
+
+
+class State(unittest.TestCase):
+    NODES = ["xdut.vctrl", "xdut.xring.n1"]
+
+    def test_commands(self):
+        print("state: one save line and a print of every node's last value")
+        saved, commands = state_commands(self.NODES, "state.txt")
+        self.assertEqual(saved, ".save v(xdut.vctrl) v(xdut.xring.n1)\n")
+        self.assertIn("let state_1 = v(xdut.xring.n1)[state_last]", commands)
+        self.assertIn("print state_0 state_1 >> state.txt", commands)
+        self.assertEqual(state_commands([], "state.txt"), ("", ""))
+
+    def test_read_back(self):
+        print("state: values read back by node, at the run's end")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "state.txt"
+            path.write_text("state_time = 8.400000e-08\nstate_0 = 6.152620e-01\nstate_1 = 1.534010e+00\n")
+            self.assertEqual(read_state(path, self.NODES, 84e-9), {"xdut.vctrl": 0.615262, "xdut.xring.n1": 1.53401})
+
+    def test_wrong_time_or_missing_node_fails(self):
+        print("state: a record at another time, a missing node or a garbled line fails")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "state.txt"
+            path.write_text("state_time = 8.400000e-08\nstate_0 = 6.152620e-01\nstate_1 = 1.534010e+00\n")
+            with self.assertRaises(MeasurementError):
+                read_state(path, self.NODES, 85e-9)
+            path.write_text("state_time = 8.400000e-08\nstate_0 = 6.152620e-01\n")
+            with self.assertRaises(MeasurementError):
+                read_state(path, self.NODES, 84e-9)
+            path.write_text("state_time = 8.400000e-08\nstate_0 = 6.152620e-01\nstate_1 = nan\n")
+            with self.assertRaises(MeasurementError):
+                read_state(path, self.NODES, 84e-9)
+            with self.assertRaises(MeasurementError):
+                read_state(Path(folder) / "absent.txt", self.NODES, 84e-9)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@
 .include stdcells.spice
 .include top.spice
 
-.param tstop=200n tstep=20p vpre=0.8
+.param tstop=200n tstep=20p
 .param cosim_lib="../../cosim/mdll_logic.so"
 .include params.spice
 
@@ -29,25 +29,24 @@ cload clk_out 0 200f
 * logic, co-simulated, with its bench prelude and output cells
 .include logic.spice
 
-* start point: the bias and pump forced to their own operating point and the ring held off
-* balance while ngspice finds the whole circuit's, then released
+* Initial conditions of the start, written by the bench: the locked operating point of the bias,
+* the ring's control stage and the pump with the ring held off balance, or the state at the end of
+* an earlier run. They hold only while ngspice finds the operating point; nothing holds vctrl after it.
 .include start.spice
-.ic v(xdut.vctrl)={vpre}
 
-* preset control voltage, held by the bench until injection starts
-vpreset preset 0 {vpre}
-bpreset hold 0 v={vdd}-v(inj_en)
-spreset xdut.vctrl preset hold 0 preset_switch
-.model preset_switch sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
+.save v(clk_out) v(ref_in) v(xdut.vctrl) v(early) v(late_first) v(inj_en) v(pump_on) v(xdut.fb)
++ v(xdut.xring.win) v(xdut.xring.rs)
+.include save.spice
 
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
 set num_threads=1
 run
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata holdover.data v(clk_out) v(ref_in) v(xdut.vctrl) v(early) v(late_first) v(inj_en) v(pump_on) v(xdut.fb) v(xdut.xring.win)
+wrdata holdover.data v(clk_out) v(ref_in) v(xdut.vctrl) v(early) v(late_first) v(inj_en) v(pump_on) v(xdut.fb) v(xdut.xring.win) v(xdut.xring.rs)
 .include record.spice
 .endc
 

@@ -1,5 +1,8 @@
 """Holdover measurements"""
 
+import fnmatch
+from pathlib import Path
+
 import numpy as np
 
 from mdll.measure import MeasurementError, crossings
@@ -139,3 +142,103 @@ def injected_outputs(out_edges, fb_rises, openings):
     if np.any(np.diff(indices) <= 0):
         raise MeasurementError("two windows map to one output edge")
     return np.array(indices)
+
+
+def frame_worst(times, errors, start, stop, period):
+    """Signed error of largest magnitude in each slot of one period from start to stop; nan where a slot is empty."""
+    times = _edges(times)
+    errors = np.asarray(errors, dtype=float)
+    if errors.shape != times.shape or not np.all(np.isfinite(errors)):
+        raise MeasurementError("errors must be finite and match the times")
+    if not period > 0 or not start < stop:
+        raise MeasurementError(f"slots of {period} s from {start} to {stop} s are empty")
+    worst = []
+    for index in range(int(np.ceil((stop - start) / period))):
+        inside = (times > start + index * period) & (times <= start + (index + 1) * period)
+        worst.append(float(errors[inside][np.argmax(np.abs(errors[inside]))]) if np.any(inside) else float("nan"))
+    return np.array(worst)
+
+
+def free_period(edges, start, stop):
+    """Mean period of the edges from start to stop, which must hold at least two periods."""
+    edges = _edges(edges)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"only {inside.size} edges between {start:.4e} and {stop:.4e} s")
+    return float((inside[-1] - inside[0]) / (inside.size - 1))
+
+
+def initial_solution(text, excluded=()):
+    """Node voltages of the operating point that an ngspice transient prints at its start.
+
+    Branch currents and nodes that match one of the excluded patterns (fnmatch) are left out.
+    """
+    lines = text.splitlines()
+    try:
+        start = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise MeasurementError("the log holds no initial transient solution") from None
+    values = {}
+    for line in lines[start + 1:]:
+        parts = line.split()
+        if not parts or set(parts[0]) <= {"-"} or parts[0] == "Node":
+            if values and not parts:
+                break
+            continue
+        if len(parts) != 2:
+            raise MeasurementError(f"a line of the initial solution cannot be read: {line!r}")
+        name, value = parts
+        try:
+            number = float(value)
+        except ValueError:
+            raise MeasurementError(f"a line of the initial solution cannot be read: {line!r}") from None
+        if not np.isfinite(number):
+            raise MeasurementError(f"node {name} has no finite voltage")
+        if "#" in name or any(fnmatch.fnmatchcase(name, pattern) for pattern in excluded):
+            continue
+        values[name] = number
+    if not values:
+        raise MeasurementError("the initial transient solution lists no node")
+    return values
+
+
+def state_commands(nodes, path):
+    """A .save line for the state nodes, and ngspice commands that print their last values to path."""
+    nodes = list(nodes)
+    if not nodes:
+        return "", ""
+    saved = [f"v({node})" for node in nodes]
+    lines = [".save " + " ".join(saved[index:index + 8]) for index in range(0, len(saved), 8)]
+    commands = ["let state_last = length(time) - 1", "let state_time = time[state_last]"]
+    commands += [f"let state_{index} = v({node})[state_last]" for index, node in enumerate(nodes)]
+    commands.append(f"print state_time > {path}")
+    names = [f"state_{index}" for index in range(len(nodes))]
+    commands += [f"print {' '.join(names[index:index + 16])} >> {path}" for index in range(0, len(names), 16)]
+    return "\n".join(lines) + "\n", "\n".join(commands) + "\n"
+
+
+def read_state(path, nodes, stop, tolerance=1e-12):
+    """Node voltages that state_commands printed, as node: volts; the record must end at stop."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            if not equals:
+                raise ValueError
+            number = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path} holds a line that cannot be read: {line!r}") from None
+        if not np.isfinite(number):
+            raise MeasurementError(f"{path} holds a value that is not finite: {line!r}")
+        values[name.strip()] = number
+    if "state_time" not in values or abs(values["state_time"] - stop) > tolerance:
+        raise MeasurementError(f"{path} does not hold the state at {stop:.6e} s")
+    missing = [node for index, node in enumerate(nodes) if f"state_{index}" not in values]
+    if missing:
+        raise MeasurementError(f"{path} holds no value for {len(missing)} nodes, {missing[0]} first")
+    return {node: values[f"state_{index}"] for index, node in enumerate(nodes)}
