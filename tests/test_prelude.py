@@ -89,7 +89,8 @@ class OnTheLogic(unittest.TestCase):
     def test_capture_at_switch(self):
         print("prelude on the logic: the capture after a holdover, pump held and codes kept, codes 1, 16 and 30")
         for code in (1, 16, 30):
-            signals, switch = run_prelude(self.folder / f"return{code}", 4, code, prelude.QUICK_RETURN_CYCLES, prelude.LOSS)
+            signals, switch = run_prelude(self.folder / f"return{code}", 4, code, prelude.QUICK_RETURN_CYCLES,
+                                          prelude.LOSS)
             self.assertEqual(measure.word_from_vcd(signals, STEP_BITS, switch), 3)
             self.assertEqual((measure.level_at(signals["inj_en_d"], switch),
                               measure.level_at(signals["pump_on_d"], switch)), (1, 0))
