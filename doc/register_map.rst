@@ -81,9 +81,11 @@ sequencer, now in holdover, measures one 128-cycle count with injection still of
 32 +/- 1 rejoins acquisition with the kept band and trim, and any other count starts a new band
 search. Acquisition then turns injection on with the pump held, and the injected edges move the
 ring towards the reference by the window lead or the timeout a frame. The pump comes on after
-the first frame with neither flag (no sooner than the fourth frame), or when the flags switch
-between early and late with no clean frame between, which only a rate error can cause, or after
-512 frames. Acquisition goes on from there as at start-up. After a loss during tracking the trim
+two frames in a row with neither flag (no sooner than the fourth frame), or when the flags switch
+between early and late with no clean frame between and hold for two frames, which only a rate
+error can cause, or after 512 frames. A single frame does not end the wait, because a reference
+that falls inside the window just after an injection at the opening reads as a clean or early
+frame and the next window passes late. Acquisition goes on from there as at start-up. After a loss during tracking the trim
 then tracks from the kept code. After a loss during the trim the search starts over once
 acquisition ends. Lock stays low until the loop locks again. The detector is disarmed when the
 sequencer leaves holdover, and a reference lost during the band search or acquisition is not

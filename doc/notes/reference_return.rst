@@ -86,9 +86,12 @@ or 2% faster or slower than it left locks again in all 12 runs at 75, 85 and 95 
 typical fit, and in every run with the slow fit at 75 and 95 MHz and the fast fit at 95 MHz.
 With the logic as it was, two of the 12 typical runs reached the acquisition limit.
 
-On transistors the holdover bench at typical with the changed logic co-simulated gives a worst
-period error of 9.03% and no runt, as before, because its worst period comes from a reference
-that rises halfway through a frame.
+On transistors the holdover bench at typical with the changed logic co-simulated gave a worst
+period error of 9.03% and no runt, as before, because its worst period came from a reference
+that rises halfway through a frame. The bench then forced vctrl through a preset switch while
+injection was off and followed the return for two frames only. The bench that replaced it
+follows the return through the capture, where a single clean frame turned out to be no evidence
+of capture (design note "Capture after a holdover ended half a period away").
 
 The new case file brings in a known acquisition miss. Three cold starts (75 MHz with the ring
 3.3 ns later, 80 MHz with 10 ns, 85 MHz with 6.7 ns) reach the 400-frame acquisition limit, as
