@@ -332,26 +332,8 @@ def settle(start, first):
 
 def settled_frames(data, vdd, fref, rises):
     """Each whole frame that ends at the injected edge of one of the rises: period, residual and flags."""
-    period = 1 / fref
-    ring = period / bench.TARGET_RATIO
-    t = data["time"]
-    out = measure.crossings(t, data["v(clk_out)"], vdd / 2)
-    fb = measure.crossings(t, data["v(xdut.fb)"], vdd / 2)
-    windows = measure.crossings(t, data["v(xdut.xring.win)"], vdd / 2)
-    openings = [measure.first_between(windows, rise - ring, rise + ring) for rise in rises]
-    kept = [(rise, opening) for rise, opening in zip(rises, openings) if opening < t[-1] - 2.5 * ring]
-    if len(kept) < 2:
-        raise BenchError("fewer than two windows near the reference rises")
-    inject = holdover.injected_outputs(out, fb, [opening for _, opening in kept])
-    lengths = np.diff(out)
-    frames = []
-    for (rise, opening), a, b in zip(kept[1:], inject[:-1], inject[1:]):
-        closing = opening + 3 * ring / 4
-        frames.append({"period": holdover.frame_period(out, a, b),
-                       "residual": float(lengths[b - 1] - np.mean(lengths[a:b - 1])) if b - a == 8 else float("nan"),
-                       "early": int(np.interp(closing + ring, t, data["v(early)"]) > vdd / 2),
-                       "late_first": int(np.interp(closing + ring, t, data["v(late_first)"]) > vdd / 2)})
-    return frames
+    return holdover.injected_frames(data["time"], data["v(clk_out)"], data["v(xdut.fb)"], data["v(xdut.xring.win)"],
+                                    data["v(early)"], data["v(late_first)"], vdd, 1 / fref, rises)
 
 
 def stop_case(start, case, first):

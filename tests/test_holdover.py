@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from mdll.holdover import (frame_period, frame_worst, free_period, initial_solution, injected_outputs, period_errors,
-                           read_state, runt_pulses, state_commands, worst_period_error)
+from mdll.holdover import (frame_period, frame_worst, free_period, initial_solution, injected_frames, injected_outputs,
+                           period_errors, read_state, runt_pulses, state_commands, worst_period_error)
 from mdll.measure import MeasurementError, crossings, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -256,6 +256,54 @@ class State(unittest.TestCase):
                 read_state(path, self.NODES, 84e-9)
             with self.assertRaises(MeasurementError):
                 read_state(Path(folder) / "absent.txt", self.NODES, 84e-9)
+
+
+def square(time, rises, width, edge=20 * PS, vdd=1.8):
+    """A wave that rises at each time and falls width later, with linear edges."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / edge + 0.5, 0, 1)
+        down = np.clip((time - rise - width) / edge + 0.5, 0, 1)
+        value += vdd * (up - down)
+    return value
+
+
+class InjectedFrames(unittest.TestCase):
+    def record(self, late_frame=None):
+        """Three frames of 8 ns: seven 1 ns periods and a 0.95 ns one that ends at the injected edge."""
+        lengths = ([1.0] * 7 + [0.95]) * 3
+        fb = 1 * NS + np.concatenate(([0.0], np.cumsum(lengths))) * NS
+        openings = fb[7::8][:3] - 0.2 * NS
+        time = np.arange(0, fb[-1] + 2 * NS, 2 * PS)
+        late = np.zeros_like(time)
+        if late_frame is not None:
+            late = square(time, [openings[late_frame] + 0.5 * NS], 2 * NS)
+        return (time, square(time, fb + 0.3 * NS, 0.5 * NS), square(time, fb, 0.5 * NS),
+                square(time, openings, 0.6 * NS), np.zeros_like(time), late, openings)
+
+    def test_known_frames(self):
+        print("injected frames: 0.99375 ns a period and the injected period 50 ps short")
+        time, out, fb, window, early, late, openings = self.record()
+        frames = injected_frames(time, out, fb, window, early, late, 1.8, 8 * NS, openings + 0.1 * NS)
+        self.assertEqual(len(frames), 2)
+        for frame in frames:
+            self.assertAlmostEqual(frame["period"], 0.99375 * NS, delta=0.05 * PS)
+            self.assertAlmostEqual(frame["residual"], -50 * PS, delta=0.5 * PS)
+            self.assertEqual((frame["early"], frame["late_first"]), (0, 0))
+
+    def test_flag_in_its_frame(self):
+        print("injected frames: a late_first flag is read in the frame of its window")
+        time, out, fb, window, early, late, openings = self.record(late_frame=2)
+        frames = injected_frames(time, out, fb, window, early, late, 1.8, 8 * NS, openings)
+        self.assertEqual([frame["late_first"] for frame in frames], [0, 1])
+
+    def test_too_few_windows_fail(self):
+        print("injected frames: rises with fewer than two windows near them fail")
+        time, out, fb, window, early, late, openings = self.record()
+        with self.assertRaises(MeasurementError):
+            injected_frames(time, out, fb, window, early, late, 1.8, 8 * NS, openings[:1])
+        with self.assertRaises(MeasurementError):
+            injected_frames(time, out, fb, window, early, late, 1.8, 8 * NS, openings + 3 * NS)
 
 
 if __name__ == "__main__":

@@ -242,3 +242,36 @@ def read_state(path, nodes, stop, tolerance=1e-12):
     if missing:
         raise MeasurementError(f"{path} holds no value for {len(missing)} nodes, {missing[0]} first")
     return {node: values[f"state_{index}"] for index, node in enumerate(nodes)}
+
+
+def injected_frames(time, out, fb, window, early, late_first, vdd, period, rises):
+    """Each whole frame that ends at the injected edge of one of the reference rises.
+
+    time and the four waves are the record; out, fb and window are read at half swing, and the
+    flags a ring period and three quarters after each opening. Returns one dict a frame with its
+    mean output period, its injected period less the mean of the other seven (nan unless the
+    frame holds exactly eight periods) and its flags.
+    """
+    time = np.asarray(time, dtype=float)
+    ring = period / 8
+    out_edges = crossings(time, out, vdd / 2)
+    fb_edges = crossings(time, fb, vdd / 2)
+    openings = crossings(time, window, vdd / 2)
+    near = []
+    for rise in rises:
+        inside = openings[(openings >= rise - ring) & (openings < rise + ring)]
+        if inside.size and inside[0] < time[-1] - 2.5 * ring:
+            near.append(float(inside[0]))
+    if len(near) < 2:
+        raise MeasurementError("fewer than two windows near the reference rises")
+    inject = injected_outputs(out_edges, fb_edges, near)
+    lengths = np.diff(out_edges)
+    frames = []
+    for opening, first, last in zip(near[1:], inject[:-1], inject[1:]):
+        after = opening + 1.75 * ring
+        frames.append({"period": frame_period(out_edges, first, last),
+                       "residual": float(lengths[last - 1] - np.mean(lengths[first:last - 1]))
+                       if last - first == 8 else float("nan"),
+                       "early": int(np.interp(after, time, early) > vdd / 2),
+                       "late_first": int(np.interp(after, time, late_first) > vdd / 2)})
+    return frames
