@@ -1,11 +1,14 @@
 """Logic prelude: the co-simulated logic carried to lock before the macro takes over"""
 
+import math
+from pathlib import Path
+
 import numpy as np
 
-from mdll import registers
+from mdll import measure, registers, spice
 
 
-class PreludeError(RuntimeError):
+class PreludeError(measure.MeasurementError):
     pass
 
 
@@ -22,6 +25,12 @@ RESET_RELEASE = 150e-12
 BURST = (200e-12, 250e-12, 300e-12)
 REGISTER_PERIOD = 1e-9
 REGISTER_START = 1e-9
+LOGIC_DELAY = 100e-12
+# fast cycles that a run of the logic alone looks through for a cut; the full trim counts
+# reach lock after about 350
+LOGIC_CYCLES = 512
+LOGIC_DECK = spice.ROOT / "benches" / "decks" / "prelude_logic.sp"
+BIAS_DECK = spice.ROOT / "benches" / "decks" / "holdover_bias.sp"
 
 # macro pins that feed the logic once the prelude is over
 MACRO_INPUTS = {"ref_clk": "ref_in", "div32": "div32", "div8": "div8", "bb": "bb", "early": "early",
@@ -31,26 +40,28 @@ ANALOG_OUTPUTS = ("band", "trim", "inj_en", "pump_on", "clamp", "bias_en")
 TRIM_BITS = [f"trim{bit}_d" for bit in range(4, -1, -1)]
 
 
-def switch_time(fref, first):
+def switch_time(fref, first, cycles=PRELUDE_CYCLES, fast=FAST_PERIOD):
     """First mid-low point of the reference after the prelude, where the logic changes inputs."""
     period = 1 / fref
-    done = FAST_START + PRELUDE_CYCLES * FAST_PERIOD
+    done = FAST_START + cycles * fast
     k = int(np.ceil((done - first - 0.75 * period) / period))
     return first + (max(k, 0) + 0.75) * period
 
 
-def prelude_text(fref, first):
-    """d_source text of reset, the fast clock, its dividers and the input select."""
-    events = [(0.0, "rst_n", 0), (RESET_RELEASE, "rst_n", 1), (switch_time(fref, first), "sel", 1)]
+def prelude_text(fref, first, cycles=PRELUDE_CYCLES, fast=FAST_PERIOD):
+    """d_source text of reset, the fast clock of the given period, its dividers and the input select."""
+    if not fast > LOGIC_DELAY:
+        raise PreludeError(f"a fast clock of {fast * 1e12:.0f} ps would meet the logic's own outputs")
+    events = [(0.0, "rst_n", 0), (RESET_RELEASE, "rst_n", 1), (switch_time(fref, first, cycles, fast), "sel", 1)]
     for rise in BURST:
         events += [(rise, "ref_pre", 1), (rise + 25e-12, "ref_pre", 0)]
-    for cycle in range(PRELUDE_CYCLES):
-        rise = FAST_START + cycle * FAST_PERIOD
-        events += [(rise, "ref_pre", 1), (rise + FAST_PERIOD / 2, "ref_pre", 0)]
-        shifted = rise + FAST_PERIOD / 4
-        events += [(shifted, "div8_pre", 1), (shifted + FAST_PERIOD / 2, "div8_pre", 0)]
+    for cycle in range(cycles):
+        rise = FAST_START + cycle * fast
+        events += [(rise, "ref_pre", 1), (rise + fast / 2, "ref_pre", 0)]
+        shifted = rise + fast / 4
+        events += [(shifted, "div8_pre", 1), (shifted + fast / 2, "div8_pre", 0)]
         if cycle % 4 == 0:
-            events += [(shifted, "div32_pre", 1), (shifted + 2 * FAST_PERIOD, "div32_pre", 0)]
+            events += [(shifted, "div32_pre", 1), (shifted + 2 * fast, "div32_pre", 0)]
     # merge events on a femtosecond grid, because d_source refuses two lines at one time
     names = ("rst_n", "ref_pre", "div32_pre", "div8_pre", "sel")
     state = dict.fromkeys(names, 0)
@@ -65,15 +76,19 @@ def prelude_text(fref, first):
     return "\n".join(lines) + "\n"
 
 
-def logic_text(code):
-    """Bridges, input select, co-simulated logic and output cells, from the logic's port list."""
+def logic_text(code, macro=True):
+    """Bridges, input select, co-simulated logic and output cells, from the logic's port list.
+
+    With macro false the macro's pins are held low and the logic drives no cells, for a run of
+    the logic alone.
+    """
     inputs = registers.bit_names(registers.INPUTS, "_in")
     outputs = registers.bit_names(registers.OUTPUTS, "_d")
     register_port = registers.bit_names(registers.REGISTER_PORT, "_in")
     known = set(MACRO_INPUTS) | {"rst_n"} | {name for name, _ in registers.REGISTER_PORT}
     unknown = [name for name, _ in registers.INPUTS if name not in known]
     if unknown:
-        raise PreludeError(f"the logic has inputs that the holdover bench does not drive: {', '.join(unknown)}")
+        raise PreludeError(f"the logic has inputs that the prelude does not drive: {', '.join(unknown)}")
     used = [name for name, _ in registers.INPUTS if name in MACRO_INPUTS]
 
     lines = ["* prelude, reset and register port",
@@ -82,15 +97,18 @@ def logic_text(code):
              "aregisters [" + " ".join(register_port) + "] register_writes",
              '.model register_writes d_source(input_file="registers.txt")',
              "",
-             "* macro pins into the logic",
-             f"abridge_in [{' '.join(MACRO_INPUTS[name] for name in used)}]"
-             f" [{' '.join(name + '_real' for name in used)}] logic_in",
-             ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-             ".model gate d_and(rise_delay=1p fall_delay=1p)",
+             "* macro pins into the logic"]
+    if macro:
+        lines += [f"abridge_in [{' '.join(MACRO_INPUTS[name] for name in used)}]"
+                  f" [{' '.join(name + '_real' for name in used)}] logic_in",
+                  ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"]
+    else:
+        lines += [f"alow_{name} {name}_real low" for name in used] + [".model low d_pulldown"]
+    lines += [".model gate d_and(rise_delay=1p fall_delay=1p)",
              ".model pick d_or(rise_delay=1p fall_delay=1p)",
              "",
-             "* The prelude's sampler reads 1 at the code above the preset and 0 elsewhere, so the",
-             "* tracker dithers across those two codes and counts its reversals as in lock.",
+             f"* The prelude's sampler reads 1 at code {code + 1} and 0 elsewhere, so the tracker",
+             f"* dithers across codes {code} and {code + 1} and counts its reversals as in lock.",
              "atrim_match [" + " ".join(bit if (code + 1) >> (4 - index) & 1 else "~" + bit
                                         for index, bit in enumerate(TRIM_BITS)) + "] bb_match gate",
              "abb_pre [bb_match ~sel] bb_pre gate"]
@@ -108,14 +126,161 @@ def logic_text(code):
               "* logic",
               "alogic [" + " ".join(inputs) + "]",
               "+ [" + " ".join(outputs) + "] logic_model",
-              ".model logic_model d_cosim simulation=cosim_lib delay=100p",
+              f".model logic_model d_cosim simulation=cosim_lib delay={LOGIC_DELAY * 1e12:g}p",
               ""]
     driven = registers.bit_names([port for port in registers.OUTPUTS if port[0] in ANALOG_OUTPUTS])
     if len(driven) != 12:
         raise PreludeError(f"the logic drives {len(driven)} macro bits, 12 expected")
+    if not macro:
+        return "\n".join(lines) + "\n", outputs
     lines += ["* output cells of the logic",
               "abridge_out [" + " ".join(f"{bit}_d" for bit in driven) + "]",
               "+ [" + " ".join(f"{bit}_a" for bit in driven) + "] logic_out",
               ".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p"]
     lines += [f"xo_{bit} {bit}_a 0 0 vddl vddl {bit} sky130_fd_sc_hd__buf_2" for bit in driven]
     return "\n".join(lines) + "\n", outputs
+
+
+def word_changes(signals, names):
+    """Times at which a word of VCD signals changes, with the new word, the first value included."""
+    missing = [name for name in names if name not in signals]
+    if missing:
+        raise PreludeError(f"the record holds no {', '.join(missing)}")
+    times = sorted({float(moment) for name in names for moment in signals[name][0]})
+    changes = []
+    for moment in times:
+        word = measure.word_from_vcd(signals, names, moment)
+        if not changes or word != changes[-1][1]:
+            changes.append((moment, word))
+    return changes
+
+
+def logic_alone(folder, fref, band, code, cycles, short=True, preset=None, fast=FAST_PERIOD):
+    """The logic through a prelude of the given fast cycles with the macro's pins low; its status.
+
+    preset is the MANUAL trim code that the tracker starts from, code by default.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
+    if not library.exists():
+        raise PreludeError(f"{library} is missing; run make cosim")
+    (folder / "prelude.txt").write_text(prelude_text(fref, 0.0, cycles, fast))
+    registers.write_source(folder / "registers.txt",
+                           registers.preset_writes(band, code if preset is None else preset, short),
+                           REGISTER_PERIOD, REGISTER_START)
+    text, outputs = logic_text(code, macro=False)
+    (folder / "logic.spice").write_text(text)
+    (folder / "record.spice").write_text("eprvcd " + " ".join(outputs) + " > logic.vcd\n")
+    stop = FAST_START + (cycles + 2) * fast
+    spice.run(LOGIC_DECK, folder, {"tstop": f"{stop:.6e}", "cosim_lib": f'"{library}"'})
+    return measure.read_vcd(folder / "logic.vcd")
+
+
+def tracker_cut(signals, code, fast=FAST_PERIOD):
+    """Fast cycles that end the prelude with lock set and the tracker on code; the cut's time and
+    the votes that its block already holds.
+
+    The first such moment after a step onto code leaves the tracker a block of votes that the
+    macro's own frames nearly fill.
+    """
+    for name in ("lock_d", "lol_d"):
+        if name not in signals:
+            raise PreludeError(f"the record holds no {name}")
+    changes = word_changes(signals, TRIM_BITS)
+    locks = measure.rises(signals["lock_d"])
+    if locks.size == 0:
+        raise PreludeError("the logic never set lock in the prelude")
+
+    def cycle(moment):
+        edges = (moment - LOGIC_DELAY - FAST_START) / fast
+        if abs(edges - round(edges)) > 0.05:
+            raise PreludeError(f"the logic changed an output at {moment * 1e9:.4f} ns, off the fast clock's edges")
+        return int(round(edges))
+
+    for moment in sorted({float(locks[0])} | {when for when, _ in changes[1:] if when > locks[0]}):
+        if measure.level_at(signals["lol_d"], moment) != 0:
+            raise PreludeError(f"the logic flagged a loss of lock before {moment * 1e9:.3f} ns")
+        if measure.level_at(signals["lock_d"], moment) != 1:
+            raise PreludeError(f"lock fell before {moment * 1e9:.3f} ns")
+        step = max(when for when, _ in changes if when <= moment)
+        if measure.word_from_vcd(signals, TRIM_BITS, moment) == code and step > 0:
+            return cycle(moment) + 1, moment, cycle(moment) - cycle(step)
+    raise PreludeError(f"the tracker never stepped onto code {code} after lock")
+
+
+def prelude_cycles(folder, fref, band, code, short=True, preset=None, fast=FAST_PERIOD):
+    """Fast cycles of a prelude that hands the macro a locked tracker at code, its cut and its votes."""
+    signals = logic_alone(folder, fref, band, code, LOGIC_CYCLES, short, preset, fast)
+    return tracker_cut(signals, code, fast)
+
+
+def first_own_edge(data, vdd):
+    """Injection's turn-on, and the opening and fb rise of the first window after it, from a run without reference."""
+    t = data["time"]
+    on = measure.crossings(t, data["v(inj_en)"], vdd / 2)
+    if on.size != 1:
+        raise PreludeError(f"injection came on {on.size} times in the run without reference")
+    windows = [pair for pair in measure.whole_windows(t, data["v(xdut.xring.win)"], vdd / 2) if pair[0] > on[0]]
+    if not windows:
+        raise PreludeError("no window opened after injection came on in the run without reference")
+    opening, closing = windows[0]
+    edge = measure.first_between(measure.crossings(t, data["v(xdut.fb)"], vdd / 2), opening, closing)
+    if not math.isfinite(edge):
+        raise PreludeError("the first window after injection holds no fb rise")
+    return on[0], opening, edge
+
+
+# ring nodes held off balance while ngspice finds the whole circuit's operating point
+RING_START = {"xdut.xring.n1": 0, "xdut.xring.n2": 1, "xdut.xring.n3": 0, "xdut.xring.n4": 1, "xdut.fb": 1}
+OPERATING_NODES = ("xdut.ibias", "xdut.v_low", "xdut.xring.vp", "xdut.xring.vn")
+
+
+def operating_point(text, vdd):
+    """Initial conditions from the printed operating point of the bias, ring control stage and pump.
+
+    Returns the .ic lines and the values, with the ring's nodes set off balance.
+    """
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name.startswith("xdut.") or "#" in name:
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise PreludeError(f"operating point line cannot be read: {line}") from None
+    missing = [name for name in OPERATING_NODES if name not in values]
+    if missing:
+        raise PreludeError(f"the operating point holds no value for {', '.join(missing)}")
+    values.update({name: level * vdd for name, level in RING_START.items()})
+    return "".join(f".ic v({name})={value:.6g}\n" for name, value in values.items()), values
+
+
+def operating_start(folder, band, code, vctrl, vdd):
+    """Operating point of the bias, ring control stage and pump at a band, code and vctrl, as .ic lines."""
+    spice.run(BIAS_DECK, folder, {"vpre": f"{vctrl:.4f}", "band": band, "code": code})
+    path = Path(folder) / "holdover_bias.txt"
+    if not path.exists():
+        raise PreludeError(f"{path} is missing")
+    return operating_point(path.read_text(), vdd)
+
+
+# trim codes whose zero-charge delay the benches measure for a preset code
+PRESET_CODES = (0, 8, 16, 24, 31)
+
+
+def preset_code(delays, path):
+    """Trim code whose zero-charge delay cancels the ring's path term, kept off the end codes."""
+    codes = np.array(sorted(delays))
+    if codes.size < 2:
+        raise PreludeError("the preset code needs the zero-charge delay at two codes or more")
+    values = np.array([delays[code] for code in codes], dtype=float)
+    if not (np.all(np.isfinite(values)) and math.isfinite(path)):
+        raise PreludeError("a zero-charge delay or the path term is not finite")
+    if np.any(np.diff(values) >= 0):
+        raise PreludeError("the zero-charge delay does not fall with the trim code")
+    every = np.arange(32)
+    errors = np.abs(np.interp(every, codes, values) + path)
+    return int(np.clip(every[np.argmin(errors)], 1, 30))
