@@ -89,53 +89,27 @@ def start_codes(corner, fref):
 
 def logic_at_switch(corner, fref, band, code, kind):
     """The logic's step, lock, enables and trim code where the macro takes over, from the same
-    prelude on the logic alone (benches/decks/prelude.sp), a run of about a second."""
+    prelude on the logic alone, a run of under a second."""
     locked = kind == "lock"
     cycles = prelude.QUICK_LOCK_CYCLES if locked else prelude.QUICK_RETURN_CYCLES
-    loss = None if locked else prelude.LOSS
-    folder = spice.prepare(bench.run_folder(f"holdover_{kind}_prelude"), corner)
-    (folder / "prelude.txt").write_text(prelude.prelude_text(fref, FIRST_EARLIEST, cycles, prelude.QUICK_START,
-                                                             prelude.QUICK_PERIOD, loss))
-    registers.write_source(folder / "registers.txt", registers.preset_writes(band, code),
-                           prelude.QUICK_REGISTER_PERIOD, prelude.QUICK_REGISTER_START)
-    logic, outputs = prelude.logic_text(code, prelude.held_levels(band, code, locked, locked))
-    (folder / "logic.spice").write_text(logic)
-    (folder / "record.spice").write_text("eprvcd " + " ".join(outputs) + " > prelude.vcd\n")
-    switch = prelude.switch_time(fref, FIRST_EARLIEST, cycles, prelude.QUICK_START, prelude.QUICK_PERIOD)
-    library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
-    spice.run(DECKS / "prelude.sp", folder, {"tstop": f"{switch:.6e}", "cosim_lib": f'"{library}"'})
-    signals = measure.read_vcd(folder / "prelude.vcd")
-    return {"step": measure.word_from_vcd(signals, STEP_BITS, switch),
-            "trim": measure.word_from_vcd(signals, prelude.TRIM_BITS, switch),
-            "lock": measure.level_at(signals["lock_d"], switch),
-            "inj_en": measure.level_at(signals["inj_en_d"], switch),
-            "pump_on": measure.level_at(signals["pump_on_d"], switch)}
+    signals = prelude.logic_alone(bench.run_folder(f"holdover_{kind}_prelude"), fref, band, code, cycles,
+                                  fast=prelude.QUICK_PERIOD, start=prelude.QUICK_START,
+                                  loss=None if locked else prelude.LOSS)
+    end = prelude.QUICK_START + (cycles + 2) * prelude.QUICK_PERIOD
+    return {"step": measure.word_from_vcd(signals, STEP_BITS, end),
+            "trim": measure.word_from_vcd(signals, prelude.TRIM_BITS, end),
+            "lock": measure.level_at(signals["lock_d"], end),
+            "inj_en": measure.level_at(signals["inj_en_d"], end),
+            "pump_on": measure.level_at(signals["pump_on_d"], end)}
 
 
 def operating_point(corner, band, code, vctrl):
     """Initial conditions of a locked start: bias, ring control stage and pump at one control
     voltage from their own operating point, the ring off balance and the multiplexer armed."""
     folder = spice.prepare(bench.run_folder("holdover_bias"), corner)
-    spice.run(DECKS / "holdover_bias.sp", folder, {"vpre": f"{vctrl:.5f}", "band": band, "code": code})
-    path = folder / "holdover_bias.txt"
-    if not path.exists():
-        raise BenchError(f"{path} is missing")
-    values = {}
-    for line in path.read_text().splitlines():
-        node, equals, value = line.partition("=")
-        node = node.strip()
-        if not equals or not node.startswith("xdut.") or "#" in node:
-            continue
-        try:
-            values[node] = float(value)
-        except ValueError:
-            raise BenchError(f"operating point line cannot be read: {line}") from None
-    for needed in ("xdut.ibias", "xdut.v_low", "xdut.xring.vp", "xdut.xring.vn"):
-        if needed not in values:
-            raise BenchError(f"the operating point holds no value for {needed}")
+    _, values = prelude.operating_start(folder, band, code, vctrl, corner["vdd"])
     vdd = corner["vdd"]
-    values.update({"xdut.vctrl": vctrl, "xdut.xring.n1": 0, "xdut.xring.n2": vdd, "xdut.xring.n3": 0,
-                   "xdut.xring.n4": vdd, "xdut.fb": vdd})
+    values["xdut.vctrl"] = vctrl
     # Arm the multiplexer as the locked state has it before a window, because the latches have
     # no unique operating point and ngspice otherwise finds one that skips the first window.
     values.update({"xdut.xring.arm": vdd, "xdut.xring.armn": 0, "xdut.xring.xarm.used": 0,
@@ -174,7 +148,7 @@ class Start:
         return "\n".join(lines) + "\n"
 
     def switch(self, first):
-        return prelude.switch_time(self.fref, first, self.cycles, prelude.QUICK_START, prelude.QUICK_PERIOD)
+        return prelude.switch_time(self.fref, first, self.cycles, prelude.QUICK_PERIOD, prelude.QUICK_START)
 
 
 def run_deck(start, name, reference, first, stop, logic_from=None):
@@ -187,11 +161,11 @@ def run_deck(start, name, reference, first, stop, logic_from=None):
     folder = spice.prepare(bench.run_folder(name), corner)
     (folder / "reference.spice").write_text(reference)
     (folder / "prelude.txt").write_text(prelude.prelude_text(start.fref, first if logic_from is None else logic_from,
-                                                             start.cycles, prelude.QUICK_START, prelude.QUICK_PERIOD,
+                                                             start.cycles, prelude.QUICK_PERIOD, prelude.QUICK_START,
                                                              start.loss))
     registers.write_source(folder / "registers.txt", registers.preset_writes(start.band, start.code),
-                           prelude.QUICK_REGISTER_PERIOD, prelude.QUICK_REGISTER_START)
-    logic, outputs = prelude.logic_text(start.code, start.held)
+                           prelude.REGISTER_PERIOD, prelude.REGISTER_START)
+    logic, outputs = prelude.logic_text(start.code, held=start.held)
     (folder / "logic.spice").write_text(logic)
     (folder / "start.spice").write_text(start.text())
     nodes = list(start.nodes)
