@@ -70,8 +70,12 @@ def start_codes(corner, fref):
     say(f"bias sweep and the bands at v_low: {bench.cpu_seconds() - used:.0f} s CPU")
 
     # the kept band over the control window, and the pump's zero-charge code there
+    # The time step is sized from the nominal rate scaled by the band's measured rate at v_low,
+    # because the nominal guess runs slow for band 0 at fast and would make the run twice.
     used = bench.cpu_seconds()
-    rates = bench.ring_band(corner, band, bench.VCTRL_LEVELS, bias)
+    scale = max(1.0, lows[band][0] / bench.nominal_rate(corner, band, bench.WINDOW_LEVELS[0]))
+    rates = bench.ring_plateaus(corner, f"ring_tune_b{band}", [(band, level) for level in bench.VCTRL_LEVELS],
+                                bias, (0.85, 1.1 * scale))
     vlock, gain = bench.lock_point(rates, target)
     say(f"band {band}: {' '.join(f'{rate / 1e6:.1f}' for rate in rates)} MHz at vctrl 0.5 to 1.2 V;"
         f" lock point {vlock:.4f} V, gain {gain * 1e9:.2f} ns/V over 8 periods; {bench.cpu_seconds() - used:.0f} s CPU")
