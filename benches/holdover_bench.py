@@ -215,9 +215,10 @@ def reference_text(rises, falls, vdd, high=False):
 
 def grid(first, period, stop, continued):
     """Rises from first every period up to stop and their falls half a period later; a run that
-    continues another also has the fall of the rise a period before first."""
+    continues another also has the fall of the rise a period before first, unless that fall is
+    within an edge of the start, where the run starts low instead."""
     rises = list(first + period * np.arange(int(np.floor((stop - first) / period)) + 1))
-    earlier = [first - period] if continued and first - period / 2 > 0 else []
+    earlier = [first - period] if continued and first - period / 2 > REFERENCE_EDGE else []
     return rises, [rise + period / 2 for rise in earlier + rises if rise + period / 2 < stop]
 
 
