@@ -41,9 +41,6 @@ class Prepare(unittest.TestCase):
                 spice.prepare(self.folder, {"name": "typical", "process": "tt", "vdd": 1.8, "temp": 25})
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class Crossing(unittest.TestCase):
     def corner(self, name):
@@ -95,112 +92,59 @@ class Seed(unittest.TestCase):
         self.assertIn(".param MC_MM_SWITCH=0", spice.header_text(corner))
 
 
-class Cache(unittest.TestCase):
+class Run(unittest.TestCase):
     def setUp(self):
         self.scratch = Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, self.scratch)
-        self.cell = self.scratch / "divider.spice"
-        self.cell.write_text(".subckt divider top out\nr1 top out 1k\nr2 out 0 3k\n.ends\n")
+        self.folder = self.scratch / "run"
+        self.folder.mkdir()
+        (self.folder / "cells.spice").write_text(".subckt divider top out\nr1 top out 1k\nr2 out 0 3k\n.ends\n")
         self.deck = self.scratch / "divide.sp"
         self.deck.write_text("* divider run\n.include cells.spice\n.include params.spice\nvin top 0 {vin}\n"
                              "x1 top out divider\n.control\nop\necho \"out = $&v(out)\"\n.endc\n.end\n")
-        patches = [mock.patch.object(spice, "CACHE", self.scratch / "cache"),
-                   mock.patch.dict(os.environ, {"MDLL_CACHE": "1", "SPICE_USERINIT_DIR": ""})]
-        for patch in patches:
-            patch.start()
-            self.addCleanup(patch.stop)
 
-    def folder(self, name, comment="* the cells of one bench"):
-        folder = self.scratch / name
-        folder.mkdir()
-        (folder / "cells.spice").write_text(f'{comment}\n.include "{self.cell}"\n')
-        return folder
+    def test_run_in_its_own_folder(self):
+        print("checking that a run writes its deck, parameters and log in its own folder", flush=True)
+        text = spice.run(self.deck, self.folder, {"vin": 2.0})
+        self.assertAlmostEqual(spice.printed(text, "out"), 1.5, places=6)
+        for name in ("divide.sp", "params.spice", "divide.log"):
+            self.assertTrue((self.folder / name).is_file(), name)
 
-    def run_counted(self, folder, vin):
-        calls = []
-        real = spice._ngspice
+    def test_every_run_simulates(self):
+        print("checking that a second run of the same deck simulates again", flush=True)
+        spice.run(self.deck, self.folder, {"vin": 2.0})
+        (self.folder / "cells.spice").write_text(".subckt divider top out\nr1 top out 3k\nr2 out 0 1k\n.ends\n")
+        self.assertAlmostEqual(spice.printed(spice.run(self.deck, self.folder, {"vin": 2.0}), "out"), 0.5, places=6)
 
-        def counted(*args):
-            calls.append(args)
-            return real(*args)
+    def test_run_is_timed(self):
+        print("checking that a run's own CPU and wall time are recorded", flush=True)
+        before = len(spice.LEDGER)
+        spice.run(self.deck, self.folder, {"vin": 2.0})
+        self.assertEqual(len(spice.LEDGER), before + 1)
+        entry = spice.LEDGER[-1]
+        self.assertEqual((entry["folder"], entry["deck"]), (self.folder, "divide.sp"))
+        self.assertGreater(entry["cpu"], 0)
+        self.assertLess(entry["cpu"], 30)
 
-        with mock.patch.object(spice, "_ngspice", counted):
-            text = spice.run(self.deck, folder, {"vin": vin})
-        return spice.printed(text, "out"), len(calls)
+    def test_run_over_its_time_fails(self):
+        print("checking that a run over its time is stopped and fails", flush=True)
+        endless = self.scratch / "endless.sp"
+        endless.write_text("* endless loop\n.control\nlet i = 0\nwhile i >= 0\nlet i = i + 1\nend\n.endc\n.end\n")
+        with self.assertRaises(spice.SimulationError):
+            spice.run(endless, self.folder, timeout=1)
 
-    def test_same_run_is_shared(self):
-        print("checking that a second bench takes the same run from the cache", flush=True)
-        first = self.run_counted(self.folder("a"), 2.0)
-        second = self.run_counted(self.folder("b", "* the cells of another bench"), 2.0)
-        self.assertEqual(first, (1.5, 1))
-        self.assertEqual(second, (1.5, 0))
-        self.assertTrue((self.scratch / "b" / "divide.log").is_file())
+    def test_failed_run_raises(self):
+        print("checking that a run with a missing subcircuit fails", flush=True)
+        (self.folder / "cells.spice").write_text(".subckt divider top out\nx9 top out no_such_cell\n.ends\n")
+        with self.assertRaises(spice.SimulationError):
+            spice.run(self.deck, self.folder, {"vin": 2.0})
 
-    def test_other_parameter_runs_again(self):
-        print("checking that another parameter misses the cache", flush=True)
-        self.assertEqual(self.run_counted(self.folder("a"), 2.0), (1.5, 1))
-        self.assertEqual(self.run_counted(self.folder("b"), 4.0), (3.0, 1))
-
-    def test_changed_netlist_runs_again(self):
-        print("checking that an edited included netlist misses the cache", flush=True)
-        self.assertEqual(self.run_counted(self.folder("a"), 2.0), (1.5, 1))
-        self.cell.write_text(".subckt divider top out\nr1 top out 3k\nr2 out 0 1k\n.ends\n")
-        self.assertEqual(self.run_counted(self.folder("b"), 2.0), (0.5, 1))
-
-    def test_unused_subcircuit_is_left_out(self):
-        print("checking that an edit to a subcircuit the run does not use keeps the cache", flush=True)
-        body = self.cell.read_text()
-        self.cell.write_text(body + ".subckt spare a b\nr1 a b 1k\n.ends\n")
-        self.assertEqual(self.run_counted(self.folder("a"), 2.0), (1.5, 1))
-        self.cell.write_text(body + ".subckt spare a b\nr1 a b 2k\n.ends\n")
-        self.assertEqual(self.run_counted(self.folder("b"), 2.0), (1.5, 0))
-        self.cell.write_text(body.replace("r2 out 0 3k", "r2 out 0 1k") + ".subckt spare a b\nr1 a b 2k\n.ends\n")
-        self.assertEqual(self.run_counted(self.folder("c"), 2.0), (1.0, 1))
-
-    def test_copy_elsewhere_shares_runs(self):
-        print("checking that the same netlist in another place takes the cached run", flush=True)
-        self.assertEqual(self.run_counted(self.folder("a"), 2.0), (1.5, 1))
-        moved = self.scratch / "copy" / "divider.spice"
-        moved.parent.mkdir()
-        shutil.copyfile(self.cell, moved)
-        folder = self.scratch / "b"
-        folder.mkdir()
-        (folder / "cells.spice").write_text(f'* the cells of a copy\n.include "{moved}"\n')
-        self.assertEqual(self.run_counted(folder, 2.0), (1.5, 0))
-
-    def test_failed_run_is_not_kept(self):
-        print("checking that a failed run fails again instead of coming from the cache", flush=True)
-        self.cell.write_text(".subckt divider top out\nr1 top out 1k\nx9 out 0 no_such_cell\n.ends\n")
-        for name in ("a", "b"):
-            with self.assertRaises(spice.SimulationError):
-                self.run_counted(self.folder(name), 2.0)
-        self.assertEqual([path.name for path in (self.scratch / "cache").iterdir() if path.is_dir()], [])
+    def test_missing_figure_fails(self):
+        print("checking that a figure the deck did not print fails", flush=True)
+        text = spice.run(self.deck, self.folder, {"vin": 2.0})
+        with self.assertRaises(spice.SimulationError):
+            spice.printed(text, "gain")
 
 
-class Slots(unittest.TestCase):
-    def test_one_slot_runs_one_at_a_time(self):
-        print("checking that runs wait for a free slot", flush=True)
-        import threading
-        scratch = Path(tempfile.mkdtemp())
-        self.addCleanup(shutil.rmtree, scratch)
-        inside = []
-        most = []
-        lock = threading.Lock()
-
-        def work():
-            with spice._slot():
-                with lock:
-                    inside.append(1)
-                    most.append(len(inside))
-                threading.Event().wait(0.3)
-                with lock:
-                    inside.pop()
-
-        with mock.patch.object(spice, "SLOTS", 1), mock.patch.object(spice, "ROOT", scratch):
-            threads = [threading.Thread(target=work) for _ in range(3)]
-            for thread in threads:
-                thread.start()
-            for thread in threads:
-                thread.join()
-        self.assertEqual(max(most), 1)
-        self.assertEqual(len(most), 3)
+if __name__ == "__main__":
+    unittest.main()

@@ -1,14 +1,12 @@
 """ngspice runs"""
 
-import fcntl
-import hashlib
 import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 import tomllib
-from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -24,14 +22,8 @@ STDCELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spi
 # own copy wins. Without ngbehavior=hsa the loop deck took 8 to 11 s longer to read the models.
 SPICEINIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
 
-# Finished runs are kept by the hash of everything they read, so that the benches of one corner
-# share the block runs that each of them needs instead of repeating them. MDLL_CACHE=0 turns it off.
-CACHE = ROOT / "build" / "spice-cache"
-# At most this many ngspice runs at once, over every bench of a sign-off run. A step costs about
-# half as much CPU again with every core busy (13.4 ms against 9.1 ms in the loop deck at typical).
-SLOTS = int(os.environ.get("MDLL_SLOTS") or max(2, (os.cpu_count() or 2) // 2))
-INCLUDE = re.compile(r"""^\s*\.(?:include|lib)\s+"?([^"\s]+)"?""", re.IGNORECASE)
-QUOTED_PATH = re.compile(r'"(/[^"]+)"')
+# CPU and wall time of every ngspice run of this process, in the order they ended
+LEDGER = []
 
 ERROR_PATTERNS = (
     re.compile(r"^\s*Error", re.IGNORECASE),
@@ -149,178 +141,40 @@ def write_params(folder, params):
     (Path(folder) / "params.spice").write_text("\n".join(lines) + "\n")
 
 
-TOKEN = re.compile(r"[A-Za-z_][\w.]*")
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
-
-
-def _text_lines(path):
-    """Lines of a text file without its comment lines."""
-    return [line for line in Path(path).read_text(errors="replace").splitlines() if not line.startswith("*")]
-
-
-def _hash_file(digest, path, seen, texts, libraries):
-    """Add one input file to a run's hash, with the files it includes outside the PDK.
-
-    An included file that defines subcircuits goes to libraries instead, so that a run's hash
-    holds only the subcircuits that the run uses.
-    """
-    path = Path(path).resolve()
-    if path in seen:
-        return
-    seen.add(path)
-    if not path.is_file():
-        raise SimulationError(f"a run reads {path}, which is missing")
-    digest.update(path.name.encode() + b"\0")
-    if path.suffix not in (".sp", ".spice", ".txt", ".cir") and path.name != ".spiceinit":
-        digest.update(path.read_bytes())
-        return
-
-    # Comment lines name the bench that wrote a file and do not change the run.
-    lines = _text_lines(path)
-    texts.append(lines)
-    for line in lines:
-        found = INCLUDE.match(line)
-        targets = [found.group(1)] if found else []
-        targets += QUOTED_PATH.findall(line)
-
-        # A project file enters by its content, so that a copy of the project elsewhere shares runs.
-        for name in targets:
-            target = (path.parent / name) if not os.path.isabs(name) else Path(name)
-            if str(target.resolve()).startswith(str(KIT.resolve())) or not target.is_file():
-                continue
-            line = line.replace(name, target.name)
-            if target.suffix in (".sp", ".spice") and any(SUBCKT.match(text) for text in _text_lines(target)):
-                libraries.append(target.resolve())
-            else:
-                _hash_file(digest, target, seen, texts, libraries)
-        digest.update(line.encode() + b"\n")
-
-
-def _used_subcircuits(digest, texts, libraries):
-    """Add the subcircuits that the run's files name, and those they use in turn, to its hash."""
-    bodies = {}
-    outside = []
-    for library in sorted(set(libraries)):
-        name = None
-        for line in _text_lines(library):
-            found = SUBCKT.match(line)
-            if found:
-                name = found.group(1).lower()
-                bodies[name] = []
-            if name is None:
-                outside.append(line)
-            else:
-                bodies[name].append(line)
-            if ENDS.match(line):
-                name = None
-    for line in outside:
-        digest.update(line.encode() + b"\n")
-
-    # Walk from every name that the run's own files mention.
-    wanted = [token.lower() for lines in texts for line in lines for token in TOKEN.findall(line)]
-    used = set()
-    while wanted:
-        name = wanted.pop()
-        if name in bodies and name not in used:
-            used.add(name)
-            wanted += [token.lower() for line in bodies[name] for token in TOKEN.findall(line)]
-    for name in sorted(used):
-        digest.update("\n".join(bodies[name]).encode() + b"\n")
-
-
-def run_key(deck, folder, log_name=""):
-    """Hash of a prepared run: its deck, every file in its folder and the subcircuits that they use."""
-    digest = hashlib.sha256(log_name.encode() + b"\0")
-    seen = set()
-    texts = []
-    libraries = []
-    _hash_file(digest, Path(folder) / Path(deck).name, seen, texts, libraries)
-    for path in sorted(Path(folder).iterdir()):
-        if path.is_file():
-            _hash_file(digest, path, seen, texts, libraries)
-    userinit = os.environ.get("SPICE_USERINIT_DIR")
-    if userinit and (Path(userinit) / ".spiceinit").is_file():
-        _hash_file(digest, Path(userinit) / ".spiceinit", seen, texts, libraries)
-    _used_subcircuits(digest, texts, libraries)
-    return digest.hexdigest()[:32]
-
-
-@contextmanager
-def _slot():
-    """Hold one of SLOTS run slots while ngspice runs."""
-    folder = ROOT / "build" / "spice-slots"
-    folder.mkdir(parents=True, exist_ok=True)
-    handles = [open(folder / f"slot{index}", "w") for index in range(SLOTS)]
-    try:
-        while True:
-            for handle in handles:
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    continue
-                yield
-                return
-            time.sleep(0.5)
-    finally:
-        for handle in handles:
-            handle.close()
-
-
-def _ngspice(deck, folder, log, timeout):
-    with _slot(), open(log, "w") as handle:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder,
-            stdout=handle,
-            stderr=subprocess.STDOUT,
-            timeout=timeout,
-        )
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
-    if result.returncode != 0 or bad:
-        detail = "; ".join(bad[:5]) or f"exit code {result.returncode}"
-        raise SimulationError(f"{deck.name} failed in {folder}: {detail}")
-    return text
-
-
 def run(deck, folder, params=None, timeout=None, log_name=None):
-    """Copy a deck into a prepared folder, run ngspice in batch and check its log.
-
-    A run that another bench has already made, or is making, is taken from the cache.
-    """
+    """Copy a deck into a prepared folder, run ngspice in batch there and check its log."""
     folder = Path(folder)
-    deck = Path(deck)
-    target = folder / deck.name
+    target = folder / Path(deck).name
     shutil.copyfile(deck, target)
     write_params(folder, params or {})
-    log = folder / (log_name or deck.with_suffix(".log").name)
-    if os.environ.get("MDLL_CACHE", "1") == "0":
-        return _ngspice(target, folder, log, timeout)
+    log = folder / (log_name or target.with_suffix(".log").name)
+    started = time.time()
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", target.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        expired = threading.Event()
 
-    # Wait for a bench that is making the same run, then take its files.
-    key = run_key(deck, folder, log.name)
-    CACHE.mkdir(parents=True, exist_ok=True)
-    stored = CACHE / key
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (stored / "finished").is_file():
-            for path in stored.iterdir():
-                if path.name != "finished":
-                    shutil.copyfile(path, folder / path.name)
-            return log.read_text(errors="replace")
-        text = _ngspice(target, folder, log, timeout)
+        def stop():
+            expired.set()
+            process.kill()
 
-        # Store every file of the folder and mark the entry complete last.
-        partial = CACHE / f"{key}.partial"
-        shutil.rmtree(partial, ignore_errors=True)
-        partial.mkdir()
-        for path in folder.iterdir():
-            if path.is_file():
-                shutil.copyfile(path, partial / path.name)
-        (partial / "finished").write_text(f"{folder}\n")
-        shutil.rmtree(stored, ignore_errors=True)
-        partial.rename(stored)
+        timer = threading.Timer(timeout, stop) if timeout else None
+        if timer:
+            timer.start()
+
+        # Reap the run here rather than through Popen, to read its own CPU time.
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if timer:
+            timer.cancel()
+    LEDGER.append({"folder": folder, "deck": target.name, "cpu": usage.ru_utime + usage.ru_stime,
+                   "wall": time.time() - started})
+    if expired.is_set():
+        raise SimulationError(f"{target.name} in {folder} ran over its {timeout} s")
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if any(p.search(line) for p in ERROR_PATTERNS)]
+    if process.returncode != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit code {process.returncode}"
+        raise SimulationError(f"{target.name} failed in {folder}: {detail}")
     return text
 
 
