@@ -1,10 +1,16 @@
 """Random-jitter budget"""
 
 import math
+import resource
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from mdll import measure, spice
 from mdll.measure import MeasurementError, read_wrdata
+from mdll.ring import BIAS_SETTLE, WINDOW_LEVELS, local_lock_point, search_band
+from mdll.runs import DECKS, REFERENCE, TARGET_RATIO, WORKERS, BenchError, run_folder, say
 
 GOLDEN = (1 + math.sqrt(5)) / 2
 
@@ -218,3 +224,211 @@ def band_rms(frequency, density, low, high):
 def phase_noise_dbc(density, f_out):
     """Single-sideband phase noise (dBc/Hz) from a two-sided timing density (s^2/Hz)."""
     return 10 * np.log10(np.maximum((2 * np.pi * f_out) ** 2 * np.asarray(density), 1e-30))
+
+
+# random-jitter budget at the typical lock point
+# Kicks of +0.5 and -1 fC gave the same sensitivity as 1 fC within 1.5%, so 1 fC is linear.
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 10e-12
+KICK_EDGE = 2e-12
+KICK_COUNT = 24
+KICK_SETTLE_CYCLES = 1.2
+ISF_STEPS_PER_CYCLE = 200
+NOISE_POINTS = 48
+AVERAGE_CYCLES = 3
+NOISE_SPAN = (1e3, 1e9)
+JITTER_BAND = (10e3, 37.5e6)
+# Stages 1 to 4 are taken as stage 3. Stage 5 is two stages in parallel on twice the load, so
+# its sensitivity halves and its noise doubles, which counts as half a stage.
+STAGE_EQUIVALENTS = 4.5
+# The shaper's pull-up starve device is 23 of the stage's in parallel.
+SHAPER_DRIVE = 23
+# Both pump sources are on for the detector's reset delay each frame, 150 to 250 ps by design.
+DETECTOR_OVERLAP = 250e-12
+C_INT = 2e-12
+PUMP_CODE = 16
+
+
+def kick_source(kicks, charge):
+    """PWL current into stage 3's output, one trapezoid centred on each kick time."""
+    level = charge / (KICK_WIDTH + KICK_EDGE)
+    points = [(0.0, 0.0)]
+    for centre in kicks:
+        start = centre - KICK_WIDTH / 2 - KICK_EDGE
+        points += [(start, 0.0), (start + KICK_EDGE, level), (start + KICK_EDGE + KICK_WIDTH, level),
+                   (start + 2 * KICK_EDGE + KICK_WIDTH, 0.0)]
+    text = " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
+    return f"ikick vss xring.n3 pwl({text})\n"
+
+
+def isf_run(corner, band, vctrl, bias, name, kicks, charge, stop, step):
+    folder = spice.prepare(run_folder(name), corner)
+    (folder / "bias.spice").write_text(bias(vctrl))
+    (folder / "kicks.spice").write_text(kick_source(kicks, charge))
+    spice.run(DECKS / "ring_isf.sp", folder,
+              {"band": band, "vctrl": f"{vctrl:.4f}", "tstop": f"{stop:.4e}", "tstep": f"{step:.4e}"})
+    return measure.read_wrdata(folder / "ring_isf.data")
+
+
+def stage_points(bias_points, span):
+    """Control block that runs .noise at every bias point of stage 3."""
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, (vp, vn, vin, vout) in enumerate(bias_points):
+        lines += [f"alter vbiasp dc={vp:.6f}", f"alter vbiasn dc={vn:.6f}", f"alter vinput dc={vin:.6f}",
+                  f"alter vhold dc={vout:.6f}", f"noise v(sense) vinput dec 10 {span[0]:g} {span[1]:g}",
+                  "setplot previous", f"wrdata stage_{index:02d}.data onoise_spectrum"]
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
+def stage_noise(corner, bias_points):
+    """One-sided current noise density at stage 3's held output, at each bias point."""
+    folder = spice.prepare(run_folder("stage_noise"), corner)
+    (folder / "points.spice").write_text(stage_points(bias_points, NOISE_SPAN))
+    spice.run(DECKS / "stage_noise.sp", folder, {})
+    spectra = [read_spectrum(folder / f"stage_{index:02d}.data") for index in range(len(bias_points))]
+    frequency = spectra[0][0]
+    if any(not np.array_equal(grid, frequency) for grid, _ in spectra):
+        raise BenchError("the stage noise spectra differ in frequency grid")
+    return frequency, np.array([density for _, density in spectra])
+
+
+def bias_noise(corner, vctrl, frequency):
+    """Starve bias noise referred to vctrl, with the V-to-I's correlation between vp and vn kept."""
+    folder = spice.prepare(run_folder("vtoi_noise"), corner)
+    text = spice.run(DECKS / "vtoi_noise.sp", folder,
+                     {"vctrl": f"{vctrl:.4f}", "fstart": NOISE_SPAN[0], "fstop": NOISE_SPAN[1]})
+    value = {name: spice.printed(text, name) for name in ("gm_p", "id_p", "gm_n", "id_n", "slope_p", "slope_n")}
+    spectra = {}
+    for name in ("p", "n", "pn"):
+        grid, density = read_spectrum(folder / f"vtoi_{name}.data")
+        spectra[name] = log_interp(frequency, grid, density)
+
+    # The stages' pull-up current follows vp and their pull-down vn, each through a mirror of
+    # the V-to-I's own device, so each side's fractional current change is gm/id there.
+    weight_p = value["gm_p"] / abs(value["id_p"])
+    weight_n = value["gm_n"] / abs(value["id_n"])
+    cross = (spectra["p"] + spectra["n"] - spectra["pn"]) / 2
+    current = (weight_p ** 2 * spectra["p"] + weight_n ** 2 * spectra["n"] - 2 * weight_p * weight_n * cross) / 4
+    gain = (-weight_p * value["slope_p"] + weight_n * value["slope_n"]) / 2
+    if gain <= 0:
+        raise BenchError(f"the starve currents fall with vctrl (gain {gain:.3g} /V)")
+    return np.maximum(current, 0) / gain ** 2
+
+
+def pump_noise(corner, band, vctrl, frequency):
+    """Pump current and its output noise with both sources on and both off, at the lock voltage."""
+    folder = spice.prepare(run_folder("pump_noise"), corner)
+    text = spice.run(DECKS / "pump_noise.sp", folder, {"band": band, "vc": f"{vctrl:.4f}", "code": PUMP_CODE,
+                                                       "fstart": NOISE_SPAN[0], "fstop": NOISE_SPAN[1]})
+    up, down = spice.printed(text, "current_up"), spice.printed(text, "current_down")
+    if not (up > 0 > down):
+        raise BenchError(f"pump currents up {up * 1e6:.2f} uA and down {down * 1e6:.2f} uA have the wrong sign")
+    spectra = {}
+    for name in ("on", "off"):
+        grid, density = read_spectrum(folder / f"pump_{name}.data")
+        spectra[name] = (log_interp(frequency, grid, density), density[-1])
+    return (up - down) / 2, spectra
+
+
+def jitter_budget(corner, table, bias, levels=WINDOW_LEVELS):
+    """Random-jitter estimate from kit device noise, the ring's impulse sensitivity and the loop."""
+    fref = REFERENCE[corner["name"]]
+    target = TARGET_RATIO * fref
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    say(f"random-jitter budget at {corner['name']}, {fref / 1e6:.0f} MHz reference (estimate)")
+
+    # find the lock point of the band that the search keeps
+    band = search_band({band: rates[0] for band, rates in table.items()}, target)
+    vctrl, gain = local_lock_point(corner, band, table[band], target, bias, levels)
+    say(f"  band {band}, lock near vctrl {vctrl:.3f} V, gain {gain * 1e9:.2f} ns/V over 8 periods")
+
+    # run the ring kicked and free, injection off
+    period = 1 / target
+    kicks = kick_times(BIAS_SETTLE, period, KICK_COUNT)
+    stop = kicks[-1] + 3 * period
+    step = period / ISF_STEPS_PER_CYCLE
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = list(pool.map(lambda job: isf_run(corner, band, vctrl, bias, job[0], kicks, job[1], stop, step),
+                             (("ring_isf_free", 0.0), ("ring_isf_kicked", KICK_CHARGE))))
+    free, kicked = runs
+    half = corner["vdd"] / 2
+    free_edges = measure.crossings(free["time"], free["v(fb)"], half)
+    kicked_edges = measure.crossings(kicked["time"], kicked["v(fb)"], half)
+    phases, sensitivity, ring_period = kick_sensitivity(
+        kicks, KICK_CHARGE, free_edges, kicked_edges, KICK_SETTLE_CYCLES * period)
+    if abs(ring_period / period - 1) > 0.1:
+        raise BenchError(f"the free ring ran at {1 / ring_period / 1e6:.1f} MHz, not near {target / 1e6:.1f} MHz")
+    order = np.argsort(phases)
+    say(f"  ring at {1 / ring_period / 1e6:.1f} MHz; edge delay per kick charge at stage 3 (ps/fC) by phase in"
+        f" the cycle after the fb rise:")
+    say("    " + " ".join(f"{phases[k]:.2f}:{sensitivity[k] * 1e-3:+.2f}" for k in order))
+
+    # take bias points along the cycle, then stage 3's noise at each
+    grid = (np.arange(NOISE_POINTS) + 0.5) / NOISE_POINTS
+    tail = free_edges[free_edges > BIAS_SETTLE]
+    waves = {name: cycle_average(free["time"], free[f"v(xring.{name})"], tail, grid, AVERAGE_CYCLES)
+             for name in ("vp", "vn", "n2", "n3")}
+    points = list(zip(waves["vp"], waves["vn"], waves["n2"], waves["n3"]))
+    frequency = np.logspace(np.log10(JITTER_BAND[0]), np.log10(JITTER_BAND[1]), 400)
+    noise_grid, noise = stage_noise(corner, points)
+    white = noise[:, -1]
+    flicker = np.array([np.maximum(log_interp(frequency, noise_grid, row) - level, 0)
+                        for row, level in zip(noise, white)]).T
+    on_grid = periodic_resample(phases, sensitivity, grid)
+    rising = rising_segment(waves["n3"])
+    stage = stage_sources(on_grid, white, flicker, rising, ring_period)
+    at = {name: np.interp(1e5, frequency, stage[name]) for name in ("flicker", "flicker_rise", "flicker_fall")}
+    say(f"  stage 3 per cycle: white {math.sqrt(stage['white']) * 1e15:.1f} fs rms; flicker rate density at"
+        f" 100 kHz {at['flicker']:.3g} /Hz (rising {at['flicker_rise']:.3g}, falling {at['flicker_fall']:.3g})")
+
+    # refer the bias to vctrl, then measure the pump and the loop gain
+    bias_density = bias_noise(corner, vctrl, frequency)
+    icp, pump = pump_noise(corner, band, vctrl, frequency)
+    beta = gain * icp / C_INT
+    duty = DETECTOR_OVERLAP * fref
+    pump_density = duty ** 2 * pump["on"][0] + (duty - duty ** 2) * pump["on"][1] + pump["off"][0]
+    if not 0 < beta < 1:
+        raise BenchError(f"beta {beta:.3f} leaves the loop unstable")
+    bandwidth = -math.log(1 - beta) * fref / 2 / math.pi
+    say(f"  Icp {icp * 1e6:.2f} uA at band {band}, beta {beta:.3f}, bandwidth {bandwidth / 1e6:.2f} MHz;"
+        f" pump with both sources on {math.sqrt(pump['on'][1]) * 1e12:.2f} pA/rtHz white")
+    for offset in (1e5, 1e6, 1e7):
+        say(f"  bias and V-to-I noise referred to vctrl at {offset / 1e6:g} MHz:"
+            f" {math.sqrt(np.interp(offset, frequency, bias_density)) * 1e9:.1f} nV/rtHz")
+
+    # form the two-sided frame-rate inputs and the output of each source
+    # The reference path is stage 1's injected fall, taken as stage 3's fall, and the shaper's
+    # rise. The unstarved buffers ahead of the shaper are left out.
+    reference_white = stage["white_fall"] + stage["white_rise"] / SHAPER_DRIVE
+    reference_flicker = ring_period ** 2 * (stage["flicker_fall"] + stage["flicker_rise"] / SHAPER_DRIVE)
+    inputs = {
+        "ring white": ("cycles", STAGE_EQUIVALENTS * stage["white"] / fref),
+        "ring flicker": ("period", STAGE_EQUIVALENTS * stage["flicker"] / (2 * fref ** 2)),
+        "bias and V-to-I": ("period", gain ** 2 * bias_density / 2),
+        "pump": ("pump", (gain / C_INT) ** 2 * pump_density / (2 * fref ** 2)),
+        "reference path": ("reference", reference_white / fref + reference_flicker / 2),
+    }
+    density = output_density(frequency, fref, beta, inputs)
+    parts = {name: band_rms(frequency, value, *JITTER_BAND) for name, value in density.items()}
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    density["total"] = sum(density.values())
+
+    # write the results for the phase noise plot
+    folder = run_folder("jitter")
+    folder.mkdir(parents=True, exist_ok=True)
+    names = list(density)
+    columns = np.column_stack([frequency] + [phase_noise_dbc(density[name], target) for name in names])
+    header = "frequency " + " ".join(name.replace(" ", "_") for name in names)
+    np.savetxt(folder / "phase_noise.data", columns, header=header, comments="", fmt="%.6e")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    say(f"  random jitter from {JITTER_BAND[0] / 1e3:.0f} kHz to {JITTER_BAND[1] / 1e6:.1f} MHz by source"
+        f" (estimate from kit device noise and the schematic's impulse sensitivity):")
+    for name, value in parts.items():
+        say(f"    {name:15s} {value * 1e12:6.3f} ps rms")
+    say(f"    {'total':15s} {total * 1e12:6.3f} ps rms")
+    say("  stages 1 to 5 count as 4.5 times stage 3; the reference path is stage 1's injected fall and the"
+        " shaper's rise, without the buffers ahead of the shaper")
+    say(f"  jitter budget took {time.time() - started:.0f} s wall, {cpu:.0f} s of ngspice CPU")
+    return total

@@ -1,9 +1,14 @@
 """Offset trim against the sampler"""
 
+import time
+
 import numpy as np
 
+from mdll import measure, spice
 from mdll.measure import MeasurementError, crossings
 from mdll.pump import window_mean
+from mdll.ring import WINDOW_LEVELS, search_band
+from mdll.runs import DECKS, TARGET_RATIO, BenchError, run_folder, say
 
 CODES = range(32)
 MID_CODE = 16
@@ -230,3 +235,153 @@ def worst(values):
     if not all(np.isfinite(value) for value in values):
         raise MeasurementError("a value is not finite")
     return max(values, key=abs)
+
+
+# offset trim against the sampler under mismatch
+# Frames cost about 11 s of ngspice each at 75 MHz with the step at a 200th of a ring cycle.
+# A 50th left the pump charge off by up to 0.5 fC (10 ps) near zero delay.
+OFFSET_REFERENCES = (75e6, 95e6)
+OFFSET_LEAD = 3e-9
+OFFSET_STEPS = 200
+OFFSET_CURVE = (-125e-12, -55e-12, -15e-12, 10e-12, 45e-12, 120e-12)
+OFFSET_CODES = (0, 1, 2, 4, 8)
+OFFSET_MARGIN = 40e-12
+OFFSET_ROUNDS = 4
+STAGE5_DELAY = 120e-12
+REFERENCE_LEAD = 260e-12
+OFFSET_LEVELS = (0.5, 0.85)
+# mismatch moved the ring's rate at v_low by -15 to +6 % in the first samples
+OFFSET_SPREAD = (0.7, 1.25)
+
+
+def offset_point(table, fref):
+    """Band by the search rule and the control voltage at which it runs at 8 fref, log-linear in vctrl."""
+    target = TARGET_RATIO * fref
+    band = search_band({band: rates[0] for band, rates in table.items()}, target)
+    rates = table[band]
+    vctrl = float(np.interp(np.log(target), np.log(rates), OFFSET_LEVELS, left=np.nan, right=np.nan))
+    if not np.isfinite(vctrl):
+        slope = (OFFSET_LEVELS[1] - OFFSET_LEVELS[0]) / np.log(rates[1] / rates[0])
+        vctrl = float(np.clip(OFFSET_LEVELS[0] + slope * np.log(target / rates[0]), *WINDOW_LEVELS))
+    return band, vctrl
+
+
+def offset_run(corner, fref, band, vctrl, name, frames):
+    """Frames of the opened ring front end, detector, pump and sampler; frames hold (code, placement)."""
+    folder = spice.prepare(run_folder(name), corner)
+    frames = [frames[0]] + list(frames)
+    text, starts, stop = schedule(frames, fref, corner["vdd"], OFFSET_LEAD, STAGE5_DELAY,
+                                                 REFERENCE_LEAD)
+    (folder / "stimulus.spice").write_text(text)
+    step = 1 / (TARGET_RATIO * fref) / OFFSET_STEPS
+    spice.run(DECKS / "offset.sp", folder, {"band": band, "vc": f"{vctrl:.4f}", "stop": f"{stop:.5e}",
+                                            "tstep": f"{step:.4e}"})
+    data = measure.read_wrdata(folder / "offset.data")
+
+    # the first frame arms the reference path and is not used
+    records = frame_records(data, corner["vdd"], fref, starts)[1:]
+    for (code, placement), record in zip(frames[1:], records):
+        record["code"] = code
+        record["placement"] = placement
+    return records
+
+
+def offset_frequency(corner, fref, band, vctrl):
+    """Zero-charge delay of every code, the trim search on the sampler and the error it leaves."""
+    label = f"{fref / 1e6:.0f} MHz"
+    started = time.time()
+    say(f"{label}: band {band}, vctrl {vctrl:.3f} V")
+
+    # charge against delay at code 16, then each bit code after a settling frame
+    frames = [(MID_CODE, placement) for placement in OFFSET_CURVE]
+    for code in OFFSET_CODES:
+        frames += [(code, 0.0)] * 2
+    records = offset_run(corner, fref, band, vctrl, f"offset_curve_{fref / 1e6:.0f}", frames)
+    curve = records[:len(OFFSET_CURVE)]
+    for record in curve:
+        flags = [name for name in ("early", "late_first", "at_opening") if record[name]]
+        say(f"{label}: code 16, delay {record['delay'] * 1e12:+7.2f} ps, charge {record['charge'] * 1e15:+.3f} fC,"
+            f" error at n1 {record['error'] * 1e12:+7.2f} ps, bb {record['bb']} {' '.join(flags)}")
+    delays, charges = charge_curve(curve)
+
+    # error at n1 against delay, and where each delay is placed
+    good = [record for record in records if usable(record)]
+    slope, intercept = np.polyfit([record["delay"] for record in good], [record["error"] for record in good], 1)
+    replica = [record["replica"] for record in good]
+    say(f"{label}: error at n1 {slope:.3f} ps per ps of delay, {intercept * 1e12:+.2f} ps at zero delay;"
+        f" replica against stage 1's own edge {min(replica) * 1e12:+.2f} to {max(replica) * 1e12:+.2f} ps")
+    pairs = sorted((record["delay"], record["placement"]) for record in curve if usable(record))
+    known = np.array(pairs)
+
+    def placement(delay):
+        if known[0, 0] <= delay <= known[-1, 0]:
+            return float(np.interp(delay, known[:, 0], known[:, 1]))
+        end = known[:2] if delay < known[0, 0] else known[-2:]
+        return float(end[0, 1] + (delay - end[0, 0]) * (end[1, 1] - end[0, 1]) / (end[1, 0] - end[0, 0]))
+
+    # zero-charge delay of every code by superposition of the bits
+    measured = {}
+    for index, code in enumerate(OFFSET_CODES):
+        record = records[len(OFFSET_CURVE) + 2 * index + 1]
+        if not usable(record):
+            raise BenchError(f"{label}: the frame of code {code} did not inject from the reference")
+        measured[code] = (record["delay"], record["charge"])
+    shifts, misfit, weights = code_charges(delays, charges, measured)
+    zeros = zero_delays(delays, charges, shifts)
+    lsb = (shifts[0] - shifts[31]) / 31
+    checks = [code for code in OFFSET_CODES if code & (code - 1)]
+    say(f"{label}: bit charges " + ", ".join(f"{-weight / lsb:.3f}" for weight in weights) + " LSB"
+        + ("; measured codes less the sum of their bits " + ", ".join(f"{code}: {misfit[code] / lsb:+.3f}" for code in checks)
+           + " LSB" if checks else ""))
+    say(f"{label}: zero-charge delay of codes 0 to 31: "
+        + " ".join(f"{zeros[code] * 1e12:+.1f}" for code in CODES) + " ps")
+
+    # sampler decisions of the loop settled at each trial code, predicted from the curve's
+    # decisions and then simulated until the trials hold still
+    ones = [record["delay"] for record in good if record["bb"] == 1]
+    zeros_bb = [record["delay"] for record in good if record["bb"] == 0]
+    flip = (max(ones) + min(zeros_bb)) / 2 if ones and zeros_bb else (delays[-1] if ones else delays[0])
+
+    def settled(code):
+        zero = zeros[code]
+        if zero == -np.inf:
+            return delays[0] - OFFSET_MARGIN
+        if zero == np.inf:
+            return delays[-1] + OFFSET_MARGIN
+        return zero
+
+    decisions, placed = {}, {}
+
+    def predicted(code):
+        if code in decisions:
+            return decisions[code]
+        return int(settled(code) < flip), int(zeros[code] == -np.inf), int(zeros[code] == np.inf)
+
+    for round_index in range(OFFSET_ROUNDS):
+        final, trials = search(predicted)
+        wanted = [trial for trial, *_ in trials if trial not in decisions]
+        if final not in decisions and final not in wanted:
+            wanted.append(final)
+        if not wanted:
+            break
+        frames = [(MID_CODE, placement(settled(code))) for code in wanted]
+        for code, record in zip(wanted, offset_run(corner, fref, band, vctrl,
+                                                   f"offset_search_{fref / 1e6:.0f}_{round_index}", frames)):
+            decisions[code] = (record["bb"], record["early"], record["late_first"])
+            placed[code] = record
+    else:
+        raise BenchError(f"{label}: the search's trials still moved after {OFFSET_ROUNDS} rounds")
+    final, trials = search(lambda code: decisions[code])
+    say(f"{label}: search trials " + ", ".join(f"{trial} (bb {bb}, early {early}, late_first {late_first})"
+                                                for trial, bb, early, late_first in trials)
+        + f"; final code {final}")
+
+    # error at n1 with the loop settled at the final code
+    record = placed[final]
+    error = record["error"]
+    if np.isfinite(zeros[final]):
+        error += slope * (zeros[final] - record["delay"])
+    say(f"{label}: code {final} placed at {record['delay'] * 1e12:+.2f} ps reads error {record['error'] * 1e12:+.2f} ps"
+        f" and bb {record['bb']}; error at its zero-charge delay {error * 1e12:+.2f} ps;"
+        f" sampler flip near {flip * 1e12:+.1f} ps of delay; {time.time() - started:.0f} s wall")
+    return {"zeros": zeros, "error": error, "final": final}

@@ -1,8 +1,13 @@
 """Bang-bang sampler measurements"""
 
+import resource
+import time
+
 import numpy as np
 
+from mdll import measure, spice
 from mdll.measure import MeasurementError, crossings
+from mdll.runs import DECKS, REFERENCE, TARGET_RATIO, run_folder, say
 
 FULL_LEVEL = 0.1
 DEADLINE = 3e-9
@@ -206,3 +211,31 @@ def summary(data, vdd, cycle):
         "lag": float(np.median([(record["close"] - record["first"]) / stage for record in records])),
         "frames": len(records),
     }
+
+
+def sampler_run(corner):
+    """Offset sweep and frame train of the sampler with the corner's reference."""
+    fref = REFERENCE[corner["name"]]
+    folder = spice.prepare(run_folder("bbpd"), corner)
+    say(f"sampler at {corner['name']}, {fref / 1e6:.0f} MHz reference")
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(DECKS / "bbpd.sp", folder, {"fref": fref})
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    data = measure.read_wrdata(folder / "bbpd.data")
+    figures = summary(data, corner["vdd"], 1 / (TARGET_RATIO * fref))
+    power = measure.average_power(data["time"], data["i(vsupply)"], corner["vdd"], data["time"][0], data["time"][-1])
+    say(f"  {figures['frames']} frames in {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
+    say(f"  flip at {figures['flip_rising'] * 1e12:+.3f} ps sweeping up and {figures['flip_falling'] * 1e12:+.3f} ps"
+        f" sweeping down, mixed band {figures['mixed_band'] * 1e12:.3f} ps")
+    say(f"  inputs {figures['inj_capacitance'] * 1e15:.3f} fF (inj) and {figures['own_capacitance'] * 1e15:.3f} fF (own),"
+        f" 10 to 90% rise {figures['inj_rise'] * 1e12:.1f} and {figures['own_rise'] * 1e12:.1f} ps")
+    say(f"  window opens {figures['lead']:.2f} stage delays before the first edge and closes {figures['lag']:.2f} after it")
+    say(f"  supply power {power * 1e6:.1f} uW")
+    say(f"  wrong decisions at +/-0.1 ps: {figures['tail_wrong']} of {figures['tail_frames']};"
+        f" most bb changes in one window cycle: {figures['window_changes']}")
+    say(f"bbpd_offset_ps = {figures['offset'] * 1e12:.3f}")
+    say(f"bbpd_settle_ps = {figures['settle'] * 1e12:.1f}")
+    say(f"bbpd_unresolved = {figures['unresolved']}")
+    say(f"bbpd_outside_changes = {figures['outside_changes']}")
+    return figures
