@@ -17,11 +17,12 @@ from mdll import held, logic_power, measure, registers, spice  # noqa: E402
 from mdll import model as loop_model  # noqa: E402
 from mdll import offset as offset_measure  # noqa: E402
 from mdll.fit import block_fit, model_figures  # noqa: E402
+from mdll.gain import kept_band_bandwidth  # noqa: E402
 from mdll.jitter import jitter_budget  # noqa: E402
 from mdll.offset import OFFSET_LEVELS, OFFSET_REFERENCES, OFFSET_SPREAD, offset_frequency, offset_point  # noqa: E402
 from mdll.pump import pump_resume, zero_charge_delays  # noqa: E402
-from mdll.ring import (MODEL_LEVELS, VCTRL_LEVELS, lock_point, ring_band, ring_bias, ring_table,  # noqa: E402
-                       search_band, tuning_curves)
+from mdll.ring import (MODEL_LEVELS, VCTRL_LEVELS, lock_point, low_edge, ring_band, ring_bias,  # noqa: E402
+                       ring_table, search_band, tuning_curves)
 from mdll.runs import (DECKS, REFERENCE, TARGET_RATIO, WORKERS, BenchError, cpu_seconds, report_runs,  # noqa: E402
                        run_folder, say)
 from mdll.sampler import sampler_run  # noqa: E402
@@ -46,6 +47,37 @@ def jitter_alone():
     bias = ring_bias(corner)
     table = ring_table(corner, bias=bias)
     say(f"random jitter estimate {jitter_budget(corner, table, bias) * 1e12:.3f} ps rms")
+
+
+def edge_figures():
+    """Ring edge runs at bands 0 and 7 with the early flag's set-up and the lead's floor; not a signoff bench."""
+    corner = spice.corner_from_environment()
+    fref = REFERENCE[corner["name"]]
+    bias = ring_bias(corner)
+    table = ring_table(corner, levels=WINDOW_LEVELS, bias=bias)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda band: ring_edges(corner, band, table[band], fref, bias), (0, 7)))
+    for band, result in zip((0, 7), results):
+        report_edges(band, *result)
+    report_runs()
+
+
+def gain_bench():
+    """Loop bandwidth at the kept band from C_int, Icp and the ring's gain."""
+    corner = spice.corner_from_environment()
+    say(f"gain bench at {corner['name']}")
+    width = kept_band_bandwidth(corner)
+    report_runs()
+    say(f"bandwidth_mhz = {width / 1e6:.3f}")
+
+
+def low_edge_bench():
+    """Band 0 at the bottom of the control window."""
+    corner = spice.corner_from_environment()
+    say(f"low edge bench at {corner['name']}")
+    rate = low_edge(corner)
+    report_runs()
+    say(f"band0_mhz = {rate / 1e6:.2f}")
 
 
 def blocks(jitter=True):
@@ -768,12 +800,13 @@ def logic():
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
     parser.add_argument("bench", choices=["blocks", "loop", "sequence", "logic", "offset", "sampler", "trim_search", "tuning",
-                                          "jitter", "pump_resume"])
+                                          "jitter", "pump_resume", "edges", "gain", "low_edge"])
     args = parser.parse_args()
     started = time.time()
     benches = {"blocks": blocks, "loop": loop, "sequence": sequence, "logic": logic, "offset": offset, "trim_search": trim_search,
                "tuning": tuning, "sampler": lambda: sampler_run(spice.corner_from_environment()), "jitter": jitter_alone,
-               "pump_resume": lambda: pump_resume(spice.corner_from_environment())}
+               "pump_resume": lambda: pump_resume(spice.corner_from_environment()), "edges": edge_figures,
+               "gain": gain_bench, "low_edge": low_edge_bench}
     try:
         benches[args.bench]()
     except (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, BenchError) as error:

@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from mdll import model as loop_model
 from mdll.edges import report_edges, ring_edges
 from mdll.jitter import jitter_budget
-from mdll.pump import pump_hold, pump_resume, pump_start, trim_figures
+from mdll.pump import pump_hold, pump_start, trim_figures
 from mdll.ring import MODEL_LEVELS, band_overlaps, ring_bias, ring_table
 from mdll.runs import REFERENCE, WORKERS, run_folder, say
 from mdll.sampler import sampler_run
@@ -27,8 +27,10 @@ def block_fit(corner, jitter=False):
     for band, overlap in enumerate(overlaps):
         say(f"overlap of bands {band} and {band + 1}: {overlap:.1f} %")
 
+    # The early flag's set-up runs give the lead's floor, which no row or fit takes, so they
+    # run outside CI (bench edges).
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda band: ring_edges(corner, band, ends[band], fref, bias), (0, 7)))
+        results = list(pool.map(lambda band: ring_edges(corner, band, ends[band], fref, bias, setup=False), (0, 7)))
     figures = [report_edges(band, *result) for band, result in zip((0, 7), results)]
     say(f"stage 1 runts at bands 0 and 7: {sum(figure['runts'] for figure in figures)}")
     sampled = sampler_run(corner)
@@ -39,9 +41,7 @@ def block_fit(corner, jitter=False):
     # pump start-up, hold and trim from block runs
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         start, hold = pool.submit(pump_start, corner), pool.submit(pump_hold, corner)
-        resume = pool.submit(pump_resume, corner)
         start, hold = start.result(), hold.result()
-        start.update(resume.result())
     zero = {}
     trim = trim_figures(corner, table, MODEL_LEVELS, zero)
     printed.update({name: f"{value:.2f}" for name, value in {**start, **trim}.items()})

@@ -143,6 +143,14 @@ def ring_band(corner, band, levels=VCTRL_LEVELS, bias=None):
     return ring_plateaus(corner, f"ring_tune_b{band}", [(band, level) for level in levels], bias)
 
 
+def low_edge(corner, bias=None):
+    """Rate of band 0 at the bottom of the control window, alone in one run."""
+    bias = bias or ring_bias(corner)
+    # Size the step for a quarter over the guess, because band 0 at fast runs about a fifth over
+    # it and a second run would cost more than the finer step.
+    return float(ring_plateaus(corner, "ring_tune_low", [(0, WINDOW_LEVELS[0])], bias, spread=(0.85, 1.25))[0])
+
+
 def tuning_curves(corner, bias=None):
     """Rate of every band over the whole control window, one run a band."""
     bias = bias or ring_bias(corner)
