@@ -173,12 +173,27 @@ def ring_table(corner, bands=BANDS, levels=WINDOW_LEVELS, bias=None, spread=(0.8
 
 
 def band_overlaps(table):
-    """Overlap of each adjacent pair as a share of frequency, percent."""
-    return [100 * (table[band][-1] / table[band + 1][0] - 1) for band in range(7)]
+    """Overlap of each adjacent pair in percent: the top of one band over the bottom of the next."""
+    rows = _band_rates(table, "the ring table")
+    return [100 * (rows[band][-1] / rows[band + 1][0] - 1) for band in range(len(BANDS) - 1)]
+
+
+def _band_rates(table, what):
+    """Every band's rates as a vector of positive finite numbers."""
+    missing = [band for band in BANDS if band not in table]
+    if missing:
+        raise BenchError(f"{what} has no rate for bands {missing}")
+    rows = {band: np.atleast_1d(np.asarray(table[band], dtype=float)) for band in BANDS}
+    if any(row.size == 0 or not np.all(np.isfinite(row)) or np.any(row <= 0) for row in rows.values()):
+        raise BenchError(f"{what} holds a rate that is not a positive number")
+    return rows
 
 
 def lock_point(rates, target):
     """Control voltage and 8-period gain where one band runs at the target."""
+    rates = np.asarray(rates, dtype=float)
+    if rates.shape != (len(VCTRL_LEVELS),) or not np.all(np.isfinite(rates)):
+        raise BenchError(f"a band's rates must be {len(VCTRL_LEVELS)} numbers, one for each of its control levels")
     if not (rates[0] < target < rates[-1]):
         raise BenchError(f"target {target / 1e6:.1f} MHz is outside the band's {rates[0] / 1e6:.1f}"
                          f" to {rates[-1] / 1e6:.1f} MHz")
@@ -190,13 +205,14 @@ def lock_point(rates, target):
     return vctrl, gain
 
 
-def local_lock_point(corner, band, rates, target, bias, levels=WINDOW_LEVELS):
+def local_lock_point(corner, band, rates, target, bias, levels=WINDOW_LEVELS, spread=(0.85, 1.1)):
     """Control voltage and 8-period gain at the target, from two plateaus astride the table's guess."""
     levels = np.array(levels)
     guess = float(np.interp(np.log(target), np.log(rates), levels))
     low = float(np.clip(guess - LOCK_SPAN / 2, levels[0], levels[-1] - LOCK_SPAN))
     pair = (low, low + LOCK_SPAN)
-    periods = TARGET_RATIO / ring_plateaus(corner, f"ring_lock_b{band}", [(band, level) for level in pair], bias)
+    periods = TARGET_RATIO / ring_plateaus(corner, f"ring_lock_b{band}", [(band, level) for level in pair], bias,
+                                           spread)
     gain = float(-(periods[1] - periods[0]) / LOCK_SPAN)
     if gain <= 0:
         raise BenchError(f"band {band}: the ring does not speed up from {pair[0]:.3f} to {pair[1]:.3f} V")
@@ -208,6 +224,9 @@ def local_lock_point(corner, band, rates, target, bias, levels=WINDOW_LEVELS):
 
 def search_band(lows, target):
     """Band that the three-bit search keeps: each trial bit stays while its band at v_low is slow enough."""
+    if not (np.isfinite(target) and target > 0):
+        raise BenchError(f"the search's target {target} Hz is not a positive number")
+    lows = {band: float(row[0]) for band, row in _band_rates(lows, "the rates at v_low").items()}
     band = 0
     for bit in (4, 2, 1):
         trial = band | bit
