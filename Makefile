@@ -7,7 +7,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists sim run test plots phase-noise trim-search crossings offset clean
+.PHONY: all netlists sim run test plots phase-noise trim-search crossings offset edges model-case clean
 
 all: netlists cosim model
 
@@ -51,6 +51,17 @@ plots: netlists
 phase-noise: netlists
 	MDLL_CORNER=typical $(PYTHON) benches/mdll_bench.py jitter
 	$(PYTHON) scripts/plots.py phase_noise build/runs/bench-typical/jitter doc/figures/phase_noise.png
+
+# ring edge runs with the early flag's set-up and the window lead's floor at every corner, outside CI
+edges: netlists
+	for corner in typical slow fast; do MDLL_CORNER=$$corner $(PYTHON) benches/mdll_bench.py edges || exit 1; done
+
+# the logic bench's model parameters (tests/cases/model_typical.txt) from a blocks fit at typical
+MODEL_CASE_DIR = build/runs/model-case
+model-case: netlists model
+	@mkdir -p $(MODEL_CASE_DIR)
+	SIGNOFF_DIR=$(CURDIR)/$(MODEL_CASE_DIR) MDLL_CORNER=typical MDLL_WORKERS=2 $(PYTHON) benches/mdll_bench.py blocks
+	$(PYTHON) scripts/model_case.py $(MODEL_CASE_DIR)
 
 # offset bench under the kit's mismatch, ten fixed seeds at typical, outside CI
 offset: netlists
