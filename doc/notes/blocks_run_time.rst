@@ -21,7 +21,7 @@ and the model's fit, and running the set-up passes at one band, would cut it.
 
 The figures are from the two CI runs' bench logs (schematic netlists).
 
-With the run cache and the shared run slots (design note "CI over its CPU budget") the blocks
-bench took 882 s at typical in the next CI run and the holdover bench at slow 1367 s, most of
-it waiting for the ring runs that the blocks bench was making. The blocks, loop and holdover
-benches now have 60-minute limits, because their wall time holds the runs that they wait for.
+With the run cache and the shared run slots the blocks bench took 882 s at typical in the next
+CI run and the holdover bench at slow 1367 s, most of it waiting for the ring runs that the
+blocks bench was making. The cache is gone since, because benches must not share runs, and the
+blocks bench no longer makes the set-up passes (design note "CI over its CPU budget").

@@ -148,19 +148,22 @@ transistors").
 `signoff run` plants each `[[fault]]` of `signoff/mdll.toml` in a copy of the project and
 expects a row to fail. `read_data_reset` leaves the register read data out of reset, and the
 Icarus reset test catches it. `monitor_one_sided` makes the monitor check only its high limit,
-and the logic bench's 2% cases catch it. `cint_half` draws C_int with two MIM units instead of
-four, and the blocks bench's loop_bandwidth row catches it (12.42 MHz at fast in a run of the
-patched copy outside signoff). The copy keeps the run cache, so only the pump's runs are made
-again. `tests/faults/band_switch_off.patch` wires the gate of band bit 2's switch to vss, and a
-blocks run of the patched copy at fast gave band_low_mhz = 712.03 against the 600 MHz row. It
-is not in the configuration yet, because it makes every ring run again at every corner
-(pending list).
+and the logic bench's 2% cases catch it. The two circuit faults are aimed at short benches of
+their own, because a fault reruns its row at every corner. `cint_half` draws C_int with two MIM
+units instead of four, and the gain bench's kept_band_bandwidth row, the loop bandwidth at the
+kept band from C_int, Icp and the ring's gain, catches it (12.68 MHz at typical in a run of the
+patched copy outside signoff, 5.01 MHz clean). `band_switch_off` wires the gate of band bit 2's
+switch to vss, and the low_edge bench's band0_low_edge row, band 0 at v_low alone, catches it
+(712.05 MHz at fast and 602.35 MHz at typical in runs of the patched copy outside signoff,
+582.99 MHz clean at fast).
 
 ### Run time
 
-ngspice runs go through a run cache (build/spice-cache), so a run that two benches need is made
-once, and at most half as many ngspice runs as there are cores go at once (design note "CI over
-its CPU budget"). A bench's wall time therefore includes the runs that it waited for.
+Benches share no runs, and each makes only the runs that its own rows need (design note "CI
+over its CPU budget"). The table below is from the CI run at commit 62012b3, when ngspice runs
+still went through a run cache shared by every bench, so a bench's wall time there includes the
+runs that it waited for. Run alone without the cache, the blocks bench now takes 358, 212 and
+250 s of CPU at typical, slow and fast.
 
 | Bench | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
@@ -195,6 +198,8 @@ pending list, `signoff/pending`, which `make test` prints after every run.
 | `make model` | Builds the real-number model with the logic in Verilator. |
 | `make trim-search` | Runs the sequencer's own five-bit trim search on transistors at typical, outside CI (`TRIM_STEP=0` for the full counts). |
 | `make offset` | Runs the offset bench under the kit's mismatch with ten fixed seeds at typical, outside CI. |
+| `make edges` | Runs the ring edge runs at bands 0 and 7 with the early flag's set-up, which give the window lead's floor, at every corner, outside CI. |
+| `make model-case` | Runs the blocks fit at typical and writes the logic bench's parameter file, `tests/cases/model_typical.txt`. |
 | `make crossings` | Runs the blocks bench and the divider, buffer and bias decks at the crossings of the specification's ranges, outside CI. |
 | `make sim DECK=benches/decks/NAME.sp CORNER=slow` | Runs one bench deck at one corner while you design. |
 | `signoff sim signoff/mdll.toml loop --corner typical` | Runs one sign-off bench at one corner and prints all that it prints. |
