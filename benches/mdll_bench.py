@@ -20,7 +20,7 @@ from mdll.fit import block_fit, model_figures  # noqa: E402
 from mdll.gain import kept_band_bandwidth  # noqa: E402
 from mdll.jitter import jitter_budget  # noqa: E402
 from mdll.offset import OFFSET_LEVELS, OFFSET_REFERENCES, OFFSET_SPREAD, offset_frequency, offset_point  # noqa: E402
-from mdll.pump import pump_resume, zero_charge_delays  # noqa: E402
+from mdll.pump import pump_hold, pump_resume, zero_charge_delays  # noqa: E402
 from mdll.ring import (MODEL_LEVELS, VCTRL_LEVELS, lock_point, low_edge, ring_band, ring_bias,  # noqa: E402
                        ring_table, search_band, tuning_curves)
 from mdll.runs import (DECKS, REFERENCE, TARGET_RATIO, WORKERS, BenchError, cpu_seconds, report_runs,  # noqa: E402
@@ -46,7 +46,8 @@ def jitter_alone():
     corner = spice.corner_from_environment()
     bias = ring_bias(corner)
     table = ring_table(corner, bias=bias)
-    say(f"random jitter estimate {jitter_budget(corner, table, bias) * 1e12:.3f} ps rms")
+    c_int, _ = pump_hold(corner)
+    say(f"random jitter estimate {jitter_budget(corner, table, bias, c_int) * 1e12:.3f} ps rms")
 
 
 def edge_figures():

@@ -67,7 +67,9 @@ measured ones, the kicked ring has 24 kicks at 200 steps a cycle, each trim code
 settling and two measured cycles, and the sampler runs 67 frames. Each of those feeds a fitted
 figure or a row that would move with a shorter run. At typical the bench still gives
 band_low_mhz 476.86, band_high_mhz 1190.7, band_overlap_pct 46.17 (schematic), loop_bw_mhz 3.918
-and lock_time_us 17.125 (model) and rj_ps 4.516 (estimate), as before the cut.
+and lock_time_us 17.125 (model) and rj_ps 4.516 (estimate), as before the cut. The jitter
+budget now takes C_int from the hold run (2.018 pF) in place of a fixed 2 pF, and gives
+4.517 ps.
 
 Circuit faults
 --------------

@@ -48,7 +48,7 @@ def block_fit(corner, jitter=False):
 
     # estimate random jitter, a row at typical alone
     if jitter and corner["name"] == "typical":
-        printed["rj_ps"] = f"{jitter_budget(corner, table, bias, MODEL_LEVELS) * 1e12:.3f}"
+        printed["rj_ps"] = f"{jitter_budget(corner, table, bias, hold[0], MODEL_LEVELS) * 1e12:.3f}"
 
     # model fitted to this corner's block runs
     params = loop_model.fit(table, MODEL_LEVELS, dict(zip((0, 7), figures)), zero, hold, sampled["offset"],

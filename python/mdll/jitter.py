@@ -245,7 +245,6 @@ STAGE_EQUIVALENTS = 4.5
 SHAPER_DRIVE = 23
 # Both pump sources are on for the detector's reset delay each frame, 150 to 250 ps by design.
 DETECTOR_OVERLAP = 250e-12
-C_INT = 2e-12
 PUMP_CODE = 16
 
 
@@ -330,8 +329,11 @@ def pump_noise(corner, band, vctrl, frequency):
     return (up - down) / 2, spectra
 
 
-def jitter_budget(corner, table, bias, levels=WINDOW_LEVELS):
-    """Random-jitter estimate from kit device noise, the ring's impulse sensitivity and the loop."""
+def jitter_budget(corner, table, bias, c_int, levels=WINDOW_LEVELS):
+    """Random-jitter estimate from kit device noise, the ring's impulse sensitivity and the loop.
+
+    c_int is the held pump's measured C_int, which sets beta with the ring's gain and Icp.
+    """
     fref = REFERENCE[corner["name"]]
     target = TARGET_RATIO * fref
     started = time.time()
@@ -385,7 +387,7 @@ def jitter_budget(corner, table, bias, levels=WINDOW_LEVELS):
     # refer the bias to vctrl, then measure the pump and the loop gain
     bias_density = bias_noise(corner, vctrl, frequency)
     icp, pump = pump_noise(corner, band, vctrl, frequency)
-    beta = gain * icp / C_INT
+    beta = gain * icp / c_int
     duty = DETECTOR_OVERLAP * fref
     pump_density = duty ** 2 * pump["on"][0] + (duty - duty ** 2) * pump["on"][1] + pump["off"][0]
     if not 0 < beta < 1:
@@ -406,7 +408,7 @@ def jitter_budget(corner, table, bias, levels=WINDOW_LEVELS):
         "ring white": ("cycles", STAGE_EQUIVALENTS * stage["white"] / fref),
         "ring flicker": ("period", STAGE_EQUIVALENTS * stage["flicker"] / (2 * fref ** 2)),
         "bias and V-to-I": ("period", gain ** 2 * bias_density / 2),
-        "pump": ("pump", (gain / C_INT) ** 2 * pump_density / (2 * fref ** 2)),
+        "pump": ("pump", (gain / c_int) ** 2 * pump_density / (2 * fref ** 2)),
         "reference path": ("reference", reference_white / fref + reference_flicker / 2),
     }
     density = output_density(frequency, fref, beta, inputs)
