@@ -192,6 +192,7 @@ module mdll_logic #(
     .div8       (div8),
     .rst_n      (rst_n),
     .active     (step == ACQUIRE && sequence_pump_on),
+    .ref_clk    (ref_clk),
     .early      (early),
     .late_first (late_first),
     .hold       (pump_hold),

@@ -5,7 +5,7 @@ set -u -o pipefail
 cd "$(dirname "$0")/../.."
 
 simulators=${RTL_SIMULATORS:-icarus verilator}
-benches=(tb_freq_counter tb_regs tb_trim_search tb_lock_detect tb_monitor tb_lor_detect tb_pull_in tb_band_search tb_holdover tb_mdll_logic)
+benches=(tb_freq_counter tb_regs tb_trim_search tb_lock_detect tb_monitor tb_lor_detect tb_pull_in tb_pull_in_loop tb_band_search tb_holdover tb_mdll_logic)
 sources=(rtl/*.sv)
 build=build/rtl
 passed=0
