@@ -211,14 +211,17 @@ module sequencer #(
           // Each trial keeps its bit while the count is at most SEARCH_KEEP.
           // A search that keeps no bit ends on band 0, which no trial has
           // measured, so a fourth window confirms it. Band 0 passes there on any
-          // count under EXPECTED, because the slowest band may sit closer to the
-          // target than SEARCH_KEEP allows and still lie under it at v_low.
+          // count up to EXPECTED, because the slowest band may sit closer to the
+          // target than SEARCH_KEEP allows and still lie under it at v_low, and
+          // a ring a fraction of a count under the target reads EXPECTED at some
+          // phases of div32 against the window. The windows' grid repeats that
+          // phase, so a second window would read the same.
           SEARCH: begin
             frames <= frames + 1'b1;
             if (short_count) begin
               fresh <= 1'b0;
               if (confirming) begin
-                if (count < 13'(EXPECTED)) begin
+                if (count <= 13'(EXPECTED)) begin
                   step    <= ACQUIRE;
                   frames  <= '0;
                   clean   <= '0;

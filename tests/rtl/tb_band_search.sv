@@ -135,6 +135,10 @@ module tb_band_search;
     bb = error < 0.0;
   end
 
+  // Last count taken on band 0
+  logic [12:0] confirm_count;
+  always @(posedge ref_clk) if (count_valid && band == 3'd0) confirm_count <= count;
+
   `include "check.svh"
 
   task automatic frames(int number);
@@ -192,9 +196,9 @@ module tb_band_search;
     check("vctrl clamped, injection and pump off during the search", quiet);
     check("clamp released, injection and pump on", !clamp && inj_en && pump_on && !cal_fail);
 
-    // Every band too fast
-    $display("every band too fast: 1.02 to 1.30");
-    set_rates(1.02, 0.04);
+    // Every band too fast, band 0 over a count above the target
+    $display("every band too fast: 1.04 to 1.32");
+    set_rates(1.04, 0.04);
     run_search(trials, taken, quiet);
     check($sformatf("trials %s, confirming window on band %0d after %0d frames", trials, band,
                     taken),
@@ -214,6 +218,15 @@ module tb_band_search;
     run_search(trials, taken, quiet);
     check($sformatf("trials %s, band %0d confirmed after %0d frames", trials, band, taken),
           trials == "4 2 1 0" && band == 3'd0 && step == STEP_ACQUIRE && !cal_fail && quiet);
+
+    // Band 0 a fifth of a count under the target reads the target's count
+    $display("band 0 at 0.995 of the target, read as 32 counts");
+    set_rates(0.995, 0.05);
+    run_search(trials, taken, quiet);
+    check($sformatf("trials %s, band %0d confirmed on a count of %0d after %0d frames", trials, band,
+                    confirm_count, taken),
+          trials == "4 2 1 0" && band == 3'd0 && confirm_count == 13'd32 && step == STEP_ACQUIRE
+          && !cal_fail && quiet);
 
     // Every band too slow
     $display("every band too slow: 0.50 to 0.78, and out of reach with injection on");
