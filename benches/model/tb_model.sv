@@ -4,9 +4,10 @@ module tb_model;
   import model_params::*;
 
   // Step codes read in STATUS.state
-  localparam logic [2:0] STEP_SEARCH = 3'd2;
-  localparam logic [2:0] STEP_TRIM   = 3'd4;
-  localparam logic [2:0] STEP_FAILED = 3'd7;
+  localparam logic [2:0] STEP_SEARCH  = 3'd2;
+  localparam logic [2:0] STEP_ACQUIRE = 3'd3;
+  localparam logic [2:0] STEP_TRIM    = 3'd4;
+  localparam logic [2:0] STEP_FAILED  = 3'd7;
 
   localparam logic [2:0] ADDR_CONTROL = 3'd0;
   localparam logic [2:0] ADDR_MANUAL  = 3'd1;
@@ -22,6 +23,7 @@ module tb_model;
 
   // Bench state
   string case_name;
+  int    phases;
   string params_path;
   real   fref;
   real   reg_period;
@@ -177,8 +179,9 @@ module tb_model;
   // Window trace on request, one line a window with the detector's enable
   always @(posedge dut.fb_g)
     if (trace)
-      $display("window %.4f us vctrl %.4f early %0d late_first %0d pump_on %0d",
-               $realtime / 1e3, vctrl, dut.early, dut.late_first, pump_on);
+      $display("window %.4f us vctrl %.4f early %0d late_first %0d pump_on %0d slow %0d far %0d phase %.4f",
+               $realtime / 1e3, vctrl, dut.early, dut.late_first, pump_on, dut.logic_core.acquisition.slow,
+               dut.logic_core.acquisition.ref_rise_sample, ($realtime - last_ref_rise) / ref_period);
 
   // Time of the first lock after reset
   real lock_time;
@@ -191,8 +194,21 @@ module tb_model;
   // Steps seen
   bit search_seen;
   bit lol_seen;
+  int acquire_frames;
   always @(posedge ref_in) if (step == STEP_SEARCH) search_seen <= 1'b1;
+  always @(posedge ref_in) if (step == STEP_ACQUIRE) acquire_frames++;
   always @(posedge lol) lol_seen = 1'b1;
+
+  // Reference phase against the ring's own edge at the first window of acquisition, in periods
+  real start_phase;
+  bit  start_pending;
+  always @(posedge dut.macro.own) begin
+    if (start_pending && step == STEP_ACQUIRE) begin
+      start_phase = (last_ref_rise - $realtime) / ref_period;
+      if (start_phase < -0.5) start_phase += 1.0;
+      start_pending = 1'b0;
+    end
+  end
 
   function automatic real magnitude(real value);
     return value < 0.0 ? -value : value;
@@ -275,6 +291,77 @@ module tb_model;
     reg_read(ADDR_STATUS, status);
     check("no_cal_fail", status[STATUS_CAL_FAIL] == 1'b0, $sformatf("STATUS 0x%04h", status));
     check("no_loss_of_lock", !lol_seen && lock, "lock held 400 cycles after lock");
+  endtask
+
+  // Cold starts over the ring's starting phase, in one run
+  // Each start powers the macro down and brings the select counter, div4,
+  // the frame flags and vctrl back to their power-up state, so that every
+  // start is the same as a fresh run of the cold case with its ring shift.
+  // The shifts step through one frame of the ring at band 4 and 0 V, the rate
+  // at which it starts, so the starts cover every phase of the frame. They
+  // also add whole frames by the start's number modulo 4, which moves div32
+  // against the search's windows, so that a count near a band switch reads
+  // both ways. A start that does not lock, or fails a check, gives a lock
+  // time over the limit.
+  task automatic run_cold_sweep(input real rate, input int phases);
+    real         frame_ns;
+    real         waited;
+    real         slow_pct;
+    logic [15:0] status;
+    bit          failed;
+    frame_ns = 8.0e9 / (rate_scale * ring_frequency(4, 0.0));
+    ref_period = 1e9 / rate;
+    for (int phase = 0; phase < phases; phase++) begin
+      power_down();
+      start_shift_s = frame_ns * 1e-9 * (real'(phase) / real'(phases) + real'(phase % 4));
+      search_seen = 1'b0;
+      lol_seen = 1'b0;
+      acquire_frames = 0;
+      start_phase = 1.0;
+      start_pending = 1'b1;
+      lock_time = -1.0;
+      rst_n = 1'b1;
+      wait_lock(COLD_LIMIT_NS + 4000.0, waited);
+      failed = waited < 0.0 || waited > COLD_LIMIT_NS;
+      check($sformatf("lock_%0d", phase), !failed,
+            $sformatf("lock %.3f us after reset at %.2f MHz, ring %.3f ns later", waited / 1e3, rate / 1e6,
+                      start_shift_s * 1e9));
+      slow_pct = 100.0 * (1.0 - rate_scale * ring_frequency(int'(band), v_low) / (8.0 * rate));
+      check($sformatf("band_search_%0d", phase), search_seen == 1'b1, "the sequencer passed through the band search step");
+      check($sformatf("band_slow_%0d", phase), slow_pct > 0.0, band_detail(int'(band), rate));
+      failed |= !search_seen || !(slow_pct > 0.0);
+      if (waited >= 0.0) begin
+        ref_cycles(400);
+        reg_read(ADDR_STATUS, status);
+        check($sformatf("no_cal_fail_%0d", phase), status[STATUS_CAL_FAIL] == 1'b0, $sformatf("STATUS 0x%04h", status));
+        check($sformatf("no_loss_of_lock_%0d", phase), !lol_seen && lock, "lock held 400 cycles after lock");
+        failed |= status[STATUS_CAL_FAIL] || lol_seen || !lock;
+      end
+      $display("figure start_shift_ns %.4f", start_shift_s * 1e9);
+      $display("figure start_phase %.4f", start_phase);
+      $display("figure start_band %0d", band);
+      $display("figure start_slow_pct %.3f", slow_pct);
+      $display("figure acquire_frames %0d", acquire_frames);
+      $display("figure lock_time_us %.4f", failed ? (waited > COLD_LIMIT_NS ? waited : COLD_LIMIT_NS + 4000.0) / 1e3
+                                                   : waited / 1e3);
+    end
+  endtask
+
+  // Power the macro down and bring its state back to power-up
+  task automatic power_down();
+    rst_n = 1'b0;
+    preset_v = 0.0;
+    ref_cycles(4);
+    preset = 1'b1;
+    dut.macro.select.state = 3'd0;
+    dut.macro.select.count8 = 1'b0;
+    dut.macro.select.div8 = 1'b0;
+    dut.macro.divider.state = 2'd0;
+    dut.macro.divider.div32 = 1'b0;
+    dut.macro.ring.early = 1'b0;
+    dut.macro.ring.late_first = 1'b0;
+    ref_cycles(1);
+    preset = 1'b0;
   endtask
 
   task automatic run_calibration_fail(input real rate, input real scale, input string label);
@@ -638,6 +725,7 @@ module tb_model;
     next_rise = 10.0;
     if ($value$plusargs("ring_shift=%f", start_shift_s)) start_shift_s = start_shift_s * 1e-9;
     trace = $test$plusargs("trace");
+    if (!$value$plusargs("phases=%d", phases)) phases = 48;
     load(params_path);
     ref_period = 1e9 / fref;
     started = 1'b1;
@@ -646,6 +734,7 @@ module tb_model;
 
     case (case_name)
       "cold": run_cold(fref);
+      "cold_sweep": run_cold_sweep(fref, phases);
       "too_fast": run_calibration_fail(75e6, 1.1 * 600e6 / ring_frequency(0, v_low), "every band too fast");
       "too_slow": run_calibration_fail(95e6, 0.9 * 760e6 / ring_frequency(7, V_HIGH), "every band too slow");
       "gap_in_trim": run_gap_in_trim();
