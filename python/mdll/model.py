@@ -4,6 +4,7 @@ import math
 import os
 import subprocess
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +19,12 @@ EDGE_BANDS = (0, 7)
 EDGE_NAMES = ("lead", "timeout", "early_pump", "late_pump")
 TARGET_RATIO = 8
 REFERENCE_RANGE = (75e6, 95e6)
-COLD_REFERENCES = (75e6, 80e6, 85e6, 90e6, 95e6)
-COLD_STARTS = (0.0, 3.3e-9, 6.7e-9, 10e-9)
+COLD_REFERENCE_COUNT = 5
+COLD_PHASES = 48
+COLD_LIMIT = 20e-6
+SEARCH_KEEP = 30
+SEARCH_WINDOW = 128
+COUNT_DIVIDER = 32
 CASE_LIMIT = 1800
 
 
@@ -267,30 +272,108 @@ def write_params(params, path, title=()):
     return path
 
 
-def lock_time(params_path, references=COLD_REFERENCES, starts=COLD_STARTS, say=print):
-    """Slowest cold start to lock over the references and ring start shifts, in seconds.
+def cold_references(params, span=REFERENCE_RANGE, count=COLD_REFERENCE_COUNT):
+    """Reference frequencies for the cold-start sweep: both ends of the span and band switches between.
 
-    None if any of them never locks.
+    At a switch the fastest band the search can keep reads half a count over SEARCH_KEEP at v_low,
+    so its starts keep that band or the next slower one by phase, and the sweep reaches the slowest
+    starts that the search can give. Where more switches fall inside the span than there are places,
+    those whose slower band starts slowest are taken; where fewer, the widest gaps are split.
     """
-    slowest = 0.0
-    locked = True
-    for fref in references:
-        times = []
-        for start in starts:
-            record = run_case(params_path, "cold", fref, [f"+ring_shift={start * 1e9:.4f}"])
-            failed = [f"{name} ({detail})" for name, ok, detail in record["checks"] if not ok]
-            found = record["figures"].get("lock_time_us")
-            if found:
-                times.append(found[0] * 1e-6)
-            else:
-                locked = False
-            if failed:
-                say(f"model cold start at {fref / 1e6:.0f} MHz, ring {start * 1e9:.1f} ns later, failed: "
-                    + "; ".join(failed))
-        cells = ", ".join(f"{value * 1e6:.2f}" for value in times) or "none"
-        say(f"model cold start at {fref / 1e6:.0f} MHz: lock after {cells} us over {len(starts)} ring start shifts")
-        slowest = max([slowest] + times)
-    return slowest if locked else None
+    low, high = span
+    if count < 2:
+        raise ModelError("the cold-start sweep needs at least its two end references")
+    switches = []
+    for band in range(1, len(BANDS)):
+        fref = SEARCH_WINDOW / COUNT_DIVIDER * ring_frequency(params, band, params["v_low"]) / (SEARCH_KEEP + 0.5)
+        if low < fref < high:
+            slower = 1 - ring_frequency(params, band - 1, params["v_low"]) / (TARGET_RATIO * fref)
+            switches.append((slower, fref))
+    chosen = [fref for _, fref in sorted(switches, reverse=True)[:count - 2]]
+    references = sorted([low, high] + chosen)
+    while len(references) < count:
+        gaps = [(b - a, index) for index, (a, b) in enumerate(zip(references, references[1:]))]
+        width, index = max(gaps)
+        references.insert(index + 1, references[index] + width / 2)
+    return references
+
+
+COLD_FIGURES = ("start_shift_ns", "start_phase", "start_band", "start_slow_pct", "acquire_frames", "lock_time_us")
+
+
+def cold_sweep(params_path, references=None, starts=COLD_PHASES, say=print, runner=None, workers=2):
+    """Model cold starts, band search included, over starting phases at each reference.
+
+    Returns one dict a start with the figures in COLD_FIGURES (times in the testbench's units) and
+    fref, failed and the failed checks. A start that does not lock, or fails a check, carries a lock
+    time over COLD_LIMIT. Output that cannot be read raises.
+    """
+    runner = runner or run_case
+    if references is None:
+        references = cold_references(read_params(params_path))
+    if int(starts) < 1:
+        raise ModelError("the cold-start sweep needs at least one starting phase")
+
+    def one(fref):
+        return fref, runner(params_path, "cold_sweep", fref, [f"+phases={int(starts)}"])
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        records = list(pool.map(one, references))
+
+    rows = []
+    for fref, record in records:
+        figures = record["figures"]
+        missing = [name for name in COLD_FIGURES if len(figures.get(name, [])) != int(starts)]
+        if missing:
+            raise ModelError(f"the cold sweep at {fref / 1e6:.2f} MHz gave no {int(starts)} values of"
+                             f" {', '.join(missing)}")
+        failed_checks = {}
+        for name, ok, detail in record["checks"]:
+            head, _, index = name.rpartition("_")
+            if not head or not index.isdigit() or int(index) >= int(starts):
+                raise ModelError(f"the cold sweep at {fref / 1e6:.2f} MHz printed a check of no start: {name}")
+            if not ok:
+                failed_checks.setdefault(int(index), []).append(f"{head} ({detail})")
+        for index in range(int(starts)):
+            row = {name: figures[name][index] for name in COLD_FIGURES}
+            row["fref"] = fref
+            row["failed"] = failed_checks.get(index, [])
+            if row["failed"] and not row["lock_time_us"] > COLD_LIMIT * 1e6:
+                raise ModelError(f"start {index} at {fref / 1e6:.2f} MHz failed a check but gave a lock time of"
+                                 f" {row['lock_time_us']} us")
+            rows.append(row)
+
+        # report each reference
+        mine = [row for row in rows if row["fref"] == fref]
+        slowest = max(mine, key=lambda row: row["lock_time_us"])
+        locked = sum(not row["failed"] for row in mine)
+        bands = sorted({int(row["start_band"]) for row in mine})
+        say(f"model cold starts at {fref / 1e6:.2f} MHz: {locked} of {len(mine)} locked, slowest"
+            f" {slowest['lock_time_us']:.2f} us (ring {slowest['start_shift_ns']:.2f} ns later, phase"
+            f" {slowest['start_phase']:+.3f}), bands {', '.join(map(str, bands))} at"
+            f" {min(row['start_slow_pct'] for row in mine):.1f} to {max(row['start_slow_pct'] for row in mine):.1f} %"
+            f" slow, acquisition up to {max(row['acquire_frames'] for row in mine):.0f} frames")
+        for index, row in enumerate(mine):
+            if row["failed"]:
+                say(f"model cold start at {fref / 1e6:.2f} MHz, ring {row['start_shift_ns']:.2f} ns later (start"
+                    f" {index}) failed: " + "; ".join(row["failed"]))
+    return rows
+
+
+def lock_time(params_path, references=None, starts=COLD_PHASES, say=print, runner=None, workers=2):
+    """Slowest model cold start to lock over the references and starting phases, in seconds.
+
+    A start that ends in cal_fail, never locks or fails a check counts with a time over COLD_LIMIT.
+    references defaults to cold_references of the parameter file, and starts is the number of
+    starting phases at each.
+    """
+    rows = cold_sweep(params_path, references, starts, say, runner, workers)
+    slowest = max(rows, key=lambda row: row["lock_time_us"])
+    failed = sum(bool(row["failed"]) for row in rows)
+    say(f"model cold starts: {len(rows) - failed} of {len(rows)} locked, slowest {slowest['lock_time_us']:.3f} us at"
+        f" {slowest['fref'] / 1e6:.2f} MHz, ring {slowest['start_shift_ns']:.2f} ns later, starts"
+        f" {min(row['start_slow_pct'] for row in rows):.1f} to {max(row['start_slow_pct'] for row in rows):.1f} % slow")
+    return slowest["lock_time_us"] * 1e-6
 
 
 def run_with_params(params, case, fref, options):
