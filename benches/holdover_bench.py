@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """bromdll holdover bench"""
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -9,14 +8,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import mdll_bench as bench  # noqa: E402
 from mdll import holdover, measure, prelude, registers, spice  # noqa: E402
-
-DECKS = bench.DECKS
-BenchError = bench.BenchError
-say = bench.say
+from mdll.pump import zero_charge_delays  # noqa: E402
+from mdll.ring import (VCTRL_LEVELS, WINDOW_LEVELS, lock_point, nominal_rate, ring_bias, ring_plateaus,  # noqa: E402
+                       ring_table, search_band)
+from mdll.runs import (DECKS, REFERENCE, STEPS_PER_CYCLE, TARGET_RATIO, BenchError, cpu_seconds,  # noqa: E402
+                       report_runs, run_folder, say)
 
 # block runs of the kept band
 ZERO_CODES = (8, 16, 24)
@@ -60,34 +58,34 @@ EXCLUDED = ("vdda", "vddl", "ref_source", "ref_in", "*_a")
 
 def start_codes(corner, fref):
     """Band by the search's rule, its lock point and the trim code, from block runs of that band."""
-    target = bench.TARGET_RATIO * fref
-    used = bench.cpu_seconds()
-    bias = bench.ring_bias(corner)
+    target = TARGET_RATIO * fref
+    used = cpu_seconds()
+    bias = ring_bias(corner)
 
     # every band at v_low in one run, for the three trials of the search
-    lows = bench.ring_table(corner, levels=bench.WINDOW_LEVELS[:1], bias=bias)
-    band = bench.search_band({band: rates[0] for band, rates in lows.items()}, target)
-    say(f"bias sweep and the bands at v_low: {bench.cpu_seconds() - used:.0f} s CPU")
+    lows = ring_table(corner, levels=WINDOW_LEVELS[:1], bias=bias)
+    band = search_band({band: rates[0] for band, rates in lows.items()}, target)
+    say(f"bias sweep and the bands at v_low: {cpu_seconds() - used:.0f} s CPU")
 
     # the kept band over the control window, and the pump's zero-charge code there
     # The time step is sized from the nominal rate scaled by the band's measured rate at v_low,
     # because the nominal guess runs slow for band 0 at fast and would make the run twice.
-    used = bench.cpu_seconds()
-    scale = max(1.0, lows[band][0] / bench.nominal_rate(corner, band, bench.WINDOW_LEVELS[0]))
-    rates = bench.ring_plateaus(corner, f"ring_tune_b{band}", [(band, level) for level in bench.VCTRL_LEVELS],
+    used = cpu_seconds()
+    scale = max(1.0, lows[band][0] / nominal_rate(corner, band, WINDOW_LEVELS[0]))
+    rates = ring_plateaus(corner, f"ring_tune_b{band}", [(band, level) for level in VCTRL_LEVELS],
                                 bias, (0.85, 1.1 * scale))
-    vlock, gain = bench.lock_point(rates, target)
+    vlock, gain = lock_point(rates, target)
     say(f"band {band}: {' '.join(f'{rate / 1e6:.1f}' for rate in rates)} MHz at vctrl 0.5 to 1.2 V;"
-        f" lock point {vlock:.4f} V, gain {gain * 1e9:.2f} ns/V over 8 periods; {bench.cpu_seconds() - used:.0f} s CPU")
-    used = bench.cpu_seconds()
+        f" lock point {vlock:.4f} V, gain {gain * 1e9:.2f} ns/V over 8 periods; {cpu_seconds() - used:.0f} s CPU")
+    used = cpu_seconds()
     gains = {}
-    delays = bench.zero_charge_delays(corner, band, fref, ZERO_CODES, vlock, gains)
-    code = bench.preset_code(delays, 0.0)
+    delays = zero_charge_delays(corner, band, fref, ZERO_CODES, vlock, gains)
+    code = prelude.preset_code(delays, 0.0)
     icp = float(np.mean(list(gains.values())))
     say("zero-charge delay " + ", ".join(f"code {c}: {d * 1e12:+.1f} ps" for c, d in delays.items())
         + f"; trim code {code}, where the detector and pump give no charge at zero delay;"
         f" Icp {icp * 1e6:.1f} uA, beta {gain * icp / C_INT:.3f} with C_int at its drawn {C_INT * 1e12:.0f} pF;"
-        f" {bench.cpu_seconds() - used:.0f} s CPU")
+        f" {cpu_seconds() - used:.0f} s CPU")
     return band, vlock, code
 
 
@@ -96,7 +94,7 @@ def logic_at_switch(corner, fref, band, code, kind):
     prelude on the logic alone, a run of under a second."""
     locked = kind == "lock"
     cycles = prelude.QUICK_LOCK_CYCLES if locked else prelude.QUICK_RETURN_CYCLES
-    signals = prelude.logic_alone(bench.run_folder(f"holdover_{kind}_prelude"), fref, band, code, cycles,
+    signals = prelude.logic_alone(run_folder(f"holdover_{kind}_prelude"), fref, band, code, cycles,
                                   fast=prelude.QUICK_PERIOD, start=prelude.QUICK_START,
                                   loss=None if locked else prelude.LOSS)
     end = prelude.QUICK_START + (cycles + 2) * prelude.QUICK_PERIOD
@@ -110,7 +108,7 @@ def logic_at_switch(corner, fref, band, code, kind):
 def operating_point(corner, band, code, vctrl):
     """Initial conditions of a locked start: bias, ring control stage and pump at one control
     voltage from their own operating point, the ring off balance and the multiplexer armed."""
-    folder = spice.prepare(bench.run_folder("holdover_bias"), corner)
+    folder = spice.prepare(run_folder("holdover_bias"), corner)
     _, values = prelude.operating_start(folder, band, code, vctrl, corner["vdd"])
     vdd = corner["vdd"]
     values["xdut.vctrl"] = vctrl
@@ -162,7 +160,7 @@ def run_deck(start, name, reference, first, stop, logic_from=None):
     output cells keep the held levels throughout.
     """
     corner = start.corner
-    folder = spice.prepare(bench.run_folder(name), corner)
+    folder = spice.prepare(run_folder(name), corner)
     (folder / "reference.spice").write_text(reference)
     (folder / "prelude.txt").write_text(prelude.prelude_text(start.fref, first if logic_from is None else logic_from,
                                                              start.cycles, prelude.QUICK_PERIOD, prelude.QUICK_START,
@@ -181,12 +179,11 @@ def run_deck(start, name, reference, first, stop, logic_from=None):
         raise BenchError(f"{library} is missing; run make cosim")
 
     started = time.time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = spice.run(DECKS / "holdover.sp", folder, {
-        "tstop": f"{stop:.9e}", "tstep": f"{bench.ring_step(start.fref):.4e}", "cosim_lib": f'"{library}"'})
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        "tstop": f"{stop:.9e}", "tstep": f"{1 / (TARGET_RATIO * start.fref) / STEPS_PER_CYCLE:.4e}",
+        "cosim_lib": f'"{library}"'})
 
-    # The first run of a start finds the operating point through gmin steps, about 20 s of CPU;
+    # The first run of a start finds the operating point through gmin steps, 20 to 55 s of CPU;
     # later runs take its solution as a guess and find the same point in about a second.
     if not start.guess:
         start.guess = holdover.initial_solution(text, EXCLUDED)
@@ -194,8 +191,7 @@ def run_deck(start, name, reference, first, stop, logic_from=None):
         start.nodes = sorted(start.guess)
     state = holdover.read_state(folder / "holdover_state.txt", nodes, stop) if nodes else {}
     cost = {"frames": stop * start.fref, "steps": spice.printed(text, "Accepted timepoints"),
-            "cpu": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
-            "wall": time.time() - started}
+            "cpu": spice.LEDGER[-1]["cpu"], "wall": time.time() - started}
     say(f"run {name}: {cost['frames']:.1f} frames, {cost['steps']:.0f} time steps"
         f" ({cost['steps'] / cost['frames']:.0f} a frame), {cost['cpu']:.0f} s CPU, {cost['wall']:.0f} s wall")
     return folder, cost, state
@@ -340,7 +336,7 @@ def stop_figures(folder, start, case, first, last):
     vdd = start.corner["vdd"]
     fref = start.fref
     period = 1 / fref
-    ring = period / bench.TARGET_RATIO
+    ring = period / TARGET_RATIO
     data = measure.read_wrdata(folder / "holdover.data")
     signals = measure.read_vcd(folder / "holdover.vcd")
     t = data["time"]
@@ -461,7 +457,7 @@ def return_figures(folder, start, case, free, locked, lead, arrival):
     """Periods, runts and the pump through one return, from the start of the run."""
     vdd = start.corner["vdd"]
     period = 1 / start.fref
-    ring = period / bench.TARGET_RATIO
+    ring = period / TARGET_RATIO
     half = vdd / 2
     data = measure.read_wrdata(folder / "holdover.data")
     signals = measure.read_vcd(folder / "holdover.vcd")
@@ -520,7 +516,7 @@ def logic_switch(signals, name):
 
 def main():
     corner = spice.corner_from_environment()
-    fref = bench.REFERENCE[corner["name"]]
+    fref = REFERENCE[corner["name"]]
     period = 1 / fref
     say(f"holdover bench at {corner['name']}, reference {fref / 1e6:.0f} MHz")
     started = time.time()
@@ -528,7 +524,7 @@ def main():
 
     try:
         band, vlock, code = start_codes(corner, fref)
-        say(f"block runs took {time.time() - started:.0f} s, {bench.cpu_seconds():.0f} s of CPU")
+        say(f"block runs took {time.time() - started:.0f} s, {cpu_seconds():.0f} s of CPU")
 
         # The locked start holds the trim code that the logic's tracker has when the macro takes
         # over, one of the preset code and the code above it, so that sel changes no output.
@@ -575,7 +571,8 @@ def main():
         f" {sum(c['cpu'] for c in costs):.0f} s of CPU")
     say(f"period_error_pct = {max(result['worst'] for result in results):.3f}")
     say(f"runts = {sum(result['runts'] for result in results)}")
-    say(f"bench holdover took {time.time() - started:.0f} s, {bench.cpu_seconds():.0f} s of CPU")
+    report_runs()
+    say(f"bench holdover took {time.time() - started:.0f} s, {cpu_seconds():.0f} s of CPU")
     return 0
 
 
