@@ -99,34 +99,6 @@ at the opening and give periods 12.3% and 13.8% short (design note "Returning re
 by the lead at fast"). The pending list, `signoff/pending`, gives each open row with its best
 figure and the run that made it.
 
-### Holdover bench
-
-The holdover bench starts the loop locked from initial conditions only and follows a lost and
-returning reference on transistors with the logic co-simulated (design note "Holdover runs
-started in lock"). No ideal source or switch is connected to the loop after the start. The
-logic's output cells hold the locked levels while a fast prelude clock carries the logic to lock,
-and the logic drives them from its switch to the macro's pins on. Its runs at each corner:
-
-| Run | What it covers |
-|---|---|
-| block runs | the bands at v_low for the search's trials, the kept band over the control window for its lock point, and the pump's zero-charge delay for the trim code |
-| lock_free, lock_probe | the ring's own edge in the first window and the reference's delay to rs, to place the reference |
-| settle0, settle1, ... | locked frames with the output levels held, each run started from the node voltages at the end of the one before, until the loop has settled |
-| high, low, mid | the logic takes over, three locked frames, the reference stops high, low, or rises half a frame after its last edge and stays high, and the frames to the loss-of-reference flag and one and a half after it |
-| return_free | from the state at the end of the low case, the logic carried through lock, the loss, the return's 16 edges and one count to the capture after a holdover, and the ring running free up to its first window with injection on again |
-| return_far, return_near | the same with the reference back, rising 0.47 of a period before that opening (the first five frames of a walk from half a period away) or a few walks before the ring's own edge (the last early frames, the capture and the pump coming on) |
-
-The free-running stretch while the flag clears and the count runs, about 150 frames, is not
-simulated on transistors. Injection is off and the pump held there, as in the frames after the
-flag and before the switch in the return runs, whose vctrl moved 0.02 mV at most, and the return
-runs start from its first frame. The whole walk of a far return into the window is followed on the
-model only (logic bench, return_phases). period_error_pct is the worst output period at clk_out
-against the last locked one over every run from the last locked frame on, and runts counts the
-pulses at clk_out that cross 20% but not 80% of the swing. The output buffer and the sampler stay
-in the bench: clk_out is where the row takes its periods, the sampler feeds the tracker in lock,
-and together they are 30 of about 700 transistors. Through `signoff sim` on this machine outside
-CI, the bench took 372, 358 and 392 s of CPU at typical, slow and fast.
-
 ![Ring tuning over bands and corners](doc/figures/tuning_curves.png)
 
 ![Whole sequence on transistors at typical, make run, outside CI](doc/figures/lock_transient.png)
@@ -172,6 +144,34 @@ The whole trim search on transistors (`make trim-search`, typical, short trim co
 before the faster ring: the search ended at code 14 at frame 252, and lock came at frame 317
 and held, with 18.97 ps after the trim and a count of 32 (design note "Trim search on
 transistors").
+
+### Holdover bench
+
+The holdover bench starts the loop locked from initial conditions only and follows a lost and
+returning reference on transistors with the logic co-simulated (design note "Holdover runs
+started in lock"). No ideal source or switch is connected to the loop after the start. The
+logic's output cells hold the locked levels while a fast prelude clock carries the logic to lock,
+and the logic drives them from its switch to the macro's pins on. Its runs at each corner:
+
+| Run | What it covers |
+|---|---|
+| block runs | the bands at v_low for the search's trials, the kept band over the control window for its lock point, and the pump's zero-charge delay for the trim code |
+| lock_free, lock_probe | the ring's own edge in the first window and the reference's delay to rs, to place the reference |
+| settle0, settle1, ... | locked frames with the output levels held, each run started from the node voltages at the end of the one before, until the loop has settled |
+| high, low, mid | the logic takes over, three locked frames, the reference stops high, low, or rises half a frame after its last edge and stays high, and the frames to the loss-of-reference flag and one and a half after it |
+| return_free | from the state at the end of the low case, the logic carried through lock, the loss, the return's 16 edges and one count to the capture after a holdover, and the ring running free up to its first window with injection on again |
+| return_far, return_near | the same with the reference back, rising 0.47 of a period before that opening (the first five frames of a walk from half a period away) or a few walks before the ring's own edge (the last early frames, the capture and the pump coming on) |
+
+The free-running stretch while the flag clears and the count runs, about 150 frames, is not
+simulated on transistors. Injection is off and the pump held there, as in the frames after the
+flag and before the switch in the return runs, whose vctrl moved 0.02 mV at most, and the return
+runs start from its first frame. The whole walk of a far return into the window is followed on the
+model only (logic bench, return_phases). period_error_pct is the worst output period at clk_out
+against the last locked one over every run from the last locked frame on, and runts counts the
+pulses at clk_out that cross 20% but not 80% of the swing. The output buffer and the sampler stay
+in the bench: clk_out is where the row takes its periods, the sampler feeds the tracker in lock,
+and together they are 30 of about 700 transistors. Through `signoff sim` on this machine outside
+CI, the bench took 346, 360 and 368 s of CPU at typical, slow and fast, about 75 to 86 frames.
 
 ### Planted faults
 
