@@ -50,7 +50,8 @@ module macro_model (
     .inj        (inj),
     .own        (own),
     .early      (early),
-    .late_first (late_first)
+    .late_first (late_first),
+    .samp       ()
   );
 
   seldiv_model select (

@@ -2,7 +2,11 @@
 
 module ring_model
   import model_params::*;
-(
+#(
+  // Time by which the window's edges are placed ahead, in ns, to cancel an output delay
+  // that follows the model (d_cosim's)
+  parameter real OUTPUT_LEAD = 0.0
+) (
   input  logic       bias_ok,
   input  real        vctrl,
   input  logic [2:0] band,
@@ -16,7 +20,8 @@ module ring_model
   output logic       inj,
   output logic       own,
   output logic       early,
-  output logic       late_first
+  output logic       late_first,
+  output logic       samp
 );
 
   // edge records, in ns
@@ -52,8 +57,102 @@ module ring_model
     #(width) line = 1'b0;
   endtask
 
+  // Pulse a line between two absolute times, in ns, placed OUTPUT_LEAD ahead
+  task automatic pulse_between(ref logic line, input real rise, input real fall);
+    assert (rise - OUTPUT_LEAD > $realtime - 1e-6)
+      else $error("ring: an edge falls %0.3f ns before its decision at %0.3f ns", $realtime - rise + OUTPUT_LEAD, $realtime);
+    #(later(rise - OUTPUT_LEAD)) line = 1'b1;
+    #(later(fall - OUTPUT_LEAD)) line = 1'b0;
+  endtask
+
+  function automatic real later(real moment);
+    return moment > $realtime ? moment - $realtime : 0.0;
+  endfunction
+
+  // Second half of a cycle from the injection rows
+  // The reference is taken at ref_in, some 300 ps before the multiplexer, and every edge of
+  // the window is placed from the row of its reference time. A reference may arrive after the
+  // ring's own edge in the rows (the fbd branch has passed by then), so the model's fb runs
+  // table_lag_s behind the ring's own (own_rise). count8 follows the fb fall, so the half
+  // waits for it first.
+  task automatic table_half();
+    real at[7];
+    real own_rise;
+    real reference;
+    real close;
+    bit  came;
+    own_rise = own_time - table_lag_s * 1e9;
+    #(0.1);
+    if (!count8) begin
+      #(later(own_time));
+    end else begin
+      windows++;
+
+      // samp rises at the opening, or as soon as the half allows when OUTPUT_LEAD reaches
+      // further back; the sampler only needs it well before its edges.
+      fork
+        begin
+          #(later(own_rise + window_open_s * 1e9 - OUTPUT_LEAD));
+          samp = 1'b1;
+          #(later(own_rise + window_open_s * 1e9));
+          in_window = 1'b1;
+        end
+      join_none
+
+      // first armed reference edge up to the late bound
+      came = armed && ref_in;
+      if (!came) begin
+        fork : decide
+          begin
+            @(posedge ref_in iff armed);
+            came = 1'b1;
+          end
+          #(later(own_rise + late_row[0] * 1e9));
+        join_any
+        disable decide;
+      end
+      reference = ($realtime - own_rise) * 1e-9;
+      injection_row(reference, !came, at);
+      early      = came && reference < early_row[0];
+      late_first = !came || reference > late_row[0];
+      if (!late_first) injections++;
+      armed = 1'b0;
+      assert (injections <= windows)
+        else $error("ring: more injected edges than windows at %0.3f ns", $realtime);
+
+      // window edges from the row
+      close = own_rise + at[6] * 1e9;
+      fork
+        pulse_between(ref_g, own_rise + at[2] * 1e9, close + fall_ref_g_s * 1e9);
+        pulse_between(fb_g, own_rise + at[3] * 1e9, close + fall_fb_g_s * 1e9);
+        pulse_between(inj, own_rise + at[4] * 1e9, own_rise + at[4] * 1e9 + period / 2.0);
+        pulse_between(own, own_rise + at[5] * 1e9, own_rise + at[5] * 1e9 + period / 2.0);
+        begin
+          #(later(close - OUTPUT_LEAD));
+          samp = 1'b0;
+          #(later(close));
+          in_window = 1'b0;
+          if (!ref_in) armed = 1'b1;
+        end
+      join_none
+      assert (own_time + at[1] * 1e9 >= $realtime)
+        else $error("ring: the row puts the ring's edge %0.3f ns before its decision at %0.3f ns",
+                    $realtime - own_time - at[1] * 1e9, $realtime);
+      #(later(own_time + at[1] * 1e9));
+    end
+
+    // Rising edge, period checked against the table's reach
+    rise_time = $realtime;
+    if (last_rise >= 0.0) begin
+      assert (rise_time - last_rise > 0.5 * period && rise_time - last_rise < 1.5 * period)
+        else $error("ring: period %0.4f ns against %0.4f ns at %0.3f ns", rise_time - last_rise, period, rise_time);
+    end
+    last_rise = rise_time;
+    fb = 1'b1;
+  endtask
+
   initial begin
-    {fb, ref_g, fb_g, inj, own, early, late_first} = '0;
+    {fb, ref_g, fb_g, inj, own, early, late_first, samp} = '0;
     armed      = 1'b0;
     in_window     = 1'b0;
     windows    = 0;
@@ -80,6 +179,12 @@ module ring_model
       lead     = by_band(lead_stages[0], lead_stages[1], int'(band)) * stage;
       timeout  = by_band(timeout_stages[0], timeout_stages[1], int'(band)) * stage;
       own_time = $realtime + period / 2.0;
+
+      // Take the window from the injection rows when the parameters carry them
+      if (rows > 0 && !(free_rate > 0.0)) begin
+        table_half();
+        continue;
+      end
       #(period / 2.0 - lead);
       opening = $realtime;
 
