@@ -194,3 +194,88 @@ class Preset(unittest.TestCase):
         self.assertIn(int(figures["final_trim"]), range(12, 21))
         self.assertEqual(figures["final_band"], 5)
         self.assertGreater(figures["final_vctrl"], vpre)
+
+
+def injection_rows():
+    """A ring whose edge follows the reference at half its lead, over the window of a 680 MHz ring."""
+    rows = []
+    for reference in (-320e-12, -280e-12, -240e-12, -200e-12, -160e-12):
+        ring = 0.5 * (reference + 240e-12)
+        rows.append({"reference": reference, "ring": ring, "ref_g": 370e-12 + ring, "fb_g": 380e-12,
+                     "inj": 360e-12 + ring, "own": 370e-12, "close": 500e-12 + ring})
+    edge = {"ref_g": 300e-12, "fb_g": 385e-12, "inj": 290e-12, "own": 370e-12, "close": 450e-12}
+    return {"rows": rows, "early": {"reference": -360e-12, "ring": -90e-12, **edge},
+            "late": {"reference": -100e-12, "ring": 70e-12, **edge, "ref_g": 470e-12, "inj": 460e-12},
+            "window_open": -256e-12, "fall_ref_g": 60e-12, "fall_fb_g": 70e-12}
+
+
+class InjectionTable(unittest.TestCase):
+    def params(self):
+        return model.fit(exponential_table(), LEVELS, {4: {"lead": 0.4, "timeout": 0.5, "early_pump": 0.6,
+                                                           "late_pump": 0.55}},
+                         {4: (85e6, {code: (16 - code) * 4e-12 for code in model.TRIM_POINTS}, 45e-6)},
+                         (2e-12, 4e-12), 3e-12, 0.0, 1.8, 0.5, injection=injection_rows(), bands=(4,))
+
+    def test_round_trip(self):
+        print("checking the injection rows through a parameter file", flush=True)
+        params = self.params()
+        path = CASES.parent / "model_injection.tmp"
+        try:
+            model.write_params(params, path, ["injection round trip"])
+            back = model.read_params(path)
+        finally:
+            path.unlink(missing_ok=True)
+        self.assertEqual(back["edge_bands"], [4])
+        self.assertEqual(sorted(back["ring"]), list(range(8)))
+        self.assertEqual(len(back["injection"]["rows"]), 5)
+        self.assertAlmostEqual(back["injection"]["rows"][1]["ring"] / 1e-12, -20, places=4)
+        self.assertAlmostEqual(back["injection"]["late"]["ref_g"] / 1e-12, 470, places=4)
+
+    def test_one_band_is_every_band(self):
+        print("checking that figures of one band stand for every band", flush=True)
+        params = self.params()
+        self.assertEqual(model.by_band(params["icp"], 0, params["edge_bands"]), 45e-6)
+        self.assertEqual(model.by_band(params["icp"], 7, params["edge_bands"]), 45e-6)
+
+    def test_rows_out_of_order_fail(self):
+        print("checking that rows that do not rise in reference time fail", flush=True)
+        table = injection_rows()
+        table["rows"][1], table["rows"][2] = table["rows"][2], table["rows"][1]
+        with self.assertRaises(model.ModelError):
+            model.check_injection(table)
+
+    def test_missing_window_figure_fails(self):
+        print("checking that a table without the window's opening fails", flush=True)
+        table = injection_rows()
+        del table["window_open"]
+        with self.assertRaises(model.ModelError):
+            model.check_injection(table)
+
+    def test_step_both_ways(self):
+        print("running the model's phase step later and earlier through the injection rows", flush=True)
+        params = self.params()
+        vctrl = model.lock_vctrl(params, 4, 680e6)
+        later = model.phase_step(params, 4, vctrl, 16, 85e6, 20e-12, frames=6, before=3)
+        earlier = model.phase_step(params, 4, vctrl, 16, 85e6, -20e-12, frames=6, before=3)
+        self.assertEqual(sorted(later), list(range(-3, 6)))
+        # a later reference lifts ref_g by the row's slope of 0.5 and the ring's own edge by none,
+        # so fb_g less ref_g falls by 10 ps in the step's frame, and rises by 10 ps the other way
+        self.assertAlmostEqual((later[0] - later[-1]) / 1e-12, -10, delta=0.5)
+        self.assertAlmostEqual((earlier[0] - earlier[-1]) / 1e-12, 10, delta=0.5)
+
+    def test_zero_step_fails(self):
+        print("checking that a step of zero fails", flush=True)
+        with self.assertRaises(model.ModelError):
+            model.phase_step(self.params(), 4, 0.7, 16, 85e6, 0.0)
+
+    def test_garbled_rows_fail_in_the_model(self):
+        print("checking that the model refuses a file whose rows are cut short", flush=True)
+        params = self.params()
+        path = CASES.parent / "model_injection_cut.tmp"
+        try:
+            text = model.params_text(params)
+            path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("row_04")) + "\n")
+            with self.assertRaises(model.ModelError):
+                model.run_case(path, "step", 85e6, ["+band=4", "+trim=16", "+vctrl=0.7"])
+        finally:
+            path.unlink(missing_ok=True)

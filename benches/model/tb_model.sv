@@ -525,21 +525,28 @@ module tb_model;
   endtask
 
   // Phase step from a preset on the open-loop blocks
+  // +step_ps is signed: a positive step makes the reference later. Each frame prints the
+  // detector's error, fb_g less ref_g, from +before frames ahead of the step.
   task automatic run_step();
     int  settle;
     int  frames;
+    int  ahead;
     real step_size;
     real reference_time;
     real own_time;
     settle = 64;
     frames = 40;
+    ahead = 4;
     step_size = 100e-3;
     if (!$value$plusargs("band=%d", step_band)) $fatal(1, "step: +band missing");
     if (!$value$plusargs("trim=%d", step_trim)) $fatal(1, "step: +trim missing");
     if (!$value$plusargs("vctrl=%f", step_preset_v)) $fatal(1, "step: +vctrl missing");
     void'($value$plusargs("settle=%d", settle));
     void'($value$plusargs("frames=%d", frames));
+    void'($value$plusargs("before=%d", ahead));
     if ($value$plusargs("step_ps=%f", step_size)) step_size = step_size * 1e-3;
+    if (ahead > settle || magnitude(step_size) > ref_period / 4.0)
+      $fatal(1, "step: %0d frames before a settle of %0d, or a step of %.4f ns", ahead, settle, step_size);
     step_preset = 1'b0;
     #(bias_start_s * 1e9 + 1.0);
     step_preset = 1'b1;
@@ -549,7 +556,7 @@ module tb_model;
         begin @(posedge step_ref_g); reference_time = $realtime; end
         begin @(posedge step_fb_g); own_time = $realtime; end
       join
-      if (frame >= -4) $display("frame %0d %.4f", frame, (own_time - reference_time) * 1e3);
+      if (frame >= -ahead) $display("frame %0d %.4f", frame, (own_time - reference_time) * 1e3);
     end
   endtask
 

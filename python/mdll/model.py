@@ -16,6 +16,9 @@ TRIM_POINTS = (0, 8, 16, 24, 31)
 BANDS = range(8)
 EDGE_BANDS = (0, 7)
 EDGE_NAMES = ("lead", "timeout", "early_pump", "late_pump")
+ROW_COLUMNS = ("reference", "ring", "ref_g", "fb_g", "inj", "own", "close")
+WINDOW_NAMES = ("window_open", "fall_ref_g", "fall_fb_g")
+MAX_ROWS = 24
 TARGET_RATIO = 8
 REFERENCE_RANGE = (75e6, 95e6)
 COLD_REFERENCES = (75e6, 80e6, 85e6, 90e6, 95e6)
@@ -38,8 +41,14 @@ def ring_frequency(params, band, vctrl):
     return low * math.exp(share * math.log(high / low))
 
 
-def by_band(pair, band):
-    return pair[0] + (pair[1] - pair[0]) * band / 7
+def by_band(pair, band, bands=EDGE_BANDS):
+    """Blend of the figures at the lowest and highest edge band, held beyond them."""
+    low, high = bands[0], bands[-1]
+    if high == low or band <= low:
+        return pair[0]
+    if band >= high:
+        return pair[-1]
+    return pair[0] + (pair[-1] - pair[0]) * (band - low) / (high - low)
 
 
 def lock_vctrl(params, band, target):
@@ -66,14 +75,14 @@ def beta(params, band, fref):
     delta = 1e-4
     periods = [TARGET_RATIO / ring_frequency(params, band, vctrl + way * delta) for way in (-1, 1)]
     gain = (periods[0] - periods[1]) / (2 * delta)
-    return gain * by_band(params["icp"], band) / params["c_int"]
+    return gain * by_band(params["icp"], band, params["edge_bands"]) / params["c_int"]
 
 
 def loop_bandwidth(params, references=None):
     """Widest -3 dB bandwidth over every band and the reference range, with its band, reference and beta."""
     references = references if references is not None else np.linspace(*REFERENCE_RANGE, 21)
     widest = None
-    for band in BANDS:
+    for band in sorted(params["ring"]):
         for fref in references:
             gain = beta(params, band, fref)
             if gain is None:
@@ -111,34 +120,44 @@ def hold_figures(time, vctrl, charge_start, charge_width, current):
     return c_int, -slope * c_int
 
 
-def fit(table, levels, edges, zero_charge, hold, sampler_offset, bias_start, vdd, v_low):
+def fit(table, levels, edges, zero_charge, hold, sampler_offset, bias_start, vdd, v_low, injection=None,
+        bands=BANDS):
     """Model parameters from the block benches of one corner.
 
-    table maps band to ring frequencies at levels; edges maps bands 0 and 7 to their window lead,
-    timeout and the detector's charge time in early and late frames (early_pump, late_pump), all in
-    stage delays; zero_charge maps bands 0 and 7 to (reference, {code: delay}, icp).
+    table maps band to ring frequencies at levels, and must hold every band of bands; edges maps
+    one or two bands (0 and 7 in the blocks bench) to their window lead, timeout and the
+    detector's charge time in early and late frames (early_pump, late_pump), all in stage
+    delays; zero_charge maps the same bands to (reference, {code: delay}, icp). injection, if
+    given, is the reference's arrival through the ring (see check_injection).
     """
     levels = [float(level) for level in levels]
     if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
         raise ModelError("the control levels must rise")
+    if not bands:
+        raise ModelError("the fit needs the ring table of at least one band")
     ring = {}
-    for band in BANDS:
+    for band in sorted(set(bands) | set(table)):
+        if band not in BANDS:
+            raise ModelError(f"band {band} does not exist")
         if band not in table or len(table[band]) != len(levels):
             raise ModelError(f"band {band} has no rate at every control level")
         rates = [float(rate) for rate in table[band]]
         if any(rate <= 0 for rate in rates) or any(b <= a for a, b in zip(rates, rates[1:])):
             raise ModelError(f"band {band}'s rate does not rise with vctrl")
         ring[band] = rates
-    missing = [band for band in EDGE_BANDS if band not in edges or band not in zero_charge]
-    if missing:
-        raise ModelError(f"no edge or zero-charge figures at bands {missing}")
-    for band in EDGE_BANDS:
+    edge_bands = sorted(edges)
+    if not 1 <= len(edge_bands) <= 2 or sorted(zero_charge) != edge_bands:
+        raise ModelError(f"edge figures at bands {sorted(edges)} and zero-charge figures at bands"
+                         f" {sorted(zero_charge)}: one or two bands, the same for both")
+    if any(band not in BANDS for band in edge_bands):
+        raise ModelError(f"edge bands {edge_bands} do not exist")
+    for band in edge_bands:
         absent = [name for name in EDGE_NAMES if not np.isfinite(edges[band].get(name, float("nan")))]
         if absent:
             raise ModelError(f"band {band} has no {', '.join(absent)}")
     trim = []
     icp = []
-    for band in EDGE_BANDS:
+    for band in edge_bands:
         fref, delays, current = zero_charge[band]
         if current <= 0:
             raise ModelError(f"the pump gain at band {band} is not positive")
@@ -150,13 +169,56 @@ def fit(table, levels, edges, zero_charge, hold, sampler_offset, bias_start, vdd
     c_int, leak = hold
     if c_int <= 0:
         raise ModelError("C_int must be positive")
-    return {
-        "levels": levels, "ring": ring,
-        **{name: [float(edges[band][name]) for band in EDGE_BANDS] for name in EDGE_NAMES},
+    params = {
+        "levels": levels, "ring": ring, "edge_bands": edge_bands,
+        **{name: [float(edges[band][name]) for band in edge_bands] for name in EDGE_NAMES},
         "icp": icp, "trim": trim, "c_int": float(c_int), "leak": float(leak),
         "v_low": float(v_low), "vdd": float(vdd),
         "sampler_offset": float(sampler_offset), "bias_start": float(bias_start),
+        "injection": None,
     }
+    if injection is not None:
+        params["injection"] = check_injection(injection)
+    return params
+
+
+def check_injection(injection):
+    """The reference's arrival through the ring, checked and in floats.
+
+    rows is a list of dicts with every ROW_COLUMNS entry, in seconds after the ring's own fb rise
+    of the window: the reference time at ref_in, then the ring's edge shift and the rises of
+    ref_g, fb_g, inj and own and the window's close. early and late are rows of the same form
+    for early and late frames, whose reference is the bound past which a frame is early or late.
+    window_open is samp's rise and fall_ref_g and fall_fb_g follow the close.
+    """
+    rows = injection.get("rows") or []
+    if not 1 <= len(rows) <= MAX_ROWS:
+        raise ModelError(f"{len(rows)} injection rows, 1 to {MAX_ROWS} needed")
+    checked = {}
+    for name in ("early", "late"):
+        checked[name] = injection.get(name)
+    checked["rows"] = rows
+    for name, group in [("early", [checked["early"]]), ("late", [checked["late"]]), ("rows", rows)]:
+        for row in group:
+            if not isinstance(row, dict):
+                raise ModelError(f"the {name} row is missing")
+            values = [row.get(column, float("nan")) for column in ROW_COLUMNS]
+            if not np.all(np.isfinite(np.asarray(values, dtype=float))):
+                raise ModelError(f"an {name} row lacks a column: {row}")
+    checked["rows"] = [{column: float(row[column]) for column in ROW_COLUMNS} for row in rows]
+    checked["early"] = {column: float(checked["early"][column]) for column in ROW_COLUMNS}
+    checked["late"] = {column: float(checked["late"][column]) for column in ROW_COLUMNS}
+    references = [row["reference"] for row in checked["rows"]]
+    if any(b <= a for a, b in zip(references, references[1:])):
+        raise ModelError("the injection rows do not rise in reference time")
+    if not checked["early"]["reference"] <= references[0] or not checked["late"]["reference"] >= references[-1]:
+        raise ModelError("the early and late bounds do not enclose the injection rows")
+    for name in WINDOW_NAMES:
+        value = injection.get(name, float("nan"))
+        if not np.isfinite(value):
+            raise ModelError(f"the injection table has no {name}")
+        checked[name] = float(value)
+    return checked
 
 
 def params_text(params, title=()):
@@ -164,14 +226,22 @@ def params_text(params, title=()):
     lines = [f"# {line}" for line in title]
     lines.append(f"levels {len(params['levels'])}")
     lines += [f"level_{index} {level:.6g}" for index, level in enumerate(params["levels"])]
-    for band in BANDS:
+    for band in sorted(params["ring"]):
         lines += [f"ring_b{band}_l{index} {rate:.9g}" for index, rate in enumerate(params["ring"][band])]
-    for side, band in enumerate(EDGE_BANDS):
+    for side, band in enumerate(params["edge_bands"]):
         lines += [f"{name}_b{band} {params[name][side]:.6g}" for name in EDGE_NAMES]
         lines.append(f"icp_b{band} {params['icp'][side]:.6g}")
         lines += [f"trim_b{band}_p{point} {value:.6g}" for point, value in enumerate(params["trim"][side])]
     for name in ("c_int", "leak", "v_low", "vdd", "sampler_offset", "bias_start"):
         lines.append(f"{name} {params[name]:.6g}")
+    injection = params.get("injection")
+    if injection:
+        lines.append(f"rows {len(injection['rows'])}")
+        for index, row in enumerate(injection["rows"]):
+            lines += [f"row_{index:02d}_{column} {row[column]:.6e}" for column in ROW_COLUMNS]
+        for name in ("early", "late"):
+            lines += [f"{name}_{column} {injection[name][column]:.6e}" for column in ROW_COLUMNS]
+        lines += [f"{name} {injection[name]:.6e}" for name in WINDOW_NAMES]
     return "\n".join(lines) + "\n"
 
 
@@ -201,13 +271,28 @@ def read_params(path):
         return values.pop(name)
 
     count = int(take("levels"))
+    ring_bands = [band for band in BANDS if f"ring_b{band}_l0" in values]
+    edge_bands = [band for band in BANDS if f"lead_b{band}" in values]
+    if not ring_bands or not 1 <= len(edge_bands) <= 2:
+        raise ModelError(f"{path} holds ring tables at bands {ring_bands} and edge figures at {edge_bands}")
     params = {"levels": [take(f"level_{index}") for index in range(count)],
-              "ring": {band: [take(f"ring_b{band}_l{index}") for index in range(count)] for band in BANDS}}
+              "ring": {band: [take(f"ring_b{band}_l{index}") for index in range(count)] for band in ring_bands},
+              "edge_bands": edge_bands}
     for name in EDGE_NAMES + ("icp",):
-        params[name] = [take(f"{name}_b{band}") for band in EDGE_BANDS]
-    params["trim"] = [[take(f"trim_b{band}_p{point}") for point in range(len(TRIM_POINTS))] for band in EDGE_BANDS]
+        params[name] = [take(f"{name}_b{band}") for band in edge_bands]
+    params["trim"] = [[take(f"trim_b{band}_p{point}") for point in range(len(TRIM_POINTS))] for band in edge_bands]
     for name in ("c_int", "leak", "v_low", "vdd", "sampler_offset", "bias_start"):
         params[name] = take(name)
+    params["injection"] = None
+    if "rows" in values:
+        rows = int(take("rows"))
+        injection = {"rows": [{column: take(f"row_{index:02d}_{column}") for column in ROW_COLUMNS}
+                              for index in range(rows)]}
+        for name in ("early", "late"):
+            injection[name] = {column: take(f"{name}_{column}") for column in ROW_COLUMNS}
+        for name in WINDOW_NAMES:
+            injection[name] = take(name)
+        params["injection"] = check_injection(injection)
     if values:
         raise ModelError(f"{path} holds unknown names {sorted(values)}")
     return params
@@ -301,20 +386,26 @@ def run_with_params(params, case, fref, options):
         return run_case(write_params(params, Path(scratch) / "params.txt"), case, fref, options)
 
 
-def phase_step(params, band, vctrl, trim, fref, step=100e-12, frames=40, settle=64):
-    """Per-frame phase error after a reference phase step, from a preset lock on the model.
+def phase_step(params, band, vctrl, trim, fref, step=100e-12, frames=40, settle=64, before=4):
+    """Detector error by frame after a reference phase step, from a preset on the model.
 
-    params is a parameter dict or file. The error of frame k is the discarded (own) edge's time less
-    the injected edge's, in seconds, at the detector; frame 0 is the first frame after the step and
-    the four frames before it are returned at keys -4 to -1.
+    params is a parameter dict or file. step is signed, positive for a later reference, and at
+    most a quarter of the reference period. The error of frame k is fb_g less ref_g at the
+    detector, in seconds; frame 0 is the first frame after the step and the before frames
+    ahead of it are returned at keys -before to -1. The model settles for settle frames from
+    vctrl first.
     """
+    if not (math.isfinite(step) and step != 0 and abs(step) <= 0.25 / fref):
+        raise ModelError(f"a phase step of {step * 1e12:.1f} ps is zero or over a quarter of the reference period")
+    if not 1 <= before <= settle:
+        raise ModelError(f"{before} frames before the step do not fit in {settle} settling frames")
     options = [f"+band={int(band)}", f"+trim={int(trim)}", f"+vctrl={vctrl:.6f}", f"+settle={int(settle)}",
-               f"+frames={int(frames)}", f"+step_ps={step * 1e12:.6f}"]
+               f"+frames={int(frames)}", f"+before={int(before)}", f"+step_ps={step * 1e12:.6f}"]
     record = run_with_params(params, "step", fref, options)
     errors = record["frames"]
-    expected = list(range(-4, frames))
+    expected = list(range(-before, frames))
     if sorted(errors) != expected:
-        raise ModelError(f"the step run returned frames {sorted(errors)[:3]}... instead of -4 to {frames - 1}")
+        raise ModelError(f"the step run returned frames {sorted(errors)[:3]}... instead of {-before} to {frames - 1}")
     return {frame: errors[frame] for frame in expected}
 
 
