@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlists sim run test plots phase-noise trim-search crossings offset clean
 
-all: netlists cosim model
+all: netlists cosim model settle-cosim
 
 include rtl/rtl.mk
 include model/model.mk
@@ -67,7 +67,7 @@ crossings: netlists cosim rtl-netlist
 	bash scripts/crossings.sh
 
 # unit tests, then sign-off of every configuration
-test: netlists cosim rtl-netlist model
+test: netlists cosim rtl-netlist model settle-cosim
 	$(PYTHON) -m unittest discover -s tests -v
 	$(MAKE) rtl-test
 	status=0; \

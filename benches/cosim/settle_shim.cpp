@@ -1,0 +1,172 @@
+// d_cosim shim of the settling run's logic and ring
+
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <cstdlib>
+#include <cstring>
+#include <vector>
+
+#include "verilated.h"
+#include "Vsettle.h"
+
+#include "ngspice/cmtypes.h"
+#include "ngspice/cosim.h"
+
+namespace {
+
+constexpr unsigned INPUT_BITS = 42;
+constexpr unsigned OUTPUT_BITS = 26;
+
+struct Input {
+    uint64_t time;
+    uint64_t mask;
+    bool one;
+};
+
+// The context lives as long as the model. ngspice's stock shim keeps it in a local
+// unique_ptr, which frees it on return while the model still uses it, and a model that
+// opens a file then corrupts ngspice's heap.
+struct Instance {
+    VerilatedContext *context;
+    Vsettle *model;
+    uint64_t outputs;
+    uint64_t requested;
+    uint64_t reported;
+    uint64_t rerun;
+    bool held;
+    std::vector<Input> pending;
+};
+
+Instance *instance_of(co_info *info) { return static_cast<Instance *>(info->handle); }
+
+// Queue one input bit, index 0 being the vector's most significant
+// d_cosim passes an input after asking for a step to its time, and that step pauses at any
+// output on the way, so the input is kept for the time that was asked for instead of being
+// applied where the model paused.
+void accept_input(co_info *info, unsigned index, Digital_t *value) {
+    Instance *instance = instance_of(info);
+    if (index >= INPUT_BITS || value->state == UNKNOWN) return;
+    const uint64_t mask = uint64_t{1} << (INPUT_BITS - 1 - index);
+    instance->pending.push_back({instance->requested, mask, value->state == ONE});
+}
+
+// Apply the queued inputs that are due by now
+void apply_inputs(Instance *instance, uint64_t now) {
+    auto due = std::stable_partition(instance->pending.begin(), instance->pending.end(),
+                                     [now](const Input &input) { return input.time <= now; });
+    for (auto input = instance->pending.begin(); input != due; ++input) {
+        if (input->one)
+            instance->model->inputs |= input->mask;
+        else
+            instance->model->inputs &= ~input->mask;
+    }
+    instance->pending.erase(instance->pending.begin(), due);
+}
+
+uint64_t first_input(const Instance *instance, uint64_t limit) {
+    for (const Input &input : instance->pending) limit = std::min(limit, input.time);
+    return limit;
+}
+
+// Report the output bits that changed, most significant first
+bool report(co_info *info, Instance *instance) {
+    const uint64_t now = instance->model->outputs;
+    const uint64_t changed = now ^ instance->outputs;
+    if (!changed) return false;
+    for (unsigned index = 0; index < OUTPUT_BITS; ++index) {
+        const uint64_t mask = uint64_t{1} << (OUTPUT_BITS - 1 - index);
+        if (changed & mask) {
+            Digital_t value = {(now & mask) ? ONE : ZERO, STRONG};
+            info->out_fn(info, index, &value);
+        }
+    }
+    instance->outputs = now;
+    return true;
+}
+
+// Run the model's events and the queued inputs up to vtime, pausing at the first output change
+// d_cosim cuts the time step back to just after an output that came more than its delay
+// before the step's end, then sends the output at the start of the shortened step. A second
+// output sent in that same call would overwrite the first one's change flag, so an output met
+// in the shortened step is held, and sent at the start of the next call at its own time.
+void step(co_info *info) {
+    Instance *instance = instance_of(info);
+    VerilatedContext *context = instance->context;
+    const double tick = std::pow(10.0, context->timeprecision());
+    uint64_t target = static_cast<uint64_t>(std::llround(info->vtime / tick));
+    instance->requested = target;
+    if (instance->held) {
+        instance->held = false;
+        if (report(info, instance)) {
+            instance->reported = context->time();
+            info->vtime = context->time() * tick;
+            return;
+        }
+    }
+    const bool rerun = target <= instance->reported + instance->rerun;
+    if (target < context->time()) target = context->time();
+    uint64_t next;
+    do {
+        next = instance->model->eventsPending() ? instance->model->nextTimeSlot() : target;
+        next = first_input(instance, std::min(next, target));
+        if (next < context->time()) next = context->time();
+        context->time(next);
+        apply_inputs(instance, next);
+        instance->model->eval();
+        if (instance->model->outputs != instance->outputs) {
+            if (rerun) {
+                instance->held = true;
+            } else {
+                report(info, instance);
+                instance->reported = next;
+            }
+            break;
+        }
+    } while (next < target);
+    if (next < target) info->vtime = next * tick;
+}
+
+void cleanup(co_info *info) {
+    Instance *instance = instance_of(info);
+    if (!instance) return;
+    instance->model->final();
+    delete instance->model;
+    delete instance->context;
+    delete instance;
+    info->handle = nullptr;
+}
+
+}  // namespace
+
+// Plusargs come from the d_cosim model's sim_args.
+extern "C" void Cosim_setup(co_info *info) {
+    Instance *instance = new Instance;
+    instance->context = new VerilatedContext;
+    std::vector<const char *> arguments = {"settle_cosim"};
+    double delay = 0.0;
+    for (unsigned index = 0; index < info->sim_argc; ++index) {
+        arguments.push_back(info->sim_argv[index]);
+        if (std::strncmp(info->sim_argv[index], "+delay+", 7) == 0) delay = std::atof(info->sim_argv[index] + 7);
+    }
+    instance->context->commandArgs(static_cast<int>(arguments.size()), arguments.data());
+    instance->model = new Vsettle{instance->context};
+    instance->outputs = 0;
+    instance->requested = 0;
+    instance->reported = 0;
+    instance->held = false;
+    // d_cosim shortens a step to a third of its delay after the output
+    instance->rerun = static_cast<uint64_t>(std::llround(delay / 3 / std::pow(10.0, instance->context->timeprecision()))) + 1;
+
+    info->handle = instance;
+    info->in_count = INPUT_BITS;
+    info->out_count = OUTPUT_BITS;
+    info->inout_count = 0;
+    info->in_fn = accept_input;
+    info->step = step;
+    info->cleanup = cleanup;
+    info->method = Both;
+}
+
+// Verilator's --exe build asks for a main; the library's users call Cosim_setup instead.
+int main() { return 0; }
