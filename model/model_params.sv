@@ -61,6 +61,10 @@ package model_params;
   // bench setting, not from the file: extra start-up time that moves the ring's start
   real start_shift_s = 0.0;
 
+  // bench setting, not from the file: time by which the ring places its window's edges ahead,
+  // to cancel an output delay that follows the model (d_cosim's)
+  real output_lead_s = 0.0;
+
   bit loaded = 0;
 
   // figures as read, by band, before they are placed at the edge bands

@@ -2,11 +2,7 @@
 
 module ring_model
   import model_params::*;
-#(
-  // Time by which the window's edges are placed ahead, in ns, to cancel an output delay
-  // that follows the model (d_cosim's)
-  parameter real OUTPUT_LEAD = 0.0
-) (
+(
   input  logic       bias_ok,
   input  real        vctrl,
   input  logic [2:0] band,
@@ -57,12 +53,12 @@ module ring_model
     #(width) line = 1'b0;
   endtask
 
-  // Pulse a line between two absolute times, in ns, placed OUTPUT_LEAD ahead
+  // Pulse a line between two absolute times, in ns, placed output_lead_s ahead
   task automatic pulse_between(ref logic line, input real rise, input real fall);
-    assert (rise - OUTPUT_LEAD > $realtime - 1e-6)
-      else $error("ring: an edge falls %0.3f ns before its decision at %0.3f ns", $realtime - rise + OUTPUT_LEAD, $realtime);
-    #(later(rise - OUTPUT_LEAD)) line = 1'b1;
-    #(later(fall - OUTPUT_LEAD)) line = 1'b0;
+    assert (rise - output_lead_s * 1e9 > $realtime - 1e-6)
+      else $error("ring: an edge falls %0.3f ns before its decision at %0.3f ns", $realtime - rise + output_lead_s * 1e9, $realtime);
+    #(later(rise - output_lead_s * 1e9)) line = 1'b1;
+    #(later(fall - output_lead_s * 1e9)) line = 1'b0;
   endtask
 
   function automatic real later(real moment);
@@ -88,11 +84,11 @@ module ring_model
     end else begin
       windows++;
 
-      // samp rises at the opening, or as soon as the half allows when OUTPUT_LEAD reaches
+      // samp rises at the opening, or as soon as the half allows when output_lead_s reaches
       // further back; the sampler only needs it well before its edges.
       fork
         begin
-          #(later(own_rise + window_open_s * 1e9 - OUTPUT_LEAD));
+          #(later(own_rise + window_open_s * 1e9 - output_lead_s * 1e9));
           samp = 1'b1;
           #(later(own_rise + window_open_s * 1e9));
           in_window = 1'b1;
@@ -128,7 +124,7 @@ module ring_model
         pulse_between(inj, own_rise + at[4] * 1e9, own_rise + at[4] * 1e9 + period / 2.0);
         pulse_between(own, own_rise + at[5] * 1e9, own_rise + at[5] * 1e9 + period / 2.0);
         begin
-          #(later(close - OUTPUT_LEAD));
+          #(later(close - output_lead_s * 1e9));
           samp = 1'b0;
           #(later(close));
           in_window = 1'b0;
