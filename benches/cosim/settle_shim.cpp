@@ -3,8 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdint>
-#include <cstdlib>
-#include <cstring>
 #include <vector>
 
 #include "verilated.h"
@@ -32,9 +30,6 @@ struct Instance {
     Vsettle *model;
     uint64_t outputs;
     uint64_t requested;
-    uint64_t reported;
-    uint64_t rerun;
-    bool held;
     std::vector<Input> pending;
 };
 
@@ -86,25 +81,12 @@ bool report(co_info *info, Instance *instance) {
 }
 
 // Run the model's events and the queued inputs up to vtime, pausing at the first output change
-// d_cosim cuts the time step back to just after an output that came more than its delay
-// before the step's end, then sends the output at the start of the shortened step. A second
-// output sent in that same call would overwrite the first one's change flag, so an output met
-// in the shortened step is held, and sent at the start of the next call at its own time.
 void step(co_info *info) {
     Instance *instance = instance_of(info);
     VerilatedContext *context = instance->context;
     const double tick = std::pow(10.0, context->timeprecision());
     uint64_t target = static_cast<uint64_t>(std::llround(info->vtime / tick));
     instance->requested = target;
-    if (instance->held) {
-        instance->held = false;
-        if (report(info, instance)) {
-            instance->reported = context->time();
-            info->vtime = context->time() * tick;
-            return;
-        }
-    }
-    const bool rerun = target <= instance->reported + instance->rerun;
     if (target < context->time()) target = context->time();
     uint64_t next;
     do {
@@ -114,15 +96,7 @@ void step(co_info *info) {
         context->time(next);
         apply_inputs(instance, next);
         instance->model->eval();
-        if (instance->model->outputs != instance->outputs) {
-            if (rerun) {
-                instance->held = true;
-            } else {
-                report(info, instance);
-                instance->reported = next;
-            }
-            break;
-        }
+        if (report(info, instance)) break;
     } while (next < target);
     if (next < target) info->vtime = next * tick;
 }
@@ -144,19 +118,11 @@ extern "C" void Cosim_setup(co_info *info) {
     Instance *instance = new Instance;
     instance->context = new VerilatedContext;
     std::vector<const char *> arguments = {"settle_cosim"};
-    double delay = 0.0;
-    for (unsigned index = 0; index < info->sim_argc; ++index) {
-        arguments.push_back(info->sim_argv[index]);
-        if (std::strncmp(info->sim_argv[index], "+delay+", 7) == 0) delay = std::atof(info->sim_argv[index] + 7);
-    }
+    for (unsigned index = 0; index < info->sim_argc; ++index) arguments.push_back(info->sim_argv[index]);
     instance->context->commandArgs(static_cast<int>(arguments.size()), arguments.data());
     instance->model = new Vsettle{instance->context};
     instance->outputs = 0;
     instance->requested = 0;
-    instance->reported = 0;
-    instance->held = false;
-    // d_cosim shortens a step to a third of its delay after the output
-    instance->rerun = static_cast<uint64_t>(std::llround(delay / 3 / std::pow(10.0, instance->context->timeprecision()))) + 1;
 
     info->handle = instance;
     info->in_count = INPUT_BITS;
