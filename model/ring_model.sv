@@ -156,11 +156,13 @@ module ring_model
     last_rise  = -1.0;
 
     forever begin
-      // Stop while the bias is off
-      if (!bias_ok) begin
+      // Stop while the bias is off or the band has no ring table
+      // A file of one band leaves the others without a table, and the logic passes through its
+      // reset band before a preset band is written.
+      if (!bias_ok || !ring_band[band]) begin
         fb = 1'b0;
         last_rise = -1.0;
-        wait (bias_ok);
+        wait (bias_ok && ring_band[band]);
       end
 
       // First half
