@@ -96,8 +96,12 @@ module ring_model
       join_none
 
       // first armed reference edge up to the late bound
+      // An armed reference that is already high rose before the window could open, so the
+      // frame is early whatever the time of this check.
       came = armed && ref_in;
-      if (!came) begin
+      if (came) begin
+        reference = early_row[0] - 1e-9;
+      end else begin
         fork : decide
           begin
             @(posedge ref_in iff armed);
@@ -106,8 +110,8 @@ module ring_model
           #(later(own_rise + late_row[0] * 1e9));
         join_any
         disable decide;
+        reference = ($realtime - own_rise) * 1e-9;
       end
-      reference = ($realtime - own_rise) * 1e-9;
       injection_row(reference, !came, at);
       early      = came && reference < early_row[0];
       late_first = !came || reference > late_row[0];
