@@ -108,6 +108,27 @@ class WindowRows(unittest.TestCase):
             injection.window_rows(short, VDD)
 
 
+class ReferencePath(unittest.TestCase):
+    def record(self, reference, rs):
+        time = np.arange(0, 3e-9, 0.5 * PS)
+        return {"time": time, "v(ref_in)": waveform(time, [(reference, 1)]),
+                "v(xring.rs)": waveform(time, [(0.2e-9, 1), (0.4e-9, 0), (rs, 1)])}
+
+    def test_known_path(self):
+        print("checking the path from ref_in to rs of a probe", flush=True)
+        self.assertAlmostEqual(injection.reference_path(self.record(1e-9, 1.283e-9), VDD, 1e-9) / PS, 283, delta=0.5)
+
+    def test_no_rs_fails(self):
+        print("checking that a probe whose reference never reaches rs fails", flush=True)
+        with self.assertRaises(MeasurementError):
+            injection.reference_path(self.record(1e-9, 0.9e-9), VDD, 1e-9)
+
+    def test_missing_reference_fails(self):
+        print("checking that a probe without its reference edge fails", flush=True)
+        with self.assertRaises(MeasurementError):
+            injection.reference_path(self.record(1e-9, 1.283e-9), VDD, 2e-9)
+
+
 class EdgeTime(unittest.TestCase):
     def test_known_ramp(self):
         print("checking the 10 to 90 % time of a known ramp", flush=True)

@@ -169,8 +169,12 @@ class Placement(unittest.TestCase):
 
     def test_table_points(self):
         print("checking that the table run places one reference a window", flush=True)
-        free = [{"fb": 5e-9 + index * 12e-9} for index in range(settle.FIRST_WINDOW + 1)]
-        points, stop, spacing = settle.table_points(free, 1.45e-9, 70 * PS, 1.8)
+        free = [{"fb": 5e-9 + index * 12e-9, "carry": 70 * PS} for index in range(settle.FIRST_WINDOW + 1)]
+        points, stop, spacing = settle.table_points(free, 1.45e-9, 280 * PS, 1.8)
+        # the first reference reaches rs at its place after the last free window's fb rise
+        rise = (points[0][0] + points[1][0]) / 2
+        self.assertAlmostEqual(rise + 280 * PS - free[-1]["fb"], settle.TABLE_PLACES[0] * 145 * PS,
+                               delta=1e-15)
         rises = [time for time, level in points[1::4]]
         self.assertEqual(len(rises), len(settle.TABLE_PLACES))
         self.assertAlmostEqual(spacing, 12e-9, places=15)
@@ -180,8 +184,25 @@ class Placement(unittest.TestCase):
     def test_too_few_windows_fail(self):
         print("checking that a free run of too few windows fails", flush=True)
         with self.assertRaises(settle.SettleError):
-            settle.table_points([{"fb": 5e-9}], 1.45e-9, 70 * PS, 1.8)
+            settle.table_points([{"fb": 5e-9, "carry": 70 * PS}], 1.45e-9, 280 * PS, 1.8)
 
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Resolution(unittest.TestCase):
+    def test_known_gain(self):
+        print("checking the frame time of one vctrl LSB for a ring of known gain", flush=True)
+        # f = 600 MHz (1 + (v - 0.5)), so d(8 T)/dv = 8 / (600 MHz (1 + v - 0.5)^2)
+        levels = [0.5 + 0.01 * index for index in range(8)]
+        params = {"levels": levels, "ring": {3: [600e6 * (1 + level - 0.5) for level in levels]}}
+        fref = 600e6 * 1.03 / 8
+        gain = 8 / (600e6 * 1.03 ** 2)
+        self.assertAlmostEqual(settle.frame_resolution(params, 3, fref) / (settle.VCTRL_LSB * gain), 1.0, delta=2e-3)
+
+    def test_unreachable_band_fails(self):
+        print("checking that a band out of reach has no resolution", flush=True)
+        params = {"levels": [0.5, 0.6], "ring": {3: [600e6, 650e6]}}
+        with self.assertRaises(settle.SettleError):
+            settle.frame_resolution(params, 3, 100e6)

@@ -88,6 +88,20 @@ def ordinary_match(data, vdd, rows, period):
     return measure.replica_error(fb, n1, own1, windows, 3 * period / 10)
 
 
+def reference_path(data, vdd, rise):
+    """Delay from a reference edge at ref_in near rise to the first rs rise after it."""
+    time = data["time"]
+    references = measure.crossings(time, data["v(ref_in)"], vdd / 2)
+    nearby = references[np.abs(references - rise) < 100e-12]
+    if nearby.size != 1:
+        raise MeasurementError(f"{nearby.size} reference edges near {rise * 1e9:.3f} ns in the probe run, 1 expected")
+    later = measure.crossings(time, data["v(xring.rs)"], vdd / 2)
+    later = later[later > nearby[0]]
+    if not later.size:
+        raise MeasurementError("the probe's reference never reached rs")
+    return float(later[0] - nearby[0])
+
+
 def edge_time(time, value, vdd, rising):
     """Median 10 to 90 % time of every whole edge of one direction, in seconds."""
     low = measure.crossings(time, value, 0.1 * vdd, rising)

@@ -21,11 +21,12 @@ TUNING_OFFSETS = (-0.06, -0.015, 0.03)
 GUESS_SLOPE = 1.0
 
 # References of the table run, as the reference's arrival at the multiplexer's rs after the
-# ring's own fb rise, in stage delays: early, then across the window, closest about the
-# sampler's zero (near 0.3), to late.
-TABLE_PLACES = (-0.8, -0.3, -0.15, 0.0, 0.12, 0.22, 0.26, 0.3, 0.34, 0.38, 0.42, 0.55, 0.75, 1.0, 1.4, 2.4, 3.2)
-# ref_in to rs, in stage delays, for placing the table run's references; each run measures it
-REFERENCE_PATH = 1.94
+# ring's own fb rise, in stage delays. The first window's place is exact and each later one's
+# carries the errors of the shifts guessed before it, so the places come closest about the
+# sampler's zero (0.1 to 0.3) first, then across the window, then late, and early ones last,
+# because an early frame's shift does not follow its reference.
+TABLE_PLACES = (0.02, 0.07, 0.12, 0.17, 0.22, 0.27, 0.32, 0.37, 0.42, 0.6, 0.9, 1.3, -0.15, -0.3, 2.4, 3.2,
+                -0.6, -1.2, -2.0)
 # shift that the ring carries on against the reference at rs, both in stage delays, at typical,
 # for placing the next reference
 SHIFT_GUESS = ((-0.46, -1.01), (-0.09, -0.58), (0.14, -0.37), (0.39, -0.19), (0.61, -0.03), (0.91, 0.13),
@@ -133,15 +134,19 @@ def shift_guess(rs, stage, late_shift):
     return float(np.interp(rs / stage, places, shifts)) * stage
 
 
-def table_points(free_rows, period, late_shift, vdd):
-    """Reference edges that place each of TABLE_PLACES in its own window, and the last window's end."""
+def table_points(free_rows, period, path, vdd):
+    """Reference edges that place each of TABLE_PLACES in its own window, and the last window's end.
+
+    path is the delay from ref_in to rs. The ordinary frame comes from the last two windows of
+    the run without reference, less the shift of the earlier one, which passed late.
+    """
     run = bench()
     stage = period / 10
-    if len(free_rows) < FIRST_WINDOW + 1:
+    if len(free_rows) < FIRST_WINDOW + 1 or not np.isfinite(free_rows[FIRST_WINDOW - 1]["carry"]):
         raise SettleError(f"the run without reference holds {len(free_rows)} whole windows,"
                           f" {FIRST_WINDOW + 1} needed")
+    late_shift = free_rows[FIRST_WINDOW - 1]["carry"]
     spacing = free_rows[FIRST_WINDOW]["fb"] - free_rows[FIRST_WINDOW - 1]["fb"]
-    path = REFERENCE_PATH * stage
     own = free_rows[FIRST_WINDOW]["fb"]
     points = []
     for place in TABLE_PLACES:
@@ -163,20 +168,23 @@ def injection_runs(corner, band, vctrl, rate, bias):
     if step > period / run.STEPS_PER_CYCLE:
         raise SettleError(f"band {band} ran at {1 / period / 1e6:.0f} MHz, faster than the time step allows")
     match = injection.ordinary_match(data, vdd, free_rows, period)
-    late = [row["carry"] for row in free_rows if row["late_first"] and np.isfinite(row["carry"])]
-    if len(late) < 2:
-        raise SettleError("fewer than two windows passed late in the run without reference")
-    late_shift = float(np.median(late))
 
-    points, stop, spacing = table_points(free_rows, period, late_shift, vdd)
+    # a reference that reaches rs after the own edge has passed late gives the path from ref_in to rs
+    first = free_rows[1]["fb"]
+    stage = period / 10
+    probe = run.edge_run(corner, band, vctrl, bias, f"ring_probe_b{band}", run.pulse(first - stage, 4 * period, vdd),
+                         first + 4 * stage, step)
+    path = injection.reference_path(probe, vdd, first - stage)
+
+    points, stop, spacing = table_points(free_rows, period, path, vdd)
     placed = run.edge_run(corner, band, vctrl, bias, f"ring_table_b{band}", points, stop, step)
     rows, _ = injection.window_rows(placed, vdd)
     rows = [row for row in rows if np.isfinite(row["reference"])]
     if len(rows) != len(TABLE_PLACES):
         raise SettleError(f"{len(rows)} windows of the table run hold a reference, {len(TABLE_PLACES)} expected")
     rates = injection.edge_times(placed, vdd)
-    return {"free": free_rows, "rows": rows, "period": period, "match": match, "late_shift": late_shift,
-            "spacing": spacing, "rates": rates}
+    return {"free": free_rows, "rows": rows, "period": period, "match": match, "path": path, "spacing": spacing,
+            "rates": rates}
 
 
 def report_injection(runs, table, zero):
@@ -190,7 +198,7 @@ def report_injection(runs, table, zero):
             f" own1 {row['own1'] * 1e12:6.1f} ref_g {row['ref_g'] * 1e12:6.1f} fb_g {row['fb_g'] * 1e12:6.1f}"
             f" inj {row['inj'] * 1e12:6.1f} own {row['own'] * 1e12:6.1f} samp {row['samp'] * 1e12:6.1f}"
             f" to {row['samp_fall'] * 1e12:6.1f} bb {row['bb']}; shift {row['carry'] * 1e12:+6.1f}, of which memory {check * 1e12:+5.1f}")
-    say(f"  replica match {runs['match'] * 1e12:+.2f} ps;"
+    say(f"  replica match {runs['match'] * 1e12:+.2f} ps, ref_in to rs {runs['path'] * 1e12:.1f} ps;"
         f" early below {table['early']['reference'] * 1e12:.1f} ps (within"
         f" {table['early_resolution'] * 1e12:.1f} ps), late above {table['late']['reference'] * 1e12:.1f} ps"
         f" (within {table['late_resolution'] * 1e12:.1f} ps)")
@@ -444,6 +452,16 @@ def settle_figures(folder, fref, band, hold=HOLD_FRAMES):
     return figures
 
 
+def frame_resolution(params, band, fref):
+    """Frame time a vctrl word's LSB is worth at the lock point: the LSB times d(8 T)/d vctrl."""
+    vlock = model.lock_vctrl(params, band, TARGET_RATIO * fref)
+    if vlock is None:
+        raise SettleError(f"band {band} of the fitted model cannot reach {TARGET_RATIO * fref / 1e6:.1f} MHz")
+    delta = 1e-3
+    periods = [TARGET_RATIO / model.ring_frequency(params, band, vlock + way * delta) for way in (-1, 1)]
+    return VCTRL_LSB * (periods[0] - periods[1]) / (2 * delta)
+
+
 def edge_counts(data, vdd):
     """Whole windows of a settling run's record (samp rise to fall), each with one rise of ref_g, fb_g, inj and own."""
     time = data["time"]
@@ -522,6 +540,8 @@ def settling_run(corner, fref, name="settle"):
                         " bias_start is not measured here"])
     say(f"model of band {band}: ring table scaled by {scale:.5f} to the table run's ordinary cycles, injection rows"
         f" {len(table['rows'])}, beta {model.beta(params, band, fref):.3f}; parameters in {folder / 'model_params.txt'}")
+    say(f"the behavioural ring reads vctrl as a word of {VCTRL_LSB * 1e6:.1f} uV, worth"
+        f" {frame_resolution(params, band, fref) * 1e12:.2f} ps a frame at the lock point (model)")
     vpre = model.preset_vctrl(params, band, fref, PHASE_ERROR)
     figures, checks = model.settling_run(params, band, vpre, fref, trim=16, manual=False, frames=1000, hold=HOLD_FRAMES)
     failed = [f"{check} ({detail})" for check, ok, detail in checks if not ok]
@@ -571,3 +591,20 @@ def settling_run(corner, fref, name="settle"):
         "frames": result["frames"], "folder": deck, "params": params, "preset_code": code, "preset_vctrl": vpre,
         "capture": capture, "cpu": dict(meter.steps), "source": "settling run in ngspice",
     }
+
+
+def main():
+    corner = spice.corner_from_environment()
+    fref = bench().REFERENCE[corner["name"]]
+    try:
+        result = settling_run(corner, fref)
+    except (SettleError, bench().BenchError, spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+        say(f"settling run failed: {error}")
+        return 1
+    for name in ("locked", "band", "code", "vctrl", "lock_frame", "frames", "preset_code", "preset_vctrl"):
+        say(f"{name} = {result[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
