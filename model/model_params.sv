@@ -35,18 +35,20 @@ package model_params;
   real vdd;
 
   // reference's arrival through the ring, in s: rows of the window's edges against the reference
-  // time, each relative to the ring's own fb rise, and the rows of early and late frames
+  // time, each relative to the ring's own fb rise, and the rows of early and late frames. fb_g
+  // and own follow the replica alone, so they are one time for every frame, and the rows hold
+  // ref_g and inj against them.
   int  rows;
   real row_reference[MAX_ROWS];
   real row_ring[MAX_ROWS];
   real row_ref_g[MAX_ROWS];
-  real row_fb_g[MAX_ROWS];
   real row_inj[MAX_ROWS];
-  real row_own[MAX_ROWS];
   real row_close[MAX_ROWS];
-  real early_row[7];
-  real late_row[7];
+  real early_row[5];
+  real late_row[5];
   real window_open_s;
+  real window_fb_g_s;
+  real window_own_s;
   real fall_ref_g_s;
   real fall_fb_g_s;
 
@@ -76,7 +78,8 @@ package model_params;
   int  table_seen;
 
   localparam int LEAD = 0, TIMEOUT = 1, EARLY_PUMP = 2, LATE_PUMP = 3, ICP = 4;
-  localparam string ROW_COLUMNS[7] = '{"reference", "ring", "ref_g", "fb_g", "inj", "own", "close"};
+  localparam int COLUMNS = 5;
+  localparam string ROW_COLUMNS[COLUMNS] = '{"reference", "ring", "ref_g", "inj", "close"};
 
   // Read "name value" lines; lines starting with # are comments
   function automatic void load(string path);
@@ -183,9 +186,7 @@ package model_params;
       "reference": row_reference[row] = value;
       "ring": row_ring[row] = value;
       "ref_g": row_ref_g[row] = value;
-      "fb_g": row_fb_g[row] = value;
       "inj": row_inj[row] = value;
-      "own": row_own[row] = value;
       "close": row_close[row] = value;
       default: return 0;
     endcase
@@ -196,9 +197,11 @@ package model_params;
   function automatic bit store_table(string name, real value);
     string column;
     if (name == "window_open") begin window_open_s = value; return 1; end
+    if (name == "window_fb_g") begin window_fb_g_s = value; return 1; end
+    if (name == "window_own") begin window_own_s = value; return 1; end
     if (name == "fall_ref_g") begin fall_ref_g_s = value; return 1; end
     if (name == "fall_fb_g") begin fall_fb_g_s = value; return 1; end
-    for (int index = 0; index < 7; index++) begin
+    for (int index = 0; index < COLUMNS; index++) begin
       if (name == {"early_", ROW_COLUMNS[index]}) begin early_row[index] = value; return 1; end
       if (name == {"late_", ROW_COLUMNS[index]}) begin late_row[index] = value; return 1; end
     end
@@ -247,8 +250,8 @@ package model_params;
 
     // injection rows: whole, rising in reference time and between the early and late rows
     if (rows < 0 || rows > MAX_ROWS) $fatal(1, "model parameters: %0d injection rows", rows);
-    if (row_seen != 7 * rows) $fatal(1, "model parameters: %0d row values for %0d rows", row_seen, rows);
-    if ((rows > 0) != (table_seen > 0) || (rows > 0 && table_seen != 17))
+    if (row_seen != COLUMNS * rows) $fatal(1, "model parameters: %0d row values for %0d rows", row_seen, rows);
+    if ((rows > 0) != (table_seen > 0) || (rows > 0 && table_seen != 2 * COLUMNS + 5))
       $fatal(1, "model parameters: the early and late rows and the window's edges come with the injection rows");
     for (int row = 1; row < rows; row++)
       if (!(row_reference[row] > row_reference[row - 1]))
@@ -295,7 +298,7 @@ package model_params;
   // Columns as ROW_COLUMNS, linear between rows and held beyond the first and last; a
   // reference before the early bound takes the early row and none before the late bound the
   // late row.
-  function automatic void injection_row(real reference, bit late, output real at[7]);
+  function automatic void injection_row(real reference, bit late, output real at[COLUMNS]);
     int  row;
     real share;
     if (late || reference > late_row[0]) begin
@@ -314,10 +317,8 @@ package model_params;
     at[0] = reference;
     at[1] = blend(row_ring, row, share);
     at[2] = blend(row_ref_g, row, share);
-    at[3] = blend(row_fb_g, row, share);
-    at[4] = blend(row_inj, row, share);
-    at[5] = blend(row_own, row, share);
-    at[6] = blend(row_close, row, share);
+    at[3] = blend(row_inj, row, share);
+    at[4] = blend(row_close, row, share);
   endfunction
 
   function automatic real blend(real column[MAX_ROWS], int row, real share);

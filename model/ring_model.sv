@@ -72,7 +72,7 @@ module ring_model
   // table_lag_s behind the ring's own (own_rise). count8 follows the fb fall, so the half
   // waits for it first.
   task automatic table_half();
-    real at[7];
+    real at[COLUMNS];
     real own_rise;
     real reference;
     real close;
@@ -85,13 +85,19 @@ module ring_model
       windows++;
 
       // samp rises at the opening, or as soon as the half allows when output_lead_s reaches
-      // further back; the sampler only needs it well before its edges.
+      // further back; the sampler only needs it well before its edges. own and fb_g follow
+      // the replica, whatever the reference does.
       fork
         begin
           #(later(own_rise + window_open_s * 1e9 - output_lead_s * 1e9));
           samp = 1'b1;
           #(later(own_rise + window_open_s * 1e9));
           in_window = 1'b1;
+        end
+        pulse_between(own, own_rise + window_own_s * 1e9, own_rise + window_own_s * 1e9 + period / 2.0);
+        begin
+          #(later(own_rise + window_fb_g_s * 1e9 - output_lead_s * 1e9));
+          fb_g = 1'b1;
         end
       join_none
 
@@ -121,12 +127,14 @@ module ring_model
         else $error("ring: more injected edges than windows at %0.3f ns", $realtime);
 
       // window edges from the row
-      close = own_rise + at[6] * 1e9;
+      close = own_rise + at[4] * 1e9;
       fork
         pulse_between(ref_g, own_rise + at[2] * 1e9, close + fall_ref_g_s * 1e9);
-        pulse_between(fb_g, own_rise + at[3] * 1e9, close + fall_fb_g_s * 1e9);
-        pulse_between(inj, own_rise + at[4] * 1e9, own_rise + at[4] * 1e9 + period / 2.0);
-        pulse_between(own, own_rise + at[5] * 1e9, own_rise + at[5] * 1e9 + period / 2.0);
+        pulse_between(inj, own_rise + at[3] * 1e9, own_rise + at[3] * 1e9 + period / 2.0);
+        begin
+          #(later(close + fall_fb_g_s * 1e9 - output_lead_s * 1e9));
+          fb_g = 1'b0;
+        end
         begin
           #(later(close - output_lead_s * 1e9));
           samp = 1'b0;
