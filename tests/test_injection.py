@@ -167,7 +167,8 @@ class Table(unittest.TestCase):
         self.assertEqual([round(entry["reference"] / PS) for entry in table["rows"]], [-300, -260, -240, -200])
         self.assertAlmostEqual(table["rows"][0]["ring"] / PS, -80, places=6)
         self.assertAlmostEqual(table["rows"][0]["ref_g"] / PS, 290, places=6)
-        self.assertAlmostEqual(table["late"]["ring"] / PS, 77, places=6)
+        self.assertAlmostEqual(table["late"]["ring"] / PS, 76, places=6)
+        self.assertAlmostEqual(table["window_fb_g"] / PS, 390, places=6)
         # ref_g falls at 560 ps and samp at 500 ps plus the shift, so the median is 90 ps
         self.assertAlmostEqual(table["fall_ref_g"] / PS, 90, places=6)
 
@@ -203,6 +204,18 @@ class Table(unittest.TestCase):
         rows[2]["fb_g"] = float("nan")
         with self.assertRaisesRegex(MeasurementError, "lacks"):
             injection.injection_table(rows, self.free)
+
+    def test_replica_edges_held(self):
+        print("checking that ref_g and inj keep their distance from a replica edge taken as one time", flush=True)
+        rows = [dict(entry) for entry in self.rows]
+        rows[1]["fb_g"] += 4 * PS
+        rows[1]["own"] -= 2 * PS
+        table = injection.injection_table(rows, self.free)
+        first = table["rows"][0]
+        self.assertAlmostEqual(table["window_fb_g"] / PS, 390, places=6)
+        self.assertAlmostEqual(table["window_own"] / PS, 375, places=6)
+        self.assertAlmostEqual((first["ref_g"] - table["window_fb_g"]) / PS, 290 - 394, places=6)
+        self.assertAlmostEqual((first["inj"] - table["window_own"]) / PS, 275 - 373, places=6)
 
     def test_sampler_zero(self):
         print("checking the sampler's zero between its last high and first low vote", flush=True)

@@ -201,12 +201,13 @@ def injection_rows():
     rows = []
     for reference in (-320e-12, -280e-12, -240e-12, -200e-12, -160e-12):
         ring = 0.5 * (reference + 240e-12)
-        rows.append({"reference": reference, "ring": ring, "ref_g": 370e-12 + ring, "fb_g": 380e-12,
-                     "inj": 360e-12 + ring, "own": 370e-12, "close": 500e-12 + ring})
-    edge = {"ref_g": 300e-12, "fb_g": 385e-12, "inj": 290e-12, "own": 370e-12, "close": 450e-12}
+        rows.append({"reference": reference, "ring": ring, "ref_g": 370e-12 + ring, "inj": 360e-12 + ring,
+                     "close": 500e-12 + ring})
+    edge = {"ref_g": 300e-12, "inj": 290e-12, "close": 450e-12}
     return {"rows": rows, "early": {"reference": -360e-12, "ring": -90e-12, **edge},
             "late": {"reference": -100e-12, "ring": 70e-12, **edge, "ref_g": 470e-12, "inj": 460e-12},
-            "window_open": -256e-12, "fall_ref_g": 60e-12, "fall_fb_g": 70e-12}
+            "window_open": -256e-12, "window_fb_g": 380e-12, "window_own": 370e-12, "fall_ref_g": 60e-12,
+            "fall_fb_g": 70e-12}
 
 
 class InjectionTable(unittest.TestCase):

@@ -15,7 +15,7 @@ SIGNALS = {
     "samp": ("v(samp)", True), "samp_fall": ("v(samp)", False),
 }
 LEVELS = ("early", "late_first", "bb")
-ROW_COLUMNS = ("reference", "ring", "ref_g", "fb_g", "inj", "own", "close")
+ROW_COLUMNS = ("reference", "ring", "ref_g", "inj", "close")
 RATE_SIGNALS = ("ref_g", "fb_g", "inj", "own", "samp")
 ORDINARY_CYCLES = 6
 
@@ -131,17 +131,11 @@ def injection_table(rows, free_rows):
 
     rows come from a run with references placed window by window and free_rows from a run
     without reference; both as window_rows gives them. The ring's shift in a frame is what its
-    window cycle carries on (carry). Injected rows nearer than a picosecond in reference time
-    are averaged.
+    window cycle carries on (carry). fb_g and own follow the replica, within a few ps in every
+    frame, so they are taken as their medians over the injected windows, and each row's ref_g
+    and inj keep their distance from them. Injected rows nearer than a picosecond in reference
+    time are averaged.
     """
-    def entry(row):
-        return {"reference": row["reference"], "ring": row["carry"], "ref_g": row["ref_g"], "fb_g": row["fb_g"],
-                "inj": row["inj"], "own": row["own"], "close": row["samp_fall"]}
-
-    def median_row(group, reference):
-        values = {column: float(np.median([entry(row)[column] for row in group])) for column in ROW_COLUMNS[1:]}
-        return {"reference": reference, **values}
-
     needed = ("carry", "ref_g", "fb_g", "inj", "own", "samp_fall", "samp", "ref_g_fall", "fb_g_fall")
     placed = [row for row in rows if np.isfinite(row["reference"])]
     for row in placed:
@@ -154,15 +148,24 @@ def injection_table(rows, free_rows):
     late = [row for row in placed if row["late_first"]]
     injected = sorted((row for row in placed if not row["early"] and not row["late_first"]),
                       key=lambda row: row["reference"])
-    free_late = [row for row in free_rows if row["late_first"]]
     if len(injected) < 2:
         raise MeasurementError(f"{len(injected)} windows injected the placed reference, at least 2 needed")
     if not early:
         raise MeasurementError("no placed reference came early, so the early bound is not found")
     if not late:
         raise MeasurementError("no placed reference came after the late bound, so it is not found")
-    if not free_late:
-        raise MeasurementError("no window of the run without reference passed late")
+
+    # replica's edges, and each row's own edges against them
+    fb_g = float(np.median([row["fb_g"] for row in injected]))
+    own = float(np.median([row["own"] for row in injected]))
+
+    def entry(row):
+        return {"reference": row["reference"], "ring": row["carry"], "ref_g": row["ref_g"] - row["fb_g"] + fb_g,
+                "inj": row["inj"] - row["own"] + own, "close": row["samp_fall"]}
+
+    def median_row(group, reference):
+        values = {column: float(np.median([entry(row)[column] for row in group])) for column in ROW_COLUMNS[1:]}
+        return {"reference": reference, **values}
 
     # bounds halfway between the kinds
     latest_early = max(row["reference"] for row in early)
@@ -186,8 +189,10 @@ def injection_table(rows, free_rows):
     return {
         "rows": table,
         "early": median_row(early, early_bound),
-        "late": median_row(late + free_late, late_bound),
+        "late": median_row(late, late_bound),
         "window_open": float(np.median([row["samp"] for row in every])),
+        "window_fb_g": fb_g,
+        "window_own": own,
         "fall_ref_g": float(np.median([row["ref_g_fall"] - row["samp_fall"] for row in every])),
         "fall_fb_g": float(np.median([row["fb_g_fall"] - row["samp_fall"] for row in every])),
         "early_resolution": first - latest_early,
@@ -208,7 +213,7 @@ def sampler_zero(rows, table):
     votes = [row["bb"] for row in injected]
     zero, resolution = measure.flag_boundary(references, votes)
     points = np.array([row["reference"] for row in table["rows"]])
-    inj_own = np.array([row["inj"] - row["own"] for row in table["rows"]])
+    inj_own = np.array([row["inj"] - table["window_own"] for row in table["rows"]])
     return zero, resolution, float(np.interp(zero, points, inj_own))
 
 

@@ -16,8 +16,8 @@ TRIM_POINTS = (0, 8, 16, 24, 31)
 BANDS = range(8)
 EDGE_BANDS = (0, 7)
 EDGE_NAMES = ("lead", "timeout", "early_pump", "late_pump")
-ROW_COLUMNS = ("reference", "ring", "ref_g", "fb_g", "inj", "own", "close")
-WINDOW_NAMES = ("window_open", "fall_ref_g", "fall_fb_g")
+ROW_COLUMNS = ("reference", "ring", "ref_g", "inj", "close")
+WINDOW_NAMES = ("window_open", "window_fb_g", "window_own", "fall_ref_g", "fall_fb_g")
 MAX_ROWS = 24
 TARGET_RATIO = 8
 REFERENCE_RANGE = (75e6, 95e6)
@@ -186,10 +186,11 @@ def check_injection(injection):
     """The reference's arrival through the ring, checked and in floats.
 
     rows is a list of dicts with every ROW_COLUMNS entry, in seconds after the ring's own fb rise
-    of the window: the reference time at ref_in, then the ring's edge shift and the rises of
-    ref_g, fb_g, inj and own and the window's close. early and late are rows of the same form
-    for early and late frames, whose reference is the bound past which a frame is early or late.
-    window_open is samp's rise and fall_ref_g and fall_fb_g follow the close.
+    of the window: the reference time at ref_in, then the ring's edge shift, the rises of ref_g
+    and inj and the window's close. early and late are rows of the same form for early and late
+    frames, whose reference is the bound past which a frame is early or late. window_open is
+    samp's rise, window_fb_g and window_own the rises of fb_g and own, which follow the replica
+    alone, and fall_ref_g and fall_fb_g follow the close.
     """
     rows = injection.get("rows") or []
     if not 1 <= len(rows) <= MAX_ROWS:
