@@ -101,11 +101,12 @@ class Sources(unittest.TestCase):
 
 
 def injection_table():
-    rows = [{"reference": reference, "ring": reference + 250 * PS, "ref_g": 350 * PS, "fb_g": 380 * PS,
-             "inj": 340 * PS, "own": 370 * PS, "close": 500 * PS} for reference in (-300 * PS, -250 * PS, -200 * PS)]
-    edge = {"ring": -150 * PS, "ref_g": 290 * PS, "fb_g": 385 * PS, "inj": 280 * PS, "own": 370 * PS, "close": 450 * PS}
+    rows = [{"reference": reference, "ring": reference + 250 * PS, "ref_g": 350 * PS, "inj": 340 * PS,
+             "close": 500 * PS} for reference in (-300 * PS, -250 * PS, -200 * PS)]
+    edge = {"ring": -150 * PS, "ref_g": 290 * PS, "inj": 280 * PS, "close": 450 * PS}
     return {"rows": rows, "early": {"reference": -350 * PS, **edge}, "late": {"reference": 60 * PS, **edge},
-            "window_open": -250 * PS, "fall_ref_g": 60 * PS, "fall_fb_g": 70 * PS}
+            "window_open": -250 * PS, "window_fb_g": 380 * PS, "window_own": 370 * PS, "fall_ref_g": 60 * PS,
+            "fall_fb_g": 70 * PS}
 
 
 class CosimParameters(unittest.TestCase):
@@ -117,9 +118,9 @@ class CosimParameters(unittest.TestCase):
         shifted = settle.cosim_params(params, ramps)["injection"]
         first = shifted["rows"][0]
         self.assertAlmostEqual(first["ref_g"] / PS, 320, places=6)
-        self.assertAlmostEqual(first["fb_g"] / PS, 360, places=6)
+        self.assertAlmostEqual(shifted["window_fb_g"] / PS, 360, places=6)
         self.assertAlmostEqual(first["inj"] / PS, 330, places=6)
-        self.assertAlmostEqual(first["own"] / PS, 330, places=6)
+        self.assertAlmostEqual(shifted["window_own"] / PS, 330, places=6)
         self.assertAlmostEqual(first["close"] / PS, 455, places=6)
         self.assertAlmostEqual(first["ring"], params["injection"]["rows"][0]["ring"], places=20)
         self.assertAlmostEqual(shifted["window_open"] / PS, -300, places=6)

@@ -23,10 +23,9 @@ GUESS_SLOPE = 1.0
 # References of the table run, as the reference's arrival at the multiplexer's rs after the
 # ring's own fb rise, in stage delays. The first window's place is exact and each later one's
 # carries the errors of the shifts guessed before it, so the places come closest about the
-# sampler's zero (0.1 to 0.3) first, then across the window, then late, and early ones last,
+# sampler's zero (0.1 to 0.35) first, then across the window, then late, and early ones last,
 # because an early frame's shift does not follow its reference.
-TABLE_PLACES = (0.02, 0.07, 0.12, 0.17, 0.22, 0.27, 0.32, 0.37, 0.42, 0.6, 0.9, 1.3, -0.15, -0.3, 2.4, 3.2,
-                -0.6, -1.2, -2.0)
+TABLE_PLACES = (0.05, 0.11, 0.17, 0.23, 0.29, 0.35, 0.41, 0.47, 0.7, 1.1, -0.15, -0.35, 2.0, 3.0, -0.7, -1.5)
 # shift that the ring carries on against the reference at rs, both in stage delays, at typical,
 # for placing the next reference
 SHIFT_GUESS = ((-0.46, -1.01), (-0.09, -0.58), (0.14, -0.37), (0.39, -0.19), (0.61, -0.03), (0.91, 0.13),
@@ -75,20 +74,25 @@ class Meter:
 
 # band by the search rule
 def search_band(corner, target, bias):
-    """Band that the three-bit search keeps, from the rates at v_low of its trial bands alone."""
+    """Band that the three-bit search keeps, from the rates at v_low of its trial bands.
+
+    The first run measures band 4 alone and the second the two trial bands that can follow it
+    and, when band 4 is dropped, band 0 for the search's confirming window.
+    """
     run = bench()
+    lows = {4: float(run.ring_plateaus(corner, "search_b4", [(4, V_LOW)], bias)[0])}
+    trials = (6, 5, 7) if lows[4] <= SEARCH_KEEP * target else (2, 1, 3, 0)
+    rates = run.ring_plateaus(corner, "search_b" + "".join(map(str, trials)), [(band, V_LOW) for band in trials], bias)
+    lows.update({band: float(rate) for band, rate in zip(trials, rates)})
     band = 0
-    lows = {}
     for bit in (4, 2, 1):
         trial = band | bit
-        lows[trial] = float(run.ring_plateaus(corner, f"search_b{trial}", [(trial, V_LOW)], bias)[0])
         kept = lows[trial] <= SEARCH_KEEP * target
         say(f"search trial band {trial}: {lows[trial] / 1e6:.1f} MHz at v_low {V_LOW} V against"
             f" {SEARCH_KEEP * target / 1e6:.1f} MHz, {'kept' if kept else 'dropped'} (ring tuning run, schematic)")
         if kept:
             band = trial
     if band == 0:
-        lows[0] = float(run.ring_plateaus(corner, "search_b0", [(0, V_LOW)], bias)[0])
         say(f"search confirms band 0: {lows[0] / 1e6:.1f} MHz at v_low (ring tuning run, schematic)")
         if lows[0] >= target:
             raise SettleError(f"band 0 runs at {lows[0] / 1e6:.1f} MHz at v_low, above the target")
@@ -249,8 +253,7 @@ def cosim_params(params, ramps):
     """
     table = params["injection"]
     shifted = dict(table)
-    lead = {"ref_g": ramps["ref_g"][0] / 2, "fb_g": ramps["fb_g"][0] / 2, "inj": ramps["inj"][0] / 2,
-            "own": ramps["own"][0] / 2, "close": ramps["samp"][1] / 2}
+    lead = {"ref_g": ramps["ref_g"][0] / 2, "inj": ramps["inj"][0] / 2, "close": ramps["samp"][1] / 2}
 
     def shift(row):
         return {column: value - lead.get(column, 0.0) for column, value in row.items()}
@@ -259,6 +262,8 @@ def cosim_params(params, ramps):
     shifted["early"] = shift(table["early"])
     shifted["late"] = shift(table["late"])
     shifted["window_open"] = table["window_open"] - ramps["samp"][0] / 2
+    shifted["window_fb_g"] = table["window_fb_g"] - ramps["fb_g"][0] / 2
+    shifted["window_own"] = table["window_own"] - ramps["own"][0] / 2
     shifted["fall_ref_g"] = table["fall_ref_g"] - ramps["ref_g"][1] / 2 + ramps["samp"][1] / 2
     shifted["fall_fb_g"] = table["fall_fb_g"] - ramps["fb_g"][1] / 2 + ramps["samp"][1] / 2
     return {**params, "injection": shifted}
@@ -371,11 +376,11 @@ def output_delay(params):
     """Longest output delay that every row's edges leave after its decision, less a margin, up to DELAY_LIMIT.
 
     params are the co-simulated ring's, whose edges already lead by half their ramps. A reference
-    before the early bound decides at once and one after the late bound at the bound.
+    before the early bound decides at once and one after the late bound at the bound. fb_g and
+    own do not wait for the decision.
     """
     table = params["injection"]
-    room = min(min(row["ref_g"], row["fb_g"], row["inj"], row["own"]) - row["reference"]
-               for row in table["rows"] + [table["early"], table["late"]])
+    room = min(min(row["ref_g"], row["inj"]) - row["reference"] for row in table["rows"] + [table["early"], table["late"]])
     delay = min(DELAY_LIMIT, room - DELAY_MARGIN)
     if delay < DELAY_FLOOR:
         raise SettleError(f"the ring's rows leave {room * 1e12:.1f} ps between a decision and its edges,"
