@@ -25,6 +25,7 @@ Blocks
        otherwise the own edge passes one timeout late (late_first). The arm latch sets when the
        reference is low after a window closes. ref_g and fb_g reach the detector through one
        fixed delay, with ref_g placed by the measured charge time in early and late frames.
+       With injection rows in its parameters the window is taken from them instead (below).
    * - seldiv, div4
      - seldiv_model.sv, div4_model.sv
      - Select counter on fb falling, window on state 7 while inj_en is high, div8 and div32.
@@ -80,6 +81,53 @@ The blocks bench fits the parameters from its own runs at the corner and writes 
      - Sampler's flip point, pump settling from bias_en, clamp level, supply
      - sampler bench, pump start-up run, corner
 
+A file may carry the ring table and the lead, timeout, charge time, Icp and trim of any one or
+two bands (``ring_b4_l0``, ``lead_b4``). The model blends the figures of two bands linearly and
+gives those of one band to every band, and a run that reaches a band without a ring table stops.
+
+Injection rows
+--------------
+
+The loop bench fits the band that the search keeps alone, and adds rows of the reference's
+arrival through the ring, measured in ring edge runs with one reference placed in each window.
+Every time is in seconds after the ring's own fb rise of that window, and the reference is taken
+at ref_in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Names
+     - Meaning
+   * - rows, row_NN_reference
+     - Number of rows, and each row's reference time, rising
+   * - row_NN_ring
+     - Shift that the ring carries into its next cycles: the window cycle's period less the
+       ordinary period after it
+   * - row_NN_ref_g, row_NN_inj, row_NN_close
+     - Rises of ref_g and inj, and the window's close (samp falls)
+   * - early_*, late_*
+     - Rows of early and late frames; their reference is the bound before which a frame is
+       early and after which it is late
+   * - window_open, window_fb_g, window_own
+     - samp's rise, and the rises of fb_g and own, which follow the replica alone and so are one
+       time for every frame; each row keeps ref_g and inj at their measured distance from them
+   * - fall_ref_g, fall_fb_g
+     - ref_g's and fb_g's falls after the close
+   * - sampler_offset
+     - inj less own where the sampler's vote turns in the same runs
+
+With rows, the window's half of the cycle waits for an armed reference edge at ref_in up to the
+late bound, and a reference already high and armed when the half starts makes an early frame.
+The ring's next edge and the window's edges follow the row of its time, linear between rows and
+held past the first and last, and the early and late rows serve outside the bounds. The model's fb runs a fixed lag behind the ring's own, so that a reference that arrives
+after the own edge (the fbd branch has passed by then) still comes before the edge that it
+moves. The pfd and bbpd models then see the measured detector error and sampler inputs.
+
+In the loop bench's settling run the same model runs inside ngspice with the logic, through one
+d_cosim library (``make settle-cosim``, benches/cosim), and sets ``output_lead_s`` so that its
+edges reach the transistor detector and sampler on time (design note "Settling run with a
+behavioural ring").
+
 Benches
 -------
 
@@ -130,10 +178,11 @@ typical blocks run. Regenerate it after a block changes. Each case is one run of
 Cases that need lock before their event run at 75 MHz. The cold starts cover the rest of the
 range, so a rate that never locks counts there.
 
-For the loop bench, ``mdll.model.phase_step(params, band, vctrl, trim, fref)`` runs the open-loop
-blocks from a preset band, code and vctrl, settles 64 frames and moves every reference edge
-100 ps later. It returns the error of each frame (own edge less injected edge, at the detector)
-from four frames before the step to 40 after it.
+For the loop bench, ``mdll.model.phase_step(params, band, vctrl, trim, fref, step)`` runs the
+open-loop blocks from a preset band, code and vctrl, settles 64 frames and moves every reference
+edge by the signed step (positive for a later reference, at most a quarter period). It returns
+the detector's error of each frame (fb_g less ref_g) from ``before`` frames ahead of the step
+(four by default) to ``frames`` after it (40).
 
 Results
 -------
