@@ -8,13 +8,6 @@ module settle_cosim
   output logic [25:0] outputs
 );
 
-  // The deck's d_cosim instance delays every output by this much (+delay+ in its sim_args),
-  // and the ring places its window's edges as far ahead. d_cosim sends an output on time only
-  // while the step in which the model reaches it ends within this delay, and the model reaches
-  // one output a step, so the delay must exceed four of the deck's longest steps, for the four
-  // edges that the window puts out within 40 ps.
-  localparam real OUTPUT_DELAY = 0.25;
-
   // vctrl arrives as a 16-bit word of this LSB, from a bank of threshold bits in the deck,
   // registered on the deck's sampling clock
   localparam real VCTRL_LSB = 2.0 / 65536.0;
@@ -61,8 +54,10 @@ module settle_cosim
   initial begin
     ready = 1'b0;
     if (!$value$plusargs("params+%s", path)) $fatal(1, "settle_cosim: +params+FILE missing");
-    if (!$value$plusargs("delay+%f", delay) || delay < 0.999e-9 * OUTPUT_DELAY || delay > 1.001e-9 * OUTPUT_DELAY)
-      $fatal(1, "settle_cosim: the deck's +delay+ must be %.3f ns", OUTPUT_DELAY);
+    // The deck's d_cosim instance delays every output by +delay+ s, and the ring places its
+    // window's edges as far ahead.
+    if (!$value$plusargs("delay+%f", delay) || !(delay > 0.0)) $fatal(1, "settle_cosim: +delay+SECONDS missing");
+    output_lead_s = delay;
     load(path);
     if (rows == 0) $fatal(1, "settle_cosim: %s holds no injection rows", path);
     ready = 1'b1;
@@ -112,9 +107,7 @@ module settle_cosim
     .cal_fail    (cal_fail)
   );
 
-  ring_model #(
-    .OUTPUT_LEAD (OUTPUT_DELAY)
-  ) ring (
+  ring_model ring (
     .bias_ok    (ready && banded && inputs[15:0] != '0),
     .vctrl      (vctrl),
     .band       (kept_band),
