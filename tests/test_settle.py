@@ -182,14 +182,19 @@ class Placement(unittest.TestCase):
         self.assertTrue(np.all(np.diff(rises) > 10e-9))
         self.assertGreater(stop, rises[-1])
 
+    def test_table_points_after_injection(self):
+        print("checking that the frame and shift after an injection move the later references", flush=True)
+        free = [{"fb": 5e-9 + index * 12e-9, "carry": 70 * PS} for index in range(settle.FIRST_WINDOW + 1)]
+        plain, _, _ = settle.table_points(free, 1.45e-9, 280 * PS, 1.8)
+        moved, _, _ = settle.table_points(free, 1.45e-9, 280 * PS, 1.8, after=17 * PS, offset=-4 * PS)
+        self.assertAlmostEqual(moved[0][0], plain[0][0], delta=1e-15)
+        self.assertAlmostEqual((moved[4][0] - plain[4][0]) / PS, 13, places=6)
+        self.assertAlmostEqual((moved[8][0] - plain[8][0]) / PS, 26, places=6)
+
     def test_too_few_windows_fail(self):
         print("checking that a free run of too few windows fails", flush=True)
         with self.assertRaises(settle.SettleError):
             settle.table_points([{"fb": 5e-9, "carry": 70 * PS}], 1.45e-9, 280 * PS, 1.8)
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class Resolution(unittest.TestCase):
@@ -207,3 +212,7 @@ class Resolution(unittest.TestCase):
         params = {"levels": [0.5, 0.6], "ring": {3: [600e6, 650e6]}}
         with self.assertRaises(settle.SettleError):
             settle.frame_resolution(params, 3, 100e6)
+
+
+if __name__ == "__main__":
+    unittest.main()

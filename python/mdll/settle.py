@@ -11,6 +11,13 @@ TARGET_RATIO = 8
 V_LOW = 0.5
 SEARCH_KEEP = 30 / 32
 PHASE_ERROR = 200e-12
+# Plateaus that each search run repeats its first band on before measuring it. The ring's bias
+# starts from its DC point and is still settling at the end of a run's first plateau (its rate
+# rising 0.4 % a cycle at slow), which puts a band near the search's threshold on either side.
+SEARCH_SETTLE = 2
+# Bounds of the tuning runs' rates against the bench's nominal guess. The low bands at fast run
+# up to 1.25 times the guess, and a run whose rate passes the upper bound is run again.
+TUNING_SPREAD = (0.85, 1.3)
 TRIM_POINTS = model.TRIM_POINTS
 
 # Levels of the kept band's tuning, as offsets from the lock point's guess. They reach from the
@@ -35,6 +42,12 @@ SHIFT_GUESS = ((-0.46, -1.01), (-0.09, -0.58), (0.14, -0.37), (0.39, -0.19), (0.
 # run places its first reference there.
 FREE_FRAMES = 4.2
 FIRST_WINDOW = 3
+# The frame after an injection differs from the frame after a late window by up to 20 ps, beyond
+# the shift, and the shift from its guess, so the probe run also injects one reference in the
+# window before the first table window, at this place in stage delays, reaching rs by a guessed
+# path from ref_in.
+PROBE_PLACE = 0.25
+PATH_GUESS = 295e-12
 # cycles after the last window of a run, for the ordinary period that its shift is taken from
 ORDINARY_STOP = injection.ORDINARY_CYCLES + 2
 
@@ -80,9 +93,11 @@ def search_band(corner, target, bias):
     and, when band 4 is dropped, band 0 for the search's confirming window.
     """
     run = bench()
-    lows = {4: float(run.ring_plateaus(corner, "search_b4", [(4, V_LOW)], bias)[0])}
+    lows = {4: float(run.ring_plateaus(corner, "search_b4", [(4, V_LOW)] * (1 + SEARCH_SETTLE), bias,
+                                          TUNING_SPREAD)[-1])}
     trials = (6, 5, 7) if lows[4] <= SEARCH_KEEP * target else (2, 1, 3, 0)
-    rates = run.ring_plateaus(corner, "search_b" + "".join(map(str, trials)), [(band, V_LOW) for band in trials], bias)
+    plateaus = [(trials[0], V_LOW)] * SEARCH_SETTLE + [(band, V_LOW) for band in trials]
+    rates = run.ring_plateaus(corner, "search_b" + "".join(map(str, trials)), plateaus, bias, TUNING_SPREAD)[SEARCH_SETTLE:]
     lows.update({band: float(rate) for band, rate in zip(trials, rates)})
     band = 0
     for bit in (4, 2, 1):
@@ -111,7 +126,8 @@ def local_table(corner, band, low_rate, target, bias):
         levels = [round(max(guess + offset, V_LOW + 0.02 * (index + 1)), 4)
                   for index, offset in enumerate(TUNING_OFFSETS)]
         levels = sorted(set(levels))
-        rates = run.ring_plateaus(corner, f"tuning_b{band}_{attempt}", [(band, level) for level in levels], bias)
+        rates = run.ring_plateaus(corner, f"tuning_b{band}_{attempt}", [(band, level) for level in levels], bias,
+                                  TUNING_SPREAD)
         levels = [V_LOW] + levels
         rates = np.concatenate(([low_rate], rates))
         if np.any(np.diff(rates) <= 0):
@@ -138,11 +154,12 @@ def shift_guess(rs, stage, late_shift):
     return float(np.interp(rs / stage, places, shifts)) * stage
 
 
-def table_points(free_rows, period, path, vdd):
+def table_points(free_rows, period, path, vdd, after=0.0, offset=0.0):
     """Reference edges that place each of TABLE_PLACES in its own window, and the last window's end.
 
     path is the delay from ref_in to rs. The ordinary frame comes from the last two windows of
-    the run without reference, less the shift of the earlier one, which passed late.
+    the run without reference, less the shift of the earlier one, which passed late; after is
+    what an injection adds to it and offset what it adds to every guessed shift.
     """
     run = bench()
     stage = period / 10
@@ -157,7 +174,7 @@ def table_points(free_rows, period, path, vdd):
         rs = place * stage
         points += run.pulse(own + rs - path, 4 * period, vdd)
         last = own
-        own += spacing - late_shift + shift_guess(rs, stage, late_shift)
+        own += spacing - late_shift + after + min(late_shift, shift_guess(rs, stage, late_shift) + offset)
     return points, last + (ORDINARY_STOP + 0.5) * period, spacing
 
 
@@ -173,14 +190,23 @@ def injection_runs(corner, band, vctrl, rate, bias):
         raise SettleError(f"band {band} ran at {1 / period / 1e6:.0f} MHz, faster than the time step allows")
     match = injection.ordinary_match(data, vdd, free_rows, period)
 
-    # a reference that reaches rs after the own edge has passed late gives the path from ref_in to rs
+    # A reference that reaches rs after the own edge has passed late gives the path from ref_in
+    # to rs, and one injected in the next window the frame and shift after an injection.
     first = free_rows[1]["fb"]
     stage = period / 10
-    probe = run.edge_run(corner, band, vctrl, bias, f"ring_probe_b{band}", run.pulse(first - stage, 4 * period, vdd),
-                         first + 4 * stage, step)
+    if len(free_rows) < FIRST_WINDOW + 1:
+        raise SettleError(f"the run without reference holds {len(free_rows)} whole windows,"
+                          f" {FIRST_WINDOW + 1} needed")
+    injected = free_rows[FIRST_WINDOW - 1]
+    closing = free_rows[FIRST_WINDOW]
+    points = run.pulse(first - stage, 4 * period, vdd)
+    points += run.pulse(injected["fb"] + PROBE_PLACE * stage - PATH_GUESS, 4 * period, vdd)
+    probe = run.edge_run(corner, band, vctrl, bias, f"ring_probe_b{band}", points,
+                         closing["fb"] + closing["close_win"] + 6 * stage, step)
     path = injection.reference_path(probe, vdd, first - stage)
+    after, offset, row = injection_frame(probe, vdd, free_rows, stage)
 
-    points, stop, spacing = table_points(free_rows, period, path, vdd)
+    points, stop, spacing = table_points(free_rows, period, path, vdd, after, offset)
     placed = run.edge_run(corner, band, vctrl, bias, f"ring_table_b{band}", points, stop, step)
     rows, _ = injection.window_rows(placed, vdd)
     rows = [row for row in rows if np.isfinite(row["reference"])]
@@ -188,7 +214,25 @@ def injection_runs(corner, band, vctrl, rate, bias):
         raise SettleError(f"{len(rows)} windows of the table run hold a reference, {len(TABLE_PLACES)} expected")
     rates = injection.edge_times(placed, vdd)
     return {"free": free_rows, "rows": rows, "period": period, "match": match, "path": path, "spacing": spacing,
-            "rates": rates}
+            "rates": rates, "after": after, "offset": offset, "probe": row}
+
+
+def injection_frame(probe, vdd, free_rows, stage):
+    """Frame after the probe's injection less the free run's after a late window, the injection's
+    shift less its guess, and the probe's injected row."""
+    rows, _ = injection.window_rows(probe, vdd)
+    window = FIRST_WINDOW - 1
+    if len(rows) < window + 2 or abs(rows[window + 1]["fb"] - free_rows[window + 1]["fb"]) > 3 * stage:
+        raise SettleError(f"the probe run holds {len(rows)} whole windows, or its windows drifted off the free run's")
+    row = rows[window]
+    if not np.isfinite(row["reference"]) or row["early"] or row["late_first"] or not np.isfinite(row["carry"]):
+        raise SettleError(f"the probe's reference at rs {row['rs'] * 1e12:.1f} ps after the own fb rise was not injected")
+
+    def frame(rows):
+        return rows[window + 1]["fb"] - rows[window]["fb"] - rows[window]["carry"]
+
+    late_shift = free_rows[window]["carry"]
+    return frame(rows) - frame(free_rows), row["carry"] - shift_guess(row["rs"], stage, late_shift), row
 
 
 def report_injection(runs, table, zero):
@@ -202,6 +246,8 @@ def report_injection(runs, table, zero):
             f" own1 {row['own1'] * 1e12:6.1f} ref_g {row['ref_g'] * 1e12:6.1f} fb_g {row['fb_g'] * 1e12:6.1f}"
             f" inj {row['inj'] * 1e12:6.1f} own {row['own'] * 1e12:6.1f} samp {row['samp'] * 1e12:6.1f}"
             f" to {row['samp_fall'] * 1e12:6.1f} bb {row['bb']}; shift {row['carry'] * 1e12:+6.1f}, of which memory {check * 1e12:+5.1f}")
+    say(f"  probe injected at rs {runs['probe']['rs'] * 1e12:.1f} ps: the frame after it {runs['after'] * 1e12:+.1f} ps"
+        f" against a late window's, its shift {runs['offset'] * 1e12:+.1f} ps against the guess")
     say(f"  replica match {runs['match'] * 1e12:+.2f} ps, ref_in to rs {runs['path'] * 1e12:.1f} ps;"
         f" early below {table['early']['reference'] * 1e12:.1f} ps (within"
         f" {table['early_resolution'] * 1e12:.1f} ps), late above {table['late']['reference'] * 1e12:.1f} ps"
