@@ -15,6 +15,10 @@ PHASE_ERROR = 200e-12
 # starts from its DC point and is still settling at the end of a run's first plateau (its rate
 # rising 0.4 % a cycle at slow), which puts a band near the search's threshold on either side.
 SEARCH_SETTLE = 2
+# Plateaus that the kept band's tuning repeats each later level on. After a step of vctrl the
+# rate still rises some 0.1 % a cycle at the end of a plateau, and the lock point's gain comes
+# from the difference of two levels.
+LEVEL_SETTLE = 1
 # Bounds of the tuning runs' rates against the bench's nominal guess. The low bands at fast run
 # up to 1.25 times the guess, and a run whose rate passes the upper bound is run again.
 TUNING_SPREAD = (0.85, 1.3)
@@ -43,9 +47,8 @@ SHIFT_GUESS = ((-0.46, -1.01), (-0.09, -0.58), (0.14, -0.37), (0.39, -0.19), (0.
 FREE_FRAMES = 4.2
 FIRST_WINDOW = 3
 # The frame after an injection differs from the frame after a late window by up to 20 ps, beyond
-# the shift, and the shift from its guess, so the probe run also injects one reference in the
-# window before the first table window, at this place in stage delays, reaching rs by a guessed
-# path from ref_in.
+# the shift, and the shift from its guess, so a probe run injects one reference in the table's
+# first window, at this place in stage delays, reaching rs by a guessed path from ref_in.
 PROBE_PLACE = 0.25
 PATH_GUESS = 295e-12
 # cycles after the last window of a run, for the ordinary period that its shift is taken from
@@ -126,8 +129,11 @@ def local_table(corner, band, low_rate, target, bias):
         levels = [round(max(guess + offset, V_LOW + 0.02 * (index + 1)), 4)
                   for index, offset in enumerate(TUNING_OFFSETS)]
         levels = sorted(set(levels))
-        rates = run.ring_plateaus(corner, f"tuning_b{band}_{attempt}", [(band, level) for level in levels], bias,
-                                  TUNING_SPREAD)
+        # every level repeats once, and the first as often as the search's, and the last of each is kept
+        repeats = [1 + (SEARCH_SETTLE if index == 0 else LEVEL_SETTLE) for index in range(len(levels))]
+        plateaus = [(band, level) for level, count in zip(levels, repeats) for _ in range(count)]
+        rates = run.ring_plateaus(corner, f"tuning_b{band}_{attempt}", plateaus, bias, TUNING_SPREAD)
+        rates = rates[np.cumsum(repeats) - 1]
         levels = [V_LOW] + levels
         rates = np.concatenate(([low_rate], rates))
         if np.any(np.diff(rates) <= 0):
@@ -190,20 +196,18 @@ def injection_runs(corner, band, vctrl, rate, bias):
         raise SettleError(f"band {band} ran at {1 / period / 1e6:.0f} MHz, faster than the time step allows")
     match = injection.ordinary_match(data, vdd, free_rows, period)
 
-    # A reference that reaches rs after the own edge has passed late gives the path from ref_in
-    # to rs, and one injected in the next window the frame and shift after an injection.
-    first = free_rows[1]["fb"]
+    # One reference injected in the table's first window, by a guessed path, gives the path from
+    # ref_in to rs and the frame and shift after an injection.
     stage = period / 10
     if len(free_rows) < FIRST_WINDOW + 1:
         raise SettleError(f"the run without reference holds {len(free_rows)} whole windows,"
                           f" {FIRST_WINDOW + 1} needed")
-    injected = free_rows[FIRST_WINDOW - 1]
-    closing = free_rows[FIRST_WINDOW]
-    points = run.pulse(first - stage, 4 * period, vdd)
-    points += run.pulse(injected["fb"] + PROBE_PLACE * stage - PATH_GUESS, 4 * period, vdd)
-    probe = run.edge_run(corner, band, vctrl, bias, f"ring_probe_b{band}", points,
-                         closing["fb"] + closing["close_win"] + 6 * stage, step)
-    path = injection.reference_path(probe, vdd, first - stage)
+    window = free_rows[FIRST_WINDOW]
+    rise = window["fb"] + PROBE_PLACE * stage - PATH_GUESS
+    frame = window["fb"] - free_rows[FIRST_WINDOW - 1]["fb"]
+    probe = run.edge_run(corner, band, vctrl, bias, f"ring_probe_b{band}", run.pulse(rise, 4 * period, vdd),
+                         window["fb"] + frame + window["close_win"] + 6 * stage, step)
+    path = injection.reference_path(probe, vdd, rise)
     after, offset, row = injection_frame(probe, vdd, free_rows, stage)
 
     points, stop, spacing = table_points(free_rows, period, path, vdd, after, offset)
@@ -218,21 +222,19 @@ def injection_runs(corner, band, vctrl, rate, bias):
 
 
 def injection_frame(probe, vdd, free_rows, stage):
-    """Frame after the probe's injection less the free run's after a late window, the injection's
+    """The probe's frame after its injection less the free run's frame before it, the injection's
     shift less its guess, and the probe's injected row."""
     rows, _ = injection.window_rows(probe, vdd)
-    window = FIRST_WINDOW - 1
-    if len(rows) < window + 2 or abs(rows[window + 1]["fb"] - free_rows[window + 1]["fb"]) > 3 * stage:
+    window = FIRST_WINDOW
+    if len(rows) < window + 2 or abs(rows[window]["fb"] - free_rows[window]["fb"]) > stage:
         raise SettleError(f"the probe run holds {len(rows)} whole windows, or its windows drifted off the free run's")
     row = rows[window]
     if not np.isfinite(row["reference"]) or row["early"] or row["late_first"] or not np.isfinite(row["carry"]):
         raise SettleError(f"the probe's reference at rs {row['rs'] * 1e12:.1f} ps after the own fb rise was not injected")
-
-    def frame(rows):
-        return rows[window + 1]["fb"] - rows[window]["fb"] - rows[window]["carry"]
-
-    late_shift = free_rows[window]["carry"]
-    return frame(rows) - frame(free_rows), row["carry"] - shift_guess(row["rs"], stage, late_shift), row
+    after = rows[window + 1]["fb"] - rows[window]["fb"] - row["carry"]
+    before = free_rows[window]["fb"] - free_rows[window - 1]["fb"] - free_rows[window - 1]["carry"]
+    late_shift = free_rows[window - 1]["carry"]
+    return after - before, row["carry"] - shift_guess(row["rs"], stage, late_shift), row
 
 
 def report_injection(runs, table, zero):
@@ -247,7 +249,7 @@ def report_injection(runs, table, zero):
             f" inj {row['inj'] * 1e12:6.1f} own {row['own'] * 1e12:6.1f} samp {row['samp'] * 1e12:6.1f}"
             f" to {row['samp_fall'] * 1e12:6.1f} bb {row['bb']}; shift {row['carry'] * 1e12:+6.1f}, of which memory {check * 1e12:+5.1f}")
     say(f"  probe injected at rs {runs['probe']['rs'] * 1e12:.1f} ps: the frame after it {runs['after'] * 1e12:+.1f} ps"
-        f" against a late window's, its shift {runs['offset'] * 1e12:+.1f} ps against the guess")
+        f" against the free run's frame before it, its shift {runs['offset'] * 1e12:+.1f} ps against the guess")
     say(f"  replica match {runs['match'] * 1e12:+.2f} ps, ref_in to rs {runs['path'] * 1e12:.1f} ps;"
         f" early below {table['early']['reference'] * 1e12:.1f} ps (within"
         f" {table['early_resolution'] * 1e12:.1f} ps), late above {table['late']['reference'] * 1e12:.1f} ps"
