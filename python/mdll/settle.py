@@ -26,17 +26,19 @@ TRIM_POINTS = model.TRIM_POINTS
 
 # Levels of the kept band's tuning, as offsets from the lock point's guess. They reach from the
 # 200 ps slow preset to past the lock point at every corner's gain.
-TUNING_OFFSETS = (-0.06, -0.015, 0.03)
-# The guess takes the rate as rising this share a volt above v_low; the tuning is run again
-# around the found point if the guess misses the levels.
-GUESS_SLOPE = 1.0
+TUNING_OFFSETS = (-0.06, 0.0, 0.06)
+# least distance of a tuning level from v_low, whose rate the search gives
+LEVEL_GAP = 0.01
+# The guess takes the rate as rising this share a volt above v_low (0.64 at slow, band 6, to
+# 0.95 at fast, band 0); the tuning is run again around the found point if the guess misses.
+GUESS_SLOPE = 0.8
 
 # References of the table run, as the reference's arrival at the multiplexer's rs after the
 # ring's own fb rise, in stage delays. The first window's place is exact and each later one's
 # carries the errors of the shifts guessed before it, so the places come closest about the
 # sampler's zero (0.1 to 0.35) first, then across the window, then late, and early ones last,
 # because an early frame's shift does not follow its reference.
-TABLE_PLACES = (0.05, 0.11, 0.17, 0.23, 0.29, 0.35, 0.41, 0.47, 0.7, 1.1, -0.15, -0.35, 2.0, 3.0, -0.7, -1.5)
+TABLE_PLACES = (0.05, 0.11, 0.17, 0.23, 0.29, 0.35, 0.41, 0.47, 0.7, 1.1, -0.15, -0.35, 2.0, 2.7, 3.5, -0.7, -1.5)
 # shift that the ring carries on against the reference at rs, both in stage delays, at typical,
 # for placing the next reference
 SHIFT_GUESS = ((-0.46, -1.01), (-0.09, -0.58), (0.14, -0.37), (0.39, -0.19), (0.61, -0.03), (0.91, 0.13),
@@ -122,31 +124,35 @@ def lock_guess(low_rate, target):
 
 
 def local_table(corner, band, low_rate, target, bias):
-    """The kept band's rates at v_low and at levels about its lock point; levels, rates, lock point."""
+    """The kept band's rates at v_low and at levels about its lock point; levels, rates, lock point.
+
+    The levels reach from below the 200 ps slow preset to above the lock point, below v_low where
+    the lock point lies close to it.
+    """
     run = bench()
     guess = lock_guess(low_rate, target)
+    preset = TARGET_RATIO / (TARGET_RATIO / target + PHASE_ERROR)
     for attempt in range(2):
-        levels = [round(max(guess + offset, V_LOW + 0.02 * (index + 1)), 4)
-                  for index, offset in enumerate(TUNING_OFFSETS)]
-        levels = sorted(set(levels))
+        levels = sorted({round(guess + offset, 4) for offset in TUNING_OFFSETS})
+        levels = [level for level in levels if abs(level - V_LOW) >= LEVEL_GAP]
         # every level repeats once, and the first as often as the search's, and the last of each is kept
         repeats = [1 + (SEARCH_SETTLE if index == 0 else LEVEL_SETTLE) for index in range(len(levels))]
         plateaus = [(band, level) for level, count in zip(levels, repeats) for _ in range(count)]
         rates = run.ring_plateaus(corner, f"tuning_b{band}_{attempt}", plateaus, bias, TUNING_SPREAD)
         rates = rates[np.cumsum(repeats) - 1]
-        levels = [V_LOW] + levels
-        rates = np.concatenate(([low_rate], rates))
+        levels, rates = (list(column) for column in zip(*sorted(zip(levels + [V_LOW], list(rates) + [low_rate]))))
+        rates = np.array(rates)
         if np.any(np.diff(rates) <= 0):
             raise SettleError(f"band {band}'s rate does not rise over {levels} V")
         say(f"band {band}: " + ", ".join(f"{rate / 1e6:.1f} MHz at {level:.3f} V" for level, rate in zip(levels, rates))
             + " (ring tuning runs, schematic)")
-        if rates[1] <= target <= rates[-1]:
+        if rates[0] <= preset and target <= rates[-1]:
             break
         if attempt == 1:
-            raise SettleError(f"band {band} does not reach {target / 1e6:.1f} MHz inside {levels[1]:.3f}"
-                              f" to {levels[-1]:.3f} V")
-        slope = (rates[-1] / rates[1] - 1) / (levels[-1] - levels[1])
-        guess = levels[1] + (target / rates[1] - 1) / slope
+            raise SettleError(f"band {band} does not reach {preset / 1e6:.1f} to {target / 1e6:.1f} MHz inside"
+                              f" {levels[0]:.3f} to {levels[-1]:.3f} V")
+        slope = (rates[-1] / rates[0] - 1) / (levels[-1] - levels[0])
+        guess = levels[0] + (target / rates[0] - 1) / slope
         say(f"the lock point lies outside the levels; tuning again around {guess:.3f} V")
     vlock = model.lock_vctrl({"levels": list(levels), "ring": {band: list(rates)}}, band, target)
     return list(levels), list(rates), vlock
