@@ -1,0 +1,55 @@
+Ring carries less of an injection than its n1 edge shows
+========================================================
+
+A model that moves the ring's phase by the injected n1 edge's shift overstates how far an
+injection moves the ring. In the ring edge runs of the settling run's fit at typical (band 4,
+vctrl 0.6255 V, 684 MHz), the cycle that holds an injected edge is 16 to 66 ps shorter than the
+n1 edge's shift against the replica would make it, the most for the earliest references. The
+ordinary cycles after it run at the ordinary period again, so the whole difference lies in the
+cycle of the injection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference at rs after the own fb rise (ps)
+     - n1 less own1 (ps)
+     - Shift carried on (ps)
+     - Difference (ps)
+   * - -68.0 (early)
+     - -83.2
+     - -149.0
+     - -65.8
+   * - 9.8
+     - -8.1
+     - -64.6
+     - -56.6
+   * - 43.5
+     - +14.7
+     - -36.8
+     - -51.6
+   * - 165.4
+     - +70.3
+     - +34.6
+     - -35.7
+   * - 282.2
+     - +73.3
+     - +57.3
+     - -15.9
+   * - 420.5 (late)
+     - +73.6
+     - +73.6
+     - +0.1
+
+At slow (band 6, 0.763 V, 762 MHz) the difference is 10 to 53 ps. Late frames, which pass fbd,
+carry their n1 shift whole. The difference is the reference branch's memory, which a ring run
+found as the first n1 rise after each injection coming some 35 ps early (design note "Output
+error above the sampler's zero"), and which the multiplexer that cures it, not yet in the
+design, would remove. The sampler compares the window cycle's falls and never sees it.
+
+The model's injection rows therefore take the shift from the window cycle's period less the
+ordinary period after it, not from n1. The slope of that shift against the reference's time is
+about 0.7 near the sampler's zero, so a reference step moves the ring by some 70 % of the step
+in the frame of the step.
+
+The figures are from the settling run's ring edge runs at typical and slow on the schematic
+netlists, outside CI.
