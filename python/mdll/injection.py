@@ -57,7 +57,8 @@ def window_rows(data, vdd):
         for name in ("n1", "own1", "ref_g", "fb_g", "inj", "own", "samp_fall"):
             row[name] = measure.first_between(edges[name], opening, closing + 2 * stage) - rise
         for name in ("ref_g", "fb_g"):
-            row[f"{name}_fall"] = measure.first_between(edges[f"{name}_fall"], rise + row[name], closing + 4 * stage) - rise
+            falls = edges[f"{name}_fall"]
+            row[f"{name}_fall"] = measure.first_between(falls, rise + row[name], closing + 4 * stage) - rise
         after = closing + 3 * stage
         for name in LEVELS:
             row[name] = int(np.interp(after, t, data[f"v({name})"]) > half)

@@ -102,7 +102,8 @@ def search_band(corner, target, bias):
                                           TUNING_SPREAD)[-1])}
     trials = (6, 5, 7) if lows[4] <= SEARCH_KEEP * target else (2, 1, 3, 0)
     plateaus = [(trials[0], V_LOW)] * SEARCH_SETTLE + [(band, V_LOW) for band in trials]
-    rates = run.ring_plateaus(corner, "search_b" + "".join(map(str, trials)), plateaus, bias, TUNING_SPREAD)[SEARCH_SETTLE:]
+    name = "search_b" + "".join(map(str, trials))
+    rates = run.ring_plateaus(corner, name, plateaus, bias, TUNING_SPREAD)[SEARCH_SETTLE:]
     lows.update({band: float(rate) for band, rate in zip(trials, rates)})
     band = 0
     for bit in (4, 2, 1):
@@ -236,7 +237,8 @@ def injection_frame(probe, vdd, free_rows, stage):
         raise SettleError(f"the probe run holds {len(rows)} whole windows, or its windows drifted off the free run's")
     row = rows[window]
     if not np.isfinite(row["reference"]) or row["early"] or row["late_first"] or not np.isfinite(row["carry"]):
-        raise SettleError(f"the probe's reference at rs {row['rs'] * 1e12:.1f} ps after the own fb rise was not injected")
+        raise SettleError(f"the probe's reference at rs {row['rs'] * 1e12:.1f} ps after the own fb rise"
+                          " was not injected")
     after = rows[window + 1]["fb"] - rows[window]["fb"] - row["carry"]
     before = free_rows[window]["fb"] - free_rows[window - 1]["fb"] - free_rows[window - 1]["carry"]
     late_shift = free_rows[window - 1]["carry"]
@@ -253,7 +255,8 @@ def report_injection(runs, table, zero):
         say(f"  {kind:6s} ref {row['reference'] * 1e12:7.1f} rs {row['rs'] * 1e12:7.1f} n1 {row['n1'] * 1e12:6.1f}"
             f" own1 {row['own1'] * 1e12:6.1f} ref_g {row['ref_g'] * 1e12:6.1f} fb_g {row['fb_g'] * 1e12:6.1f}"
             f" inj {row['inj'] * 1e12:6.1f} own {row['own'] * 1e12:6.1f} samp {row['samp'] * 1e12:6.1f}"
-            f" to {row['samp_fall'] * 1e12:6.1f} bb {row['bb']}; shift {row['carry'] * 1e12:+6.1f}, of which memory {check * 1e12:+5.1f}")
+            f" to {row['samp_fall'] * 1e12:6.1f} bb {row['bb']}; shift {row['carry'] * 1e12:+6.1f},"
+            f" of which memory {check * 1e12:+5.1f}")
     say(f"  probe injected at rs {runs['probe']['rs'] * 1e12:.1f} ps: the frame after it {runs['after'] * 1e12:+.1f} ps"
         f" against the free run's frame before it, its shift {runs['offset'] * 1e12:+.1f} ps against the guess")
     say(f"  replica match {runs['match'] * 1e12:+.2f} ps, ref_in to rs {runs['path'] * 1e12:.1f} ps;"
@@ -434,7 +437,8 @@ def output_delay(params):
     own do not wait for the decision.
     """
     table = params["injection"]
-    room = min(min(row["ref_g"], row["inj"]) - row["reference"] for row in table["rows"] + [table["early"], table["late"]])
+    rows = table["rows"] + [table["early"], table["late"]]
+    room = min(min(row["ref_g"], row["inj"]) - row["reference"] for row in rows)
     delay = min(DELAY_LIMIT, room - DELAY_MARGIN)
     if delay < DELAY_FLOOR:
         raise SettleError(f"the ring's rows leave {room * 1e12:.1f} ps between a decision and its edges,"
@@ -524,7 +528,8 @@ def frame_resolution(params, band, fref):
 def edge_counts(data, vdd):
     """Whole windows of a settling run's record (samp rise to fall), each with one rise of ref_g, fb_g, inj and own."""
     time = data["time"]
-    rises = {name: measure.crossings(time, data[f"v({name})"], vdd / 2) for name in ("samp", "ref_g", "fb_g", "inj", "own")}
+    rises = {name: measure.crossings(time, data[f"v({name})"], vdd / 2)
+             for name in ("samp", "ref_g", "fb_g", "inj", "own")}
     falls = measure.crossings(time, data["v(samp)"], vdd / 2, False)
     windows = 0
     lacking = []
@@ -536,9 +541,11 @@ def edge_counts(data, vdd):
                   for name, edges in rises.items() if name != "samp"}
         windows += 1
         if any(count != 1 for count in counts.values()):
-            lacking.append(f"{opening * 1e9:.3f} ns (" + ", ".join(f"{name} {count}" for name, count in counts.items()) + ")")
+            cells = ", ".join(f"{name} {count}" for name, count in counts.items())
+            lacking.append(f"{opening * 1e9:.3f} ns ({cells})")
     if lacking:
-        raise SettleError(f"{len(lacking)} of {windows} windows of the settling run lack an edge, first at {lacking[0]}")
+        raise SettleError(f"{len(lacking)} of {windows} windows of the settling run lack an edge,"
+                          f" first at {lacking[0]}")
     if windows == 0:
         raise SettleError("the settling run holds no whole window")
     return windows
@@ -657,7 +664,8 @@ def main():
     fref = bench().REFERENCE[corner["name"]]
     try:
         result = settling_run(corner, fref)
-    except (SettleError, bench().BenchError, spice.SimulationError, measure.MeasurementError, model.ModelError) as error:
+    except (SettleError, bench().BenchError, spice.SimulationError, measure.MeasurementError,
+            model.ModelError) as error:
         say(f"settling run failed: {error}")
         return 1
     for name in ("locked", "band", "code", "vctrl", "lock_frame", "frames", "preset_code", "preset_vctrl"):
