@@ -119,9 +119,9 @@ at ref_in.
 With rows, the window's half of the cycle waits for an armed reference edge at ref_in up to the
 late bound, and a reference already high and armed when the half starts makes an early frame.
 The ring's next edge and the window's edges follow the row of its time, linear between rows and
-held past the first and last, and the early and late rows serve outside the bounds. The model's fb runs a fixed lag behind the ring's own, so that a reference that arrives
-after the own edge (the fbd branch has passed by then) still comes before the edge that it
-moves. The pfd and bbpd models then see the measured detector error and sampler inputs.
+held past the first and last, and the early and late rows serve outside the bounds. The model's
+fb runs a fixed lag behind the ring's own, so that a reference that arrives after the own edge
+(the fbd branch has passed by then) still comes before the edge that it moves. The pfd and bbpd models then see the measured detector error and sampler inputs.
 
 In the loop bench's settling run the same model runs inside ngspice with the logic, through one
 d_cosim library (``make settle-cosim``, benches/cosim), and sets ``output_lead_s`` so that its
