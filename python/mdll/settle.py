@@ -5,7 +5,11 @@ import time
 
 import numpy as np
 
+from mdll import edges as edge_runs
 from mdll import injection, measure, model, spice
+from mdll import pump as pump_runs
+from mdll import ring as ring_runs
+from mdll import runs as bench_runs
 
 TARGET_RATIO = 8
 V_LOW = 0.5
@@ -61,13 +65,6 @@ class SettleError(RuntimeError):
     pass
 
 
-def bench():
-    """The block runs of the blocks bench script, loaded on first use."""
-    sys.path.insert(0, str(spice.ROOT / "benches"))
-    import mdll_bench
-    return mdll_bench
-
-
 def say(text):
     sys.stdout.write(f"{text}\n")
     sys.stdout.flush()
@@ -77,11 +74,11 @@ class Meter:
     """CPU seconds of this process and its finished children, by step."""
 
     def __init__(self):
-        self.start = self.last = bench().cpu_seconds()
+        self.start = self.last = bench_runs.cpu_seconds()
         self.steps = {}
 
     def mark(self, name):
-        now = bench().cpu_seconds()
+        now = bench_runs.cpu_seconds()
         self.steps[name] = self.steps.get(name, 0.0) + now - self.last
         self.last = now
         return self.steps[name]
@@ -97,13 +94,12 @@ def search_band(corner, target, bias):
     The first run measures band 4 alone and the second the two trial bands that can follow it
     and, when band 4 is dropped, band 0 for the search's confirming window.
     """
-    run = bench()
-    lows = {4: float(run.ring_plateaus(corner, "search_b4", [(4, V_LOW)] * (1 + SEARCH_SETTLE), bias,
+    lows = {4: float(ring_runs.ring_plateaus(corner, "search_b4", [(4, V_LOW)] * (1 + SEARCH_SETTLE), bias,
                                           TUNING_SPREAD)[-1])}
     trials = (6, 5, 7) if lows[4] <= SEARCH_KEEP * target else (2, 1, 3, 0)
     plateaus = [(trials[0], V_LOW)] * SEARCH_SETTLE + [(band, V_LOW) for band in trials]
     name = "search_b" + "".join(map(str, trials))
-    rates = run.ring_plateaus(corner, name, plateaus, bias, TUNING_SPREAD)[SEARCH_SETTLE:]
+    rates = ring_runs.ring_plateaus(corner, name, plateaus, bias, TUNING_SPREAD)[SEARCH_SETTLE:]
     lows.update({band: float(rate) for band, rate in zip(trials, rates)})
     band = 0
     for bit in (4, 2, 1):
@@ -130,7 +126,6 @@ def local_table(corner, band, low_rate, target, bias):
     The levels reach from below the 200 ps slow preset to above the lock point, below v_low where
     the lock point lies close to it.
     """
-    run = bench()
     guess = lock_guess(low_rate, target)
     preset = TARGET_RATIO / (TARGET_RATIO / target + PHASE_ERROR)
     for attempt in range(2):
@@ -139,7 +134,7 @@ def local_table(corner, band, low_rate, target, bias):
         # every level repeats once, and the first as often as the search's, and the last of each is kept
         repeats = [1 + (SEARCH_SETTLE if index == 0 else LEVEL_SETTLE) for index in range(len(levels))]
         plateaus = [(band, level) for level, count in zip(levels, repeats) for _ in range(count)]
-        rates = run.ring_plateaus(corner, f"tuning_b{band}_{attempt}", plateaus, bias, TUNING_SPREAD)
+        rates = ring_runs.ring_plateaus(corner, f"tuning_b{band}_{attempt}", plateaus, bias, TUNING_SPREAD)
         rates = rates[np.cumsum(repeats) - 1]
         levels, rates = (list(column) for column in zip(*sorted(zip(levels + [V_LOW], list(rates) + [low_rate]))))
         rates = np.array(rates)
@@ -174,7 +169,6 @@ def table_points(free_rows, period, path, vdd, after=0.0, offset=0.0):
     the run without reference, less the shift of the earlier one, which passed late; after is
     what an injection adds to it and offset what it adds to every guessed shift.
     """
-    run = bench()
     stage = period / 10
     if len(free_rows) < FIRST_WINDOW + 1 or not np.isfinite(free_rows[FIRST_WINDOW - 1]["carry"]):
         raise SettleError(f"the run without reference holds {len(free_rows)} whole windows,"
@@ -185,7 +179,7 @@ def table_points(free_rows, period, path, vdd, after=0.0, offset=0.0):
     points = []
     for place in TABLE_PLACES:
         rs = place * stage
-        points += run.pulse(own + rs - path, 4 * period, vdd)
+        points += edge_runs.pulse(own + rs - path, 4 * period, vdd)
         last = own
         own += spacing - late_shift + after + min(late_shift, shift_guess(rs, stage, late_shift) + offset)
     return points, last + (ORDINARY_STOP + 0.5) * period, spacing
@@ -193,13 +187,12 @@ def table_points(free_rows, period, path, vdd, after=0.0, offset=0.0):
 
 def injection_runs(corner, band, vctrl, rate, bias):
     """Edge runs at the lock point: without reference, then with one reference a window."""
-    run = bench()
     vdd = corner["vdd"]
-    step = 1 / (1.12 * rate) / run.STEPS_PER_CYCLE
+    step = 1 / (1.12 * rate) / bench_runs.STEPS_PER_CYCLE
     frame = TARGET_RATIO / rate
-    data = run.edge_run(corner, band, vctrl, bias, f"ring_free_b{band}", [], FREE_FRAMES * frame, step)
+    data = edge_runs.edge_run(corner, band, vctrl, bias, f"ring_free_b{band}", [], FREE_FRAMES * frame, step)
     free_rows, period = injection.window_rows(data, vdd)
-    if step > period / run.STEPS_PER_CYCLE:
+    if step > period / bench_runs.STEPS_PER_CYCLE:
         raise SettleError(f"band {band} ran at {1 / period / 1e6:.0f} MHz, faster than the time step allows")
     match = injection.ordinary_match(data, vdd, free_rows, period)
 
@@ -212,13 +205,13 @@ def injection_runs(corner, band, vctrl, rate, bias):
     window = free_rows[FIRST_WINDOW]
     rise = window["fb"] + PROBE_PLACE * stage - PATH_GUESS
     frame = window["fb"] - free_rows[FIRST_WINDOW - 1]["fb"]
-    probe = run.edge_run(corner, band, vctrl, bias, f"ring_probe_b{band}", run.pulse(rise, 4 * period, vdd),
+    probe = edge_runs.edge_run(corner, band, vctrl, bias, f"ring_probe_b{band}", edge_runs.pulse(rise, 4 * period, vdd),
                          window["fb"] + frame + window["close_win"] + 6 * stage, step)
     path = injection.reference_path(probe, vdd, rise)
     after, offset, row = injection_frame(probe, vdd, free_rows, stage)
 
     points, stop, spacing = table_points(free_rows, period, path, vdd, after, offset)
-    placed = run.edge_run(corner, band, vctrl, bias, f"ring_table_b{band}", points, stop, step)
+    placed = edge_runs.edge_run(corner, band, vctrl, bias, f"ring_table_b{band}", points, stop, step)
     rows, _ = injection.window_rows(placed, vdd)
     rows = [row for row in rows if np.isfinite(row["reference"])]
     if len(rows) != len(TABLE_PLACES):
@@ -339,7 +332,7 @@ def ramp_params(rates):
 # start point and sources of the ngspice runs
 def start_text(corner, band, vpre, code, folder_name):
     """Initial conditions of the bias, the ring's control stage and the pump, from their operating point."""
-    folder = spice.prepare(bench().run_folder(folder_name), corner)
+    folder = spice.prepare(bench_runs.run_folder(folder_name), corner)
     spice.run(spice.ROOT / "benches" / "decks" / "settle_start.sp", folder,
               {"vpre": f"{vpre:.5f}", "band": band, "code": code})
     path = folder / "settle_start.txt"
@@ -452,7 +445,7 @@ def settle_deck(corner, fref, band, code, vpre, params, ramps, name, limit=SETTL
 
     if not LIBRARY.exists():
         raise SettleError(f"{LIBRARY} is missing; run make settle-cosim")
-    folder = spice.prepare(bench().run_folder(name), corner)
+    folder = spice.prepare(bench_runs.run_folder(name), corner)
     ring = cosim_params(params, ramps)
     delay = output_delay(ring)
     step = delay / STEPS_A_DELAY
@@ -565,14 +558,13 @@ def settling_run(corner, fref, name="settle"):
     preset_code and preset_vctrl, the ring's window figures at the kept band (capture) and the
     CPU seconds of each step.
     """
-    run = bench()
     meter = Meter()
     target = TARGET_RATIO * fref
     say(f"settling run at {corner['name']}, {fref / 1e6:.0f} MHz: the ring and dividers behavioural, fitted to"
         f" this bench's ring runs; detector, pump, sampler and bias on transistors (schematic); logic co-simulated")
 
     # band by the search rule, and the kept band's tuning about its lock point
-    bias = run.ring_bias(corner)
+    bias = ring_runs.ring_bias(corner)
     band, low = search_band(corner, target, bias)
     meter.mark("search")
     levels, rates, vlock = local_table(corner, band, low, target, bias)
@@ -589,9 +581,9 @@ def settling_run(corner, fref, name="settle"):
 
     # detector and pump at the kept band
     gains = {}
-    delays = run.zero_charge_delays(corner, band, fref, TRIM_POINTS, vlock, gains)
+    delays = pump_runs.zero_charge_delays(corner, band, fref, TRIM_POINTS, vlock, gains)
     icp = float(np.median(list(gains.values())))
-    hold = run.pump_hold(corner)
+    hold = pump_runs.pump_hold(corner)
     say("zero-charge delay at band " + str(band) + ": " + ", ".join(f"code {code} {delay * 1e12:+.2f} ps"
                                                                   for code, delay in delays.items())
         + f"; Icp {icp * 1e6:.2f} uA (detector and pump runs, schematic)")
@@ -599,7 +591,7 @@ def settling_run(corner, fref, name="settle"):
 
     # model of the kept band and its own trim search from the preset
     params, scale = fit_model(band, levels, rates, vlock, runs, table, zero, (fref, delays, icp), hold, corner["vdd"])
-    folder = run.run_folder(name)
+    folder = bench_runs.run_folder(name)
     folder.mkdir(parents=True, exist_ok=True)
     model.write_params(params, folder / "model_params.txt",
                        [f"model parameters of band {band} fitted by the loop bench's settling run at {corner['name']};"
@@ -661,10 +653,10 @@ def settling_run(corner, fref, name="settle"):
 
 def main():
     corner = spice.corner_from_environment()
-    fref = bench().REFERENCE[corner["name"]]
+    fref = bench_runs.REFERENCE[corner["name"]]
     try:
         result = settling_run(corner, fref)
-    except (SettleError, bench().BenchError, spice.SimulationError, measure.MeasurementError,
+    except (SettleError, bench_runs.BenchError, spice.SimulationError, measure.MeasurementError,
             model.ModelError) as error:
         say(f"settling run failed: {error}")
         return 1
