@@ -164,38 +164,37 @@ each locked. "Within" gives the gap between the two table windows that bound a f
      - 0.17 ps a frame
      - 0.36 ps a frame
    * - model: preset code, lock, vctrl
-     - 15, 305 frames, 0.6150 V
-     - 16, 344 frames, 0.7468 V
-     - 15, 305 frames, 0.5143 V
+     - 16, 304 frames, 0.6147 V
+     - 16, 303 frames, 0.7468 V
+     - 15, 304 frames, 0.5143 V
    * - ngspice: lock frame, frames run
-     - 160, 191
-     - 366, 397
-     - 160, 191
+     - 159, 190
+     - 310, 341
+     - 159, 190
    * - ngspice: codes while locked, final code
      - 16 to 17, 17
-     - 16 to 18, 18
+     - 17 to 19, 19
      - 13 to 14, 14
    * - ngspice: vctrl over the last tracker cycle
-     - 0.6148 V
-     - 0.7467 V
-     - 0.5145 V
+     - 0.6149 V
+     - 0.7463 V
+     - 0.5144 V
    * - time steps a frame, output delay
      - 278, 250 ps
-     - 248, 250 ps
-     - 311, 250 ps
+     - 249, 250 ps
+     - 310, 250 ps
    * - CPU: search, tuning, edges, pump, settling
-     - 18, 20, 78, 25, 84 s
-     - 20, 18, 61, 24, 143 s
-     - 29, 32, 90, 24, 82 s
+     - 20, 24, 73, 24, 81 s
+     - 15, 22, 66, 23, 140 s
+     - 29, 25, 91, 27, 87 s
    * - CPU in all
-     - 225 s
+     - 222 s
      - 267 s
-     - 258 s
+     - 259 s
 
-The loop locks at every corner with vctrl within 0.3 mV of the fitted model's own lock, and the
-model's trim search from the same preset ends within two codes of the codes that the transistor
-loop holds, on either side (typical 15 against 16 to 17, slow 16 against 16 to 18, fast 15
-against 13 to 14). The sampler's zero is known to about 10 ps, some two codes of the
-zero-charge delay, so the model's code is as close as its fit allows. The slow corner, with the
-lowest beta, locks at frame 366, and the model at 344 frames. The run takes 3.7 to 4.5 minutes
-of CPU, the settling run itself 82 to 143 s of it.
+The loop locks at every corner with vctrl within 0.5 mV of the fitted model's own lock, and the
+model's trim search from the same preset ends within three codes of the codes that the
+transistor loop holds, on either side (typical 16 against 16 to 17, slow 16 against 17 to 19,
+fast 15 against 13 to 14). The sampler's zero is known to about 10 ps, some two codes of the
+zero-charge delay. The slow corner, with the lowest beta, locks at frame 310, and the model at
+303 frames. The run takes 3.7 to 4.5 minutes of CPU, the settling run itself 81 to 140 s of it.
