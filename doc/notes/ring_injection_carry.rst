@@ -3,10 +3,10 @@ Ring carries less of an injection than its n1 edge shows
 
 A model that moves the ring's phase by the injected n1 edge's shift overstates how far an
 injection moves the ring. In the ring edge runs of the settling run's fit at typical (band 4,
-vctrl 0.6255 V, 684 MHz), the cycle that holds an injected edge is 16 to 66 ps shorter than the
-n1 edge's shift against the replica would make it, the most for the earliest references. The
-ordinary cycles after it run at the ordinary period again, so the whole difference lies in the
-cycle of the injection.
+vctrl 0.6194 V, 680 MHz), the cycle that holds an injected edge is up to 67 ps shorter than the
+n1 edge's shift against the replica would make it, the most for the earliest references and
+less as the reference comes later. The ordinary cycles after it run at the ordinary period
+again, so the whole difference lies in the cycle of the injection.
 
 .. list-table::
    :header-rows: 1
@@ -15,32 +15,36 @@ cycle of the injection.
      - n1 less own1 (ps)
      - Shift carried on (ps)
      - Difference (ps)
-   * - -68.0 (early)
-     - -83.2
-     - -149.0
-     - -65.8
-   * - 9.8
-     - -8.1
-     - -64.6
-     - -56.6
-   * - 43.5
-     - +14.7
-     - -36.8
-     - -51.6
-   * - 165.4
-     - +70.3
-     - +34.6
-     - -35.7
-   * - 282.2
-     - +73.3
-     - +57.3
+   * - -68.8 (early)
+     - -84.4
+     - -151.3
+     - -66.9
+   * - 10.4
+     - -7.6
+     - -64.0
+     - -56.3
+   * - 45.0
+     - +15.6
+     - -36.2
+     - -51.8
+   * - 169.4
+     - +71.1
+     - +35.3
+     - -35.8
+   * - 284.0
+     - +73.6
+     - +57.7
      - -15.9
-   * - 420.5 (late)
-     - +73.6
-     - +73.6
-     - +0.1
+   * - 385.5
+     - +75.2
+     - +71.6
+     - -3.6
+   * - 489.3 (late)
+     - +74.4
+     - +75.4
+     - +1.0
 
-At slow (band 6, 0.763 V, 762 MHz) the difference is 10 to 53 ps. Late frames, which pass fbd,
+At slow (band 6, 0.7553 V, 759 MHz) the difference is up to 54 ps. Late frames, which pass fbd,
 carry their n1 shift whole. The difference is the reference branch's memory, which a ring run
 found as the first n1 rise after each injection coming some 35 ps early (design note "Output
 error above the sampler's zero"), and which the multiplexer that cures it, not yet in the
