@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import mdll_bench  # noqa: E402
-from mdll import measure, spice  # noqa: E402
+from mdll import measure, prelude, spice  # noqa: E402
 
 
 def tuning(runs, output):
@@ -47,7 +47,7 @@ def lock(folder, output):
     time = data["time"]
     vdd = float(np.max(data["v(ref_in)"]))
     edges = measure.crossings(time, data["v(clk_out)"], vdd / 2)
-    changes = mdll_bench.code_changes(signals, mdll_bench.BITS["trim"])
+    changes = prelude.word_changes(signals, prelude.TRIM_BITS)
     lock_rises = measure.rises(signals["lock_d"])
 
     figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)

@@ -73,16 +73,13 @@ xo_bias_en bias_en_a 0 0 vddl vddl bias_en sky130_fd_sc_hd__buf_2
 * keep only what the bench reads
 .save v(clk_out) v(ref_in) v(xdut.vctrl) v(xdut.ref_g) v(xdut.fb_g) i(vdda) i(vddl)
 
-* preset control voltage, held by the bench until injection starts
-* The start-up of the pump and its switch drivers from zero kicks vctrl by about 17 mV,
-* so the preset is held through a bench switch rather than set only as an initial value.
+* start point: bias, ring control stage and pump at their own operating point, the ring held
+* off balance while ngspice finds the whole circuit's, then released; the preset vctrl is an
+* initial value only
+.include start.spice
 .ic v(xdut.vctrl)={vpre}
-vpreset preset 0 {vpre}
-bpreset hold 0 v={vdd}-v(inj_en)
-spreset xdut.vctrl preset hold 0 preset_switch
-.model preset_switch sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
 
-.tran {tstep} {tstop} 0 {tstep} uic
+.tran {tstep} {tstop} 0 {tstep}
 
 .control
 set num_threads=1

@@ -1,10 +1,11 @@
-* bromdll loop on transistors with held codes
+* bromdll loop on transistors started in lock
 .include header.spice
 .include cells.spice
 .include stdcells.spice
 .include top.spice
 
-.param fref=85e6 tstop=1u tstep=20p vpre=0.8
+.param fref=85e6 tstop=1u tstep=20p vstart=0.8
+.param cosim_lib="../../cosim/mdll_logic.so"
 .include params.spice
 
 .option method=trap
@@ -12,59 +13,42 @@
 .option xtrtol=7
 .option klu
 
-* supplies: the macro, and the output cells of the logic
+* supplies: the macro, and the logic's cells
 vdda vdda 0 {vdd}
 vddl vddl 0 {vdd}
 
-* reference with real edges behind 50 ohm
+* reference with real edges behind 50 ohm, written by the bench with its phase steps
 .include reference.spice
 rref ref_source ref_in 50
 
-* the macro, started from its operating point with bias_en high
+* the macro and the serializer's clock input
 xdut vdda 0 ref_in bias_en band2 band1 band0 trim4 trim3 trim2 trim1 trim0
 + inj_en pump_on clamp clk_out div8 div32 bb early late_first mdll
 cload clk_out 0 200f
 
-* codes and enables as the logic would hold them, with 80 ps edges, written by the bench
-.include controls.spice
+* logic, co-simulated, with its bench prelude and output cells
+.include logic.spice
 
-* output cells of the logic
-xo_band2 band2_a 0 0 vddl vddl band2 sky130_fd_sc_hd__buf_2
-xo_band1 band1_a 0 0 vddl vddl band1 sky130_fd_sc_hd__buf_2
-xo_band0 band0_a 0 0 vddl vddl band0 sky130_fd_sc_hd__buf_2
-xo_trim4 trim4_a 0 0 vddl vddl trim4 sky130_fd_sc_hd__buf_2
-xo_trim3 trim3_a 0 0 vddl vddl trim3 sky130_fd_sc_hd__buf_2
-xo_trim2 trim2_a 0 0 vddl vddl trim2 sky130_fd_sc_hd__buf_2
-xo_trim1 trim1_a 0 0 vddl vddl trim1 sky130_fd_sc_hd__buf_2
-xo_trim0 trim0_a 0 0 vddl vddl trim0 sky130_fd_sc_hd__buf_2
-xo_inj_en inj_en_a 0 0 vddl vddl inj_en sky130_fd_sc_hd__buf_2
-xo_pump_on pump_on_a 0 0 vddl vddl pump_on sky130_fd_sc_hd__buf_2
-xo_clamp clamp_a 0 0 vddl vddl clamp sky130_fd_sc_hd__buf_2
-xo_bias_en bias_en_a 0 0 vddl vddl bias_en sky130_fd_sc_hd__buf_2
+* start point: bias, ring control stage and pump at their own operating point, the ring held
+* off balance while ngspice finds the whole circuit's, then released; vctrl from the bench
+.include start.spice
+.ic v(xdut.vctrl)={vstart}
 
 .save v(clk_out) v(ref_in) v(xdut.vctrl) v(xdut.ref_g) v(xdut.fb_g) v(div32) v(bb) v(early) v(late_first)
-+ v(inj_en) v(xdut.fb) v(xdut.xring.win) i(vdda) i(vddl)
++ v(inj_en) v(pump_on) v(xdut.fb) v(xdut.xring.win) i(vdda) i(vddl)
 
-* operating point of the bias and the pump, and a ring phase, from the bench
-.include start.spice
-
-* preset control voltage, held by a bench switch until injection starts
-.ic v(xdut.vctrl)={vpre}
-vpreset preset 0 {vpre}
-bpreset hold 0 v={vdd}-v(inj_en)
-spreset xdut.vctrl preset hold 0 preset_switch
-.model preset_switch sw vt={vdd/2} vh=0.1 ron=100 roff=1e12
-
-.tran {tstep} {tstop} 0 {tstep} uic
+.tran {tstep} {tstop} 0 {tstep}
 
 .control
 set num_threads=1
 run
 rusage all
 
+* analog record and the logic's status
 set wr_singlescale
 set wr_vecnames
-wrdata loop.data v(clk_out) v(ref_in) v(xdut.vctrl) v(xdut.ref_g) v(xdut.fb_g) v(div32) v(bb) v(early) v(late_first) v(inj_en) v(xdut.fb) v(xdut.xring.win) i(vdda) i(vddl)
+wrdata loop.data v(clk_out) v(ref_in) v(xdut.vctrl) v(xdut.ref_g) v(xdut.fb_g) v(div32) v(bb) v(early) v(late_first) v(inj_en) v(pump_on) v(xdut.fb) v(xdut.xring.win) i(vdda) i(vddl)
+.include record.spice
 .endc
 
 .end

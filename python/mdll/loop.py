@@ -1,0 +1,422 @@
+"""Loop bench in two runs"""
+
+import sys
+import time
+
+import numpy as np
+
+from mdll import measure, prelude, registers, spice
+from mdll import model as loop_model
+
+# The block runs still live in the bench script.
+sys.path.insert(0, str(spice.ROOT / "benches"))
+import mdll_bench as bench  # noqa: E402
+
+say = bench.say
+BenchError = bench.BenchError
+TARGET_RATIO = bench.TARGET_RATIO
+
+# settling run
+SETTLING_ERROR = 200e-12
+SETTLING_LIMIT = 1000
+SETTLING_HOLD = 32
+
+# transistor runs, in reference frames from the first injected edge
+# The logic runs the full trim counts here, so its tracker casts 64 votes a move and holds the
+# code through every frame of a run; the settling run uses the short counts.
+START_ERROR = 12e-12
+# The settled frames start once an error of SETTLE_ERROR would have decayed under
+# SETTLE_TOLERANCE at the model's loop gain. It covers the start's own error and a settled
+# vctrl about 20 ps a frame off the transistor loop's.
+SETTLE_ERROR = 24e-12
+SETTLE_TOLERANCE = 3e-12
+SETTLED_FRAMES = 16
+UNTRIMMED_FRAMES = 9
+STEP_BEFORE = 4
+STEP_AFTER = 8
+CORRECTION_PS = 3
+SETTLED_PS = 15
+FREE_FRAMES = 1.3
+REFERENCE_DELAY = 2e-9
+REFERENCE_EDGE = 100e-12
+# The prelude's fast clock runs at 125 ps, which carries the logic to lock with the full trim
+# counts in about 70 ns. It must stay longer than the logic's 100 ps output delay, because the
+# prelude's sampler answers the trim code that the logic puts out.
+LOGIC_PERIOD = 125e-12
+
+
+class LoopError(BenchError):
+    pass
+
+
+def settling_run(corner, fref):
+    """Settling run on the model fitted to this corner's block runs, with the real logic.
+
+    Stands in for the settling run in ngspice. It starts from the band that the search rule
+    keeps, vctrl 200 ps a frame slow and the trim at code 16, and runs the sequencer's trim
+    search with the short counts and the tracker until lock has held a tracker cycle. It gives
+    lock and the settled band, trim code and vctrl of the model.
+    """
+    started = time.time()
+    cpu = bench.cpu_seconds()
+    params, table, _, _ = bench.block_fit(corner)
+    band = bench.search_band({band: rates[0] for band, rates in table.items()}, TARGET_RATIO * fref)
+
+    # sequence from the preset on the model
+    vpre = loop_model.preset_vctrl(params, band, fref, SETTLING_ERROR)
+    figures, checks = loop_model.settling_run(params, band, vpre, fref, frames=SETTLING_LIMIT, hold=SETTLING_HOLD)
+    for name, ok, detail in checks:
+        say(f"settling run on the model: {name} {'pass' if ok else 'FAIL'}, {detail}")
+    locked = all(ok for _, ok, _ in checks) and "final_trim" in figures
+    result = {"locked": int(locked), "band": band, "code": int(figures.get("final_trim", 16)),
+              "vctrl": figures.get("final_vctrl", float("nan")), "lock_frame": figures.get("lock_frame"),
+              "frames": figures.get("end_frame"), "folder": None, "params": params, "source": "model"}
+    say(f"settling run on the model: band {band}, preset vctrl {vpre:.4f} V ({SETTLING_ERROR * 1e12:.0f} ps a frame"
+        f" slow), lock after {figures.get('lock_frame', float('nan')):.0f} frames, held {SETTLING_HOLD};"
+        f" trim code {result['code']}, vctrl {result['vctrl']:.4f} V")
+    say(f"settling run: {time.time() - started:.0f} s wall, {bench.cpu_seconds() - cpu:.0f} s CPU with its block runs")
+    return result
+
+
+def settle_frames(beta, error, tolerance):
+    """Frames for a start error to decay under tolerance at a loop gain beta a frame."""
+    if not (0 < beta < 1 and np.isfinite(beta)):
+        raise LoopError(f"a loop gain of {beta} a frame does not settle")
+    if not (tolerance > 0 and np.isfinite(error)):
+        raise LoopError(f"error {error} and tolerance {tolerance} must be finite and the tolerance positive")
+    if abs(error) <= tolerance:
+        return 0
+    return int(np.ceil(np.log(tolerance / abs(error)) / np.log(1 - beta)))
+
+
+def correction(errors, vctrl, settle, threshold, spread_limit):
+    """Whether the loop corrects each frame's error with the right sign, and settles.
+
+    errors holds the detector error fb_g - ref_g of each frame (positive when the ring's own
+    edge comes late, so the ring runs slow) and vctrl the control voltage at each frame's
+    reference edge, one more than the errors. The frames from settle on give the settled error.
+    Every earlier frame whose error lies threshold or more from it must move vctrl the same way
+    (a slow ring speeds up), there must be two such frames, and the settled frames must lie
+    within spread_limit of each other and within half the largest early error of their mean.
+    """
+    errors = np.asarray(errors, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if errors.ndim != 1 or vctrl.shape != (errors.size + 1,):
+        raise LoopError("vctrl must hold one value more than the frame errors")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(vctrl))):
+        raise LoopError("errors or vctrl hold a value that is not finite")
+    if not 1 <= settle <= errors.size - 4:
+        raise LoopError(f"{errors.size} frames leave no settled stretch after {settle}")
+    if not (threshold > 0 and spread_limit > 0):
+        raise LoopError(f"threshold {threshold} and spread_limit {spread_limit} must be positive")
+
+    settled = float(errors[settle:].mean())
+    early = errors[:settle] - settled
+    moved = np.diff(vctrl)[:settle]
+    judged = np.abs(early) >= threshold
+    wrong = int(np.count_nonzero(judged & (np.sign(moved) != np.sign(early))))
+    largest = float(early[np.argmax(np.abs(early))])
+    left = float(np.abs(errors[settle:] - settled).max())
+    spread = float(np.ptp(errors[settle:]))
+    ok = bool(wrong == 0 and np.count_nonzero(judged) >= 2 and spread < spread_limit and left < abs(largest) / 2)
+    return {"ok": ok, "settled": settled, "first": float(early[0]), "largest": largest, "judged": int(judged.sum()),
+            "wrong": wrong, "left": left, "spread": spread, "moved": float(vctrl[settle] - vctrl[0])}
+
+
+def edge_count(edges, start, stop):
+    """Rising edges of a divided clock inside start <= t < stop."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise LoopError("edges must be a vector of finite times")
+    if not stop > start:
+        raise LoopError(f"window {start} to {stop} s is empty")
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+def step_size(lead, floor, timeout):
+    """Largest reference step inside the window's capture: half the lead's margin over its floor, half the timeout."""
+    values = (lead, floor, timeout)
+    if not all(np.isfinite(values)):
+        raise LoopError("the lead, its floor or the timeout is missing")
+    if lead <= floor:
+        raise LoopError(f"the lead {lead * 1e12:.1f} ps has no margin over its floor {floor * 1e12:.1f} ps")
+    if timeout <= 0:
+        raise LoopError(f"the timeout {timeout * 1e12:.1f} ps is not positive")
+    return min((lead - floor) / 2, timeout / 2)
+
+
+def capture(corner, fref, band, params):
+    """Reference-to-rs delay, lead, its floor and timeout at the kept band, from ring edge runs, and
+    the detector error of the placed window whose reference reached rs nearest the fb rise."""
+    bias = bench.ring_bias(corner)
+    rates = np.array([loop_model.ring_frequency(params, band, level) for level in bench.WINDOW_LEVELS])
+    edges = bench.ring_edges(corner, band, rates, fref, bias)
+    figures = bench.report_edges(band, *edges)
+    rows = edges[3]["windows"][1:1 + len(bench.SEQUENCE_KINDS)]
+    inside = [row for row, kind in zip(rows, bench.SEQUENCE_KINDS) if kind == "inside"]
+    if not inside:
+        raise LoopError(f"band {band}: the placed ring edge run holds no window with the reference inside")
+    nearest = min(inside, key=lambda row: abs(row["rs"]))
+    lead, floor, timeout = (figures[name] * 1e-12 for name in ("lead_ps", "lead_floor_ps", "timeout_ps"))
+    step = step_size(lead, floor, timeout)
+    window = {"lead": lead, "floor": floor, "timeout": timeout, "delay": edges[1], "step": step,
+              "rs": nearest["rs"], "detector": nearest["fb_g"] - nearest["ref_g"]}
+    say(f"window capture at band {band}: lead {lead * 1e12:.1f} ps over a floor of {floor * 1e12:.1f} ps,"
+        f" timeout {timeout * 1e12:.1f} ps, reference to rs {window['delay'] * 1e12:.1f} ps; detector error"
+        f" {window['detector'] * 1e12:+.1f} ps with rs {window['rs'] * 1e12:+.1f} ps from fb; reference steps of"
+        f" {step * 1e12:.1f} ps (ring edge runs, schematic)")
+    return window
+
+
+def reference_text(fref, vdd, first, count, shifts=None):
+    """PWL reference whose rises cross half the supply at first and a period apart, with 100 ps
+    edges; shifts maps an edge index to the time that edge and every later one move by."""
+    period = 1 / fref
+    shifts = shifts or {}
+    points = [(0.0, 0.0)]
+    moved = 0.0
+    for index in range(count):
+        moved += shifts.get(index, 0.0)
+        rise = first + index * period + moved
+        half = REFERENCE_EDGE / 2
+        points += [(rise - half, 0.0), (rise + half, vdd), (rise + period / 2 - half, vdd),
+                   (rise + period / 2 + half, 0.0)]
+    # Edge times keep 1 fs of resolution; six digits would round them by up to 0.5 ps.
+    text = " ".join(f"{at:.9e} {level:g}" for at, level in points)
+    return f"vref ref_source 0 pwl({text})\n"
+
+
+def held_deck(corner, fref, name, band, code, vstart, start, reference, cycles, stop):
+    """One run of the transistor loop deck with the logic's prelude; its folder, steps and CPU."""
+    folder = spice.prepare(bench.run_folder(name), corner)
+    first, text = reference
+    (folder / "reference.spice").write_text(text)
+    (folder / "prelude.txt").write_text(prelude.prelude_text(fref, first, cycles, LOGIC_PERIOD))
+    # The tracker starts one code up, so that its third step, after which it counts as in
+    # lock, lands on the code.
+    registers.write_source(folder / "registers.txt", registers.preset_writes(band, code + 1, short=False),
+                           prelude.REGISTER_PERIOD, prelude.REGISTER_START)
+    logic, outputs = prelude.logic_text(code)
+    (folder / "logic.spice").write_text(logic)
+    (folder / "start.spice").write_text(start)
+    (folder / "record.spice").write_text("eprvcd " + " ".join(outputs + ["sel"]) + " > loop.vcd\n")
+    library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
+    if not library.exists():
+        raise LoopError(f"{library} is missing; run make cosim")
+
+    cpu = bench.cpu_seconds()
+    started = time.time()
+    text = spice.run(bench.DECKS / "loop_held.sp", folder, {
+        "fref": fref, "tstop": f"{stop:.9e}", "tstep": f"{bench.ring_step(fref):.4e}", "vstart": f"{vstart:.5f}",
+        "cosim_lib": f'"{library}"'})
+    cost = {"frames": stop * fref, "steps": spice.printed(text, "Accepted timepoints"),
+            "cpu": bench.cpu_seconds() - cpu, "wall": time.time() - started}
+    say(f"{name}: {cost['frames']:.1f} frames, {cost['steps']:.0f} time steps ({cost['steps'] / cost['frames']:.0f}"
+        f" a frame), {cost['cpu']:.0f} s CPU ({cost['cpu'] / cost['frames']:.1f} s a frame), {cost['wall']:.0f} s wall")
+    return folder, cost
+
+
+def prelude_cut(corner, fref, band, code):
+    """Fast cycles of the logic's prelude that hand the macro a locked tracker at code, from the logic alone."""
+    if not 0 <= code < 31:
+        raise LoopError(f"trim code {code} leaves the prelude's tracker no code above it")
+    folder = bench.run_folder(f"loop_logic_c{code}")
+    cycles, moment, votes = prelude.prelude_cycles(folder, fref, band, code, short=False, preset=code + 1,
+                                                   fast=LOGIC_PERIOD)
+    say(f"logic alone at code {code}: lock and the tracker at code {code} at {moment * 1e9:.2f} ns, with"
+        f" {votes} of its next block's votes cast; the prelude stops after {cycles} fast cycles")
+    return cycles
+
+
+def transistor_start(corner, fref, band, vstart, window, target):
+    """Operating point and reference placement that both transistor runs share.
+
+    A run without reference finds the ring's own fb rise in the first window after injection
+    starts. The reference is placed there so that the detector sees the target error in that
+    first frame, from the ring edge run's detector error against the reference's place at rs.
+    """
+    period = 1 / fref
+    vdd = corner["vdd"]
+    folder = spice.prepare(bench.run_folder("loop_operating_point"), corner)
+    start, values = prelude.operating_start(folder, band, 16, vstart, vdd)
+    say(f"operating point at band {band}, code 16, vctrl {vstart:.4f} V: ibias node {values['xdut.ibias']:.3f} V,"
+        f" v_low {values['xdut.v_low']:.3f} V, vp {values['xdut.xring.vp']:.3f} V, vn {values['xdut.xring.vn']:.3f} V;"
+        f" {len(values)} nodes preset")
+
+    # injection time from the logic alone, then the ring's own edge after it
+    signals = prelude.logic_alone(bench.run_folder("loop_logic_start"), fref, band, 16, prelude.PRELUDE_CYCLES,
+                                  short=False, preset=17, fast=LOGIC_PERIOD)
+    enable = measure.rises(signals["inj_en_d"])
+    if enable.size != 1:
+        raise LoopError(f"the logic raised inj_en {enable.size} times in its prelude")
+    loads = [moment for moment, code in prelude.word_changes(signals, prelude.TRIM_BITS) if code == 17]
+    if not loads:
+        raise LoopError("the logic never loaded its trim code in the prelude")
+    load = loads[0]
+    stop = float(enable[0]) + FREE_FRAMES * period
+    free, cost = held_deck(corner, fref, "loop_free", band, 16, vstart, start, (REFERENCE_DELAY, "vref ref_source 0 0\n"),
+                           prelude.PRELUDE_CYCLES, stop)
+    data = measure.read_wrdata(free / "loop.data")
+    on, opening, own = prelude.first_own_edge(data, vdd)
+    kick = np.interp([on - 1e-9, opening], data["time"], data["v(xdut.vctrl)"])
+
+    # reference rises on a grid that puts one where the detector sees the target error
+    # A reference that reaches rs later by some time gives a detector error smaller by as much.
+    placed = own - window["delay"] + window["rs"] + window["detector"] - target
+    first = placed - np.floor((placed - REFERENCE_DELAY) / period) * period
+    index = int(round((placed - first) / period))
+    say(f"run without reference: injection on at {on * 1e9:.3f} ns, first window opens at {opening * 1e9:.3f} ns,"
+        f" fb rises in it at {own * 1e9:.3f} ns; vctrl {kick[0]:.5f} V before the pump came on and {kick[1]:.5f} V"
+        f" at the opening; first injected reference rise at {placed * 1e9:.3f} ns, edge {index}, for a detector"
+        f" error of {target * 1e12:+.1f} ps;"
+        f" the logic loads each run's own trim code at {load * 1e9:.2f} ns")
+    return {"start": start, "first": first, "injected": index, "cost": cost}
+
+
+def held_run(corner, fref, name, band, code, vstart, start, settle, settled, step=0.0):
+    """Transistor run at one code: the prelude to lock, settled frames, then a reference step.
+
+    Frames count from the first injected reference edge. The logic takes the macro's pins at the
+    handover frame, the settled stretch starts settle frames in and not before the handover, and
+    the reference moves by step after it, for STEP_AFTER frames.
+    """
+    period = 1 / fref
+    cycles = prelude_cut(corner, fref, band, code)
+    first, index = start["first"], start["injected"]
+    switch = prelude.switch_time(fref, first, cycles, LOGIC_PERIOD)
+    handover = int(np.floor((switch - first) / period)) + 1 - index
+    begin = max(settle, handover)
+    step_at = begin + settled
+    last = step_at + STEP_AFTER
+    reference = reference_text(fref, corner["vdd"], first, index + last + 1, {index + step_at: step})
+    stop = first + (index + last - 0.25) * period + step
+    folder, cost = held_deck(corner, fref, name, band, code, vstart, start["start"], (first, reference), cycles, stop)
+    marks = {"first": first + index * period, "handover": handover, "settled": begin, "step": step_at,
+             "last": last, "switch": switch, "shift": step, "code": code, "band": band, "cycles": cycles}
+    return folder, marks, cost
+
+
+def logic_status(signals, marks, end):
+    """The logic's lock, trim and loss of lock from the handover to the end of a run."""
+    moved = measure.rises(signals["sel"])
+    if moved.size != 1:
+        raise LoopError(f"the logic's inputs changed over {moved.size} times")
+    switch = float(moved[0])
+    changes = [(moment, code) for moment, code in prelude.word_changes(signals, prelude.TRIM_BITS) if moment > switch]
+    status = {"switch": switch, "lock": measure.level_at(signals["lock_d"], switch),
+              "trim": measure.word_from_vcd(signals, prelude.TRIM_BITS, switch),
+              "lock_end": measure.level_at(signals["lock_d"], end), "moves": changes,
+              "lol": [float(moment) for moment in measure.rises(signals["lol_d"])]}
+    status["ok"] = (status["lock"] == 1 and status["trim"] == marks["code"] and status["lock_end"] == 1
+                    and not status["lol"])
+    return status
+
+
+def frame_flags(time, data, edges, vdd):
+    """Early, late_first and bb as the logic samples them at each reference edge: counts of frames set."""
+    return {name: int(np.count_nonzero(np.interp(edges, time, data[f"v({name})"]) > vdd / 2))
+            for name in ("early", "late_first", "bb")}
+
+
+def divided_count(div32, inject_start, period, frames):
+    """div32 rises in a whole number of its periods, starting midway between two of them."""
+    div32 = np.asarray(div32, dtype=float)
+    if frames % 4 or frames < 4:
+        raise LoopError(f"{frames} frames are not a whole number of div32 periods")
+    after = div32[div32 > inject_start]
+    if after.size == 0:
+        raise LoopError("div32 never rose after the first injection")
+    start = float(after[0]) - 2 * period
+    return edge_count(div32, start, start + frames * period), frames * TARGET_RATIO // 32
+
+
+def held_figures(folder, corner, fref, marks, name):
+    """Handover, correction, settled error, flags, count, spur and power, and the step response of one run.
+
+    The spur and power need SETTLED_FRAMES settled frames and are left out of a shorter stretch.
+    """
+    period = 1 / fref
+    ring = period / TARGET_RATIO
+    vdd = corner["vdd"]
+    data = measure.read_wrdata(folder / "loop.data")
+    signals = measure.read_vcd(folder / "loop.vcd")
+    t = data["time"]
+    run = f"{name} (transistor run, schematic)"
+
+    # logic at the handover and after it
+    status = logic_status(signals, marks, float(t[-1]))
+    moves = ", ".join(f"{code} at {moment * 1e9:.2f} ns" for moment, code in status["moves"]) or "none"
+    say(f"{run}: logic on the macro's pins from {status['switch'] * 1e9:.2f} ns, frame {marks['handover']}, with"
+        f" lock {status['lock']} and trim {status['trim']}; tracker steps after it: {moves}; lock at the end"
+        f" {status['lock_end']}; loss of lock {', '.join(f'{x * 1e9:.2f} ns' for x in status['lol']) or 'never'}")
+
+    # reference, detector and output edges from the first injected reference edge on
+    edges = {node: measure.crossings(t, data[f"v({node})"], vdd / 2)
+             for node in ("clk_out", "ref_in", "xdut.ref_g", "xdut.fb_g", "div32")}
+    refs = edges["ref_in"][edges["ref_in"] > marks["first"] - period / 4][:marks["last"]]
+    if refs.size != marks["last"]:
+        raise LoopError(f"{name}: {refs.size} reference edges after the first injection, {marks['last']} expected")
+    detector = measure.detector_errors(refs, edges["xdut.ref_g"], edges["xdut.fb_g"], period / 2, ring / 2)
+    out_edges = edges["clk_out"]
+    inject = measure.injected_edges(out_edges, refs + ring / 2, ring)
+    injected = out_edges[inject]
+
+    # correction from the start, up to the step
+    begin, step_at = marks["settled"], marks["step"]
+    vctrl = np.interp(refs[:step_at + 1], t, data["v(xdut.vctrl)"])
+    corrected = correction(detector[:step_at], vctrl, begin, CORRECTION_PS * 1e-12, SETTLED_PS * 1e-12)
+    say(f"{run}: detector error {corrected['first'] * 1e12:+.1f} ps from its settled {corrected['settled'] * 1e12:+.1f} ps"
+        f" at the first injection, at most {corrected['largest'] * 1e12:+.1f} ps before frame {begin} and"
+        f" {corrected['left'] * 1e12:.1f} ps from frame {begin} on (spread {corrected['spread'] * 1e12:.1f} ps);"
+        f" vctrl moved against the error in {corrected['judged'] - corrected['wrong']} of {corrected['judged']} frames"
+        f" over {CORRECTION_PS} ps off, {corrected['moved'] * 1e3:+.2f} mV in all; right sign {corrected['ok']}")
+    say("  detector error fb_g - ref_g by frame (ps): " + " ".join(f"{value * 1e12:+.1f}" for value in detector[:step_at]))
+    say("  vctrl at each reference edge (mV): " + " ".join(f"{value * 1e3:.2f}" for value in vctrl))
+
+    # settled stretch: error at clk_out and flags
+    start, stop = injected[begin], injected[step_at] - ring / 2
+    spe, frames = measure.static_phase_error(out_edges, inject, start, stop)
+    errors = measure.frame_errors(out_edges, inject, injected[0], stop)
+    flags = frame_flags(t, data, refs[begin:step_at], vdd)
+    say(f"{run}: static phase error {spe * 1e12:+.2f} ps at clk_out over frames {begin} to {step_at - 1}"
+        f" ({frames} injected periods at code {marks['code']}); early {flags['early']}, late_first"
+        f" {flags['late_first']} and bb {flags['bb']} in those {step_at - begin} frames")
+    say("  injected period less the other seven by frame (ps): " + " ".join(f"{value * 1e12:+.1f}" for value in errors))
+
+    # spur and power over the same frames
+    spur = power = None
+    if step_at - begin >= SETTLED_FRAMES:
+        spur = measure.reference_spur_dbc(out_edges, period, start, stop)
+        supply = data["i(vdda)"] + data["i(vddl)"]
+        power = measure.average_power(t, supply, vdd, start, stop)
+        say(f"{run}: spur {spur:.2f} dBc and macro power {power * 1e3:.3f} mW with the logic's output cells"
+            f" over frames {begin} to {step_at - 1}")
+
+    # ring cycles on div32 from the first injection
+    count = divided_count(edges["div32"], injected[0], period, 4 * (marks["last"] // 4))
+    say(f"{run}: div32 rose {count[0]} times in {4 * (marks['last'] // 4)} frames from the first injection,"
+        f" {count[1]} expected")
+
+    # detector error by frame around the step
+    response = None
+    if marks["shift"]:
+        step_time = refs[step_at] - period / 2
+        response = measure.step_response(refs, edges["xdut.ref_g"], edges["xdut.fb_g"], step_time, STEP_BEFORE,
+                                         STEP_AFTER, period / 2, ring / 2)
+        before = (t > refs[step_at - STEP_BEFORE]) & (t < refs[step_at])
+        state = {"vctrl": float(np.mean(data["v(xdut.vctrl)"][before])), "trim": marks["code"]}
+        say(f"{run}: reference step of {marks['shift'] * 1e12:+.1f} ps at frame {step_at}, vctrl {state['vctrl']:.4f} V"
+            f" before it; detector error fb_g - ref_g by frame (ps):")
+        say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))
+        response = (response, state)
+    return {"status": status, "correction": corrected, "spe": spe, "spe_frames": frames, "spur": spur,
+            "power": power, "flags": flags, "count": count, "response": response}
+
+
+def model_step(params, band, state, fref, step, frames=STEP_AFTER):
+    """The model's detector error by frame for the same step from the same band, trim and vctrl."""
+    response = loop_model.phase_step(params, band, state["vctrl"], state["trim"], fref, step, frames)
+    say(f"model's answer to the {step * 1e12:+.1f} ps step from band {band}, code {state['trim']}, vctrl"
+        f" {state['vctrl']:.4f} V (ps):")
+    say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))
+    return response

@@ -1,0 +1,224 @@
+"""Loop bench transistor run tests"""
+
+import unittest
+
+import numpy as np
+
+from mdll import loop, prelude
+
+NS = 1e-9
+PS = 1e-12
+FREF = 85e6
+PERIOD = 1 / FREF
+
+
+def settling(start, frames=24, rate=0.2, settled=6 * PS, gain=10e-9):
+    """Detector errors of a loop that corrects a start error, and vctrl at each frame's edge."""
+    errors = settled + start * (1 - rate) ** np.arange(frames)
+    # each frame's pump moves vctrl by its error over the ring's gain, times the loop gain
+    vctrl = 0.615 + np.concatenate(([0.0], np.cumsum(rate * (errors - settled) / gain)))
+    return errors, vctrl
+
+
+class Correction(unittest.TestCase):
+    def test_slow_start_speeds_up(self):
+        print("checking a slow ring that speeds up", flush=True)
+        result = loop.correction(*settling(12 * PS), 8, 3 * PS, 15 * PS)
+        self.assertTrue(result["ok"])
+        self.assertAlmostEqual(result["first"], 12 * PS, delta=1 * PS)
+        self.assertGreater(result["moved"], 0)
+        self.assertEqual(result["wrong"], 0)
+
+    def test_fast_start_slows_down(self):
+        print("checking a fast ring that slows down", flush=True)
+        result = loop.correction(*settling(-12 * PS), 8, 3 * PS, 15 * PS)
+        self.assertTrue(result["ok"])
+        self.assertLess(result["moved"], 0)
+
+    def test_wrong_sign_fails(self):
+        print("checking that vctrl moving with the error fails", flush=True)
+        errors, vctrl = settling(12 * PS)
+        result = loop.correction(errors, 2 * vctrl[0] - vctrl, 8, 3 * PS, 15 * PS)
+        self.assertFalse(result["ok"])
+        self.assertEqual(result["wrong"], result["judged"])
+
+    def test_error_that_stays_fails(self):
+        print("checking that an error that does not settle fails", flush=True)
+        self.assertFalse(loop.correction(*settling(12 * PS, rate=0.01), 8, 3 * PS, 15 * PS)["ok"])
+        self.assertFalse(loop.correction(*settling(12 * PS, rate=-0.05), 8, 3 * PS, 15 * PS)["ok"])
+
+    def test_start_in_lock_shows_nothing(self):
+        print("checking that a start with no error shows no correction", flush=True)
+        self.assertFalse(loop.correction(*settling(1 * PS), 8, 3 * PS, 15 * PS)["ok"])
+
+    def test_garbled_input_fails(self):
+        print("checking that short or broken records fail", flush=True)
+        errors, vctrl = settling(12 * PS)
+        with self.assertRaises(loop.LoopError):
+            loop.correction(errors[:10], vctrl[:11], 8, 3 * PS, 15 * PS)
+        with self.assertRaises(loop.LoopError):
+            loop.correction(errors, vctrl[:-1], 8, 3 * PS, 15 * PS)
+        errors[3] = np.nan
+        with self.assertRaises(loop.LoopError):
+            loop.correction(errors, vctrl, 8, 3 * PS, 15 * PS)
+
+
+class EdgeCount(unittest.TestCase):
+    def test_counts_inside_window(self):
+        print("checking the divided clock's edge count", flush=True)
+        edges = np.arange(0, 1e-6, 4 / 85e6) + 1e-9
+        self.assertEqual(loop.edge_count(edges, 10e-9, 10e-9 + 16 / 85e6), 4)
+
+    def test_empty_window_fails(self):
+        print("checking that an empty window or a broken edge fails", flush=True)
+        with self.assertRaises(loop.LoopError):
+            loop.edge_count([1e-9, 2e-9], 5e-9, 5e-9)
+        with self.assertRaises(loop.LoopError):
+            loop.edge_count([1e-9, np.nan], 0.0, 5e-9)
+
+
+class StepSize(unittest.TestCase):
+    def test_lead_margin_sets_the_step(self):
+        print("checking a step set by the lead's margin", flush=True)
+        self.assertAlmostEqual(loop.step_size(57 * PS, 17 * PS, 70 * PS), 20 * PS, delta=0.01 * PS)
+
+    def test_timeout_sets_the_step(self):
+        print("checking a step set by the timeout", flush=True)
+        self.assertAlmostEqual(loop.step_size(90 * PS, 0.0, 50 * PS), 25 * PS, delta=0.01 * PS)
+
+    def test_negative_floor_counts_from_itself(self):
+        print("checking a floor under zero", flush=True)
+        self.assertAlmostEqual(loop.step_size(40 * PS, -10 * PS, 90 * PS), 25 * PS, delta=0.01 * PS)
+
+    def test_no_margin_fails(self):
+        print("checking that a lead at its floor fails", flush=True)
+        with self.assertRaises(loop.LoopError):
+            loop.step_size(20 * PS, 21 * PS, 70 * PS)
+
+    def test_missing_figure_fails(self):
+        print("checking that a missing lead or timeout fails", flush=True)
+        with self.assertRaises(loop.LoopError):
+            loop.step_size(float("nan"), 0.0, 70 * PS)
+        with self.assertRaises(loop.LoopError):
+            loop.step_size(40 * PS, 0.0, -5 * PS)
+
+
+class SettleFrames(unittest.TestCase):
+    def test_known_frames(self):
+        print("checking the frames a start error takes to settle", flush=True)
+        # 12 ps at beta 0.25: 9, 6.75, 5.06, 3.80, 2.85 ps
+        self.assertEqual(loop.settle_frames(0.25, 12 * PS, 3 * PS), 5)
+        self.assertEqual(loop.settle_frames(0.25, -12 * PS, 3 * PS), 5)
+        self.assertEqual(loop.settle_frames(0.11, 12 * PS, 3 * PS), 12)
+
+    def test_small_error_needs_none(self):
+        print("checking that an error under the tolerance needs no frames", flush=True)
+        self.assertEqual(loop.settle_frames(0.2, 2 * PS, 3 * PS), 0)
+
+    def test_unstable_gain_fails(self):
+        print("checking that a gain that cannot settle fails", flush=True)
+        for beta in (0.0, 1.0, 1.5, float("nan")):
+            with self.assertRaises(loop.LoopError):
+                loop.settle_frames(beta, 12 * PS, 3 * PS)
+        with self.assertRaises(loop.LoopError):
+            loop.settle_frames(0.2, 12 * PS, 0.0)
+
+
+class ReferenceText(unittest.TestCase):
+    def rises(self, text):
+        values = [float(word) for word in text.split("pwl(")[1].rstrip(")\n").split()]
+        points = np.array(values).reshape(-1, 2)
+        low = points[:-1, 1] == 0
+        high = points[1:, 1] > 0
+        return points[:-1, 0][low & high] + loop.REFERENCE_EDGE / 2
+
+    def test_edges_and_steps(self):
+        print("checking the reference's edges and its steps", flush=True)
+        text = loop.reference_text(FREF, 1.8, 3 * NS, 8, {4: 20 * PS, 6: -20 * PS})
+        rises = self.rises(text)
+        expected = 3 * NS + PERIOD * np.arange(8) + np.array([0, 0, 0, 0, 20, 20, 0, 0]) * PS
+        np.testing.assert_allclose(rises, expected, atol=1e-15)
+
+    def test_no_step(self):
+        print("checking a reference without a step", flush=True)
+        rises = self.rises(loop.reference_text(FREF, 1.8, 2 * NS, 4))
+        np.testing.assert_allclose(np.diff(rises), PERIOD, atol=1e-15)
+
+
+class DividedCount(unittest.TestCase):
+    def test_locked_count(self):
+        print("checking div32 rises over whole periods of it", flush=True)
+        div32 = 5 * NS + 4 * PERIOD * np.arange(20)
+        self.assertEqual(loop.divided_count(div32, 4 * NS, PERIOD, 32), (8, 8))
+
+    def test_fast_ring_counts_more(self):
+        print("checking that a ring 5 % fast counts one more", flush=True)
+        div32 = 5 * NS + 4 * PERIOD / 1.05 * np.arange(40)
+        counted, expected = loop.divided_count(div32, 4 * NS, PERIOD, 80)
+        self.assertEqual((counted, expected), (21, 20))
+
+    def test_garbled_input_fails(self):
+        print("checking that a window off div32's period or no edge fails", flush=True)
+        with self.assertRaises(loop.LoopError):
+            loop.divided_count(5 * NS + 4 * PERIOD * np.arange(20), 4 * NS, PERIOD, 30)
+        with self.assertRaises(loop.LoopError):
+            loop.divided_count(np.array([1 * NS]), 4 * NS, PERIOD, 32)
+        with self.assertRaises(loop.LoopError):
+            loop.divided_count(np.array([5 * NS, np.nan]), 4 * NS, PERIOD, 32)
+
+
+class FrameFlags(unittest.TestCase):
+    def test_counts_frames_set(self):
+        print("checking the flags sampled at the reference edges", flush=True)
+        time = np.linspace(0, 10 * NS, 1001)
+        data = {"v(early)": np.where(time > 8.05 * NS, 1.8, 0.0), "v(late_first)": np.zeros_like(time),
+                "v(bb)": np.where((time > 2.05 * NS) & (time < 6.05 * NS), 1.8, 0.0)}
+        flags = loop.frame_flags(time, data, np.arange(1, 10) * NS, 1.8)
+        self.assertEqual(flags, {"early": 1, "late_first": 0, "bb": 4})
+
+
+def logic_record(trims, locks, lols=(), switch=70 * NS):
+    signals = {}
+    for index, name in enumerate(prelude.TRIM_BITS):
+        bit = 4 - index
+        signals[name] = (np.array([t for t, _ in trims]), np.array([(code >> bit) & 1 for _, code in trims]))
+    for name, pairs in (("lock_d", locks), ("lol_d", [(0.0, 0)] + [(t, 1) for t in lols])):
+        signals[name] = (np.array([t for t, _ in pairs]), np.array([v for _, v in pairs]))
+    signals["sel"] = (np.array([0.0, switch]), np.array([0, 1]))
+    return signals
+
+
+class LogicStatus(unittest.TestCase):
+    MARKS = {"code": 17}
+
+    def test_locked_at_code(self):
+        print("checking the logic's lock and code over a run", flush=True)
+        signals = logic_record([(0.0, 16), (60 * NS, 17)], [(0.0, 0), (61 * NS, 1)])
+        status = loop.logic_status(signals, self.MARKS, 400 * NS)
+        self.assertTrue(status["ok"])
+        self.assertEqual(status["moves"], [])
+
+    def test_step_and_loss_are_seen(self):
+        print("checking that a tracker step and a loss of lock are reported", flush=True)
+        signals = logic_record([(0.0, 16), (60 * NS, 17), (300 * NS, 18)], [(0.0, 0), (61 * NS, 1), (320 * NS, 0)],
+                               lols=(319 * NS,))
+        status = loop.logic_status(signals, self.MARKS, 400 * NS)
+        self.assertFalse(status["ok"])
+        self.assertEqual(status["moves"], [(300 * NS, 18)])
+        self.assertEqual(status["lol"], [319 * NS])
+
+    def test_wrong_code_fails(self):
+        print("checking that a handover at another code is not in lock", flush=True)
+        signals = logic_record([(0.0, 16), (60 * NS, 18)], [(0.0, 0), (61 * NS, 1)])
+        self.assertFalse(loop.logic_status(signals, self.MARKS, 400 * NS)["ok"])
+
+    def test_garbled_select_fails(self):
+        print("checking that inputs switched twice fail", flush=True)
+        signals = logic_record([(0.0, 16)], [(0.0, 0)])
+        signals["sel"] = (np.array([0.0, 70 * NS, 80 * NS, 90 * NS]), np.array([0, 1, 0, 1]))
+        with self.assertRaises(loop.LoopError):
+            loop.logic_status(signals, self.MARKS, 400 * NS)
+
+
+if __name__ == "__main__":
+    unittest.main()
