@@ -1365,6 +1365,11 @@ def loop():
         f" {trimmed['correction']['ok']} with the logic locked at code {code} throughout {trimmed['status']['ok']};"
         f" loop_held_16: correction of the right sign {untrimmed['correction']['ok']}; settling run locked"
         f" {settled['locked']} ({settled['source']})")
+    for run, figures in (("loop_held", trimmed), ("loop_held_16", untrimmed)):
+        if not figures["correction"]["steady"]:
+            say(f"{run} had not settled by its settled frames, so its error, spur and step figures hold the tail"
+                f" of its start; it started from the settling run's vctrl {vstart:.4f} V and held"
+                f" {figures['response'][1]['vctrl']:.4f} V before its step")
     for run, cost in costs:
         say(f"{run}: {cost['frames']:.1f} frames, {cost['steps']:.0f} time steps, {cost['cpu']:.0f} s CPU")
     say(f"transistor runs: {sum(cost['frames'] for _, cost in costs):.1f} frames,"
@@ -1384,6 +1389,15 @@ def loop():
         "power_mw": f"{(trimmed['power'] + core) * 1e3:.3f}",
         "model_error_pct": f"{max(errors.values()):.2f}",
     }
+    sources = {
+        "locked": f"the settling run ({settled['source']}) and loop_held (schematic)",
+        "spe_ps": f"loop_held at code {code} (schematic)", "spe_untrimmed_ps": "loop_held_16 at code 16 (schematic)",
+        "count_error": "loop_held (schematic)", "spur_dbc": "loop_held (schematic)",
+        "power_mw": "loop_held (schematic) with the logic core's OpenSTA estimate",
+        "model_error_pct": "the model against loop_held and loop_held_16 (schematic)",
+    }
+    for name, value in figures.items():
+        say(f"{name} from {sources[name]}: {value}")
     for name, value in figures.items():
         say(f"{name} = {value}")
 

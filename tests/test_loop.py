@@ -24,7 +24,7 @@ class Correction(unittest.TestCase):
     def test_slow_start_speeds_up(self):
         print("checking a slow ring that speeds up", flush=True)
         result = loop.correction(*settling(12 * PS), 8, 3 * PS, 15 * PS)
-        self.assertTrue(result["ok"])
+        self.assertTrue(result["ok"] and result["steady"])
         self.assertAlmostEqual(result["first"], 12 * PS, delta=1 * PS)
         self.assertGreater(result["moved"], 0)
         self.assertEqual(result["wrong"], 0)
@@ -43,9 +43,20 @@ class Correction(unittest.TestCase):
         self.assertEqual(result["wrong"], result["judged"])
 
     def test_error_that_stays_fails(self):
-        print("checking that an error that does not settle fails", flush=True)
+        print("checking that an error that does not settle or grows fails", flush=True)
         self.assertFalse(loop.correction(*settling(12 * PS, rate=0.01), 8, 3 * PS, 15 * PS)["ok"])
-        self.assertFalse(loop.correction(*settling(12 * PS, rate=-0.05), 8, 3 * PS, 15 * PS)["ok"])
+        # the pump pushes vctrl up for a slow ring, but the error grows as vctrl rises
+        errors = 6 * PS + 12 * PS * 1.05 ** np.arange(24)
+        vctrl = 0.615 + np.concatenate(([0.0], np.cumsum(0.05 * (errors - 6 * PS) / 10e-9)))
+        grows = loop.correction(errors, vctrl, 8, 3 * PS, 15 * PS)
+        self.assertFalse(grows["ok"] or grows["steady"])
+
+    def test_slow_loop_right_but_not_steady(self):
+        print("checking a right correction that has not settled by the settled frames", flush=True)
+        result = loop.correction(*settling(-80 * PS, rate=0.12), 6, 3 * PS, 15 * PS)
+        self.assertTrue(result["ok"])
+        self.assertFalse(result["steady"])
+        self.assertTrue(loop.correction(*settling(-80 * PS, rate=0.12), 20, 3 * PS, 15 * PS)["steady"])
 
     def test_start_in_lock_shows_nothing(self):
         print("checking that a start with no error shows no correction", flush=True)

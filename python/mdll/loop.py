@@ -27,8 +27,8 @@ SETTLING_HOLD = 32
 START_ERROR = 12e-12
 # The settled frames start once an error of SETTLE_ERROR would have decayed under
 # SETTLE_TOLERANCE at the model's loop gain. It covers the start's own error and a settled
-# vctrl about 20 ps a frame off the transistor loop's.
-SETTLE_ERROR = 24e-12
+# vctrl about 15 ps a frame off the transistor loop's.
+SETTLE_ERROR = 16e-12
 SETTLE_TOLERANCE = 3e-12
 SETTLED_FRAMES = 16
 UNTRIMMED_FRAMES = 9
@@ -90,14 +90,16 @@ def settle_frames(beta, error, tolerance):
 
 
 def correction(errors, vctrl, settle, threshold, spread_limit):
-    """Whether the loop corrects each frame's error with the right sign, and settles.
+    """Whether the loop corrects each frame's error with the right sign, and whether it has settled.
 
     errors holds the detector error fb_g - ref_g of each frame (positive when the ring's own
     edge comes late, so the ring runs slow) and vctrl the control voltage at each frame's
     reference edge, one more than the errors. The frames from settle on give the settled error.
-    Every earlier frame whose error lies threshold or more from it must move vctrl the same way
-    (a slow ring speeds up), there must be two such frames, and the settled frames must lie
-    within spread_limit of each other and within half the largest early error of their mean.
+    The sign is right when every earlier frame whose error lies threshold or more from it moves
+    vctrl against it (a slow ring speeds up), there are two such frames, and the error from
+    settle on stays under the largest earlier one. The loop is steady when the frames from
+    settle on lie within spread_limit of each other and within half the largest earlier error
+    of their mean.
     """
     errors = np.asarray(errors, dtype=float)
     vctrl = np.asarray(vctrl, dtype=float)
@@ -118,8 +120,9 @@ def correction(errors, vctrl, settle, threshold, spread_limit):
     largest = float(early[np.argmax(np.abs(early))])
     left = float(np.abs(errors[settle:] - settled).max())
     spread = float(np.ptp(errors[settle:]))
-    ok = bool(wrong == 0 and np.count_nonzero(judged) >= 2 and spread < spread_limit and left < abs(largest) / 2)
-    return {"ok": ok, "settled": settled, "first": float(early[0]), "largest": largest, "judged": int(judged.sum()),
+    ok = bool(wrong == 0 and np.count_nonzero(judged) >= 2 and left < abs(largest))
+    steady = bool(spread < spread_limit and left < abs(largest) / 2)
+    return {"ok": ok, "steady": steady, "settled": settled, "first": float(early[0]), "largest": largest, "judged": int(judged.sum()),
             "wrong": wrong, "left": left, "spread": spread, "moved": float(vctrl[settle] - vctrl[0])}
 
 
@@ -233,7 +236,8 @@ def transistor_start(corner, fref, band, vstart, window, target):
 
     A run without reference finds the ring's own fb rise in the first window after injection
     starts. The reference is placed there so that the detector sees the target error in that
-    first frame, from the ring edge run's detector error against the reference's place at rs.
+    first frame, from the ring edge run's detector error against the reference's place at rs,
+    but no further from that place than the step inside the window's capture.
     """
     period = 1 / fref
     vdd = corner["vdd"]
@@ -262,13 +266,15 @@ def transistor_start(corner, fref, band, vstart, window, target):
 
     # reference rises on a grid that puts one where the detector sees the target error
     # A reference that reaches rs later by some time gives a detector error smaller by as much.
-    placed = own - window["delay"] + window["rs"] + window["detector"] - target
+    # The shift from the ring edge run's place stays inside the window's capture, as a step does.
+    shift = float(np.clip(target - window["detector"], -window["step"], window["step"]))
+    placed = own - window["delay"] + window["rs"] - shift
     first = placed - np.floor((placed - REFERENCE_DELAY) / period) * period
     index = int(round((placed - first) / period))
     say(f"run without reference: injection on at {on * 1e9:.3f} ns, first window opens at {opening * 1e9:.3f} ns,"
         f" fb rises in it at {own * 1e9:.3f} ns; vctrl {kick[0]:.5f} V before the pump came on and {kick[1]:.5f} V"
         f" at the opening; first injected reference rise at {placed * 1e9:.3f} ns, edge {index}, for a detector"
-        f" error of {target * 1e12:+.1f} ps;"
+        f" error of {(window['detector'] + shift) * 1e12:+.1f} ps against a target of {target * 1e12:+.1f} ps;"
         f" the logic loads each run's own trim code at {load * 1e9:.2f} ns")
     return {"start": start, "first": first, "injected": index, "cost": cost}
 
@@ -369,7 +375,8 @@ def held_figures(folder, corner, fref, marks, name):
         f" at the first injection, at most {corrected['largest'] * 1e12:+.1f} ps before frame {begin} and"
         f" {corrected['left'] * 1e12:.1f} ps from frame {begin} on (spread {corrected['spread'] * 1e12:.1f} ps);"
         f" vctrl moved against the error in {corrected['judged'] - corrected['wrong']} of {corrected['judged']} frames"
-        f" over {CORRECTION_PS} ps off, {corrected['moved'] * 1e3:+.2f} mV in all; right sign {corrected['ok']}")
+        f" over {CORRECTION_PS} ps off, {corrected['moved'] * 1e3:+.2f} mV in all; right sign {corrected['ok']},"
+        f" steady from frame {begin} {corrected['steady']}")
     say("  detector error fb_g - ref_g by frame (ps): " + " ".join(f"{value * 1e12:+.1f}" for value in detector[:step_at]))
     say("  vctrl at each reference edge (mV): " + " ".join(f"{value * 1e3:.2f}" for value in vctrl))
 
