@@ -1351,12 +1351,11 @@ def loop():
     costs.append(("loop_held_16", cost))
 
     # model's answer to both steps
-    errors = {}
+    steps = []
     for run, figures, shift in (("loop_held", trimmed, step), ("loop_held_16", untrimmed, -step)):
         measured, state = figures["response"]
-        model = runs.model_step(params, band, state, fref, shift)
-        errors[run] = measure.response_error_pct(measured, model, shift)
-        say(f"model against {run}: {errors[run]:.2f} % of the {shift * 1e12:+.1f} ps step")
+        steps.append((measured, runs.model_step(params, band, state, fref, shift), shift))
+        say(f"model against {run}: {runs.worst_step_error(steps[-1:]):.2f} % of the {shift * 1e12:+.1f} ps step")
 
     # lock: the settling run's lock bit, and the transistor run's count and sign
     counted, expected = trimmed["count"]
@@ -1365,6 +1364,9 @@ def loop():
         f" {trimmed['correction']['ok']} with the logic locked at code {code} throughout {trimmed['status']['ok']};"
         f" loop_held_16: correction of the right sign {untrimmed['correction']['ok']}; settling run locked"
         f" {settled['locked']} ({settled['source']})")
+    held = trimmed["response"][1]["vctrl"]
+    say(f"vctrl: {vstart:.4f} V from the settling run ({settled['source']}), {held:.4f} V in loop_held before its"
+        f" step, {(held - vstart) * 1e3:+.2f} mV")
     for run, figures in (("loop_held", trimmed), ("loop_held_16", untrimmed)):
         if not figures["correction"]["steady"]:
             say(f"{run} had not settled by its settled frames, so its error, spur and step figures hold the tail"
@@ -1387,7 +1389,7 @@ def loop():
         "count_error": abs(counted - expected),
         "spur_dbc": f"{trimmed['spur']:.2f}",
         "power_mw": f"{(trimmed['power'] + core) * 1e3:.3f}",
-        "model_error_pct": f"{max(errors.values()):.2f}",
+        "model_error_pct": f"{runs.worst_step_error(steps):.2f}",
     }
     sources = {
         "locked": f"the settling run ({settled['source']}) and loop_held (schematic)",

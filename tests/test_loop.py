@@ -5,6 +5,7 @@ import unittest
 import numpy as np
 
 from mdll import loop, prelude
+from mdll.measure import MeasurementError
 
 NS = 1e-9
 PS = 1e-12
@@ -133,6 +134,53 @@ class SettleFrames(unittest.TestCase):
                 loop.settle_frames(beta, 12 * PS, 3 * PS)
         with self.assertRaises(loop.LoopError):
             loop.settle_frames(0.2, 12 * PS, 0.0)
+
+
+class FirstRise(unittest.TestCase):
+    WINDOW = {"delay": 288 * PS, "rs": 0.6 * PS, "detector": 29.2 * PS, "step": 33.8 * PS}
+
+    def test_known_place(self):
+        print("checking the first reference's place for a target detector error", flush=True)
+        placed, shift = loop.first_rise(36 * NS, self.WINDOW, 16.9 * PS)
+        self.assertAlmostEqual(shift, -12.3 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(placed, 36 * NS - 288 * PS + 0.6 * PS + 12.3 * PS, delta=0.01 * PS)
+
+    def test_shift_kept_inside_the_capture(self):
+        print("checking that the shift stays inside the step both ways", flush=True)
+        self.assertAlmostEqual(loop.first_rise(36 * NS, self.WINDOW, 90 * PS)[1], 33.8 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(loop.first_rise(36 * NS, self.WINDOW, -40 * PS)[1], -33.8 * PS, delta=0.01 * PS)
+
+    def test_missing_figure_fails(self):
+        print("checking that a missing placement figure fails", flush=True)
+        with self.assertRaises(loop.LoopError):
+            loop.first_rise(36 * NS, {**self.WINDOW, "detector": float("nan")}, 16.9 * PS)
+        with self.assertRaises(loop.LoopError):
+            loop.first_rise(36 * NS, {**self.WINDOW, "step": 0.0}, 16.9 * PS)
+
+
+def step_pair(deviation, step=30 * PS):
+    """A measured response that moves by step and a model's that moves by deviation more, in frame 0."""
+    measured = {-2: 5 * PS, -1: 5 * PS, 0: 5 * PS - step, 1: 5 * PS}
+    model = {-2: 1 * PS, -1: 1 * PS, 0: 1 * PS - step - deviation, 1: 1 * PS}
+    return measured, model, step
+
+
+class WorstStepError(unittest.TestCase):
+    def test_worse_step_either_order(self):
+        print("checking that the worse of two steps is taken in either order", flush=True)
+        small, large = step_pair(3 * PS), step_pair(-9 * PS)
+        self.assertAlmostEqual(loop.worst_step_error([small, large]), 30.0, delta=0.01)
+        self.assertAlmostEqual(loop.worst_step_error([large, small]), 30.0, delta=0.01)
+        self.assertAlmostEqual(loop.worst_step_error([small]), 10.0, delta=0.01)
+
+    def test_no_step_fails(self):
+        print("checking that no step or a garbled response fails", flush=True)
+        with self.assertRaises(loop.LoopError):
+            loop.worst_step_error([])
+        measured, model, step = step_pair(3 * PS)
+        del model[1]
+        with self.assertRaises(MeasurementError):
+            loop.worst_step_error([(measured, model, step)])
 
 
 class ReferenceText(unittest.TestCase):

@@ -122,8 +122,9 @@ def correction(errors, vctrl, settle, threshold, spread_limit):
     spread = float(np.ptp(errors[settle:]))
     ok = bool(wrong == 0 and np.count_nonzero(judged) >= 2 and left < abs(largest))
     steady = bool(spread < spread_limit and left < abs(largest) / 2)
-    return {"ok": ok, "steady": steady, "settled": settled, "first": float(early[0]), "largest": largest, "judged": int(judged.sum()),
-            "wrong": wrong, "left": left, "spread": spread, "moved": float(vctrl[settle] - vctrl[0])}
+    return {"ok": ok, "steady": steady, "settled": settled, "first": float(early[0]), "largest": largest,
+            "judged": int(judged.sum()), "wrong": wrong, "left": left, "spread": spread,
+            "moved": float(vctrl[settle] - vctrl[0])}
 
 
 def edge_count(edges, start, stop):
@@ -169,6 +170,21 @@ def capture(corner, fref, band, params):
         f" {window['detector'] * 1e12:+.1f} ps with rs {window['rs'] * 1e12:+.1f} ps from fb; reference steps of"
         f" {step * 1e12:.1f} ps (ring edge runs, schematic)")
     return window
+
+
+def first_rise(own, window, target):
+    """Reference rise that gives the target detector error on the ring's own fb rise, and its
+    shift ahead of the place where the reference reaches rs at that rise.
+
+    A reference that reaches rs later by some time gives a detector error smaller by as much,
+    from the ring edge run's detector error at its own place. The shift stays inside the
+    window's capture, as a step does.
+    """
+    values = [own, target] + [window[name] for name in ("delay", "rs", "detector", "step")]
+    if not all(np.isfinite(values)) or window["step"] <= 0:
+        raise LoopError("the placement of the first reference is missing a figure")
+    shift = float(np.clip(target - window["detector"], -window["step"], window["step"]))
+    return own - window["delay"] + window["rs"] - shift, shift
 
 
 def reference_text(fref, vdd, first, count, shifts=None):
@@ -265,10 +281,7 @@ def transistor_start(corner, fref, band, vstart, window, target):
     kick = np.interp([on - 1e-9, opening], data["time"], data["v(xdut.vctrl)"])
 
     # reference rises on a grid that puts one where the detector sees the target error
-    # A reference that reaches rs later by some time gives a detector error smaller by as much.
-    # The shift from the ring edge run's place stays inside the window's capture, as a step does.
-    shift = float(np.clip(target - window["detector"], -window["step"], window["step"]))
-    placed = own - window["delay"] + window["rs"] - shift
+    placed, shift = first_rise(own, window, target)
     first = placed - np.floor((placed - REFERENCE_DELAY) / period) * period
     index = int(round((placed - first) / period))
     say(f"run without reference: injection on at {on * 1e9:.3f} ns, first window opens at {opening * 1e9:.3f} ns,"
@@ -418,6 +431,14 @@ def held_figures(folder, corner, fref, marks, name):
         response = (response, state)
     return {"status": status, "correction": corrected, "spe": spe, "spe_frames": frames, "spur": spur,
             "power": power, "flags": flags, "count": count, "response": response}
+
+
+def worst_step_error(pairs):
+    """The largest model error over steps, each given as (measured, model, step), in percent of its step."""
+    pairs = list(pairs)
+    if not pairs:
+        raise LoopError("no step to hold the model against")
+    return max(measure.response_error_pct(measured, model, step) for measured, model, step in pairs)
 
 
 def model_step(params, band, state, fref, step, frames=STEP_AFTER):
