@@ -1358,39 +1358,27 @@ def loop():
         say(f"model against {run}: {runs.worst_step_error(steps[-1:]):.2f} % of the {shift * 1e12:+.1f} ps step")
 
     # lock: the settling run's lock bit, and the transistor run's count and sign
-    counted, expected = trimmed["count"]
-    right = trimmed["correction"]["ok"] and trimmed["status"]["ok"]
-    say(f"loop_held: div32 rose {counted} times, {expected} expected; correction of the right sign"
-        f" {trimmed['correction']['ok']} with the logic locked at code {code} throughout {trimmed['status']['ok']};"
+    say(f"loop_held: div32 rose {trimmed['count'][0]} times, {trimmed['count'][1]} expected; correction of the right"
+        f" sign {trimmed['correction']['ok']} with the logic locked at code {code} throughout {trimmed['status']['ok']};"
         f" loop_held_16: correction of the right sign {untrimmed['correction']['ok']}; settling run locked"
         f" {settled['locked']} ({settled['source']})")
     held = trimmed["response"][1]["vctrl"]
     say(f"vctrl: {vstart:.4f} V from the settling run ({settled['source']}), {held:.4f} V in loop_held before its"
         f" step, {(held - vstart) * 1e3:+.2f} mV")
-    for run, figures in (("loop_held", trimmed), ("loop_held_16", untrimmed)):
-        if not figures["correction"]["steady"]:
-            say(f"{run} had not settled by its settled frames, so its error, spur and step figures hold the tail"
-                f" of its start; it started from the settling run's vctrl {vstart:.4f} V and held"
-                f" {figures['response'][1]['vctrl']:.4f} V before its step")
     for run, cost in costs:
         say(f"{run}: {cost['frames']:.1f} frames, {cost['steps']:.0f} time steps, {cost['cpu']:.0f} s CPU")
     say(f"transistor runs: {sum(cost['frames'] for _, cost in costs):.1f} frames,"
         f" {sum(cost['cpu'] for _, cost in costs):.0f} s CPU; bench {time.time() - started:.0f} s wall")
 
-    # add the logic core's share from OpenSTA
+    # figures, with the logic core's share of power from OpenSTA
     core = logic_power.core_power(corner["name"], fref)
     say(f"power {(trimmed['power'] + core) * 1e3:.3f} mW from loop_held: macro and the logic's output cells"
         f" {trimmed['power'] * 1e3:.3f} mW from the supply currents, logic core {core * 1e3:.3f} mW as an OpenSTA"
         f" estimate with {logic_power.liberty(corner['name']).name} at ref_clk {fref / 1e6:.0f} MHz")
-    figures = {
-        "locked": int(settled["locked"] and counted == expected and right),
-        "spe_ps": f"{abs(trimmed['spe']) * 1e12:.3f}",
-        "spe_untrimmed_ps": f"{abs(untrimmed['spe']) * 1e12:.3f}",
-        "count_error": abs(counted - expected),
-        "spur_dbc": f"{trimmed['spur']:.2f}",
-        "power_mw": f"{(trimmed['power'] + core) * 1e3:.3f}",
-        "model_error_pct": f"{runs.worst_step_error(steps):.2f}",
-    }
+    figures, left_out = runs.loop_figures(settled["locked"], trimmed, untrimmed, steps, core)
+    if left_out:
+        say(f"{', '.join(left_out)} left out: a transistor run had not settled by its settled frames from the"
+            f" settling run's vctrl, so those figures would hold the tail of its start")
     sources = {
         "locked": f"the settling run ({settled['source']}) and loop_held (schematic)",
         "spe_ps": f"loop_held at code {code} (schematic)", "spe_untrimmed_ps": "loop_held_16 at code 16 (schematic)",

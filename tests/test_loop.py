@@ -183,6 +183,38 @@ class WorstStepError(unittest.TestCase):
             loop.worst_step_error([(measured, model, step)])
 
 
+def run_figures(steady=True, ok=True, counted=8, logic=True, spe=-40 * PS):
+    return {"count": (counted, 8), "correction": {"ok": ok, "steady": steady}, "status": {"ok": logic},
+            "spe": spe, "spur": -31.5, "power": 3.2e-3}
+
+
+class LoopFigures(unittest.TestCase):
+    STEPS = [step_pair(3 * PS)]
+
+    def test_known_figures(self):
+        print("checking the loop figures of two settled runs", flush=True)
+        figures, left_out = loop.loop_figures(1, run_figures(), run_figures(spe=30 * PS), self.STEPS, 1e-3)
+        self.assertEqual(left_out, [])
+        self.assertEqual(figures, {"locked": 1, "count_error": 0, "spe_ps": "40.000", "spur_dbc": "-31.50",
+                                   "spe_untrimmed_ps": "30.000", "model_error_pct": "10.00", "power_mw": "4.200"})
+
+    def test_lock_needs_every_part(self):
+        print("checking that lock needs the settling run, the count, the sign and the logic", flush=True)
+        self.assertEqual(loop.loop_figures(0, run_figures(), run_figures(), self.STEPS, 1e-3)[0]["locked"], 0)
+        for trimmed in (run_figures(counted=9), run_figures(ok=False), run_figures(logic=False)):
+            self.assertEqual(loop.loop_figures(1, trimmed, run_figures(), self.STEPS, 1e-3)[0]["locked"], 0)
+        self.assertEqual(loop.loop_figures(1, run_figures(counted=7), run_figures(), self.STEPS, 1e-3)[0]["count_error"], 1)
+
+    def test_unsettled_run_gives_no_error_figures(self):
+        print("checking that a run that had not settled gives no error, spur or step figure", flush=True)
+        figures, left_out = loop.loop_figures(1, run_figures(steady=False), run_figures(), self.STEPS, 1e-3)
+        self.assertEqual(sorted(left_out), ["model_error_pct", "spe_ps", "spur_dbc"])
+        self.assertEqual(figures["locked"], 1)
+        self.assertIn("spe_untrimmed_ps", figures)
+        figures, left_out = loop.loop_figures(1, run_figures(), run_figures(steady=False), self.STEPS, 1e-3)
+        self.assertEqual(sorted(left_out), ["model_error_pct", "spe_untrimmed_ps"])
+
+
 class ReferenceText(unittest.TestCase):
     def rises(self, text):
         values = [float(word) for word in text.split("pwl(")[1].rstrip(")\n").split()]

@@ -441,6 +441,34 @@ def worst_step_error(pairs):
     return max(measure.response_error_pct(measured, model, step) for measured, model, step in pairs)
 
 
+def loop_figures(locked, trimmed, untrimmed, steps, core):
+    """The loop bench's figures from the settling run's lock, both transistor runs and the steps.
+
+    A run that had not settled by its settled frames gives no error, spur or step figure, so
+    that their rows fail rather than take the tail of its start.
+    """
+    counted, expected = trimmed["count"]
+    figures = {"locked": int(bool(locked) and counted == expected and trimmed["correction"]["ok"]
+                             and trimmed["status"]["ok"]),
+               "count_error": abs(counted - expected)}
+    left_out = []
+    if trimmed["correction"]["steady"]:
+        figures["spe_ps"] = f"{abs(trimmed['spe']) * 1e12:.3f}"
+        figures["spur_dbc"] = f"{trimmed['spur']:.2f}"
+    else:
+        left_out += ["spe_ps", "spur_dbc"]
+    if untrimmed["correction"]["steady"]:
+        figures["spe_untrimmed_ps"] = f"{abs(untrimmed['spe']) * 1e12:.3f}"
+    else:
+        left_out.append("spe_untrimmed_ps")
+    if trimmed["correction"]["steady"] and untrimmed["correction"]["steady"]:
+        figures["model_error_pct"] = f"{worst_step_error(steps):.2f}"
+    else:
+        left_out.append("model_error_pct")
+    figures["power_mw"] = f"{(trimmed['power'] + core) * 1e3:.3f}"
+    return figures, left_out
+
+
 def model_step(params, band, state, fref, step, frames=STEP_AFTER):
     """The model's detector error by frame for the same step from the same band, trim and vctrl."""
     response = loop_model.phase_step(params, band, state["vctrl"], state["trim"], fref, step, frames)
