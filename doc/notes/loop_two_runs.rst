@@ -3,43 +3,125 @@ Loop run in two parts
 
 The whole sequence on transistors, from the preset band and control voltage through
 acquisition, the trim, the tracker and lock to one held tracker cycle, took 275 frames and
-2445 s at typical in CI, and the same sequence at fast took 3189 s alone. The specification
-allows a single closed-loop run only up to 30 minutes a corner, so the slow and fast runs in CI
-were cut at 60 frames and never reached lock. The lock row at every corner had no figure.
+2445 s at typical in CI, over the 30 minutes a corner that the specification allows a single
+closed-loop run. The loop bench therefore runs the specification's two-run form at every corner.
+You run it at one corner with ``signoff sim signoff/mdll.toml loop --corner typical``. The whole
+sequence stays a make target (``make run``), and so does the trim search on transistors
+(``make trim-search``). Both start from the operating point of the bias, the ring's control
+stage and the pump, with the preset vctrl as an initial value only.
 
-The loop bench now runs the specification's two-run form at every corner:
+Settling run
+------------
 
-- The settling run is the real-number model fitted to the blocks bench at the same corner,
-  with the real logic. It starts from the band that the search rule picks, the control
-  voltage 200 ps a frame slow and the trim at code 16, with band_manual and the short trim
-  counts, and it runs the sequencer's own trim search, the tracker and the lock detector until
-  lock has held for one tracker cycle (32 frames). It gives the band, the trim code and lock.
-- The transistor run holds those codes on the logic's output cells, with the logic left out.
-  It starts from the operating point of the bias and the pump with the ring 30 ps a frame slow,
-  turns injection and the pump on, and places the reference where the ring's own edge reaches
-  the multiplexer in the first window, which a short run without a reference finds. It runs
-  32 frames at code 16, then 37 at the settled code, then a 100 ps reference step.
+The settling run gives lock, the band, the trim code and vctrl, and the model's parameters for
+the phase step. It is one function, ``settling_run(corner, fref)``. The run in ngspice, with the
+detector, pump, sampler and bias on transistors, the logic co-simulated and only the oscillator
+and dividers behavioural, is not merged yet. Until it is, python/mdll/loop.py stands in for it
+with the model fitted to this corner's block runs and the real logic (the settling run on the
+model). It starts from the band that the search rule keeps, vctrl 200 ps a frame slow and the
+trim at code 16, runs the sequencer's trim search with the short counts and the tracker, and
+ends once lock has held for a tracker cycle (32 frames).
 
-The transistor run gives every transistor figure: the error at code 16 and at the settled code,
-the spur and the power over the 17 settled frames, the count of div32 edges over 48 frames,
-and the detector's response to the step, which the model's response at the same band, code and
-vctrl is held against. Lock is set when the model's sequence locked and held, and the
-transistor loop corrected its starting error with the right sign, settled within 15 ps, saw
-neither early nor late_first in the settled frames, and counted 12 div32 edges in 48 frames.
+Transistor runs
+---------------
 
-Two starts failed before this one. A run that turned the bias on at 5 ns and injection on 16
-frames later had the ring's window at an arbitrary phase against the reference, and its first
-frames went through the early and late_first frames of an acquisition (a frame of nine
-periods). From the operating point with injection on after 3 frames, the ring was still
-running up to its rate (1.6 ns a cycle at 57 ns against 1.47 ns) and the first frames slipped
-by a period. Injection now comes on after 8 frames, when the ring has settled.
+Every analog block is on transistors (loop/mdll.sp) and the logic is co-simulated with its
+output cells. Nothing ideal is connected to the loop after the start. Each run starts from the
+operating point of the bias, the ring's control stage and the pump at the settling run's band
+and vctrl, and the logic's prelude carries the logic to lock on a 125 ps bench clock while the
+macro runs (design note "Transistor loop run started in lock"). The logic runs the full trim
+counts, so its tracker holds its code through every frame of a run, and it takes the macro's
+pins three or four frames after the first injection.
 
-At typical the two-run form gives the same figures as the whole sequence within 2 ps: -40.3 ps
-at the settled code against -37.8 ps after the trim in the CI run of the whole sequence, -39.6
-ps at code 16 against -41.9 ps, -31.1 dBc against -31.7 dBc and 4.25 mW against 4.23 mW. The
-model's tracker ends on code 16, while the transistor sampler votes one way there in all 17
-settled frames, so a transistor tracker would move one code down, as the whole sequence did
-(codes 15 and 16). The transistor run took 95 frames and 449 s of CPU alone, against 1624 s
-for the whole sequence in CI.
+=============  ==================================================================================
+Run            Content
+=============  ==================================================================================
+loop_free      No reference, up to the first window after injection starts. It gives the ring's
+               own fb rise, where the other runs place their first reference.
+loop_held      The settling run's code. Settle frames, then 16 settled frames, then the reference
+               one step later for 8 frames.
+loop_held_16   Code 16, from the same start. Settle frames, then 9 settled frames, then the
+               reference one step earlier for 8 frames.
+=============  ==================================================================================
 
-The figures are from the loop bench at typical on the schematic netlists, outside CI.
+The first reference is placed for a detector error 12 ps above the model's settled error at the
+code, which is the small phase error of the start. The settle frames are those in which an error
+of 16 ps falls under 3 ps at the model's loop gain. The step is the smaller of half the lead's
+margin over its floor and half the timeout, from ring edge runs of the kept band in the same
+bench.
+
+The figures come from these runs:
+
+====================  ================================================================================
+Figure                Source
+====================  ================================================================================
+locked                The settling run's lock bit held for a tracker cycle, and loop_held counted
+                      right, corrected with the right sign and kept the logic in lock at its code
+spe_ps                loop_held: the period that ends at each injected edge less the mean of the other
+                      seven, at clk_out, averaged over the 16 settled frames (15 injected periods)
+spe_untrimmed_ps      loop_held_16, the same over its 9 settled frames
+count_error           loop_held: div32 rises over a whole number of div32 periods from the first
+                      injection, against 8 ring cycles a reference cycle
+spur_dbc, power_mw    loop_held's settled frames; power adds the logic core's OpenSTA estimate
+model_error_pct       The worse of the two steps: detector error (fb_g less ref_g) by frame against the
+                      model's answer from the same band, code and vctrl, each from its own mean over
+                      the four frames before the step
+====================  ================================================================================
+
+A correction has the right sign when every frame whose detector error lies 3 ps or more from the
+settled error moves vctrl against it, and the error then stays under its largest early value.
+The run is steady when its settled frames lie within 15 ps of each other and within half the
+largest early error of their mean. A run that is not steady gives no error, spur or step figure,
+so that those rows fail. A tracker cycle takes 128 frames with the full counts, so no transistor
+run holds one, and the static phase error is averaged over the settled frames alone.
+
+Results
+-------
+
+The runs and their cost at each corner, with the settling run on the model standing in:
+
+=======  =========  ==========  =======  ======  ===================  ==========================
+Corner   Reference  Band, code  Step     Settle  Transistor runs      Bench, settling run's share
+=======  =========  ==========  =======  ======  ===================  ==========================
+typical  85 MHz     4, 17       33.8 ps  7       64.3 frames, 297 s   708 s, 315 s
+slow     95 MHz     6, 18       2.3 ps   14      79.2 frames, 383 s   744 s, 272 s
+fast     75 MHz     0, 14       47.6 ps  6       61.2 frames, 314 s   826 s, 401 s
+=======  =========  ==========  =======  ======  ===================  ==========================
+
+CPU seconds are those of the bench alone on a shared machine, where a transistor frame cost 3.7
+to 5.1 s (9.8 to 16.8 s in the short run without reference, which ran beside other benches).
+
+================  ===============  ===============  ========  =====================================
+Figure            Typical          Slow             Fast      Run
+================  ===============  ===============  ========  =====================================
+locked            1                1                1         settling run on the model, loop_held
+spe_ps            44.58 (code 17)  27.73 (code 18)  left out  loop_held
+spe_untrimmed_ps  37.55            17.77            left out  loop_held_16
+spur_dbc          -30.30           -33.62           left out  loop_held
+count_error       0                0                0         loop_held
+power_mw          4.255            4.164            4.334     loop_held, logic core from OpenSTA
+model_error_pct   46.92            168.08           left out  model against loop_held, loop_held_16
+================  ===============  ===============  ========  =====================================
+
+At fast neither run had settled by its settled frames, so the bench leaves their error, spur
+and step figures out and those rows fail. The detector error went to -85.6 ps (the ring fast)
+three frames after the first injection and was still within 10 ps of -5 ps only from frame 14.
+
+The transistor loop's static phase error at clk_out is over the specification's 25 ps at
+typical and slow, as before (design note "Output error above the sampler's zero"). In the
+settled frames the sampler reads bb high (a vote for a lower code) in 13 of 16 frames at code 17
+and 2 of 9 at code 16 at typical, so a transistor tracker would dither across codes 16 and 17
+there. At slow it reads bb low in all 16 frames at code 18, a vote for a higher code.
+
+The settling run on the model leaves vctrl away from where the transistor loop settles, by
+2.1 mV at typical (0.6172 V against 0.6151 V), 11.1 mV at slow and 8.2 mV at fast, so the
+transistor runs start further from lock than the start's own 12 ps. At slow the settled frames
+still hold part of that tail (the injected period's error at clk_out drifted from -21.4 to
+-30.0 ps over them), and at fast the runs had not settled. The settling run in ngspice must
+bring vctrl within about 15 ps a frame of the transistor loop's for the planned frames to hold.
+
+The model's answer does not follow the transistors at any corner (design note "Phase step
+inside the window's capture").
+
+The figures are from the loop bench on the schematic netlists through ``signoff sim``, one
+corner at a time, outside CI.
