@@ -85,7 +85,7 @@ Corner   Reference  Band, code  Step     Settle  Transistor runs      Bench, set
 =======  =========  ==========  =======  ======  ===================  ==========================
 typical  85 MHz     4, 17       33.8 ps  7       64.3 frames, 297 s   708 s, 315 s
 slow     95 MHz     6, 18       2.3 ps   14      79.2 frames, 383 s   744 s, 272 s
-fast     75 MHz     0, 14       47.6 ps  6       61.2 frames, 314 s   826 s, 401 s
+fast     75 MHz     0, 14       47.6 ps  6       61.2 frames, 282 s   757 s, 376 s
 =======  =========  ==========  =======  ======  ===================  ==========================
 
 CPU seconds are those of the bench alone on a shared machine, where a transistor frame cost 3.7
