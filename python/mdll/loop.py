@@ -1,20 +1,15 @@
 """Loop bench in two runs"""
 
-import sys
 import time
 
 import numpy as np
 
 from mdll import measure, prelude, registers, spice
 from mdll import model as loop_model
-
-# The block runs still live in the bench script.
-sys.path.insert(0, str(spice.ROOT / "benches"))
-import mdll_bench as bench  # noqa: E402
-
-say = bench.say
-BenchError = bench.BenchError
-TARGET_RATIO = bench.TARGET_RATIO
+from mdll.edges import SEQUENCE_KINDS, report_edges, ring_edges
+from mdll.fit import block_fit
+from mdll.ring import WINDOW_LEVELS, ring_bias, search_band
+from mdll.runs import DECKS, TARGET_RATIO, BenchError, cpu_seconds, run_folder, say
 
 # settling run
 SETTLING_ERROR = 200e-12
@@ -49,6 +44,11 @@ class LoopError(BenchError):
     pass
 
 
+def ring_step(fref):
+    """Largest time step: a fiftieth of a ring cycle."""
+    return 1 / (TARGET_RATIO * fref) / 50
+
+
 def settling_run(corner, fref):
     """Settling run on the model fitted to this corner's block runs, with the real logic.
 
@@ -58,9 +58,9 @@ def settling_run(corner, fref):
     lock and the settled band, trim code and vctrl of the model.
     """
     started = time.time()
-    cpu = bench.cpu_seconds()
-    params, table, _, _ = bench.block_fit(corner)
-    band = bench.search_band({band: rates[0] for band, rates in table.items()}, TARGET_RATIO * fref)
+    cpu = cpu_seconds()
+    params, table, _, _ = block_fit(corner)
+    band = search_band({band: rates[0] for band, rates in table.items()}, TARGET_RATIO * fref)
 
     # sequence from the preset on the model
     vpre = loop_model.preset_vctrl(params, band, fref, SETTLING_ERROR)
@@ -74,7 +74,7 @@ def settling_run(corner, fref):
     say(f"settling run on the model: band {band}, preset vctrl {vpre:.4f} V ({SETTLING_ERROR * 1e12:.0f} ps a frame"
         f" slow), lock after {figures.get('lock_frame', float('nan')):.0f} frames, held {SETTLING_HOLD};"
         f" trim code {result['code']}, vctrl {result['vctrl']:.4f} V")
-    say(f"settling run: {time.time() - started:.0f} s wall, {bench.cpu_seconds() - cpu:.0f} s CPU with its block runs")
+    say(f"settling run: {time.time() - started:.0f} s wall, {cpu_seconds() - cpu:.0f} s CPU with its block runs")
     return result
 
 
@@ -152,12 +152,12 @@ def step_size(lead, floor, timeout):
 def capture(corner, fref, band, params):
     """Reference-to-rs delay, lead, its floor and timeout at the kept band, from ring edge runs, and
     the detector error of the placed window whose reference reached rs nearest the fb rise."""
-    bias = bench.ring_bias(corner)
-    rates = np.array([loop_model.ring_frequency(params, band, level) for level in bench.WINDOW_LEVELS])
-    edges = bench.ring_edges(corner, band, rates, fref, bias)
-    figures = bench.report_edges(band, *edges)
-    rows = edges[3]["windows"][1:1 + len(bench.SEQUENCE_KINDS)]
-    inside = [row for row, kind in zip(rows, bench.SEQUENCE_KINDS) if kind == "inside"]
+    bias = ring_bias(corner)
+    rates = np.array([loop_model.ring_frequency(params, band, level) for level in WINDOW_LEVELS])
+    edges = ring_edges(corner, band, rates, fref, bias)
+    figures = report_edges(band, *edges)
+    rows = edges[3]["windows"][1:1 + len(SEQUENCE_KINDS)]
+    inside = [row for row, kind in zip(rows, SEQUENCE_KINDS) if kind == "inside"]
     if not inside:
         raise LoopError(f"band {band}: the placed ring edge run holds no window with the reference inside")
     nearest = min(inside, key=lambda row: abs(row["rs"]))
@@ -207,7 +207,7 @@ def reference_text(fref, vdd, first, count, shifts=None):
 
 def held_deck(corner, fref, name, band, code, vstart, start, reference, cycles, stop):
     """One run of the transistor loop deck with the logic's prelude; its folder, steps and CPU."""
-    folder = spice.prepare(bench.run_folder(name), corner)
+    folder = spice.prepare(run_folder(name), corner)
     first, text = reference
     (folder / "reference.spice").write_text(text)
     (folder / "prelude.txt").write_text(prelude.prelude_text(fref, first, cycles, LOGIC_PERIOD))
@@ -223,13 +223,13 @@ def held_deck(corner, fref, name, band, code, vstart, start, reference, cycles, 
     if not library.exists():
         raise LoopError(f"{library} is missing; run make cosim")
 
-    cpu = bench.cpu_seconds()
+    cpu = cpu_seconds()
     started = time.time()
-    text = spice.run(bench.DECKS / "loop_held.sp", folder, {
-        "fref": fref, "tstop": f"{stop:.9e}", "tstep": f"{bench.ring_step(fref):.4e}", "vstart": f"{vstart:.5f}",
+    text = spice.run(DECKS / "loop_held.sp", folder, {
+        "fref": fref, "tstop": f"{stop:.9e}", "tstep": f"{ring_step(fref):.4e}", "vstart": f"{vstart:.5f}",
         "cosim_lib": f'"{library}"'})
     cost = {"frames": stop * fref, "steps": spice.printed(text, "Accepted timepoints"),
-            "cpu": bench.cpu_seconds() - cpu, "wall": time.time() - started}
+            "cpu": cpu_seconds() - cpu, "wall": time.time() - started}
     say(f"{name}: {cost['frames']:.1f} frames, {cost['steps']:.0f} time steps ({cost['steps'] / cost['frames']:.0f}"
         f" a frame), {cost['cpu']:.0f} s CPU ({cost['cpu'] / cost['frames']:.1f} s a frame), {cost['wall']:.0f} s wall")
     return folder, cost
@@ -239,7 +239,7 @@ def prelude_cut(corner, fref, band, code):
     """Fast cycles of the logic's prelude that hand the macro a locked tracker at code, from the logic alone."""
     if not 0 <= code < 31:
         raise LoopError(f"trim code {code} leaves the prelude's tracker no code above it")
-    folder = bench.run_folder(f"loop_logic_c{code}")
+    folder = run_folder(f"loop_logic_c{code}")
     cycles, moment, votes = prelude.prelude_cycles(folder, fref, band, code, short=False, preset=code + 1,
                                                    fast=LOGIC_PERIOD)
     say(f"logic alone at code {code}: lock and the tracker at code {code} at {moment * 1e9:.2f} ns, with"
@@ -257,14 +257,14 @@ def transistor_start(corner, fref, band, vstart, window, target):
     """
     period = 1 / fref
     vdd = corner["vdd"]
-    folder = spice.prepare(bench.run_folder("loop_operating_point"), corner)
+    folder = spice.prepare(run_folder("loop_operating_point"), corner)
     start, values = prelude.operating_start(folder, band, 16, vstart, vdd)
     say(f"operating point at band {band}, code 16, vctrl {vstart:.4f} V: ibias node {values['xdut.ibias']:.3f} V,"
         f" v_low {values['xdut.v_low']:.3f} V, vp {values['xdut.xring.vp']:.3f} V, vn {values['xdut.xring.vn']:.3f} V;"
         f" {len(values)} nodes preset")
 
     # injection time from the logic alone, then the ring's own edge after it
-    signals = prelude.logic_alone(bench.run_folder("loop_logic_start"), fref, band, 16, prelude.PRELUDE_CYCLES,
+    signals = prelude.logic_alone(run_folder("loop_logic_start"), fref, band, 16, prelude.PRELUDE_CYCLES,
                                   short=False, preset=17, fast=LOGIC_PERIOD)
     enable = measure.rises(signals["inj_en_d"])
     if enable.size != 1:

@@ -6,7 +6,12 @@ import time
 import numpy as np
 
 from mdll import logic_power, measure, prelude, registers, spice
-from mdll.loop import BenchError, bench, model_step, say
+from mdll.edges import report_edges, ring_edges
+from mdll.fit import block_fit
+from mdll.loop import model_step, ring_step
+from mdll.pump import zero_charge_delays
+from mdll.ring import MODEL_LEVELS, VCTRL_LEVELS, lock_point, ring_band, ring_bias, ring_table, search_band
+from mdll.runs import DECKS, REFERENCE, TARGET_RATIO, BenchError, cpu_seconds, run_folder, say
 
 # loop run in reference frames from reset
 # Lock came between frames 175 and 208 in typical runs before the 40 uA bias core, which ends
@@ -25,7 +30,6 @@ UNTRIMMED_FRAMES = 16
 TRACK_FRAMES = {True: 16, False: 64}
 PHASE_ERROR = 200e-12
 SETTLED_PS = 15
-TARGET_RATIO = bench.TARGET_RATIO
 STEP = {"acquisition": 3, "trim": 4, "track": 5}
 BITS = {
     "trim": [f"trim{bit}_d" for bit in range(4, -1, -1)],
@@ -37,18 +41,18 @@ BITS = {
 def ring_path(corner, band, rates, fref, bias):
     """The ring's path term at one band, from its edge runs with the reference placed."""
     window = np.array([rates[0], rates[-1]])
-    figures = bench.report_edges(band, *bench.ring_edges(corner, band, window, fref, bias, setup=False))
+    figures = report_edges(band, *ring_edges(corner, band, window, fref, bias, setup=False))
     return figures["path_ps"] * 1e-12
 
 
 def loop_start(corner, fref):
     """Band by the search's rule, the lock point of that band and the preset control voltage."""
     target = TARGET_RATIO * fref
-    bias = bench.ring_bias(corner)
-    lows = bench.ring_table(corner, levels=bench.MODEL_LEVELS, bias=bias)
-    band = bench.search_band({band: rates[0] for band, rates in lows.items()}, target)
-    rates = bench.ring_band(corner, band, bench.VCTRL_LEVELS, bias)
-    vlock, gain = bench.lock_point(rates, target)
+    bias = ring_bias(corner)
+    lows = ring_table(corner, levels=MODEL_LEVELS, bias=bias)
+    band = search_band({band: rates[0] for band, rates in lows.items()}, target)
+    rates = ring_band(corner, band, VCTRL_LEVELS, bias)
+    vlock, gain = lock_point(rates, target)
     vpre = vlock - PHASE_ERROR / gain
     say(f"band {band}: {' '.join(f'{rate / 1e6:.1f}' for rate in rates)} MHz at vctrl 0.5 to 1.2 V;"
         f" lock near vctrl {vlock:.3f} V, gain {gain * 1e9:.2f} ns/V over 8 periods;"
@@ -77,7 +81,7 @@ def loop_run(corner, fref, name, band, code, vpre, frames, manual=True, short=Tr
     """
     period = 1 / fref
     tstop = RESET + frames * period
-    folder = spice.prepare(bench.run_folder(name), corner)
+    folder = spice.prepare(run_folder(name), corner)
     (folder / "reference.spice").write_text(
         reference_source(fref, corner["vdd"], frames + 1, step_at, STEP_PHASE))
     library = spice.ROOT / "build" / "cosim" / "mdll_logic.so"
@@ -88,14 +92,14 @@ def loop_run(corner, fref, name, band, code, vpre, frames, manual=True, short=Tr
     start, values = prelude.operating_start(folder, band, 16, vpre, corner["vdd"])
     (folder / "start.spice").write_text(start)
     params = {
-        "fref": fref, "tstop": tstop, "tstep": bench.ring_step(fref), "vpre": f"{vpre:.4f}",
+        "fref": fref, "tstop": tstop, "tstep": ring_step(fref), "vpre": f"{vpre:.4f}",
         "reset": RESET, "cosim_lib": f'"{library}"',
     }
     started = time.time()
-    before = bench.cpu_seconds()
-    text = spice.run(bench.DECKS / "loop.sp", folder, params)
+    before = cpu_seconds()
+    text = spice.run(DECKS / "loop.sp", folder, params)
     wall = time.time() - started
-    cpu = bench.cpu_seconds() - before
+    cpu = cpu_seconds() - before
 
     # solver counts from ngspice's own statistics
     points = spice.printed(text, "Transient timepoints")
@@ -259,19 +263,19 @@ def loop_figures(folder, corner, fref, preset, step_time=None, short=True):
 def sequence():
     """The whole sequence on transistors from the preset start, with the logic co-simulated; outside CI."""
     corner = spice.corner_from_environment()
-    fref = bench.REFERENCE[corner["name"]]
+    fref = REFERENCE[corner["name"]]
     say(f"sequence run at {corner['name']}, reference {fref / 1e6:.0f} MHz")
 
-    # The model's phase step needs the whole blocks bench fitted in this run, so the comparison
-    # runs only with MDLL_MODEL_STEP=1.
+    # The model's phase step needs the whole block fit in this run, so the comparison runs only
+    # with MDLL_MODEL_STEP=1.
     whole = corner["name"] == "typical"
     compare = whole and os.environ.get("MDLL_MODEL_STEP") == "1"
-    params = bench.blocks(jitter=False) if compare else None
+    params = block_fit(corner)[0] if compare else None
 
     # preset band, control voltage and trim code, from block runs
     bias, band, rates, vlock, vpre = loop_start(corner, fref)
     path = ring_path(corner, band, rates, fref, bias)
-    delays = bench.zero_charge_delays(corner, band, fref, prelude.PRESET_CODES, vlock)
+    delays = zero_charge_delays(corner, band, fref, prelude.PRESET_CODES, vlock)
     code = prelude.preset_code(delays, path)
     say("zero-charge delay " + ", ".join(f"{c}: {d * 1e12:+.1f} ps" for c, d in delays.items())
         + f"; ring path term {path * 1e12:+.1f} ps; preset trim code {code}")
@@ -297,7 +301,7 @@ def sequence():
 def trim_search():
     """The sequencer's own five-bit search from code 16, then the tracker to lock; outside CI."""
     corner = spice.corner_from_environment()
-    fref = bench.REFERENCE[corner["name"]]
+    fref = REFERENCE[corner["name"]]
     short = os.environ.get("TRIM_STEP", "1") == "1"
     frames = int(os.environ.get("SEARCH_FRAMES", SEARCH_FRAMES[short]))
     say(f"trim search at {corner['name']}, reference {fref / 1e6:.0f} MHz,"
