@@ -218,8 +218,9 @@ def loop():
         f" estimate with {logic_power.liberty(corner['name']).name} at ref_clk {fref / 1e6:.0f} MHz")
     figures, left_out = two_runs.loop_figures(settled["locked"], trimmed, untrimmed, steps, core)
     if left_out:
-        say(f"{', '.join(left_out)} left out: a transistor run had not settled by its settled frames from the"
-            f" settling run's vctrl, so those figures would hold the tail of its start")
+        say(f"{', '.join(left_out)} left out: loop_held steady {trimmed['steady']}, loop_held_16 steady"
+            f" {untrimmed['steady']}; a run that had not settled by its settled frames from the settling run's"
+            f" vctrl would give figures that hold the tail of its start")
     sources = {
         "locked": f"the settling run ({settled['source']}) and loop_held (schematic)",
         "spe_ps": f"loop_held at code {code} (schematic)", "spe_untrimmed_ps": "loop_held_16 at code 16 (schematic)",

@@ -75,6 +75,22 @@ class Correction(unittest.TestCase):
             loop.correction(errors, vctrl, 8, 3 * PS, 15 * PS)
 
 
+class Drift(unittest.TestCase):
+    def test_known_drift(self):
+        print("checking the drift of a stretch of frame errors", flush=True)
+        errors = -40 * PS - 0.5 * PS * np.arange(16)
+        self.assertAlmostEqual(loop.drift(errors), -6 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(loop.drift(errors[::-1]), 6 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(loop.drift(np.full(8, -40 * PS)), 0.0, delta=0.01 * PS)
+
+    def test_short_or_broken_stretch_fails(self):
+        print("checking that a short or broken stretch fails", flush=True)
+        with self.assertRaises(loop.LoopError):
+            loop.drift(np.zeros(7))
+        with self.assertRaises(loop.LoopError):
+            loop.drift(np.array([0.0] * 7 + [np.nan]))
+
+
 class EdgeCount(unittest.TestCase):
     def test_counts_inside_window(self):
         print("checking the divided clock's edge count", flush=True)
@@ -184,7 +200,7 @@ class WorstStepError(unittest.TestCase):
 
 
 def run_figures(steady=True, ok=True, counted=8, logic=True, spe=-40 * PS):
-    return {"count": (counted, 8), "correction": {"ok": ok, "steady": steady}, "status": {"ok": logic},
+    return {"count": (counted, 8), "correction": {"ok": ok}, "status": {"ok": logic}, "steady": steady,
             "spe": spe, "spur": -31.5, "power": 3.2e-3}
 
 

@@ -31,6 +31,9 @@ STEP_BEFORE = 4
 STEP_AFTER = 8
 CORRECTION_PS = 3
 SETTLED_PS = 15
+# The error at clk_out must move less than this from the first four settled frames to the last
+# four, so that their mean lies within about a tenth of the specification's 25 ps of its end.
+STEADY_DRIFT = 5e-12
 FREE_FRAMES = 1.3
 REFERENCE_DELAY = 2e-9
 REFERENCE_EDGE = 100e-12
@@ -125,6 +128,16 @@ def correction(errors, vctrl, settle, threshold, spread_limit):
     return {"ok": ok, "steady": steady, "settled": settled, "first": float(early[0]), "largest": largest,
             "judged": int(judged.sum()), "wrong": wrong, "left": left, "spread": spread,
             "moved": float(vctrl[settle] - vctrl[0])}
+
+
+def drift(errors, frames=4):
+    """Mean of the last frames less the mean of the first, over a stretch of frame errors."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 * frames:
+        raise LoopError(f"a drift over {frames} frames at each end needs {2 * frames} frames")
+    if not np.all(np.isfinite(errors)):
+        raise LoopError("a frame error is not finite")
+    return float(errors[-frames:].mean() - errors[:frames].mean())
 
 
 def edge_count(edges, start, stop):
@@ -398,9 +411,12 @@ def held_figures(folder, corner, fref, marks, name):
     spe, frames = measure.static_phase_error(out_edges, inject, start, stop)
     errors = measure.frame_errors(out_edges, inject, injected[0], stop)
     flags = frame_flags(t, data, refs[begin:step_at], vdd)
+    moved = drift(errors[-frames:])
+    steady = corrected["steady"] and abs(moved) < STEADY_DRIFT
     say(f"{run}: static phase error {spe * 1e12:+.2f} ps at clk_out over frames {begin} to {step_at - 1}"
-        f" ({frames} injected periods at code {marks['code']}); early {flags['early']}, late_first"
-        f" {flags['late_first']} and bb {flags['bb']} in those {step_at - begin} frames")
+        f" ({frames} injected periods at code {marks['code']}), which moved {moved * 1e12:+.1f} ps from their first"
+        f" four to their last four; steady {steady}; early {flags['early']}, late_first {flags['late_first']} and"
+        f" bb {flags['bb']} in those {step_at - begin} frames")
     say("  injected period less the other seven by frame (ps): " + " ".join(f"{value * 1e12:+.1f}" for value in errors))
 
     # spur and power over the same frames
@@ -430,7 +446,7 @@ def held_figures(folder, corner, fref, marks, name):
         say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))
         response = (response, state)
     return {"status": status, "correction": corrected, "spe": spe, "spe_frames": frames, "spur": spur,
-            "power": power, "flags": flags, "count": count, "response": response}
+            "power": power, "flags": flags, "count": count, "response": response, "steady": steady, "drift": moved}
 
 
 def worst_step_error(pairs):
@@ -444,7 +460,7 @@ def worst_step_error(pairs):
 def loop_figures(locked, trimmed, untrimmed, steps, core):
     """The loop bench's figures from the settling run's lock, both transistor runs and the steps.
 
-    A run that had not settled by its settled frames gives no error, spur or step figure, so
+    A run that was not steady over its settled frames gives no error, spur or step figure, so
     that their rows fail rather than take the tail of its start.
     """
     counted, expected = trimmed["count"]
@@ -452,16 +468,16 @@ def loop_figures(locked, trimmed, untrimmed, steps, core):
                              and trimmed["status"]["ok"]),
                "count_error": abs(counted - expected)}
     left_out = []
-    if trimmed["correction"]["steady"]:
+    if trimmed["steady"]:
         figures["spe_ps"] = f"{abs(trimmed['spe']) * 1e12:.3f}"
         figures["spur_dbc"] = f"{trimmed['spur']:.2f}"
     else:
         left_out += ["spe_ps", "spur_dbc"]
-    if untrimmed["correction"]["steady"]:
+    if untrimmed["steady"]:
         figures["spe_untrimmed_ps"] = f"{abs(untrimmed['spe']) * 1e12:.3f}"
     else:
         left_out.append("spe_untrimmed_ps")
-    if trimmed["correction"]["steady"] and untrimmed["correction"]["steady"]:
+    if trimmed["steady"] and untrimmed["steady"]:
         figures["model_error_pct"] = f"{worst_step_error(steps):.2f}"
     else:
         left_out.append("model_error_pct")
