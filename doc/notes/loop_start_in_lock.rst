@@ -21,8 +21,8 @@ deck, and the injected period, 45 ps short at clk_out, puts the loop's own lock 
 still. The runs now start from the settling run's vctrl as it stands.
 
 The settling run on the model still leaves vctrl off the transistor loop's: 0.6172 V against
-0.6151 V at typical (about 22 ps a frame fast), 0.7597 V against 0.7486 V at slow and 0.5240 V
-against 0.5158 V at fast. At slow and fast the loop took 15 to 25 frames to come back, and
+0.6151 V at typical (about 22 ps a frame fast), 0.7597 V against 0.7491 V at slow and 0.5240 V
+against 0.5155 V at fast. At slow and fast the loop took 15 to 25 frames to come back, and
 its settled frames still hold the tail of that start.
 
 Tracker steps inside the run

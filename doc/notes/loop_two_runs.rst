@@ -83,42 +83,43 @@ The runs and their cost at each corner, with the settling run on the model stand
 =======  =========  ==========  =======  ======  ===================  ==========================
 Corner   Reference  Band, code  Step     Settle  Transistor runs      Bench, settling run's share
 =======  =========  ==========  =======  ======  ===================  ==========================
-typical  85 MHz     4, 17       33.8 ps  7       64.3 frames, 297 s   708 s, 315 s
-slow     95 MHz     6, 18       2.3 ps   14      79.2 frames, 383 s   744 s, 272 s
-fast     75 MHz     0, 14       47.6 ps  6       61.2 frames, 282 s   757 s, 376 s
+typical  85 MHz     4, 17       33.8 ps  7       64.3 frames, 218 s   483 s, 190 s
+slow     95 MHz     6, 17       2.3 ps   14      79.2 frames, 311 s   562 s, 181 s
+fast     75 MHz     0, 14       47.6 ps  6       61.2 frames, 304 s   642 s, 235 s
 =======  =========  ==========  =======  ======  ===================  ==========================
 
-CPU seconds are those of the bench alone on a shared machine, where a transistor frame cost 3.7
-to 5.1 s (9.8 to 16.8 s in the short run without reference, which ran beside other benches).
+CPU seconds are those of the bench alone on a shared machine, where a transistor frame cost 2.8
+to 5.1 s (7.5 to 14.2 s in the short run without reference, whose start is costly).
 
-================  ===============  ===============  ========  =====================================
-Figure            Typical          Slow             Fast      Run
-================  ===============  ===============  ========  =====================================
-locked            1                1                1         settling run on the model, loop_held
-spe_ps            44.58 (code 17)  27.73 (code 18)  left out  loop_held
-spe_untrimmed_ps  37.55            17.77            left out  loop_held_16
-spur_dbc          -30.30           -33.62           left out  loop_held
-count_error       0                0                0         loop_held
-power_mw          4.255            4.164            4.334     loop_held, logic core from OpenSTA
-model_error_pct   46.92            168.08           left out  model against loop_held, loop_held_16
-================  ===============  ===============  ========  =====================================
+================  ===============  ========  ========  =====================================
+Figure            Typical          Slow      Fast      Run
+================  ===============  ========  ========  =====================================
+locked            1                1         1         settling run on the model, loop_held
+spe_ps            43.00 (code 17)  left out  left out  loop_held
+spe_untrimmed_ps  37.93            17.77     left out  loop_held_16
+spur_dbc          -30.61           left out  left out  loop_held
+count_error       0                0         0         loop_held
+power_mw          4.256            4.165     4.334     loop_held, logic core from OpenSTA
+model_error_pct   55.37            left out  left out  model against loop_held, loop_held_16
+================  ===============  ========  ========  =====================================
 
-At fast neither run had settled by its settled frames, so the bench leaves their error, spur
-and step figures out and those rows fail. The detector error went to -85.6 ps (the ring fast)
-three frames after the first injection and was still within 10 ps of -5 ps only from frame 14.
+A figure is left out where its run was not steady, and its row then fails. At slow, loop_held's
+error at clk_out still moved by -7.0 ps across its settled frames (-24.61 ps over them, about
+-27.2 ps at their end), so its figure would have met the specification's 25 ps on the start's
+tail alone. At fast neither run had settled: the detector error went to -85.6 ps (the ring fast)
+three frames after the first injection and came within 10 ps of -5 ps only from frame 14.
 
 The transistor loop's static phase error at clk_out is over the specification's 25 ps at
-typical and slow, as before (design note "Output error above the sampler's zero"). In the
-settled frames the sampler reads bb high (a vote for a lower code) in 13 of 16 frames at code 17
-and 2 of 9 at code 16 at typical, so a transistor tracker would dither across codes 16 and 17
-there. At slow it reads bb low in all 16 frames at code 18, a vote for a higher code.
+typical, as before (design note "Output error above the sampler's zero"). In the settled frames
+the sampler reads bb high (a vote for a lower code) in 13 of 16 frames at code 17 and 3 of 9 at
+code 16 at typical, so a transistor tracker would dither across codes 16 and 17 there. At slow
+it reads bb low in every settled frame at codes 17 and 16, a vote for a higher code.
 
 The settling run on the model leaves vctrl away from where the transistor loop settles, by
-2.1 mV at typical (0.6172 V against 0.6151 V), 11.1 mV at slow and 8.2 mV at fast, so the
-transistor runs start further from lock than the start's own 12 ps. At slow the settled frames
-still hold part of that tail (the injected period's error at clk_out drifted from -21.4 to
--30.0 ps over them), and at fast the runs had not settled. The settling run in ngspice must
-bring vctrl within about 15 ps a frame of the transistor loop's for the planned frames to hold.
+2.1 mV at typical (0.6172 V against 0.6151 V), 10.6 mV at slow and 8.5 mV at fast, so the
+transistor runs start further from lock than the start's own 12 ps, and at slow and fast they
+had not settled by their settled frames. The settling run in ngspice must bring vctrl within
+about 15 ps a frame of the transistor loop's for the planned frames to hold.
 
 The model's answer does not follow the transistors at any corner (design note "Phase step
 inside the window's capture").
