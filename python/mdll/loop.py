@@ -248,7 +248,7 @@ def held_deck(corner, fref, name, band, code, vstart, start, reference, cycles, 
     return folder, cost
 
 
-def prelude_cut(corner, fref, band, code):
+def prelude_cut(fref, band, code):
     """Fast cycles of the logic's prelude that hand the macro a locked tracker at code, from the logic alone."""
     if not 0 <= code < 31:
         raise LoopError(f"trim code {code} leaves the prelude's tracker no code above it")
@@ -313,7 +313,7 @@ def held_run(corner, fref, name, band, code, vstart, start, settle, settled, ste
     the reference moves by step after it, for STEP_AFTER frames.
     """
     period = 1 / fref
-    cycles = prelude_cut(corner, fref, band, code)
+    cycles = prelude_cut(fref, band, code)
     first, index = start["first"], start["injected"]
     switch = prelude.switch_time(fref, first, cycles, LOGIC_PERIOD)
     handover = int(np.floor((switch - first) / period)) + 1 - index
