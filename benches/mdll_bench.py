@@ -157,6 +157,7 @@ def loop():
     # settling run: lock, band, trim code and vctrl
     settled = two_runs.settling_run(corner, fref)
     band, code, params = settled["band"], settled["code"], settled["params"]
+    source = settled.get("source", "ngspice")
     if not settled["locked"]:
         say("locked = 0")
         raise BenchError("the settling run did not lock and hold, so no transistor run follows")
@@ -202,9 +203,9 @@ def loop():
     say(f"loop_held: div32 rose {trimmed['count'][0]} times, {trimmed['count'][1]} expected; correction of the right"
         f" sign {trimmed['correction']['ok']} with the logic locked at code {code} throughout {trimmed['status']['ok']};"
         f" loop_held_16: correction of the right sign {untrimmed['correction']['ok']}; settling run locked"
-        f" {settled['locked']} ({settled['source']})")
+        f" {settled['locked']} ({source})")
     held = trimmed["response"][1]["vctrl"]
-    say(f"vctrl: {vstart:.4f} V from the settling run ({settled['source']}), {held:.4f} V in loop_held before its"
+    say(f"vctrl: {vstart:.4f} V from the settling run ({source}), {held:.4f} V in loop_held before its"
         f" step, {(held - vstart) * 1e3:+.2f} mV")
     for run, cost in costs:
         say(f"{run}: {cost['frames']:.1f} frames, {cost['steps']:.0f} time steps, {cost['cpu']:.0f} s CPU")
@@ -222,7 +223,7 @@ def loop():
             f" {untrimmed['steady']}; a run that had not settled by its settled frames from the settling run's"
             f" vctrl would give figures that hold the tail of its start")
     sources = {
-        "locked": f"the settling run ({settled['source']}) and loop_held (schematic)",
+        "locked": f"the settling run ({source}) and loop_held (schematic)",
         "spe_ps": f"loop_held at code {code} (schematic)", "spe_untrimmed_ps": "loop_held_16 at code 16 (schematic)",
         "count_error": "loop_held (schematic)", "spur_dbc": "loop_held (schematic)",
         "power_mw": "loop_held (schematic) with the logic core's OpenSTA estimate",
