@@ -115,6 +115,12 @@ the sampler reads bb high (a vote for a lower code) in 13 of 16 frames at code 1
 code 16 at typical, so a transistor tracker would dither across codes 16 and 17 there. At slow
 it reads bb low in every settled frame at codes 17 and 16, a vote for a higher code.
 
+The whole sequence on transistors (bench sequence, outside CI) ran at typical with the preset
+vctrl as an initial value only, from band 4 and preset code 19: the logic locked at 2.049 us
+with its tracker on codes 15 and 16, and gave -37.37 ps at clk_out over three tracker cycles,
+-39.72 ps at code 16 before the trim, -31.77 dBc and 4.257 mW (275 frames, 742 s of CPU). The
+transistor sampler takes the tracker one or two codes below the model's code 17 at typical.
+
 The settling run on the model leaves vctrl away from where the transistor loop settles, by
 2.1 mV at typical (0.6172 V against 0.6151 V), 10.6 mV at slow and 8.5 mV at fast, so the
 transistor runs start further from lock than the start's own 12 ps, and at slow and fast they
