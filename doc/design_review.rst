@@ -409,7 +409,180 @@ stayed under the window lead.
      - The whole sequence on transistors takes over 30 minutes a corner (2445 s at typical in
        CI), and the slow and fast runs in CI never reached lock.
      - serious
-     - The specification's two-run form: the model's settling run and held transistor runs
-       from its codes, with ngspice runs shared between benches through a run cache (design
-       notes "Loop run in two parts" and "CI over its CPU budget").
+     - The specification's two-run form. Its first cut (the model's settling run, held
+       transistor runs from its codes, and a run cache shared between benches) was replaced
+       after the review of the corners (S-7 to S-9).
      - Loop bench at every corner (locked).
+
+Review of the corners
+---------------------
+
+The loop with the logic, the model and the corner benches was read as a designer would: the
+ring's multiplexer, V-to-I and sampler sheets and their netlists, the loop, held and holdover
+decks, the bench scripts, the pending list and the design notes, a clean-clone CI run, and a
+ring edge run at typical (band 4, 85 MHz) with probes inside the multiplexer. Model cold starts
+and reference losses that had not been run were tried on the model at every corner. A fresh
+reviewer, given only the specification, the plan and the repairs, then tried to break the
+repairs by working cases by hand; its faults are S-11 to S-15.
+
+S-1 to S-5 and S-14 change the ring's circuit and the injection rule after lock. They are not
+built yet: the ring is changed next, and the loop and holdover benches below will measure it.
+Their rows stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S-1
+     - The reference branch's pull-up runs from the starve node through the window enable, the
+       fbd device and rs onto n1, so its inner nodes charge to vdd in the window and dump onto
+       n1 at the next rise. At typical, band 4, fb fall to n1 rise is 224.8 to 227.7 ps in
+       ordinary cycles and 189.2 to 195.5 ps after an injection, so the error at clk_out is
+       about -35 ps while the sampler reads zero (45.9, 30.7 and 33.1 ps after the trim, and
+       -29.99 dBc at typical).
+     - serious
+     - Select in an unstarved symmetric gate ahead of a starved inverter identical to stages
+       2 to 5, with the replica the same gate with its select tied, so that no node that
+       depends on the window, the reference or the timeout touches n1. Not built yet.
+     - Ring edge runs printing the fb-to-n1 delay of each cycle of a frame (spread at most
+       3 ps), and the loop bench's spe_ps and spur_dbc at every corner. Pending list.
+   * - S-2
+     - In the held runs the injected n1 fall came 13.0 ps (typical) and 23.9 ps (slow) after
+       the replica's fall while the sampler read bb high in every frame, because its inputs
+       pass through unequal buffers and the window closes on the race, which then keeps the
+       previous vote.
+     - serious
+     - The sampler compares the edges that clk_out uses, through buffers of equal threshold
+       and load, stays open several arbiter time constants past the later edge, and gives no
+       vote on an unresolved race. Not built yet.
+     - Loop runs at the settled code and two codes each side: the sampler's majority sign
+       against the sign of the error at clk_out. Pending list.
+   * - S-3
+     - The V-to-I's floor mirrors two units of the beta multiplier's current, which rises
+       about 1.9 times from -40 to 125 C, and v_low tracks neither it nor the lvt device's
+       threshold. At ff, 1.71 V and 125 C band 0 runs at 791.6 MHz at 0.5 V.
+     - serious
+     - A floor that is flat over temperature or a small share of the starve current, and a
+       control current set by vctrl less v_low across a kit resistor. Not built yet.
+     - The drawn ring's configuration judges fast_hot and slow_cold. Pending list
+       (crossing_fast_hot_low, temperature_drift).
+   * - S-4
+     - After lock a reference that rises between windows and stays high is armed and
+       injects at the next opening, a period short by the lead: 12.52% at fast.
+     - serious
+     - After lock, a reference already high at the opening is disarmed, so only a rise
+       inside the window injects. Not built yet.
+     - Holdover bench, rise mid-frame that stays high, at every corner. Pending list.
+   * - S-5
+     - The window lead is 0.19 to 0.78 stage delays; at slow, band 7 it is 24.1 ps against a
+       floor of 21.0 ps whose set-up term is known to 7.4 ps.
+     - serious
+     - Open the window earlier, so that the lead is the floor plus at least a quarter stage
+       delay and under 0.9 stage delays at every band and corner. Not built yet.
+     - Ring edge runs with the reference swept ahead of the opening. Pending list.
+   * - S-6
+     - A model cold start at slow, 78 MHz, stalled on one starting phase in twelve: 172 early
+       frames, then late_first frames with no clean frame between, held as wrong-way, until
+       the 400-frame limit set cal_fail.
+     - serious
+     - The logic samples the reference where div8 rises, about 1.2 ring cycles ahead of the
+       own edge, and places each flagged frame near or far from the window. The sign turns
+       only on evidence of a fast or a slow ring (a step between neighbouring places in a
+       fixed order), never on a change from early straight to late. Late frames after a slip
+       hold the pump, and a hold that no evidence ends turns after 128 frames, inside the
+       400-frame limit (design note "Acquisition sign from the reference's place in the
+       frame"). The frame that the last late run predicts to be the first early one pumps,
+       so a wrong prediction pumps down one late frame a run (0.07 stage delays net at
+       typical, 0.11 at slow).
+     - RTL benches tb_pull_in (the stalled case as a flag sequence) and tb_pull_in_loop.
+       Blocks bench: lock_time_us from 48 starting phases at each of five references over
+       75 to 95 MHz, band search included, at every corner (cold_start).
+   * - S-7
+     - Benches shared runs through a cache in build/spice-cache, and the planted faults reused
+       the clean copy's runs.
+     - serious
+     - The cache and the run slots are gone. Every ngspice run simulates in its own bench's
+       folder, the blocks bench makes only the runs that its rows and the model's fit take,
+       and the two circuit faults are aimed at short benches of their own (gain and
+       low_edge), so that CI fits by shorter benches (design note "CI over its CPU
+       budget").
+     - Unit tests of python/mdll/spice.py. CI's printed core-minutes.
+   * - S-8
+     - The holdover, loop and held decks closed a bench switch from an ideal source onto vctrl
+       whenever inj_en was low, so vctrl was forced back to the lock point in exactly the
+       frames that the holdover rows judge.
+     - serious
+     - The preset switches are gone from every deck. The loop and holdover runs start from the
+       operating point of the bias, the ring's control stage and the pump, with vctrl as an
+       initial condition, and the holdover bench settles its start in runs that continue each
+       other's node voltages (design note "Holdover runs started in lock").
+     - Loop and holdover benches at every corner.
+   * - S-9
+     - The lock rows came from a transistor run that held the codes with the logic left out
+       and set lock by the bench's own criteria, after a settling run that was the whole
+       model.
+     - serious
+     - The two-run form as the specification writes it: a settling run in ngspice with the
+       detector, pump, sampler and bias on transistors, the logic co-simulated and the ring
+       and dividers behavioural, fitted to the kept band's runs in the same bench, from the
+       preset band, the model's own trim search and a 200 ps phase error until the logic's
+       lock bit has held a tracker cycle; then transistor runs of every block with the logic
+       co-simulated, started in lock by a prelude of the logic, that show the count and the
+       sign of the correction (design notes "Settling run with a behavioural ring" and "Loop run in two
+       parts").
+     - Loop bench at every corner (locked, count_error).
+   * - S-10
+     - plateau_rates, band_overlaps, lock_time, lock_point, search_band and preset_code had no
+       tests, and the README gave figures from runs outside CI and from a deck that could not
+       run on the current ring.
+     - minor
+     - Known-answer, both-orders and garbled-input tests of each, and every figure in the
+       README and the pending list names its run.
+     - Unit tests (tests/test_ring.py, test_lock_time.py, test_prelude.py).
+   * - S-11
+     - A slow ring's slips look like a crossing: at 75 MHz, 10% slow, beta 0.2, the frames pass
+       from early straight to late after about 5.4 early frames, and a sign turn there pumps
+       the ring slower for any start more than 4.9% slow.
+     - serious
+     - As S-6: a slip is placed far from the window and is never taken as evidence of a fast ring.
+     - RTL bench tb_pull_in_loop (a slipping slow ring). Blocks bench cold_start.
+   * - S-12
+     - One vote a frame and a 64-decision majority need 192 frames after the 36 that the
+       start takes, and the held cycle, the error and the step add 170 more, 28 to 41 minutes
+       a corner on transistors.
+     - serious
+     - Lock is reached in the settling run, where frames are cheap, and the transistor run
+       starts in lock and needs only its ten or more reference cycles.
+     - Loop bench at every corner (locked, count_error).
+   * - S-13
+     - Without shared runs the benches come to at least 167 core-minutes, 84 minutes on
+       two cores.
+     - serious
+     - Each bench makes only the runs its rows need (the loop and holdover benches only the kept
+       band's), and each fault is aimed at the shortest bench that catches it.
+     - CI's printed core-minutes.
+   * - S-14
+     - After lock, a reference that leads past the lead's margin (slow, 95 MHz, a 100 ps
+       advance against 97 ps) is disarmed, late passes and pumps down, and it never re-enters
+       the window.
+     - serious
+     - A reference high at the opening after lock is an early frame: the pump holds, lock
+       falls and acquisition resumes. Not built yet.
+     - Loop bench phase step both ways, holdover bench rise mid-frame. Pending list.
+   * - S-15
+     - A returning reference just under half a period before an opening at slow, 95 MHz,
+       beta 0.28, after three late frames, gets 17 early frames that each pump up for the
+       lead, and the injected period comes 13.3% short.
+     - serious
+     - On re-entry with the kept codes the pump holds during early frames, and the hold now ends
+       only on two clean frames in a row or on a switch between early and late frames that
+       holds for two frames, because a returning reference that falls inside the window just
+       after an injection at the opening reads as one clean frame (design note "Capture
+       after a holdover ended half a period away"). The periods that the lead itself shortens
+       wait for S-5.
+     - Holdover bench far and near returns at every corner. RTL bench tb_holdover.
