@@ -554,9 +554,9 @@ def settling_run(corner, fref, name="settle"):
     """The loop bench's settling run at one corner and its fit runs; a dict of its figures.
 
     Returns locked, band, code, vctrl (the mean over the last tracker cycle), lock_frame,
-    frames, folder, params (the model fitted to this bench's runs, for its phase step),
-    preset_code and preset_vctrl, the ring's window figures at the kept band (capture) and the
-    CPU seconds of each step.
+    frames, the run's time steps, folder, params (the model fitted to this bench's runs, for its
+    phase step), preset_code and preset_vctrl, the ring's window figures at the kept band with
+    the gaps that bound them (capture) and the CPU seconds of each step.
     """
     meter = Meter()
     target = TARGET_RATIO * fref
@@ -636,7 +636,9 @@ def settling_run(corner, fref, name="settle"):
     edges = edge_figures(runs)
     capture = {"lead_ps": edges["lead"] * stage * 1e12, "timeout_ps": edges["timeout"] * stage * 1e12,
                "early_bound_ps": table["early"]["reference"] * 1e12, "late_bound_ps": table["late"]["reference"] * 1e12,
-               "sampler_zero_ps": zero[0] * 1e12}
+               "early_resolution_ps": table["early_resolution"] * 1e12,
+               "late_resolution_ps": table["late_resolution"] * 1e12, "sampler_zero_ps": zero[0] * 1e12,
+               "sampler_resolution_ps": zero[1] * 1e12}
     say(f"ring window at band {band}: lead {capture['lead_ps']:.1f} ps, timeout {capture['timeout_ps']:.1f} ps; a reference"
         f" at ref_in is early before {capture['early_bound_ps']:.1f} ps and late after {capture['late_bound_ps']:.1f} ps"
         f" from the ring's own fb rise, and the sampler turns at {capture['sampler_zero_ps']:.1f} ps (ring edge runs,"
@@ -646,8 +648,8 @@ def settling_run(corner, fref, name="settle"):
     return {
         "locked": result["locked"], "band": result["band"], "code": result["code"],
         "vctrl": result.get("vctrl", float("nan")), "lock_frame": result.get("lock_frame"),
-        "frames": result["frames"], "folder": deck, "params": params, "preset_code": code, "preset_vctrl": vpre,
-        "capture": capture, "cpu": dict(meter.steps), "source": "settling run in ngspice",
+        "frames": result["frames"], "steps": stats["steps"], "folder": deck, "params": params, "preset_code": code,
+        "preset_vctrl": vpre, "capture": capture, "cpu": dict(meter.steps), "source": "settling run in ngspice",
     }
 
 
