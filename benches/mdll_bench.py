@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from mdll import logic_power, measure, prelude, spice  # noqa: E402
+from mdll import logic_power, measure, prelude, settle, spice  # noqa: E402
 from mdll import loop as two_runs  # noqa: E402
 from mdll import sequence as whole  # noqa: E402
 from mdll import model as loop_model  # noqa: E402
@@ -154,63 +154,77 @@ def loop():
     say(f"loop bench at {corner['name']}, reference {fref / 1e6:.0f} MHz, in two runs")
     started = time.time()
 
-    # settling run: lock, band, trim code and vctrl
-    settled = two_runs.settling_run(corner, fref)
+    # settling run in ngspice: lock, band, trim code and vctrl, and the model fitted to its runs
+    settled = settle.settling_run(corner, fref)
     band, code, params = settled["band"], settled["code"], settled["params"]
-    source = settled.get("source", "ngspice")
+    settling_cpu = sum(settled["cpu"].values())
+    say(f"settling run: locked {settled['locked']}, lock at frame {settled['lock_frame']}, {settled['frames']} frames,"
+        f" {settled['steps']:.0f} time steps; band {band}, code {code}, vctrl {settled['vctrl']:.4f} V;"
+        f" {settling_cpu:.0f} s CPU with its fit runs")
     if not settled["locked"]:
         say("locked = 0")
         raise BenchError("the settling run did not lock and hold, so no transistor run follows")
 
     # window capture at the kept band, and the step that stays inside it
-    window = two_runs.capture(corner, fref, band, params)
+    window = two_runs.capture(settled)
     step = window["step"]
+    if step < two_runs.MEANINGFUL_STEP:
+        say(f"the step of {step * 1e12:.1f} ps is under the {two_runs.MEANINGFUL_STEP * 1e12:.0f} ps that can hold the"
+            f" model to 20 %, so model_error_pct is given as measured and cannot judge the model here")
 
     # start of the transistor runs: the settling run's vctrl, the first reference placed a little
     # early of the model's settled detector error, and the frames that the start takes to settle
     vstart = settled["vctrl"]
-    rest = two_runs.model_step(params, band, {"vctrl": vstart, "trim": code}, fref, 0.0)
-    target = float(np.mean([rest[frame] for frame in sorted(rest)[-4:]])) + two_runs.START_ERROR
+    rest = two_runs.model_step(params, band, {"vctrl": vstart, "trim": code}, fref, step, frames=1)
+    target = two_runs.settled_error(rest) + two_runs.START_ERROR
     beta = loop_model.beta(params, band, fref)
-    settle = two_runs.settle_frames(beta, two_runs.SETTLE_ERROR, two_runs.SETTLE_TOLERANCE)
+    settle_frames = two_runs.settle_frames(beta, two_runs.SETTLE_ERROR, two_runs.SETTLE_TOLERANCE)
     say(f"transistor runs start at the settling run's vctrl {vstart:.4f} V with the first reference placed for a"
         f" detector error {two_runs.START_ERROR * 1e12:.0f} ps over the model's settled"
         f" {target * 1e12 - two_runs.START_ERROR * 1e12:+.1f} ps; at the model's beta of {beta:.3f} an error of"
-        f" {two_runs.SETTLE_ERROR * 1e12:.0f} ps falls under {two_runs.SETTLE_TOLERANCE * 1e12:.0f} ps in {settle} frames")
+        f" {two_runs.SETTLE_ERROR * 1e12:.0f} ps falls under {two_runs.SETTLE_TOLERANCE * 1e12:.0f} ps in"
+        f" {settle_frames} frames")
     start = two_runs.transistor_start(corner, fref, band, vstart, window, target)
     costs = [("loop_free", start["cost"])]
 
     # transistor run at the settled code, then the step later
-    folder, marks, cost = two_runs.held_run(corner, fref, "loop_held", band, code, vstart, start, settle,
+    folder, marks, cost = two_runs.held_run(corner, fref, "loop_held", band, code, vstart, start, settle_frames,
                                             two_runs.SETTLED_FRAMES, step)
     trimmed = two_runs.held_figures(folder, corner, fref, marks, "loop_held")
     costs.append(("loop_held", cost))
 
     # transistor run at code 16, then the step earlier
-    folder, marks, cost = two_runs.held_run(corner, fref, "loop_held_16", band, 16, vstart, start, settle,
+    folder, marks, cost = two_runs.held_run(corner, fref, "loop_held_16", band, 16, vstart, start, settle_frames,
                                             two_runs.UNTRIMMED_FRAMES, -step)
     untrimmed = two_runs.held_figures(folder, corner, fref, marks, "loop_held_16")
     costs.append(("loop_held_16", cost))
 
-    # model's answer to both steps
+    # model's answer to both steps, each from its own run's band, code and vctrl
     steps = []
     for run, figures, shift in (("loop_held", trimmed, step), ("loop_held_16", untrimmed, -step)):
-        measured, state = figures["response"]
-        steps.append((measured, two_runs.model_step(params, band, state, fref, shift), shift))
+        response = figures["response"]
+        model = two_runs.model_step(params, band, response["state"], fref, shift)
+        steps.append((response["measured"], model, shift))
         say(f"model against {run}: {two_runs.worst_step_error(steps[-1:]):.2f} % of the {shift * 1e12:+.1f} ps step")
 
     # lock: the settling run's lock bit, and the transistor run's count and sign
     say(f"loop_held: div32 rose {trimmed['count'][0]} times, {trimmed['count'][1]} expected; correction of the right"
         f" sign {trimmed['correction']['ok']} with the logic locked at code {code} throughout {trimmed['status']['ok']};"
-        f" loop_held_16: correction of the right sign {untrimmed['correction']['ok']}; settling run locked"
-        f" {settled['locked']} ({source})")
-    held = trimmed["response"][1]["vctrl"]
-    say(f"vctrl: {vstart:.4f} V from the settling run ({source}), {held:.4f} V in loop_held before its"
-        f" step, {(held - vstart) * 1e3:+.2f} mV")
+        f" loop_held_16: correction of the right sign {untrimmed['correction']['ok']}; settling run's lock bit held"
+        f" {settled['locked']}")
+    held = trimmed["response"]["state"]["vctrl"]
+    say(f"vctrl: {vstart:.4f} V from the settling run, {held:.4f} V in loop_held before its step,"
+        f" {(held - vstart) * 1e3:+.2f} mV")
+
+    # cost of every run
+    say(f"settling run in ngspice: {settled['frames']} frames, {settled['steps']:.0f} time steps, {settling_cpu:.0f} s"
+        f" CPU with its fit runs (" + ", ".join(f"{name} {cpu:.0f} s" for name, cpu in settled["cpu"].items()) + ")")
     for run, cost in costs:
         say(f"{run}: {cost['frames']:.1f} frames, {cost['steps']:.0f} time steps, {cost['cpu']:.0f} s CPU")
     say(f"transistor runs: {sum(cost['frames'] for _, cost in costs):.1f} frames,"
-        f" {sum(cost['cpu'] for _, cost in costs):.0f} s CPU; bench {time.time() - started:.0f} s wall")
+        f" {sum(cost['cpu'] for _, cost in costs):.0f} s CPU; bench {time.time() - started:.0f} s wall,"
+        f" {cpu_seconds():.0f} s CPU")
+    report_runs()
 
     # figures, with the logic core's share of power from OpenSTA
     core = logic_power.core_power(corner["name"], fref)
@@ -218,16 +232,15 @@ def loop():
         f" {trimmed['power'] * 1e3:.3f} mW from the supply currents, logic core {core * 1e3:.3f} mW as an OpenSTA"
         f" estimate with {logic_power.liberty(corner['name']).name} at ref_clk {fref / 1e6:.0f} MHz")
     figures, left_out = two_runs.loop_figures(settled["locked"], trimmed, untrimmed, steps, core)
-    if left_out:
-        say(f"{', '.join(left_out)} left out: loop_held steady {trimmed['steady']}, loop_held_16 steady"
-            f" {untrimmed['steady']}; a run that had not settled by its settled frames from the settling run's"
-            f" vctrl would give figures that hold the tail of its start")
+    for name, reason in left_out.items():
+        say(f"{name} left out: {reason}")
     sources = {
-        "locked": f"the settling run ({source}) and loop_held (schematic)",
+        "locked": "the settling run in ngspice (ring and dividers behavioural, fitted to schematic ring runs) and"
+                  " loop_held (schematic)",
         "spe_ps": f"loop_held at code {code} (schematic)", "spe_untrimmed_ps": "loop_held_16 at code 16 (schematic)",
         "count_error": "loop_held (schematic)", "spur_dbc": "loop_held (schematic)",
         "power_mw": "loop_held (schematic) with the logic core's OpenSTA estimate",
-        "model_error_pct": "the model against loop_held and loop_held_16 (schematic)",
+        "model_error_pct": "the model fitted in the settling run against loop_held and loop_held_16 (schematic)",
     }
     for name, value in figures.items():
         say(f"{name} from {sources[name]}: {value}")
@@ -327,7 +340,8 @@ def main():
                "gain": gain_bench, "low_edge": low_edge_bench}
     try:
         benches[args.bench]()
-    except (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, BenchError) as error:
+    except (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, BenchError,
+            settle.SettleError) as error:
         say(f"bench {args.bench} failed: {error}")
         return 1
     say(f"bench {args.bench} took {time.time() - started:.0f} s, {cpu_seconds():.0f} s of CPU")

@@ -105,30 +105,78 @@ class EdgeCount(unittest.TestCase):
             loop.edge_count([1e-9, np.nan], 0.0, 5e-9)
 
 
+class EarlyRoom(unittest.TestCase):
+    def test_known_room(self):
+        print("checking the room from the sampler's zero to the earliest injected reference", flush=True)
+        # typical: zero -245.6 ps, early bound -372.0 ps within 72.6 ps
+        self.assertAlmostEqual(loop.early_room(-245.6 * PS, -372.0 * PS, 72.6 * PS), 90.1 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(loop.early_room(-245.6 * PS, -372.0 * PS, 0.0), 126.4 * PS, delta=0.01 * PS)
+
+    def test_broken_figure_fails(self):
+        print("checking that a missing figure or a negative gap fails", flush=True)
+        with self.assertRaises(loop.LoopError):
+            loop.early_room(float("nan"), -372 * PS, 72.6 * PS)
+        with self.assertRaises(loop.LoopError):
+            loop.early_room(-245.6 * PS, -372 * PS, -1 * PS)
+
+
 class StepSize(unittest.TestCase):
-    def test_lead_margin_sets_the_step(self):
-        print("checking a step set by the lead's margin", flush=True)
-        self.assertAlmostEqual(loop.step_size(57 * PS, 17 * PS, 70 * PS), 20 * PS, delta=0.01 * PS)
+    def test_room_sets_the_step(self):
+        print("checking a step set by the room before the early bound", flush=True)
+        self.assertAlmostEqual(loop.step_size(40 * PS, 70 * PS), 20 * PS, delta=0.01 * PS)
 
     def test_timeout_sets_the_step(self):
         print("checking a step set by the timeout", flush=True)
-        self.assertAlmostEqual(loop.step_size(90 * PS, 0.0, 50 * PS), 25 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(loop.step_size(90 * PS, 50 * PS), 25 * PS, delta=0.01 * PS)
 
-    def test_negative_floor_counts_from_itself(self):
-        print("checking a floor under zero", flush=True)
-        self.assertAlmostEqual(loop.step_size(40 * PS, -10 * PS, 90 * PS), 25 * PS, delta=0.01 * PS)
-
-    def test_no_margin_fails(self):
-        print("checking that a lead at its floor fails", flush=True)
+    def test_no_room_fails(self):
+        print("checking that a zero past the earliest injected reference fails", flush=True)
         with self.assertRaises(loop.LoopError):
-            loop.step_size(20 * PS, 21 * PS, 70 * PS)
+            loop.step_size(-1 * PS, 70 * PS)
 
     def test_missing_figure_fails(self):
-        print("checking that a missing lead or timeout fails", flush=True)
+        print("checking that a missing room or timeout fails", flush=True)
         with self.assertRaises(loop.LoopError):
-            loop.step_size(float("nan"), 0.0, 70 * PS)
+            loop.step_size(float("nan"), 70 * PS)
         with self.assertRaises(loop.LoopError):
-            loop.step_size(40 * PS, 0.0, -5 * PS)
+            loop.step_size(40 * PS, -5 * PS)
+
+
+def settled_run(**capture):
+    """A settling run's result as the loop bench takes it, with typical's window figures."""
+    figures = {"lead_ps": 77.0, "timeout_ps": 74.4, "early_bound_ps": -372.0, "early_resolution_ps": 72.6,
+               "late_bound_ps": 158.6, "late_resolution_ps": 112.7, "sampler_zero_ps": -245.6,
+               "sampler_resolution_ps": 9.5}
+    figures.update(capture)
+    rows = [{"reference": -297.3 * PS, "ref_g": 100 * PS}, {"reference": -259.9 * PS, "ref_g": 128 * PS}]
+    return {"band": 4, "capture": figures, "params": {"injection": {"rows": rows, "window_fb_g": 136 * PS}}}
+
+
+class Capture(unittest.TestCase):
+    def test_typical_step(self):
+        print("checking the step and rows from a settling run's window figures", flush=True)
+        window = loop.capture(settled_run())
+        self.assertAlmostEqual(window["room"], 90.1 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(window["step"], 37.2 * PS, delta=0.01 * PS)
+        self.assertEqual(len(window["rows"]), 2)
+        self.assertAlmostEqual(window["rows"][0][1], 36 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(window["rows"][1][1], 8 * PS, delta=0.01 * PS)
+
+    def test_narrow_room_sets_the_step(self):
+        print("checking that a zero close to the early bound sets the step", flush=True)
+        window = loop.capture(settled_run(sampler_zero_ps=-320.0))
+        self.assertAlmostEqual(window["step"], 7.85 * PS, delta=0.01 * PS)
+
+    def test_missing_figure_fails(self):
+        print("checking that a missing window figure or table fails", flush=True)
+        run = settled_run()
+        del run["capture"]["early_resolution_ps"]
+        with self.assertRaises(loop.LoopError):
+            loop.capture(run)
+        run = settled_run()
+        run["params"]["injection"] = None
+        with self.assertRaises(loop.LoopError):
+            loop.capture(run)
 
 
 class SettleFrames(unittest.TestCase):
@@ -153,25 +201,49 @@ class SettleFrames(unittest.TestCase):
 
 
 class FirstRise(unittest.TestCase):
-    WINDOW = {"delay": 288 * PS, "rs": 0.6 * PS, "detector": 29.2 * PS, "step": 33.8 * PS}
+    # typical's rows: reference after the own fb rise and the detector error there
+    WINDOW = {"rows": [(-297.3 * PS, 36.0 * PS), (-259.9 * PS, 8.1 * PS), (-240.8 * PS, -2.3 * PS)],
+              "step": 37.2 * PS}
 
-    def test_known_place(self):
-        print("checking the first reference's place for a target detector error", flush=True)
-        placed, shift = loop.first_rise(36 * NS, self.WINDOW, 16.9 * PS)
-        self.assertAlmostEqual(shift, -12.3 * PS, delta=0.01 * PS)
-        self.assertAlmostEqual(placed, 36 * NS - 288 * PS + 0.6 * PS + 12.3 * PS, delta=0.01 * PS)
+    def test_between_rows(self):
+        print("checking the first reference's place between two rows", flush=True)
+        placed, aimed = loop.first_rise(36 * NS, self.WINDOW, 16.9 * PS)
+        self.assertAlmostEqual(aimed, 16.9 * PS, delta=0.01 * PS)
+        # 19.1 of the 27.9 ps between the rows, over 37.4 ps of reference time
+        self.assertAlmostEqual(placed, 36 * NS - 297.3 * PS + 19.1 / 27.9 * 37.4 * PS, delta=0.01 * PS)
+        reverse = {**self.WINDOW, "rows": self.WINDOW["rows"][::-1]}
+        self.assertAlmostEqual(loop.first_rise(36 * NS, reverse, 16.9 * PS)[0], placed, delta=0.01 * PS)
 
-    def test_shift_kept_inside_the_capture(self):
-        print("checking that the shift stays inside the step both ways", flush=True)
-        self.assertAlmostEqual(loop.first_rise(36 * NS, self.WINDOW, 90 * PS)[1], 33.8 * PS, delta=0.01 * PS)
-        self.assertAlmostEqual(loop.first_rise(36 * NS, self.WINDOW, -40 * PS)[1], -33.8 * PS, delta=0.01 * PS)
+    def test_past_the_rows(self):
+        print("checking a target past the rows, and the move kept inside the step both ways", flush=True)
+        placed, aimed = loop.first_rise(36 * NS, self.WINDOW, 46 * PS)
+        self.assertAlmostEqual(aimed, 46 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(placed, 36 * NS - 307.3 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(loop.first_rise(36 * NS, self.WINDOW, 90 * PS)[1], 73.2 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(loop.first_rise(36 * NS, self.WINDOW, -60 * PS)[1], -39.5 * PS, delta=0.01 * PS)
 
     def test_missing_figure_fails(self):
         print("checking that a missing placement figure fails", flush=True)
         with self.assertRaises(loop.LoopError):
-            loop.first_rise(36 * NS, {**self.WINDOW, "detector": float("nan")}, 16.9 * PS)
+            loop.first_rise(36 * NS, {**self.WINDOW, "rows": []}, 16.9 * PS)
+        with self.assertRaises(loop.LoopError):
+            loop.first_rise(36 * NS, {**self.WINDOW, "rows": [(-250 * PS, float("nan"))]}, 16.9 * PS)
         with self.assertRaises(loop.LoopError):
             loop.first_rise(36 * NS, {**self.WINDOW, "step": 0.0}, 16.9 * PS)
+
+
+class SettledError(unittest.TestCase):
+    def test_mean_before_the_step(self):
+        print("checking the settled error before a step", flush=True)
+        response = {-2: 4 * PS, -1: 6 * PS, 0: -30 * PS, 1: 2 * PS}
+        self.assertAlmostEqual(loop.settled_error(response), 5 * PS, delta=0.001 * PS)
+
+    def test_no_frame_before_fails(self):
+        print("checking that a response without frames before the step fails", flush=True)
+        with self.assertRaises(loop.LoopError):
+            loop.settled_error({0: -30 * PS, 1: 2 * PS})
+        with self.assertRaises(loop.LoopError):
+            loop.settled_error({-1: float("nan"), 0: 1 * PS})
 
 
 def step_pair(deviation, step=30 * PS):
@@ -199,9 +271,10 @@ class WorstStepError(unittest.TestCase):
             loop.worst_step_error([(measured, model, step)])
 
 
-def run_figures(steady=True, ok=True, counted=8, logic=True, spe=-40 * PS):
+def run_figures(steady=True, ok=True, counted=8, logic=True, spe=-40 * PS, early=0, late=0):
     return {"count": (counted, 8), "correction": {"ok": ok}, "status": {"ok": logic}, "steady": steady,
-            "spe": spe, "spur": -31.5, "power": 3.2e-3}
+            "spe": spe, "spur": -31.5, "power": 3.2e-3,
+            "response": {"flags": {"early": early, "late_first": late, "bb": 3}}}
 
 
 class LoopFigures(unittest.TestCase):
@@ -210,7 +283,7 @@ class LoopFigures(unittest.TestCase):
     def test_known_figures(self):
         print("checking the loop figures of two settled runs", flush=True)
         figures, left_out = loop.loop_figures(1, run_figures(), run_figures(spe=30 * PS), self.STEPS, 1e-3)
-        self.assertEqual(left_out, [])
+        self.assertEqual(left_out, {})
         self.assertEqual(figures, {"locked": 1, "count_error": 0, "spe_ps": "40.000", "spur_dbc": "-31.50",
                                    "spe_untrimmed_ps": "30.000", "model_error_pct": "10.00", "power_mw": "4.200"})
 
@@ -229,6 +302,14 @@ class LoopFigures(unittest.TestCase):
         self.assertIn("spe_untrimmed_ps", figures)
         figures, left_out = loop.loop_figures(1, run_figures(), run_figures(steady=False), self.STEPS, 1e-3)
         self.assertEqual(sorted(left_out), ["model_error_pct", "spe_untrimmed_ps"])
+
+    def test_step_out_of_the_capture_gives_no_step_figure(self):
+        print("checking that a step followed by an early or late frame gives no step figure", flush=True)
+        for trimmed, untrimmed in ((run_figures(late=1), run_figures()), (run_figures(), run_figures(early=2))):
+            figures, left_out = loop.loop_figures(1, trimmed, untrimmed, self.STEPS, 1e-3)
+            self.assertEqual(list(left_out), ["model_error_pct"])
+            self.assertIn("capture", left_out["model_error_pct"])
+            self.assertIn("spe_ps", figures)
 
 
 class ReferenceText(unittest.TestCase):

@@ -6,15 +6,7 @@ import numpy as np
 
 from mdll import measure, prelude, registers, spice
 from mdll import model as loop_model
-from mdll.edges import SEQUENCE_KINDS, report_edges, ring_edges
-from mdll.fit import block_fit
-from mdll.ring import WINDOW_LEVELS, ring_bias, search_band
 from mdll.runs import DECKS, TARGET_RATIO, BenchError, cpu_seconds, run_folder, say
-
-# settling run
-SETTLING_ERROR = 200e-12
-SETTLING_LIMIT = 1000
-SETTLING_HOLD = 32
 
 # transistor runs, in reference frames from the first injected edge
 # The logic runs the full trim counts here, so its tracker casts 64 votes a move and holds the
@@ -34,6 +26,9 @@ SETTLED_PS = 15
 # The error at clk_out must move less than this from the first four settled frames to the last
 # four, so that their mean lies within about a tenth of the specification's 25 ps of its end.
 STEADY_DRIFT = 5e-12
+# A step under this cannot hold the model to the specification's 20 %, because the detector
+# error of a settled transistor run still moves by about 2 ps from frame to frame.
+MEANINGFUL_STEP = 10e-12
 FREE_FRAMES = 1.3
 REFERENCE_DELAY = 2e-9
 REFERENCE_EDGE = 100e-12
@@ -50,35 +45,6 @@ class LoopError(BenchError):
 def ring_step(fref):
     """Largest time step: a fiftieth of a ring cycle."""
     return 1 / (TARGET_RATIO * fref) / 50
-
-
-def settling_run(corner, fref):
-    """Settling run on the model fitted to this corner's block runs, with the real logic.
-
-    Stands in for the settling run in ngspice. It starts from the band that the search rule
-    keeps, vctrl 200 ps a frame slow and the trim at code 16, and runs the sequencer's trim
-    search with the short counts and the tracker until lock has held a tracker cycle. It gives
-    lock and the settled band, trim code and vctrl of the model.
-    """
-    started = time.time()
-    cpu = cpu_seconds()
-    params, table, _, _ = block_fit(corner)
-    band = search_band({band: rates[0] for band, rates in table.items()}, TARGET_RATIO * fref)
-
-    # sequence from the preset on the model
-    vpre = loop_model.preset_vctrl(params, band, fref, SETTLING_ERROR)
-    figures, checks = loop_model.settling_run(params, band, vpre, fref, frames=SETTLING_LIMIT, hold=SETTLING_HOLD)
-    for name, ok, detail in checks:
-        say(f"settling run on the model: {name} {'pass' if ok else 'FAIL'}, {detail}")
-    locked = all(ok for _, ok, _ in checks) and "final_trim" in figures
-    result = {"locked": int(locked), "band": band, "code": int(figures.get("final_trim", 16)),
-              "vctrl": figures.get("final_vctrl", float("nan")), "lock_frame": figures.get("lock_frame"),
-              "frames": figures.get("end_frame"), "folder": None, "params": params, "source": "model"}
-    say(f"settling run on the model: band {band}, preset vctrl {vpre:.4f} V ({SETTLING_ERROR * 1e12:.0f} ps a frame"
-        f" slow), lock after {figures.get('lock_frame', float('nan')):.0f} frames, held {SETTLING_HOLD};"
-        f" trim code {result['code']}, vctrl {result['vctrl']:.4f} V")
-    say(f"settling run: {time.time() - started:.0f} s wall, {cpu_seconds() - cpu:.0f} s CPU with its block runs")
-    return result
 
 
 def settle_frames(beta, error, tolerance):
@@ -150,54 +116,70 @@ def edge_count(edges, start, stop):
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
-def step_size(lead, floor, timeout):
-    """Largest reference step inside the window's capture: half the lead's margin over its floor, half the timeout."""
-    values = (lead, floor, timeout)
-    if not all(np.isfinite(values)):
-        raise LoopError("the lead, its floor or the timeout is missing")
-    if lead <= floor:
-        raise LoopError(f"the lead {lead * 1e12:.1f} ps has no margin over its floor {floor * 1e12:.1f} ps")
+def early_room(zero, bound, gap):
+    """Time from the sampler's zero back to the earliest reference that the table run saw inject.
+
+    The early bound lies halfway across the gap between the latest early window and the
+    earliest injected one, so the room is counted from the injected window alone.
+    """
+    if not all(np.isfinite((zero, bound, gap))) or gap < 0:
+        raise LoopError("the sampler's zero, the early bound or the gap that bounds it is missing")
+    return zero - (bound + gap / 2)
+
+
+def step_size(room, timeout):
+    """Largest reference step inside the window's capture: half the room before the early bound, half the timeout."""
+    if not (np.isfinite(room) and np.isfinite(timeout)):
+        raise LoopError("the room before the early bound or the timeout is missing")
+    if room <= 0:
+        raise LoopError(f"the sampler's zero lies {-room * 1e12:.1f} ps before the earliest reference that injected")
     if timeout <= 0:
         raise LoopError(f"the timeout {timeout * 1e12:.1f} ps is not positive")
-    return min((lead - floor) / 2, timeout / 2)
+    return min(room / 2, timeout / 2)
 
 
-def capture(corner, fref, band, params):
-    """Reference-to-rs delay, lead, its floor and timeout at the kept band, from ring edge runs, and
-    the detector error of the placed window whose reference reached rs nearest the fb rise."""
-    bias = ring_bias(corner)
-    rates = np.array([loop_model.ring_frequency(params, band, level) for level in WINDOW_LEVELS])
-    edges = ring_edges(corner, band, rates, fref, bias)
-    figures = report_edges(band, *edges)
-    rows = edges[3]["windows"][1:1 + len(SEQUENCE_KINDS)]
-    inside = [row for row, kind in zip(rows, SEQUENCE_KINDS) if kind == "inside"]
-    if not inside:
-        raise LoopError(f"band {band}: the placed ring edge run holds no window with the reference inside")
-    nearest = min(inside, key=lambda row: abs(row["rs"]))
-    lead, floor, timeout = (figures[name] * 1e-12 for name in ("lead_ps", "lead_floor_ps", "timeout_ps"))
-    step = step_size(lead, floor, timeout)
-    window = {"lead": lead, "floor": floor, "timeout": timeout, "delay": edges[1], "step": step,
-              "rs": nearest["rs"], "detector": nearest["fb_g"] - nearest["ref_g"]}
-    say(f"window capture at band {band}: lead {lead * 1e12:.1f} ps over a floor of {floor * 1e12:.1f} ps,"
-        f" timeout {timeout * 1e12:.1f} ps, reference to rs {window['delay'] * 1e12:.1f} ps; detector error"
-        f" {window['detector'] * 1e12:+.1f} ps with rs {window['rs'] * 1e12:+.1f} ps from fb; reference steps of"
-        f" {step * 1e12:.1f} ps (ring edge runs, schematic)")
-    return window
+def capture(settled):
+    """The window's capture at the kept band from the settling run's table run, the step inside it
+    and the detector error of each injected row, which places the first reference."""
+    figures = settled["capture"]
+    names = ("lead_ps", "timeout_ps", "early_bound_ps", "early_resolution_ps", "sampler_zero_ps")
+    missing = [name for name in names if not np.isfinite(figures.get(name, float("nan")))]
+    if missing:
+        raise LoopError(f"the settling run gave no {', '.join(missing)}")
+    lead, timeout, bound, gap, zero = (figures[name] * 1e-12 for name in names)
+    room = early_room(zero, bound, gap)
+    step = step_size(room, timeout)
+    table = settled["params"].get("injection")
+    if not table:
+        raise LoopError("the settling run's model holds no injection rows")
+    rows = [(row["reference"], table["window_fb_g"] - row["ref_g"]) for row in table["rows"]]
+    say(f"window capture at band {settled['band']}: the sampler turns at a reference {zero * 1e12:+.1f} ps from the"
+        f" ring's own fb rise, the earliest that injected came at {(bound + gap / 2) * 1e12:+.1f} ps (early bound"
+        f" {bound * 1e12:+.1f} ps, within {gap * 1e12:.1f}), so {room * 1e12:.1f} ps of room; timeout"
+        f" {timeout * 1e12:.1f} ps, lead {lead * 1e12:.1f} ps; reference steps of {step * 1e12:.1f} ps (the settling"
+        f" run's ring edge runs, schematic)")
+    return {"room": room, "timeout": timeout, "lead": lead, "zero": zero, "step": step, "rows": rows}
 
 
 def first_rise(own, window, target):
-    """Reference rise that gives the target detector error on the ring's own fb rise, and its
-    shift ahead of the place where the reference reaches rs at that rise.
+    """Reference rise that gives the target detector error on the ring's own fb rise, and the error it aims at.
 
-    A reference that reaches rs later by some time gives a detector error smaller by as much,
-    from the ring edge run's detector error at its own place. The shift stays inside the
-    window's capture, as a step does.
+    Between two neighbouring table rows that span the target the reference's time is taken on
+    the line through them. Outside them a reference that comes later by some time gives a
+    detector error smaller by as much, from the row nearest the target, but the move from that
+    row stays inside the window's capture, as a step does.
     """
-    values = [own, target] + [window[name] for name in ("delay", "rs", "detector", "step")]
-    if not all(np.isfinite(values)) or window["step"] <= 0:
+    rows = sorted(window["rows"])
+    if not rows or not np.all(np.isfinite(np.asarray(rows, dtype=float))):
+        raise LoopError("the table rows that place the first reference are missing or broken")
+    if not (np.isfinite(own) and np.isfinite(target) and window["step"] > 0):
         raise LoopError("the placement of the first reference is missing a figure")
-    shift = float(np.clip(target - window["detector"], -window["step"], window["step"]))
-    return own - window["delay"] + window["rs"] - shift, shift
+    for (early, high), (late, low) in zip(rows, rows[1:]):
+        if low <= target <= high and low < high:
+            return own + early + (high - target) / (high - low) * (late - early), target
+    reference, error = min(rows, key=lambda row: abs(row[1] - target))
+    later = float(np.clip(error - target, -window["step"], window["step"]))
+    return own + reference + later, error - later
 
 
 def reference_text(fref, vdd, first, count, shifts=None):
@@ -265,8 +247,8 @@ def transistor_start(corner, fref, band, vstart, window, target):
 
     A run without reference finds the ring's own fb rise in the first window after injection
     starts. The reference is placed there so that the detector sees the target error in that
-    first frame, from the ring edge run's detector error against the reference's place at rs,
-    but no further from that place than the step inside the window's capture.
+    first frame, from the detector error of the settling run's table rows against the
+    reference's time, but no further from a row than the step inside the window's capture.
     """
     period = 1 / fref
     vdd = corner["vdd"]
@@ -294,13 +276,13 @@ def transistor_start(corner, fref, band, vstart, window, target):
     kick = np.interp([on - 1e-9, opening], data["time"], data["v(xdut.vctrl)"])
 
     # reference rises on a grid that puts one where the detector sees the target error
-    placed, shift = first_rise(own, window, target)
+    placed, aimed = first_rise(own, window, target)
     first = placed - np.floor((placed - REFERENCE_DELAY) / period) * period
     index = int(round((placed - first) / period))
     say(f"run without reference: injection on at {on * 1e9:.3f} ns, first window opens at {opening * 1e9:.3f} ns,"
         f" fb rises in it at {own * 1e9:.3f} ns; vctrl {kick[0]:.5f} V before the pump came on and {kick[1]:.5f} V"
         f" at the opening; first injected reference rise at {placed * 1e9:.3f} ns, edge {index}, for a detector"
-        f" error of {(window['detector'] + shift) * 1e12:+.1f} ps against a target of {target * 1e12:+.1f} ps;"
+        f" error of {aimed * 1e12:+.1f} ps against a target of {target * 1e12:+.1f} ps;"
         f" the logic loads each run's own trim code at {load * 1e9:.2f} ns")
     return {"start": start, "first": first, "injected": index, "cost": cost}
 
@@ -444,7 +426,13 @@ def held_figures(folder, corner, fref, marks, name):
         say(f"{run}: reference step of {marks['shift'] * 1e12:+.1f} ps at frame {step_at}, vctrl {state['vctrl']:.4f} V"
             f" before it; detector error fb_g - ref_g by frame (ps):")
         say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))
-        response = (response, state)
+
+        # Flags of the windows from the step on, each read at the next reference edge and the
+        # last at the end of the run, show whether the step left the window's capture.
+        after = frame_flags(t, data, np.append(refs[step_at + 1:], t[-1]), vdd)
+        say(f"{run}: early {after['early']} and late_first {after['late_first']} in the {marks['last'] - step_at}"
+            f" frames from the step")
+        response = {"measured": response, "state": state, "flags": after}
     return {"status": status, "correction": corrected, "spe": spe, "spe_frames": frames, "spur": spur,
             "power": power, "flags": flags, "count": count, "response": response, "steady": steady, "drift": moved}
 
@@ -457,38 +445,58 @@ def worst_step_error(pairs):
     return max(measure.response_error_pct(measured, model, step) for measured, model, step in pairs)
 
 
+def captured(runs):
+    """Whether every step stayed inside the window's capture: no early or late_first frame after it."""
+    return all(run["response"]["flags"]["early"] == 0 and run["response"]["flags"]["late_first"] == 0
+               for run in runs)
+
+
 def loop_figures(locked, trimmed, untrimmed, steps, core):
-    """The loop bench's figures from the settling run's lock, both transistor runs and the steps.
+    """The loop bench's figures from the settling run's lock, both transistor runs and the steps,
+    and the reason for each figure left out.
 
     A run that was not steady over its settled frames gives no error, spur or step figure, so
-    that their rows fail rather than take the tail of its start.
+    that their rows fail rather than take the tail of its start, and a step that left the
+    window's capture gives no step figure.
     """
     counted, expected = trimmed["count"]
     figures = {"locked": int(bool(locked) and counted == expected and trimmed["correction"]["ok"]
                              and trimmed["status"]["ok"]),
                "count_error": abs(counted - expected)}
-    left_out = []
+    left_out = {}
     if trimmed["steady"]:
         figures["spe_ps"] = f"{abs(trimmed['spe']) * 1e12:.3f}"
         figures["spur_dbc"] = f"{trimmed['spur']:.2f}"
     else:
-        left_out += ["spe_ps", "spur_dbc"]
+        left_out.update(dict.fromkeys(("spe_ps", "spur_dbc"), "loop_held had not settled"))
     if untrimmed["steady"]:
         figures["spe_untrimmed_ps"] = f"{abs(untrimmed['spe']) * 1e12:.3f}"
     else:
-        left_out.append("spe_untrimmed_ps")
-    if trimmed["steady"] and untrimmed["steady"]:
-        figures["model_error_pct"] = f"{worst_step_error(steps):.2f}"
+        left_out["spe_untrimmed_ps"] = "loop_held_16 had not settled"
+    if not (trimmed["steady"] and untrimmed["steady"]):
+        left_out["model_error_pct"] = "a run had not settled before its step"
+    elif not captured((trimmed, untrimmed)):
+        left_out["model_error_pct"] = "a step left the window's capture"
     else:
-        left_out.append("model_error_pct")
+        figures["model_error_pct"] = f"{worst_step_error(steps):.2f}"
     figures["power_mw"] = f"{(trimmed['power'] + core) * 1e3:.3f}"
     return figures, left_out
 
 
 def model_step(params, band, state, fref, step, frames=STEP_AFTER):
-    """The model's detector error by frame for the same step from the same band, trim and vctrl."""
-    response = loop_model.phase_step(params, band, state["vctrl"], state["trim"], fref, step, frames)
+    """The model's detector error by frame for the same signed step from the same band, trim and vctrl,
+    from STEP_BEFORE frames ahead of it."""
+    response = loop_model.phase_step(params, band, state["vctrl"], state["trim"], fref, step, frames,
+                                     before=STEP_BEFORE)
     say(f"model's answer to the {step * 1e12:+.1f} ps step from band {band}, code {state['trim']}, vctrl"
         f" {state['vctrl']:.4f} V (ps):")
     say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))
     return response
+
+
+def settled_error(response):
+    """Mean detector error of a step response over the frames before the step."""
+    ahead = [value for frame, value in response.items() if frame < 0]
+    if not ahead or not np.all(np.isfinite(ahead)):
+        raise LoopError("the response holds no finite frame before the step")
+    return float(np.mean(ahead))
