@@ -105,6 +105,14 @@ class EdgeCount(unittest.TestCase):
             loop.edge_count([1e-9, np.nan], 0.0, 5e-9)
 
 
+class HeldStep(unittest.TestCase):
+    def test_hundredth_of_a_ring_cycle(self):
+        print("checking the transistor runs' largest time step", flush=True)
+        self.assertAlmostEqual(loop.held_step(FREF), 1 / (8 * FREF) / 100, delta=1e-18)
+        self.assertAlmostEqual(loop.held_step(75e6), 16.67 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(loop.ring_step(75e6), 2 * loop.held_step(75e6), delta=1e-18)
+
+
 class EarlyRoom(unittest.TestCase):
     def test_known_room(self):
         print("checking the room from the sampler's zero to the earliest injected reference", flush=True)

@@ -29,6 +29,9 @@ STEADY_DRIFT = 5e-12
 # A step under this cannot hold the model to the specification's 20 %, because the detector
 # error of a settled transistor run still moves by about 2 ps from frame to frame.
 MEANINGFUL_STEP = 10e-12
+# The transistor runs step at most a hundredth of a ring cycle. At a fiftieth the fast corner's
+# detector error moved by 3 ps from frame to frame and settled 4 ps away, from the step alone.
+HELD_STEPS_PER_CYCLE = 100
 FREE_FRAMES = 1.3
 REFERENCE_DELAY = 2e-9
 REFERENCE_EDGE = 100e-12
@@ -45,6 +48,11 @@ class LoopError(BenchError):
 def ring_step(fref):
     """Largest time step: a fiftieth of a ring cycle."""
     return 1 / (TARGET_RATIO * fref) / 50
+
+
+def held_step(fref):
+    """Largest time step of the transistor runs, which measure errors of a few ps."""
+    return 1 / (TARGET_RATIO * fref) / HELD_STEPS_PER_CYCLE
 
 
 def settle_frames(beta, error, tolerance):
@@ -221,7 +229,7 @@ def held_deck(corner, fref, name, band, code, vstart, start, reference, cycles, 
     cpu = cpu_seconds()
     started = time.time()
     text = spice.run(DECKS / "loop_held.sp", folder, {
-        "fref": fref, "tstop": f"{stop:.9e}", "tstep": f"{ring_step(fref):.4e}", "vstart": f"{vstart:.5f}",
+        "fref": fref, "tstop": f"{stop:.9e}", "tstep": f"{held_step(fref):.4e}", "vstart": f"{vstart:.5f}",
         "cosim_lib": f'"{library}"'})
     cost = {"frames": stop * fref, "steps": spice.printed(text, "Accepted timepoints"),
             "cpu": cpu_seconds() - cpu, "wall": time.time() - started}
