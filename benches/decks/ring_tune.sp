@@ -35,9 +35,7 @@ cclk clk_out vss 200f
 xpfd vdd vss ref_g fb_g vss pump_on up dn pfd
 cup up vss 5f
 cdn dn vss 5f
-xinj inj vss vss vdd vdd injn sky130_fd_sc_hd__inv_1
-xown own vss vss vdd vdd ownn sky130_fd_sc_hd__inv_1
-xsamp samp vss vss vdd vdd sampn sky130_fd_sc_hd__inv_1
+xbbpd vdd vss inj own samp bb bbpd
 cearly early vss 2f
 clatefirst late_first vss 2f
 
