@@ -26,9 +26,12 @@ def tuning(runs, output):
     figure, axes = plt.subplots(1, len(corners), figsize=(4 * len(corners), 3.6), sharey=True)
     axes = np.atleast_1d(axes)
     for axis, corner in zip(axes, corners):
+        # one run a control level, every band stepped inside it
+        vdd = spice.corners()[corner]["vdd"]
+        columns = [mdll_bench.plateau_rates(runs / f"bench-{corner}" / f"ring_tune_v{level:.2f}", vdd)
+                   for level in mdll_bench.VCTRL_LEVELS]
         for band in mdll_bench.BANDS:
-            folder = runs / f"bench-{corner}" / f"ring_tune_b{band}"
-            rates = mdll_bench.plateau_rates(folder, spice.corners()[corner]["vdd"])
+            rates = np.array([column[band] for column in columns])
             axis.plot(mdll_bench.VCTRL_LEVELS, rates / 1e6, marker=".", label=f"band {band}")
         axis.axhspan(600, 760, color="0.9", zorder=0)
         axis.set_title(f"{corner} (schematic)")

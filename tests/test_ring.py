@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from mdll.measure import MeasurementError
-from mdll.ring import VCTRL_LEVELS, band_overlaps, lock_point, plateau_rates, search_band
+from mdll.ring import (SETTLE_SHARE, VCTRL_LEVELS, WINDOW_CYCLES, Unsettled, band_overlaps, drain_conditions,
+                       gate_drains, lock_point, netlist_lines, plateau_rates, search_band)
 from mdll.runs import BenchError, ShortPlateau
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -19,11 +20,22 @@ TYPICAL_LOWS = (476.9, 511.3, 542.5, 575.9, 612.8, 655.4, 704.6, 761.7)
 FAST_LOWS = (583.6, 617.6, 649.0, 683.0, 720.4, 762.2, 809.3, 864.2)
 
 
-def tuning_folder(data, plateaus):
-    """Scratch run folder holding a tuning record and its plateau schedule."""
+def tuning_folder(edges, plateaus):
+    """Scratch run folder holding a tuning record with fb rising at the given times, and its schedule.
+
+    fb ramps through half the supply in 20 ps on each given rise and halfway between two rises.
+    """
     folder = Path(tempfile.mkdtemp())
-    shutil.copyfile(CASES / data, folder / "ring_tune.data")
-    shutil.copyfile(CASES / plateaus, folder / "plateaus.txt")
+    rises = np.asarray(edges, dtype=float)
+    falls = (rises[:-1] + rises[1:]) / 2
+    points = [(0.0, 0.0)]
+    for time, low, high in sorted([(time, 0.0, 1.8) for time in rises] + [(time, 1.8, 0.0) for time in falls]):
+        points += [(time - 10e-12, low), (time + 10e-12, high)]
+    points.append((points[-1][0] + 1e-9, points[-1][1]))
+    lines = [" time            v(fb)           v(vctrl)"]
+    lines += [f" {time:.12e}  {value:.6e}  5.000000e-01" for time, value in points]
+    (folder / "ring_tune.data").write_text("\n".join(lines) + "\n")
+    (folder / "plateaus.txt").write_text("".join(" ".join(f"{cell:.6e}" for cell in row) + "\n" for row in plateaus))
     return folder
 
 
@@ -31,35 +43,126 @@ def table_of(bottoms, tops):
     return {band: np.array([low, high]) * MHZ for band, (low, high) in enumerate(zip(bottoms, tops))}
 
 
+def rises(start, periods):
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def settled_edges():
+    """500 MHz after a start 20 % slow that settles over eight cycles, then 800 MHz after a band step."""
+    start = [2.4e-9 * 0.8 ** index + 2e-9 * (1 - 0.8 ** index) for index in range(8)]
+    first = rises(1e-9, start + [2e-9] * 12)
+    second = rises(first[-1] + 1.25e-9, [1.25e-9] * 10)
+    plateaus = [(0.0, first[8] - 0.1e-9, first[-1] + 0.5e-9, 0, 0.5),
+                (first[-1] + 0.5e-9, first[-1] + 0.8e-9, second[-1] + 0.3e-9, 1, 0.5)]
+    return np.concatenate((first, second)), plateaus
+
+
 class PlateauRates(unittest.TestCase):
-    def rates(self, data, plateaus):
-        folder = tuning_folder(data, plateaus)
+    def rates(self, edges, plateaus):
+        folder = tuning_folder(edges, plateaus)
         self.addCleanup(shutil.rmtree, folder)
         return plateau_rates(folder, 1.8)
 
-    def test_last_cycles_of_each_plateau(self):
-        print("checking the rate over the last four cycles of each plateau", flush=True)
-        rates = self.rates("ring_tune.data", "ring_tune_plateaus.txt")
-        # The first plateau opens with a 400 MHz cycle, which its first four cycles would take in.
-        np.testing.assert_allclose(rates, [500 * MHZ, 800 * MHZ], rtol=1e-6)
+    def test_settled_record(self):
+        print("checking the rate of each plateau of a settled record from its last window", flush=True)
+        edges, plateaus = settled_edges()
+        # Read from its start, the first plateau would give 453 MHz.
+        np.testing.assert_allclose(self.rates(edges, plateaus), [500 * MHZ, 800 * MHZ], rtol=1e-6)
+
+    def test_rising_rate_fails(self):
+        print("checking that a rate still rising 0.1 % a cycle fails on the plateau that holds it", flush=True)
+        edges, plateaus = settled_edges()
+        second = rises(edges[20] + 1.25e-9, [1.25e-9 * 0.999 ** index for index in range(10)])
+        edges = np.concatenate((edges[:21], second))
+        plateaus[1] = plateaus[1][:2] + (second[-1] + 0.3e-9,) + plateaus[1][3:]
+        with self.assertRaises(Unsettled) as caught:
+            self.rates(edges, plateaus)
+        self.assertEqual(caught.exception.plateaus, [1])
+
+    def test_falling_rate_fails_in_either_place(self):
+        print("checking that a rate falling 0.1 % a cycle fails, first plateau or second", flush=True)
+        for place in (0, 1):
+            periods = [[2e-9] * 20, [1.25e-9] * 10]
+            periods[place] = [period * 1.001 ** index for index, period in enumerate(periods[place])]
+            first = rises(1e-9, periods[0])
+            second = rises(first[-1] + 1.25e-9, periods[1])
+            plateaus = [(0.0, first[10] - 0.1e-9, first[-1] + 0.5e-9, 0, 0.5),
+                        (first[-1] + 0.5e-9, first[-1] + 0.8e-9, second[-1] + 0.3e-9, 1, 0.5)]
+            with self.assertRaises(Unsettled) as caught:
+                self.rates(np.concatenate((first, second)), plateaus)
+            self.assertEqual(caught.exception.plateaus, [place])
+
+    def test_drift_within_share_passes(self):
+        print("checking that a drift just inside the share passes and one just outside fails", flush=True)
+        for drift, settled in ((0.9 * SETTLE_SHARE, True), (1.1 * SETTLE_SHARE, False)):
+            step = (1 + drift) ** (1 / WINDOW_CYCLES)
+            periods = [2e-9] * 10 + [2e-9 / step ** index for index in range(1, 2 * WINDOW_CYCLES + 1)]
+            edges = rises(1e-9, periods)
+            plateaus = [(0.0, edges[10] - 0.1e-9, edges[-1] + 0.5e-9, 0, 0.5)]
+            if settled:
+                self.rates(edges, plateaus)
+            else:
+                with self.assertRaises(Unsettled):
+                    self.rates(edges, plateaus)
 
     def test_short_plateau_fails(self):
-        print("checking that a plateau with too few cycles fails", flush=True)
+        print("checking that a plateau with too few cycles after settling fails", flush=True)
+        edges, plateaus = settled_edges()
+        plateaus[1] = plateaus[1][:1] + (edges[-5] - 0.1e-9,) + plateaus[1][2:]
         with self.assertRaises(ShortPlateau):
-            self.rates("ring_tune.data", "ring_tune_short_plateaus.txt")
+            self.rates(edges, plateaus)
 
     def test_garbled_record_fails(self):
         print("checking that a garbled tuning record fails", flush=True)
+        folder = tuning_folder(*settled_edges())
+        self.addCleanup(shutil.rmtree, folder)
+        shutil.copyfile(CASES / "ring_tune_garbled.data", folder / "ring_tune.data")
         with self.assertRaises(MeasurementError):
-            self.rates("ring_tune_garbled.data", "ring_tune_plateaus.txt")
+            plateau_rates(folder, 1.8)
+
+    def test_garbled_schedule_fails(self):
+        print("checking that a plateau schedule of four columns, or read before it begins, fails", flush=True)
+        edges, plateaus = settled_edges()
+        for rows in ([row[:1] + row[2:] for row in plateaus], [(1e-9, 0.5e-9, 3e-8, 0, 0.5)]):
+            with self.assertRaises(BenchError):
+                self.rates(edges, rows)
 
     def test_missing_record_fails(self):
         print("checking that a missing tuning record fails", flush=True)
-        folder = tuning_folder("ring_tune.data", "ring_tune_plateaus.txt")
+        folder = tuning_folder(*settled_edges())
         self.addCleanup(shutil.rmtree, folder)
         (folder / "ring_tune.data").unlink()
         with self.assertRaises(MeasurementError):
             plateau_rates(folder, 1.8)
+
+
+class DrainConditions(unittest.TestCase):
+    def test_drains_of_pfets_on_vp(self):
+        print("checking that the pfets on vp are found through the hierarchy and nothing else", flush=True)
+        drains = gate_drains(netlist_lines(CASES / "ring_drains.spice"), "ring", "xring", "vp", "pfet")
+        self.assertEqual(drains, ["xring.vp", "xring.vn", "xring.xstage1.net1", "xring.xstage2.net1",
+                                  "xring.xstage2.xinner.mid"])
+
+    def test_conditions_leave_out_vp_and_vn(self):
+        print("checking that the conditions set each drain to vdd and leave vp and vn alone", flush=True)
+        text = drain_conditions(CASES / "ring_drains.spice")
+        self.assertIn("v(xring.xstage1.net1)={vdd}", text)
+        self.assertNotIn("xring.vn", text)
+        self.assertNotIn("xring.vp)", text)
+
+    def test_ring_without_drains_fails(self):
+        print("checking that a ring with no pfet on vp, or no ring, fails", flush=True)
+        folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, folder)
+        lone = "XM1 a b vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1"
+        (folder / "cells.spice").write_text(f".subckt ring vdd vss\n{lone}\n.ends\n")
+        with self.assertRaises(BenchError):
+            drain_conditions(folder / "cells.spice")
+        (folder / "cells.spice").write_text(".subckt other vdd vss\n.ends\n")
+        with self.assertRaises(BenchError):
+            drain_conditions(folder / "cells.spice")
+        with self.assertRaises(BenchError):
+            drain_conditions(folder / "missing.spice")
 
 
 class BandOverlaps(unittest.TestCase):
