@@ -33,13 +33,14 @@ def kept_band_bandwidth(corner):
     lows = ring.ring_table(corner, levels=ring.WINDOW_LEVELS[:1], bias=bias)
     band = ring.search_band({band: rates[0] for band, rates in lows.items()}, target)
 
-    # lock point and gain of that band from two plateaus astride the guess from its ends
+    # lock point and gain of that band from two plateaus astride the guess from its rate at v_low
     # The band's guessed rates are scaled by its rate at v_low against the guess there, so that
-    # a ring faster than the guess does not run again with a finer step.
+    # a ring faster than the guess does not run again with a finer step. The top of the band is
+    # guessed the same way rather than run, because a run of its own costs a tenth of the bench.
     low = lows[band][0]
     scale = low / ring.nominal_rate(corner, band, ring.WINDOW_LEVELS[0])
     spread = (0.85 * min(scale, 1.0), 1.1 * max(scale, 1.0))
-    top = ring.ring_plateaus(corner, f"ring_tune_b{band}_top", [(band, ring.WINDOW_LEVELS[-1])], bias, spread)[0]
+    top = scale * ring.nominal_rate(corner, band, ring.WINDOW_LEVELS[-1])
     vctrl, gain = ring.local_lock_point(corner, band, [low, top], target, bias, spread=spread)
     say(f"band {band}: lock at {target / 1e6:.1f} MHz near vctrl {vctrl:.3f} V,"
         f" gain {gain * 1e9:.3f} ns/V over 8 periods")
