@@ -19,8 +19,9 @@ LOCK_SPAN = 0.08
 RING_NOMINAL = {"typical": (480e6, 1200e6), "slow": (440e6, 1020e6), "fast": (480e6, 1450e6)}
 
 # Each plateau is read over its last two windows, and its rate counts only when they agree.
+# Two windows of a settled ring at fast differ by up to 0.07 %, so the share sits above that.
 WINDOW_CYCLES = 3
-SETTLE_SHARE = 5e-4
+SETTLE_SHARE = 1e-3
 # The control stage recovers from the start within about 20 cycles of band 0 at a run's level
 # (25 to 45 ns over levels and corners), while a band step settles within a cycle.
 START_CYCLES = 20
