@@ -46,13 +46,13 @@ an injection than its n1 edge shows"), so the shift is the window cycle's period
 ordinary one. The ring table comes from tuning runs of the kept band about its lock point,
 scaled by 0.2 % or less to the edge run's ordinary period.
 
-The ring's rate settles slowly. The bias starts from its DC point and, in the block bench's
-tuning plateaus, the rate still rises 0.4 % a cycle at the end of a run's first plateau and
-some 0.1 % a cycle at the end of a plateau after a step of vctrl. Band 7 at slow read 698.7 MHz
-at v_low alone and 715.0 MHz after two other plateaus, either side of the search's 712.5 MHz,
-and band 4 at typical 596.8 MHz alone and 612.0 MHz settled. The settling run's search
-therefore repeats each run's first band twice before measuring it, and its tuning repeats the
-first level twice and every other level once.
+The ring's rate settles slowly after a run's start and after a step of vctrl. Band 7 at slow
+once read 698.7 MHz at v_low alone and 715.0 MHz after two other plateaus, either side of the
+search's 712.5 MHz, and the settling run repeated its plateaus to work round it. The shared
+tuning runs now settle every plateau and check it (design note "Tuning plateaus read while the
+control stage recovered"), and give the same rates without the repeats: within 0.05 % at every
+corner, band 7 at slow at 718.2 MHz against 718.5 MHz, and the same band and lock point within
+0.1 mV.
 
 d_cosim sends an output on time only when the step in which the model reaches it ends within
 its output delay, and loses an output when inputs at two times follow it in one step (design
@@ -84,7 +84,7 @@ Runs and cost
      - What it gives
    * - search trial bands at v_low (two tuning runs)
      - the band that the search keeps, and its rate at v_low
-   * - kept band about its lock point (one tuning run of three levels, each repeated)
+   * - kept band about its lock point (one tuning run at each of three levels)
      - the ring table and the lock point
    * - ring edges without reference, with one probe reference, and with one reference a window
      - the rows, the window's lead, timeout and charge times, the sampler's zero, the edges' ramps

@@ -15,14 +15,6 @@ TARGET_RATIO = 8
 V_LOW = 0.5
 SEARCH_KEEP = 30 / 32
 PHASE_ERROR = 200e-12
-# Plateaus that each search run repeats its first band on before measuring it. The ring's bias
-# starts from its DC point and is still settling at the end of a run's first plateau (its rate
-# rising 0.4 % a cycle at slow), which puts a band near the search's threshold on either side.
-SEARCH_SETTLE = 2
-# Plateaus that the kept band's tuning repeats each later level on. After a step of vctrl the
-# rate still rises some 0.1 % a cycle at the end of a plateau, and the lock point's gain comes
-# from the difference of two levels.
-LEVEL_SETTLE = 1
 # Bounds of the tuning runs' rates against the bench's nominal guess. The low bands at fast run
 # up to 1.25 times the guess, and a run whose rate passes the upper bound is run again.
 TUNING_SPREAD = (0.85, 1.3)
@@ -94,12 +86,10 @@ def search_band(corner, target, bias):
     The first run measures band 4 alone and the second the two trial bands that can follow it
     and, when band 4 is dropped, band 0 for the search's confirming window.
     """
-    lows = {4: float(ring_runs.ring_plateaus(corner, "search_b4", [(4, V_LOW)] * (1 + SEARCH_SETTLE), bias,
-                                          TUNING_SPREAD)[-1])}
+    lows = {4: float(ring_runs.ring_plateaus(corner, "search_b4", [(4, V_LOW)], bias, TUNING_SPREAD)[0])}
     trials = (6, 5, 7) if lows[4] <= SEARCH_KEEP * target else (2, 1, 3, 0)
-    plateaus = [(trials[0], V_LOW)] * SEARCH_SETTLE + [(band, V_LOW) for band in trials]
     name = "search_b" + "".join(map(str, trials))
-    rates = ring_runs.ring_plateaus(corner, name, plateaus, bias, TUNING_SPREAD)[SEARCH_SETTLE:]
+    rates = ring_runs.ring_plateaus(corner, name, [(band, V_LOW) for band in trials], bias, TUNING_SPREAD)
     lows.update({band: float(rate) for band, rate in zip(trials, rates)})
     band = 0
     for bit in (4, 2, 1):
@@ -131,11 +121,8 @@ def local_table(corner, band, low_rate, target, bias):
     for attempt in range(2):
         levels = sorted({round(guess + offset, 4) for offset in TUNING_OFFSETS})
         levels = [level for level in levels if abs(level - V_LOW) >= LEVEL_GAP]
-        # every level repeats once, and the first as often as the search's, and the last of each is kept
-        repeats = [1 + (SEARCH_SETTLE if index == 0 else LEVEL_SETTLE) for index in range(len(levels))]
-        plateaus = [(band, level) for level, count in zip(levels, repeats) for _ in range(count)]
+        plateaus = [(band, level) for level in levels]
         rates = ring_runs.ring_plateaus(corner, f"tuning_b{band}_{attempt}", plateaus, bias, TUNING_SPREAD)
-        rates = rates[np.cumsum(repeats) - 1]
         levels, rates = (list(column) for column in zip(*sorted(zip(levels + [V_LOW], list(rates) + [low_rate]))))
         rates = np.array(rates)
         if np.any(np.diff(rates) <= 0):
