@@ -12,7 +12,7 @@ xbufbias vdd vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xbias vdd vss bias_en ibias v_low bias
 cvlow v_low vss 10f
 
-* control voltage and band code plateaus written by the bench
+* control level and band code plateaus written by the bench
 .include schedule.spice
 .include bias.spice
 rcontrol control vctrl 100
@@ -35,9 +35,7 @@ cclk clk_out vss 200f
 xpfd vdd vss ref_g fb_g vss pump_on up dn pfd
 cup up vss 5f
 cdn dn vss 5f
-xinj inj vss vss vdd vdd injn sky130_fd_sc_hd__inv_1
-xown own vss vss vdd vdd ownn sky130_fd_sc_hd__inv_1
-xsamp samp vss vss vdd vdd sampn sky130_fd_sc_hd__inv_1
+xbbpd vdd vss inj own samp bb bbpd
 cearly early vss 2f
 clatefirst late_first vss 2f
 
@@ -47,10 +45,15 @@ clatefirst late_first vss 2f
 .ic v(ibias)={ibias0} v(xbias.pg)={pg0} v(xbias.ng)={ng0} v(xbias.rs)={rs0} v(xbias.st)={st0}
 .ic v(v_low)={vlow0} v(xring.vp)={vp0} v(xring.vn)={vn0} v(xring.xbias.source)={source0}
 .ic v(vctrl)={vctrl} v(bias_en)={vdd}
+* The drains of the pfets on vp start at vdd, where they sit between edges. Left at 0 V they
+* lift vp by about 30 mV in the first picoseconds, and the ring takes 50 ns to recover.
+.include drains.spice
 
 .csparam tstop={tstop}
 .csparam tstep={tstep}
 .option method=trap
+* KLU gives the same edges within 0.001 ps and saves a quarter of the CPU time
+.option klu
 .control
 set num_threads=1
 tran $&tstep $&tstop 0 $&tstep uic
