@@ -14,13 +14,13 @@ Settling run
 ------------
 
 The settling run gives lock, the band, the trim code and vctrl, and the model's parameters for
-the phase step. It is one function, ``settling_run(corner, fref)``. The run in ngspice, with the
-detector, pump, sampler and bias on transistors, the logic co-simulated and only the oscillator
-and dividers behavioural, is not merged yet. Until it is, python/mdll/loop.py stands in for it
-with the model fitted to this corner's block runs and the real logic (the settling run on the
-model). It starts from the band that the search rule keeps, vctrl 200 ps a frame slow and the
-trim at code 16, runs the sequencer's trim search with the short counts and the tracker, and
-ends once lock has held for a tracker cycle (32 frames).
+the phase step. It is one function, ``settling_run(corner, fref)`` in python/mdll/settle.py. It
+runs in ngspice with the detector, the pump with its trim, the sampler and the bias on
+transistors and the logic co-simulated, and only the ring and the dividers behavioural, fitted
+to this corner's ring and pump runs in the same bench (design note "Settling run with a
+behavioural ring"). It starts from the band that the search rule keeps, the trim code that the
+model's own trim search settles on and a 200 ps phase error, and ends once the logic's lock bit
+has held for a tracker cycle (32 frames with the short counts).
 
 Transistor runs
 ---------------
@@ -46,9 +46,11 @@ loop_held_16   Code 16, from the same start. Settle frames, then 9 settled frame
 
 The first reference is placed for a detector error 12 ps above the model's settled error at the
 code, which is the small phase error of the start. The settle frames are those in which an error
-of 16 ps falls under 3 ps at the model's loop gain. The step is the smaller of half the lead's
-margin over its floor and half the timeout, from ring edge runs of the kept band in the same
-bench.
+of 16 ps falls under 3 ps at the model's loop gain. The step is half the timeout at the kept band,
+which is smaller at every corner than half the room that the settling run's table run measures
+before a frame turns early (design note "Phase step inside the window's capture"). The
+transistor runs step at most a hundredth of a ring cycle (design note "Time step of the
+transistor loop runs").
 
 The figures come from these runs:
 
@@ -71,64 +73,46 @@ model_error_pct       The worse of the two steps: detector error (fb_g less ref_
 A correction has the right sign when every frame whose detector error lies 3 ps or more from the
 settled error moves vctrl against it, and the error then stays under its largest early value.
 The run is steady when its settled frames lie within 15 ps of each other and within half the
-largest early error of their mean. A run that is not steady gives no error, spur or step figure,
+largest early error of their mean, and its error at clk_out moves less than 5 ps from the first
+four settled frames to the last four. A run that is not steady gives no error, spur or step figure,
 so that those rows fail. A tracker cycle takes 128 frames with the full counts, so no transistor
 run holds one, and the static phase error is averaged over the settled frames alone.
 
 Results
 -------
 
-The runs and their cost at each corner, with the settling run on the model standing in:
+The runs and their cost at each corner:
 
-=======  =========  ==========  =======  ======  ===================  ==========================
-Corner   Reference  Band, code  Step     Settle  Transistor runs      Bench, settling run's share
-=======  =========  ==========  =======  ======  ===================  ==========================
-typical  85 MHz     4, 17       33.8 ps  7       64.3 frames, 218 s   483 s, 190 s
-slow     95 MHz     6, 17       2.3 ps   14      79.2 frames, 311 s   562 s, 181 s
-fast     75 MHz     0, 14       47.6 ps  6       61.2 frames, 304 s   642 s, 235 s
-=======  =========  ==========  =======  ======  ===================  ==========================
+=======  =========  ==========  =======  ======  ==================  ==================  ===========
+Corner   Reference  Band, code  Step     Settle  Settling run        Transistor runs     Bench CPU
+=======  =========  ==========  =======  ======  ==================  ==================  ===========
+typical  85 MHz     4, 17       37.3 ps  7       190 frames, 252 s   64.3 frames, 376 s  630 s
+slow     95 MHz     6, 19       31.4 ps  12      283 frames, 204 s   75.2 frames, 487 s  692 s
+fast     75 MHz     0, 14       48.3 ps  8       190 frames, 298 s   65.2 frames, 437 s  737 s
+=======  =========  ==========  =======  ======  ==================  ==================  ===========
 
-CPU seconds are those of the bench alone on a shared machine, where a transistor frame cost 2.8
-to 5.1 s (7.5 to 14.2 s in the short run without reference, whose start is costly).
+The settling run's CPU includes its fit runs (band search, tuning, ring edges and the pump).
+Every run locked and held lock for a tracker cycle in the settling run, and loop_held counted
+right and corrected with the right sign.
 
-================  ===============  ========  ========  =====================================
-Figure            Typical          Slow      Fast      Run
-================  ===============  ========  ========  =====================================
-locked            1                1         1         settling run on the model, loop_held
-spe_ps            43.00 (code 17)  left out  left out  loop_held
-spe_untrimmed_ps  37.93            17.77     left out  loop_held_16
-spur_dbc          -30.61           left out  left out  loop_held
-count_error       0                0         0         loop_held
-power_mw          4.256            4.165     4.334     loop_held, logic core from OpenSTA
-model_error_pct   55.37            left out  left out  model against loop_held, loop_held_16
-================  ===============  ========  ========  =====================================
+================  ===============  ===============  ===============  ================================
+Figure            Typical          Slow             Fast             Run
+================  ===============  ===============  ===============  ================================
+locked            1                1                1                settling run, loop_held
+spe_ps            42.10 (code 17)  35.30 (code 19)  32.15 (code 14)  loop_held
+spe_untrimmed_ps  37.34            22.39            46.93            loop_held_16
+spur_dbc          -30.68           -31.53           -34.33           loop_held
+count_error       0                0                0                loop_held
+power_mw          4.333            4.231            4.409            loop_held, logic core from OpenSTA
+model_error_pct   7.85             6.07             18.42            model against both steps
+================  ===============  ===============  ===============  ================================
 
-A figure is left out where its run was not steady, and its row then fails. At slow, loop_held's
-error at clk_out still moved by -7.0 ps across its settled frames (-24.61 ps over them, about
--27.2 ps at their end), so its figure would have met the specification's 25 ps on the start's
-tail alone. At fast neither run had settled: the detector error went to -85.6 ps (the ring fast)
-three frames after the first injection and came within 10 ps of -5 ps only from frame 14.
-
-The transistor loop's static phase error at clk_out is over the specification's 25 ps at
-typical, as before (design note "Output error above the sampler's zero"). In the settled frames
-the sampler reads bb high (a vote for a lower code) in 13 of 16 frames at code 17 and 3 of 9 at
-code 16 at typical, so a transistor tracker would dither across codes 16 and 17 there. At slow
-it reads bb low in every settled frame at codes 17 and 16, a vote for a higher code.
-
-The whole sequence on transistors (bench sequence, outside CI) ran at typical with the preset
-vctrl as an initial value only, from band 4 and preset code 19: the logic locked at 2.049 us
-with its tracker on codes 15 and 16, and gave -37.37 ps at clk_out over three tracker cycles,
--39.72 ps at code 16 before the trim, -31.77 dBc and 4.257 mW (275 frames, 742 s of CPU). The
-transistor sampler takes the tracker one or two codes below the model's code 17 at typical.
-
-The settling run on the model leaves vctrl away from where the transistor loop settles, by
-2.1 mV at typical (0.6172 V against 0.6151 V), 10.6 mV at slow and 8.5 mV at fast, so the
-transistor runs start further from lock than the start's own 12 ps, and at slow and fast they
-had not settled by their settled frames. The settling run in ngspice must bring vctrl within
-about 15 ps a frame of the transistor loop's for the planned frames to hold.
-
-The model's answer does not follow the transistors at any corner (design note "Phase step
-inside the window's capture").
+The static phase error at clk_out is over the specification's 25 ps at every corner. It lies
+about 35 ps from the sampler's zero, from charge that the multiplexer's reference branch leaves
+for the first n1 rise after each injection, and the sampler compares its edges through unequal
+buffers (design note "Output error above the sampler's zero"). Both belong to the ring's next
+cut. The spur meets -30 dBc at every corner, by 0.68 dB at typical.
 
 The figures are from the loop bench on the schematic netlists through ``signoff sim``, one
-corner at a time, outside CI.
+corner at a time, outside CI: typical and slow on the tree with the settled tuning plateaus
+(runs loop-typical-m and loop-slow-m), fast on the tree before them (run loop-fast-2).

@@ -34,70 +34,72 @@ register map (doc/register_map.rst), and the real-number model in doc/model.rst.
 ## Results
 
 Every figure below names its source. Schematic figures come from the netlists built from
-`cells/` with estimated wire loads, model figures from the real-number model fitted to those
-block benches at the same corner, and the random jitter is an estimate. Nothing is from an
-extracted layout yet. The figures are from the clean-clone run of `.ci/run` at commit 62012b3
-described under Run time, except those marked as outside CI, which come from the same benches
-run alone (run folders under `build/runs/`).
+`cells/` with estimated wire loads, model figures from the real-number model fitted to the block
+runs at the same corner, and the random jitter is an estimate. Nothing is from an extracted
+layout yet. The figures come from benches run one corner at a time through `signoff sim` on the
+schematic netlists, outside CI, and each names its run folder under `build/runs/`. The blocks
+bench figures are from runs after/blocks-typical, after/blocks-slow and after/blocks-fast (design note "Tuning
+plateaus read while the control stage recovered"), and the loop figures from runs loop-typical-m,
+loop-slow-m and loop-fast-2 (design note "Loop run in two parts").
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 476.9 | 417.4 | 583.6 | schematic, blocks | met |
-| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1190.7 | 966.7 | 1525.3 | schematic, blocks | met |
-| band_overlap | at least 15 % | 46.2 | 24.3 | 67.3 | schematic, blocks | met |
-| loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.92 | 2.56 | 5.02 | model, blocks | met |
-| cold_start, slowest of 20 starts | at most 20 us | 17.13 | 16.24 | 16.89 | model, blocks | met |
-| random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 4.52 | | | estimate, blocks | met |
-| lock_typical | locked = 1 | 1 | | | model settling run and schematic held run, loop | met |
-| lock_corners | locked = 1 | 1 | 1 | 1 | model settling run and schematic held run, loop | met |
-| static_phase_error, at the settled code | at most 25 ps | 45.9 (code 17) | 30.7 (code 18) | 33.1 (code 14) | schematic held run, loop | pending |
-| static_phase_error_untrimmed, code 16 | reported | 39.6 | 23.6 | 37.9 | schematic held run, loop | reported |
-| reference_spur | at most -30 dBc | -29.99 | -32.69 | -34.54 | schematic held run, loop | pending |
-| transistor_count, div32 edges in 48 frames | at most 1 count off | 0 | 0 | 0 | schematic held run, loop | met |
-| power, typical only | at most 10 mW | 4.25 | 4.16 | 4.33 | schematic held run, loop, logic from OpenSTA | met |
-| model_agreement, 100 ps phase step | at most 20 % | 38.0 | 43.8 | 37.2 | model against schematic held run | pending |
-| holdover_period | at most 10 % | 9.42 | 6.26 | 13.83 | schematic, holdover, outside CI | pending |
-| holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover, outside CI | met |
-| static_phase_error_mismatch, 10 seeds | at most 25 ps | 25.02 outside CI | | | schematic, offset | pending |
-| loss_of_reference_flag | at most 4 periods | 3.09 | | | logic bench with the model | met |
+| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 487.6 | 428.6 | 591.8 | schematic, blocks | met |
+| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1191.4 | 967.4 | 1526.2 | schematic, blocks | met |
+| band_overlap | at least 15 % | 46.2 | 24.4 | 67.5 | schematic, blocks | met |
+| loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.93 | 2.57 | 5.02 | model, blocks | met |
+| cold_start, slowest of 240 starts | at most 20 us | 16.32 | 16.18 | 16.92 | model, blocks | met |
+| random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 4.00 | | | estimate, blocks | met |
+| lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | settling run and schematic loop_held, loop | met |
+| static_phase_error, at the settled code | at most 25 ps | 42.10 (code 17) | 35.30 (code 19) | 32.15 (code 14) | schematic loop_held, loop | pending |
+| static_phase_error_untrimmed, code 16 | reported | 37.34 | 22.39 | 46.93 | schematic loop_held_16, loop | reported |
+| reference_spur | at most -30 dBc | -30.68 | -31.53 | -34.33 | schematic loop_held, loop | met |
+| transistor_count, div32 edges in the settled frames | at most 1 count off | 0 | 0 | 0 | schematic loop_held, loop | met |
+| power | at most 10 mW | 4.33 | 4.23 | 4.41 | schematic loop_held, logic core from OpenSTA | met |
+| model_agreement, reference phase step both ways | at most 20 % | 7.85 | 6.07 | 18.42 | model against schematic loop_held and loop_held_16 | met |
+| holdover_period | at most 10 % | 9.42 | 6.26 | 13.84 | schematic, holdover | pending |
+| holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover | met |
+| static_phase_error_mismatch, 10 seeds | at most 25 ps | | | | offset bench, not run on this ring | pending |
+| loss_of_reference_flag | at most 4 periods | 3.37 | | | logic bench with the model | met |
 | monitor_detects, 2 % errors missed | 0 | 0 | | | logic bench with the model | met |
 | monitor_quiet, 0.5 % errors flagged | 0 | 0 | | | logic bench with the model | met |
 | logic_bench, failed checks | 0 | 0 | | | logic bench with the model | met |
 | reset_unknowns | 0 | 0 | | | Icarus reset test | met |
 | route_violations, setup_slack, hold_slack | 0, at least 0 | | | | flow not built | pending |
 
-The loop bench runs the specification's two-run form at every corner, because the whole
-sequence on transistors took 2445 s at typical in CI (design note "Loop run in two parts"). The
-settling run is the real-number model fitted to this corner's block runs, with the real logic:
-it starts from the band that the search rule picks, vctrl 200 ps a frame slow and the trim at
-code 16, runs the sequencer's own trim search and tracker, and locks and holds lock for a
-tracker cycle at every corner (after 305, 453 and 304 frames at typical, slow and fast). The
-transistor run then holds the model's band and code on the logic's output cells, starts from
-the operating point of the bias and the pump with the reference placed on the ring's own edge
-and vctrl 30 ps a frame below the ring's free-running lock point, and runs 32 frames at code 16,
-37 at the settled code and a 100 ps reference step. The loop corrects its starting error with
-the right sign, settles within 15 ps, sees no early or late_first frame and counts 12 div32
-edges in 48 frames at every corner, so lock is set.
+The holdover figures at typical and slow come from runs before the tuning plateaus settled, and
+the fast one from run holdover-fast-m.
 
-The static phase error at clk_out is over the row at every corner, and at typical the spur
-misses by 0.01 dB at code 17. The model's tracker settles a code or more away from where the
-transistor sampler would take it (at typical the sampler votes down in every settled frame at
-code 17, and the whole sequence on transistors dithered at codes 15 and 16 with -37.8 ps and
--31.7 dBc), and the sampler itself decides 13 ps or more away from the n1 and own1 edges that
-it should compare (design note "Output error above the sampler's zero"). The whole sequence on
-transistors stays a make target (`make run`).
+The loop bench runs the specification's two-run form at every corner (design note "Loop run in
+two parts"). The settling run is in ngspice: the detector, the pump with its trim, the sampler
+and the bias are on transistors, the logic is co-simulated, and only the ring and the dividers
+are behavioural, fitted to this corner's ring and pump runs in the same bench (design note
+"Settling run with a behavioural ring"). It starts from the band that the search keeps, the
+model's own trim search's code and a 200 ps phase error, and runs until the logic's lock bit has
+held for a tracker cycle. The transistor runs then start in lock from its band, code and vctrl,
+with every block on transistors and the logic co-simulated, started by a prelude of the logic on
+a fast clock (design note "Transistor loop run started in lock"). loop_held runs at the settled
+code and then steps the reference later, and loop_held_16 runs at code 16 and steps it earlier.
+The step is half the timeout, inside the window's capture (design note "Phase step inside the
+window's capture"). Nothing ideal is connected to the loop after the start.
 
-The model's cold starts lock in 20 of 20 cases at every corner with the acquisition's burst
-cap, run-length turn and trim boost, and the band search confirms band 0 on any count under
-the target (design note "Acquisition bursts that overshoot or starve with the faster ring"). The logic arms
-the loss-of-reference detector from the trim step on, holds the pump on the first four late
-frames in a row, and after a holdover waits with the pump held until two frames in a row with
-neither flag (design notes "Periods out of bounds around a lost and returning reference" and
-"Capture after a holdover ended half a period away"). At fast, a reference that rises halfway
-through a frame and stays high, and a returning reference that rises before an opening, inject
-at the opening and give periods 12.3% and 13.8% short (design note "Returning reference short
-by the lead at fast"). The pending list, `signoff/pending`, gives each open row with its best
-figure and the run that made it.
+The static phase error at clk_out is over the row at every corner. It lies about 35 ps from the
+sampler's zero, from charge that the multiplexer's reference branch leaves for the first n1 rise
+after each injection, and the sampler compares its edges through unequal buffers (design note
+"Output error above the sampler's zero", design review S-1 and S-2). At fast, a reference that
+rises halfway through a frame and stays high, and a returning reference that rises before an
+opening, inject at the opening and give periods 12.2% and 13.8% short (design note "Returning
+reference short by the lead at fast", design review S-4). The ring's next cut carries both
+fixes. The pending list, `signoff/pending`, gives each open row with its best figure and the run
+that made it.
+
+The blocks bench's cold_start runs model cold starts from 48 starting phases at each of five
+references over 75 to 95 MHz, band search included, at every corner, and every one of the 240
+starts a corner locks (design note "Acquisition sign from the reference's place in the frame").
+The logic arms the loss-of-reference detector from the trim step on, holds the pump on the first
+four late frames in a row, and after a holdover waits with the pump held until two frames in a
+row with neither flag (design notes "Periods out of bounds around a lost and returning reference"
+and "Capture after a holdover ended half a period away").
 
 ![Ring tuning over bands and corners](doc/figures/tuning_curves.png)
 
@@ -107,41 +109,40 @@ figure and the run that made it.
 
 Random jitter is an estimate from kit device noise (.noise at the ring's bias points over one
 cycle), the ring's impulse sensitivity from 24 charge kicks in one transient, and the loop's
-noise transfer with injection every eighth cycle. At typical it is 4.52 ps rms from 10 kHz to
-37.5 MHz in the CI run, and 4.39 ps in `make phase-noise` outside CI, which finds the lock point
-from the ring's two-level table (the plot comes from that run). Of the latter, 4.31 ps is the
-bias core's noise reaching the starve current through the V-to-I (design note "Bias core noise through the ring's starve
-current").
+noise transfer with injection every eighth cycle. At typical it is 4.00 ps rms from 10 kHz to
+37.5 MHz in the blocks bench (run after/blocks-typical), and it was 4.39 ps in `make
+phase-noise` before the tuning plateaus settled, which found the lock point from the ring's
+two-level table (the plot comes from that run). Of the latter, 4.31 ps is the bias core's noise
+reaching the starve current through the V-to-I (design note "Bias core noise through the ring's
+starve current").
 
 The ring edge runs of the blocks bench print, at bands 0 and 7, the window, fb, reference,
 late, ref_g and fb_g edges and the early, late_first and bb flags of every window, with and
-without a reference, and the window lead beside its floor (the multiplexer's reference-branch
-delay less its fb-branch delay, plus the early flag's set-up).
+without a reference. `make edges` adds the window lead's floor (the multiplexer's
+reference-branch delay less its fb-branch delay, plus the early flag's set-up). The figures
+below are from the blocks bench runs named above.
 
 | Ring figure, bands 0 and 7 | Typical | Slow | Fast | Plan |
 |---|---|---|---|---|
-| path term (ps) | +5.9, +17.0 | +16.4, +12.7 | +13.0, +16.4 | a few ps |
-| window lead (stage delays) | 0.29, 0.43 | 0.28, 0.19 | 0.77, 0.69 | floor to 0.9 |
-| window lead floor (stage delays) | -0.01, -0.11 | -0.03, 0.15 | -0.09, -0.10 | |
+| path term (ps) | +5.7, +16.8 | +16.1, +12.6 | +15.5, +16.3 | a few ps |
+| window lead (stage delays) | 0.30, 0.44 | 0.28, 0.19 | 0.79, 0.69 | floor to 0.9 |
 | timeout (stage delays) | 0.47, 0.52 | 0.41, 0.50 | 0.58, 0.62 | 40 ps to 0.7 |
 
 | Pump and trim figure | Typical | Slow | Fast |
 |---|---|---|---|
 | pump current settled after bias_en (ns) | 61.1 | 66.5 | 54.4 |
 | trim settled after bias_en (ns) | 88.9 | 110.4 | 89.5 |
-| trim LSB, mean (ps) | 5.53 | 5.43 | 5.48 |
+| trim LSB, mean (ps) | 5.52 | 5.45 | 5.48 |
 | trim reach each side (ps) | 54.9 | 53.9 | 55.5 |
 
-The offset bench (`make offset`) opens the ring at stage 5's input, drives the reference and
-stage 5 through 50 ohm, finds each trim code's zero-charge delay from the bit codes at 75 and
-95 MHz, and runs the five-bit search with the sampler simulated at every trial. Over ten
-mismatch seeds at typical, outside CI, the remaining error is 0.8 to 25.0 ps, and the worst
-seed comes from the stage-1 replica's mismatch (design note "Static phase error from the
-stage-1 replica under mismatch"). Its ten samples would take about 130 core-minutes, so the
-bench is not in the sign-off configuration yet.
+The offset bench (`make offset`) ran over ten mismatch seeds at typical on the ring before the
+timeout came from fbd, and gave 0.8 to 25.0 ps, the worst seed from the stage-1 replica's
+mismatch (design note "Static phase error from the stage-1 replica under mismatch"). Its deck
+still holds the multiplexer of that ring, so it cannot run on the current one, and it is not in
+the sign-off configuration (pending list).
 
 The whole trim search on transistors (`make trim-search`, typical, short trim counts) ran once
-before the faster ring: the search ended at code 14 at frame 252, and lock came at frame 317
+on an earlier, slower ring: the search ended at code 14 at frame 252, and lock came at frame 317
 and held, with 18.97 ps after the trim and a count of 32 (design note "Trim search on
 transistors").
 
@@ -171,7 +172,8 @@ against the last locked one over every run from the last locked frame on, and ru
 pulses at clk_out that cross 20% but not 80% of the swing. The output buffer and the sampler stay
 in the bench: clk_out is where the row takes its periods, the sampler feeds the tracker in lock,
 and together they are 30 of about 700 transistors. Through `signoff sim` on this machine outside
-CI, the bench took 346, 360 and 368 s of CPU at typical, slow and fast, about 75 to 86 frames.
+CI, the bench took 346, 360 and 368 s of CPU at typical, slow and fast before the tuning plateaus
+settled, and 549 s at fast after (run holdover-fast-m, on a machine shared with other runs).
 
 ### Planted faults
 
@@ -182,7 +184,8 @@ and the logic bench's 2% cases catch it. The two circuit faults are aimed at sho
 their own, because a fault reruns its row at every corner. `cint_half` draws C_int with two MIM
 units instead of four, and the gain bench's kept_band_bandwidth row, the loop bandwidth at the
 kept band from C_int, Icp and the ring's gain, catches it (12.68 MHz at typical in a run of the
-patched copy outside signoff, 5.01 MHz clean). `band_switch_off` wires the gate of band bit 2's
+patched copy outside signoff, 5.01 MHz clean, before the tuning plateaus settled; 4.05 MHz clean
+after, run after/gain-typical). `band_switch_off` wires the gate of band bit 2's
 switch to vss, and the low_edge bench's band0_low_edge row, band 0 at v_low alone, catches it
 (712.05 MHz at fast and 602.35 MHz at typical in runs of the patched copy outside signoff,
 582.99 MHz clean at fast).
@@ -190,26 +193,20 @@ switch to vss, and the low_edge bench's band0_low_edge row, band 0 at v_low alon
 ### Run time
 
 Benches share no runs, and each makes only the runs that its own rows need (design note "CI
-over its CPU budget"). The table below is from the CI run at commit 62012b3, when ngspice runs
-still went through a run cache shared by every bench, so a bench's wall time there includes the
-runs that it waited for. Run alone without the cache, the blocks bench now takes 358, 212 and
-250 s of CPU at typical, slow and fast.
+over its CPU budget"). Run alone through `signoff sim` on this 8-core machine, shared with other
+runs, the benches took:
 
-| Bench | Typical | Slow | Fast | Limit |
-|---|---|---|---|---|
-| blocks, wall and CPU | 882 s, 615 s | 454 s, 523 s | 790 s, 612 s | 30 min in that run, now 60 |
-| loop, wall and CPU | 1324 s, 593 s | 895 s, 475 s | 1410 s, 681 s | 60 min |
-| holdover, wall and CPU | 636 s, 545 s | 1367 s, 602 s | 781 s, 712 s | 30 min in that run, now 60 |
-| logic, reset | 19 s | | | 15 min, 5 min |
+| Bench | Typical | Slow | Fast | Limit | Runs |
+|---|---|---|---|---|---|
+| blocks, CPU | 408 s | 266 s | 343 s | 25 min | after/blocks-* |
+| gain, CPU | 66 s | 61 s | 78 s | 5 min | after/gain-* |
+| low_edge, CPU | 14 s | 14 s | 15 s | 2 min | after/low_edge-* |
+| loop, wall and CPU | 751 s, 630 s | 694 s, 692 s | 744 s, 737 s | 60 min | loop-typical-m, loop-slow-m, loop-fast-2 |
+| holdover, wall and CPU | | | 674 s, 549 s | 30 min | holdover-fast-m |
 
-The whole of `.ci/run` took 2051 s and 118.6 core-minutes of CPU on a clean clone at commit
-62012b3 on this 8-core machine, with an empty HOME, and ended SIGNOFF OPEN with every failure on
-the pending list. The faults took 530 s of it. The holdover bench at slow ran over half of its
-30-minute limit while it waited for the blocks bench's ring runs, so the blocks and holdover
-benches now have 60 minutes like the loop bench. A second clean-clone run of the same benches
-at commit 835ee1e, 50 minutes later, ended SIGNOFF OPEN with the same figures but took 2985 s
-and 153.1 core-minutes, because each time step cost more CPU (the typical held run took 534 s
-against about 400 s), so CI does not yet stay reliably inside 120 core-minutes (pending list).
+`.ci/run` prints its wall time and its core-minutes of CPU, the user and system time of every
+child process, at its end. CI must stay within 120 core-minutes, so that it ends within 120
+minutes on a machine with two cores, and every bench within half of its limit.
 
 ## Using it
 
