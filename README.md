@@ -202,7 +202,7 @@ runs, the benches took:
 | gain, CPU | 66 s | 61 s | 78 s | 5 min | after/gain-* |
 | low_edge, CPU | 14 s | 14 s | 15 s | 2 min | after/low_edge-* |
 | loop, wall and CPU | 751 s, 630 s | 694 s, 692 s | 744 s, 737 s | 60 min | loop-typical-m, loop-slow-m, loop-fast-2 |
-| holdover, wall and CPU | | | 674 s, 549 s | 30 min | holdover-fast-m |
+| holdover, wall and CPU | | | 674 s, 549 s | 60 min | holdover-fast-m |
 
 `.ci/run` prints its wall time and its core-minutes of CPU, the user and system time of every
 child process, at its end. CI must stay within 120 core-minutes, so that it ends within 120
