@@ -3,13 +3,11 @@
 
 import argparse
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
@@ -17,11 +15,10 @@ from mdll import logic_power, measure, prelude, settle, spice  # noqa: E402
 from mdll import loop as two_runs  # noqa: E402
 from mdll import sequence as whole  # noqa: E402
 from mdll import model as loop_model  # noqa: E402
-from mdll import offset as offset_measure  # noqa: E402
 from mdll.fit import block_fit, model_figures  # noqa: E402
 from mdll.gain import kept_band_bandwidth  # noqa: E402
 from mdll.jitter import jitter_budget  # noqa: E402
-from mdll.offset import OFFSET_LEVELS, OFFSET_REFERENCES, OFFSET_SPREAD, offset_frequency, offset_point  # noqa: E402
+from mdll.offset import offset_sample  # noqa: E402
 from mdll.pump import pump_hold, pump_resume, zero_charge_delays  # noqa: E402, F401
 from mdll.ring import (MODEL_LEVELS, VCTRL_LEVELS, lock_point, low_edge, ring_band, ring_bias,  # noqa: E402, F401
                        ring_table, search_band, tuning_curves)
@@ -97,38 +94,13 @@ def blocks(jitter=True):
 
 def offset():
     corner = spice.corner_from_environment()
-    say(f"offset bench at {corner['name']}, mismatch seed {os.environ.get('SIGNOFF_SEED', 'none')}")
+    seed = os.environ.get("SIGNOFF_SEED") or os.environ.get("MDLL_SEED") or "none"
+    say(f"offset bench at {corner['name']}, mismatch seed {seed}")
     started = time.time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    bias = ring_bias(corner)
-    table = ring_table(corner, levels=OFFSET_LEVELS, bias=bias, spread=OFFSET_SPREAD)
-    points = [offset_point(table, fref) for fref in OFFSET_REFERENCES]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda job: offset_frequency(corner, job[0], *job[1]),
-                                zip(OFFSET_REFERENCES, points)))
-    summary = dict(zip(OFFSET_REFERENCES, results))
-
-    # trim figures: LSB, largest step and order at 75 MHz, reach at both
-    for fref, result in summary.items():
-        near = result["zeros"]
-        codes = [code for code in offset_measure.CODES if np.isfinite(near[code])]
-        beyond = [code for code in offset_measure.CODES if code not in codes]
-        say(f"trim at {fref / 1e6:.0f} MHz: reach {(near[codes[0]] - near[16]) * 1e12:.1f} ps from code 16 to"
-            f" code {codes[0]} and {(near[16] - near[codes[-1]]) * 1e12:.1f} ps to code {codes[-1]}, zero-charge"
-            f" delay at code 16 {near[16] * 1e12:+.2f} ps"
-            + (f"; codes {beyond} lie past the frames that injected" if beyond else ""))
-        if fref == 75e6:
-            steps = offset_measure.trim_steps(near, range(codes[0], codes[-1] + 1))
-            largest = int(np.argmax(steps))
-            smallest = int(np.argmin(steps))
-            say(f"trim at 75 MHz: LSB {(near[codes[0]] - near[codes[-1]]) / (codes[-1] - codes[0]) * 1e12:.2f} ps,"
-                f" largest step {steps[largest] * 1e12:.2f} ps from code {codes[0] + largest} to"
-                f" {codes[0] + largest + 1}, smallest {steps[smallest] * 1e12:+.2f} ps from code"
-                f" {codes[0] + smallest} to {codes[0] + smallest + 1}, monotonic {bool(np.all(steps > 0))}")
-    errors = [result["error"] for result in summary.values()]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    say(f"offset bench: {time.time() - started:.0f} s wall, {cpu:.0f} s ngspice CPU")
-    say(f"spe_ps = {abs(offset_measure.worst(errors)) * 1e12:.3f}")
+    result = offset_sample(corner)
+    report_runs()
+    say(f"offset bench: {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
+    say(f"spe_ps = {abs(result['error']) * 1e12:.3f}")
 
 
 # loop bench in two runs: the settling run, then the loop on transistors started in lock
