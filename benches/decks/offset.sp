@@ -127,7 +127,6 @@ let last_delay = 0
 let last_charge = 0
 let last_lead = 0
 let last_clean = 0
-let last_phase = 0
 
 while count lt frames
   * place the reference ahead of the predicted discarded edge
@@ -178,25 +177,21 @@ while count lt frames
   echo frame $&count code $&code target $&target delay $&delay charge $&charge bb $&vote_bb early $&flag_early late_first $&flag_late clean $&clean lead $&placed
   let count = count + 1
 
-  * The reference's reach and the pump's slope come from pairs of clean frames, but never from
-  * the first injection after the free frames, which lands far from its aim.
+  * the reference's reach and the pump's slope from the last two clean frames
   if clean gt 0
     if last_clean gt 0
-      if last_phase gt 0
-        if abs(placed - last_lead) gt 8p
-          let ratio = (last_delay - delay)/(placed - last_lead)
-          let ratio = max(0.2, min(1.2, ratio))
-        end
-        if frame_code eq last_code
-          if abs(delay - last_delay) gt 5p
-            let measured = (charge - last_charge)/(delay - last_delay)
-            let slope = min(slope/3, max(3*slope, measured))
-          end
+      if abs(placed - last_lead) gt 8p
+        let ratio = (last_delay - delay)/(placed - last_lead)
+        let ratio = max(0.25, min(1, ratio))
+      end
+      if frame_code eq last_code
+        if abs(delay - last_delay) gt 5p
+          let measured = (charge - last_charge)/(delay - last_delay)
+          let slope = min(slope/3, max(3*slope, measured))
         end
       end
     end
   end
-  let last_phase = phase
 
   * the first injection only places the next, then code 16 on both sides of the guess
   if phase lt 3
@@ -259,6 +254,9 @@ while count lt frames
             let vote = 0
           end
           if frame_code eq trial
+            if near gt 0
+              let vote = vote_bb
+            end
             if known[trial] ge tries
               let vote = vote_bb
             end
@@ -323,9 +321,9 @@ while count lt frames
     alter vtrim0 $&level0
   end
 
-  * lead of the next reference from the reach so far
+  * Move the next reference by at most 60 ps, because the reach flattens towards the timeout.
   if clean gt 0
-    let lead = placed + (delay - target)/ratio
+    let lead = placed + max(-60p, min(60p, (delay - target)/ratio))
     let last_delay = delay
     let last_charge = charge
     let last_lead = placed
