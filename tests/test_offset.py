@@ -44,8 +44,8 @@ def record(errors, delays, start=5e-9):
             "v(ref_g)": square(time, ref_g, 400 * PS), "v(fb_g)": square(time, fb_g, 400 * PS)}
 
 
-def frame(index, code, delay, clean=1):
-    return {"index": index, "code": code, "target": 0.0, "delay": delay, "charge": 0.0, "bb": 0, "early": 0,
+def frame(index, code, delay, clean=1, bb=0):
+    return {"index": index, "code": code, "target": 0.0, "delay": delay, "charge": 0.0, "bb": bb, "early": 0,
             "late_first": 1 - clean, "clean": clean, "lead": 630 * PS}
 
 
@@ -109,24 +109,42 @@ class SearchTest(unittest.TestCase):
 
 class FrameErrorTest(unittest.TestCase):
     def test_known_errors(self):
-        print("frame errors: injected periods 6 ps long, then 9 ps short")
-        refs = np.array([5e-9, 5e-9 + 8 * CYCLE + 6 * PS, 5e-9 + 16 * CYCLE - 3 * PS]) - CYCLE / 2 - 300 * PS
+        print("frame error: injected periods 6 ps long, then 9 ps short")
         out = np.concatenate([np.arange(8) * CYCLE + 5e-9, np.arange(8) * CYCLE + 5e-9 + 8 * CYCLE + 6 * PS,
                               [5e-9 + 16 * CYCLE - 3 * PS]])
-        errors = offset.frame_errors(out, refs, CYCLE)
-        np.testing.assert_allclose(errors, [6 * PS, -9 * PS], atol=0.01 * PS)
+        refs = out[[0, 8, 16]] - CYCLE / 2 - 300 * PS
+        self.assertAlmostEqual(offset.frame_error(out, refs[0], refs[1], CYCLE), 6 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(offset.frame_error(out, refs[1], refs[2], CYCLE), -9 * PS, delta=0.01 * PS)
 
     def test_wrong_period_count_fails(self):
-        print("frame errors: a frame of seven periods must fail")
+        print("frame error: a frame of seven periods must fail")
         out = np.arange(16) * CYCLE
-        refs = np.array([0.0, 7 * CYCLE]) - CYCLE / 2 - 300 * PS
         with self.assertRaises(MeasurementError):
-            offset.frame_errors(out, refs, CYCLE)
+            offset.frame_error(out, -CYCLE / 2 - 300 * PS, 7 * CYCLE - CYCLE / 2 - 300 * PS, CYCLE)
 
-    def test_one_reference_fails(self):
-        print("frame errors: one reference edge must fail")
+    def test_references_out_of_order_fail(self):
+        print("frame error: references out of order must fail")
         with self.assertRaises(MeasurementError):
-            offset.frame_errors(np.arange(9) * CYCLE, [0.0], CYCLE)
+            offset.frame_error(np.arange(20) * CYCLE, 8 * CYCLE, 0.0, CYCLE)
+
+
+class FlipTest(unittest.TestCase):
+    def test_known_bracket(self):
+        print("flip: lower at -3 and -1 ps, stay at +2 and +6 ps, in both orders")
+        frames = [{"delay": d * PS, "bb": bb} for d, bb in ((-3, 1), (6, 0), (-1, 1), (2, 0))]
+        self.assertEqual(offset.flip_bracket(frames), (-1 * PS, 2 * PS))
+        self.assertEqual(offset.flip_bracket(frames[::-1]), (-1 * PS, 2 * PS))
+
+    def test_one_sided_votes(self):
+        print("flip: votes lower only leave the stay side open")
+        self.assertEqual(offset.flip_bracket([{"delay": 0.0, "bb": 1}, {"delay": 5 * PS, "bb": 1}]), (5 * PS, np.inf))
+
+    def test_crossed_or_missing_votes_fail(self):
+        print("flip: lower above a stay, or no frames, must fail")
+        with self.assertRaises(MeasurementError):
+            offset.flip_bracket([{"delay": 4 * PS, "bb": 1}, {"delay": 2 * PS, "bb": 0}])
+        with self.assertRaises(MeasurementError):
+            offset.flip_bracket([])
 
 
 class StartTest(unittest.TestCase):
@@ -149,10 +167,11 @@ class FiguresTest(unittest.TestCase):
     def test_known_figure(self):
         print("figures: the settled frame's injected period is 20 ps short")
         data = record([4 * PS, 2 * PS, -20 * PS], [5 * PS, 3 * PS, 1 * PS])
-        frames = [frame(0, 16, 0.0), frame(1, 16, 5 * PS), frame(2, 14, 3 * PS), frame(3, 14, 1 * PS)]
+        frames = [frame(0, 16, 0.0, bb=1), frame(1, 16, 5 * PS), frame(2, 14, 3 * PS), frame(3, 14, 1 * PS, bb=1)]
         result = offset.offset_figures(search_log(frames, 14), data, VDD, FREF)
         self.assertAlmostEqual(result["error"], -20 * PS, delta=0.05 * PS)
         self.assertEqual(result["final"], 14)
+        self.assertEqual(result["flip"], (1 * PS, 3 * PS))
 
     def test_deck_and_rule_disagree(self):
         print("figures: a final code that the votes do not give must fail")
@@ -173,6 +192,18 @@ class FiguresTest(unittest.TestCase):
         log["startup"]["frame"] = 1.1 * PERIOD
         with self.assertRaises(BenchError):
             offset.offset_figures(log, None, VDD, FREF)
+
+    def test_flagged_frames_are_left_out(self):
+        print("figures: a late frame and the one after it carry no error")
+        data = record([4 * PS, 2 * PS, -20 * PS], [5 * PS, 3 * PS, 1 * PS])
+        frames = [frame(0, 16, 0.0, bb=1), frame(1, 16, 5 * PS, clean=0), frame(2, 14, 3 * PS), frame(3, 14, 1 * PS, bb=1)]
+        with self.assertRaises(BenchError):
+            offset.offset_figures(search_log(frames, 14), data, VDD, FREF)
+        frames = [frame(0, 16, 0.0, bb=1), frame(1, 16, 5 * PS), frame(2, 14, 3 * PS), frame(3, 14, 1 * PS, bb=1)]
+        frames[0]["clean"] = 0
+        result = offset.offset_figures(search_log(frames, 14), data, VDD, FREF)
+        self.assertNotIn("error", frames[1])
+        self.assertAlmostEqual(result["error"], -20 * PS, delta=0.05 * PS)
 
     def test_wrong_delay_in_log_fails(self):
         print("figures: a log delay that the record does not show must fail")

@@ -95,25 +95,21 @@ def search(votes):
     return decided, trials
 
 
-def frame_errors(out_edges, ref_edges, cycle):
-    """Injected clk_out period less the mean of the other seven, for each reference edge after the first.
+def frame_error(out_edges, ref_before, ref_after, cycle):
+    """Injected clk_out period less the mean of the other seven, over the frame between two references.
 
     The injected edge is the first clk_out rise from half a ring cycle after the reference
     edge, as in the loop bench.
     """
     out_edges = np.asarray(out_edges, dtype=float)
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    if ref_edges.size < 2:
-        raise MeasurementError("a frame error needs two reference edges or more")
-    index = measure.injected_edges(out_edges, ref_edges + cycle / 2, cycle)
-    errors = []
-    for first, last in zip(index[:-1], index[1:]):
-        if last - first != TARGET_RATIO:
-            raise MeasurementError(f"the frame ending at {out_edges[last]:.6e} s holds {last - first} periods,"
-                                   f" not {TARGET_RATIO}")
-        periods = np.diff(out_edges[first:last + 1])
-        errors.append(periods[-1] - periods[:-1].mean())
-    return np.array(errors)
+    if not ref_after > ref_before:
+        raise MeasurementError("the frame's second reference edge does not follow its first")
+    first, last = measure.injected_edges(out_edges, np.array([ref_before, ref_after]) + cycle / 2, cycle)
+    if last - first != TARGET_RATIO:
+        raise MeasurementError(f"the frame ending at {out_edges[last]:.6e} s holds {last - first} periods,"
+                               f" not {TARGET_RATIO}")
+    periods = np.diff(out_edges[first:last + 1])
+    return float(periods[-1] - periods[:-1].mean())
 
 
 def start_text(values):
@@ -202,24 +198,43 @@ def offset_figures(log, data, vdd, fref):
         if not abs(delay - frame["delay"]) < 0.2e-12:
             raise MeasurementError(f"frame {frame['index']}: the record gives a delay of {delay * 1e12:+.2f} ps,"
                                    f" the log {frame['delay'] * 1e12:+.2f} ps")
+
+    # A frame's periods start at the previous frame's injection, so both frames must be clean.
     out_edges = measure.crossings(time, data["v(clk_out)"], vdd / 2, True)
-    errors = frame_errors(out_edges, refs, cycle)
-    for frame, error in zip(frames[1:], errors):
-        frame["error"] = error
+    clean = []
+    for index in range(1, len(frames)):
+        if frames[index - 1]["clean"] and frames[index]["clean"]:
+            frames[index]["error"] = frame_error(out_edges, refs[index - 1], refs[index], cycle)
+            clean.append(frames[index])
+    if len(clean) < 2:
+        raise BenchError(f"only {len(clean)} clean frames follow a clean frame")
 
     # error at clk_out once the final code has settled
     last = frames[-1]
-    if not frames[-2]["clean"]:
-        raise BenchError("the frame before the settled one raised a flag")
+    if last is not clean[-1]:
+        raise BenchError("the settled frame or the one before it raised a flag")
     if last["code"] != end["final"]:
         raise BenchError(f"the last frame is at code {last['code']}, not the final code {end['final']}")
-    # a frame's periods start at the previous frame's injection, so both must be clean
-    clean = [frame for before, frame in zip(frames, frames[1:]) if before["clean"] and frame["clean"]]
-    if len(clean) < 2:
-        raise BenchError(f"only {len(clean)} frames follow a clean frame")
     slope, intercept = np.polyfit([frame["delay"] for frame in clean], [frame["error"] for frame in clean], 1)
-    say(f"error at clk_out by frame (ps): " + " ".join(f"{frame['error'] * 1e12:+.1f}" for frame in frames[1:]))
+    say("error at clk_out by frame (ps): " + " ".join(f"{frame['index']}: {frame['error'] * 1e12:+.1f}" for frame in clean))
     say(f"error at clk_out {slope:.3f} ps per ps of delay and {intercept * 1e12:+.2f} ps at zero delay;"
         f" final code {end['final']} at {last['delay'] * 1e12:+.2f} ps gives {last['error'] * 1e12:+.2f} ps")
+
+    # where the sampler's vote turns, against the detector's delay
+    flip = flip_bracket([frame for frame in frames if frame["clean"]])
+    say(f"sampler votes lower up to {flip[0] * 1e12:+.2f} ps and stays from {flip[1] * 1e12:+.2f} ps of delay")
     return {"final": end["final"], "error": last["error"], "delay": last["delay"], "frames": len(frames),
-            "trials": log["trials"], "slope": slope, "intercept": intercept}
+            "trials": log["trials"], "slope": slope, "intercept": intercept, "flip": flip}
+
+
+def flip_bracket(frames):
+    """Latest delay at which the sampler voted lower and earliest at which it voted to stay (inf if none)."""
+    if not frames:
+        raise MeasurementError("no frames to place the sampler's flip")
+    lower = [frame["delay"] for frame in frames if frame["bb"]]
+    stay = [frame["delay"] for frame in frames if not frame["bb"]]
+    bracket = (max(lower, default=-np.inf), min(stay, default=np.inf))
+    if bracket[0] >= bracket[1]:
+        raise MeasurementError(f"the sampler voted lower at {bracket[0] * 1e12:+.2f} ps and stayed at"
+                               f" {bracket[1] * 1e12:+.2f} ps, out of order")
+    return bracket
