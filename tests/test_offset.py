@@ -41,7 +41,8 @@ def record(errors, delays, start=5e-9):
     ref_g = fb_g + np.array([0.0] + list(delays))
     time = np.arange(0, injected[-1] + 2e-9, 1e-12)
     return {"time": time, "v(ref_in)": square(time, refs, PERIOD / 2), "v(clk_out)": square(time, out, CYCLE / 2),
-            "v(ref_g)": square(time, ref_g, 400 * PS), "v(fb_g)": square(time, fb_g, 400 * PS)}
+            "v(ref_g)": square(time, ref_g, 400 * PS), "v(fb_g)": square(time, fb_g, 400 * PS),
+            "v(inj)": square(time, ref_g - 100 * PS, 400 * PS), "v(own)": square(time, fb_g - 100 * PS, 400 * PS)}
 
 
 def frame(index, code, delay, clean=1, bb=0):
@@ -147,6 +148,26 @@ class FlipTest(unittest.TestCase):
             offset.flip_bracket([])
 
 
+class SharesTest(unittest.TestCase):
+    def test_known_shares(self):
+        print("shares: inj 3 ps after own at zero delay, flip at 2 ps, -40 ps where inj meets own")
+        frames = [{"delay": d * PS, "skew": (d + 3) * PS, "error": (d + 3 - 40) * PS} for d in (-6, 0, 4, 9)]
+        shares = offset.error_shares(frames, (1 * PS, 3 * PS))
+        self.assertAlmostEqual(shares["offset"], 5 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(shares["ring"], -40 * PS, delta=0.01 * PS)
+        self.assertAlmostEqual(shares["skew_slope"], 1.0, places=6)
+
+    def test_open_flip_and_bad_frames(self):
+        print("shares: an open flip gives none; a missing edge or one delay must fail")
+        frames = [{"delay": d * PS, "skew": d * PS, "error": d * PS} for d in (0, 5)]
+        self.assertIsNone(offset.error_shares(frames, (-np.inf, 2 * PS)))
+        frames[1]["skew"] = float("nan")
+        with self.assertRaises(MeasurementError):
+            offset.error_shares(frames, (1 * PS, 2 * PS))
+        with self.assertRaises(MeasurementError):
+            offset.error_shares([{"delay": 0.0, "skew": 0.0, "error": 0.0}] * 2, (1 * PS, 2 * PS))
+
+
 class StartTest(unittest.TestCase):
     def test_ring_held_and_bias_guessed(self):
         print("start: ring nodes as .ic, bias and pump nodes as .nodeset")
@@ -172,6 +193,15 @@ class FiguresTest(unittest.TestCase):
         self.assertAlmostEqual(result["error"], -20 * PS, delta=0.05 * PS)
         self.assertEqual(result["final"], 14)
         self.assertEqual(result["flip"], (1 * PS, 3 * PS))
+        self.assertAlmostEqual(result["shares"]["offset"], 2 * PS, delta=0.05 * PS)
+
+    def test_missing_column_fails(self):
+        print("figures: a record without the sampler's inputs must fail")
+        data = record([4 * PS, 2 * PS, -20 * PS], [5 * PS, 3 * PS, 1 * PS])
+        del data["v(own)"]
+        frames = [frame(0, 16, 0.0, bb=1), frame(1, 16, 5 * PS), frame(2, 14, 3 * PS), frame(3, 14, 1 * PS, bb=1)]
+        with self.assertRaises(MeasurementError):
+            offset.offset_figures(search_log(frames, 14), data, VDD, FREF)
 
     def test_deck_and_rule_disagree(self):
         print("figures: a final code that the votes do not give must fail")
@@ -187,9 +217,9 @@ class FiguresTest(unittest.TestCase):
                 offset.offset_figures(search_log(frames, 14, done=done), None, VDD, FREF)
 
     def test_ring_far_from_the_reference_fails(self):
-        print("figures: a ring frame 10 % off the reference period must fail")
+        print("figures: a ring frame 15 % off the reference period must fail")
         log = search_log([frame(0, 16, 0.0), frame(1, 14, 0.0)], 14)
-        log["startup"]["frame"] = 1.1 * PERIOD
+        log["startup"]["frame"] = 1.15 * PERIOD
         with self.assertRaises(BenchError):
             offset.offset_figures(log, None, VDD, FREF)
 

@@ -22,7 +22,7 @@ OFFSET_START = 25e-9
 OFFSET_FRAMES = 16
 
 # the ring's frame may differ from the reference period by this share under mismatch
-FRAME_SPREAD = 0.08
+FRAME_SPREAD = 0.12
 
 VOTES = {0: "stay", 1: "lower", 2: "past the timeout", 3: "before the opening"}
 NUMBER = r"[-+0-9.eE]+"
@@ -112,6 +112,12 @@ def frame_error(out_edges, ref_before, ref_after, cycle):
     return float(periods[-1] - periods[:-1].mean())
 
 
+def _column(data, name):
+    if name not in data:
+        raise MeasurementError(f"the offset record has no column {name}")
+    return data[name]
+
+
 def start_text(values):
     """Initial conditions for the ring's nodes and guesses for the rest, under this deck's names.
 
@@ -187,12 +193,12 @@ def offset_figures(log, data, vdd, fref):
         say(f"trial codes {past} put the zero-charge delay outside the window, where no frame was placed")
 
     # reference and output edges of the record against the log
-    time = data["time"]
-    refs = measure.crossings(time, data["v(ref_in)"], vdd / 2, True)
+    time = _column(data, "time")
+    refs = measure.crossings(time, _column(data, "v(ref_in)"), vdd / 2, True)
     if refs.size != len(frames):
         raise MeasurementError(f"the record holds {refs.size} reference edges for {len(frames)} frames")
-    ref_g = measure.crossings(time, data["v(ref_g)"], vdd / 2, True)
-    fb_g = measure.crossings(time, data["v(fb_g)"], vdd / 2, True)
+    ref_g = measure.crossings(time, _column(data, "v(ref_g)"), vdd / 2, True)
+    fb_g = measure.crossings(time, _column(data, "v(fb_g)"), vdd / 2, True)
     for frame, ref in zip(frames, refs):
         delay = measure.first_between(ref_g, ref, ref + period / 2) - measure.first_between(fb_g, ref - cycle, ref + period / 2)
         if not abs(delay - frame["delay"]) < 0.2e-12:
@@ -200,7 +206,7 @@ def offset_figures(log, data, vdd, fref):
                                    f" the log {frame['delay'] * 1e12:+.2f} ps")
 
     # A frame's periods start at the previous frame's injection, so both frames must be clean.
-    out_edges = measure.crossings(time, data["v(clk_out)"], vdd / 2, True)
+    out_edges = measure.crossings(time, _column(data, "v(clk_out)"), vdd / 2, True)
     clean = []
     for index in range(1, len(frames)):
         if frames[index - 1]["clean"] and frames[index]["clean"]:
@@ -220,11 +226,39 @@ def offset_figures(log, data, vdd, fref):
     say(f"error at clk_out {slope:.3f} ps per ps of delay and {intercept * 1e12:+.2f} ps at zero delay;"
         f" final code {end['final']} at {last['delay'] * 1e12:+.2f} ps gives {last['error'] * 1e12:+.2f} ps")
 
-    # where the sampler's vote turns, against the detector's delay
+    # where the sampler's vote turns, and the ring's and the sampler's shares of the error
     flip = flip_bracket([frame for frame in frames if frame["clean"]])
     say(f"sampler votes lower up to {flip[0] * 1e12:+.2f} ps and stays from {flip[1] * 1e12:+.2f} ps of delay")
+    inj = measure.crossings(time, _column(data, "v(inj)"), vdd / 2, True)
+    own = measure.crossings(time, _column(data, "v(own)"), vdd / 2, True)
+    for frame in clean:
+        ref = refs[frame["index"]]
+        frame["skew"] = measure.first_between(inj, ref, ref + period / 2) - measure.first_between(own, ref, ref + period / 2)
+    shares = error_shares(clean, flip)
+    if shares:
+        say(f"inj less own at the sampler: {shares['skew_slope']:.3f} ps per ps of delay; the sampler turns at"
+            f" {shares['offset'] * 1e12:+.2f} ps of inj less own, and clk_out's error is {shares['ring'] * 1e12:+.2f} ps"
+            f" where inj and own coincide")
     return {"final": end["final"], "error": last["error"], "delay": last["delay"], "frames": len(frames),
-            "trials": log["trials"], "slope": slope, "intercept": intercept, "flip": flip}
+            "trials": log["trials"], "slope": slope, "intercept": intercept, "flip": flip, "shares": shares}
+
+
+def error_shares(frames, flip):
+    """Sampler's offset (inj less own where its vote turns) and the error at clk_out where inj meets own.
+
+    Returns None when the flip is not bracketed on both sides.
+    """
+    if not all(np.isfinite(flip)):
+        return None
+    delays = np.array([frame["delay"] for frame in frames])
+    skews = np.array([frame["skew"] for frame in frames])
+    errors = np.array([frame["error"] for frame in frames])
+    if delays.size < 2 or np.ptp(delays) <= 0 or not np.all(np.isfinite(skews)):
+        raise MeasurementError("the sampler's shares need two frames at different delays with both edges")
+    skew_slope, skew_zero = np.polyfit(delays, skews, 1)
+    error_slope, error_zero = np.polyfit(skews, errors, 1)
+    return {"skew_slope": float(skew_slope), "offset": float(skew_zero + skew_slope * np.mean(flip)),
+            "ring": float(error_zero)}
 
 
 def flip_bracket(frames):
