@@ -63,7 +63,7 @@ model-case: netlists model
 	SIGNOFF_DIR=$(CURDIR)/$(MODEL_CASE_DIR) MDLL_CORNER=typical MDLL_WORKERS=2 $(PYTHON) benches/mdll_bench.py blocks
 	$(PYTHON) scripts/model_case.py $(MODEL_CASE_DIR)
 
-# offset bench under the kit's mismatch, ten fixed seeds at typical, outside CI
+# offset bench under the kit's mismatch, seeds 1 to 10 at typical, one bench call a seed
 offset: netlists
 	@mkdir -p build/runs/offset-mc
 	for seed in 1 2 3 4 5 6 7 8 9 10; do \

@@ -58,7 +58,7 @@ run alone (run folders under `build/runs/`).
 | model_agreement, 100 ps phase step | at most 20 % | 38.0 | 43.8 | 37.2 | model against schematic held run | pending |
 | holdover_period | at most 10 % | 9.42 | 6.26 | 13.83 | schematic, holdover, outside CI | pending |
 | holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover, outside CI | met |
-| static_phase_error_mismatch, 10 seeds | at most 25 ps | 25.02 outside CI | | | schematic, offset | pending |
+| static_phase_error_mismatch, 10 seeds | at most 25 ps | 51.3 (seed 9), outside CI | | | schematic, offset | pending |
 | loss_of_reference_flag | at most 4 periods | 3.09 | | | logic bench with the model | met |
 | monitor_detects, 2 % errors missed | 0 | 0 | | | logic bench with the model | met |
 | monitor_quiet, 0.5 % errors flagged | 0 | 0 | | | logic bench with the model | met |
@@ -132,13 +132,15 @@ delay less its fb-branch delay, plus the early flag's set-up).
 | trim LSB, mean (ps) | 5.53 | 5.43 | 5.48 |
 | trim reach each side (ps) | 54.9 | 53.9 | 55.5 |
 
-The offset bench (`make offset`) opens the ring at stage 5's input, drives the reference and
-stage 5 through 50 ohm, finds each trim code's zero-charge delay from the bit codes at 75 and
-95 MHz, and runs the five-bit search with the sampler simulated at every trial. Over ten
-mismatch seeds at typical, outside CI, the remaining error is 0.8 to 25.0 ps, and the worst
-seed comes from the stage-1 replica's mismatch (design note "Static phase error from the
-stage-1 replica under mismatch"). Its ten samples would take about 130 core-minutes, so the
-bench is not in the sign-off configuration yet.
+The offset bench runs the trim search of one mismatch sample in one ngspice run, on the whole
+ring with the select counter, detector, pump, sampler and output buffer from their own netlists.
+The ring's control input is held apart from the pump, so that each frame's reference can be
+placed at the trial code's zero-charge delay. Signoff runs it for seeds 1 to 10 at typical. Over
+the ten seeds the error at clk_out after the search is -32.1 to -51.3 ps, and -40.2 ps without
+mismatch, so the row misses in every seed: the ring leaves about -39 ps where the sampler's
+inputs coincide, and its mismatch moves that by -14 to +6 ps, while the sampler's own offset
+stays within 2.4 ps (design note "Static phase error under mismatch on the whole ring"). The ten
+samples took 1014 s of ngspice on a busy machine.
 
 The whole trim search on transistors (`make trim-search`, typical, short trim counts) ran once
 before the faster ring: the search ended at code 14 at frame 252, and lock came at frame 317
@@ -227,7 +229,7 @@ pending list, `signoff/pending`, which `make test` prints after every run.
 | `make phase-noise` | Runs the random-jitter budget at typical and writes `doc/figures/phase_noise.png`. |
 | `make model` | Builds the real-number model with the logic in Verilator. |
 | `make trim-search` | Runs the sequencer's own five-bit trim search on transistors at typical, outside CI (`TRIM_STEP=0` for the full counts). |
-| `make offset` | Runs the offset bench under the kit's mismatch with ten fixed seeds at typical, outside CI. |
+| `make offset` | Runs the offset bench under the kit's mismatch with seeds 1 to 10 at typical, one bench call a seed; signoff's draws for the same seeds differ. |
 | `make edges` | Runs the ring edge runs at bands 0 and 7 with the early flag's set-up, which give the window lead's floor, at every corner, outside CI. |
 | `make model-case` | Runs the blocks fit at typical and writes the logic bench's parameter file, `tests/cases/model_typical.txt`. |
 | `make crossings` | Runs the blocks bench and the divider, buffer and bias decks at the crossings of the specification's ranges, outside CI. |
