@@ -31,7 +31,8 @@ sets seeds 1 to 10. ``make offset`` runs the same seeds one bench call each, but
 because the kit's mismatch is drawn in netlist order and signoff supplies its own netlist.
 
 The time step is a 100th of a ring cycle. At a 50th the zero-charge delay at code 16 moved from
--1.1 to +4.7 ps without mismatch, and at a 180th it stayed within 1.3 ps of a 100th.
+-1.1 to +4.7 ps without mismatch, and at a 180th it stayed within 1.3 ps of a 100th (runs p_d,
+p_f and p_g under ``build/runs``, typical, outside CI).
 
 Results
 -------
