@@ -131,10 +131,10 @@ let last_clean = 0
 while count lt frames
   * place the reference ahead of the predicted discarded edge
   let rise = ref_last + span - lead
-  let a = rise - 50p
-  let b = rise + 50p
-  let c = rise + width
-  let d = c + 100p
+  let up_from = rise - 50p
+  let up_to = rise + 50p
+  let down_from = rise + width
+  let down_to = down_from + 100p
   let drift_at = rise - 3.5n
   let quiet = rise - 1n
   let stop_at = rise + after
@@ -145,7 +145,7 @@ while count lt frames
   delete all
   stop when time > $&quiet
   resume
-  alter @vreference[pwl] = [ 0 0 $&a 0 $&b $&supply $&c $&supply $&d 0 ]
+  alter @vreference[pwl] = [ 0 0 $&up_from 0 $&up_to $&supply $&down_from $&supply $&down_to 0 ]
   meas tran vq find v(vctrl) at=$&quiet
   delete all
   stop when time > $&stop_at
