@@ -40,26 +40,25 @@ Results
 The sampler's offset is inj less own where its vote turns. The ring's share is the error at
 clk_out where inj and own coincide, which the search cannot see.
 
-=======  ==========  ===========  =====  ========  ==========  ===========  ======  ========
-Seed     Free frame  Zero at      Final  Sampler   Ring's      Error at     Frames  ngspice
-         (ns)        code 16 (ps) code   offset    share (ps)  clk_out (ps)         CPU (s)
-                                         (ps)
-=======  ==========  ===========  =====  ========  ==========  ===========  ======  ========
-none     11.855      -0.6         16     -0.45     -39.2       -40.2        9       78
-1        11.861      -7.8         13     +2.41     -42.6       -35.0        9       97
-2        11.720      -16.8        11     -0.81     -34.6       -34.5        7       79
-3        11.138      +11.2        19     +0.94     -35.8       -33.7        7       87
-4        12.022      +13.1        20     -0.78     -44.2       -43.0        11      106
-5        12.212      -8.9         12     +1.42     -44.7       -39.5        12      138
-6        11.205      -2.8         15     -2.32     -43.2       -40.0        9       116
-7        11.906      -18.3        9      +0.05     -46.2       -43.9        11      111
-8        12.293      -10.7        13     -2.31     -33.1       -32.1        8       71
-9        12.260      +0.3         15     +0.35     -53.3       -51.3        9       102
-10       12.332      -11.0        14     -1.31     -42.1       -38.7        10      104
-=======  ==========  ===========  =====  ========  ==========  ===========  ======  ========
+====  ===============  ====================  ==========  ===================  =================  =====================  ======  ===============
+Seed  Free frame (ns)  Zero at code 16 (ps)  Final code  Sampler offset (ps)  Ring's share (ps)  Error at clk_out (ps)  Frames  ngspice CPU (s)
+====  ===============  ====================  ==========  ===================  =================  =====================  ======  ===============
+none  11.855           -0.6                  16          -0.45                -39.2              -40.2                  9       78
+1     11.861           -7.8                  13          +2.41                -42.6              -35.0                  9       87
+2     11.720           -16.8                 11          -0.81                -34.6              -34.5                  7       75
+3     11.138           +11.2                 19          +0.94                -35.8              -33.7                  7       93
+4     12.022           +13.1                 20          -0.78                -44.2              -43.0                  11      104
+5     12.212           -8.9                  12          +1.42                -44.7              -39.5                  12      117
+6     11.205           -2.8                  15          -2.32                -43.2              -40.0                  9       91
+7     11.906           -18.3                 9           +0.05                -46.2              -43.9                  11      104
+8     12.293           -10.7                 13          -2.31                -33.1              -32.1                  8       69
+9     12.260           +0.3                  15          +0.35                -53.3              -51.3                  9       98
+10    12.332           -11.0                 14          -1.31                -42.1              -38.7                  10      102
+====  ===============  ====================  ==========  ===================  =================  =====================  ======  ===============
 
-The ten samples took 1014 s of ngspice, 16.9 core-minutes with the Python around them, on a
-machine whose load stood near 15 on its 8 cores. The nominal sample took 78 s.
+The ten samples took 945 s of ngspice, 15.7 core-minutes with the Python around them and 9.8
+minutes on two cores, on a machine whose load stood near 15 on its 8 cores. The nominal sample
+took 78 s.
 
 What failed
 -----------
@@ -108,5 +107,5 @@ trim's steps at 75 and 95 MHz are not measured here, because the bench reads onl
 runs one reference frequency.
 
 The figures are from the offset bench at typical on the schematic netlists with estimated wire
-loads, through ``signoff sim`` (run folder ``build/runs/offset-mc10``) and, without mismatch,
+loads, through ``signoff sim`` (run folder ``build/runs/offset-mc10b``) and, without mismatch,
 one bench call (``build/runs/offset-nominal``), outside CI.

@@ -143,7 +143,7 @@ the ten seeds the error at clk_out after the search is -32.1 to -51.3 ps, and -4
 mismatch, so the row misses in every seed: the ring leaves about -39 ps where the sampler's
 inputs coincide, and its mismatch moves that by -14 to +6 ps, while the sampler's own offset
 stays within 2.4 ps (design note "Static phase error under mismatch on the whole ring"). The ten
-samples took 1014 s of ngspice on a busy machine.
+samples took 945 s of ngspice on a busy machine.
 
 The whole trim search on transistors (`make trim-search`, typical, short trim counts) ran once
 on an earlier, slower ring: the search ended at code 14 at frame 252, and lock came at frame 317
