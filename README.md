@@ -36,11 +36,8 @@ register map (doc/register_map.rst), and the real-number model in doc/model.rst.
 Every figure below names its source. Schematic figures come from the netlists built from
 `cells/` with estimated wire loads, model figures from the real-number model fitted to the block
 runs at the same corner, and the random jitter is an estimate. Nothing is from an extracted
-layout yet. The figures come from benches run one corner at a time through `signoff sim` on the
-schematic netlists, outside CI, and each names its run folder under `build/runs/`. The blocks
-bench figures are from runs after/blocks-typical, after/blocks-slow and after/blocks-fast (design note "Tuning
-plateaus read while the control stage recovered"), and the loop figures from runs loop-typical-m,
-loop-slow-m and loop-fast-2 (design note "Loop run in two parts").
+layout yet. The figures are from the clean-clone run of `.ci/run` at commit 8eb567d described
+under Run time, whose bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/command.log`.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -51,24 +48,23 @@ loop-slow-m and loop-fast-2 (design note "Loop run in two parts").
 | cold_start, slowest of 240 starts | at most 20 us | 16.32 | 16.18 | 16.92 | model, blocks | met |
 | random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 4.00 | | | estimate, blocks | met |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | settling run and schematic loop_held, loop | met |
-| static_phase_error, at the settled code | at most 25 ps | 42.10 (code 17) | 35.30 (code 19) | 32.15 (code 14) | schematic loop_held, loop | pending |
-| static_phase_error_untrimmed, code 16 | reported | 37.34 | 22.39 | 46.93 | schematic loop_held_16, loop | reported |
-| reference_spur | at most -30 dBc | -30.68 | -31.53 | -34.33 | schematic loop_held, loop | met |
+| static_phase_error, at the settled code | at most 25 ps | 42.10 (code 17) | 35.30 (code 19) | 26.08 (code 13) | schematic loop_held, loop | pending |
+| static_phase_error_untrimmed, code 16 | reported | 37.34 | 22.39 | 46.12 | schematic loop_held_16, loop | reported |
+| reference_spur | at most -30 dBc | -30.68 | -31.53 | -36.11 | schematic loop_held, loop | met |
 | transistor_count, div32 edges in the settled frames | at most 1 count off | 0 | 0 | 0 | schematic loop_held, loop | met |
 | power | at most 10 mW | 4.33 | 4.23 | 4.41 | schematic loop_held, logic core from OpenSTA | met |
-| model_agreement, reference phase step both ways | at most 20 % | 7.85 | 6.07 | 18.42 | model against schematic loop_held and loop_held_16 | met |
-| holdover_period | at most 10 % | 9.42 | 6.26 | 13.84 | schematic, holdover | pending |
+| model_agreement, reference phase step both ways | at most 20 % | 7.85 | 6.07 | 19.45 | model against schematic loop_held and loop_held_16 | met |
+| holdover_period | at most 10 % | 9.36 | 6.17 | 13.84 | schematic, holdover | pending |
 | holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover | met |
-| static_phase_error_mismatch, 10 seeds | at most 25 ps | 51.3 (seed 9) | | | schematic, offset bench through signoff sim | pending |
+| static_phase_error_mismatch, 10 seeds | at most 25 ps | 51.29 (seed 9) | | | schematic, offset | pending |
+| kept_band_bandwidth (project row) | at most 7.5 MHz | 4.05 | 2.52 | 3.98 | model from transistor block runs, gain | met |
+| band0_low_edge (project row) | at most 600 MHz | 487.1 | 428.2 | 590.9 | schematic, low_edge | met |
 | loss_of_reference_flag | at most 4 periods | 3.37 | | | logic bench with the model | met |
 | monitor_detects, 2 % errors missed | 0 | 0 | | | logic bench with the model | met |
 | monitor_quiet, 0.5 % errors flagged | 0 | 0 | | | logic bench with the model | met |
 | logic_bench, failed checks | 0 | 0 | | | logic bench with the model | met |
 | reset_unknowns | 0 | 0 | | | Icarus reset test | met |
 | route_violations, setup_slack, hold_slack | 0, at least 0 | | | | flow not built | pending |
-
-The holdover figures at typical and slow come from runs before the tuning plateaus settled, and
-the fast one from run holdover-fast-m.
 
 The loop bench runs the specification's two-run form at every corner (design note "Loop run in
 two parts"). The settling run is in ngspice: the detector, the pump with its trim, the sampler
@@ -110,7 +106,7 @@ and "Capture after a holdover ended half a period away").
 Random jitter is an estimate from kit device noise (.noise at the ring's bias points over one
 cycle), the ring's impulse sensitivity from 24 charge kicks in one transient, and the loop's
 noise transfer with injection every eighth cycle. At typical it is 4.00 ps rms from 10 kHz to
-37.5 MHz in the blocks bench (run after/blocks-typical), and it was 4.39 ps in `make
+37.5 MHz in the blocks bench of the CI run, and it was 4.39 ps in `make
 phase-noise` before the tuning plateaus settled, which found the lock point from the ring's
 two-level table (the plot comes from that run). Of the latter, 4.31 ps is the bias core's noise
 reaching the starve current through the V-to-I (design note "Bias core noise through the ring's
@@ -120,7 +116,7 @@ The ring edge runs of the blocks bench print, at bands 0 and 7, the window, fb, 
 late, ref_g and fb_g edges and the early, late_first and bb flags of every window, with and
 without a reference. `make edges` adds the window lead's floor (the multiplexer's
 reference-branch delay less its fb-branch delay, plus the early flag's set-up). The figures
-below are from the blocks bench runs named above.
+below are from the blocks bench of the same CI run.
 
 | Ring figure, bands 0 and 7 | Typical | Slow | Fast | Plan |
 |---|---|---|---|---|
@@ -175,9 +171,8 @@ model only (logic bench, return_phases). period_error_pct is the worst output pe
 against the last locked one over every run from the last locked frame on, and runts counts the
 pulses at clk_out that cross 20% but not 80% of the swing. The output buffer and the sampler stay
 in the bench: clk_out is where the row takes its periods, the sampler feeds the tracker in lock,
-and together they are 30 of about 700 transistors. Through `signoff sim` on this machine outside
-CI, the bench took 346, 360 and 368 s of CPU at typical, slow and fast before the tuning plateaus
-settled, and 549 s at fast after (run holdover-fast-m, on a machine shared with other runs).
+and together they are 30 of about 700 transistors. In the CI run the bench took 386, 385 and
+461 s of CPU at typical, slow and fast.
 
 ### Planted faults
 
@@ -189,7 +184,7 @@ their own, because a fault reruns its row at every corner. `cint_half` draws C_i
 units instead of four, and the gain bench's kept_band_bandwidth row, the loop bandwidth at the
 kept band from C_int, Icp and the ring's gain, catches it (12.68 MHz at typical in a run of the
 patched copy outside signoff, 5.01 MHz clean, before the tuning plateaus settled; 4.05 MHz clean
-after, run after/gain-typical). `band_switch_off` wires the gate of band bit 2's
+in the CI run). `band_switch_off` wires the gate of band bit 2's
 switch to vss, and the low_edge bench's band0_low_edge row, band 0 at v_low alone, catches it
 (712.05 MHz at fast and 602.35 MHz at typical in runs of the patched copy outside signoff,
 582.99 MHz clean at fast).
@@ -197,20 +192,25 @@ switch to vss, and the low_edge bench's band0_low_edge row, band 0 at v_low alon
 ### Run time
 
 Benches share no runs, and each makes only the runs that its own rows need (design note "CI
-over its CPU budget"). Run alone through `signoff sim` on this 8-core machine, shared with other
-runs, the benches took:
+over its CPU budget"). The whole of `.ci/run` took 1764 s and 107.5 core-minutes of CPU on a
+clean clone at commit 8eb567d on this 8-core machine, with an empty HOME, and ended SIGNOFF OPEN
+with every failure on the pending list. Other simulations shared the machine through the run, at
+a load of 10 to 15, so the wall times below are longer than on an idle machine and the CPU
+times somewhat higher.
 
-| Bench | Typical | Slow | Fast | Limit | Runs |
-|---|---|---|---|---|---|
-| blocks, CPU | 408 s | 266 s | 343 s | 25 min | after/blocks-* |
-| gain, CPU | 66 s | 61 s | 78 s | 5 min | after/gain-* |
-| low_edge, CPU | 14 s | 14 s | 15 s | 2 min | after/low_edge-* |
-| loop, wall and CPU | 751 s, 630 s | 694 s, 692 s | 744 s, 737 s | 60 min | loop-typical-m, loop-slow-m, loop-fast-2 |
-| holdover, wall and CPU | | | 674 s, 549 s | 60 min | holdover-fast-m |
+| Bench | Typical | Slow | Fast | Limit |
+|---|---|---|---|---|
+| blocks, wall and CPU | 916 s, 520 s | 690 s, 341 s | 868 s, 428 s | 30 min |
+| gain, wall and CPU | 77 s, 60 s | 93 s, 66 s | 116 s, 75 s | 5 min |
+| low_edge, wall and CPU | 12 s, 9 s | 11 s, 8 s | 16 s, 12 s | 2 min |
+| loop, wall and CPU | 1460 s, 686 s | 1568 s, 788 s | 1554 s, 770 s | 60 min |
+| holdover, wall and CPU | 491 s, 386 s | 478 s, 385 s | 555 s, 461 s | 60 min |
+| offset, ten samples at typical, wall and CPU each | 138 to 459 s, 82 to 129 s | | | 20 min |
+| logic, reset | 18 s, 13 s | | | 15 min, 5 min |
 
-`.ci/run` prints its wall time and its core-minutes of CPU, the user and system time of every
-child process, at its end. CI must stay within 120 core-minutes, so that it ends within 120
-minutes on a machine with two cores, and every bench within half of its limit.
+The planted faults took 100 s. CI must stay within 120 core-minutes, so that it ends within 120
+minutes on a machine with two cores, and every bench within half of its limit. `.ci/run` prints
+its wall time and its core-minutes at its end.
 
 ## Using it
 
