@@ -138,8 +138,8 @@ placed at the trial code's zero-charge delay. Signoff runs it for seeds 1 to 10 
 the ten seeds the error at clk_out after the search is -32.1 to -51.3 ps, and -40.2 ps without
 mismatch, so the row misses in every seed: the ring leaves about -39 ps where the sampler's
 inputs coincide, and its mismatch moves that by -14 to +6 ps, while the sampler's own offset
-stays within 2.4 ps (design note "Static phase error under mismatch on the whole ring"). The ten
-samples took 945 s of ngspice on a busy machine.
+stays within 2.4 ps (design note "Static phase error under mismatch on the whole ring"). The figures
+are from the CI run, and the same seeds gave the same figures run alone through `signoff sim`.
 
 The whole trim search on transistors (`make trim-search`, typical, short trim counts) ran once
 on an earlier, slower ring: the search ended at code 14 at frame 252, and lock came at frame 317
