@@ -192,23 +192,23 @@ switch to vss, and the low_edge bench's band0_low_edge row, band 0 at v_low alon
 ### Run time
 
 Benches share no runs, and each makes only the runs that its own rows need (design note "CI
-over its CPU budget"). The whole of `.ci/run` took 1764 s and 107.5 core-minutes of CPU on a
-clean clone at commit 8eb567d on this 8-core machine, with an empty HOME, and ended SIGNOFF OPEN
-with every failure on the pending list. Other simulations shared the machine through the run, at
-a load of 10 to 15, so the wall times below are longer than on an idle machine and the CPU
-times somewhat higher.
+over its CPU budget"). The whole of `.ci/run` took 1483 s and 108.0 core-minutes of CPU on a
+clean clone at commit 5a021fc on this 8-core machine, with an empty HOME, and ended SIGNOFF OPEN
+with every failure on the pending list. Two other simulations shared the machine through the
+run, at a load of about 10, so the wall times below are somewhat longer than on an idle
+machine. The figures in the tables above are the same in this run as in the run at 8eb567d.
 
 | Bench | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| blocks, wall and CPU | 916 s, 520 s | 690 s, 341 s | 868 s, 428 s | 30 min |
-| gain, wall and CPU | 77 s, 60 s | 93 s, 66 s | 116 s, 75 s | 5 min |
-| low_edge, wall and CPU | 12 s, 9 s | 11 s, 8 s | 16 s, 12 s | 2 min |
-| loop, wall and CPU | 1460 s, 686 s | 1568 s, 788 s | 1554 s, 770 s | 60 min |
-| holdover, wall and CPU | 491 s, 386 s | 478 s, 385 s | 555 s, 461 s | 60 min |
-| offset, ten samples at typical, wall and CPU each | 138 to 459 s, 82 to 129 s | | | 20 min |
-| logic, reset | 18 s, 13 s | | | 15 min, 5 min |
+| blocks, wall and CPU | 422 s, 428 s | 275 s, 267 s | 412 s, 364 s | 30 min |
+| gain, wall and CPU | 84 s, 67 s | 93 s, 70 s | 149 s, 87 s | 10 min |
+| low_edge, wall and CPU | 10 s, 9 s | 19 s, 11 s | 22 s, 12 s | 2 min |
+| loop, wall and CPU | 1130 s, 704 s | 1269 s, 840 s | 1210 s, 792 s | 60 min |
+| holdover, wall and CPU | 651 s, 441 s | 641 s, 448 s | 752 s, 557 s | 60 min |
+| offset, ten samples at typical, wall and CPU each | 123 to 194 s, 81 to 119 s | | | 20 min |
+| logic, reset | 16 s, 13 s | | | 15 min, 5 min |
 
-The planted faults took 100 s. CI must stay within 120 core-minutes, so that it ends within 120
+The planted faults took 122 s. CI must stay within 120 core-minutes, so that it ends within 120
 minutes on a machine with two cores, and every bench within half of its limit. `.ci/run` prints
 its wall time and its core-minutes at its end.
 
