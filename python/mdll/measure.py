@@ -112,7 +112,7 @@ def injected_edges(out_edges, ref_edges, delay_max):
     return index
 
 
-def frame_errors(out_edges, inject_index, start, stop):
+def frame_errors(out_edges, inject_index, start, stop, least=8):
     """Injected period less the mean of the other seven, for each frame inside start and stop."""
     out_edges = _edge_vector(out_edges, "output edges")
     inject_index = np.asarray(inject_index)
@@ -134,8 +134,8 @@ def frame_errors(out_edges, inject_index, start, stop):
         raise MeasurementError(
             f"frame from {out_edges[first[wrong[0]]]:.6e} s holds {last[wrong[0]] - first[wrong[0]]} periods, not 8"
         )
-    if first.size < 8:
-        raise MeasurementError(f"only {first.size} whole frames between {start} and {stop}")
+    if first.size < least:
+        raise MeasurementError(f"only {first.size} whole frames between {start} and {stop}, {least} needed")
 
     # compare injected and other periods
     period = np.diff(out_edges)

@@ -101,15 +101,10 @@ def frame_error(out_edges, ref_before, ref_after, cycle):
     The injected edge is the first clk_out rise from half a ring cycle after the reference
     edge, as in the loop bench.
     """
-    out_edges = np.asarray(out_edges, dtype=float)
     if not ref_after > ref_before:
         raise MeasurementError("the frame's second reference edge does not follow its first")
-    first, last = measure.injected_edges(out_edges, np.array([ref_before, ref_after]) + cycle / 2, cycle)
-    if last - first != TARGET_RATIO:
-        raise MeasurementError(f"the frame ending at {out_edges[last]:.6e} s holds {last - first} periods,"
-                               f" not {TARGET_RATIO}")
-    periods = np.diff(out_edges[first:last + 1])
-    return float(periods[-1] - periods[:-1].mean())
+    injected = measure.injected_edges(out_edges, np.array([ref_before, ref_after]) + cycle / 2, cycle)
+    return float(measure.frame_errors(out_edges, injected, -np.inf, np.inf, least=1)[0])
 
 
 def _column(data, name):
