@@ -10,7 +10,7 @@ T {Every stage node drives one isolation inverter, so no node carries a load tha
 C {iopin.sym} -700 -580 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -700 -550 0 0 {name=p2 lab=vss}
 C {ipin.sym} -700 -500 0 0 {name=p3 lab=vctrl}
-C {ipin.sym} -700 -470 0 0 {name=p4 lab=ibias}
+C {ipin.sym} -700 -470 0 0 {name=p4 lab=v_low}
 C {ipin.sym} -700 -440 0 0 {name=p5 lab=ref_in}
 C {ipin.sym} -700 -410 0 0 {name=p6 lab=count8}
 C {ipin.sym} -700 -380 0 0 {name=p7 lab=inj_en}
@@ -29,7 +29,7 @@ C {opin.sym} -400 -370 0 0 {name=p19 lab=samp}
 C {lab_pin.sym} -700 -580 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -700 -550 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -700 -500 0 1 {name=l3 lab=vctrl}
-C {lab_pin.sym} -700 -470 0 1 {name=l4 lab=ibias}
+C {lab_pin.sym} -700 -470 0 1 {name=l4 lab=v_low}
 C {lab_pin.sym} -700 -440 0 1 {name=l5 lab=ref_in}
 C {lab_pin.sym} -700 -410 0 1 {name=l6 lab=count8}
 C {lab_pin.sym} -700 -380 0 1 {name=l7 lab=inj_en}
@@ -50,7 +50,7 @@ C {ring_vtoi.sym} 200 -480 0 0 {name=xbias}
 C {lab_pin.sym} 120 -510 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 120 -490 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 120 -470 0 0 {name=l21 lab=vctrl}
-C {lab_pin.sym} 120 -450 0 0 {name=l22 lab=ibias}
+C {lab_pin.sym} 120 -450 0 0 {name=l22 lab=v_low}
 C {lab_pin.sym} 280 -510 0 1 {name=l23 lab=vp}
 C {lab_pin.sym} 280 -490 0 1 {name=l24 lab=vn}
 T {ring: stage 1 is the injection mux, fb drives it back} -300 -360 0 0 0.3 0.3 {}

@@ -17,9 +17,9 @@ T {vss} -55 -76 0 0 0.15 0.15 {}
 B 5 -82.5 -52.5 -77.5 -47.5 {name=vctrl dir=in}
 L 4 -80 -50 -60 -50 {}
 T {vctrl} -55 -56 0 0 0.15 0.15 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=ibias dir=in}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=v_low dir=in}
 L 4 -80 -30 -60 -30 {}
-T {ibias} -55 -36 0 0 0.15 0.15 {}
+T {v_low} -55 -36 0 0 0.15 0.15 {}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=ref_in dir=in}
 L 4 -80 -10 -60 -10 {}
 T {ref_in} -55 -16 0 0 0.15 0.15 {}

@@ -17,9 +17,9 @@ T {vss} -55 -16 0 0 0.15 0.15 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=vctrl dir=in}
 L 4 -80 10 -60 10 {}
 T {vctrl} -55 4 0 0 0.15 0.15 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=ibias dir=in}
+B 5 -82.5 27.5 -77.5 32.5 {name=v_low dir=in}
 L 4 -80 30 -60 30 {}
-T {ibias} -55 24 0 0 0.15 0.15 {}
+T {v_low} -55 24 0 0 0.15 0.15 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=vp dir=out}
 L 4 60 -30 80 -30 {}
 T {vp} 55 -36 0 1 0.15 0.15 {}

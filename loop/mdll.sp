@@ -11,7 +11,7 @@
 xbias vdd vss bias_en ibias v_low bias
 
 * ring with its multiplexer, timeout and bands
-xring vdd vss vctrl ibias ref_in count8 inj_en band2 band1 band0 fb ref_g fb_g late
+xring vdd vss vctrl v_low ref_in count8 inj_en band2 band1 band0 fb ref_g fb_g late
 + early late_first inj own samp ring
 
 * select counter and monitor divider

@@ -9,13 +9,13 @@
 .param bit(code, index)={vdd*(floor(code/pwr(2, index)) - 2*floor(code/pwr(2, index + 1)))}
 
 * bias, the ring's control stage and the pump, under the macro's instance names
-.subckt holdover_ring vdd vss vctrl ibias
-xbias vdd vss vctrl ibias vp vn ring_vtoi
+.subckt holdover_ring vdd vss vctrl v_low
+xbias vdd vss vctrl v_low vp vn ring_vtoi
 .ends
 
 .subckt holdover_part vdd vss bias_en band2 band1 band0 trim4 trim3 trim2 trim1 trim0 pump_on clamp vctrl
 xbias vdd vss bias_en ibias v_low bias
-xring vdd vss vctrl ibias holdover_ring
+xring vdd vss vctrl v_low holdover_ring
 xpump vdd vss vss vss pump_on band2 band1 band0 trim4 trim3 trim2 trim1 trim0 ibias clamp v_low vctrl pump
 .ends
 

@@ -18,9 +18,9 @@
 vdda vdda 0 {vdd}
 vddl vddl 0 {vdd}
 
-* bias, the ring's control stage as the load on ibias and vctrl, pump with C_int, detector, sampler
+* bias, the ring's control stage as the load on v_low and vctrl, pump with C_int, detector, sampler
 xbias vdda 0 bias_en ibias v_low bias
-xvtoi vdda 0 vctrl ibias vp vn ring_vtoi
+xvtoi vdda 0 vctrl v_low vp vn ring_vtoi
 xpfd vdda 0 ref_g fb_g 0 pump_on up dn pfd
 xpump vdda 0 up dn pump_on band2 band1 band0 trim4 trim3 trim2 trim1 trim0 ibias clamp v_low vctrl pump
 xbbpd vdda 0 inj own samp bb bbpd

@@ -48,7 +48,7 @@ xpump_on vdd vss vss vdd vdd pump_on sky130_fd_sc_hd__buf_2
 xclamp vss vss vss vdd vdd clamp sky130_fd_sc_hd__buf_2
 
 * ring, select counter and output buffer
-xring vdd vss vring ibias ref_in count8 inj_en band2 band1 band0 fb ref_g fb_g late early late_first inj own samp ring
+xring vdd vss vring v_low ref_in count8 inj_en band2 band1 band0 fb ref_g fb_g late early late_first inj own samp ring
 xseldiv vdd vss fb inj_en count8 div8 seldiv
 xdiv4 vdd vss div8 div32 div4
 xoutbuf vdd vss fb clk_out outbuf

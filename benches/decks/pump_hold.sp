@@ -13,13 +13,10 @@ pump held: C_int and vctrl leakage
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* bias from the bias block with the ring's share of ibias
+* bias from the bias block
 ven_level en_level 0 {vdd}
 xen_buf en_level 0 0 vdd_bench vdd_bench bias_en sky130_fd_sc_hd__buf_2
 xbias vdd 0 bias_en ibias v_low bias
-xring_share ring_share ibias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 mult=1 m=1
-vring_share vdd ring_share 0
 
 * hold: pump_on, up, dn and clamp low through kit buffers, trim and band set
 vlow_level low_level 0 0

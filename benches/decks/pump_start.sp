@@ -17,12 +17,9 @@ xenable enable_level 0 0 vdd_bench vdd_bench bias_en sky130_fd_sc_hd__buf_2
 vhold vc_level 0 {vc}
 von on_level 0 pwl(0 {vdd} {toff} {vdd} {toff + 100p} 0 {ton} 0 {ton + 100p} {vdd})
 
-* one bias cell, its ring load and one pump for each case
+* one bias cell and one pump for each case
 .subckt pump_case vdd vdd_bench on_level bias_en vc_level up_level dn_level t4 t3 t2 t1 t0 b2 b1 b0
 xbias vdd 0 bias_en ibias v_low bias
-xring_share ring_share ibias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 mult=1 m=1
-vring_share vdd ring_share 0
 xup up_level 0 0 vdd_bench vdd_bench up sky130_fd_sc_hd__buf_2
 xdn dn_level 0 0 vdd_bench vdd_bench dn sky130_fd_sc_hd__buf_2
 xon on_level 0 0 vdd_bench vdd_bench pump_on sky130_fd_sc_hd__buf_2

@@ -29,7 +29,7 @@ xbufref vss vss vss vdd vdd ref_in sky130_fd_sc_hd__buf_2
 xbufpump vdd vss vss vdd vdd pump_on sky130_fd_sc_hd__buf_2
 
 * block under test and its next stages
-xring vdd vss vctrl ibias ref_in count8 inj_en band2 band1 band0 fb ref_g fb_g late early late_first inj own samp ring
+xring vdd vss vctrl v_low ref_in count8 inj_en band2 band1 band0 fb ref_g fb_g late early late_first inj own samp ring
 xselect vdd vss fb inj_en count8 div8 seldiv
 xdiv4 vdd vss div8 div32 div4
 xoutbuf vdd vss fb clk_out outbuf
@@ -53,6 +53,7 @@ clatefirst late_first vss 2f
 .ic v(vdd)={vdd} v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(xring.n4)={vdd} v(fb)={vdd}
 .ic v(ibias)={ibias0} v(xbias.pg)={pg0} v(xbias.ng)={ng0} v(xbias.rs)={rs0} v(xbias.st)={st0}
 .ic v(v_low)={vlow0} v(xring.vp)={vp0} v(xring.vn)={vn0} v(xring.xbias.source)={source0}
+.ic v(xring.xbias.copy)={copy0} v(xring.xbias.copy_source)={copysource0}
 .ic v(vctrl)={vctrl} v(bias_en)={vdd}
 
 .csparam tstop={tstop}

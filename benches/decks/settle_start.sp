@@ -25,7 +25,7 @@ vcontrol vctrl 0 {vpre}
 
 * bias, the ring's control stage and the pump, under the settling deck's instance names
 xbias vdda 0 bias_en ibias v_low bias
-xvtoi vdda 0 vctrl ibias vp vn ring_vtoi
+xvtoi vdda 0 vctrl v_low vp vn ring_vtoi
 xpump vdda 0 0 0 pump_on band2 band1 band0 trim4 trim3 trim2 trim1 trim0 ibias clamp v_low vctrl pump
 
 .control

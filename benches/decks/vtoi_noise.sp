@@ -17,7 +17,7 @@ cvlow v_low vss 10f
 
 * control stage at the lock point, loaded by the starve gates of the ring
 vcontrol vctrl 0 dc {vctrl} ac 1
-xcontrol vdd vss vctrl ibias vp vn ring_vtoi
+xcontrol vdd vss vctrl v_low vp vn ring_vtoi
 xload1 vdd vss vp vn vss load1 ring_inv
 xload2 vdd vss vp vn vss load2 ring_inv
 xload3 vdd vss vp vn vss load3 ring_inv

@@ -16,7 +16,7 @@ SEARCH_KEEP = 30 / 32
 LOCK_SPAN = 0.08
 
 # ring speed guesses that size the time step and the plateaus; every run checks them afterwards
-RING_NOMINAL = {"typical": (480e6, 1200e6), "slow": (440e6, 1020e6), "fast": (480e6, 1450e6)}
+RING_NOMINAL = {"typical": (360e6, 1210e6), "slow": (270e6, 950e6), "fast": (515e6, 1600e6)}
 
 # Each plateau is read over its last two windows, and its rate counts only when they agree.
 # Two windows of a settled ring at fast differ by up to 0.07 %, so the share sits above that.
@@ -30,7 +30,7 @@ BAND_CYCLES = 0.5
 SETTLE_STRETCH = 2
 # start of the jitter runs' kicks
 BIAS_SETTLE = 12e-9
-BIAS_NODES = ("ibias0", "pg0", "ng0", "rs0", "st0", "vlow0", "vp0", "vn0", "source0")
+BIAS_NODES = ("ibias0", "pg0", "ng0", "rs0", "st0", "vlow0", "vp0", "vn0", "source0", "copy0", "copysource0")
 RING_INSTANCE = "xring"
 
 
