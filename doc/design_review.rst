@@ -398,13 +398,15 @@ stayed under the window lead.
      - None yet (design note "Output error above the sampler's zero").
      - Loop bench held runs at every corner (bb votes, spe_ps). Pending list.
    * - M-10
-     - At ff, 1.71 V and 125 C the slowest band runs at 791.6 MHz at the bottom of the control
-       window, so the ring cannot reach 600 MHz and no band reaches 8 times a 75 to 95 MHz
-       reference. The V-to-I's current at low vctrl rises as the threshold falls with
-       temperature, and the bands and v_low do not follow it.
+     - With fast transistors and the fast corner's resistors and capacitors, from 25 C up at
+       every supply, the slowest band runs above 600 MHz at the bottom of the control window,
+       and above it even at 0 V (862.2 MHz at 1.89 V, 125 C and 0.5 V). At 1.89 V and 125 C no
+       band comes down to 8 times a 75 to 95 MHz reference. The V-to-I's current at low vctrl
+       rises with temperature, and the bands and v_low do not follow it.
      - serious
      - None yet. The bands or the V-to-I must be re-centred for the hot, fast crossing.
-     - `make crossings` (fast_hot_low), outside CI. Pending list.
+     - `make crossings` (fast_hot_low) and the low_edge bench at ff from 25 C up, outside CI.
+       Pending list.
    * - M-11
      - The whole sequence on transistors takes over 30 minutes a corner (2445 s at typical in
        CI), and the slow and fast runs in CI never reached lock.
@@ -465,7 +467,8 @@ Their rows stay on the pending list.
    * - S-3
      - The V-to-I's floor mirrors two units of the beta multiplier's current, which rises
        about 1.9 times from -40 to 125 C, and v_low tracks neither it nor the lvt device's
-       threshold. At ff, 1.71 V and 125 C band 0 runs at 791.6 MHz at 0.5 V.
+       threshold. With fast transistors and low passives band 0 runs above 600 MHz at 0.5 V
+       from 25 C up at every supply (700.8 MHz at 1.8 V, 25 C, 862.2 MHz at 1.89 V, 125 C).
      - serious
      - A floor that is flat over temperature or a small share of the starve current, and a
        control current set by vctrl less v_low across a kit resistor. Not built yet.

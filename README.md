@@ -41,7 +41,7 @@ under Run time, whose bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/co
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 487.6 | 428.6 | 591.8 | schematic, blocks | met |
+| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 487.6 | 428.6 | 591.8 | schematic, blocks | met at the three corners, failing with fast transistors from 25 C up |
 | band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1191.4 | 967.4 | 1526.2 | schematic, blocks | met |
 | band_overlap | at least 15 % | 46.2 | 24.4 | 67.5 | schematic, blocks | met |
 | loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.93 | 2.57 | 5.02 | model, blocks | met |
@@ -58,13 +58,21 @@ under Run time, whose bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/co
 | holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover | met |
 | static_phase_error_mismatch, 10 seeds | at most 25 ps | 51.29 (seed 9) | | | schematic, offset | pending |
 | kept_band_bandwidth (project row) | at most 7.5 MHz | 4.05 | 2.52 | 3.98 | model from transistor block runs, gain | met |
-| band0_low_edge (project row) | at most 600 MHz | 487.1 | 428.2 | 590.9 | schematic, low_edge | met |
+| band0_low_edge (project row) | at most 600 MHz | 487.1 | 428.2 | 590.9 | schematic, low_edge | met at the three corners, failing with fast transistors from 25 C up |
 | loss_of_reference_flag | at most 4 periods | 3.37 | | | logic bench with the model | met |
 | monitor_detects, 2 % errors missed | 0 | 0 | | | logic bench with the model | met |
 | monitor_quiet, 0.5 % errors flagged | 0 | 0 | | | logic bench with the model | met |
 | logic_bench, failed checks | 0 | 0 | | | logic bench with the model | met |
 | reset_unknowns | 0 | 0 | | | Icarus reset test | met |
 | route_violations, setup_slack, hold_slack | 0, at least 0 | | | | flow not built | pending |
+
+Row 1 of the specification, the tuning range, holds at the three corners but not over the whole
+supply and temperature range. With fast transistors and the fast corner's resistors and
+capacitors, band 0 runs above 600 MHz from 25 C up at every supply, even with the control voltage
+at 0 V, and at 1.89 V and 125 C it runs above 760 MHz, so no reference in 75 to 95 MHz can be
+multiplied there. The low_edge bench, run outside CI at commit 2c45844, gave band 0 at 0.5 V as 700.8 MHz at 1.8 V
+and 25 C and 862.2 MHz at 1.89 V and 125 C (schematic). The V-to-I's floor current, mirrored from
+the beta multiplier, rises with temperature and with low resistors (design review S-3 and M-10).
 
 The loop bench runs the specification's two-run form at every corner (design note "Loop run in
 two parts"). The settling run is in ngspice: the detector, the pump with its trim, the sampler
