@@ -7,7 +7,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 export PYTHONPATH := $(CURDIR)/python
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists sim run test plots phase-noise trim-search crossings offset edges model-case clean
+.PHONY: all netlists sim run test plots phase-noise trim-search crossings range offset edges model-case clean
 
 all: netlists cosim model settle-cosim
 
@@ -76,6 +76,10 @@ offset: netlists
 # against transistors, outside CI
 crossings: netlists cosim rtl-netlist
 	bash scripts/crossings.sh
+
+# ring tuning range at every crossing of supply and temperature at each process corner, outside CI
+range: netlists
+	bash scripts/range.sh
 
 # unit tests, then sign-off of every configuration
 test: netlists cosim rtl-netlist model settle-cosim

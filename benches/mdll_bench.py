@@ -20,8 +20,8 @@ from mdll.gain import kept_band_bandwidth  # noqa: E402
 from mdll.jitter import jitter_budget  # noqa: E402
 from mdll.offset import offset_sample  # noqa: E402
 from mdll.pump import pump_hold, pump_resume, zero_charge_delays  # noqa: E402, F401
-from mdll.ring import (MODEL_LEVELS, VCTRL_LEVELS, lock_point, low_edge, ring_band, ring_bias,  # noqa: E402, F401
-                       ring_table, search_band, tuning_curves)
+from mdll.ring import (MODEL_LEVELS, VCTRL_LEVELS, band_overlaps, lock_point, low_edge, ring_band,  # noqa: E402, F401
+                       ring_bias, ring_table, search_band, tuning_curves)
 from mdll.runs import (DECKS, REFERENCE, TARGET_RATIO, WORKERS, BenchError, cpu_seconds, report_runs,  # noqa: E402, F401
                        run_folder, say)
 from mdll.sampler import sampler_run  # noqa: E402
@@ -38,6 +38,17 @@ def tuning():
     curves = tuning_curves(corner)
     for band, rates in curves.items():
         say(f"ring band {band}: {' '.join(f'{rate / 1e6:7.1f}' for rate in rates)} MHz at vctrl 0.5 to 1.2 V")
+
+
+def tuning_range():
+    """Band ends over the control window and their least overlap at one crossing; not a signoff bench."""
+    corner = spice.corner_from_environment()
+    say(f"tuning range at {corner['process']}, {corner['vdd']} V, {corner['temp']} C")
+    table = ring_table(corner)
+    report_runs()
+    say(f"band_low_mhz = {table[0][0] / 1e6:.2f}")
+    say(f"band_high_mhz = {table[7][-1] / 1e6:.2f}")
+    say(f"band_overlap_pct = {min(band_overlaps(table)):.2f}")
 
 
 def jitter_alone():
@@ -303,13 +314,13 @@ def logic():
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
     parser.add_argument("bench", choices=["blocks", "loop", "sequence", "logic", "offset", "sampler", "trim_search", "tuning",
-                                          "jitter", "pump_resume", "edges", "gain", "low_edge"])
+                                          "jitter", "pump_resume", "edges", "gain", "low_edge", "range"])
     args = parser.parse_args()
     started = time.time()
     benches = {"blocks": blocks, "loop": loop, "sequence": sequence, "logic": logic, "offset": offset, "trim_search": trim_search,
                "tuning": tuning, "sampler": lambda: sampler_run(spice.corner_from_environment()), "jitter": jitter_alone,
                "pump_resume": lambda: pump_resume(spice.corner_from_environment()), "edges": edge_figures,
-               "gain": gain_bench, "low_edge": low_edge_bench}
+               "gain": gain_bench, "low_edge": low_edge_bench, "range": tuning_range}
     try:
         benches[args.bench]()
     except (spice.SimulationError, measure.MeasurementError, loop_model.ModelError, BenchError,

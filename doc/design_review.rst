@@ -404,9 +404,8 @@ stayed under the window lead.
        band comes down to 8 times a 75 to 95 MHz reference. The V-to-I's current at low vctrl
        rises with temperature, and the bands and v_low do not follow it.
      - serious
-     - None yet. The bands or the V-to-I must be re-centred for the hot, fast crossing.
-     - `make crossings` (fast_hot_low) and the low_edge bench at ff from 25 C up, outside CI.
-       Pending list.
+     - Fixed by S-3.
+     - The band0_low_edge_fast_warm row, and `make range` outside CI.
    * - M-11
      - The whole sequence on transistors takes over 30 minutes a corner (2445 s at typical in
        CI), and the slow and fast runs in CI never reached lock.
@@ -427,9 +426,9 @@ and reference losses that had not been run were tried on the model at every corn
 reviewer, given only the specification, the plan and the repairs, then tried to break the
 repairs by working cases by hand; its faults are S-11 to S-15.
 
-S-1 to S-5 and S-14 change the ring's circuit and the injection rule after lock. They are not
-built yet: the ring is changed next, and the loop and holdover benches below will measure it.
-Their rows stay on the pending list.
+S-1 to S-5 and S-14 change the ring's circuit and the injection rule after lock. S-3 is built.
+The others are not built yet: the loop and holdover benches below will measure them, and their
+rows stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -470,10 +469,10 @@ Their rows stay on the pending list.
        threshold. With fast transistors and low passives band 0 runs above 600 MHz at 0.5 V
        from 25 C up at every supply (700.8 MHz at 1.8 V, 25 C, 862.2 MHz at 1.89 V, 125 C).
      - serious
-     - A floor that is flat over temperature or a small share of the starve current, and a
-       control current set by vctrl less v_low across a kit resistor. Not built yet.
-     - The drawn ring's configuration judges fast_hot and slow_cold. Pending list
-       (crossing_fast_hot_low, temperature_drift).
+     - A res_high_po floor on vp and the control current less its copy at v_low, with a
+       1.7 um band unit. Band 0 at 0.5 V now stays at or under 561 MHz at every crossing.
+     - The band0_low_edge_fast_warm row at fast from 25 C up, and `make range` at 27
+       crossings outside CI. The drawn ring's configuration judges fast_hot and slow_cold.
    * - S-4
      - After lock a reference that rises between windows and stays high is armed and
        injects at the next opening, a period short by the lead: 12.52% at fast.

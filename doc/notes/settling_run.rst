@@ -3,7 +3,7 @@ Settling run with a behavioural ring
 
 The loop bench's first run, the settling run, brings the loop from its preset to lock in ngspice
 with the detector (pfd), the pump with its trim and C_int, the sampler (bbpd) and the bias on
-transistors, and the ring's V-to-I stage as the load that the real ring puts on vctrl and ibias.
+transistors, and the ring's V-to-I stage as the load that the real ring puts on vctrl and v_low.
 The ring, its multiplexer, the select counter and div4 are the real-number model's, fitted in
 the same bench run at that corner, and the logic is the RTL of rtl/. The model and the logic run
 as one Verilator library through d_cosim (``make settle-cosim``), and the logic's outputs drive

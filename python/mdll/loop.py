@@ -14,8 +14,8 @@ from mdll.runs import DECKS, TARGET_RATIO, BenchError, cpu_seconds, run_folder, 
 START_ERROR = 12e-12
 # The settled frames start once an error of SETTLE_ERROR would have decayed under
 # SETTLE_TOLERANCE at the model's loop gain. It covers the start's own error and a settled
-# vctrl about 15 ps a frame off the transistor loop's.
-SETTLE_ERROR = 16e-12
+# vctrl about 25 ps a frame off the transistor loop's (2.4 mV at 10.4 ns/V at typical).
+SETTLE_ERROR = 30e-12
 SETTLE_TOLERANCE = 3e-12
 SETTLED_FRAMES = 16
 UNTRIMMED_FRAMES = 9

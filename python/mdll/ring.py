@@ -16,7 +16,8 @@ SEARCH_KEEP = 30 / 32
 LOCK_SPAN = 0.08
 
 # ring speed guesses that size the time step and the plateaus; every run checks them afterwards
-RING_NOMINAL = {"typical": (360e6, 1210e6), "slow": (270e6, 950e6), "fast": (515e6, 1600e6)}
+# Each corner gives band 0 at 0.5 V, band 7 at 1.2 V and the bands' share of that span in log.
+RING_NOMINAL = {"typical": (360e6, 1210e6, 0.64), "slow": (270e6, 950e6, 0.70), "fast": (515e6, 1600e6, 0.58)}
 
 # Each plateau is read over its last two windows, and its rate counts only when they agree.
 # Two windows of a settled ring at fast differ by up to 0.07 %, so the share sits above that.
@@ -44,8 +45,8 @@ class Unsettled(BenchError):
 
 def nominal_rate(corner, band, vctrl):
     """Rough ring rate from the nominal corner figures, log-linear in band and control voltage."""
-    low, high = RING_NOMINAL[corner["name"]]
-    share = (band / 7 + (vctrl - 0.5) / 0.7) / 2
+    low, high, band_share = RING_NOMINAL[corner["name"]]
+    share = band_share * band / 7 + (1 - band_share) * (vctrl - 0.5) / 0.7
     return low * (high / low) ** share
 
 
