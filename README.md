@@ -14,6 +14,7 @@ chip's tester through a small register port.
 
 ```
  ref_in --> ring: refbuf, arm latch, mirrored NAND multiplexer (n1), four starved inverters (n2..n5 = fb)
+              |  V-to-I: resistor floor on vp, vctrl current less its copy at v_low
               |  stage-1 replica (own), window = count8 AND n2/n1 terms, timeout from fbd, a slower
               |  starved copy of fb, through a third multiplexer branch (late)
               |  3-bit MIM bands on every node; outputs fb, ref_g, fb_g, late, early, late_first,
@@ -22,7 +23,7 @@ chip's tester through a small register port.
    fb ------> outbuf --> clk_out (200 fF)
  ref_g, fb_g --> pfd --> up, dn --> pump (Icp by band, 5-bit steered trim, hold, clamp) --> vctrl on 2 pF
  inj, own, samp --> bbpd: arbiter enabled in the window cycle, decision held --> bb
- bias (beta multiplier on res_high_po, 40 uA core, start-up) --> ibias, v_low
+ bias (beta multiplier on res_high_po, 40 uA core, start-up) --> ibias (pump), v_low (pump, ring)
  logic (ref, div8, div32 and reg_clk domains): sequencer with band search, acquisition hold,
         trim search and tracker, lock, frequency counter and rate monitor, loss-of-reference
         detector, registers --> band, trim, inj_en, pump_on, clamp, bias_en through sky130_fd_sc_hd__buf_2
@@ -66,13 +67,16 @@ under Run time, whose bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/co
 | reset_unknowns | 0 | 0 | | | Icarus reset test | met |
 | route_violations, setup_slack, hold_slack | 0, at least 0 | | | | flow not built | pending |
 
-Row 1 of the specification, the tuning range, holds at the three corners but not over the whole
-supply and temperature range. With fast transistors and the fast corner's resistors and
-capacitors, band 0 runs above 600 MHz from 25 C up at every supply, even with the control voltage
-at 0 V, and at 1.89 V and 125 C it runs above 760 MHz, so no reference in 75 to 95 MHz can be
-multiplied there. The low_edge bench, run outside CI at commit 2c45844, gave band 0 at 0.5 V as 700.8 MHz at 1.8 V
-and 25 C and 862.2 MHz at 1.89 V and 125 C (schematic). The V-to-I's floor current, mirrored from
-the beta multiplier, rises with temperature and with low resistors (design review S-3 and M-10).
+Row 1 of the specification, the tuning range, holds at every crossing of 1.71, 1.8 and 1.89 V
+with -40, 25 and 125 C at each process corner with its resistors and capacitors. `make range`
+gave band 0 at 0.5 V at most 560.95 MHz (fast, 1.89 V, 125 C), band 7 at 1.2 V at least
+898.54 MHz (slow, 1.71 V, -40 C) and adjacent bands overlapping by at least 19.81 % (fast,
+1.71 V, 125 C), from ring tuning runs of the schematic outside CI. The ring's V-to-I draws its
+floor from a resistor on vp rather than from the beta multiplier, whose current rises with
+temperature and with low resistors, and its control current starts from zero at v_low at every
+corner (design note "Band 0 above 600 MHz with fast transistors when warm"). The CI row
+band0_low_edge_fast_warm holds band 0 at 0.5 V to 600 MHz with fast transistors and low
+passives at 25 and 125 C and every supply.
 
 The loop bench runs the specification's two-run form at every corner (design note "Loop run in
 two parts"). The settling run is in ngspice: the detector, the pump with its trim, the sampler
@@ -105,11 +109,11 @@ four late frames in a row, and after a holdover waits with the pump held until t
 row with neither flag (design notes "Periods out of bounds around a lost and returning reference"
 and "Capture after a holdover ended half a period away").
 
-![Ring tuning over bands and corners](doc/figures/tuning_curves.png)
+![Ring tuning over bands and corners, make plots, schematic, outside CI](doc/figures/tuning_curves.png)
 
-![Whole sequence on transistors at typical, make run, outside CI](doc/figures/lock_transient.png)
+![Whole sequence on transistors at typical, make run, outside CI, on an earlier ring](doc/figures/lock_transient.png)
 
-![Phase noise by source at typical, an estimate](doc/figures/phase_noise.png)
+![Phase noise by source at typical, an estimate, make phase-noise](doc/figures/phase_noise.png)
 
 Random jitter is an estimate from kit device noise (.noise at the ring's bias points over one
 cycle), the ring's impulse sensitivity from 24 charge kicks in one transient, and the loop's
@@ -194,8 +198,8 @@ kept band from C_int, Icp and the ring's gain, catches it (12.68 MHz at typical 
 patched copy outside signoff, 5.01 MHz clean, before the tuning plateaus settled; 4.05 MHz clean
 in the CI run). `band_switch_off` wires the gate of band bit 2's
 switch to vss, and the low_edge bench's band0_low_edge row, band 0 at v_low alone, catches it
-(712.05 MHz at fast and 602.35 MHz at typical in runs of the patched copy outside signoff,
-582.99 MHz clean at fast).
+at fast (727.15 MHz at fast, 527.92 MHz at typical and 414.86 MHz at slow in runs of the
+patched copy outside signoff, against 522.56, 364.95 and 276.14 MHz clean).
 
 ### Run time
 
@@ -240,6 +244,7 @@ pending list, `signoff/pending`, which `make test` prints after every run.
 | `make edges` | Runs the ring edge runs at bands 0 and 7 with the early flag's set-up, which give the window lead's floor, at every corner, outside CI. |
 | `make model-case` | Runs the blocks fit at typical and writes the logic bench's parameter file, `tests/cases/model_typical.txt`. |
 | `make crossings` | Runs the blocks bench and the divider, buffer and bias decks at the crossings of the specification's ranges, outside CI. |
+| `make range` | Runs the ring's bands at both ends of the control window at every crossing of 1.71, 1.8 and 1.89 V with -40, 25 and 125 C at each process corner, outside CI. |
 | `make sim DECK=benches/decks/NAME.sp CORNER=slow` | Runs one bench deck at one corner while you design. |
 | `signoff sim signoff/mdll.toml loop --corner typical` | Runs one sign-off bench at one corner and prints all that it prints. |
 
