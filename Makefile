@@ -81,14 +81,18 @@ crossings: netlists cosim rtl-netlist
 range: netlists
 	bash scripts/range.sh
 
+# Sign-off runs its benches on half of the machine's cores, two at least, because an ngspice run
+# took up to 1.6 times the CPU a Newton iteration with all eight cores of this machine busy.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores / 2 > 2 ? cores / 2 : 2 )))
+
 # unit tests, then sign-off of every configuration
 test: netlists cosim rtl-netlist model settle-cosim
 	$(PYTHON) -m unittest discover -s tests -v
 	$(MAKE) rtl-test
 	status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
+		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -310,8 +310,9 @@ def ring_band(corner, band, levels=VCTRL_LEVELS, bias=None):
 def low_edge(corner, bias=None):
     """Rate of band 0 at the bottom of the control window, alone in one run."""
     bias = bias or ring_bias(corner)
-    # Size the step for a quarter over the guess, because band 0 at fast runs about a fifth over
-    # it and a second run would cost more than the finer step.
+    # Size the step for a quarter over the guess, because band 0 with fast transistors runs up to
+    # a tenth over the fast corner's guess when warm and a second run would cost more than the
+    # finer step.
     return float(ring_plateaus(corner, "ring_tune_low", [(0, WINDOW_LEVELS[0])], bias, spread=(0.85, 1.25))[0])
 
 
