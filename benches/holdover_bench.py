@@ -53,7 +53,6 @@ RETURN_FRAMES = {"far": 5, "near": 8}
 
 # logic and state
 STEP_BITS = ["step2_d", "step1_d", "step0_d"]
-EXCLUDED = ("vdda", "vddl", "ref_source", "ref_in", "*_a")
 
 
 def start_codes(corner, fref):
@@ -186,7 +185,7 @@ def run_deck(start, name, reference, first, stop, logic_from=None):
     # The first run of a start finds the operating point through gmin steps, 20 to 55 s of CPU;
     # later runs take its solution as a guess and find the same point in about a second.
     if not start.guess:
-        start.guess = holdover.initial_solution(text, EXCLUDED)
+        start.guess = holdover.initial_solution(text, prelude.SOURCE_NODES)
     if not start.nodes:
         start.nodes = sorted(start.guess)
     state = holdover.read_state(folder / "holdover_state.txt", nodes, stop) if nodes else {}

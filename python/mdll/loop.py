@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from mdll import measure, prelude, registers, spice
+from mdll import holdover, measure, prelude, registers, spice
 from mdll import model as loop_model
 from mdll.runs import DECKS, TARGET_RATIO, BenchError, cpu_seconds, run_folder, say
 
@@ -279,6 +279,12 @@ def transistor_start(corner, fref, band, vstart, window, target):
     stop = float(enable[0]) + FREE_FRAMES * period
     free, cost = held_deck(corner, fref, "loop_free", band, 16, vstart, start, (REFERENCE_DELAY, "vref ref_source 0 0\n"),
                            prelude.PRELUDE_CYCLES, stop)
+
+    # Give the held runs this run's operating point as a guess. They start from the same initial
+    # conditions, and the gmin steps that found it took 45 to 50 s of CPU a run.
+    guess = holdover.initial_solution((free / "loop_held.log").read_text(errors="replace"), prelude.SOURCE_NODES)
+    fixed = set(values) | {"xdut.vctrl"}
+    start += "".join(f".nodeset v({node})={value:.6g}\n" for node, value in guess.items() if node not in fixed)
     data = measure.read_wrdata(free / "loop.data")
     on, opening, own = prelude.first_own_edge(data, vdd)
     kick = np.interp([on - 1e-9, opening], data["time"], data["v(xdut.vctrl)"])

@@ -283,6 +283,9 @@ def first_own_edge(data, vdd):
 
 # ring nodes held off balance while ngspice finds the whole circuit's operating point
 RING_START = {"xdut.xring.n1": 0, "xdut.xring.n2": 1, "xdut.xring.n3": 0, "xdut.xring.n4": 1, "xdut.fb": 1}
+# nodes of the transistor decks that sources drive, and the bridges' digital sides, which an
+# operating point guess leaves out
+SOURCE_NODES = ("vdda", "vddl", "ref_source", "ref_in", "*_a")
 OPERATING_NODES = ("xdut.ibias", "xdut.v_low", "xdut.xring.vp", "xdut.xring.vn")
 
 
