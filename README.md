@@ -37,29 +37,30 @@ register map (doc/register_map.rst), and the real-number model in doc/model.rst.
 Every figure below names its source. Schematic figures come from the netlists built from
 `cells/` with estimated wire loads, model figures from the real-number model fitted to the block
 runs at the same corner, and the random jitter is an estimate. Nothing is from an extracted
-layout yet. The figures are from the clean-clone run of `.ci/run` at commit 8eb567d described
+layout yet. The figures are from the clean-clone run of `.ci/run` at commit 821f8ac described
 under Run time, whose bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/command.log`.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 487.6 | 428.6 | 591.8 | schematic, blocks | met at the three corners, failing with fast transistors from 25 C up |
-| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1191.4 | 967.4 | 1526.2 | schematic, blocks | met |
-| band_overlap | at least 15 % | 46.2 | 24.4 | 67.5 | schematic, blocks | met |
-| loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.93 | 2.57 | 5.02 | model, blocks | met |
-| cold_start, slowest of 240 starts | at most 20 us | 16.32 | 16.18 | 16.92 | model, blocks | met |
-| random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 4.00 | | | estimate, blocks | met |
+| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 364.9 | 276.1 | 522.5 | schematic, blocks | met |
+| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1209.8 | 952.1 | 1607.0 | schematic, blocks | met |
+| band_overlap | at least 15 % | 34.0 | 24.7 | 39.5 | schematic, blocks | met |
+| loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.77 | 3.44 | 3.74 | model, blocks | met |
+| cold_start, slowest of 240 starts | at most 20 us | 16.55 | 16.09 | 15.64 | model, blocks | met |
+| random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 2.18 | | | estimate, blocks | met |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | settling run and schematic loop_held, loop | met |
-| static_phase_error, at the settled code | at most 25 ps | 42.10 (code 17) | 35.30 (code 19) | 26.08 (code 13) | schematic loop_held, loop | pending |
-| static_phase_error_untrimmed, code 16 | reported | 37.34 | 22.39 | 46.12 | schematic loop_held_16, loop | reported |
-| reference_spur | at most -30 dBc | -30.68 | -31.53 | -36.11 | schematic loop_held, loop | met |
+| static_phase_error, at the settled code | at most 25 ps | 43.58 (code 18) | 32.56 (code 17) | 17.97 (code 13) | schematic loop_held, loop | pending |
+| static_phase_error_untrimmed, code 16 | reported | 35.40 | 27.64 | 36.68 | schematic loop_held_16, loop | reported |
+| reference_spur, at the settled code | at most -30 dBc | -30.45 | -32.37 | -39.05 | schematic loop_held, loop | met at the settled code; failing at slow at the two codes where the transistor sampler's majority turns, above the settled code |
 | transistor_count, div32 edges in the settled frames | at most 1 count off | 0 | 0 | 0 | schematic loop_held, loop | met |
-| power | at most 10 mW | 4.33 | 4.23 | 4.41 | schematic loop_held, logic core from OpenSTA | met |
-| model_agreement, reference phase step both ways | at most 20 % | 7.85 | 6.07 | 19.45 | model against schematic loop_held and loop_held_16 | met |
-| holdover_period | at most 10 % | 9.36 | 6.17 | 13.84 | schematic, holdover | pending |
+| power | at most 10 mW | 4.45 | 4.15 | 4.78 | schematic loop_held, logic core from OpenSTA | met |
+| model_agreement, reference phase step both ways | at most 20 % | 12.20 | 5.92 | 10.69 | model against schematic loop_held and loop_held_16 | met |
+| holdover_period | at most 10 % | 8.89 | 6.78 | 10.19 | schematic, holdover | pending |
 | holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover | met |
-| static_phase_error_mismatch, 10 seeds | at most 25 ps | 51.29 (seed 9) | | | schematic, offset | pending |
-| kept_band_bandwidth (project row) | at most 7.5 MHz | 4.05 | 2.52 | 3.98 | model from transistor block runs, gain | met |
-| band0_low_edge (project row) | at most 600 MHz | 487.1 | 428.2 | 590.9 | schematic, low_edge | met at the three corners, failing with fast transistors from 25 C up |
+| static_phase_error_mismatch, 10 seeds | at most 25 ps | 39.97 (seed 6), seed 9 stopped | | | schematic, offset | pending |
+| kept_band_bandwidth (project row) | at most 7.5 MHz | 3.91 | 3.62 | 3.68 | model from transistor block runs, gain | met |
+| band0_low_edge (project row) | at most 600 MHz | 364.2 | 275.7 | 521.8 | schematic, low_edge | met |
+| band0_low_edge_fast_warm (project row), 25 and 125 C at 1.71, 1.8 and 1.89 V | at most 600 MHz | | | 494.8 to 559.9 (1.89 V, 125 C) | schematic, low_edge | met |
 | loss_of_reference_flag | at most 4 periods | 3.37 | | | logic bench with the model | met |
 | monitor_detects, 2 % errors missed | 0 | 0 | | | logic bench with the model | met |
 | monitor_quiet, 0.5 % errors flagged | 0 | 0 | | | logic bench with the model | met |
@@ -91,23 +92,23 @@ code and then steps the reference later, and loop_held_16 runs at code 16 and st
 The step is half the timeout, inside the window's capture (design note "Phase step inside the
 window's capture"). Nothing ideal is connected to the loop after the start.
 
-The static phase error at clk_out is over the row at every corner. It lies about 35 ps from the
-sampler's zero, from charge that the multiplexer's reference branch leaves for the first n1 rise
-after each injection, and the sampler compares its edges through unequal buffers (design note
-"Output error above the sampler's zero", design review S-1 and S-2). At fast, a reference that
-rises halfway through a frame and stays high, and a returning reference that rises before an
-opening, inject at the opening and give periods 12.2% and 13.8% short (design note "Returning
-reference short by the lead at fast", design review S-4). The ring's next cut carries both
-fixes. The pending list, `signoff/pending`, gives each open row with its best figure and the run
-that made it.
+The static phase error at clk_out is over the row at typical and slow and under it at fast. It
+lies 20 to 45 ps from the sampler's zero, from charge that the multiplexer's reference branch
+leaves for the first n1 rise after each injection, and the sampler compares its edges through
+unequal buffers (design note "Output error above the sampler's zero", design review S-1 and
+S-2). At fast, a returning reference that rises before an opening, and a reference that rises
+halfway through a frame and stays high, inject at the opening and give periods 10.2% and 9.7%
+short (design note "Returning reference short by the lead at fast", design review S-4). The
+ring's next cut carries both fixes. The pending list, `signoff/pending`, gives each open row
+with its best figure and the run that made it.
 
 The blocks bench's cold_start runs model cold starts from 48 starting phases at each of five
-references over 75 to 95 MHz, band search included, at every corner, and every one of the 240
-starts a corner locks (design note "Acquisition sign from the reference's place in the frame").
-The logic arms the loss-of-reference detector from the trim step on, holds the pump on the first
-four late frames in a row, and after a holdover waits with the pump held until two frames in a
-row with neither flag (design notes "Periods out of bounds around a lost and returning reference"
-and "Capture after a holdover ended half a period away").
+references over 75 to 95 MHz, band search included, at every corner, and every one of the 240 starts
+a corner locks, from 4.3 to 20.0% slow (design note "Acquisition sign from the reference's place in
+the frame"). The logic arms the loss-of-reference detector from the trim step on, holds the pump on
+the first four late frames in a row, and after a holdover waits with the pump held until two frames
+in a row with neither flag (design notes "Periods out of bounds around a lost and returning
+reference" and "Capture after a holdover ended half a period away").
 
 ![Ring tuning over bands and corners, make plots, schematic, outside CI](doc/figures/tuning_curves.png)
 
@@ -117,12 +118,10 @@ and "Capture after a holdover ended half a period away").
 
 Random jitter is an estimate from kit device noise (.noise at the ring's bias points over one
 cycle), the ring's impulse sensitivity from 24 charge kicks in one transient, and the loop's
-noise transfer with injection every eighth cycle. At typical it is 4.00 ps rms from 10 kHz to
-37.5 MHz in the blocks bench of the CI run, and it was 4.39 ps in `make
-phase-noise` before the tuning plateaus settled, which found the lock point from the ring's
-two-level table (the plot comes from that run). Of the latter, 4.31 ps is the bias core's noise
-reaching the starve current through the V-to-I (design note "Bias core noise through the ring's
-starve current").
+noise transfer with injection every eighth cycle. At typical it is 2.18 ps rms from 10 kHz to
+37.5 MHz in the blocks bench of the CI run, and 2.02 ps in `make phase-noise` at commit 4352785,
+which the plot comes from. Of the latter, 1.92 ps comes from the bias cell and the V-to-I. The
+beta multiplier no longer reaches the starve current, whose floor is a resistor.
 
 The ring edge runs of the blocks bench print, at bands 0 and 7, the window, fb, reference,
 late, ref_g and fb_g edges and the early, late_first and bb flags of every window, with and
@@ -132,26 +131,27 @@ below are from the blocks bench of the same CI run.
 
 | Ring figure, bands 0 and 7 | Typical | Slow | Fast | Plan |
 |---|---|---|---|---|
-| path term (ps) | +5.7, +16.8 | +16.1, +12.6 | +15.5, +16.3 | a few ps |
-| window lead (stage delays) | 0.30, 0.44 | 0.28, 0.19 | 0.79, 0.69 | floor to 0.9 |
-| timeout (stage delays) | 0.47, 0.52 | 0.41, 0.50 | 0.58, 0.62 | 40 ps to 0.7 |
+| path term (ps) | +11.1, +14.0 | +17.8, +14.9 | +8.4, +10.7 | a few ps |
+| window lead (stage delays) | 0.30, 0.37 | 0.38, 0.17 | 0.62, 0.44 | floor to 0.9 |
+| timeout (stage delays) | 0.44, 0.51 | 0.44, 0.49 | 0.52, 0.54 | 40 ps to 0.7 |
 
 | Pump and trim figure | Typical | Slow | Fast |
 |---|---|---|---|
-| pump current settled after bias_en (ns) | 61.1 | 66.5 | 54.4 |
-| trim settled after bias_en (ns) | 88.9 | 110.4 | 89.5 |
-| trim LSB, mean (ps) | 5.52 | 5.45 | 5.48 |
+| pump current settled after bias_en (ns) | 60.8 | 66.2 | 54.1 |
+| trim settled after bias_en (ns) | 89.5 | 109.5 | 88.6 |
+| trim LSB, mean (ps) | 5.60 | 5.43 | 5.48 |
 | trim reach each side (ps) | 54.9 | 53.9 | 55.5 |
 
-The offset bench runs the trim search of one mismatch sample in one ngspice run, on the whole
-ring with the select counter, detector, pump, sampler and output buffer from their own netlists.
-The ring's control input is held apart from the pump, so that each frame's reference can be
-placed at the trial code's zero-charge delay. Signoff runs it for seeds 1 to 10 at typical. Over
-the ten seeds the error at clk_out after the search is -32.1 to -51.3 ps, and -40.2 ps without
-mismatch, so the row misses in every seed: the ring leaves about -39 ps where the sampler's
-inputs coincide, and its mismatch moves that by -14 to +6 ps, while the sampler's own offset
-stays within 2.4 ps (design note "Static phase error under mismatch on the whole ring"). The figures
-are from the CI run, and the same seeds gave the same figures run alone through `signoff sim`.
+The offset bench runs the trim search of one mismatch sample in one ngspice run, on the whole ring
+with the select counter, detector, pump, sampler and output buffer from their own netlists. The
+ring's control input is held apart from the pump, so that each frame's reference can be placed at
+the trial code's zero-charge delay. Signoff runs it for seeds 1 to 10 at typical. In the CI run the
+error at clk_out after the search is -25.0 to -40.0 ps over nine seeds, so the row misses in every
+one: where the sampler's inputs coincide, the ring leaves -21.4 to -43.8 ps at clk_out, which the
+trim, aimed at the sampler's zero, does not see (design note "Static phase error under mismatch on
+the whole ring"). Seed 9 stops before its figure, because the sampler voted lower at +1.80 ps and
+stayed at +1.70 ps, which the bench refuses as votes out of order. Seeds 1 and 2 gave the same
+figures run alone through `signoff sim`.
 
 The whole trim search on transistors (`make trim-search`, typical, short trim counts) ran once
 on an earlier, slower ring: the search ended at code 14 at frame 252, and lock came at frame 317
@@ -183,44 +183,44 @@ model only (logic bench, return_phases). period_error_pct is the worst output pe
 against the last locked one over every run from the last locked frame on, and runts counts the
 pulses at clk_out that cross 20% but not 80% of the swing. The output buffer and the sampler stay
 in the bench: clk_out is where the row takes its periods, the sampler feeds the tracker in lock,
-and together they are 30 of about 700 transistors. In the CI run the bench took 386, 385 and
-461 s of CPU at typical, slow and fast.
+and together they are 30 of about 700 transistors. In the CI run the bench took 547, 618 and
+597 s of CPU at typical, slow and fast.
 
 ### Planted faults
 
-`signoff run` plants each `[[fault]]` of `signoff/mdll.toml` in a copy of the project and
-expects a row to fail. `read_data_reset` leaves the register read data out of reset, and the
-Icarus reset test catches it. `monitor_one_sided` makes the monitor check only its high limit,
-and the logic bench's 2% cases catch it. The two circuit faults are aimed at short benches of
-their own, because a fault reruns its row at every corner. `cint_half` draws C_int with two MIM
-units instead of four, and the gain bench's kept_band_bandwidth row, the loop bandwidth at the
-kept band from C_int, Icp and the ring's gain, catches it (12.68 MHz at typical in a run of the
-patched copy outside signoff, 5.01 MHz clean, before the tuning plateaus settled; 4.05 MHz clean
-in the CI run). `band_switch_off` wires the gate of band bit 2's
-switch to vss, and the low_edge bench's band0_low_edge row, band 0 at v_low alone, catches it
-at fast (727.15 MHz at fast, 527.92 MHz at typical and 414.86 MHz at slow in runs of the
+`signoff run` plants each `[[fault]]` of `signoff/mdll.toml` in a copy of the project and expects a
+row to fail. `read_data_reset` leaves the register read data out of reset, and the Icarus reset test
+catches it. `monitor_one_sided` makes the monitor check only its high limit, and the logic bench's
+2% cases catch it. The two circuit faults are aimed at short benches of their own, because a fault
+reruns its row at every corner. `cint_half` draws C_int with two MIM units instead of four, and the
+gain bench's kept_band_bandwidth row, the loop bandwidth at the kept band from C_int, Icp and the
+ring's gain, catches it (9.19 MHz at typical in a run of the patched copy through `signoff sim`
+outside CI at commit 821f8ac, 3.91 MHz clean in the CI run). `band_switch_off` wires the gate of
+band bit 2's switch to vss, and the low_edge bench's band0_low_edge row, band 0 at v_low alone,
+catches it at fast (727.15 MHz at fast, 527.92 MHz at typical and 414.86 MHz at slow in runs of the
 patched copy outside signoff, against 522.56, 364.95 and 276.14 MHz clean).
 
 ### Run time
 
 Benches share no runs, and each makes only the runs that its own rows need (design note "CI
-over its CPU budget"). The whole of `.ci/run` took 1483 s and 108.0 core-minutes of CPU on a
-clean clone at commit 5a021fc on this 8-core machine, with an empty HOME, and ended SIGNOFF OPEN
-with every failure on the pending list. Two other simulations shared the machine through the
-run, at a load of about 10, so the wall times below are somewhat longer than on an idle
-machine. The figures in the tables above are the same in this run as in the run at 8eb567d.
+over its CPU budget"). The whole of `.ci/run` took 2148 s and 134.8 core-minutes of CPU on a
+clean clone at commit 821f8ac on this 8-core machine, with an empty HOME and nothing else
+running, and ended SIGNOFF OPEN with every failure on the pending list. That is over the
+120 core-minutes that CI must fit (pending list, ci_cpu_budget). Sign-off runs on half of the
+machine's cores, two at least, because with all eight busy an ngspice run took up to 1.6 times
+the CPU a Newton iteration.
 
 | Bench | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| blocks, wall and CPU | 422 s, 428 s | 275 s, 267 s | 412 s, 364 s | 30 min |
-| gain, wall and CPU | 84 s, 67 s | 93 s, 70 s | 149 s, 87 s | 10 min |
-| low_edge, wall and CPU | 10 s, 9 s | 19 s, 11 s | 22 s, 12 s | 2 min |
-| loop, wall and CPU | 1130 s, 704 s | 1269 s, 840 s | 1210 s, 792 s | 60 min |
-| holdover, wall and CPU | 651 s, 441 s | 641 s, 448 s | 752 s, 557 s | 60 min |
-| offset, ten samples at typical, wall and CPU each | 123 to 194 s, 81 to 119 s | | | 20 min |
-| logic, reset | 16 s, 13 s | | | 15 min, 5 min |
+| blocks, wall and CPU | 331 s, 605 s | 230 s, 416 s | 235 s, 427 s | 30 min |
+| gain, wall and CPU | 105 s, 105 s | 156 s, 156 s | 81 s, 81 s | 10 min |
+| low_edge, wall and CPU | 14 s, 15 s | 12 s, 13 s | 13 s, 13 s, and 11 to 14 s at each of the six crossings | 4 min |
+| loop, wall and CPU | 843 s, 843 s | 917 s, 917 s | 893 s, 893 s | 60 min |
+| holdover, wall and CPU | 546 s, 547 s | 618 s, 618 s | 596 s, 597 s | 60 min |
+| offset, ten samples at typical, wall and CPU each | 83 to 151 s, 83 to 151 s | | | 20 min |
+| logic, wall and CPU; reset | 20 s, 20 s; not timed by its bench | | | 15 min, 5 min |
 
-The planted faults took 122 s. CI must stay within 120 core-minutes, so that it ends within 120
+The planted faults took 293 s. CI must stay within 120 core-minutes, so that it ends within 120
 minutes on a machine with two cores, and every bench within half of its limit. `.ci/run` prints
 its wall time and its core-minutes at its end.
 
