@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 from mdll import logic_power, measure, prelude, settle, spice  # noqa: E402
 from mdll import loop as two_runs  # noqa: E402
 from mdll import sequence as whole  # noqa: E402
+from mdll import spur_pair as pair  # noqa: E402
 from mdll import model as loop_model  # noqa: E402
 from mdll.fit import block_fit, model_figures  # noqa: E402
 from mdll.gain import kept_band_bandwidth  # noqa: E402
@@ -231,6 +232,10 @@ def loop():
         say(f"{name} = {value}")
 
 
+def spur_pair():
+    pair.bench(spice.corner_from_environment())
+
+
 def sequence():
     whole.sequence()
 
@@ -313,12 +318,14 @@ def logic():
 
 def main():
     parser = argparse.ArgumentParser(description="bromdll benches")
-    parser.add_argument("bench", choices=["blocks", "loop", "sequence", "logic", "offset", "sampler", "trim_search", "tuning",
-                                          "jitter", "pump_resume", "edges", "gain", "low_edge", "range"])
+    parser.add_argument("bench", choices=["blocks", "loop", "spur_pair", "sequence", "logic", "offset", "sampler",
+                                          "trim_search", "tuning", "jitter", "pump_resume", "edges", "gain", "low_edge",
+                                          "range"])
     args = parser.parse_args()
     started = time.time()
-    benches = {"blocks": blocks, "loop": loop, "sequence": sequence, "logic": logic, "offset": offset, "trim_search": trim_search,
-               "tuning": tuning, "sampler": lambda: sampler_run(spice.corner_from_environment()), "jitter": jitter_alone,
+    benches = {"blocks": blocks, "loop": loop, "spur_pair": spur_pair, "sequence": sequence, "logic": logic,
+               "offset": offset, "trim_search": trim_search, "tuning": tuning,
+               "sampler": lambda: sampler_run(spice.corner_from_environment()), "jitter": jitter_alone,
                "pump_resume": lambda: pump_resume(spice.corner_from_environment()), "edges": edge_figures,
                "gain": gain_bench, "low_edge": low_edge_bench, "range": tuning_range}
     try:

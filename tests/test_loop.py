@@ -416,5 +416,15 @@ class LogicStatus(unittest.TestCase):
             loop.logic_status(signals, self.MARKS, 400 * NS)
 
 
+class HeldRunFrames(unittest.TestCase):
+    def test_too_few_frames_after_fail(self):
+        print("checking that a held run refuses too few frames after its settled stretch", flush=True)
+        # both refusals come before any simulation
+        with self.assertRaises(loop.LoopError):
+            loop.held_run(None, FREF, "held", 7, 18, 0.53, {}, 10, 16, after=0)
+        with self.assertRaises(loop.LoopError):
+            loop.held_run(None, FREF, "held", 7, 18, 0.53, {}, 10, 16, 20 * PS, after=loop.STEP_AFTER - 1)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -301,13 +301,16 @@ def transistor_start(corner, fref, band, vstart, window, target):
     return {"start": start, "first": first, "injected": index, "cost": cost}
 
 
-def held_run(corner, fref, name, band, code, vstart, start, settle, settled, step=0.0):
+def held_run(corner, fref, name, band, code, vstart, start, settle, settled, step=0.0, after=STEP_AFTER):
     """Transistor run at one code: the prelude to lock, settled frames, then a reference step.
 
     Frames count from the first injected reference edge. The logic takes the macro's pins at the
     handover frame, the settled stretch starts settle frames in and not before the handover, and
-    the reference moves by step after it, for STEP_AFTER frames.
+    the reference moves by step after it, for after frames. held_figures reads one frame after
+    the settled stretch at least, and STEP_AFTER frames after a step.
     """
+    if after < (STEP_AFTER if step else 1):
+        raise LoopError(f"{after} frames after the settled stretch are too few for a step of {step * 1e12:+.1f} ps")
     period = 1 / fref
     cycles = prelude_cut(fref, band, code)
     first, index = start["first"], start["injected"]
@@ -315,7 +318,7 @@ def held_run(corner, fref, name, band, code, vstart, start, settle, settled, ste
     handover = int(np.floor((switch - first) / period)) + 1 - index
     begin = max(settle, handover)
     step_at = begin + settled
-    last = step_at + STEP_AFTER
+    last = step_at + after
     reference = reference_text(fref, corner["vdd"], first, index + last + 1, {index + step_at: step})
     stop = first + (index + last - 0.25) * period + step
     folder, cost = held_deck(corner, fref, name, band, code, vstart, start["start"], (first, reference), cycles, stop)
