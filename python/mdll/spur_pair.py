@@ -7,8 +7,8 @@ from mdll import model as loop_model
 from mdll import settle
 from mdll.runs import BenchError, cpu_seconds, report_runs, say
 
-# The slow corner runs at 85 MHz, where the search keeps band 7 near the bottom of its control
-# range and the error at clk_out is largest. The loop bench keeps its own references.
+# The bench's own references. Slow runs at 85 MHz, under the loop bench's 95 MHz, because the
+# spur at the tracker's pair lies near the specification's limit there.
 PAIR_REFERENCE = {"slow": 85e6, "typical": 85e6, "fast": 75e6}
 # measure.reference_spur_dbc needs 16 frames
 MEASURED_FRAMES = 16
