@@ -66,6 +66,8 @@ def ring_bias(corner):
         values = [float(np.interp(vctrl, sweep, data[name])) for name in names]
         return ".param " + " ".join(f"{node}={value:.5f}" for node, value in zip(BIAS_NODES, values)) + "\n"
 
+    # the bias cell's v_low, where the pump's clamp holds vctrl during the band search
+    at.v_low = float(np.median(data[names[BIAS_NODES.index("vlow0")]]))
     return at
 
 

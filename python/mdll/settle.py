@@ -12,7 +12,6 @@ from mdll import ring as ring_runs
 from mdll import runs as bench_runs
 
 TARGET_RATIO = 8
-V_LOW = 0.5
 SEARCH_KEEP = 30 / 32
 PHASE_ERROR = 200e-12
 # Bounds of the tuning runs' rates against the bench's nominal guess. The low bands at fast run
@@ -86,16 +85,16 @@ def search_band(corner, target, bias):
     The first run measures band 4 alone and the second the two trial bands that can follow it
     and, when band 4 is dropped, band 0 for the search's confirming window.
     """
-    lows = {4: float(ring_runs.ring_plateaus(corner, "search_b4", [(4, V_LOW)], bias, TUNING_SPREAD)[0])}
+    lows = {4: float(ring_runs.ring_plateaus(corner, "search_b4", [(4, bias.v_low)], bias, TUNING_SPREAD)[0])}
     trials = (6, 5, 7) if lows[4] <= SEARCH_KEEP * target else (2, 1, 3, 0)
     name = "search_b" + "".join(map(str, trials))
-    rates = ring_runs.ring_plateaus(corner, name, [(band, V_LOW) for band in trials], bias, TUNING_SPREAD)
+    rates = ring_runs.ring_plateaus(corner, name, [(band, bias.v_low) for band in trials], bias, TUNING_SPREAD)
     lows.update({band: float(rate) for band, rate in zip(trials, rates)})
     band = 0
     for bit in (4, 2, 1):
         trial = band | bit
         kept = lows[trial] <= SEARCH_KEEP * target
-        say(f"search trial band {trial}: {lows[trial] / 1e6:.1f} MHz at v_low {V_LOW} V against"
+        say(f"search trial band {trial}: {lows[trial] / 1e6:.1f} MHz at v_low {bias.v_low:.3f} V against"
             f" {SEARCH_KEEP * target / 1e6:.1f} MHz, {'kept' if kept else 'dropped'} (ring tuning run, schematic)")
         if kept:
             band = trial
@@ -106,8 +105,8 @@ def search_band(corner, target, bias):
     return band, lows[band]
 
 
-def lock_guess(low_rate, target):
-    return V_LOW + (target / low_rate - 1) / GUESS_SLOPE
+def lock_guess(v_low, low_rate, target):
+    return v_low + (target / low_rate - 1) / GUESS_SLOPE
 
 
 def local_table(corner, band, low_rate, target, bias):
@@ -116,14 +115,14 @@ def local_table(corner, band, low_rate, target, bias):
     The levels reach from below the 200 ps slow preset to above the lock point, below v_low where
     the lock point lies close to it.
     """
-    guess = lock_guess(low_rate, target)
+    guess = lock_guess(bias.v_low, low_rate, target)
     preset = TARGET_RATIO / (TARGET_RATIO / target + PHASE_ERROR)
     for attempt in range(2):
         levels = sorted({round(guess + offset, 4) for offset in TUNING_OFFSETS})
-        levels = [level for level in levels if abs(level - V_LOW) >= LEVEL_GAP]
+        levels = [level for level in levels if abs(level - bias.v_low) >= LEVEL_GAP]
         plateaus = [(band, level) for level in levels]
         rates = ring_runs.ring_plateaus(corner, f"tuning_b{band}_{attempt}", plateaus, bias, TUNING_SPREAD)
-        levels, rates = (list(column) for column in zip(*sorted(zip(levels + [V_LOW], list(rates) + [low_rate]))))
+        levels, rates = (list(column) for column in zip(*sorted(zip(levels + [bias.v_low], list(rates) + [low_rate]))))
         rates = np.array(rates)
         if np.any(np.diff(rates) <= 0):
             raise SettleError(f"band {band}'s rate does not rise over {levels} V")
@@ -274,12 +273,12 @@ def ordinary_rate(runs):
     return 1 / float(np.median(ordinary))
 
 
-def fit_model(band, levels, rates, vlock, runs, table, zero, zero_charge, hold, vdd):
+def fit_model(band, levels, rates, vlock, runs, table, zero, zero_charge, hold, vdd, v_low):
     """Model parameters of the kept band alone, with its ring table scaled to the table run's rate."""
     params = {"levels": list(levels), "ring": {band: list(rates)}}
     scale = ordinary_rate(runs) / model.ring_frequency(params, band, vlock)
     fitted = model.fit({band: [rate * scale for rate in rates]}, levels, {band: edge_figures(runs)},
-                       {band: zero_charge}, hold, zero[2], 0.0, vdd, V_LOW, injection=table, bands=(band,))
+                       {band: zero_charge}, hold, zero[2], 0.0, vdd, v_low, injection=table, bands=(band,))
     return fitted, scale
 
 
@@ -577,7 +576,8 @@ def settling_run(corner, fref, name="settle"):
     meter.mark("pump")
 
     # model of the kept band and its own trim search from the preset
-    params, scale = fit_model(band, levels, rates, vlock, runs, table, zero, (fref, delays, icp), hold, corner["vdd"])
+    params, scale = fit_model(band, levels, rates, vlock, runs, table, zero, (fref, delays, icp), hold, corner["vdd"],
+                                bias.v_low)
     folder = bench_runs.run_folder(name)
     folder.mkdir(parents=True, exist_ok=True)
     model.write_params(params, folder / "model_params.txt",
