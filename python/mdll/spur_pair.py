@@ -7,9 +7,10 @@ from mdll import model as loop_model
 from mdll import settle
 from mdll.runs import BenchError, cpu_seconds, report_runs, say
 
-# The bench's own references. Slow runs at 85 MHz, under the loop bench's 95 MHz, because the
-# spur at the tracker's pair lies near the specification's limit there.
-PAIR_REFERENCE = {"slow": 85e6, "typical": 85e6, "fast": 75e6}
+# The bench's own references. The search keeps band 7 at slow for certain from 87 MHz, and there
+# the ring locks near the bottom of its fastest band, where the starve current is least for the
+# output frequency and the first period after each injection is shortest.
+PAIR_REFERENCE = {"slow": 87e6, "typical": 85e6, "fast": 75e6}
 # measure.reference_spur_dbc needs 16 frames
 MEASURED_FRAMES = 16
 # held_figures closes the measured stretch on the next reference edge
