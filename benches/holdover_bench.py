@@ -62,7 +62,7 @@ def start_codes(corner, fref):
     bias = ring_bias(corner)
 
     # every band at v_low in one run, for the three trials of the search
-    lows = ring_table(corner, levels=(bias.v_low,), bias=bias)
+    lows = ring_table(corner, levels=WINDOW_LEVELS[:1], bias=bias)
     band = search_band({band: rates[0] for band, rates in lows.items()}, target)
     say(f"bias sweep and the bands at v_low: {cpu_seconds() - used:.0f} s CPU")
 

@@ -451,7 +451,8 @@ rows stay on the pending list.
        2 to 5, with the replica the same gate with its select tied, so that no node that
        depends on the window, the reference or the timeout touches n1. Not built yet.
      - Ring edge runs printing the fb-to-n1 delay of each cycle of a frame (spread at most
-       3 ps), and the loop bench's spe_ps and spur_dbc at every corner. Pending list.
+       3 ps), the loop bench's spe_ps and spur_dbc at every corner, and the spur_pair
+       bench's spur_dbc at slow. Pending list.
    * - S-2
      - In the held runs the injected n1 fall came 13.0 ps (typical) and 23.9 ps (slow) after
        the replica's fall while the sampler read bb high in every frame, because its inputs

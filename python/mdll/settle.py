@@ -12,6 +12,7 @@ from mdll import ring as ring_runs
 from mdll import runs as bench_runs
 
 TARGET_RATIO = 8
+CONTROL_FLOOR = 0.5
 SEARCH_KEEP = 30 / 32
 PHASE_ERROR = 200e-12
 # Bounds of the tuning runs' rates against the bench's nominal guess. The low bands at fast run
@@ -79,22 +80,22 @@ class Meter:
 
 
 # band by the search rule
-def search_band(corner, target, bias):
+def search_band(corner, target, bias, level):
     """Band that the three-bit search keeps, from the rates at v_low of its trial bands.
 
     The first run measures band 4 alone and the second the two trial bands that can follow it
     and, when band 4 is dropped, band 0 for the search's confirming window.
     """
-    lows = {4: float(ring_runs.ring_plateaus(corner, "search_b4", [(4, bias.v_low)], bias, TUNING_SPREAD)[0])}
+    lows = {4: float(ring_runs.ring_plateaus(corner, "search_b4", [(4, level)], bias, TUNING_SPREAD)[0])}
     trials = (6, 5, 7) if lows[4] <= SEARCH_KEEP * target else (2, 1, 3, 0)
     name = "search_b" + "".join(map(str, trials))
-    rates = ring_runs.ring_plateaus(corner, name, [(band, bias.v_low) for band in trials], bias, TUNING_SPREAD)
+    rates = ring_runs.ring_plateaus(corner, name, [(band, level) for band in trials], bias, TUNING_SPREAD)
     lows.update({band: float(rate) for band, rate in zip(trials, rates)})
     band = 0
     for bit in (4, 2, 1):
         trial = band | bit
         kept = lows[trial] <= SEARCH_KEEP * target
-        say(f"search trial band {trial}: {lows[trial] / 1e6:.1f} MHz at v_low {bias.v_low:.3f} V against"
+        say(f"search trial band {trial}: {lows[trial] / 1e6:.1f} MHz at {level:.3f} V against"
             f" {SEARCH_KEEP * target / 1e6:.1f} MHz, {'kept' if kept else 'dropped'} (ring tuning run, schematic)")
         if kept:
             band = trial
@@ -109,20 +110,20 @@ def lock_guess(v_low, low_rate, target):
     return v_low + (target / low_rate - 1) / GUESS_SLOPE
 
 
-def local_table(corner, band, low_rate, target, bias):
+def local_table(corner, band, low_rate, target, bias, floor):
     """The kept band's rates at v_low and at levels about its lock point; levels, rates, lock point.
 
     The levels reach from below the 200 ps slow preset to above the lock point, below v_low where
     the lock point lies close to it.
     """
-    guess = lock_guess(bias.v_low, low_rate, target)
+    guess = lock_guess(floor, low_rate, target)
     preset = TARGET_RATIO / (TARGET_RATIO / target + PHASE_ERROR)
     for attempt in range(2):
         levels = sorted({round(guess + offset, 4) for offset in TUNING_OFFSETS})
-        levels = [level for level in levels if abs(level - bias.v_low) >= LEVEL_GAP]
+        levels = [level for level in levels if abs(level - floor) >= LEVEL_GAP]
         plateaus = [(band, level) for level in levels]
         rates = ring_runs.ring_plateaus(corner, f"tuning_b{band}_{attempt}", plateaus, bias, TUNING_SPREAD)
-        levels, rates = (list(column) for column in zip(*sorted(zip(levels + [bias.v_low], list(rates) + [low_rate]))))
+        levels, rates = (list(column) for column in zip(*sorted(zip(levels + [floor], list(rates) + [low_rate]))))
         rates = np.array(rates)
         if np.any(np.diff(rates) <= 0):
             raise SettleError(f"band {band}'s rate does not rise over {levels} V")
@@ -536,7 +537,7 @@ def cosim_warnings(text):
             if "impossible delay" in line or "time is behind" in line or "in the past" in line]
 
 
-def settling_run(corner, fref, name="settle"):
+def settling_run(corner, fref, name="settle", at_clamp=False):
     """The loop bench's settling run at one corner and its fit runs; a dict of its figures.
 
     Returns locked, band, code, vctrl (the mean over the last tracker cycle), lock_frame,
@@ -550,10 +551,13 @@ def settling_run(corner, fref, name="settle"):
         f" this bench's ring runs; detector, pump, sampler and bias on transistors (schematic); logic co-simulated")
 
     # band by the search rule, and the kept band's tuning about its lock point
+    # The loop and holdover benches search at the control window's bottom, the spur pair bench
+    # at the bias cell's v_low, where the pump's clamp holds vctrl.
     bias = ring_runs.ring_bias(corner)
-    band, low = search_band(corner, target, bias)
+    level = bias.v_low if at_clamp else CONTROL_FLOOR
+    band, low = search_band(corner, target, bias, level)
     meter.mark("search")
-    levels, rates, vlock = local_table(corner, band, low, target, bias)
+    levels, rates, vlock = local_table(corner, band, low, target, bias, level)
     rate = float(np.exp(np.interp(vlock, levels, np.log(rates))))
     say(f"band {band} reaches {target / 1e6:.1f} MHz at {vlock:.4f} V (ring tuning runs, schematic)")
     meter.mark("tuning")
@@ -577,7 +581,7 @@ def settling_run(corner, fref, name="settle"):
 
     # model of the kept band and its own trim search from the preset
     params, scale = fit_model(band, levels, rates, vlock, runs, table, zero, (fref, delays, icp), hold, corner["vdd"],
-                                bias.v_low)
+                                level)
     folder = bench_runs.run_folder(name)
     folder.mkdir(parents=True, exist_ok=True)
     model.write_params(params, folder / "model_params.txt",

@@ -126,7 +126,7 @@ def bench(corner):
     started = time.time()
 
     # settling run, as in the loop bench
-    settled = settle.settling_run(corner, fref)
+    settled = settle.settling_run(corner, fref, at_clamp=True)
     band, code, params = settled["band"], int(settled["code"]), settled["params"]
     say(f"settling run: locked {settled['locked']}, lock at frame {settled['lock_frame']}, band {band}, code {code},"
         f" vctrl {settled['vctrl']:.4f} V; {sum(settled['cpu'].values()):.0f} s CPU with its fit runs")

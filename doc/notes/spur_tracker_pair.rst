@@ -1,0 +1,83 @@
+Spur over the row at the tracker's pair at slow
+===============================================
+
+The loop bench measured the reference spur at the trim code that its behavioural settling run
+picked. On transistors the tracker dithers between the two codes where the sampler's majority
+turns, and at slow those lie one and two codes above that pick. A run outside the project at
+ss, 1.71 V and 125 C with an 85 MHz reference, with the search keeping band 7, gave -29.4 and
+-28.6 dBc at codes 18 and 19 against the specification's -30 dBc.
+
+The spur_pair bench now holds the codes one at a time on transistors, from the loop bench's
+start, until the sampler's majority turns, and the row reference_spur_tracker_pair takes the
+worse spur of the two codes. It runs at slow with an 87 MHz reference and searches the band at
+the bias cell's v_low, where the pump's clamp holds vctrl, so that the search keeps band 7 and
+the ring locks near the bottom of it. At 85 MHz band 7 runs within one count of the search's
+threshold at v_low (649.2 MHz at 0.475 V against 637.5 MHz), so the search keeps band 6 or
+band 7 by the phase of its count window. The loop and holdover benches still search at 0.5 V.
+
+Cause
+-----
+
+The spur follows the first clk_out period after each injection, which is short (design note
+"Output error above the sampler's zero"). The reference branch's pull-up in the multiplexer
+holds n1 high in the window through three pfets of 8 um. After the injected fall its two inner
+nodes charge to the starve node while rs is high, and when rs falls during the next n1 rise
+they dump that charge onto n1, so the rise comes early. At band 7 the nodes are a large share
+of n1's load, because no band capacitor is switched in, and the starve current for a given
+frequency is least, so the error is largest at slow, where band 7 is kept for the upper
+references. In a ring run at slow, band 7, 0.529 V and 85 MHz with the nfets of the first
+attempt below, fb fall to n1 rise took 185.9 ps after an injection and 220.8 ps in the other
+cycles. The injected n1 fall itself fell from 80 to 20 % in 172.5 ps against 231.5 ps for an
+ordinary fall and passed stage 2 13 ps sooner, because the inner nodes leave n1 when rs rises.
+
+On the ring with the 8 um pull-up the bench found the fault at 87.0 MHz, with band 7 kept and
+the loop settled at code 17: code 17 gave -31.03 dBc and code 18 -30.11 dBc with the sampler
+voting higher, and code 19 -29.23 dBc with it voting lower, so the tracker's pair is 18 and 19
+and spur_dbc is -29.23 dBc (spur_pair bench at slow, schematic, outside CI, at commit 6468836,
+whose runs are those of the bench as it stands).
+
+Attempts
+--------
+
+No change is in the design yet, and the row stays on the pending list. A 6 um pull-up met the
+row (-32.14 dBc at slow, 88.5 MHz, band 7, pair 18 and 19, spur_pair bench outside CI at
+commit 3a9dcbf), but in a clean-clone CI run at commit e5ad808, with it and the band search of
+every bench at v_low, the loop bench lost lock at fast and gave -29.89 dBc at typical at its
+settled code, which were met before. Which of the two changes caused that was
+not found. Narrower pull-ups cut the error further but made the injected fall so much quicker
+than the own fall that the sampler read n1 as first with n1 9.0 to 15.7 ps after own1 at slow,
+band 0 (1, 2 and 4 um), which the blocks bench refuses, or, with a slower timeout stage, dropped
+the window lead at slow, band 7 to 9.5 ps, where the model's cold starts locked in 79 of 240.
+The unstarved select gate of design review S-1 is the remaining fix.
+
+Each change was patched into the ring's netlist and run in the offset bench's search at slow,
+band 7, vctrl held at 0.529 V, 85 MHz, without mismatch, which gives the error at clk_out
+where the sampler's inputs coincide; the lead and timeout come from ring edge runs at slow,
+band 7, 0.666 V (schematic, outside CI).
+
+=============================================================  ============  =====================
+Change                                                         Error (ps)    What failed
+=============================================================  ============  =====================
+none                                                           -50.0         the spur
+nfets that empty both inner nodes after the window             -46.0         too slow to empty
+and the precharge gated by rs                                  -43.9         the spur
+a pfet from the rs node to n1 outside the window               -45.4         the spur
+and the precharge gated by rs                                  -43.3         the spur
+and a pfet across the fbd device outside the window            -70.8         worse
+fbd next to n1, rs in the middle                               not judged    ring 6% faster, early
+                                                                             frames in the search
+pull-up 2 um                                                   -7.7          lead 18.0 ps, sampler
+                                                                             misread at band 0
+pull-up 1 um                                                   -1.8          lead 17.9 ps, timeout
+                                                                             22.3 ps, sampler
+                                                                             misread at band 0
+and the timeout stage with 12 starve units, at 0.505 V         -1.5          lead 9.5 ps, model
+                                                                             cold starts at slow
+                                                                             (79 of 240)
+pull-up 3 um                                                   -13.9         timeout 35.5 ps
+pull-up 4 um                                                   -20.4         sampler misread at
+                                                                             band 0 (blocks bench)
+pull-up 6 um                                                   -34.7         lock at fast and the
+                                                                             spur at typical in
+                                                                             the loop bench
+=============================================================  ============  =====================

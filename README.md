@@ -59,6 +59,7 @@ under Run time, whose bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/co
 | holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover | met |
 | static_phase_error_mismatch, 10 seeds | at most 25 ps | 39.97 (seed 6), seed 9 stopped | | | schematic, offset | pending |
 | kept_band_bandwidth (project row) | at most 7.5 MHz | 3.91 | 3.62 | 3.68 | model from transistor block runs, gain | met |
+| reference_spur_tracker_pair (project row), worse of the tracker's two codes, band 7 at 87 MHz | at most -30 dBc | | -29.23 | | schematic spur_pair, outside CI at commit 6468836 | pending |
 | band0_low_edge (project row) | at most 600 MHz | 364.2 | 275.7 | 521.8 | schematic, low_edge | met |
 | band0_low_edge_fast_warm (project row), 25 and 125 C at 1.71, 1.8 and 1.89 V | at most 600 MHz | | | 494.8 to 559.9 (1.89 V, 125 C) | schematic, low_edge | met |
 | loss_of_reference_flag | at most 4 periods | 3.37 | | | logic bench with the model | met |
@@ -91,6 +92,14 @@ a fast clock (design note "Transistor loop run started in lock"). loop_held runs
 code and then steps the reference later, and loop_held_16 runs at code 16 and steps it earlier.
 The step is half the timeout, inside the window's capture (design note "Phase step inside the
 window's capture"). Nothing ideal is connected to the loop after the start.
+
+The spur_pair bench holds the trim codes one at a time on transistors, from the same start as
+the loop bench's held runs, stepping from the settling run's code until the sampler's majority
+turns, and gives the worse spur of the two codes there (project row
+reference_spur_tracker_pair). CI runs it at slow with 87 MHz, where its band search at the bias
+cell's v_low keeps band 7 and the ring locks near the bottom of it. The row fails there, and a
+change of the ring that met it is not in the design yet (design note "Spur over the row at the
+tracker's pair at slow").
 
 The static phase error at clk_out is over the row at typical and slow and under it at fast. It
 lies 20 to 45 ps from the sampler's zero, from charge that the multiplexer's reference branch
