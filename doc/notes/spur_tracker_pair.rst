@@ -40,20 +40,40 @@ Attempts
 --------
 
 No change is in the design yet, and the row stays on the pending list. A 6 um pull-up met the
-row (-32.14 dBc at slow, 88.5 MHz, band 7, pair 18 and 19, spur_pair bench outside CI at
-commit 3a9dcbf), but in a clean-clone CI run at commit e5ad808, with it and the band search of
-every bench at v_low, the loop bench lost lock at fast and gave -29.89 dBc at typical at its
-settled code, which were met before. Which of the two changes caused that was
-not found. Narrower pull-ups cut the error further but made the injected fall so much quicker
-than the own fall that the sampler read n1 as first with n1 9.0 to 15.7 ps after own1 at slow,
-band 0 (1, 2 and 4 um), which the blocks bench refuses, or, with a slower timeout stage, dropped
-the window lead at slow, band 7 to 9.5 ps, where the model's cold starts locked in 79 of 240.
-The unstarved select gate of design review S-1 is the remaining fix.
+row at slow (-32.14 dBc at 88.5 MHz, band 7, pair 18 and 19), but the loop bench then lost lock
+at fast and gave -29.89 dBc at typical at its settled code 20 (error 45.62 ps), both met on the
+current ring. An earlier clean-clone CI run had changed the band search of every bench to v_low
+along with the pull-up; the runs at commit 4e8e267 with the pull-up alone changed, the loop and
+holdover benches still searching at 0.5 V, gave the same figures, so the pull-up is the cause:
+the injected fall comes sooner, the sampler's zero moves, and the tracker settles two codes
+higher, where the error is as large as before (loop bench at every corner, spur_pair bench at
+slow, blocks bench at every corner, schematic, outside CI). Narrower pull-ups cut the error
+further but made the injected fall so much quicker than the own fall that the sampler read n1
+as first with n1 9.0 to 15.7 ps after own1 at slow, band 0 (1, 2 and 4 um), which the blocks
+bench refuses, or, with a slower timeout stage, dropped the window lead at slow, band 7 to
+9.5 ps, where the model's cold starts locked in 79 of 240.
+
+Putting the window enable next to n1, with rs at the starve node and fbd between, leaves no
+reference-branch node on n1 outside the window, but then both inner nodes fall with n1 at each
+injection. At 8 um the injected fall came up to 62 ps after the own fall with the reference
+inside the window, the window lead at band 0 fell to 3.7 ps at slow, and to 3.6 ps at slow and
+-9.5 ps at typical with the timeout's window enable next to n1 as well, and band 0 ran 3.4 %
+faster at the bottom of the control window at fast (539.5 MHz against 521.8 MHz, low_edge
+bench), 4.4 % with both enables moved. At 2 and
+3 um the lead came back (34.2 and 27.4 ps at typical, band 0), but the timeout fell to 49.4 and
+59.5 ps, so a reference placed after it no longer gave a late frame, and at slow the offset
+search found a frame of seven periods (2 um) or early flags (3 um). The blocks bench stops on
+the window kinds at every corner with each of these, so the window and timeout would have to be
+set again with the multiplexer. The unstarved select gate of design review S-1 is the remaining
+fix.
 
 Each change was patched into the ring's netlist and run in the offset bench's search at slow,
 band 7, vctrl held at 0.529 V, 85 MHz, without mismatch, which gives the error at clk_out
 where the sampler's inputs coincide; the lead and timeout come from ring edge runs at slow,
-band 7, 0.666 V (schematic, outside CI).
+band 7, 0.666 V, and for the window enable next to n1 from the blocks bench's ring edge runs at
+band 0 (schematic, outside CI). With the enable next to n1 the offset search stopped on early
+flags or a short frame before it reached the error (at 0.488 V, 85 and 85.8 MHz, where the
+faster ring runs at the reference's rate).
 
 =============================================================  ============  =====================
 Change                                                         Error (ps)    What failed
@@ -80,4 +100,11 @@ pull-up 4 um                                                   -20.4         sam
 pull-up 6 um                                                   -34.7         lock at fast and the
                                                                              spur at typical in
                                                                              the loop bench
+window enable next to n1                                       not reached   lead 3.7 ps at slow,
+                                                                             band 0
+and the timeout's window enable next to n1                     not reached   lead -9.5 ps at
+                                                                             typical, band 0
+window enable next to n1, pull-up 3 um                         not reached   timeout 59.5 ps,
+                                                                             late frame missed
+window enable next to n1, pull-up 2 um                         not reached   frame of 7 periods
 =============================================================  ============  =====================

@@ -97,9 +97,9 @@ The spur_pair bench holds the trim codes one at a time on transistors, from the 
 the loop bench's held runs, stepping from the settling run's code until the sampler's majority
 turns, and gives the worse spur of the two codes there (project row
 reference_spur_tracker_pair). CI runs it at slow with 87 MHz, where its band search at the bias
-cell's v_low keeps band 7 and the ring locks near the bottom of it. The row fails there, and a
-change of the ring that met it is not in the design yet (design note "Spur over the row at the
-tracker's pair at slow").
+cell's v_low keeps band 7 and the ring locks near the bottom of it. The row fails there. No
+change of the multiplexer tried so far met it without breaking another row, so the ring is
+unchanged (design note "Spur over the row at the tracker's pair at slow").
 
 The static phase error at clk_out is over the row at typical and slow and under it at fast. It
 lies 20 to 45 ps from the sampler's zero, from charge that the multiplexer's reference branch
