@@ -67,6 +67,16 @@ the window kinds at every corner with each of these, so the window and timeout w
 set again with the multiplexer. The unstarved select gate of design review S-1 is the remaining
 fix.
 
+A first sketch of that gate was patched into the ring's netlist to see what it costs in range:
+an unstarved and-or-invert gate of fb with winn and of rs and fbd with win (lvt nfets of 1.5 um
+on fb, rs and fbd, pfets of 6 um) and an unstarved inverter, ahead of a starved inverter like
+stages 2 to 5, with the replica the same with its select tied. Band 0 at 0.5 V ran at 489.5 MHz
+at fast (low_edge bench, against 521.8 MHz now), and band 7 at 1.2 V at 725.8 MHz at ss,
+1.71 V and -40 C (range bench at that crossing, against 898.5 MHz now), under the 760 MHz top
+of the tuning range: the gate's two unstarved delays take about a fifth off the top, so the
+starved stages need more current at the top of the control window along with it. The window,
+the timeout and the loop were not run with it (schematic netlist patched, outside CI).
+
 Each change was patched into the ring's netlist and run in the offset bench's search at slow,
 band 7, vctrl held at 0.529 V, 85 MHz, without mismatch, which gives the error at clk_out
 where the sampler's inputs coincide; the lead and timeout come from ring edge runs at slow,
