@@ -212,24 +212,28 @@ patched copy outside signoff, against 522.56, 364.95 and 276.14 MHz clean).
 ### Run time
 
 Benches share no runs, and each makes only the runs that its own rows need (design note "CI
-over its CPU budget"). The whole of `.ci/run` took 2148 s and 134.8 core-minutes of CPU on a
-clean clone at commit 821f8ac on this 8-core machine, with an empty HOME and nothing else
-running, and ended SIGNOFF OPEN with every failure on the pending list. That is over the
-120 core-minutes that CI must fit (pending list, ci_cpu_budget). Sign-off runs on half of the
-machine's cores, two at least, because with all eight busy an ngspice run took up to 1.6 times
-the CPU a Newton iteration.
+over its CPU budget"). The whole of `.ci/run` took 5957 s and printed 363.5 core-minutes of CPU
+on a clean clone at commit b250129 on this 8-core machine, with an empty HOME, and ended SIGNOFF
+OPEN with every failure on the pending list. Two ring runs outside CI ran beside it for its first
+14 minutes. The same command took 2148 s and 134.8 core-minutes at commit 821f8ac, on the same
+ring and nearly the same benches, so the machine now runs each bench about 2.4 times slower.
+Either figure is over the 120 core-minutes that CI must fit (pending list, ci_cpu_budget), and
+in the run at b250129 the loop, spur_pair and blocks benches took over half of their limits.
+Sign-off runs on half of the machine's cores, two at least, because with all eight busy an
+ngspice run took up to 1.6 times the CPU a Newton iteration.
 
 | Bench | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| blocks, wall and CPU | 331 s, 605 s | 230 s, 416 s | 235 s, 427 s | 30 min |
-| gain, wall and CPU | 105 s, 105 s | 156 s, 156 s | 81 s, 81 s | 10 min |
-| low_edge, wall and CPU | 14 s, 15 s | 12 s, 13 s | 13 s, 13 s, and 11 to 14 s at each of the six crossings | 4 min |
-| loop, wall and CPU | 843 s, 843 s | 917 s, 917 s | 893 s, 893 s | 60 min |
-| holdover, wall and CPU | 546 s, 547 s | 618 s, 618 s | 596 s, 597 s | 60 min |
-| offset, ten samples at typical, wall and CPU each | 83 to 151 s, 83 to 151 s | | | 20 min |
-| logic, wall and CPU; reset | 20 s, 20 s; not timed by its bench | | | 15 min, 5 min |
+| blocks, wall and CPU | 934 s, 1766 s | 632 s, 1166 s | 644 s, 1185 s | 30 min |
+| gain, wall and CPU | 261 s, 261 s | 323 s, 323 s | 206 s, 206 s | 10 min |
+| low_edge, wall and CPU | 36 s, 36 s | 31 s, 32 s | 31 s, 31 s, and 24 to 30 s at each of the six crossings | 4 min |
+| loop, wall and CPU | 2098 s, 2088 s | 2174 s, 2165 s | 2219 s, 2210 s | 60 min |
+| spur_pair, wall and CPU | | 1973 s, 1972 s | | 60 min |
+| holdover, wall and CPU | 1187 s, 1186 s | 1326 s, 1326 s | 1384 s, 1383 s | 60 min |
+| offset, ten samples at typical, wall and CPU each | 220 to 411 s, 220 to 410 s (seed 9 stops before its figure) | | | 20 min |
+| logic, wall and CPU; reset | 38 s, 38 s; not timed by its bench | | | 15 min, 5 min |
 
-The planted faults took 293 s. CI must stay within 120 core-minutes, so that it ends within 120
+The planted faults took 627 s. CI must stay within 120 core-minutes, so that it ends within 120
 minutes on a machine with two cores, and every bench within half of its limit. `.ci/run` prints
 its wall time and its core-minutes at its end.
 
