@@ -40,18 +40,19 @@ Attempts
 --------
 
 No change is in the design yet, and the row stays on the pending list. A 6 um pull-up met the
-row at slow (-32.14 dBc at 88.5 MHz, band 7, pair 18 and 19), but the loop bench then lost lock
-at fast and gave -29.89 dBc at typical at its settled code 20 (error 45.62 ps), both met on the
-current ring. An earlier clean-clone CI run had changed the band search of every bench to v_low
-along with the pull-up; the runs at commit 4e8e267 with the pull-up alone changed, the loop and
-holdover benches still searching at 0.5 V, gave the same figures, so the pull-up is the cause:
-the injected fall comes sooner, the sampler's zero moves, and the tracker settles two codes
-higher, where the error is as large as before (loop bench at every corner, spur_pair bench at
-slow, blocks bench at every corner, schematic, outside CI). Narrower pull-ups cut the error
-further but made the injected fall so much quicker than the own fall that the sampler read n1
-as first with n1 9.0 to 15.7 ps after own1 at slow, band 0 (1, 2 and 4 um), which the blocks
-bench refuses, or, with a slower timeout stage, dropped the window lead at slow, band 7 to
-9.5 ps, where the model's cold starts locked in 79 of 240.
+row at slow (-32.14 dBc at 88.5 MHz, band 7, pair 18 and 19, with the bench's reference raised
+from 87 MHz to the least that keeps band 7 on the faster ring), but the loop bench then lost
+lock at fast and gave -29.89 dBc at typical at its settled code 20 (error 45.62 ps), both met
+on the current ring. An earlier clean-clone CI run had changed the band search of every bench
+to v_low along with the pull-up; the runs at commit 4e8e267 with the pull-up alone changed, the
+loop and holdover benches still searching at 0.5 V, gave the same figures, so the pull-up is
+the cause: the injected fall comes sooner, the sampler's zero moves, and the tracker settles
+two codes higher, where the error is as large as before (loop bench at every corner, spur_pair
+bench at slow, blocks bench at every corner, schematic, outside CI). Narrower pull-ups cut the
+error further but made the injected fall so much quicker than the own fall that the sampler
+read n1 as first with n1 9.0 to 15.7 ps after own1 at slow, band 0 (1, 2 and 4 um), which the
+blocks bench refuses, or, with a slower timeout stage, dropped the window lead at slow, band 7
+to 9.5 ps, where the model's cold starts locked in 79 of 240.
 
 Putting the window enable next to n1, with rs at the starve node and fbd between, leaves no
 reference-branch node on n1 outside the window, but then both inner nodes fall with n1 at each
@@ -59,13 +60,13 @@ injection. At 8 um the injected fall came up to 62 ps after the own fall with th
 inside the window, the window lead at band 0 fell to 3.7 ps at slow, and to 3.6 ps at slow and
 -9.5 ps at typical with the timeout's window enable next to n1 as well, and band 0 ran 3.4 %
 faster at the bottom of the control window at fast (539.5 MHz against 521.8 MHz, low_edge
-bench), 4.4 % with both enables moved. At 2 and
-3 um the lead came back (34.2 and 27.4 ps at typical, band 0), but the timeout fell to 49.4 and
-59.5 ps, so a reference placed after it no longer gave a late frame, and at slow the offset
-search found a frame of seven periods (2 um) or early flags (3 um). The blocks bench stops on
-the window kinds at every corner with each of these, so the window and timeout would have to be
-set again with the multiplexer. The unstarved select gate of design review S-1 is the remaining
-fix.
+bench), 4.4 % with both enables moved. At 2 and 3 um the lead came back (34.2 and 27.4 ps at
+typical, band 0), but the timeout fell to 49.4 and 59.5 ps, so a reference placed after it no
+longer gave a late frame, and at slow the offset search found a frame of seven periods (2 um)
+or early flags (3 um). The blocks bench stopped on the window kinds in every run made with
+these (8 um at slow, with both enables moved at all three corners, 2 and 3 um at typical), so
+the window and timeout would have to be set again with the multiplexer. The unstarved select
+gate of design review S-1 is the remaining fix.
 
 A first sketch of that gate was patched into the ring's netlist to see what it costs in range:
 an unstarved and-or-invert gate of fb with winn and of rs and fbd with win (lvt nfets of 1.5 um
