@@ -101,9 +101,10 @@ cell's v_low keeps band 7 and the ring locks near the bottom of it. The row fail
 change of the multiplexer tried so far met it without breaking another row, so the ring is
 unchanged (design note "Spur over the row at the tracker's pair at slow").
 
-The static phase error at clk_out is over the row at typical and slow and under it at fast. It
-lies 20 to 45 ps from the sampler's zero, from charge that the multiplexer's reference branch
-leaves for the first n1 rise after each injection, and the sampler compares its edges through
+The static phase error at clk_out is over the row at every corner at the codes where the
+transistor sampler's majority turns; at fast only the settling run's code 13 meets it
+(17.97 ps). It lies 20 to 45 ps from the sampler's zero, from charge that the multiplexer's
+reference branch leaves for the first n1 rise after each injection, and the sampler compares its edges through
 unequal buffers (design note "Output error above the sampler's zero", design review S-1 and
 S-2). At fast, a returning reference that rises before an opening, and a reference that rises
 halfway through a frame and stays high, inject at the opening and give periods 10.2% and 9.7%
