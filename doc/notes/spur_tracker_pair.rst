@@ -136,7 +136,7 @@ unstarved gates: with the same fb branch and a first sizing of the window branch
 0.5 V ran at 542.9 MHz at fast (low_edge bench, against 521.8 MHz) and band 7 at 1.2 V at
 905.2 MHz at ss, 1.71 V and -40 C (range bench at that crossing, against 898.5 MHz).
 
-Three faults came up on the way, each found by a bench and mended:
+Two faults came up on the way, each found by a bench and mended before the runs below:
 
 - With win's pull-up on y2 at 1 um, y2 rose after fb fell at slow, band 7, so sel stayed high
   and the first n1 rise after each injection came about 70 ps late. At 95 MHz the loop bench
@@ -149,12 +149,6 @@ Three faults came up on the way, each found by a bench and mended:
   set, so the blocks bench's late window gave no late flag (ring edge runs, schematic). n1 now
   falls a starved stage after sel, so the latch takes sel, and the replica's sel loads the same
   dummy gate.
-- With the late latch's gate straight on sel, the load on sel changed with what the latch held,
-  and the ring's periods scattered by about 2 ps from cycle to cycle: at fast, 1.8 V, 125 C the
-  low_edge bench's band 0 plateau still moved 0.101 % between its last two 3-cycle windows
-  after twice the settling, over its 0.10 %. sel now drives the latch through a small inverter
-  and a second one, the replica's sel the same, and the plateau settles within 0.022 %
-  (low_edge bench at that crossing, schematic).
 
 The offset search without mismatch (offset bench's search with the control voltage held at the
 lock point, schematic, outside CI at commit 8728d62) gives the error at clk_out at its final
