@@ -426,8 +426,8 @@ and reference losses that had not been run were tried on the model at every corn
 reviewer, given only the specification, the plan and the repairs, then tried to break the
 repairs by working cases by hand; its faults are S-11 to S-15.
 
-S-1 to S-5 and S-14 change the ring's circuit and the injection rule after lock. S-1 and S-3
-are built. The others are not built yet: the loop and holdover benches below will measure them, and their
+S-1 to S-5 and S-14 change the ring's circuit and the injection rule after lock. S-3 is built.
+The others are not built yet: the loop and holdover benches below will measure them, and their
 rows stay on the pending list.
 
 .. list-table::
@@ -447,9 +447,9 @@ rows stay on the pending list.
        about -35 ps while the sampler reads zero (45.9, 30.7 and 33.1 ps after the trim, and
        -29.99 dBc at typical).
      - serious
-     - Built: a NAND-NAND select with lvt nfets on fb, rs and fbd ahead of a starved inverter
-       like stages 2 to 5, the replica the same gate with its select tied. Where the sampler's
-       inputs meet, clk_out is off by 0.1 to 5.2 ps (offset search, every corner).
+     - Select in an unstarved symmetric gate ahead of a starved inverter identical to stages
+       2 to 5, with the replica the same gate with its select tied, so that no node that
+       depends on the window, the reference or the timeout touches n1. Not built yet.
      - Ring edge runs printing the fb-to-n1 delay of each cycle of a frame (spread at most
        3 ps), the loop bench's spe_ps and spur_dbc at every corner, and the spur_pair
        bench's spur_dbc at slow. Pending list.

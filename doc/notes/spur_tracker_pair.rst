@@ -39,7 +39,7 @@ whose runs are those of the bench as it stands).
 Attempts
 --------
 
-None of the changes in this section is in the design. A 6 um pull-up met the
+No change is in the design yet, and the row stays on the pending list. A 6 um pull-up met the
 row at slow (-32.14 dBc at 88.5 MHz, band 7, pair 18 and 19, with the bench's reference raised
 from 87 MHz to the least that keeps band 7 on the faster ring), but the loop bench then lost
 lock at fast and gave -29.89 dBc at typical at its settled code 20 (error 45.62 ps), both met
@@ -65,8 +65,8 @@ typical, band 0), but the timeout fell to 49.4 and 59.5 ps, so a reference place
 longer gave a late frame, and at slow the offset search found a frame of seven periods (2 um)
 or early flags (3 um). The blocks bench stopped on the window kinds in every run made with
 these (8 um at slow, with both enables moved at all three corners, 2 and 3 um at typical), so
-the window and timeout would have to be set again with the multiplexer. The fix below is the
-unstarved select gate of design review S-1.
+the window and timeout would have to be set again with the multiplexer. The unstarved select
+gate of design review S-1 is the remaining fix.
 
 A first sketch of that gate was patched into the ring's netlist to see what it costs in range:
 an unstarved and-or-invert gate of fb with winn and of rs and fbd with win (lvt nfets of 1.5 um
@@ -119,49 +119,3 @@ window enable next to n1, pull-up 3 um                         not reached   tim
                                                                              late frame missed
 window enable next to n1, pull-up 2 um                         not reached   frame of 7 periods
 =============================================================  ============  =====================
-
-Fix
----
-
-Stage 1 now makes its choice in an unstarved gate and drives a starved inverter identical to
-stages 2 to 5: y1 = NAND(fb, fben), y2 = NOT(win (rs + fbd)) and sel = NAND(y1, y2), with lvt
-nfets on fb, rs and fbd and in the second NAND. The replica is the same gate with its select
-tied. No node that depends on the window, the reference or the timeout touches n1, so every
-cycle of a frame leaves n1 the same way. The fb term's enable fben is the window gate's output
-ahead of its buffer, so at the close it turns on before the window term turns off, and sel
-cannot dip while fb and rs are both high. rs's nfet is 6 um and fbd's 2 um, so the reference
-branch runs ahead of the fb branch and the timeout lies at about 0.4 stage delays. The plain
-starved inverter is faster than the stacked starved multiplexer was, which pays for the two
-unstarved gates: with the same fb branch and a first sizing of the window branch, band 0 at
-0.5 V ran at 542.9 MHz at fast (low_edge bench, against 521.8 MHz) and band 7 at 1.2 V at
-905.2 MHz at ss, 1.71 V and -40 C (range bench at that crossing, against 898.5 MHz).
-
-Two faults came up on the way, each found by a bench and mended before the runs below:
-
-- With win's pull-up on y2 at 1 um, y2 rose after fb fell at slow, band 7, so sel stayed high
-  and the first n1 rise after each injection came about 70 ps late. At 95 MHz the loop bench
-  stopped because the injected clk_out period, 1.383 ns, left no rising edge where its measure
-  looks for the injected one (a ring cycle from the reference plus a sixteenth of its period),
-  and the spur_pair bench at 87 MHz gave +77.74 ps and -25.24 dBc at code 16. At 4 um the offset
-  search at slow, band 7, 95 MHz gives -3.18 ps.
-- With the late latch on n1x, a reference placed 1.5 stage delays after the timeout reached rs
-  35 to 47 ps after the timeout's n1 fall at slow, band 0, and rsx fell before the latch had
-  set, so the blocks bench's late window gave no late flag (ring edge runs, schematic). n1 now
-  falls a starved stage after sel, so the latch takes sel, and the replica's sel loads the same
-  dummy gate.
-
-The offset search without mismatch (offset bench's search with the control voltage held at the
-lock point, schematic, outside CI at commit 8728d62) gives the error at clk_out at its final
-code, and the error where the sampler's inputs coincide:
-
-=====================================  ================  ==================
-Corner, band, control, reference       Final code (ps)   Inputs meet (ps)
-=====================================  ================  ==================
-typical, band 5, 0.625 V, 85 MHz       -0.22             -4.04
-slow, band 7, 0.683 V, 95 MHz          -3.18             -5.17
-slow, band 6, 0.784 V, 87 MHz          +1.12             -0.08
-fast, band 0, 0.6335 V, 75 MHz         +0.36             -5.14
-=====================================  ================  ==================
-
-On the earlier multiplexer the same search at slow, band 7, 0.529 V, 85 MHz gave -45.01 ps at
-its final code and -49.95 ps where the inputs met.
