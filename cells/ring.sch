@@ -62,8 +62,7 @@ C {lab_pin.sym} -80 -30 0 0 {name=l28 lab=vn}
 C {lab_pin.sym} -80 10 0 0 {name=l29 lab=rs}
 C {lab_pin.sym} -80 50 0 0 {name=l31 lab=fbd}
 C {lab_pin.sym} -80 70 0 0 {name=l32 lab=win}
-C {lab_pin.sym} -80 90 0 0 {name=l33 lab=opened}
-C {lab_pin.sym} 80 -70 0 1 {name=l600 lab=sel}
+C {lab_pin.sym} -80 90 0 0 {name=l33 lab=winn}
 N 80 -90 150 -90 {lab=n1}
 N 150 -90 150 40 {lab=n1}
 N 150 40 320 40 {lab=n1}
@@ -220,7 +219,6 @@ C {lab_pin.sym} -80 1610 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} -80 1650 0 0 {name=l127 lab=fbd}
 C {lab_pin.sym} -80 1670 0 0 {name=l128 lab=vss}
 C {lab_pin.sym} -80 1690 0 0 {name=l129 lab=vdd}
-C {lab_pin.sym} 80 1530 0 1 {name=l601 lab=selrep}
 N 80 1510 150 1510 {lab=own1}
 N 150 1510 150 1640 {lab=own1}
 N 150 1640 320 1640 {lab=own1}
@@ -424,7 +422,7 @@ T {matching: same gates as ref_g} 430 3640 0 0 0.2 0.2 {}
 C {ring_late.sym} 900 3420 0 0 {name=xlate}
 C {lab_pin.sym} 820 3380 0 0 {name=l244 lab=vdd}
 C {lab_pin.sym} 820 3400 0 0 {name=l245 lab=vss}
-C {lab_pin.sym} 820 3420 0 0 {name=l246 lab=sel}
+C {lab_pin.sym} 820 3420 0 0 {name=l246 lab=n1x}
 C {lab_pin.sym} 820 3440 0 0 {name=l247 lab=rsx}
 C {lab_pin.sym} 820 3460 0 0 {name=l248 lab=fwin}
 N 980 3380 1100 3380 {lab=late}
@@ -432,11 +430,11 @@ C {lab_pin.sym} 1100 3380 0 1 {name=l249 lab=late}
 C {ring_nand3.sym} 1400 3420 0 0 {name=xlatedummy}
 C {lab_pin.sym} 1320 3380 0 0 {name=l508 lab=vdd}
 C {lab_pin.sym} 1320 3400 0 0 {name=l509 lab=vss}
-C {lab_pin.sym} 1320 3420 0 0 {name=l510 lab=selrep}
+C {lab_pin.sym} 1320 3420 0 0 {name=l510 lab=own1x}
 C {lab_pin.sym} 1320 3440 0 0 {name=l511 lab=vss}
 C {lab_pin.sym} 1320 3460 0 0 {name=l512 lab=vss}
 C {lab_pin.sym} 1480 3380 0 1 {name=l513 lab=latedummy}
-T {matching: the late latch's load on sel} 1330 3490 0 0 0.2 0.2 {}
+T {matching: the late latch's load on n1x} 1330 3490 0 0 0.2 0.2 {}
 C {ring_flags.sym} 900 3660 0 0 {name=xflags}
 C {lab_pin.sym} 820 3610 0 0 {name=l250 lab=vdd}
 C {lab_pin.sym} 820 3630 0 0 {name=l251 lab=vss}
