@@ -449,7 +449,9 @@ rows stay on the pending list.
      - serious
      - Select in an unstarved symmetric gate ahead of a starved inverter identical to stages
        2 to 5, with the replica the same gate with its select tied, so that no node that
-       depends on the window, the reference or the timeout touches n1. Not built yet.
+       depends on the window, the reference or the timeout touches n1. Not built: a version
+       (commit bd88a72) met the spur and static phase error rows but lost lock_corners at slow
+       and fast.
      - Ring edge runs printing the fb-to-n1 delay of each cycle of a frame (spread at most
        3 ps), the loop bench's spe_ps and spur_dbc at every corner, and the spur_pair
        bench's spur_dbc at slow. Pending list.

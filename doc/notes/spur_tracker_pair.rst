@@ -66,7 +66,7 @@ longer gave a late frame, and at slow the offset search found a frame of seven p
 or early flags (3 um). The blocks bench stopped on the window kinds in every run made with
 these (8 um at slow, with both enables moved at all three corners, 2 and 3 um at typical), so
 the window and timeout would have to be set again with the multiplexer. The unstarved select
-gate of design review S-1 is the remaining fix.
+gate of design review S-1, tried below, met this row and broke others.
 
 A first sketch of that gate was patched into the ring's netlist to see what it costs in range:
 an unstarved and-or-invert gate of fb with winn and of rs and fbd with win (lvt nfets of 1.5 um
@@ -119,3 +119,71 @@ window enable next to n1, pull-up 3 um                         not reached   tim
                                                                              late frame missed
 window enable next to n1, pull-up 2 um                         not reached   frame of 7 periods
 =============================================================  ============  =====================
+
+Attempt with the unstarved select gate
+--------------------------------------
+
+Commits 8728d62 to fb040ae built the gate of design review S-1, and commit c20bc0a and the three
+before it took it out again. Stage 1 chose in an unstarved gate and drove a starved inverter
+identical to stages 2 to 5: y1 = NAND(fb, fben), y2 = NOT(win (rs + fbd)) and sel = NAND(y1,
+y2), with lvt nfets on fb, rs and fbd and in the second NAND, and the replica the same gate with
+its select tied. fben was the window gate's output ahead of its buffer, so at the close the fb
+term turned on before the window term turned off. rs's nfet was 6 um and fbd's 2 um, so the
+reference branch ran ahead of the fb branch and the timeout lay at 0.40 to 0.45 stage delays.
+The plain starved inverter is faster than the stacked starved multiplexer, which paid for the
+two unstarved gates: band 0 at 0.5 V at most 587.91 MHz at fast, 1.89 V, 125 C (low_edge rows,
+`signoff sim` outside CI), and band 7 at 1.2 V 905.2 MHz at ss, 1.71 V, -40 C with a first
+sizing of the window branch (range bench at that crossing), against 898.5 MHz now.
+
+The offset search without mismatch (the offset bench's search with the control voltage held at
+the lock point, schematic, outside CI at commit 8728d62) gave the error at clk_out at its final
+code, and where the sampler's inputs met:
+
+=====================================  ================  ==================
+Corner, band, control, reference       Final code (ps)   Inputs meet (ps)
+=====================================  ================  ==================
+typical, band 5, 0.625 V, 85 MHz       -0.22             -4.04
+slow, band 7, 0.683 V, 95 MHz          -3.18             -5.17
+slow, band 6, 0.784 V, 87 MHz          +1.12             -0.08
+fast, band 0, 0.6335 V, 75 MHz         +0.36             -5.14
+=====================================  ================  ==================
+
+On the current multiplexer the same search at slow, band 7, 0.529 V, 85 MHz gives -45.01 ps at
+its final code and -49.95 ps where the inputs meet. The clean-clone CI run at commit bd88a72 gave,
+at typical, slow and fast: spe_ps 10.55, 1.40 and 3.85 ps, spur_dbc -43.22, -50.10 and -45.91
+dBc (loop bench), holdover period errors of 5.54, 4.97 and 8.17 % with no runts, and the offset
+bench 0.149 to 6.645 ps over seeds 1 to 10. Outside CI at commit c682218 the spur_pair bench at
+slow, 91 MHz (the least reference at which the search keeps band 7 on that ring) gave -49.71 and
+-46.03 dBc at the tracker's pair 18 and 19.
+
+Four faults of the gate were found by the benches and mended in those commits:
+
+- With win's pull-up on y2 at 1 um, y2 rose after fb fell at slow, band 7, so sel stayed high
+  and the first n1 rise after each injection came about 70 ps late: the spur_pair bench at
+  87 MHz gave +77.74 ps and -25.24 dBc at code 16. 4 um mended it.
+- With the late latch on n1x, a reference placed 1.5 stage delays after the timeout reached rs
+  35 to 47 ps after the timeout's n1 fall at slow, band 0, before the latch set, so the blocks
+  bench's late window gave no late flag. n1 falls a starved stage after sel, so the latch took
+  sel, and the replica's sel loaded the same dummy gate.
+- With the latch's gate straight on sel, its load changed with what the latch held; sel then
+  drove it through two small inverters, the replica's sel the same.
+- The tuning deck's step, a fiftieth of a cycle, was outrun by the gate's fast edges, so the
+  periods scattered by up to 3 ps and the low_edge bench's plateau check failed at fast, 1.89 V,
+  25 C (+0.131 %) in the CI run and in the band_switch_off fault's copy at typical. With half
+  the step the plateaus settled within 0.002 to 0.006 % (low_edge bench, outside CI).
+
+Three failures were left, and they took the gate out:
+
+- lock_corners at slow and fast: in the CI run at commit bd88a72 one early frame of loop_held at
+  each moved vctrl with the error instead of against it (slow: frame 1 at +1.3 ps against the
+  stretch taken as settled at -2.5 ps, while the run still drifted 0.06 mV a frame at its end;
+  fast: frame 1 at -22.7 ps, where vctrl rose 0.66 mV at 52.0 ns, mid-frame, while the logic's
+  supply drew up to 0.87 mA). With the finer tuning step the loop bench at fast still gave 9 of
+  10 frames the right way.
+- The settling run at slow lost the replica's edge in one window of 323 (spur_pair in the CI
+  run at 91 MHz, and the loop bench at 95 MHz with the finer step), so those benches stopped.
+- model_agreement at fast: 20.54 % in the CI run (22.94 % at commit 8728d62), against 10.69 % on
+  the current ring, because the settling run's model locked 2.7 mV above the transistor runs.
+
+Before the gate can come back, the settling run's model of the injected cycle has to be fitted
+again for it and the lost replica edge found.
