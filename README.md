@@ -37,8 +37,9 @@ register map (doc/register_map.rst), and the real-number model in doc/model.rst.
 Every figure below names its source. Schematic figures come from the netlists built from
 `cells/` with estimated wire loads, model figures from the real-number model fitted to the block
 runs at the same corner, and the random jitter is an estimate. Nothing is from an extracted
-layout yet. The figures are from the clean-clone run of `.ci/run` at commit 821f8ac described
-under Run time, whose bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/command.log`.
+layout yet. The figures are from the clean-clone run of `.ci/run` at commit 821f8ac. The run at
+commit 9865690 described under Run time, on the same ring, gave the same figure in every row of
+the table; its bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/command.log`.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -213,28 +214,26 @@ patched copy outside signoff, against 522.56, 364.95 and 276.14 MHz clean).
 ### Run time
 
 Benches share no runs, and each makes only the runs that its own rows need (design note "CI
-over its CPU budget"). The whole of `.ci/run` took 5957 s and printed 363.5 core-minutes of CPU
-on a clean clone at commit b250129 on this 8-core machine, with an empty HOME, and ended SIGNOFF
-OPEN with every failure on the pending list. Two ring runs outside CI ran beside it for its first
-14 minutes. The same command took 2148 s and 134.8 core-minutes at commit 821f8ac, on the same
-ring and nearly the same benches, so the machine now runs each bench about 2.4 times slower.
-Either figure is over the 120 core-minutes that CI must fit (pending list, ci_cpu_budget), and
-in the run at b250129 the loop, spur_pair and blocks benches took over half of their limits.
-Sign-off runs on half of the machine's cores, two at least, because with all eight busy an
-ngspice run took up to 1.6 times the CPU a Newton iteration.
+over its CPU budget"). The whole of `.ci/run` took 2592 s and printed 151.6 core-minutes of CPU
+on a clean clone at commit 9865690 on this 8-core machine, with an empty HOME and nothing else
+running, and ended SIGNOFF OPEN with every failure on the pending list. Its figures agree with
+those of the run at commit 821f8ac that the results table gives, on the same ring. That is over
+the 120 core-minutes that CI must fit (pending list, ci_cpu_budget); every bench took under half
+of its limit. Sign-off runs on half of the machine's cores, two at least, because with all eight
+busy an ngspice run took up to 1.6 times the CPU a Newton iteration.
 
 | Bench | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| blocks, wall and CPU | 934 s, 1766 s | 632 s, 1166 s | 644 s, 1185 s | 30 min |
-| gain, wall and CPU | 261 s, 261 s | 323 s, 323 s | 206 s, 206 s | 10 min |
-| low_edge, wall and CPU | 36 s, 36 s | 31 s, 32 s | 31 s, 31 s, and 24 to 30 s at each of the six crossings | 4 min |
-| loop, wall and CPU | 2098 s, 2088 s | 2174 s, 2165 s | 2219 s, 2210 s | 60 min |
-| spur_pair, wall and CPU | | 1973 s, 1972 s | | 60 min |
-| holdover, wall and CPU | 1187 s, 1186 s | 1326 s, 1326 s | 1384 s, 1383 s | 60 min |
-| offset, ten samples at typical, wall and CPU each | 220 to 411 s, 220 to 410 s (seed 9 stops before its figure) | | | 20 min |
-| logic, wall and CPU; reset | 38 s, 38 s; not timed by its bench | | | 15 min, 5 min |
+| blocks, wall and CPU | 312 s, 581 s | 223 s, 408 s | 219 s, 405 s | 30 min |
+| gain, wall and CPU | 79 s, 79 s | 115 s, 115 s | 75 s, 75 s | 10 min |
+| low_edge, wall and CPU | 11 s, 11 s | 11 s, 11 s | 12 s, 12 s, and 10 to 13 s at each of the six crossings | 4 min |
+| loop, wall and CPU | 873 s, 873 s | 949 s, 950 s | 925 s, 925 s | 60 min |
+| spur_pair, wall and CPU | | 921 s, 921 s | | 60 min |
+| holdover, wall and CPU | 576 s, 576 s | 624 s, 624 s | 608 s, 608 s | 60 min |
+| offset, ten samples at typical, wall and CPU each | 103 to 176 s, 103 to 176 s (seed 9 stops before its figure) | | | 20 min |
+| logic, wall and CPU; reset | 19 s, 20 s; not timed by its bench | | | 15 min, 5 min |
 
-The planted faults took 627 s. CI must stay within 120 core-minutes, so that it ends within 120
+The planted faults took 267 s. CI must stay within 120 core-minutes, so that it ends within 120
 minutes on a machine with two cores, and every bench within half of its limit. `.ci/run` prints
 its wall time and its core-minutes at its end.
 
