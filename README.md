@@ -104,12 +104,12 @@ unchanged (design note "Spur over the row at the tracker's pair at slow").
 
 The static phase error at clk_out is over the row at every corner at the codes where the
 transistor sampler's majority turns; at fast only the settling run's code 13 meets it
-(17.97 ps). It lies 20 to 45 ps from the sampler's zero, from charge that the multiplexer's
-reference branch leaves for the first n1 rise after each injection, and the sampler compares its edges through
-unequal buffers (design note "Output error above the sampler's zero", design review S-1 and
-S-2). At fast, a returning reference that rises before an opening, and a reference that rises
-halfway through a frame and stays high, inject at the opening and give periods 10.2% and 9.7%
-short (design note "Returning reference short by the lead at fast", design review S-4). The
+(17.97 ps). It lies 20 to 45 ps from the sampler's zero, from charge that the multiplexer's reference
+branch leaves for the first n1 rise after each injection, and the sampler compares its edges
+through unequal buffers (design note "Output error above the sampler's zero", design review S-1
+and S-2). At fast, a returning reference that rises before an opening, and a reference that
+rises halfway through a frame and stays high, inject at the opening and give periods 10.2% and
+9.7% short (design note "Returning reference short by the lead at fast", design review S-4). The
 ring's next cut carries both fixes. The pending list, `signoff/pending`, gives each open row
 with its best figure and the run that made it.
 
@@ -216,9 +216,8 @@ patched copy outside signoff, against 522.56, 364.95 and 276.14 MHz clean).
 Benches share no runs, and each makes only the runs that its own rows need (design note "CI
 over its CPU budget"). The whole of `.ci/run` took 2592 s and printed 151.6 core-minutes of CPU
 on a clean clone at commit 9865690 on this 8-core machine, with an empty HOME and nothing else
-running, and ended SIGNOFF OPEN with every failure on the pending list. Its figures agree with
-those of the run at commit 821f8ac that the results table gives, on the same ring. That is over
-the 120 core-minutes that CI must fit (pending list, ci_cpu_budget); every bench took under half
+running, and ended SIGNOFF OPEN with every failure on the pending list. That is over the 120
+core-minutes that CI must fit (pending list, ci_cpu_budget); every bench took under half
 of its limit. Sign-off runs on half of the machine's cores, two at least, because with all eight
 busy an ngspice run took up to 1.6 times the CPU a Newton iteration.
 
