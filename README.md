@@ -104,14 +104,14 @@ unchanged (design note "Spur over the row at the tracker's pair at slow").
 
 The static phase error at clk_out is over the row at every corner at the codes where the
 transistor sampler's majority turns; at fast only the settling run's code 13 meets it
-(17.97 ps). It lies 20 to 45 ps from the sampler's zero, from charge that the multiplexer's reference
-branch leaves for the first n1 rise after each injection, and the sampler compares its edges
-through unequal buffers (design note "Output error above the sampler's zero", design review S-1
-and S-2). At fast, a returning reference that rises before an opening, and a reference that
-rises halfway through a frame and stays high, inject at the opening and give periods 10.2% and
-9.7% short (design note "Returning reference short by the lead at fast", design review S-4). The
-ring's next cut carries both fixes. The pending list, `signoff/pending`, gives each open row
-with its best figure and the run that made it.
+(17.97 ps). It lies 20 to 45 ps from the sampler's zero, from charge that the multiplexer's
+reference branch leaves for the first n1 rise after each injection, and the sampler compares its
+edges through unequal buffers (design note "Output error above the sampler's zero", design
+review S-1 and S-2). At fast, a returning reference that rises before an opening, and a
+reference that rises halfway through a frame and stays high, inject at the opening and give
+periods 10.2% and 9.7% short (design note "Returning reference short by the lead at fast",
+design review S-4). The ring's next cut carries both fixes. The pending list, `signoff/pending`,
+gives each open row with its best figure and the run that made it.
 
 The blocks bench's cold_start runs model cold starts from 48 starting phases at each of five
 references over 75 to 95 MHz, band search included, at every corner, and every one of the 240 starts
