@@ -62,7 +62,8 @@ C {lab_pin.sym} -80 -30 0 0 {name=l28 lab=vn}
 C {lab_pin.sym} -80 10 0 0 {name=l29 lab=rs}
 C {lab_pin.sym} -80 50 0 0 {name=l31 lab=fbd}
 C {lab_pin.sym} -80 70 0 0 {name=l32 lab=win}
-C {lab_pin.sym} -80 90 0 0 {name=l33 lab=winn}
+C {lab_pin.sym} -80 90 0 0 {name=l33 lab=opened}
+C {lab_pin.sym} 80 -70 0 1 {name=l600 lab=sel}
 N 80 -90 150 -90 {lab=n1}
 N 150 -90 150 40 {lab=n1}
 N 150 40 320 40 {lab=n1}
@@ -219,6 +220,7 @@ C {lab_pin.sym} -80 1610 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} -80 1650 0 0 {name=l127 lab=fbd}
 C {lab_pin.sym} -80 1670 0 0 {name=l128 lab=vss}
 C {lab_pin.sym} -80 1690 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 80 1530 0 1 {name=l601 lab=selrep}
 N 80 1510 150 1510 {lab=own1}
 N 150 1510 150 1640 {lab=own1}
 N 150 1640 320 1640 {lab=own1}
@@ -422,7 +424,7 @@ T {matching: same gates as ref_g} 430 3640 0 0 0.2 0.2 {}
 C {ring_late.sym} 900 3420 0 0 {name=xlate}
 C {lab_pin.sym} 820 3380 0 0 {name=l244 lab=vdd}
 C {lab_pin.sym} 820 3400 0 0 {name=l245 lab=vss}
-C {lab_pin.sym} 820 3420 0 0 {name=l246 lab=n1x}
+C {lab_pin.sym} 820 3420 0 0 {name=l246 lab=selb}
 C {lab_pin.sym} 820 3440 0 0 {name=l247 lab=rsx}
 C {lab_pin.sym} 820 3460 0 0 {name=l248 lab=fwin}
 N 980 3380 1100 3380 {lab=late}
@@ -430,11 +432,11 @@ C {lab_pin.sym} 1100 3380 0 1 {name=l249 lab=late}
 C {ring_nand3.sym} 1400 3420 0 0 {name=xlatedummy}
 C {lab_pin.sym} 1320 3380 0 0 {name=l508 lab=vdd}
 C {lab_pin.sym} 1320 3400 0 0 {name=l509 lab=vss}
-C {lab_pin.sym} 1320 3420 0 0 {name=l510 lab=own1x}
+C {lab_pin.sym} 1320 3420 0 0 {name=l510 lab=selrepb}
 C {lab_pin.sym} 1320 3440 0 0 {name=l511 lab=vss}
 C {lab_pin.sym} 1320 3460 0 0 {name=l512 lab=vss}
 C {lab_pin.sym} 1480 3380 0 1 {name=l513 lab=latedummy}
-T {matching: the late latch's load on n1x} 1330 3490 0 0 0.2 0.2 {}
+T {matching: the late latch's load on selb} 1330 3490 0 0 0.2 0.2 {}
 C {ring_flags.sym} 900 3660 0 0 {name=xflags}
 C {lab_pin.sym} 820 3610 0 0 {name=l250 lab=vdd}
 C {lab_pin.sym} 820 3630 0 0 {name=l251 lab=vss}
@@ -495,3 +497,27 @@ C {lab_pin.sym} 250 4170 0 1 {name=l289 lab=vss}
 C {capa.sym} 400 4140 0 0 {name=C16 m=1 value="'wire_load*1f'" footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 400 4110 0 1 {name=l290 lab=fb_g}
 C {lab_pin.sym} 400 4170 0 1 {name=l291 lab=vss}
+T {isolation: sel sees one small inverter in every cycle, whatever the late latch holds} 1620 3320 0 0 0.2 0.2 {}
+C {ring_iso.sym} 1700 3400 0 0 {name=xselbuf}
+C {lab_pin.sym} 1620 3380 0 0 {name=l602 lab=vdd}
+C {lab_pin.sym} 1620 3400 0 0 {name=l603 lab=vss}
+C {lab_pin.sym} 1620 3420 0 0 {name=l604 lab=sel}
+N 1780 3380 1800 3380 {lab=seln}
+N 1800 3380 1800 3420 {lab=seln}
+N 1800 3420 1820 3420 {lab=seln}
+C {ring_not.sym} 1900 3400 0 0 {name=xselbuf2}
+C {lab_pin.sym} 1820 3380 0 0 {name=l605 lab=vdd}
+C {lab_pin.sym} 1820 3400 0 0 {name=l606 lab=vss}
+C {lab_pin.sym} 1980 3380 0 1 {name=l607 lab=selb}
+C {ring_iso.sym} 1700 3520 0 0 {name=xrepselbuf}
+C {lab_pin.sym} 1620 3500 0 0 {name=l608 lab=vdd}
+C {lab_pin.sym} 1620 3520 0 0 {name=l609 lab=vss}
+C {lab_pin.sym} 1620 3540 0 0 {name=l610 lab=selrep}
+N 1780 3500 1800 3500 {lab=selrepn}
+N 1800 3500 1800 3540 {lab=selrepn}
+N 1800 3540 1820 3540 {lab=selrepn}
+C {ring_not.sym} 1900 3520 0 0 {name=xrepselbuf2}
+C {lab_pin.sym} 1820 3500 0 0 {name=l611 lab=vdd}
+C {lab_pin.sym} 1820 3520 0 0 {name=l612 lab=vss}
+C {lab_pin.sym} 1980 3500 0 1 {name=l613 lab=selrepb}
+T {matching: the replica's sel carries the same buffer} 1620 3570 0 0 0.2 0.2 {}

@@ -32,11 +32,14 @@ T {fbd} -55 44 0 0 0.15 0.15 {}
 B 5 -82.5 67.5 -77.5 72.5 {name=win dir=in}
 L 4 -80 70 -60 70 {}
 T {win} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=winn dir=in}
+B 5 -82.5 87.5 -77.5 92.5 {name=fben dir=in}
 L 4 -80 90 -60 90 {}
-T {winn} -55 84 0 0 0.15 0.15 {}
+T {fben} -55 84 0 0 0.15 0.15 {}
 B 5 77.5 -92.5 82.5 -87.5 {name=n1 dir=out}
 L 4 60 -90 80 -90 {}
 T {n1} 55 -96 0 1 0.15 0.15 {}
+B 5 77.5 -72.5 82.5 -67.5 {name=sel dir=out}
+L 4 60 -70 80 -70 {}
+T {sel} 55 -76 0 1 0.15 0.15 {}
 T {@name} -60 -130 0 0 0.2 0.2 {}
 T {injection mux} 0 -106 0 0 0.2 0.2 {hcenter=true}

@@ -113,7 +113,7 @@ class TrackerPair(unittest.TestCase):
 class References(unittest.TestCase):
     def test_reference_at_each_corner(self):
         print("checking the bench's reference at each corner", flush=True)
-        self.assertEqual(spur_pair.PAIR_REFERENCE, {"slow": 87e6, "typical": 85e6, "fast": 75e6})
+        self.assertEqual(spur_pair.PAIR_REFERENCE, {"slow": 91e6, "typical": 85e6, "fast": 75e6})
         self.assertEqual(spur_pair.MEASURED_FRAMES, 16)
         self.assertGreaterEqual(spur_pair.AFTER_FRAMES, 1)
 

@@ -57,7 +57,10 @@ clatefirst late_first vss 2f
 .option klu
 .control
 set num_threads=1
-tran $&tstep $&tstop 0 $&tstep uic
+* The step is held to half the bench's: with stage 1's unstarved select gate a step of a
+* fiftieth of a cycle scattered the periods by about 2 ps from cycle to cycle.
+let tmax = tstep / 2
+tran $&tstep $&tstop 0 $&tmax uic
 set wr_singlescale
 set wr_vecnames
 wrdata ring_tune.data v(fb) v(vctrl)

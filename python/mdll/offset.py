@@ -13,7 +13,7 @@ MID_CODE = 16
 
 # band that the search keeps on the nominal ring at the corner's reference, and the control
 # level of its lock point there; the row is judged at typical only
-OFFSET_POINTS = {"typical": (5, 0.66)}
+OFFSET_POINTS = {"typical": (5, 0.625)}
 
 # The zero-charge delay at code 16 moved by 6 ps from a 50th to a 100th of a ring cycle, and by
 # 1.3 ps more at a 180th, so the search steps at a 100th.

@@ -7,10 +7,11 @@ from mdll import model as loop_model
 from mdll import settle
 from mdll.runs import BenchError, cpu_seconds, report_runs, say
 
-# The bench's own references. The search keeps band 7 at slow for certain from 87 MHz, and there
-# the ring locks near the bottom of its fastest band, where the starve current is least for the
-# output frequency and the first period after each injection is shortest.
-PAIR_REFERENCE = {"slow": 87e6, "typical": 85e6, "fast": 75e6}
+# The bench's own references. At slow the search keeps band 7 from 91 MHz (band 7 runs at
+# 674.8 MHz at v_low against the search's 682.5 MHz), and there the ring locks in the lowest part
+# of its fastest band that the search leaves it, where the starve current is least for the
+# output frequency.
+PAIR_REFERENCE = {"slow": 91e6, "typical": 85e6, "fast": 75e6}
 # measure.reference_spur_dbc needs 16 frames
 MEASURED_FRAMES = 16
 # held_figures closes the measured stretch on the next reference edge

@@ -13,10 +13,11 @@ chip's tester through a small register port.
 ## Block diagram
 
 ```
- ref_in --> ring: refbuf, arm latch, mirrored NAND multiplexer (n1), four starved inverters (n2..n5 = fb)
+ ref_in --> ring: refbuf, arm latch, stage 1 = unstarved NAND-NAND select (sel) and a starved
+              |  inverter (n1), four starved inverters (n2..n5 = fb)
               |  V-to-I: resistor floor on vp, vctrl current less its copy at v_low
               |  stage-1 replica (own), window = count8 AND n2/n1 terms, timeout from fbd, a slower
-              |  starved copy of fb, through a third multiplexer branch (late)
+              |  starved copy of fb, through the select's window branch; late latch on sel
               |  3-bit MIM bands on every node; outputs fb, ref_g, fb_g, late, early, late_first,
               |  inj (n1 buffered), own (replica buffered), samp (window cycle)
    fb ------> seldiv (TSPC /8 on fb falling) --> count8 (to the ring), div8 --> div4 --> div32
