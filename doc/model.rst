@@ -179,8 +179,10 @@ Cases that need lock before their event run at 75 MHz. The cold starts cover the
 range, so a rate that never locks counts there.
 
 For the loop bench, ``mdll.model.phase_step(params, band, vctrl, trim, fref, step)`` runs the
-open-loop blocks from a preset band, code and vctrl, settles 64 frames and moves every reference
-edge by the signed step (positive for a later reference, at most a quarter period). It returns
+open-loop blocks from a preset band, code and vctrl, settles 64 frames (``settle``; the loop
+bench asks for 256, so that the model reaches its own lock point at the code from the transistor
+run's vctrl) and moves every reference edge by the signed step (positive for a later reference,
+at most a quarter period). It returns
 the detector's error of each frame (fb_g less ref_g) from ``before`` frames ahead of the step
 (four by default) to ``frames`` after it (40).
 

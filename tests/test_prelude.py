@@ -200,6 +200,20 @@ class Held(unittest.TestCase):
         plain, _ = prelude.logic_text(16)
         self.assertNotIn("ahold_", plain)
 
+    def test_trim_held(self):
+        print("checking that the trim bits alone take code 21's levels until sel", flush=True)
+        text, _ = prelude.logic_text(21, trim=21)
+        bridge = text.split("abridge_out")[1].split("]")[0].split()
+        for bit, level in zip((4, 3, 2, 1, 0), (1, 0, 1, 0, 1)):
+            self.assertIn(f"ahold_trim{bit} [trim{bit}_d sel] trim{bit}_sel gate", text)
+            self.assertIn(f"trim{bit}_h" if level else f"trim{bit}_sel", bridge)
+            self.assertEqual(f"ahigh_trim{bit}" in text, bool(level))
+        self.assertIn("inj_en_d", bridge)
+        self.assertNotIn("ahold_inj_en", text)
+        for bad in ({"trim": 32}, {"trim": 16, "held": prelude.held_levels(4, 16, 1, 0)}):
+            with self.assertRaises(PreludeError):
+                prelude.logic_text(16, **bad)
+
     def test_bad_levels_fail(self):
         print("checking that a missing, unknown or non-binary held level fails", flush=True)
         levels = prelude.held_levels(4, 16, 1, 1)

@@ -79,5 +79,24 @@ few ps a frame to the start's error in the first frames. The whole sequence on t
 reset: the bias's enable, low until the sequencer's first step at 37.5 ns, moved vctrl up by
 2.8 mV, and it was back within 0.1 mV of the preset by 100 ns, long before injection at 284.5 ns.
 
+Tracker steps that reached the pump
+-----------------------------------
+
+The prelude hands the macro a tracker that has just counted itself in lock, so it steps across
+the run's code and the next code up three times, at 51.85, 59.85 and 67.85 ns, inside the
+transistor run's first frames, and the logic drove those steps onto the pump's trim inputs.
+At fast with the unstarved select gate the run's code was 15, so every step crossed the carry
+to 16, and each moved vctrl by 0.3 to 0.65 mV while the trim switches turned over (0.12 mV for
+a step of the lowest bit alone at typical). In the CI run at commit bd88a72 one such step moved
+vctrl up by 0.66 mV in frame 1 of loop_held, against an error of -22.7 ps, and the correction
+was judged wrong. The output cells of the five trim bits now take the run's code from the
+start and follow the logic from the handover on, which the prelude's cut leaves on the same
+code, so the pump sees no step; the other outputs follow the logic from the start as before.
+With that, loop_held at fast moved vctrl against the error in 10 of 10 frames.
+
+The step at a carry is the pump's own: the trim switches and their tail nodes move charge onto
+C_int when the code turns over, and a tracker that dithers across a carry in lock would move
+vctrl the same way. The pending list carries it.
+
 The figures are from loop bench runs on the schematic netlists (runs loop_free, loop_held and
 loop_held_16, the logic alone, and the ring bench's tuning runs of the same bench), outside CI.

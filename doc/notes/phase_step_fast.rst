@@ -18,3 +18,18 @@ also failed to lock in the typical run of the same bench.
 
 The figures are from loop bench runs at typical and fast (262 frames) on the schematic
 netlists, outside CI, with the model fitted in the same bench run.
+
+Model that had not settled before the step
+------------------------------------------
+
+The model's step starts from the transistor run's band, code and vctrl and settles before the
+step, because the model's lock point at a code lies a few mV from the transistor run's. With the
+unstarved select gate it lay 2.7 mV higher at fast, and after 64 frames the model's detector
+error still fell by about 1 ps a frame (+12.1 to +8.9 ps over the four frames before the -35 ps
+step from code 16). Each response is taken from its own mean over those four frames, so the
+drift went on into the frames after the step and counted as the model's error: 20.64 % of the
+step, against 20 %. Run from the same parameters with 256 settling frames, the model's four
+frames before the step lie within 0.1 ps of each other at +6.7 ps, and the same comparison gives
+13.20 % (model runs on the parameters and transistor responses of the CI run at commit bd88a72,
+outside CI). The loop bench now settles the model 256 frames; on the ring before the gate the
+figures moved by 0.2 % or less (the CI run at commit 9865690, the same way).

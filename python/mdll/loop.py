@@ -32,6 +32,10 @@ MEANINGFUL_STEP = 10e-12
 # The transistor runs step at most a hundredth of a ring cycle. At a fiftieth the fast corner's
 # detector error moved by 3 ps from frame to frame and settled 4 ps away, from the step alone.
 HELD_STEPS_PER_CYCLE = 100
+# The model starts its step from the transistor run's vctrl and settles to its own lock point
+# at the run's code first, which lies up to 3 mV away; in 64 frames it still drifted by 1 ps a
+# frame at fast, and in 256 it has stopped.
+MODEL_SETTLE = 256
 FREE_FRAMES = 1.3
 REFERENCE_DELAY = 2e-9
 REFERENCE_EDGE = 100e-12
@@ -218,7 +222,9 @@ def held_deck(corner, fref, name, band, code, vstart, start, reference, cycles, 
     # lock, lands on the code.
     registers.write_source(folder / "registers.txt", registers.preset_writes(band, code + 1, short=False),
                            prelude.REGISTER_PERIOD, prelude.REGISTER_START)
-    logic, outputs = prelude.logic_text(code)
+    # The pump sees the run's code from the start: the prelude's tracker steps across the code
+    # inside the run's first frames, and a step at a carry (15 to 16) moves vctrl by 0.6 mV.
+    logic, outputs = prelude.logic_text(code, trim=code)
     (folder / "logic.spice").write_text(logic)
     (folder / "start.spice").write_text(start)
     (folder / "record.spice").write_text("eprvcd " + " ".join(outputs + ["sel"]) + " > loop.vcd\n")
@@ -504,7 +510,7 @@ def model_step(params, band, state, fref, step, frames=STEP_AFTER):
     """The model's detector error by frame for the same signed step from the same band, trim and vctrl,
     from STEP_BEFORE frames ahead of it."""
     response = loop_model.phase_step(params, band, state["vctrl"], state["trim"], fref, step, frames,
-                                     before=STEP_BEFORE)
+                                     settle=MODEL_SETTLE, before=STEP_BEFORE)
     say(f"model's answer to the {step * 1e12:+.1f} ps step from band {band}, code {state['trim']}, vctrl"
         f" {state['vctrl']:.4f} V (ps):")
     say("  " + " ".join(f"{frame}:{value * 1e12:+.1f}" for frame, value in response.items()))

@@ -96,14 +96,21 @@ def prelude_text(fref, first, cycles=PRELUDE_CYCLES, fast=FAST_PERIOD, start=FAS
     return "\n".join(lines) + "\n"
 
 
-def logic_text(code, macro=True, held=None):
+def logic_text(code, macro=True, held=None, trim=None):
     """Bridges, input select, co-simulated logic and output cells, from the logic's port list.
 
     With macro false the macro's pins are held low and the logic drives no cells, for a run of
     the logic alone. held maps output bits (band2, trim0, inj_en, ...) to the level that the
     output cells get until sel, so that the macro sits in a chosen state while the prelude runs;
-    the logic drives them from sel on. Without it the logic drives them from the start.
+    the logic drives them from sel on. Without it the logic drives them from the start. trim,
+    given without held, holds the five trim bits alone at that code until sel, so that the
+    prelude's tracker steps do not reach the pump.
     """
+    if trim is not None:
+        if held is not None:
+            raise PreludeError("a held trim code goes with the logic driving the other outputs, not with held")
+        if not 0 <= trim < 32:
+            raise PreludeError(f"trim code {trim} is outside 0 to 31")
     inputs = registers.bit_names(registers.INPUTS, "_in")
     outputs = registers.bit_names(registers.OUTPUTS, "_d")
     register_port = registers.bit_names(registers.REGISTER_PORT, "_in")
@@ -161,6 +168,17 @@ def logic_text(code, macro=True, held=None):
     if not macro:
         return "\n".join(lines) + "\n", outputs
     sources = [f"{bit}_d" for bit in driven]
+    if trim is not None:
+        lines.append(f"* trim bits held at code {trim} until sel")
+        for index, bit in enumerate(driven):
+            if bit.startswith("trim"):
+                lines.append(f"ahold_{bit} [{bit}_d sel] {bit}_sel gate")
+                if trim >> int(bit[4:]) & 1:
+                    lines.append(f"ahigh_{bit} [{bit}_sel ~sel] {bit}_h pick")
+                    sources[index] = f"{bit}_h"
+                else:
+                    sources[index] = f"{bit}_sel"
+        lines.append("")
     if held is not None:
         unknown = sorted(set(held) - set(driven))
         missing = [bit for bit in driven if bit not in held]
