@@ -31,6 +31,8 @@ struct Instance {
     uint64_t outputs;
     uint64_t requested;
     std::vector<Input> pending;
+    bool reported;
+    uint64_t reported_target;
 };
 
 Instance *instance_of(co_info *info) { return static_cast<Instance *>(info->handle); }
@@ -81,12 +83,20 @@ bool report(co_info *info, Instance *instance) {
 }
 
 // Run the model's events and the queued inputs up to vtime, pausing at the first output change
+// d_cosim may ask for two steps to one time point, one for each batch of inputs that it queued
+// there, and when both report an output it passes on only the second: the first output's bit is
+// already in its record, so it marks it unchanged. In a settling run at slow this dropped the
+// replica's own edge of one window in 323. After a report the model therefore waits for the next
+// time point, whose first step reports the next output at that output's own time; the inputs
+// that come meanwhile are queued for their own times.
 void step(co_info *info) {
     Instance *instance = instance_of(info);
     VerilatedContext *context = instance->context;
     const double tick = std::pow(10.0, context->timeprecision());
     uint64_t target = static_cast<uint64_t>(std::llround(info->vtime / tick));
     instance->requested = target;
+    if (instance->reported && target <= instance->reported_target) return;
+    instance->reported = false;
     if (target < context->time()) target = context->time();
     uint64_t next;
     do {
@@ -96,7 +106,11 @@ void step(co_info *info) {
         context->time(next);
         apply_inputs(instance, next);
         instance->model->eval();
-        if (report(info, instance)) break;
+        if (report(info, instance)) {
+            instance->reported = true;
+            instance->reported_target = instance->requested;
+            break;
+        }
     } while (next < target);
     if (next < target) info->vtime = next * tick;
 }
@@ -123,6 +137,8 @@ extern "C" void Cosim_setup(co_info *info) {
     instance->model = new Vsettle{instance->context};
     instance->outputs = 0;
     instance->requested = 0;
+    instance->reported = false;
+    instance->reported_target = 0;
 
     info->handle = instance;
     info->in_count = INPUT_BITS;

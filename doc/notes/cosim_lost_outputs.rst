@@ -36,3 +36,16 @@ The settling deck now avoids both:
 
 The figures are from settling-run decks at typical on the schematic netlists, and the delay
 and steps from the settling runs at all three corners, outside CI.
+
+The registered word still reached d_cosim in a batch of its own. Its register's clock edge
+comes 2 ps ahead of the reference's and its two 1 ps delays add up to the reference's time in
+picoseconds but not in floating point, so d_cosim queued the word and the reference as two
+inputs at two times a fraction of a femtosecond apart and asked the shim for a step to each. In
+the spur_pair bench's settling run at slow (ring with the unstarved select gate, 91 MHz), the
+model paused at the replica's own rise before the reference and at fb_g's rise before the word,
+and d_cosim marked the own rise unchanged when it sent fb_g's, so one window of 323 had no own
+edge (a trace of the shim's steps, with the deck of that run, outside CI). The shim now lets the
+model report at most one output for each time point: after a report, the further steps that
+d_cosim asks for up to the same time only queue their inputs, and the next time point's first
+step reports the next output at that output's own time. The same deck then gave all 323 windows
+whole and the same lock time.
