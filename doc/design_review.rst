@@ -426,9 +426,9 @@ and reference losses that had not been run were tried on the model at every corn
 reviewer, given only the specification, the plan and the repairs, then tried to break the
 repairs by working cases by hand; its faults are S-11 to S-15.
 
-S-1 to S-5 and S-14 change the ring's circuit and the injection rule after lock. S-3 is built.
-The others are not built yet: the loop and holdover benches below will measure them, and their
-rows stay on the pending list.
+S-1 to S-5 and S-14 change the ring's circuit and the injection rule after lock. S-1 and S-3
+are built. The others are not built yet: the loop and holdover benches below will measure them,
+and their rows stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -440,21 +440,19 @@ rows stay on the pending list.
      - Fix
      - Covered by
    * - S-1
-     - The reference branch's pull-up runs from the starve node through the window enable, the
-       fbd device and rs onto n1, so its inner nodes charge to vdd in the window and dump onto
-       n1 at the next rise. At typical, band 4, fb fall to n1 rise is 224.8 to 227.7 ps in
-       ordinary cycles and 189.2 to 195.5 ps after an injection, so the error at clk_out is
-       about -35 ps while the sampler reads zero (45.9, 30.7 and 33.1 ps after the trim, and
+     - The multiplexer's reference-branch pull-up ran from the starve node through the window
+       enable, the fbd device and rs onto n1, so its inner nodes charged in the window and
+       dumped onto n1 at the next rise. At typical, band 4, fb fall to n1 rise was 224.8 to
+       227.7 ps in ordinary cycles and 189.2 to 195.5 ps after an injection, so the error at
+       clk_out was about -35 ps while the sampler read zero (45.9, 30.7 and 33.1 ps after the trim, and
        -29.99 dBc at typical).
      - serious
-     - Select in an unstarved symmetric gate ahead of a starved inverter identical to stages
+     - Select in an unstarved NAND-NAND gate ahead of a starved inverter identical to stages
        2 to 5, with the replica the same gate with its select tied, so that no node that
-       depends on the window, the reference or the timeout touches n1. Not built: a version
-       (commit bd88a72) met the spur and static phase error rows but lost lock_corners at slow
-       and fast.
-     - Ring edge runs printing the fb-to-n1 delay of each cycle of a frame (spread at most
-       3 ps), the loop bench's spe_ps and spur_dbc at every corner, and the spur_pair
-       bench's spur_dbc at slow. Pending list.
+       depends on the window, the reference or the timeout touches n1. Built.
+     - The loop bench's spe_ps and spur_dbc at every corner, and the spur_pair bench's
+       spur_dbc at slow. Ring edge runs printing the fb-to-n1 delay of each cycle of a frame
+       (spread at most 3 ps): pending list.
    * - S-2
      - In the held runs the injected n1 fall came 13.0 ps (typical) and 23.9 ps (slow) after
        the replica's fall while the sampler read bb high in every frame, because its inputs

@@ -7,24 +7,26 @@ turns, and at slow those lie one and two codes above that pick. A run outside th
 ss, 1.71 V and 125 C with an 85 MHz reference, with the search keeping band 7, gave -29.4 and
 -28.6 dBc at codes 18 and 19 against the specification's -30 dBc.
 
-The spur_pair bench now holds the codes one at a time on transistors, from the loop bench's
-start, until the sampler's majority turns, and the row reference_spur_tracker_pair takes the
-worse spur of the two codes. It runs at slow with an 87 MHz reference and searches the band at
-the bias cell's v_low, where the pump's clamp holds vctrl, so that the search keeps band 7 and
-the ring locks near the bottom of it. At 85 MHz band 7 runs within one count of the search's
-threshold at v_low (649.2 MHz at 0.475 V against 637.5 MHz), so the search keeps band 6 or
-band 7 by the phase of its count window. The loop and holdover benches still search at 0.5 V.
+The spur_pair bench holds the codes one at a time on transistors, from the loop bench's start,
+until the sampler's majority turns, and the row reference_spur_tracker_pair takes the worse spur
+of the two codes. It searches the band at the bias cell's v_low, where the pump's clamp holds
+vctrl, and runs at slow with the least reference at which the search keeps band 7, so that the
+ring locks near the bottom of its fastest band. On the multiplexer that was 87 MHz; at 85 MHz
+band 7 ran within one count of the search's threshold at v_low (649.2 MHz at 0.475 V against
+637.5 MHz), so the search kept band 6 or band 7 by the phase of its count window. On the ring
+with the select gate below it is 91 MHz (band 7 at 674.8 MHz at v_low against the search's
+682.5 MHz). The loop and holdover benches search at 0.5 V.
 
 Cause
 -----
 
 The spur follows the first clk_out period after each injection, which is short (design note
 "Output error above the sampler's zero"). The reference branch's pull-up in the multiplexer
-holds n1 high in the window through three pfets of 8 um. After the injected fall its two inner
-nodes charge to the starve node while rs is high, and when rs falls during the next n1 rise
-they dump that charge onto n1, so the rise comes early. At band 7 the nodes are a large share
+held n1 high in the window through three pfets of 8 um. After the injected fall its two inner
+nodes charged to the starve node while rs was high, and when rs fell during the next n1 rise
+they dumped that charge onto n1, so the rise came early. At band 7 the nodes were a large share
 of n1's load, because no band capacitor is switched in, and the starve current for a given
-frequency is least, so the error is largest at slow, where band 7 is kept for the upper
+frequency is least, so the error was largest at slow, where band 7 is kept for the upper
 references. In a ring run at slow, band 7, 0.529 V and 85 MHz with the nfets of the first
 attempt below, fb fall to n1 rise took 185.9 ps after an injection and 220.8 ps in the other
 cycles. The injected n1 fall itself fell from 80 to 20 % in 172.5 ps against 231.5 ps for an
@@ -39,11 +41,11 @@ whose runs are those of the bench as it stands).
 Attempts
 --------
 
-No change is in the design yet, and the row stays on the pending list. A 6 um pull-up met the
+These mends of the multiplexer were tried before the select gate. A 6 um pull-up met the
 row at slow (-32.14 dBc at 88.5 MHz, band 7, pair 18 and 19, with the bench's reference raised
 from 87 MHz to the least that keeps band 7 on the faster ring), but the loop bench then lost
 lock at fast and gave -29.89 dBc at typical at its settled code 20 (error 45.62 ps), both met
-on the current ring. An earlier clean-clone CI run had changed the band search of every bench
+on the 8 um ring. An earlier clean-clone CI run had changed the band search of every bench
 to v_low along with the pull-up; the runs at commit 4e8e267 with the pull-up alone changed, the
 loop and holdover benches still searching at 0.5 V, gave the same figures, so the pull-up is
 the cause: the injected fall comes sooner, the sampler's zero moves, and the tracker settles
@@ -66,14 +68,14 @@ longer gave a late frame, and at slow the offset search found a frame of seven p
 or early flags (3 um). The blocks bench stopped on the window kinds in every run made with
 these (8 um at slow, with both enables moved at all three corners, 2 and 3 um at typical), so
 the window and timeout would have to be set again with the multiplexer. The unstarved select
-gate of design review S-1, tried below, met this row and broke others.
+gate of design review S-1, below, replaced the multiplexer.
 
 A first sketch of that gate was patched into the ring's netlist to see what it costs in range:
 an unstarved and-or-invert gate of fb with winn and of rs and fbd with win (lvt nfets of 1.5 um
 on fb, rs and fbd, pfets of 6 um) and an unstarved inverter, ahead of a starved inverter like
 stages 2 to 5, with the replica the same with its select tied. Band 0 at 0.5 V ran at 489.5 MHz
-at fast (low_edge bench, against 521.8 MHz now), and band 7 at 1.2 V at 725.8 MHz at ss,
-1.71 V and -40 C (range bench at that crossing, against 898.5 MHz now), under the 760 MHz top
+at fast (low_edge bench, against 521.8 MHz on the multiplexer), and band 7 at 1.2 V at 725.8 MHz at ss,
+1.71 V and -40 C (range bench at that crossing, against 898.5 MHz on the multiplexer), under the 760 MHz top
 of the tuning range: the gate's two unstarved delays take about a fifth off the top, so the
 starved stages need more current at the top of the control window along with it. The window,
 the timeout and the loop were not run with it (schematic netlist patched, outside CI).
@@ -120,24 +122,21 @@ window enable next to n1, pull-up 3 um                         not reached   tim
 window enable next to n1, pull-up 2 um                         not reached   frame of 7 periods
 =============================================================  ============  =====================
 
-Attempt with the unstarved select gate
---------------------------------------
+The unstarved select gate
+-------------------------
 
-Commits 8728d62 to fb040ae built the gate of design review S-1, and commit c20bc0a and the three
-before it took it out again. Stage 1 chose in an unstarved gate and drove a starved inverter
-identical to stages 2 to 5: y1 = NAND(fb, fben), y2 = NOT(win (rs + fbd)) and sel = NAND(y1,
-y2), with lvt nfets on fb, rs and fbd and in the second NAND, and the replica the same gate with
-its select tied. fben was the window gate's output ahead of its buffer, so at the close the fb
-term turned on before the window term turned off. rs's nfet was 6 um and fbd's 2 um, so the
-reference branch ran ahead of the fb branch and the timeout lay at 0.40 to 0.45 stage delays.
-The plain starved inverter is faster than the stacked starved multiplexer, which paid for the
-two unstarved gates: band 0 at 0.5 V at most 587.91 MHz at fast, 1.89 V, 125 C (low_edge rows,
-`signoff sim` outside CI), and band 7 at 1.2 V 905.2 MHz at ss, 1.71 V, -40 C with a first
-sizing of the window branch (range bench at that crossing), against 898.5 MHz now.
+Stage 1 chooses in an unstarved gate and drives a starved inverter identical to stages 2 to 5:
+y1 = NAND(fb, fben), y2 = NOT(win (rs + fbd)) and sel = NAND(y1, y2), with lvt nfets on fb, rs
+and fbd and in the second NAND, and the replica is the same gate with its select tied (design
+review S-1). fben is the window gate's output ahead of its buffer, so at the close the fb term
+turns on before the window term turns off. rs's nfet is 6 um and fbd's 2 um, so the reference
+branch runs ahead of the fb branch. No node that depends on the window, the reference or the
+timeout touches n1. The plain starved inverter is faster than the stacked starved multiplexer,
+which pays for the two unstarved gates.
 
 The offset search without mismatch (the offset bench's search with the control voltage held at
-the lock point, schematic, outside CI at commit 8728d62) gave the error at clk_out at its final
-code, and where the sampler's inputs met:
+the lock point, schematic, outside CI at commit 8728d62, before the late latch took sel through
+two inverters) gave the error at clk_out at its final code, and where the sampler's inputs met:
 
 =====================================  ================  ==================
 Corner, band, control, reference       Final code (ps)   Inputs meet (ps)
@@ -148,42 +147,44 @@ slow, band 6, 0.784 V, 87 MHz          +1.12             -0.08
 fast, band 0, 0.6335 V, 75 MHz         +0.36             -5.14
 =====================================  ================  ==================
 
-On the current multiplexer the same search at slow, band 7, 0.529 V, 85 MHz gives -45.01 ps at
-its final code and -49.95 ps where the inputs meet. The clean-clone CI run at commit bd88a72 gave,
-at typical, slow and fast: spe_ps 10.55, 1.40 and 3.85 ps, spur_dbc -43.22, -50.10 and -45.91
-dBc (loop bench), holdover period errors of 5.54, 4.97 and 8.17 % with no runts, and the offset
-bench 0.149 to 6.645 ps over seeds 1 to 10. Outside CI at commit c682218 the spur_pair bench at
-slow, 91 MHz (the least reference at which the search keeps band 7 on that ring) gave -49.71 and
--46.03 dBc at the tracker's pair 18 and 19.
+On the multiplexer the same search at slow, band 7, 0.529 V, 85 MHz gave -45.01 ps at its final
+code and -49.95 ps where the inputs met.
 
-Four faults of the gate were found by the benches and mended in those commits:
+Seven faults were found by the benches on the way and mended:
 
 - With win's pull-up on y2 at 1 um, y2 rose after fb fell at slow, band 7, so sel stayed high
   and the first n1 rise after each injection came about 70 ps late: the spur_pair bench at
   87 MHz gave +77.74 ps and -25.24 dBc at code 16. 4 um mended it.
 - With the late latch on n1x, a reference placed 1.5 stage delays after the timeout reached rs
   35 to 47 ps after the timeout's n1 fall at slow, band 0, before the latch set, so the blocks
-  bench's late window gave no late flag. n1 falls a starved stage after sel, so the latch took
-  sel, and the replica's sel loaded the same dummy gate.
-- With the latch's gate straight on sel, its load changed with what the latch held; sel then
-  drove it through two small inverters, the replica's sel the same.
+  bench's late window gave no late flag. n1 falls a starved stage after sel, so the latch takes
+  sel, and the replica's sel loads the same dummy gate.
+- With the latch's gate straight on sel, its load changed with what the latch held; sel drives
+  it through two small inverters, the replica's sel the same.
 - The tuning deck's step, a fiftieth of a cycle, was outrun by the gate's fast edges, so the
   periods scattered by up to 3 ps and the low_edge bench's plateau check failed at fast, 1.89 V,
-  25 C (+0.131 %) in the CI run and in the band_switch_off fault's copy at typical. With half
-  the step the plateaus settled within 0.002 to 0.006 % (low_edge bench, outside CI).
+  25 C (+0.131 %) and in the band_switch_off fault's copy at typical (CI run at commit bd88a72).
+  With half the step the plateaus settled within 0.002 to 0.006 % (low_edge bench, outside CI).
+- In the same CI run lock_corners failed at slow and fast: a trim step of the logic's prelude
+  reached the pump inside the held run's first frames and moved vctrl the wrong way (design
+  note "Transistor loop run started in lock"). The held runs' trim bits take the run's code
+  until the handover.
+- The settling run at slow lost the replica's edge in one window of 323 in the same CI run,
+  because d_cosim passed on only the second of two outputs at one time point (design note
+  "Outputs lost by d_cosim"). The shim reports one output a time point.
+- model_agreement at fast was 20.54 % in the same CI run, because the model had not reached its
+  own lock point before its phase step (design note "Phase step at the fast corner"). The model
+  settles 256 frames.
 
-Three failures were left, and they took the gate out:
+With these, runs of the benches outside CI at commit 5225ec7 (schematic) gave:
 
-- lock_corners at slow and fast: in the CI run at commit bd88a72 one early frame of loop_held at
-  each moved vctrl with the error instead of against it (slow: frame 1 at +1.3 ps against the
-  stretch taken as settled at -2.5 ps, while the run still drifted 0.06 mV a frame at its end;
-  fast: frame 1 at -22.7 ps, where vctrl rose 0.66 mV at 52.0 ns, mid-frame, while the logic's
-  supply drew up to 0.87 mA). With the finer tuning step the loop bench at fast still gave 9 of
-  10 frames the right way.
-- The settling run at slow lost the replica's edge in one window of 323 (spur_pair in the CI
-  run at 91 MHz, and the loop bench at 95 MHz with the finer step), so those benches stopped.
-- model_agreement at fast: 20.54 % in the CI run (22.94 % at commit 8728d62), against 10.69 % on
-  the current ring, because the settling run's model locked 2.7 mV above the transistor runs.
-
-Before the gate can come back, the settling run's model of the injected cycle has to be fitted
-again for it and the lost replica edge found.
+- spur_pair at slow, 91 MHz, band 7: the sampler votes higher at codes 17 and 18 (-48.95 and
+  -51.39 dBc) and lower at code 19 (-46.10 dBc), so spur_dbc is -46.10 dBc against -30 dBc;
+- spur_pair at fast, 75 MHz, band 0: lower at codes 17 and 16 (-39.66 and -40.66 dBc) and
+  higher at code 15 (-45.72 dBc), so spur_dbc is -40.66 dBc;
+- spur_pair at typical, 85 MHz, band 5: bb in 8 of 16 frames at code 16 (-46.16 dBc), which the
+  bench refuses as no vote, so no pair is given there; held runs at codes 15 and 17 from the
+  same start gave TYPICAL_NEIGHBOURS;
+- loop bench spur_dbc -46.16, -52.14 and -45.79 dBc at typical, slow and fast, with vctrl moving
+  against the error in every judged frame of both held runs and model_error_pct 9.68, 13.17
+  and 16.04 %.
