@@ -40,7 +40,12 @@ Fix
 Not in the design yet. Disarming a reference that is already high at the opening after lock
 mends the mid-frame case, but acquisition keeps early injection, so the return needs the lead
 itself under 0.9 stage delays at fast, or a capture after a holdover that disarms early
-injection and walks the phase with late frames instead. The holdover_period row stays pending.
+injection and walks the phase with late frames instead.
+
+With stage 1's unstarved select gate (design review S-1) the holdover_period row is met at every
+corner: the worst period error is 5.55, 4.98 and 8.17 % at typical, slow and fast, with no
+runts (holdover bench, schematic, CI run at commit df988fa). The early injection at the opening
+that this note describes is still there, so the row's margin at fast is the lead's.
 
 The figures are from the holdover bench through signoff sim at each corner on the schematic
 netlists (runs holdover_return_near, holdover_return_far and holdover_mid).

@@ -9,7 +9,7 @@ the sampler's input buffers are therefore the ring's own, and the bench follows 
 made inside the ring cell. It reads only the ports of the cells.
 
 The ring's control input is held on its own capacitor at the lock point of the band that the
-search keeps on the nominal ring (band 4 at 0.61 V for 85 MHz at typical), and the pump charges
+search keeps on the nominal ring (band 5 at 0.625 V for 85 MHz at typical), and the pump charges
 C_int alone. Because the pump does not steer the ring, the control section can place each
 frame's reference where it wants the detector's delay (ref_g less fb_g). After 25 ns of free
 running it predicts every discarded edge from the last injection and places the reference ahead
@@ -34,8 +34,8 @@ The time step is a 100th of a ring cycle. At a 50th the zero-charge delay at cod
 -1.1 to +4.7 ps without mismatch, and at a 180th it stayed within 1.3 ps of a 100th (runs p_d,
 p_f and p_g under ``build/runs``, typical, outside CI).
 
-Results
--------
+Results on the ring before stage 1's select gate
+-------------------------------------------------
 
 The sampler's offset is inj less own where its vote turns. The ring's share is the error at
 clk_out where inj and own coincide, which the search cannot see.
@@ -60,15 +60,15 @@ The ten samples took 945 s of ngspice, 15.7 core-minutes with the Python around 
 minutes on two cores, on a machine whose load stood near 15 on its 8 cores. The nominal sample
 took 78 s.
 
-What failed
------------
+What failed on that ring
+------------------------
 
-The static phase error under mismatch misses the specification's 25 ps in every sample. The
-worst sample (seed 9) leaves 51.3 ps, 26.3 ps over. Without mismatch the same bench leaves
+The static phase error under mismatch missed the specification's 25 ps in every sample. The
+worst sample (seed 9) left 51.3 ps, 26.3 ps over. Without mismatch the same bench left
 40.2 ps, as the loop bench's held run does at code 16 (40.3 ps).
 
-The miss is the ring's, not the trim's or the sampler's. Where the sampler's inputs coincide,
-the error at clk_out is -39.2 ps on the nominal ring. That is the injected edge's own path
+The miss was the ring's, not the trim's or the sampler's. Where the sampler's inputs coincided,
+the error at clk_out was -39.2 ps on the nominal ring. That is the injected edge's own path
 through the ring, where the first n1 rise after each injection comes early (design note "Output
 error above the sampler's zero"). The sampler cannot see it, because it compares the stage-1
 and replica edges in the window cycle. Mismatch moves that share from -33.1 to -53.3 ps, and
@@ -80,10 +80,10 @@ code 16 spreads over -18.3 to +13.1 ps and the final codes over 9 to 20.
 Fix
 ---
 
-None in this bench. The ring's next cut makes every cycle leave n1 the same way and has the
-sampler compare the edges that clk_out uses, and the bench takes both by instantiation. Its deck
-needs the ring's ports as they are now, with any new input tied to its locked level, and it
-takes the sampler's bb as the vote in every frame.
+None in this bench. Stage 1's unstarved select gate makes every cycle leave n1 the same way
+(design review S-1), and the bench took it by instantiation, with its lock point at typical moved
+to 0.625 V, where band 5 of the faster ring runs at 680 MHz. The sampler still compares edges
+through unequal buffers (S-2).
 
 Attempts
 --------
@@ -93,6 +93,7 @@ Attempt  Design                                      Worst of ten seeds  Run
 =======  ==========================================  ==================  =======================================
 1        ring before the timeout from fbd            25.0 ps (seed 3)    offset bench on a copy of the ring's front end, outside CI
 2        ring with the timeout from fbd              51.3 ps (seed 9)    offset bench on the whole ring, ``signoff sim``
+3        ring with stage 1's select gate             6.65 ps (seed 7)    offset bench on the whole ring, CI run at commit df988fa
 =======  ==========================================  ==================  =======================================
 
 Limits of the bench

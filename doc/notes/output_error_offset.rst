@@ -63,3 +63,12 @@ brought the error at the sampler's zero to -6.6, -2.8 and -8.5 ps at typical, sl
 yet, because its ring edge runs fail the sampler-order check at slow, band 0, and its window
 lead at slow, band 7 falls to zero. The figures are from ring runs and a held loop run on the
 schematic netlists, outside CI.
+
+Stage 1's select gate
+---------------------
+
+The ring now selects in an unstarved NAND-NAND gate ahead of a starved inverter like stages 2 to
+5, so no node of the reference branch hangs on n1 (design review S-1, design note "Spur over the
+row at the tracker's pair at slow"). In the CI run at commit df988fa the static phase error at
+clk_out at the settled code was 3.60, 1.87 and 4.06 ps at typical, slow and fast (loop bench,
+schematic loop_held).

@@ -132,7 +132,11 @@ review S-1). fben is the window gate's output ahead of its buffer, so at the clo
 turns on before the window term turns off. rs's nfet is 6 um and fbd's 2 um, so the reference
 branch runs ahead of the fb branch. No node that depends on the window, the reference or the
 timeout touches n1. The plain starved inverter is faster than the stacked starved multiplexer,
-which pays for the two unstarved gates.
+which pays for the two unstarved gates: over the 27 crossings of supply, temperature and process
+band 0 at 0.5 V runs at most 588.39 MHz (fast, 1.89 V, 125 C), band 7 at 1.2 V at least
+893.09 MHz (slow, 1.71 V, -40 C), and neighbouring bands overlap by at least 16.11 % (fast,
+1.71 V, 125 C) (`make range`, schematic, outside CI at commit df988fa), against 560.95 MHz,
+898.54 MHz and 19.81 % on the multiplexer.
 
 The offset search without mismatch (the offset bench's search with the control voltage held at
 the lock point, schematic, outside CI at commit 8728d62, before the late latch took sel through
@@ -183,8 +187,9 @@ With these, runs of the benches outside CI at commit 5225ec7 (schematic) gave:
 - spur_pair at fast, 75 MHz, band 0: lower at codes 17 and 16 (-39.66 and -40.66 dBc) and
   higher at code 15 (-45.72 dBc), so spur_dbc is -40.66 dBc;
 - spur_pair at typical, 85 MHz, band 5: bb in 8 of 16 frames at code 16 (-46.16 dBc), which the
-  bench refuses as no vote, so no pair is given there; held runs at codes 15 and 17 from the
-  same start gave TYPICAL_NEIGHBOURS;
+  bench refuses as no vote, so it gives no pair there; the bench's held runs at codes 15 and 17
+  from the same start voted higher (-49.83 dBc) and lower (-42.92 dBc), so the tracker dithers
+  within codes 15 to 17, all under the row;
 - loop bench spur_dbc -46.16, -52.14 and -45.79 dBc at typical, slow and fast, with vctrl moving
   against the error in every judged frame of both held runs and model_error_pct 9.68, 13.17
   and 16.04 %.

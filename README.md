@@ -38,32 +38,31 @@ register map (doc/register_map.rst), and the real-number model in doc/model.rst.
 Every figure below names its source. Schematic figures come from the netlists built from
 `cells/` with estimated wire loads, model figures from the real-number model fitted to the block
 runs at the same corner, and the random jitter is an estimate. Nothing is from an extracted
-layout yet. The figures are from the clean-clone run of `.ci/run` at commit 821f8ac. The run at
-commit 9865690 described under Run time, on the same ring, gave the same figure in every row of
-the table; its bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/command.log`.
+layout yet. The figures are from the clean-clone run of `.ci/run` at commit df988fa, described
+under Run time; its bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/command.log`.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
-| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 364.9 | 276.1 | 522.5 | schematic, blocks | met |
-| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1209.8 | 952.1 | 1607.0 | schematic, blocks | met |
-| band_overlap | at least 15 % | 34.0 | 24.7 | 39.5 | schematic, blocks | met |
-| loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.77 | 3.44 | 3.74 | model, blocks | met |
-| cold_start, slowest of 240 starts | at most 20 us | 16.55 | 16.09 | 15.64 | model, blocks | met |
-| random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 2.18 | | | estimate, blocks | met |
+| band_low_edge, band 0 at 0.5 V | at most 600 MHz | 380.5 | 290.1 | 540.8 | schematic, blocks | met |
+| band_high_edge, band 7 at 1.2 V | at least 760 MHz | 1185.3 | 939.5 | 1549.2 | schematic, blocks | met |
+| band_overlap | at least 15 % | 28.3 | 20.4 | 32.8 | schematic, blocks | met |
+| loop_bandwidth, widest over bands and 75 to 95 MHz | at most 7.5 MHz | 3.36 | 3.01 | 3.39 | model, blocks | met |
+| cold_start, slowest of 240 starts | at most 20 us | 16.29 | 17.81 | 18.28 | model, blocks | met |
+| random_jitter, 10 kHz to 37.5 MHz | at most 8 ps rms (stretch 6) | 2.09 | | | estimate, blocks | met |
 | lock_typical, lock_corners | locked = 1 | 1 | 1 | 1 | settling run and schematic loop_held, loop | met |
-| static_phase_error, at the settled code | at most 25 ps | 43.58 (code 18) | 32.56 (code 17) | 17.97 (code 13) | schematic loop_held, loop | pending |
-| static_phase_error_untrimmed, code 16 | reported | 35.40 | 27.64 | 36.68 | schematic loop_held_16, loop | reported |
-| reference_spur, at the settled code | at most -30 dBc | -30.45 | -32.37 | -39.05 | schematic loop_held, loop | met at the settled code; failing at slow at the two codes where the transistor sampler's majority turns, above the settled code |
+| static_phase_error, at the settled code | at most 25 ps | 3.60 (code 16) | 1.87 (code 17) | 4.06 (code 15) | schematic loop_held, loop | met |
+| static_phase_error_untrimmed, code 16 | reported | 3.12 | 7.02 | 10.82 | schematic loop_held_16, loop | reported |
+| reference_spur, at the settled code | at most -30 dBc | -46.16 | -52.14 | -45.79 | schematic loop_held, loop | met |
 | transistor_count, div32 edges in the settled frames | at most 1 count off | 0 | 0 | 0 | schematic loop_held, loop | met |
-| power | at most 10 mW | 4.45 | 4.15 | 4.78 | schematic loop_held, logic core from OpenSTA | met |
-| model_agreement, reference phase step both ways | at most 20 % | 12.20 | 5.92 | 10.69 | model against schematic loop_held and loop_held_16 | met |
-| holdover_period | at most 10 % | 8.89 | 6.78 | 10.19 | schematic, holdover | pending |
+| power | at most 10 mW | 4.44 | 4.15 | 4.88 | schematic loop_held, logic core from OpenSTA | met |
+| model_agreement, reference phase step both ways | at most 20 % | 9.68 | 13.17 | 16.04 | model against schematic loop_held and loop_held_16 | met |
+| holdover_period | at most 10 % | 5.55 | 4.98 | 8.17 | schematic, holdover | met |
 | holdover_runts | 0 | 0 | 0 | 0 | schematic, holdover | met |
-| static_phase_error_mismatch, 10 seeds | at most 25 ps | 39.97 (seed 6), seed 9 stopped | | | schematic, offset | pending |
-| kept_band_bandwidth (project row) | at most 7.5 MHz | 3.91 | 3.62 | 3.68 | model from transistor block runs, gain | met |
-| reference_spur_tracker_pair (project row), worse of the tracker's two codes, band 7 at 87 MHz | at most -30 dBc | | -29.23 | | schematic spur_pair, outside CI at commit 6468836 | pending |
-| band0_low_edge (project row) | at most 600 MHz | 364.2 | 275.7 | 521.8 | schematic, low_edge | met |
-| band0_low_edge_fast_warm (project row), 25 and 125 C at 1.71, 1.8 and 1.89 V | at most 600 MHz | | | 494.8 to 559.9 (1.89 V, 125 C) | schematic, low_edge | met |
+| static_phase_error_mismatch, 10 seeds | at most 25 ps | 6.65 (seed 7) | | | schematic, offset | met |
+| kept_band_bandwidth (project row) | at most 7.5 MHz | 3.89 | 2.95 | 3.28 | model from transistor block runs, gain | met |
+| reference_spur_tracker_pair (project row), worse of the tracker's two codes, band 7 at 91 MHz | at most -30 dBc | | -46.10 | | schematic, spur_pair | met |
+| band0_low_edge (project row) | at most 600 MHz | 380.2 | 289.8 | 540.6 | schematic, low_edge | met |
+| band0_low_edge_fast_warm (project row), 25 and 125 C at 1.71, 1.8 and 1.89 V | at most 600 MHz | | | 513.7 to 587.9 (1.89 V, 125 C) | schematic, low_edge | met |
 | loss_of_reference_flag | at most 4 periods | 3.37 | | | logic bench with the model | met |
 | monitor_detects, 2 % errors missed | 0 | 0 | | | logic bench with the model | met |
 | monitor_quiet, 0.5 % errors flagged | 0 | 0 | | | logic bench with the model | met |
@@ -71,48 +70,50 @@ the table; its bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/command.l
 | reset_unknowns | 0 | 0 | | | Icarus reset test | met |
 | route_violations, setup_slack, hold_slack | 0, at least 0 | | | | flow not built | pending |
 
-Row 1 of the specification, the tuning range, holds at every crossing of 1.71, 1.8 and 1.89 V
-with -40, 25 and 125 C at each process corner with its resistors and capacitors. `make range`
-gave band 0 at 0.5 V at most 560.95 MHz (fast, 1.89 V, 125 C), band 7 at 1.2 V at least
-898.54 MHz (slow, 1.71 V, -40 C) and adjacent bands overlapping by at least 19.81 % (fast,
-1.71 V, 125 C), from ring tuning runs of the schematic outside CI. The ring's V-to-I draws its
-floor from a resistor on vp rather than from the beta multiplier, whose current rises with
-temperature and with low resistors, and its control current starts from zero at v_low at every
-corner (design note "Band 0 above 600 MHz with fast transistors when warm"). The CI row
-band0_low_edge_fast_warm holds band 0 at 0.5 V to 600 MHz with fast transistors and low
-passives at 25 and 125 C and every supply.
+Row 1 of the specification, the tuning range, holds at every crossing of 1.71, 1.8 and 1.89 V with
+-40, 25 and 125 C at each process corner with its resistors and capacitors. `make range` gave band
+0 at 0.5 V at most 588.39 MHz (fast, 1.89 V, 125 C), band 7 at 1.2 V at least 893.09 MHz (slow,
+1.71 V, -40 C) and adjacent bands overlapping by at least 16.11 % (fast, 1.71 V, 125 C), from ring
+tuning runs of the schematic outside CI at commit df988fa. The ring's V-to-I draws its floor from a
+resistor on vp rather than from the beta multiplier, whose current rises with temperature and with
+low resistors, and its control current starts from zero at v_low at every corner (design note "Band
+0 above 600 MHz with fast transistors when warm"). The CI row band0_low_edge_fast_warm holds band 0
+at 0.5 V to 600 MHz with fast transistors and low passives at 25 and 125 C and every supply.
 
-The loop bench runs the specification's two-run form at every corner (design note "Loop run in
-two parts"). The settling run is in ngspice: the detector, the pump with its trim, the sampler
-and the bias are on transistors, the logic is co-simulated, and only the ring and the dividers
-are behavioural, fitted to this corner's ring and pump runs in the same bench (design note
-"Settling run with a behavioural ring"). It starts from the band that the search keeps, the
-model's own trim search's code and a 200 ps phase error, and runs until the logic's lock bit has
-held for a tracker cycle. The transistor runs then start in lock from its band, code and vctrl,
-with every block on transistors and the logic co-simulated, started by a prelude of the logic on
-a fast clock (design note "Transistor loop run started in lock"). loop_held runs at the settled
-code and then steps the reference later, and loop_held_16 runs at code 16 and steps it earlier.
-The step is half the timeout, inside the window's capture (design note "Phase step inside the
-window's capture"). Nothing ideal is connected to the loop after the start.
+The loop bench runs the specification's two-run form at every corner (design note "Loop run in two
+parts"). The settling run is in ngspice: the detector, the pump with its trim, the sampler and the
+bias are on transistors, the logic is co-simulated, and only the ring and the dividers are
+behavioural, fitted to this corner's ring and pump runs in the same bench (design note "Settling
+run with a behavioural ring"). It starts from the band that the search keeps, the model's own trim
+search's code and a 200 ps phase error, and runs until the logic's lock bit has held for a tracker
+cycle. The transistor runs then start in lock from its band, code and vctrl, with every block on
+transistors and the logic co-simulated, started by a prelude of the logic on a fast clock, whose
+tracker steps are kept off the pump by holding the trim bits at the run's code until the logic
+takes over (design note "Transistor loop run started in lock"). loop_held runs at the settled code
+and then steps the reference later, and loop_held_16 runs at code 16 and steps it earlier. The step
+is half the timeout, inside the window's capture (design note "Phase step inside the window's
+capture"). Nothing ideal is connected to the loop after the start.
 
-The spur_pair bench holds the trim codes one at a time on transistors, from the same start as
-the loop bench's held runs, stepping from the settling run's code until the sampler's majority
-turns, and gives the worse spur of the two codes there (project row
-reference_spur_tracker_pair). CI runs it at slow with 87 MHz, where its band search at the bias
-cell's v_low keeps band 7 and the ring locks near the bottom of it. The row fails there. No
-change of the multiplexer tried so far met it without breaking another row, so the ring is
-unchanged (design note "Spur over the row at the tracker's pair at slow").
+The spur_pair bench holds the trim codes one at a time on transistors, from the same start as the
+loop bench's held runs, stepping from the settling run's code until the sampler's majority turns,
+and gives the worse spur of the two codes there (project row reference_spur_tracker_pair). CI runs
+it at slow with 91 MHz, the least reference at which its band search at the bias cell's v_low keeps
+band 7, so that the ring locks near the bottom of its fastest band, with the least starve current
+for its frequency. The sampler votes higher at codes 17 and 18 and lower at code 19, so the
+tracker's pair is 18 and 19, with -51.39 and -46.10 dBc. Outside CI the bench gave -40.66 dBc at
+fast (pair 15 and 16, 75 MHz), and at typical (85 MHz) the sampler voted in exactly half the frames
+at code 16, which the bench refuses, and its held runs at codes 15, 16 and 17 gave -49.83, -46.16
+and -42.92 dBc (design note "Spur over the row at the tracker's pair at slow").
 
-The static phase error at clk_out is over the row at every corner at the codes where the
-transistor sampler's majority turns; at fast only the settling run's code 13 meets it
-(17.97 ps). It lies 20 to 45 ps from the sampler's zero, from charge that the multiplexer's
-reference branch leaves for the first n1 rise after each injection, and the sampler compares its
-edges through unequal buffers (design note "Output error above the sampler's zero", design
-review S-1 and S-2). At fast, a returning reference that rises before an opening, and a
-reference that rises halfway through a frame and stays high, inject at the opening and give
-periods 10.2% and 9.7% short (design note "Returning reference short by the lead at fast",
-design review S-4). The ring's next cut carries both fixes. The pending list, `signoff/pending`,
-gives each open row with its best figure and the run that made it.
+Stage 1 selects between fb and the reference in an unstarved NAND-NAND gate and drives a starved
+inverter like stages 2 to 5, with the replica the same gate with its select tied, so no node that
+depends on the window, the reference or the timeout touches n1 (design review S-1). The first n1
+rise after an injection no longer comes early, and the static phase error at clk_out at the
+settled code is 3.60, 1.87 and 4.06 ps at typical, slow and fast. The sampler still compares
+its edges through unequal buffers (design review S-2), and the injection rule after lock of
+design review S-4 is not built; the holdover bench's worst period error is 8.17% at fast. The
+pending list, `signoff/pending`, gives each open row with its best figure and the run that made
+it.
 
 The blocks bench's cold_start runs model cold starts from 48 starting phases at each of five
 references over 75 to 95 MHz, band search included, at every corner, and every one of the 240 starts
@@ -130,9 +131,9 @@ reference" and "Capture after a holdover ended half a period away").
 
 Random jitter is an estimate from kit device noise (.noise at the ring's bias points over one
 cycle), the ring's impulse sensitivity from 24 charge kicks in one transient, and the loop's
-noise transfer with injection every eighth cycle. At typical it is 2.18 ps rms from 10 kHz to
-37.5 MHz in the blocks bench of the CI run, and 2.02 ps in `make phase-noise` at commit 4352785,
-which the plot comes from. Of the latter, 1.92 ps comes from the bias cell and the V-to-I. The
+noise transfer with injection every eighth cycle. At typical it is 2.09 ps rms from 10 kHz to
+37.5 MHz in the blocks bench of the CI run, and 2.05 ps in `make phase-noise` at commit df988fa,
+which the plot comes from. Of the latter, 1.94 ps comes from the bias cell and the V-to-I. The
 beta multiplier no longer reaches the starve current, whose floor is a resistor.
 
 The ring edge runs of the blocks bench print, at bands 0 and 7, the window, fb, reference,
@@ -143,27 +144,25 @@ below are from the blocks bench of the same CI run.
 
 | Ring figure, bands 0 and 7 | Typical | Slow | Fast | Plan |
 |---|---|---|---|---|
-| path term (ps) | +11.1, +14.0 | +17.8, +14.9 | +8.4, +10.7 | a few ps |
-| window lead (stage delays) | 0.30, 0.37 | 0.38, 0.17 | 0.62, 0.44 | floor to 0.9 |
-| timeout (stage delays) | 0.44, 0.51 | 0.44, 0.49 | 0.52, 0.54 | 40 ps to 0.7 |
+| path term (ps) | +2.5, +2.9 | +2.0, +3.5 | +0.3, +2.0 | a few ps |
+| window lead (stage delays) | 0.37, 0.29 | 0.47, 0.19 | 0.65, 0.35 | floor to 0.9 |
+| timeout (stage delays) | 0.40, 0.44 | 0.40, 0.45 | 0.43, 0.41 | 40 ps to 0.7 |
+
+At fast, band 7 the timeout is 39.5 ps, under the plan's 40 ps (pending list, timeout_floor).
 
 | Pump and trim figure | Typical | Slow | Fast |
 |---|---|---|---|
 | pump current settled after bias_en (ns) | 60.8 | 66.2 | 54.1 |
 | trim settled after bias_en (ns) | 89.5 | 109.5 | 88.6 |
-| trim LSB, mean (ps) | 5.60 | 5.43 | 5.48 |
+| trim LSB, mean (ps) | 5.63 | 5.43 | 5.49 |
 | trim reach each side (ps) | 54.9 | 53.9 | 55.5 |
 
 The offset bench runs the trim search of one mismatch sample in one ngspice run, on the whole ring
 with the select counter, detector, pump, sampler and output buffer from their own netlists. The
 ring's control input is held apart from the pump, so that each frame's reference can be placed at
-the trial code's zero-charge delay. Signoff runs it for seeds 1 to 10 at typical. In the CI run the
-error at clk_out after the search is -25.0 to -40.0 ps over nine seeds, so the row misses in every
-one: where the sampler's inputs coincide, the ring leaves -21.4 to -43.8 ps at clk_out, which the
-trim, aimed at the sampler's zero, does not see (design note "Static phase error under mismatch on
-the whole ring"). Seed 9 stops before its figure, because the sampler voted lower at +1.80 ps and
-stayed at +1.70 ps, which the bench refuses as votes out of order. Seeds 1 and 2 gave the same
-figures run alone through `signoff sim`.
+the trial code's zero-charge delay. Signoff runs it for seeds 1 to 10 at typical. In the CI run
+the error at clk_out after the search is 0.15 to 6.65 ps over the ten seeds (worst seed 7), each
+sample 142 to 216 s of CPU (design note "Static phase error under mismatch on the whole ring").
 
 The whole trim search on transistors (`make trim-search`, typical, short trim counts) ran once
 on an earlier, slower ring: the search ended at code 14 at frame 252, and lock came at frame 317
@@ -195,8 +194,8 @@ model only (logic bench, return_phases). period_error_pct is the worst output pe
 against the last locked one over every run from the last locked frame on, and runts counts the
 pulses at clk_out that cross 20% but not 80% of the swing. The output buffer and the sampler stay
 in the bench: clk_out is where the row takes its periods, the sampler feeds the tracker in lock,
-and together they are 30 of about 700 transistors. In the CI run the bench took 547, 618 and
-597 s of CPU at typical, slow and fast.
+and together they are 30 of about 700 transistors. In the CI run the bench took 832, 1151 and
+948 s of CPU at typical, slow and fast.
 
 ### Planted faults
 
@@ -206,11 +205,10 @@ catches it. `monitor_one_sided` makes the monitor check only its high limit, and
 2% cases catch it. The two circuit faults are aimed at short benches of their own, because a fault
 reruns its row at every corner. `cint_half` draws C_int with two MIM units instead of four, and the
 gain bench's kept_band_bandwidth row, the loop bandwidth at the kept band from C_int, Icp and the
-ring's gain, catches it (9.19 MHz at typical in a run of the patched copy through `signoff sim`
-outside CI at commit 821f8ac, 3.91 MHz clean in the CI run). `band_switch_off` wires the gate of
-band bit 2's switch to vss, and the low_edge bench's band0_low_edge row, band 0 at v_low alone,
-catches it at fast (727.15 MHz at fast, 527.92 MHz at typical and 414.86 MHz at slow in runs of the
-patched copy outside signoff, against 522.56, 364.95 and 276.14 MHz clean).
+ring's gain, catches it (9.124 MHz at typical in the CI run's patched copy, against 3.885 MHz
+clean). `band_switch_off` wires the gate of band bit 2's switch to vss, and the low_edge bench's
+band0_low_edge row, band 0 at v_low alone, catches it at fast (752.36 MHz in the CI run's patched
+copy, against 540.55 MHz clean; 437.49 to 752.36 MHz over the three corners).
 
 ### Run time
 
