@@ -187,9 +187,13 @@ With these, runs of the benches outside CI at commit 5225ec7 (schematic) gave:
 - spur_pair at fast, 75 MHz, band 0: lower at codes 17 and 16 (-39.66 and -40.66 dBc) and
   higher at code 15 (-45.72 dBc), so spur_dbc is -40.66 dBc;
 - spur_pair at typical, 85 MHz, band 5: bb in 8 of 16 frames at code 16 (-46.16 dBc), which the
-  bench refuses as no vote, so it gives no pair there; the bench's held runs at codes 15 and 17
-  from the same start voted higher (-49.83 dBc) and lower (-42.92 dBc), so the tracker dithers
-  within codes 15 to 17, all under the row;
+  bench refuses as no vote, so it gives no pair there; held runs at codes 15 and 17, made by the
+  bench's own held-run step from the same start through a driver outside the project, voted
+  higher (-49.83 dBc) and lower (-42.92 dBc), so the tracker dithers within codes 15 to 17, all
+  under the row;
 - loop bench spur_dbc -46.16, -52.14 and -45.79 dBc at typical, slow and fast, with vctrl moving
   against the error in every judged frame of both held runs and model_error_pct 9.68, 13.17
   and 16.04 %.
+
+The clean-clone CI run at commit df988fa gave the same spur_pair figures at slow and the same
+loop bench figures.

@@ -38,8 +38,9 @@ register map (doc/register_map.rst), and the real-number model in doc/model.rst.
 Every figure below names its source. Schematic figures come from the netlists built from
 `cells/` with estimated wire loads, model figures from the real-number model fitted to the block
 runs at the same corner, and the random jitter is an estimate. Nothing is from an extracted
-layout yet. The figures are from the clean-clone run of `.ci/run` at commit df988fa, described
-under Run time; its bench logs lie in `build/signoff/mdll/spec/BENCH/CORNER/command.log`.
+layout yet. The figures are from the clean-clone run of `.ci/run` at commit df988fa, and the run
+at commit 811517a described under Run time gave the same figure in every row; its bench logs lie
+in `build/signoff/mdll/spec/BENCH/CORNER/command.log`.
 
 | Row | Limit | Typical | Slow | Fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -162,7 +163,8 @@ with the select counter, detector, pump, sampler and output buffer from their ow
 ring's control input is held apart from the pump, so that each frame's reference can be placed at
 the trial code's zero-charge delay. Signoff runs it for seeds 1 to 10 at typical. In the CI run
 the error at clk_out after the search is 0.15 to 6.65 ps over the ten seeds (worst seed 7), each
-sample 142 to 216 s of CPU (design note "Static phase error under mismatch on the whole ring").
+sample 104 to 270 s of CPU in the run at commit 811517a (design note "Static phase error under
+mismatch on the whole ring").
 
 The whole trim search on transistors (`make trim-search`, typical, short trim counts) ran once
 on an earlier, slower ring: the search ended at code 14 at frame 252, and lock came at frame 317
@@ -194,8 +196,8 @@ model only (logic bench, return_phases). period_error_pct is the worst output pe
 against the last locked one over every run from the last locked frame on, and runts counts the
 pulses at clk_out that cross 20% but not 80% of the swing. The output buffer and the sampler stay
 in the bench: clk_out is where the row takes its periods, the sampler feeds the tracker in lock,
-and together they are 30 of about 700 transistors. In the CI run the bench took 832, 1151 and
-948 s of CPU at typical, slow and fast.
+and together they are 30 of about 700 transistors. In the CI run at commit 811517a the bench took
+815, 929 and 851 s of CPU at typical, slow and fast.
 
 ### Planted faults
 
@@ -213,25 +215,26 @@ copy, against 540.55 MHz clean; 437.49 to 752.36 MHz over the three corners).
 ### Run time
 
 Benches share no runs, and each makes only the runs that its own rows need (design note "CI
-over its CPU budget"). The whole of `.ci/run` took 2592 s and printed 151.6 core-minutes of CPU
-on a clean clone at commit 9865690 on this 8-core machine, with an empty HOME and nothing else
-running, and ended SIGNOFF OPEN with every failure on the pending list. That is over the 120
-core-minutes that CI must fit (pending list, ci_cpu_budget); every bench took under half
-of its limit. Sign-off runs on half of the machine's cores, two at least, because with all eight
-busy an ngspice run took up to 1.6 times the CPU a Newton iteration.
+over its CPU budget"). The whole of `.ci/run` took 3764 s and printed 218.7 core-minutes of CPU
+on a clean clone at commit 811517a on this 8-core machine, with an empty HOME and nothing else
+running, and ended SIGNOFF OPEN with every failure on the pending list. Its figures equal those
+of the run at commit df988fa in every row of the table above. That is over the 120 core-minutes
+that CI must fit (pending list, ci_cpu_budget); every bench took under half of its limit. Sign-off
+runs on half of the machine's cores, two at least, because with all eight busy an ngspice run
+took up to 1.6 times the CPU a Newton iteration.
 
 | Bench | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| blocks, wall and CPU | 312 s, 581 s | 223 s, 408 s | 219 s, 405 s | 30 min |
-| gain, wall and CPU | 79 s, 79 s | 115 s, 115 s | 75 s, 75 s | 10 min |
-| low_edge, wall and CPU | 11 s, 11 s | 11 s, 11 s | 12 s, 12 s, and 10 to 13 s at each of the six crossings | 4 min |
-| loop, wall and CPU | 873 s, 873 s | 949 s, 950 s | 925 s, 925 s | 60 min |
-| spur_pair, wall and CPU | | 921 s, 921 s | | 60 min |
-| holdover, wall and CPU | 576 s, 576 s | 624 s, 624 s | 608 s, 608 s | 60 min |
-| offset, ten samples at typical, wall and CPU each | 103 to 176 s, 103 to 176 s (seed 9 stops before its figure) | | | 20 min |
-| logic, wall and CPU; reset | 19 s, 20 s; not timed by its bench | | | 15 min, 5 min |
+| blocks, wall and CPU | 486 s, 874 s | 345 s, 644 s | 360 s, 664 s | 30 min |
+| gain, wall and CPU | 156 s, 156 s | 174 s, 175 s | 143 s, 143 s | 10 min |
+| low_edge, wall and CPU | 22 s, 22 s | 21 s, 21 s | 22 s, 22 s, and 19 to 24 s at each of the six crossings | 4 min |
+| loop, wall and CPU | 1113 s, 1113 s | 1316 s, 1316 s | 1180 s, 1180 s | 60 min |
+| spur_pair, wall and CPU | | 1456 s, 1456 s | | 60 min |
+| holdover, wall and CPU | 815 s, 815 s | 928 s, 929 s | 851 s, 851 s | 60 min |
+| offset, ten samples at typical, wall and CPU each | 103 to 270 s, 104 to 270 s | | | 20 min |
+| logic, wall and CPU; reset | 19 s, 19 s; not timed by its bench | | | 15 min, 5 min |
 
-The planted faults took 267 s. CI must stay within 120 core-minutes, so that it ends within 120
+The planted faults took 494 s. CI must stay within 120 core-minutes, so that it ends within 120
 minutes on a machine with two cores, and every bench within half of its limit. `.ci/run` prints
 its wall time and its core-minutes at its end.
 
