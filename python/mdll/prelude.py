@@ -167,30 +167,30 @@ def logic_text(code, macro=True, held=None, trim=None):
         raise PreludeError(f"the logic drives {len(driven)} macro bits, 12 expected")
     if not macro:
         return "\n".join(lines) + "\n", outputs
-    sources = [f"{bit}_d" for bit in driven]
+    levels = {}
     if trim is not None:
+        levels = {bit: trim >> int(bit[4:]) & 1 for bit in driven if bit.startswith("trim")}
         lines.append(f"* trim bits held at code {trim} until sel")
-        for index, bit in enumerate(driven):
-            if bit.startswith("trim"):
-                lines.append(f"ahold_{bit} [{bit}_d sel] {bit}_sel gate")
-                if trim >> int(bit[4:]) & 1:
-                    lines.append(f"ahigh_{bit} [{bit}_sel ~sel] {bit}_h pick")
-                    sources[index] = f"{bit}_h"
-                else:
-                    sources[index] = f"{bit}_sel"
-        lines.append("")
     if held is not None:
         unknown = sorted(set(held) - set(driven))
         missing = [bit for bit in driven if bit not in held]
         if unknown or missing or any(level not in (0, 1) for level in held.values()):
             raise PreludeError(f"held levels must give 0 or 1 for each of {', '.join(driven)}"
                                f" (unknown {unknown}, missing {missing})")
+        levels = held
         lines.append("* output levels held until sel")
-        for bit in driven:
-            lines.append(f"ahold_{bit} [{bit}_d sel] {bit}_sel gate")
-            if held[bit]:
-                lines.append(f"ahigh_{bit} [{bit}_sel ~sel] {bit}_h pick")
-        sources = [f"{bit}_h" if held[bit] else f"{bit}_sel" for bit in driven]
+    # A held bit passes the logic's output from sel on and its level before, the others the
+    # logic's output throughout.
+    sources = []
+    for bit in driven:
+        if bit not in levels:
+            sources.append(f"{bit}_d")
+            continue
+        lines.append(f"ahold_{bit} [{bit}_d sel] {bit}_sel gate")
+        if levels[bit]:
+            lines.append(f"ahigh_{bit} [{bit}_sel ~sel] {bit}_h pick")
+        sources.append(f"{bit}_h" if levels[bit] else f"{bit}_sel")
+    if levels:
         lines.append("")
     lines += ["* output cells of the logic",
               "abridge_out [" + " ".join(sources) + "]",
